@@ -1,0 +1,59 @@
+PYTHON ?= python3
+BUILD := build
+SCHEMATICS := $(wildcard xschem/tsp_*.sch)
+CELLS := $(notdir $(SCHEMATICS:.sch=))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CORNERS := tt ss ff
+
+.PHONY: all netlist corners test unit lock signoff clean block
+
+all: netlist corners cosim
+
+include mk/cosim.mk
+
+netlist: $(NETLISTS) $(BUILD)/netlist/kit_cells.spice
+
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym tools/netlist.py
+	$(PYTHON) tools/netlist.py $*
+
+$(BUILD)/netlist/kit_cells.spice: tools/kitcells.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/kitcells.py $@ INVx1_ASAP7_75t_L
+
+# DESIGN CORNERS
+# Headers for designing outside signoff; signoff writes its own.
+corners: $(CORNERS:%=$(BUILD)/corners/%.inc)
+
+$(BUILD)/corners/tt.inc: CORNER = TT 0.70 25 1.0
+$(BUILD)/corners/ss.inc: CORNER = SS 0.665 100 1.15
+$(BUILD)/corners/ff.inc: CORNER = FF 0.735 0 0.85
+$(BUILD)/corners/%.inc: Makefile
+	@mkdir -p $(@D)
+	@set -- $(CORNER); { \
+	  echo "* design corner $*, written by make"; \
+	  echo ".include $(PDK_ROOT)/asap7/models/ngspice/7nm_$$1.pm"; \
+	  echo ".temp $$3"; \
+	  echo ".param vdd=$$2 kres=$$4 kcap=$$4 kwire=1.0"; \
+	} > $@
+
+# CHECKS
+unit: ctrl_tb
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/temspine.toml
+
+test: unit signoff
+
+lock: all
+	$(PYTHON) bench/loop.py --corner tt
+
+clean:
+	rm -rf $(BUILD)
+
+# BLOCK TESTBENCHES
+# make block TB=tb_cell_pump.sp runs one block testbench at tt from bench/blocks.
+block: all
+	@mkdir -p $(BUILD)/work/blocks
+	@printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(BUILD)/work/blocks/.spiceinit
+	cd bench/blocks && SPICE_USERINIT_DIR=$(abspath $(BUILD)/work/blocks) ngspice -b $(TB)

@@ -1,0 +1,16 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=capacitor
+format="@name @pinlist \{@value *kcap\}"
+template="name=C1 value=1p"}
+V {}
+S {}
+E {}
+L 4 0 -30 0 -10 {}
+L 4 0 10 0 30 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=m dir=inout}
+T {@name} 15 -15 0 0 0.2 0.2 {}
+T {@value} 15 5 0 0 0.2 0.2 {}
+L 4 -10 -3 10 -3 {}
+L 4 -10 3 10 3 {}

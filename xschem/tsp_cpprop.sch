@@ -1,0 +1,402 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -800 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -800 -370 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -800 -340 0 0 {name=p3 lab=up}
+C {devices/ipin.sym} -800 -310 0 0 {name=p4 lab=upb}
+C {devices/ipin.sym} -800 -280 0 0 {name=p5 lab=dn}
+C {devices/ipin.sym} -800 -250 0 0 {name=p6 lab=dnb}
+C {devices/ipin.sym} -800 -220 0 0 {name=p7 lab=trim4}
+C {devices/ipin.sym} -800 -190 0 0 {name=p8 lab=trim3}
+C {devices/ipin.sym} -800 -160 0 0 {name=p9 lab=trim2}
+C {devices/ipin.sym} -800 -130 0 0 {name=p10 lab=trim1}
+C {devices/ipin.sym} -800 -100 0 0 {name=p11 lab=trim0}
+C {devices/ipin.sym} -800 -70 0 0 {name=p12 lab=nbias}
+C {devices/iopin.sym} -800 -40 0 0 {name=p13 lab=vcm}
+C {devices/opin.sym} -800 -10 0 0 {name=p14 lab=vprop}
+T {BIAS CHAIN} -400 -560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 -200 0 0 {name=MN1 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} -380 -230 0 1 {name=l15 lab=pgate}
+C {devices/lab_pin.sym} -420 -200 0 0 {name=l16 lab=nbias}
+C {devices/lab_pin.sym} -380 -170 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} -380 -200 0 1 {name=l18 lab=vss}
+T {copy of the nbias reference, 10 uA} -310 -240 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 -400 0 0 {name=MP1 model=pmos_lvt l=60n nfin=31}
+C {devices/lab_pin.sym} -380 -430 0 1 {name=l19 lab=pgate}
+C {devices/lab_pin.sym} -420 -400 0 0 {name=l20 lab=pgate}
+C {devices/lab_pin.sym} -380 -370 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} -380 -400 0 1 {name=l22 lab=vdd}
+T {source diode, 31 fins make one fin 10/31 uA in weak inversion for a low knee} -310 -440 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 0 -400 0 0 {name=MP2 model=pmos_lvt l=60n nfin=20}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l23 lab=ngate}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=pgate}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l26 lab=vdd}
+T {feeds the sink diode, 20 into 21 fins offsets its high Vsd so up equals dn at vprop = vcm} 90 -440 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 0 -200 0 0 {name=MN2 model=nmos_lvt l=60n nfin=21}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 lab=ngate}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l28 lab=ngate}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l30 lab=vss}
+T {sink diode, about 0.31 uA a fin like the sink segments} 90 -240 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 400 -400 0 0 {name=C1 value=0.5p}
+C {devices/lab_pin.sym} 400 -430 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 400 -370 0 1 {name=l32 lab=pgate}
+T {holds pgate against drain kicks} 450 -440 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 400 -200 0 0 {name=C2 value=0.5p}
+C {devices/lab_pin.sym} 400 -230 0 1 {name=l33 lab=ngate}
+C {devices/lab_pin.sym} 400 -170 0 1 {name=l34 lab=vss}
+T {holds ngate against drain kicks} 450 -240 0 0 0.15 0.15 {}
+T {TRIM GATES} -400 40 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 200 0 0 {name=MP14 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 170 0 1 {name=l35 lab=trimb4}
+C {devices/lab_pin.sym} -420 200 0 0 {name=l36 lab=trim4}
+C {devices/lab_pin.sym} -380 230 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} -380 200 0 1 {name=l38 lab=vdd}
+T {trim inverter, static} -310 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 300 0 0 {name=MN14 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 270 0 1 {name=l39 lab=trimb4}
+C {devices/lab_pin.sym} -420 300 0 0 {name=l40 lab=trim4}
+C {devices/lab_pin.sym} -380 330 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} -380 300 0 1 {name=l42 lab=vss}
+T {trim inverter, static} -310 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 400 0 0 {name=MN24 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 370 0 1 {name=l43 lab=pg4}
+C {devices/lab_pin.sym} -420 400 0 0 {name=l44 lab=trim4}
+C {devices/lab_pin.sym} -380 430 0 1 {name=l45 lab=pgate}
+C {devices/lab_pin.sym} -380 400 0 1 {name=l46 lab=vss}
+T {passes pgate when the bit is set} -310 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 500 0 0 {name=MP24 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 470 0 1 {name=l47 lab=pg4}
+C {devices/lab_pin.sym} -420 500 0 0 {name=l48 lab=trimb4}
+C {devices/lab_pin.sym} -380 530 0 1 {name=l49 lab=pgate}
+C {devices/lab_pin.sym} -380 500 0 1 {name=l50 lab=vdd}
+T {passes pgate when the bit is set} -310 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 600 0 0 {name=MP34 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 570 0 1 {name=l51 lab=pg4}
+C {devices/lab_pin.sym} -420 600 0 0 {name=l52 lab=trim4}
+C {devices/lab_pin.sym} -380 630 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} -380 600 0 1 {name=l54 lab=vdd}
+T {parks the segment off at vdd} -310 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 700 0 0 {name=MN34 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 670 0 1 {name=l55 lab=ng4}
+C {devices/lab_pin.sym} -420 700 0 0 {name=l56 lab=trim4}
+C {devices/lab_pin.sym} -380 730 0 1 {name=l57 lab=ngate}
+C {devices/lab_pin.sym} -380 700 0 1 {name=l58 lab=vss}
+T {passes ngate when the bit is set} -310 660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 800 0 0 {name=MP44 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 770 0 1 {name=l59 lab=ng4}
+C {devices/lab_pin.sym} -420 800 0 0 {name=l60 lab=trimb4}
+C {devices/lab_pin.sym} -380 830 0 1 {name=l61 lab=ngate}
+C {devices/lab_pin.sym} -380 800 0 1 {name=l62 lab=vdd}
+T {passes ngate when the bit is set} -310 760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 900 0 0 {name=MN44 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 870 0 1 {name=l63 lab=ng4}
+C {devices/lab_pin.sym} -420 900 0 0 {name=l64 lab=trimb4}
+C {devices/lab_pin.sym} -380 930 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} -380 900 0 1 {name=l66 lab=vss}
+T {parks the segment off at vss} -310 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 200 0 0 {name=MP13 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l67 lab=trimb3}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l68 lab=trim3}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l70 lab=vdd}
+T {trim inverter, static} 190 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 300 0 0 {name=MN13 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 270 0 1 {name=l71 lab=trimb3}
+C {devices/lab_pin.sym} 80 300 0 0 {name=l72 lab=trim3}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 120 300 0 1 {name=l74 lab=vss}
+T {trim inverter, static} 190 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 400 0 0 {name=MN23 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 370 0 1 {name=l75 lab=pg3}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l76 lab=trim3}
+C {devices/lab_pin.sym} 120 430 0 1 {name=l77 lab=pgate}
+C {devices/lab_pin.sym} 120 400 0 1 {name=l78 lab=vss}
+T {passes pgate when the bit is set} 190 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 500 0 0 {name=MP23 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l79 lab=pg3}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l80 lab=trimb3}
+C {devices/lab_pin.sym} 120 530 0 1 {name=l81 lab=pgate}
+C {devices/lab_pin.sym} 120 500 0 1 {name=l82 lab=vdd}
+T {passes pgate when the bit is set} 190 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 600 0 0 {name=MP33 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l83 lab=pg3}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l84 lab=trim3}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l86 lab=vdd}
+T {parks the segment off at vdd} 190 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 700 0 0 {name=MN33 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 670 0 1 {name=l87 lab=ng3}
+C {devices/lab_pin.sym} 80 700 0 0 {name=l88 lab=trim3}
+C {devices/lab_pin.sym} 120 730 0 1 {name=l89 lab=ngate}
+C {devices/lab_pin.sym} 120 700 0 1 {name=l90 lab=vss}
+T {passes ngate when the bit is set} 190 660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 800 0 0 {name=MP43 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l91 lab=ng3}
+C {devices/lab_pin.sym} 80 800 0 0 {name=l92 lab=trimb3}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l93 lab=ngate}
+C {devices/lab_pin.sym} 120 800 0 1 {name=l94 lab=vdd}
+T {passes ngate when the bit is set} 190 760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 900 0 0 {name=MN43 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 120 870 0 1 {name=l95 lab=ng3}
+C {devices/lab_pin.sym} 80 900 0 0 {name=l96 lab=trimb3}
+C {devices/lab_pin.sym} 120 930 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 120 900 0 1 {name=l98 lab=vss}
+T {parks the segment off at vss} 190 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 200 0 0 {name=MP12 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l99 lab=trimb2}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l100 lab=trim2}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l102 lab=vdd}
+T {trim inverter, static} 690 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 300 0 0 {name=MN12 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l103 lab=trimb2}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l104 lab=trim2}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l106 lab=vss}
+T {trim inverter, static} 690 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 400 0 0 {name=MN22 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l107 lab=pg2}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l108 lab=trim2}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l109 lab=pgate}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l110 lab=vss}
+T {passes pgate when the bit is set} 690 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 500 0 0 {name=MP22 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l111 lab=pg2}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l112 lab=trimb2}
+C {devices/lab_pin.sym} 620 530 0 1 {name=l113 lab=pgate}
+C {devices/lab_pin.sym} 620 500 0 1 {name=l114 lab=vdd}
+T {passes pgate when the bit is set} 690 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 600 0 0 {name=MP32 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l115 lab=pg2}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l116 lab=trim2}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l118 lab=vdd}
+T {parks the segment off at vdd} 690 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 700 0 0 {name=MN32 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l119 lab=ng2}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l120 lab=trim2}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l121 lab=ngate}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l122 lab=vss}
+T {passes ngate when the bit is set} 690 660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 800 0 0 {name=MP42 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l123 lab=ng2}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l124 lab=trimb2}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l125 lab=ngate}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l126 lab=vdd}
+T {passes ngate when the bit is set} 690 760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 900 0 0 {name=MN42 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l127 lab=ng2}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l128 lab=trimb2}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l130 lab=vss}
+T {parks the segment off at vss} 690 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 200 0 0 {name=MP11 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l131 lab=trimb1}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l132 lab=trim1}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l134 lab=vdd}
+T {trim inverter, static} 1190 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 300 0 0 {name=MN11 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l135 lab=trimb1}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l136 lab=trim1}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l138 lab=vss}
+T {trim inverter, static} 1190 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 400 0 0 {name=MN21 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l139 lab=pg1}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l140 lab=trim1}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l141 lab=pgate}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l142 lab=vss}
+T {passes pgate when the bit is set} 1190 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 500 0 0 {name=MP21 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 470 0 1 {name=l143 lab=pg1}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l144 lab=trimb1}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l145 lab=pgate}
+C {devices/lab_pin.sym} 1120 500 0 1 {name=l146 lab=vdd}
+T {passes pgate when the bit is set} 1190 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 600 0 0 {name=MP31 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l147 lab=pg1}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l148 lab=trim1}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l150 lab=vdd}
+T {parks the segment off at vdd} 1190 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 700 0 0 {name=MN31 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l151 lab=ng1}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l152 lab=trim1}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l153 lab=ngate}
+C {devices/lab_pin.sym} 1120 700 0 1 {name=l154 lab=vss}
+T {passes ngate when the bit is set} 1190 660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 800 0 0 {name=MP41 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l155 lab=ng1}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l156 lab=trimb1}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l157 lab=ngate}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l158 lab=vdd}
+T {passes ngate when the bit is set} 1190 760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 900 0 0 {name=MN41 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1120 870 0 1 {name=l159 lab=ng1}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l160 lab=trimb1}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1120 900 0 1 {name=l162 lab=vss}
+T {parks the segment off at vss} 1190 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 200 0 0 {name=MP10 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l163 lab=trimb0}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l164 lab=trim0}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l166 lab=vdd}
+T {trim inverter, static} 1690 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 300 0 0 {name=MN10 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l167 lab=trimb0}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l168 lab=trim0}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l170 lab=vss}
+T {trim inverter, static} 1690 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 400 0 0 {name=MN20 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l171 lab=pg0}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l172 lab=trim0}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l173 lab=pgate}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l174 lab=vss}
+T {passes pgate when the bit is set} 1690 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 500 0 0 {name=MP20 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l175 lab=pg0}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l176 lab=trimb0}
+C {devices/lab_pin.sym} 1620 530 0 1 {name=l177 lab=pgate}
+C {devices/lab_pin.sym} 1620 500 0 1 {name=l178 lab=vdd}
+T {passes pgate when the bit is set} 1690 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 600 0 0 {name=MP30 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l179 lab=pg0}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l180 lab=trim0}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l181 lab=vdd}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l182 lab=vdd}
+T {parks the segment off at vdd} 1690 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 700 0 0 {name=MN30 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=l183 lab=ng0}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l184 lab=trim0}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l185 lab=ngate}
+C {devices/lab_pin.sym} 1620 700 0 1 {name=l186 lab=vss}
+T {passes ngate when the bit is set} 1690 660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 800 0 0 {name=MP40 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l187 lab=ng0}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l188 lab=trimb0}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l189 lab=ngate}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l190 lab=vdd}
+T {passes ngate when the bit is set} 1690 760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 900 0 0 {name=MN40 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l191 lab=ng0}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l192 lab=trimb0}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l194 lab=vss}
+T {parks the segment off at vss} 1690 860 0 0 0.15 0.15 {}
+T {SOURCE AND SINK SEGMENTS} -400 1040 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 1200 0 0 {name=MP50 model=pmos_lvt l=60n nfin=124}
+C {devices/lab_pin.sym} -380 1170 0 1 {name=l195 lab=src}
+C {devices/lab_pin.sym} -420 1200 0 0 {name=l196 lab=pgate}
+C {devices/lab_pin.sym} -380 1230 0 1 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} -380 1200 0 1 {name=l198 lab=vdd}
+T {40 uA base, 124 units of 10/31 uA, l=60n as longer L moves the knee out} -310 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 1400 0 0 {name=MN50 model=nmos_lvt l=60n nfin=124}
+C {devices/lab_pin.sym} -380 1370 0 1 {name=l199 lab=snk}
+C {devices/lab_pin.sym} -420 1400 0 0 {name=l200 lab=ngate}
+C {devices/lab_pin.sym} -380 1430 0 1 {name=l201 lab=vss}
+C {devices/lab_pin.sym} -380 1400 0 1 {name=l202 lab=vss}
+T {40 uA base, 124 units of 10/31 uA, l=60n as longer L moves the knee out} -310 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 1200 0 0 {name=MP55 model=pmos_lvt l=60n nfin=192}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l203 lab=src}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l204 lab=pg4}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l206 lab=vdd}
+T {bit 4, 192 units of 10/31 uA} 190 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 1400 0 0 {name=MN55 model=nmos_lvt l=60n nfin=192}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l207 lab=snk}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l208 lab=ng4}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 120 1400 0 1 {name=l210 lab=vss}
+T {bit 4, 192 units of 10/31 uA} 190 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 1200 0 0 {name=MP54 model=pmos_lvt l=60n nfin=96}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l211 lab=src}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l212 lab=pg3}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l214 lab=vdd}
+T {bit 3, 96 units of 10/31 uA} 690 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 1400 0 0 {name=MN54 model=nmos_lvt l=60n nfin=96}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l215 lab=snk}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l216 lab=ng3}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l218 lab=vss}
+T {bit 3, 96 units of 10/31 uA} 690 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 1200 0 0 {name=MP53 model=pmos_lvt l=60n nfin=48}
+C {devices/lab_pin.sym} 1120 1170 0 1 {name=l219 lab=src}
+C {devices/lab_pin.sym} 1080 1200 0 0 {name=l220 lab=pg2}
+C {devices/lab_pin.sym} 1120 1230 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 1120 1200 0 1 {name=l222 lab=vdd}
+T {bit 2, 48 units of 10/31 uA} 1190 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 1400 0 0 {name=MN53 model=nmos_lvt l=60n nfin=48}
+C {devices/lab_pin.sym} 1120 1370 0 1 {name=l223 lab=snk}
+C {devices/lab_pin.sym} 1080 1400 0 0 {name=l224 lab=ng2}
+C {devices/lab_pin.sym} 1120 1430 0 1 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1120 1400 0 1 {name=l226 lab=vss}
+T {bit 2, 48 units of 10/31 uA} 1190 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 1200 0 0 {name=MP52 model=pmos_lvt l=60n nfin=24}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l227 lab=src}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l228 lab=pg1}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l230 lab=vdd}
+T {bit 1, 24 units of 10/31 uA} 1690 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 1400 0 0 {name=MN52 model=nmos_lvt l=60n nfin=24}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=l231 lab=snk}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l232 lab=ng1}
+C {devices/lab_pin.sym} 1620 1430 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 1620 1400 0 1 {name=l234 lab=vss}
+T {bit 1, 24 units of 10/31 uA} 1690 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2100 1200 0 0 {name=MP51 model=pmos_lvt l=60n nfin=12}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=l235 lab=src}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l236 lab=pg0}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l237 lab=vdd}
+C {devices/lab_pin.sym} 2120 1200 0 1 {name=l238 lab=vdd}
+T {bit 0, 12 units of 10/31 uA} 2190 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2100 1400 0 0 {name=MN51 model=nmos_lvt l=60n nfin=12}
+C {devices/lab_pin.sym} 2120 1370 0 1 {name=l239 lab=snk}
+C {devices/lab_pin.sym} 2080 1400 0 0 {name=l240 lab=ng0}
+C {devices/lab_pin.sym} 2120 1430 0 1 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 2120 1400 0 1 {name=l242 lab=vss}
+T {bit 0, 12 units of 10/31 uA} 2190 1360 0 0 0.15 0.15 {}
+T {STEERING SWITCHES} -400 1640 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 1800 0 0 {name=MP60 model=pmos_lvt l=20n nfin=32}
+C {devices/lab_pin.sym} -380 1770 0 1 {name=l243 lab=vprop}
+C {devices/lab_pin.sym} -420 1800 0 0 {name=l244 lab=upb}
+C {devices/lab_pin.sym} -380 1830 0 1 {name=l245 lab=src}
+C {devices/lab_pin.sym} -380 1800 0 1 {name=l246 lab=vdd}
+T {up switch, drops 80 mV at 160 uA and so also cascodes the source} -310 1760 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 1800 0 0 {name=MP61 model=pmos_lvt l=20n nfin=32}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l247 lab=vcm}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l248 lab=up}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l249 lab=src}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l250 lab=vdd}
+T {dump switch, matches the up switch} 190 1760 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 2000 0 0 {name=MN60 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} -380 1970 0 1 {name=l251 lab=vprop}
+C {devices/lab_pin.sym} -420 2000 0 0 {name=l252 lab=dn}
+C {devices/lab_pin.sym} -380 2030 0 1 {name=l253 lab=snk}
+C {devices/lab_pin.sym} -380 2000 0 1 {name=l254 lab=vss}
+T {dn switch, drops 75 mV at 160 uA and so also cascodes the sink} -310 1960 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 2000 0 0 {name=MN61 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l255 lab=vcm}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l256 lab=dnb}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l257 lab=snk}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l258 lab=vss}
+T {dump switch, matches the dn switch} 190 1960 0 0 0.15 0.15 {}
+T {Both dumps go to vcm, which already sits at the middle of the vprop swing.} -400 2100 0 0 0.15 0.15 {}
+T {LOOP FILTER} -400 2240 0 0 0.15 0.15 {}
+C {asap7/res.sym} -400 2400 0 0 {name=R1 value=1.5k}
+C {devices/lab_pin.sym} -400 2370 0 1 {name=l259 lab=vprop}
+C {devices/lab_pin.sym} -400 2430 0 1 {name=l260 lab=vcm}
+T {proportional resistor} -350 2360 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 0 2400 0 0 {name=C3 value=2p}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l261 lab=vprop}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l262 lab=vcm}
+T {ripple capacitor, tau 3 ns} 50 2360 0 0 0.15 0.15 {}

@@ -1,0 +1,51 @@
+# Tempspine
+
+Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receiver, on ASAP7 at 0.7 V ±5% and 0 to 100 °C. It is a dual-path ring PLL from a 250 MHz reference, whose integral path keeps its state in eight capacitor cells (semi-digital storage): the two cells of the active pair tune in analog, the others sit at a rail, and a pointer in the logic moves the pair when a cell's window comparator trips. The proportional path is a separate pump into a resistor and a small ripple capacitor. A clock spine carries the phases to four lanes.
+
+```
+ ref ─► tsp_pfd ─up/dn──────► tsp_cpprop ─► R ∥ Cr to vcm ─────────── vprop ───────┐
+          ▲      └─upi/dni──► tsp_cell ×8 ─iout─► tsp_mirror ─vbp/vbn─► tsp_ring ─┴─ ph0..ph7 ─► tsp_phbuf ×8 ─► tsp_tap ×32 ─► lanes
+          │                    ▲  │ cmp_hi/lo                                        │
+          │          cell_hi/lo│  ▼                                                 ▼ ph0
+          │                   tsp_ctrl (SystemVerilog, co-simulated)        tsp_phbuf (divider's)
+          └──── fb ◄── tsp_divm (÷6..9) ◄── tsp_div2 (÷2) ◄───────────────────────┘
+ tsp_bias: beta multiplier, nbias, pbias, nint (scaled with N), vcm, vu, vd
+```
+
+## Results
+
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net. The run that made each figure is named; `signoff run signoff/temspine.toml` makes them all again.
+
+| Row | Limit | tt | ss | ff | Form | Run |
+|---|---|---|---|---|---|---|
+| RESULTS_TABLE |
+
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons. The block figures (bias currents, pump compliance, PFD reset pulse, cell pump mismatch, ring tuning, divider speed, buffer and tap delays) are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
+
+## Use
+
+On a fresh machine with the tools below:
+
+```
+make lock     # the loop bench at the typical corner, prints its figures
+make test     # the unit tests, the logic bench and the whole signoff run
+```
+
+`make lock` takes about 40 minutes and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+
+## Tools
+
+The project needs ngspice 45 with OSDI and Verilator (d_cosim through vlnggen), xschem, Icarus Verilog, Python 3 with pytest, the ASAP7 kit in `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` fails CI.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
+| spice/ | levels above the leaves (tsp_loop) and the co-simulation subcircuit |
+| rtl/, tb/ | the controller and its self-checking bench |
+| bench/ | the command benches (osc, loop) and block testbenches in bench/blocks |
+| tools/ | the netlister that adds wire loads, and the kit-cell extraction |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes, datasheet, design review and failure notes |
+| tests/ | unit tests of the netlister and the measurements |
