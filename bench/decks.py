@@ -28,6 +28,12 @@ def bias(div_sel):
     return f"Xbias vdd vss {bits[0]} {bits[1]} nbias pbias nint vcm vu vd tsp_bias"
 
 
+def bias_nodeset(vdd):
+    """Hints for the bias core and mirror, whose operating point at ff is not found from zero."""
+    return (f".nodeset v(nbias)=0.36 v(pbias)={vdd - 0.4:.3f} v(nint)=0.36 "
+            "v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35")
+
+
 def cell(index, upi, dni, hi, lo, bup, strong, clk):
     return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} {strong} {clk} vu vd nint "
             f"cmp_hi{index} cmp_lo{index} isum tsp_cell")

@@ -23,8 +23,14 @@ KP_STEP = 0.04
 SETTLE_CYCLES = 45
 WINDOW = 10
 STEP = "10p"
+
+# Gear damps the ringing that trapezoidal integration leaves after the cells'
+# control edges, where the transient otherwise stops with a time step too small.
+OPTIONS = "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
 FB_FIRST = 2.55e-9
 LOAD_WITHOUT_PRESET = 0x80
+K_P = 0.8e9
+R_PROP = 1.5e3
 COSIM = ROOT / "build" / "cosim" / "tsp_ctrl_cosim.spice"
 
 
@@ -77,7 +83,14 @@ Bfb fb vss V = v(vdd) * 0.5 * (1 + tanh(110 * (sin(6.283185307 * ({F_TARGET:.8g}
 """
 
 
-def settling_deck(corner, p, levels, table, kp):
+def trim_code(kp, kres):
+    """Trim code that sets K_P/N = 50 MHz at N = 16 for the measured Kp."""
+    current = K_P / (kp * R_PROP * kres)
+    code = round((current - 40e-6) / (120e-6 / 31))
+    return min(max(code, 0), 31)
+
+
+def settling_deck(corner, p, levels, table, kp, trim):
     """Loop with its logic, started at the levels with the feedback 50 ps late."""
     vdd = corner.vdd
     ref_edge = FB_FIRST - PHASE_STEP
@@ -91,33 +104,44 @@ def settling_deck(corner, p, levels, table, kp):
     lines.append(decks.kit_inverter("refdrv", "ref_src", "ref"))
     lines.append(decks.kit_inverter("cellclk", "ref", "cell_clk"))
 
-    # RESET AND POINTER LOAD
-    # The load is sampled at the third reference edge, the first after the reset synchroniser.
+    # RESET, POINTER AND TRIM
+    # The writes are sampled at the third and fourth reference edges, the first
+    # two after the reset synchroniser. The pointer restore comes first, because
+    # it also cancels the cold-start preset that would otherwise close the strong
+    # switches at the third edge; the trim that calibration would reach follows.
     lines.append(decks.logic_input("rstn", "rst_n", f"0 {vdd} 1n {vdd} 1.02n 0"))
-    we_on, we_off = ref_edge + 1.5 * TREF, ref_edge + 2.5 * TREF
+    we_on, swap, we_off = ref_edge + 1.5 * TREF, ref_edge + 2.5 * TREF, ref_edge + 3.5 * TREF
     lines.append(f"Vwe reg_we 0 PWL(0 0 {we_on:.6g} 0 {we_on + 20e-12:.6g} {vdd} "
                  f"{we_off:.6g} {vdd} {we_off + 20e-12:.6g} 0)")
-    for bit, level in zip((2, 1, 0), (1, 0, 1)):
-        lines.append(f"Vaddr{bit} reg_addr{bit} 0 {vdd * level}")
-    value = LOAD_WITHOUT_PRESET | p
-    for bit in range(7, -1, -1):
-        lines.append(f"Vdata{bit} reg_wdata{bit} 0 {vdd * (value >> bit & 1)}")
+    first = {"addr": 5, "data": LOAD_WITHOUT_PRESET | p}
+    second = {"addr": 3, "data": trim}
+
+    def word(name, bits, key):
+        for bit in range(bits - 1, -1, -1):
+            a = vdd * (first[key] >> bit & 1)
+            b = vdd * (second[key] >> bit & 1)
+            lines.append(f"V{name}{bit} reg_{name}{bit} 0 PWL(0 {a} {swap:.6g} {a} "
+                         f"{swap + 20e-12:.6g} {b})")
+
+    word("addr", 3, "addr")
+    word("wdata", 8, "data")
 
     # LOGIC
     names = lambda stem: " ".join(f"{stem}{k}" for k in range(1, 9))
     data = " ".join(f"reg_wdata{b}" for b in range(7, -1, -1))
-    trim = "trim4 trim3 trim2 trim1 trim0"
+    trims = "trim4 trim3 trim2 trim1 trim0"
     lines.append(f"Xctrl vdd vss ref fb rst_n {names('cmp_hi')} {names('cmp_lo')} wide miss "
                  f"reg_we reg_addr2 reg_addr1 reg_addr0 {data} "
                  f"{names('cell_hi')} {names('cell_lo')} {names('cell_bup')} "
-                 f"pump_en int_en guard force_up force_dn {trim} div_sel1 div_sel0 "
+                 f"pump_en int_en guard force_up force_dn {trims} div_sel1 div_sel0 "
                  f"restart preset range_edge locked p2 p1 p0 tsp_ctrl_cosim")
 
     # LOOP
     lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias")
+    lines.append(decks.bias_nodeset(vdd))
     lines.append("Xpfd vdd vss ref fb pump_en int_en restart guard force_up force_dn "
                  "up upb dn dnb upi dni wide miss tsp_pfd")
-    lines.append(f"Xcp vdd vss up upb dn dnb {trim} nbias vcm vprop tsp_cpprop")
+    lines.append(f"Xcp vdd vss up upb dn dnb {trims} nbias vcm vprop tsp_cpprop")
     for k in range(1, 9):
         lines.append(decks.cell(k, "upi", "dni", f"cell_hi{k}", f"cell_lo{k}", f"cell_bup{k}",
                                 "preset", "cell_clk"))
@@ -205,11 +229,13 @@ def fit_table(points, merge=5e-4):
 
 
 def settle(corner, p, levels, table, kp, cycles, log):
-    stop = (cycles + 3) * TREF
-    body = settling_deck(corner, p, levels, table, kp)
+    stop = (cycles + 4) * TREF
+    trim = trim_code(kp, corner.kres)
+    log(f"trim code {trim}")
+    body = settling_deck(corner, p, levels, table, kp, trim)
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options="method=trap klu chgtol=1e-16")
+               options=OPTIONS, fallbacks=((OPTIONS, False), (OPTIONS + " reltol=2e-3", True)))
     level = corner.vdd / 2
     ref = measure.crossings(data["time"], data["v(ref)"], level)
     fb = measure.crossings(data["time"], data["v(fb)"], level)

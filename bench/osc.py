@@ -14,11 +14,25 @@ PROP_SWING = 0.16
 DIVIDER_STEPS = (1.0, 1.1, 1.2, 1.3, 1.45, 1.6, 1.8, 2.0)
 DIVIDER_CODES = (0, 3)
 
+# The default charge tolerance is coarse beside 0.15 fF wire loads, and
+# trapezoidal ringing after fast edges stops some runs with a time step too
+# small; a fine charge tolerance and Gear integration avoid both. The operating
+# point at ff needs more source steps than the default.
+OPTIONS = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
-def oscillator_deck(corner, levels, vprop_offset=0.0):
+# The bias core's operating point is found or missed by small changes of the
+# Newton path, so a failed run is tried again with other settings, each once.
+FALLBACKS = (
+    (OPTIONS, False),
+    (OPTIONS + " reltol=2e-3", True),
+    ("method=trap chgtol=1e-16 itl1=1000 itl6=1000", False),
+)
+
+
+def oscillator_deck(corner, levels, vprop_offset=0.0, ring_ics=""):
     """Ring, mirror, eight cells and bias with the cell voltages set by levels."""
     vdd = corner.vdd
-    lines = [decks.supplies(vdd), decks.bias(div_sel=2)]
+    lines = [decks.supplies(vdd), decks.bias(div_sel=2), decks.bias_nodeset(vdd)]
     ics = []
     for index in range(1, decks.CELLS + 1):
         level, role = levels[index]
@@ -31,7 +45,7 @@ def oscillator_deck(corner, levels, vprop_offset=0.0):
     lines.append(decks.logic_input("start", "start", f"0 0 0.3n 0 0.32n {vdd}"))
     lines.append(decks.oscillator())
     lines.append(decks.phase_loads())
-    lines.append(".ic " + " ".join(ics))
+    lines.append(".ic " + " ".join(ics) + ring_ics)
     return "\n".join(lines)
 
 
@@ -50,9 +64,10 @@ def band_levels(p, v_low, v_up, vdd):
     return levels
 
 
-def ring_frequency(corner, name, levels, vprop_offset=0.0, stop=3e-9, extra=()):
-    body = oscillator_deck(corner, levels, vprop_offset)
-    data = run(corner, name, body, ["v(ph0)"] + list(extra), stop, "4p")
+def ring_frequency(corner, name, levels, vprop_offset=0.0, stop=3e-9, extra=(), ring_ics=""):
+    body = oscillator_deck(corner, levels, vprop_offset, ring_ics)
+    data = run(corner, name, body, ["v(ph0)"] + list(extra), stop, "4p", options=OPTIONS,
+               fallbacks=FALLBACKS)
     edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2) if t > 1.2e-9]
     freq = measure.frequency(edges, len(edges) - 1)
     return freq, data
@@ -95,7 +110,8 @@ def divides(corner, freq, code):
     period = 1.0 / freq
     stop = 1.1e-9 + (3 * modulus + 8) * period
     data = run(corner, f"div_{code}_{freq / 1e9:.3f}", divider_deck(corner, freq, code),
-               ["v(fb)"], stop, f"{min(1e-12, period / 100):.3g}")
+               ["v(fb)"], stop, f"{min(1e-12, period / 100):.3g}", options=OPTIONS,
+               fallbacks=FALLBACKS)
     edges = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
     if len(edges) < 3:
         return False
@@ -124,6 +140,13 @@ def main(argv=None):
     try:
         points, vd, vu = band_points(corner, log)
         bands = measure.band_limits(points, vd, vu, corner.vdd)
+
+        # An even ring has a latched state with both outputs of a stage equal,
+        # and start must pull it out.
+        latched = f" v(ph0)={corner.vdd} v(ph4)={corner.vdd} v(ph1)=0 v(ph5)=0"
+        freq, _ = ring_frequency(corner, "osc_latched", band_levels(4, corner.vdd, 0.0, corner.vdd),
+                                 ring_ics=latched)
+        log(f"released from the latched state: {freq / 1e9:.4f} GHz")
         ring_max, _ = ring_frequency(corner, "osc_top", band_levels(7, corner.vdd, corner.vdd, corner.vdd),
                                      vprop_offset=PROP_SWING)
         log(f"ring top with vprop at vcm + {PROP_SWING} V: {ring_max / 1e9:.4f} GHz")

@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN_CORNERS = {"tt": ("tt", 0.70, 25), "ss": ("ss", 0.665, 100), "ff": ("ff", 0.735, 0)}
+DESIGN_CORNERS = {"tt": ("tt", 0.70, 25, 1.0), "ss": ("ss", 0.665, 100, 1.15),
+                  "ff": ("ff", 0.735, 0, 0.85)}
 OSDI = "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 
@@ -22,6 +23,7 @@ class Corner:
             self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.kres = float(os.environ["SIGNOFF_KRES"])
             self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
             self.rundir = Path(os.environ["SIGNOFF_DIR"])
             self.signoff = True
@@ -30,7 +32,7 @@ class Corner:
             if key not in DESIGN_CORNERS:
                 raise SimulationError(f"unknown design corner {key}")
             self.name = key
-            self.process, self.vdd, self.temp = DESIGN_CORNERS[key]
+            self.process, self.vdd, self.temp, self.kres = DESIGN_CORNERS[key]
             netlists = sorted((ROOT / "build" / "netlist").glob("tsp_*.spice"))
             self.includes = [str(ROOT / "build" / "corners" / f"{key}.inc")]
             self.includes += [str(path) for path in netlists]
@@ -47,14 +49,30 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(corner, name, body, vectors, stop, step, options="", timeout_steps=None):
+def run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
+    Where it fails, each fallback (other options, and whether node-set hints stay)
+    is tried once in turn, and the log keeps every attempt.
     """
+    attempts = [(options, True)] + list(fallbacks)
+    failures = []
+    for number, (attempt_options, keep_hints) in enumerate(attempts):
+        try:
+            return _run_once(corner, name, body, vectors, stop, step, attempt_options, keep_hints,
+                             number)
+        except SimulationError as error:
+            failures.append(str(error))
+    raise SimulationError("; ".join(failures))
+
+
+def _run_once(corner, name, body, vectors, stop, step, options, keep_hints, number):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
+    if not keep_hints:
+        body = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
     deck = "\n".join([
         f"{name}",
         corner.include_lines(),
@@ -73,7 +91,8 @@ def run(corner, name, body, vectors, stop, step, options="", timeout_steps=None)
     deck_file.write_text(deck)
     result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=corner.rundir,
                             capture_output=True, text=True)
-    (corner.rundir / f"{name}.log").write_text(result.stdout + result.stderr)
+    suffix = "" if number == 0 else f".{number}"
+    (corner.rundir / f"{name}.log{suffix}").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():

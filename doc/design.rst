@@ -105,3 +105,92 @@ Changes from the plan's port table:
 - ``tsp_ring`` has ``start``, which forces complementary levels on the stages.
   An even loop of eight inverters has a stable latched state, and the ring must
   leave it after reset.
+
+Logic and co-simulation
+-----------------------
+
+The controller (rtl/tsp_ctrl.sv) runs on clk_ref and holds the pointer of the
+semi-digital storage. Reset presets p = 4. From the first reference edge after
+the synchronised release it asserts ``preset`` for 16 cycles, which closes the
+strong switches of every cell (cells up to L at VDD, U and above at ground) and
+forces the ring's start input, and then frees the active pair. A pointer move
+follows the plan's table, with no move during a preset or for two cycles after
+a move. If the up and down conditions hold together the pointer stays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Reset
+     - Fields
+   * - 0
+     - control
+     - 0x01
+     - restart, skip calibration, force hold, enable (stored only)
+   * - 1
+     - divider
+     - 2
+     - M − 6, drives div_sel
+   * - 2
+     - cal_target
+     - 51
+     -
+   * - 3
+     - trim
+     - 16
+     - drives trim while calibration is not built
+   * - 4
+     - status
+     - read only
+     - locked, ref_lost, hold, cal_done, cal_fail, range_edge
+   * - 5
+     - pointer
+     - 4
+     - a write of 1 to 7 presets that pointer; with bit 7 set the pointer is
+       restored with the pair left free and no preset
+   * - 6
+     - count
+     - read only
+     - 0 until the frequency counter is built
+
+The restore write serves a loop that restarts from stored cell levels. The loop
+bench uses it to start from the levels that its oscillator runs give.
+
+The parts of the logic still to come must keep these rules, which a second
+review of the plan found:
+
+- Lock-up is declared only when p = 7, cell 8 has stayed above Vu for a whole
+  count window and the count is at least 3 below the reference count, so that a
+  loop locking in band 7 is left alone.
+- Whenever the pumps stop (hold, miss or a declared loss) the weak hold switch
+  of a cell that is moving to its rail freezes, and resumes after relock.
+- Every miss enters hold, and hold is left only through 8 good reference edges
+  and a restart, whether or not a loss was declared.
+- The bleed must be at least twice the worst drift of the pair's difference,
+  with its own mismatch and leakage at 100 °C. The present 5 nA only equals the
+  plan's drift.
+
+In the loop decks the controller is co-simulated through d_cosim with Verilator.
+The wrapper (rtl/tsp_ctrl_cosim.sv) has fourteen ports of at most 8 bits rather
+than one input and one output vector, because vlnggen's shim builds its bit
+masks from a 32-bit integer and corrupts any wider vector. The build checks the
+port order that vlnggen generates. Bridges have explicit delays (1 ps in, 10 ps
+through the model, 5 ps ramps out), and every output reaches the blocks through
+a kit INVx1 inverter, with the extra inversion in the ``dac_bridge`` levels. The
+kit inverters come from the kit's CDL view, because the extracted view's
+femtosecond parasitics hold a long transient to steps of a few picoseconds.
+
+Simulation cost
+---------------
+
+The whole loop on transistors (about 1,700 devices with the co-simulated
+controller) took 73 s of CPU per simulated nanosecond at tt with a 1 ps step
+(measured once, 2 ns from power-up). A settling run of about 200 ns would take
+about four hours, so the loop bench uses the specification's two runs. Its
+settling run keeps the PFD, pumps, cells, mirror and bias on transistors with the
+co-simulated controller, and replaces the ring and dividers by a behavioural
+model fitted to oscillator runs made in the same bench at the same corner. That
+run costs about 9 s of CPU per simulated nanosecond. The second run, ten
+reference cycles of the whole design on transistors started in lock, is not
+built yet.

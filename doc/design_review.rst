@@ -97,8 +97,9 @@ Second review
    * - The even loop of the ring has a latched DC state, and nothing starts it.
      - blocks lock
      - tsp_ring has a start input that forces complementary levels.
-     - tsp_ring start input; release from the latched state at every corner
-       pending (osc bench case)
+     - tsp_ring start input, driven by preset; the oscillator bench releases the
+       ring from the latched state at every corner (run osc_latched) and fails
+       if it does not oscillate
    * - Two missing reference edges stop the pumps through miss with no rule to
        start them again.
      - blocks a row

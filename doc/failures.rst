@@ -21,6 +21,68 @@ Bias
   0.5 µA. It was dropped, so the current still moves about 1% for each 1% of
   VDD.
 
+Storage cell
+------------
+
+- Resistor values written ``1.2M`` and ``70M`` were read as milliohms, so the
+  bleed shorted the storage node (30 µA idle). Fixed by writing ``meg``.
+- Plain mirrors gave 8.3 µA down against 11.8 µA up at vc = 0.1 V (35%
+  mismatch). Fixed with a replica branch and two error amplifiers that set the
+  source's gate.
+- A five-transistor amplifier could not pull the source's gate below its own
+  tail, so the up current collapsed above vc = 0.5 V. Fixed with folded outputs
+  that reach both rails.
+- Single off switches leaked 2.2 nA net into Cs at ss. Fixed with stacked
+  switches whose middle node is parked at the far rail (about 0.1 nA at tt).
+- The set-reset latches of the comparators come out of the operating point at
+  their metastable point, which stalls the transient. Every deck now gives them
+  an initial state, and the loop decks start with the comparator clock low.
+- The NAND latch loaded the two comparator outputs unequally, giving +10 mV of
+  systematic offset on cmp_hi. Fixed with an inverter on each side.
+- The idle down switch opened before the storage switch closed, so the sink's
+  node sagged and took charge on every pulse. Fixed by reordering the gating.
+- One fin with 5 kΩ degeneration gave +49% transconductor current at ff. Two
+  fins with 12 kΩ give −24% to +29%.
+- An enable in series with the sink, tried against the hold leak at ss, cut the
+  pump current and raised mismatch to 2.8%, so it was taken out. The weak hold
+  is still 36 mV short of VDD after 5 µs at ss.
+
+Phase detector
+--------------
+
+- A reset loop of seven gate stages gave 49, 65 and 40 ps at tt, ss and ff, over
+  50 ps at ss. Fixed by a shorter loop with rst and en moved into a static hold,
+  and part of the delay taken from 17 kΩ·kres (31.6 to 47.7 ps).
+- The guard timer clipped at 0.74 ns at tt with 40 kΩ and 20 fF, and spread from
+  0.37 to 0.69 ns once trimmed with ideal parts. Fixed with 75 kΩ and an NMOS gate
+  capacitor (0.47 to 0.57 ns).
+- The window timer measured 140 ps because its 1-fin switch dominated. Fixed
+  with a 2-fin switch, 6 kΩ and 5 fF (54 ps at tt).
+- With a 2-fin pass gate in the complement paths, upb led up by 1.1 ps and
+  crossed at 0.39 VDD. Fixed with a 1-fin pass gate and P4 final inverters.
+
+Oscillator
+----------
+
+- The first tuning run never asserted start and sat at the symmetric DC point
+  for 3 ns. The benches now assert start, and the oscillator bench also releases
+  the ring from its latched state at every corner.
+- With 1-fin delay devices the ring ran at 2.76 GHz at 45 µA and flattened at the
+  top, and Kp was 1.9 GHz/V. Fixed with 2-fin delay devices, starving copies at
+  0.29 of the summed current and 3-fin proportional legs.
+- A 28-fin mirror diode put isum at 0.19 V at ss and 195 µA, below the cells'
+  floor. Fixed with a 56-fin diode.
+
+Divider
+-------
+
+- The first divide-by-M feedback counted right from reset, but an exhaustive
+  check found start states outside the count cycle (16 of 64 at M = 6). Fixed
+  with a three-term feedback under which every state joins the cycle.
+- The divide-by-2 clocked its flop straight from its input, twice an INVx1 load,
+  unlike the dummy loads on the other phases. Fixed with an INVx1-sized input
+  buffer.
+
 Proportional pump
 -----------------
 
@@ -46,6 +108,40 @@ Phase buffer and spine tap
   at p4/n3.
 - A buffer output stage of p40/n32 gave +1.9% duty, because the kit-sized first
   stage rises slowly into it. Fixed at p36/n40.
+
+Loop decks
+----------
+
+- The settling deck's operating point failed with NaN on every node. The tight
+  tolerances (reltol 1e-4, vntol 1e-7) set for the phase integrator made the
+  Newton steps fail; the defaults converge.
+- With the reference low at time zero the cells' comparators start in
+  evaluation, and a behavioural feedback edge at time zero put the PFD at a
+  metastable point. Both clocks now start away from their edges with the
+  reference high.
+- With a step limit above 5 ps the transient stopped at the first comparator
+  decision with a time step too small, in the full deck and in one cell alone.
+  The default charge tolerance (1e-14 C) is coarse beside 0.15 fF nets. A
+  charge tolerance of 1e-16 C lets the run take 10 ps steps.
+- The kit inverters' extracted parasitics rang under trapezoidal integration
+  and held the step near 2 ps. The decks now take the kit's CDL view.
+- At ff the operating point of the oscillator deck was not found from zero
+  (trouble at nbias), and node-set hints for the bias core and mirror helped
+  only some runs. The decks now allow 1,000 iterations and source steps in the
+  operating point (itl1, itl6) as well.
+- In the settling deck the pointer restore switches the cells' hold controls,
+  and with trapezoidal integration the run stopped there with a time step too
+  small at any step limit above 5 ps. Gear integration with a 10 ps limit passes.
+  The oscillator runs use Gear too, after a top-band run at tt stopped the same
+  way.
+- The first settling run at tt wrote the trim before the pointer restore. The
+  cold-start preset began at the third reference edge and closed the strong
+  switches for one cycle, which pulled the free upper cell from 0 to 0.48 V.
+  The loop slipped a cycle and was still 30 ps off after 190 ns. The restore now
+  comes first and cancels the preset before it starts.
+- The first fit of the behavioural ring failed on two oscillator points that
+  are one state seen twice (a cell at vd adds almost no current). Such points
+  are now averaged.
 
 Controller and co-simulation
 ----------------------------
