@@ -235,7 +235,7 @@ def settle(corner, p, levels, table, kp, cycles, log):
     body = settling_deck(corner, p, levels, table, kp, trim)
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=OPTIONS, fallbacks=((OPTIONS, False), (OPTIONS + " reltol=2e-3", True)))
+               options=OPTIONS, fallbacks=((OPTIONS, False, None), (OPTIONS, True, "5p")))
     level = corner.vdd / 2
     ref = measure.crossings(data["time"], data["v(ref)"], level)
     fb = measure.crossings(data["time"], data["v(fb)"], level)

@@ -21,11 +21,12 @@ DIVIDER_CODES = (0, 3)
 OPTIONS = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
 # The bias core's operating point is found or missed by small changes of the
-# Newton path, so a failed run is tried again with other settings, each once.
+# Newton path, and at ff the start of the ring stops a 4 ps step limit with a time
+# step too small, so a failed run is tried again with other settings, each once.
 FALLBACKS = (
-    (OPTIONS, False),
-    (OPTIONS + " reltol=2e-3", True),
-    ("method=trap chgtol=1e-16 itl1=1000 itl6=1000", False),
+    (OPTIONS, False, None),
+    (OPTIONS + " reltol=2e-3", True, None),
+    (OPTIONS, True, "1p"),
 )
 
 

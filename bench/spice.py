@@ -53,15 +53,16 @@ def run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
-    Where it fails, each fallback (other options, and whether node-set hints stay)
-    is tried once in turn, and the log keeps every attempt.
+    Where it fails, each fallback (other options, whether node-set hints stay, and
+    a step limit or None for the same) is tried once in turn, and the log keeps
+    every attempt.
     """
-    attempts = [(options, True)] + list(fallbacks)
+    attempts = [(options, True, step)] + list(fallbacks)
     failures = []
-    for number, (attempt_options, keep_hints) in enumerate(attempts):
+    for number, (attempt_options, keep_hints, attempt_step) in enumerate(attempts):
         try:
-            return _run_once(corner, name, body, vectors, stop, step, attempt_options, keep_hints,
-                             number)
+            return _run_once(corner, name, body, vectors, stop, attempt_step or step,
+                             attempt_options, keep_hints, number)
         except SimulationError as error:
             failures.append(str(error))
     raise SimulationError("; ".join(failures))

@@ -129,6 +129,10 @@ Loop decks
   (trouble at nbias), and node-set hints for the bias core and mirror helped
   only some runs. The decks now allow 1,000 iterations and source steps in the
   operating point (itl1, itl6) as well.
+- At ff every oscillator run stopped 0.37 ns after the ring's start was
+  released, with a time step too small at nbias, whatever the integration
+  method and tolerances. A 1 ps step limit passes, so a failed oscillator run is
+  tried again once with it.
 - In the settling deck the pointer restore switches the cells' hold controls,
   and with trapezoidal integration the run stopped there with a time step too
   small at any step limit above 5 ps. Gear integration with a 10 ps limit passes.
