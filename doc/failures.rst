@@ -143,6 +143,11 @@ Loop decks
   switches for one cycle, which pulled the free upper cell from 0 to 0.48 V.
   The loop slipped a cycle and was still 30 ps off after 190 ns. The restore now
   comes first and cancels the preset before it starts.
+- At ss the settling run (band 2, trim code 7) ended 20.3 ps off after 45
+  cycles, still falling from 22.5 ps at cycle 34. The loop is slower there
+  (Kp 6.8 GHz/V at the lock point) and the run is too short for it. This is the
+  first attempt at lock_every_corner; a longer run and the cells' short-pulse
+  charge mismatch are the next steps.
 - The first fit of the behavioural ring failed on two oscillator points that
   are one state seen twice (a cell at vd adds almost no current). Such points
   are now averaged.
