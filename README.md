@@ -46,7 +46,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 ## Tools
 
-The project needs ngspice 45 with OSDI and Verilator (d_cosim through vlnggen), xschem, Icarus Verilog, Python 3 with pytest, the ASAP7 kit in `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` fails CI.
+tools/plots.py also needs matplotlib, which CI does not install because it draws no plots. The project needs ngspice 45 with OSDI and Verilator (d_cosim through vlnggen), xschem, Icarus Verilog, Python 3 with pytest, the ASAP7 kit in `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` fails CI.
 
 ## Layout of the repository
 
