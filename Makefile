@@ -5,7 +5,7 @@ CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORNERS := tt ss ff
 
-.PHONY: all netlist corners test unit lock signoff clean block
+.PHONY: all netlist corners test unit lock locked signoff clean block
 
 all: netlist corners cosim
 
@@ -47,6 +47,12 @@ test: unit signoff
 
 lock: all
 	$(PYTHON) bench/loop.py --corner tt
+
+# The locked bench takes about 90 minutes a corner, so it runs outside CI:
+# make locked CORNER=ss
+CORNER ?= tt
+locked: all
+	$(PYTHON) bench/locked.py --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

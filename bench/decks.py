@@ -55,11 +55,15 @@ def oscillator(vprop="vprop", start="start"):
 
 
 def phase_loads():
-    """Each phase drives two phase buffers, whose first stage is a kit INVx1."""
+    """Each phase drives two phase buffers, as in the loop: one into the first spine
+    segment, lumped as its 30 fF, and one into a kit INVx1, as the divider's buffer
+    and its dummies do."""
     lines = []
     for k in range(PHASES):
-        lines.append(kit_inverter(f"load{k}a", f"ph{k}", f"ph{k}_la"))
-        lines.append(kit_inverter(f"load{k}b", f"ph{k}", f"ph{k}_lb"))
+        lines.append(f"Xload{k}a vdd vss ph{k} ph{k}_out tsp_phbuf")
+        lines.append(f"Cload{k} ph{k}_out vss {{30f*kwire*kcap}}")
+        lines.append(f"Xload{k}b vdd vss ph{k} ph{k}_dummy tsp_phbuf")
+        lines.append(kit_inverter(f"dload{k}", f"ph{k}_dummy", f"ph{k}_dload"))
     return "\n".join(lines)
 
 

@@ -22,11 +22,19 @@ PHASE_STEP = 50e-12
 KP_STEP = 0.04
 SETTLE_CYCLES = 45
 WINDOW = 10
+
+# The lock error counts only once the loop has settled: the phase error may move
+# by at most this much over the last WINDOW cycles.
+SETTLED_SPREAD = 1e-12
 STEP = "10p"
 
 # Gear damps the ringing that trapezoidal integration leaves after the cells'
 # control edges, where the transient otherwise stops with a time step too small.
 OPTIONS = "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
+
+# KLU's operating point of the settling deck at ff can end in NaN on every node,
+# where the sparse solver converges.
+SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 FB_FIRST = 2.55e-9
 LOAD_WITHOUT_PRESET = 0x80
 K_P = 0.8e9
@@ -43,7 +51,7 @@ def mean_after(data, name, start):
 
 def fit_point(corner, name, levels, vprop_offset=0.0):
     freq, data = osc.ring_frequency(corner, name, levels, vprop_offset, extra=["v(vbn)", "v(vbp)"])
-    return freq, mean_after(data, "v(vbn)", 1.2e-9)
+    return freq, mean_after(data, "v(vbn)", osc.SETTLED)
 
 
 def solve_level(measure_at, low, high, f_low, f_high, log, steps=3):
@@ -235,22 +243,31 @@ def settle(corner, p, levels, table, kp, cycles, log):
     body = settling_deck(corner, p, levels, table, kp, trim)
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=OPTIONS, fallbacks=((OPTIONS, False, None), (OPTIONS, True, "5p")))
+               options=OPTIONS, fallbacks=((SPARSE, True, None), (OPTIONS, False, None),
+                                           (OPTIONS, True, "5p")))
     level = corner.vdd / 2
     ref = measure.crossings(data["time"], data["v(ref)"], level)
     fb = measure.crossings(data["time"], data["v(fb)"], level)
     errors = measure.phase_errors(ref[1:], fb, TREF)
     for index in range(0, len(errors), 8):
         log(f"cycle {index + 2}: phase error {errors[index] * 1e12:+.2f} ps")
+    log(f"cycle {len(errors) + 1}: phase error {errors[-1] * 1e12:+.2f} ps")
+    spread = measure.settling_spread(ref, fb, TREF, WINDOW)
+    if spread > SETTLED_SPREAD:
+        raise measure.MeasureError(
+            f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
+            f"over the last {WINDOW}, so its lock error ({measure.lock_error(ref, fb, TREF, WINDOW) * 1e12:.2f} ps) "
+            "is no settled figure")
     return measure.lock_error(ref, fb, TREF, WINDOW)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
+    parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     args = parser.parse_args(argv)
-    corner = Corner(args.corner)
+    corner = Corner(args.corner, args.rundir)
     log = lambda text: print(f"# {text}", flush=True)
     try:
         p, levels, table, kp = lock_state(corner, log)

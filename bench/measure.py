@@ -73,6 +73,20 @@ def lock_error(reference, feedback, period, cycles=10):
     return max(abs(error) for error in phase_errors(last, usable, period))
 
 
+def settling_spread(reference, feedback, period, cycles=10):
+    """Largest minus smallest phase error over the last reference cycles.
+
+    A loop that has settled holds this near zero; one still moving toward its
+    offset does not, and its lock error is then no settled figure.
+    """
+    if len(reference) < cycles:
+        raise MeasureError(f"need {cycles} reference edges, found {len(reference)}")
+    last = reference[-cycles:]
+    usable = [t for t in feedback if t <= last[-1] + period / 2]
+    errors = phase_errors(last, usable, period)
+    return max(errors) - min(errors)
+
+
 def band_limits(points, vd, vu, vdd):
     """Bottom and top frequency of each band from F measured at band corners.
 
@@ -129,3 +143,159 @@ def divider_margin(results, ring_max):
     if highest is None:
         raise MeasureError("the dividers failed at the lowest tested frequency")
     return 100.0 * (highest / ring_max - 1.0)
+
+
+def _ascending(edges, what):
+    for value in edges:
+        if not math.isfinite(value):
+            raise MeasureError(f"{what} holds a time that is not finite")
+    for earlier, later in zip(edges, edges[1:]):
+        if later <= earlier:
+            raise MeasureError(f"{what} times are not ascending")
+
+
+def cycle_counts(feedback, vco, guard):
+    """VCO edges in each interval from one feedback edge up to the next.
+
+    A VCO edge within guard of a feedback edge could fall on either side of it,
+    so the count is refused rather than guessed.
+    """
+    _ascending(feedback, "feedback")
+    _ascending(vco, "VCO")
+    if len(feedback) < 2:
+        raise MeasureError("need two feedback edges for a count")
+    if not vco or vco[0] > feedback[0] or vco[-1] < feedback[-1]:
+        raise MeasureError("VCO edges do not span the feedback edges")
+    for fb_time in feedback:
+        nearest = min(vco, key=lambda t: abs(t - fb_time))
+        if abs(nearest - fb_time) < guard:
+            raise MeasureError(f"a VCO edge lies within {guard:.3g} s of the feedback edge at "
+                               f"{fb_time:.6g} s")
+    return [sum(1 for t in vco if start <= t < end) for start, end in zip(feedback, feedback[1:])]
+
+
+def count_error(counts, modulus):
+    """Largest difference of a cycle's count from the modulus."""
+    if not counts:
+        raise MeasureError("no counts")
+    return max(abs(count - modulus) for count in counts)
+
+
+def cycle_means(times, values, edges):
+    """Time average of a waveform over each interval between consecutive edges."""
+    _check_series(times, values)
+    _ascending(edges, "edge")
+    if len(edges) < 2:
+        raise MeasureError("need two edges for a mean")
+    if edges[0] < times[0] or edges[-1] > times[-1]:
+        raise MeasureError("edges lie outside the waveform")
+
+    def value_at(t, index):
+        t0, t1 = times[index - 1], times[index]
+        if t1 == t0:
+            return values[index]
+        return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
+
+    means = []
+    index = 1
+    for start, end in zip(edges, edges[1:]):
+        while times[index] < start:
+            index += 1
+        area = 0.0
+        t_prev, v_prev = start, value_at(start, index)
+        while index < len(times) and times[index] < end:
+            area += 0.5 * (v_prev + values[index]) * (times[index] - t_prev)
+            t_prev, v_prev = times[index], values[index]
+            index += 1
+        index = min(index, len(times) - 1)
+        v_end = value_at(end, index)
+        area += 0.5 * (v_prev + v_end) * (end - t_prev)
+        means.append(area / (end - start))
+    return means
+
+
+def cycle_periods(vco, edges):
+    """Mean VCO period over the VCO edges inside each interval between consecutive edges."""
+    _ascending(vco, "VCO")
+    _ascending(edges, "edge")
+    if len(edges) < 2:
+        raise MeasureError("need two edges for a period")
+    periods = []
+    for start, end in zip(edges, edges[1:]):
+        inside = [t for t in vco if start <= t < end]
+        if len(inside) < 2:
+            raise MeasureError(f"fewer than two VCO edges from {start:.6g} s")
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+    return periods
+
+
+def correction_ok(levels, periods, quiet, steps, margin=3.0):
+    """Whether every phase step drew a correction of the right sign in its own cycle.
+
+    levels (vprop - vcm) and periods (VCO) are cycle means. steps maps the index
+    of the first cycle after a step to +1 where the reference moved later and -1
+    where it moved earlier. A late reference must lower vprop and lengthen the
+    period against the cycle before, each by more than margin times the largest
+    change between consecutive cycles of the quiet ones (indices, before any step).
+    """
+    if len(levels) != len(periods):
+        raise MeasureError("levels and periods differ in length")
+    if len(quiet) < 2 or not steps:
+        raise MeasureError("need two quiet cycles and a step")
+    for index in quiet:
+        if not 0 <= index < len(levels):
+            raise MeasureError(f"quiet cycle {index} is outside the run")
+    for index in steps:
+        if not 1 <= index < len(levels):
+            raise MeasureError(f"step cycle {index} has no cycle before it in the run")
+    for series in (levels, periods):
+        for value in series:
+            if not math.isfinite(value):
+                raise MeasureError("a cycle mean is not finite")
+    quiet = sorted(quiet)
+    floor_level = max(abs(levels[b] - levels[a]) for a, b in zip(quiet, quiet[1:]))
+    floor_period = max(abs(periods[b] - periods[a]) for a, b in zip(quiet, quiet[1:]))
+    for index, sign in steps.items():
+        if sign not in (1, -1):
+            raise MeasureError(f"step sign {sign} is neither +1 nor -1")
+        level_change = (levels[index] - levels[index - 1]) * -sign
+        period_change = (periods[index] - periods[index - 1]) * sign
+        if level_change <= margin * floor_level or period_change <= margin * floor_period:
+            return False
+    return True
+
+
+def reference_spur(vco, modulus):
+    """Reference spur in dBc from VCO edge times over whole reference cycles.
+
+    The edges are fitted by a line plus a pattern that repeats every reference
+    cycle (modulus edges). The line is found from the change from cycle to cycle
+    alone, because a fit of a line by itself would take up part of any deviation
+    over a few cycles. The pattern's component at the reference frequency is a
+    phase deviation of peak theta, and its sidebands lie 20 log10(theta / 2)
+    below the carrier.
+    """
+    _ascending(vco, "VCO")
+    count = len(vco)
+    if modulus < 2 or count < 2 * modulus or count % modulus:
+        raise MeasureError(f"{count} edges are not whole reference cycles of {modulus}")
+    cycles = count // modulus
+    mean_cycle = (cycles - 1) / 2
+    slots = [vco[slot::modulus] for slot in range(modulus)]
+    slot_means = [sum(times) / cycles for times in slots]
+    slope = (sum((c - mean_cycle) * (t - mean) for times, mean in zip(slots, slot_means)
+                 for c, t in enumerate(times))
+             / (modulus * modulus * sum((c - mean_cycle) ** 2 for c in range(cycles))))
+    if slope <= 0:
+        raise MeasureError("VCO period is not positive")
+    real = imaginary = 0.0
+    for slot, mean in enumerate(slot_means):
+        deviation = mean - slope * (slot + modulus * mean_cycle)
+        angle = 2 * math.pi * slot / modulus
+        real += deviation * math.cos(angle)
+        imaginary -= deviation * math.sin(angle)
+    peak = 2 * math.hypot(real, imaginary) / modulus
+    if peak < 1e-18:
+        raise MeasureError("periodic deviation is below the resolution of the edge times")
+    theta = 2 * math.pi * peak / slope
+    return 20 * math.log10(theta / 2)

@@ -11,23 +11,39 @@ from spice import Corner, SimulationError, run
 VU_SHARE = 0.75
 VD_SHARE = 0.25
 PROP_SWING = 0.16
-DIVIDER_STEPS = (1.0, 1.1, 1.2, 1.3, 1.45, 1.6, 1.8, 2.0)
+DIVIDER_STEPS = (1.1, 1.5, 2.0)
 DIVIDER_CODES = (0, 3)
 
 # The default charge tolerance is coarse beside 0.15 fF wire loads, and
 # trapezoidal ringing after fast edges stops some runs with a time step too
-# small; a fine charge tolerance and Gear integration avoid both. The operating
-# point at ff needs more source steps than the default.
-OPTIONS = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
+# small; a fine charge tolerance and Gear integration avoid both. KLU and the
+# default iteration limit find the operating point of ring, mirror, eight cells
+# and bias in about 8 s where the sparse solver with 1000 iterations took 40 s;
+# the operating point at ff needs more source steps than the default. With the
+# phase buffers as the ring's load, the default truncation tolerance lets the step
+# grow until the run stops with a time step too small 0.39 ns into the run at a
+# 4 ps limit (0.79 ns at 2 ps); trtol=1 passes.
+OPTIONS = "method=gear klu chgtol=1e-16 itl6=1000 trtol=1"
 
-# The bias core's operating point is found or missed by small changes of the
-# Newton path, and at ff the start of the ring stops a 4 ps step limit with a time
-# step too small, so a failed run is tried again with other settings, each once.
+# KLU's operating point at ff can end in NaN on every node where the sparse
+# solver with 1,000 iterations converges, so the sparse solver is the fallback.
+SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000 trtol=1"
+
+# At ff the start of the ring stops some runs at a 4 ps step limit with a time
+# step too small, deterministically at the same instant, where a 2 ps limit
+# passes. A failed run is tried again with other settings, each once.
 FALLBACKS = (
-    (OPTIONS, False, None),
-    (OPTIONS + " reltol=2e-3", True, None),
-    (OPTIONS, True, "1p"),
+    (OPTIONS, True, "2p"),
+    (SPARSE, True, "2p"),
+    (SPARSE, False, "1p"),
 )
+
+
+# The ring settles to its frequency within 0.8 ns of the start's release at every
+# corner: in runs of 3 ns, edges from 0.8 to 1.8 ns gave the frequency of edges from
+# 1.2 to 3.0 ns within 0.1%. Edges are counted from there.
+SETTLED = 0.8e-9
+STOP = 1.8e-9
 
 
 def oscillator_deck(corner, levels, vprop_offset=0.0, ring_ics=""):
@@ -65,11 +81,12 @@ def band_levels(p, v_low, v_up, vdd):
     return levels
 
 
-def ring_frequency(corner, name, levels, vprop_offset=0.0, stop=3e-9, extra=(), ring_ics=""):
+def ring_frequency(corner, name, levels, vprop_offset=0.0, extra=(), ring_ics=""):
     body = oscillator_deck(corner, levels, vprop_offset, ring_ics)
-    data = run(corner, name, body, ["v(ph0)"] + list(extra), stop, "4p", options=OPTIONS,
+    data = run(corner, name, body, ["v(ph0)"] + list(extra), STOP, "4p", options=OPTIONS,
                fallbacks=FALLBACKS)
-    edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2) if t > 1.2e-9]
+    edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
+             if t > SETTLED]
     freq = measure.frequency(edges, len(edges) - 1)
     return freq, data
 
@@ -135,8 +152,9 @@ def divider_results(corner, ring_max, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
+    parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
     args = parser.parse_args(argv)
-    corner = Corner(args.corner)
+    corner = Corner(args.corner, args.rundir)
     log = lambda text: print(f"# {text}", flush=True)
     try:
         points, vd, vu = band_points(corner, log)

@@ -17,7 +17,7 @@ class SimulationError(Exception):
 class Corner:
     """The corner a bench runs at, from signoff's environment or a design corner name."""
 
-    def __init__(self, name=None):
+    def __init__(self, name=None, rundir=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
@@ -36,7 +36,7 @@ class Corner:
             netlists = sorted((ROOT / "build" / "netlist").glob("tsp_*.spice"))
             self.includes = [str(ROOT / "build" / "corners" / f"{key}.inc")]
             self.includes += [str(path) for path in netlists]
-            self.rundir = ROOT / "build" / "work" / "bench" / key
+            self.rundir = Path(rundir) if rundir else ROOT / "build" / "work" / "bench" / key
             self.signoff = False
         self.kit_cells = str(ROOT / "build" / "netlist" / "kit_cells.spice")
         self.rundir.mkdir(parents=True, exist_ok=True)

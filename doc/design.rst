@@ -191,6 +191,19 @@ about four hours, so the loop bench uses the specification's two runs. Its
 settling run keeps the PFD, pumps, cells, mirror and bias on transistors with the
 co-simulated controller, and replaces the ring and dividers by a behavioural
 model fitted to oscillator runs made in the same bench at the same corner. That
-run costs about 9 s of CPU per simulated nanosecond. The second run, ten
-reference cycles of the whole design on transistors started in lock, is not
-built yet.
+run costs about 9 s of CPU per simulated nanosecond, and a 20 ps step limit gave
+the same phase errors as 10 ps to 0.05 ps and was barely faster.
+
+The settling run lasts 45 reference cycles, and its lock figure counts only if
+the phase error moved by at most 1 ps over the last ten. The loop's slow pole
+(about 40 cycles at tt) means that a loop with a static charge error in its
+cells needs well over 100 cycles to show its settled offset.
+
+The second run, ten reference cycles of the whole design on transistors started
+in lock (bench/locked.py), needs a 1.5 ps step limit (1 ps at ff) and costs 70 to
+90 s of CPU per simulated nanosecond, about 90 minutes a corner with its own
+oscillator runs. It runs outside CI as ``make locked CORNER=tt``.
+
+The oscillator runs load each phase with two phase buffers, as the loop does.
+Two kit inverters instead, as in the first oscillator bench, let the ring run
+about 9% fast against the whole loop at the same cell levels.

@@ -133,6 +133,15 @@ Loop decks
   released, with a time step too small at nbias, whatever the integration
   method and tolerances. A 1 ps step limit passes, so a failed oscillator run is
   tried again once with it.
+- The first sign-off in CI ran the oscillator bench at ff into its 60-minute
+  limit. Each oscillator run spent about 40 s in its operating point (the sparse
+  solver tried 1,000 Newton iterations before gmin stepping), and each ff run
+  that stopped at the ring's start was tried three more times before the 1 ps
+  step. The oscillator runs now use KLU with the default iteration limit, which
+  finds the same operating point to eight digits in about 8 s. They count edges
+  from 0.8 to 1.8 ns instead of 1.2 to 3 ns, a stopped run is tried first with a
+  2 ps step limit, and the dividers are checked at 1.1, 1.5 and 2 times the
+  ring's top instead of eight steps.
 - In the settling deck the pointer restore switches the cells' hold controls,
   and with trapezoidal integration the run stopped there with a time step too
   small at any step limit above 5 ps. Gear integration with a 10 ps limit passes.
@@ -148,9 +157,60 @@ Loop decks
   (Kp 6.8 GHz/V at the lock point) and the run is too short for it. This is the
   first attempt at lock_every_corner; a longer run and the cells' short-pulse
   charge mismatch are the next steps.
+- lock_typical, first attempt. The 45-cycle settling run at tt read 3.86 ps in
+  the first sign-off and 2.73 ps after the oscillator runs were shortened, inside
+  the 5 ps limit, but the phase error was still falling by 0.4 ps a cycle. A
+  104-cycle run of the same deck outside signoff went on to −11.6 ps and was
+  still moving by 0.07 ps a cycle, so the loop does not meet the limit. Two
+  causes were found in the tuning cell, with the feedback fixed against the
+  reference (PFD, both pumps, all eight cells, mirror and bias, logic
+  co-simulated):
+
+  * Before the pointer restore at the third reference edge the tuning cell is
+    held, and its source gate pg sits at VDD. Once the cell is active, pg takes
+    about 50 ns to come down to 0.38 V, as the replica loop with its 1.5 µA
+    tails slews slowly. Until then the source is weak, the replica node and
+    the idle node sit at 0 V, and the cell loses about 0.3 mV a cycle
+    (150 nA). That drove the error from +9 ps at cycle 8 to +19 ps at
+    cycle 18.
+  * Once settled, with the feedback 1.4 ps early, the cell still gains
+    0.035 mV a cycle (70 aC). The bleed gives 20 aC of it. The rest comes from
+    the pulses, and the up switch's gate pulse is 1.6 ps longer than the down
+    switch's (27.0 against 25.4 ps at tt). Cancelling it takes the feedback
+    about 8 ps early. The closed loop went further still (−11.6 ps), which is
+    not explained yet.
+
+  Tying the idle node to the replica node, which the replica loop holds at vc,
+  changed neither drift by more than about 10%, so charge sharing on the idle
+  node is not the main cause. The loop bench now refuses a lock figure from a run whose
+  phase error moves by more than 1 ps over its last ten cycles. Still to do: an
+  integral hold after a pointer write until the replica loop has settled, as
+  after a restart, and a cell whose pulse charge balances to within about 1 ps
+  of pump current.
+- At ff the settling deck's operating point ended in NaN on every node under
+  KLU, after a change of the fitted ring moved it slightly; the sparse solver
+  with 1,000 iterations converges. It is now the first fallback of the settling
+  run, and the second of the oscillator runs.
 - The first fit of the behavioural ring failed on two oscillator points that
   are one state seen twice (a cell at vd adds almost no current). Such points
   are now averaged.
+
+Locked run
+----------
+
+- The whole loop on transistors stopped at the ring's start with a time step
+  too small at a 4 ps step limit. The phase buffers' 40-fin outputs drove only
+  their wire loads, and a deck without buffers and dividers passed. Each output
+  now drives the first spine tap, whose output and lane carry 10 fF each.
+- It still stopped at fixed instants, at the restart's release with 4 ps and at
+  0.56 ns with 2 ps, with every solver option tried. It runs at 1.5 ps, and at 1
+  ps where 1.5 ps stops (ff).
+- At the cell levels that the oscillator runs gave for 4.0 GHz, the ring ran at
+  3.66 GHz inside the whole loop at tt (3.63 at ss, 3.69 at ff), so the run
+  could not start in lock. The oscillator deck loaded each phase with two kit
+  inverters, where the loop has two phase buffers (3.998 against 3.650 GHz for
+  the same levels). The oscillator runs now carry the buffers, and need
+  trtol=1 to pass the ring's start at a 4 ps step limit.
 
 Controller and co-simulation
 ----------------------------

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure import (MeasureError, band_limits, band_overlap, crossings, divider_margin,
-                     frequency, lock_error, phase_errors)
+                     frequency, lock_error, phase_errors, settling_spread)
 
 PERIOD = 4e-9
 
@@ -85,6 +85,29 @@ def test_lock_error_from_waveforms_matches_the_offset():
     fb_t, fb_v = square(PERIOD, 1e-9 + 12e-12, 60e-9)
     error = lock_error(crossings(ref_t, ref_v, 0.35), crossings(fb_t, fb_v, 0.35), PERIOD)
     assert error == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_spread_of_a_drifting_loop_is_its_drift_over_the_window():
+    ref = [k * PERIOD for k in range(1, 41)]
+    fb = [t - 0.5e-12 * k for k, t in enumerate(ref)]
+    assert settling_spread(ref, fb, PERIOD) == pytest.approx(4.5e-12, abs=1e-18)
+    assert lock_error(ref, fb, PERIOD) == pytest.approx(19.5e-12, abs=1e-18)
+
+
+def test_spread_ignores_a_steady_offset_in_either_sign():
+    ref = [k * PERIOD for k in range(1, 21)]
+    for offset in (7e-12, -7e-12):
+        fb = [t + offset + (0.1e-12 if k % 2 else -0.1e-12) for k, t in enumerate(ref)]
+        assert settling_spread(ref, fb, PERIOD) == pytest.approx(0.2e-12, abs=1e-18)
+        assert lock_error(ref, fb, PERIOD) == pytest.approx(7.1e-12, abs=1e-18)
+
+
+def test_spread_needs_ten_edges_and_feedback():
+    ref = [k * PERIOD for k in range(1, 12)]
+    with pytest.raises(MeasureError):
+        settling_spread(ref[:9], ref[:9], PERIOD)
+    with pytest.raises(MeasureError):
+        settling_spread(ref, [], PERIOD)
 
 
 def test_slipped_or_missing_feedback_fails():

@@ -1,0 +1,183 @@
+import math
+
+import pytest
+
+from measure import (MeasureError, correction_ok, count_error, cycle_counts, cycle_means,
+                     cycle_periods, reference_spur)
+
+T_VCO = 250e-12
+N = 16
+
+
+def vco_edges(cycles, start=0.0, deviation=None):
+    """Edges of a 4 GHz VCO over whole reference cycles, with an optional deviation(k) in s."""
+    return [start + k * T_VCO + (deviation(k) if deviation else 0.0) for k in range(cycles * N)]
+
+
+# COUNT
+
+def test_sixteen_edges_a_cycle_with_the_feedback_between_edges():
+    vco = vco_edges(12)
+    feedback = [k * N * T_VCO + 110e-12 for k in range(11)]
+    counts = cycle_counts(feedback, vco, guard=20e-12)
+    assert counts == [16] * 10
+    assert count_error(counts, 16) == 0
+    assert count_error(counts, 8) == 8
+
+
+def test_a_swallowed_edge_counts_in_both_orders():
+    vco = vco_edges(12)
+    feedback = [k * N * T_VCO + 110e-12 for k in range(11)]
+    feedback[4] += T_VCO
+    counts = cycle_counts(feedback, vco, guard=20e-12)
+    assert counts[3] == 17 and counts[4] == 15
+    assert count_error(counts, 16) == 1
+    assert count_error(list(reversed(counts)), 16) == 1
+    assert count_error([16, 18, 15], 16) == 2
+    assert count_error([15, 18, 16], 16) == 2
+
+
+def test_counts_of_a_divide_by_eight_are_half():
+    vco = vco_edges(12)
+    feedback = [k * 8 * T_VCO + 110e-12 for k in range(21)]
+    assert count_error(cycle_counts(feedback, vco, guard=20e-12), 16) == 8
+
+
+def test_a_feedback_edge_on_a_vco_edge_is_refused():
+    vco = vco_edges(12)
+    feedback = [k * N * T_VCO + 5e-12 for k in range(11)]
+    with pytest.raises(MeasureError):
+        cycle_counts(feedback, vco, guard=20e-12)
+
+
+def test_short_swapped_or_uncovered_edges_fail():
+    vco = vco_edges(12)
+    feedback = [k * N * T_VCO + 110e-12 for k in range(11)]
+    with pytest.raises(MeasureError):
+        cycle_counts(feedback[:1], vco, guard=20e-12)
+    swapped = list(feedback)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(MeasureError):
+        cycle_counts(swapped, vco, guard=20e-12)
+    with pytest.raises(MeasureError):
+        cycle_counts(feedback, vco[:100], guard=20e-12)
+    with pytest.raises(MeasureError):
+        cycle_counts(feedback, vco[:50] + [math.nan] + vco[51:], guard=20e-12)
+    with pytest.raises(MeasureError):
+        count_error([], 16)
+
+
+# CYCLE MEANS AND PERIODS
+
+def test_cycle_mean_of_a_pulse_and_a_ramp():
+    times = [0.0, 1e-9, 1e-9, 1.5e-9, 1.5e-9, 4e-9, 8e-9]
+    values = [0.0, 0.0, 0.1, 0.1, 0.0, 0.0, 0.4]
+    means = cycle_means(times, values, [0.0, 4e-9, 8e-9])
+    assert means == pytest.approx([0.1 * 0.5 / 4, 0.2], abs=1e-12)
+
+
+def test_cycle_mean_of_edges_off_the_samples():
+    times = [k * 1e-9 for k in range(11)]
+    values = [t * 1e8 for t in times]
+    means = cycle_means(times, values, [0.5e-9, 2.5e-9, 9.0e-9])
+    assert means == pytest.approx([0.15, 0.575], rel=1e-9)
+
+
+def test_cycle_means_outside_or_garbled_fail():
+    times, values = [0.0, 1e-9, 2e-9], [0.0, 0.1, 0.2]
+    with pytest.raises(MeasureError):
+        cycle_means(times, values, [0.5e-9, 3e-9])
+    with pytest.raises(MeasureError):
+        cycle_means(times, values[:2], [0.5e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        cycle_means(times, values, [1.5e-9, 0.5e-9])
+
+
+def test_periods_in_each_cycle():
+    vco = [k * 250e-12 for k in range(16)] + [4e-9 + k * 260e-12 for k in range(16)]
+    periods = cycle_periods(vco, [0.0, 4e-9, 8.2e-9])
+    assert periods == pytest.approx([250e-12, 260e-12], rel=1e-9)
+    with pytest.raises(MeasureError):
+        cycle_periods(vco, [0.0, 4e-9, 8.2e-9, 9e-9])
+
+
+# SIGN OF THE CORRECTION
+
+def response(level_steps, period_steps):
+    """Cycle means that hold still over four quiet cycles and then move by the given steps."""
+    levels = [1e-5 * (k % 2) for k in range(4)]
+    periods = [250e-12 + 1e-15 * (k % 2) for k in range(4)]
+    for level_step, period_step in zip(level_steps, period_steps):
+        levels.append(levels[-1] + level_step)
+        periods.append(periods[-1] + period_step)
+    return levels, periods
+
+
+def test_late_then_early_reference_with_the_right_response():
+    levels, periods = response([-5e-4, 1e-4, 1e-4, 6e-4], [5e-14, -1e-14, -1e-14, -6e-14])
+    assert correction_ok(levels, periods, quiet=range(4), steps={4: 1, 7: -1})
+
+
+def test_a_wrong_sign_on_either_step_or_either_signal_fails():
+    good = ([-5e-4, 1e-4, 1e-4, 6e-4], [5e-14, -1e-14, -1e-14, -6e-14])
+    for signal in (0, 1):
+        for place in (0, 3):
+            bad = [list(good[0]), list(good[1])]
+            bad[signal][place] = -bad[signal][place]
+            levels, periods = response(*bad)
+            assert not correction_ok(levels, periods, quiet=range(4), steps={4: 1, 7: -1})
+    levels, periods = response(*good)
+    assert not correction_ok(levels, periods, quiet=range(4), steps={4: -1, 7: 1})
+
+
+def test_a_response_inside_the_quiet_drift_fails():
+    levels, periods = response([-2e-5, 0, 0, 2e-5], [5e-14, 0, 0, -5e-14])
+    assert not correction_ok(levels, periods, quiet=range(4), steps={4: 1, 7: -1})
+    levels, periods = response([-5e-4, 0, 0, 5e-4], [2e-15, 0, 0, -2e-15])
+    assert not correction_ok(levels, periods, quiet=range(4), steps={4: 1, 7: -1})
+
+
+def test_sign_needs_whole_inputs():
+    levels, periods = response([-5e-4], [5e-14])
+    with pytest.raises(MeasureError):
+        correction_ok(levels, periods[:-1], quiet=range(4), steps={4: 1})
+    with pytest.raises(MeasureError):
+        correction_ok(levels, periods, quiet=range(4), steps={5: 1})
+    with pytest.raises(MeasureError):
+        correction_ok(levels, periods, quiet=[0], steps={4: 1})
+    with pytest.raises(MeasureError):
+        correction_ok(levels, periods, quiet=range(4), steps={4: 2})
+    levels[2] = math.nan
+    with pytest.raises(MeasureError):
+        correction_ok(levels, periods, quiet=range(4), steps={4: 1})
+
+
+# REFERENCE SPUR
+
+def test_two_picoseconds_at_4ghz_is_minus_32_dbc():
+    sine = lambda k: 2e-12 * math.sin(2 * math.pi * k / N + 0.3)
+    spur = reference_spur(vco_edges(4, 1e-9, sine), N)
+    assert spur == pytest.approx(20 * math.log10(math.pi * 4e9 * 2e-12), abs=1e-6)
+    assert spur == pytest.approx(-32.0, abs=0.05)
+
+
+def test_spur_ignores_a_frequency_offset_and_other_harmonics():
+    offset = lambda k: 1e-14 * k + 1e-12 * math.cos(2 * math.pi * k / N)
+    harmonic = lambda k: offset(k) + 3e-12 * math.sin(4 * math.pi * k / N)
+    single = reference_spur(vco_edges(4, deviation=offset), N)
+    assert reference_spur(vco_edges(4, deviation=harmonic), N) == pytest.approx(single, abs=1e-3)
+    doubled = lambda k: 2e-12 * math.cos(2 * math.pi * k / N)
+    assert reference_spur(vco_edges(4, deviation=doubled), N) == pytest.approx(single + 6.0206, abs=1e-3)
+
+
+def test_spur_of_a_perfect_clock_or_part_cycles_fails():
+    with pytest.raises(MeasureError):
+        reference_spur([k * 0.25 for k in range(64)], N)
+    with pytest.raises(MeasureError):
+        reference_spur(vco_edges(4)[:-1], N)
+    with pytest.raises(MeasureError):
+        reference_spur(vco_edges(1), N)
+    edges = vco_edges(4)
+    edges[10], edges[11] = edges[11], edges[10]
+    with pytest.raises(MeasureError):
+        reference_spur(edges, N)
