@@ -55,15 +55,16 @@ def oscillator(vprop="vprop", start="start"):
 
 
 def phase_loads():
-    """Each phase drives two phase buffers, as in the loop: one into the first spine
-    segment, lumped as its 30 fF, and one into a kit INVx1, as the divider's buffer
-    and its dummies do."""
+    """Each phase drives two kit INVx1 inverters.
+
+    The loop's phase buffers load the ring more (it runs about 9% slower inside the
+    whole loop at the same cell levels), but with the buffers' 40-fin outputs the
+    oscillator runs need a step limit near 1.5 ps, which CI's time can't carry.
+    """
     lines = []
     for k in range(PHASES):
-        lines.append(f"Xload{k}a vdd vss ph{k} ph{k}_out tsp_phbuf")
-        lines.append(f"Cload{k} ph{k}_out vss {{30f*kwire*kcap}}")
-        lines.append(f"Xload{k}b vdd vss ph{k} ph{k}_dummy tsp_phbuf")
-        lines.append(kit_inverter(f"dload{k}", f"ph{k}_dummy", f"ph{k}_dload"))
+        lines.append(kit_inverter(f"load{k}a", f"ph{k}", f"ph{k}_la"))
+        lines.append(kit_inverter(f"load{k}b", f"ph{k}", f"ph{k}_lb"))
     return "\n".join(lines)
 
 

@@ -19,15 +19,12 @@ DIVIDER_CODES = (0, 3)
 # small; a fine charge tolerance and Gear integration avoid both. KLU and the
 # default iteration limit find the operating point of ring, mirror, eight cells
 # and bias in about 8 s where the sparse solver with 1000 iterations took 40 s;
-# the operating point at ff needs more source steps than the default. With the
-# phase buffers as the ring's load, the default truncation tolerance lets the step
-# grow until the run stops with a time step too small 0.39 ns into the run at a
-# 4 ps limit (0.79 ns at 2 ps); trtol=1 passes.
-OPTIONS = "method=gear klu chgtol=1e-16 itl6=1000 trtol=1"
+# the operating point at ff needs more source steps than the default.
+OPTIONS = "method=gear klu chgtol=1e-16 itl6=1000"
 
 # KLU's operating point at ff can end in NaN on every node where the sparse
 # solver with 1,000 iterations converges, so the sparse solver is the fallback.
-SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000 trtol=1"
+SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
 # At ff the start of the ring stops some runs at a 4 ps step limit with a time
 # step too small, deterministically at the same instant, where a 2 ps limit

@@ -112,7 +112,7 @@ Storage cell (tsp_cell)
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tb_cell_pump, tb_cell_gm, tb_cell_hold, tb_cell_cmp)
+   * - Figure (tb_cell_pump, tb_cell_gm, tb_cell_hold, tb_cell_cmp, tb_cell_balance)
      - tt
      - ss
      - ff
@@ -128,6 +128,11 @@ Storage cell (tsp_cell)
      - 5.0
      - 4.4
      - 6.2
+   * - charge gained by the tuning cell a reference cycle at zero phase error
+       (PFD, pumps and all eight cells in lock, vc = 0.53 V), aC
+     - 77
+     - no operating point
+     - 83
    * - iout at vc = VDD, isum at 0.4 V, µA
      - 19.8
      - 15.1
@@ -150,7 +155,9 @@ Storage cell (tsp_cell)
      - 55 / 39
 
 The weak hold misses its 5 µs at ss, and pulses near 50 ps lose up to 20% of
-their charge. The comparator offset is an estimate (about 15 mV σ), not a
+their charge. In lock the tuning cell gains about 77 aC a cycle at tt, of which
+the bleed gives 20 aC, so the loop settles with the feedback 7 to 8 ps early.
+The operating point of tb_cell_balance is not found at ss with either solver. The comparator offset is an estimate (about 15 mV σ), not a
 seeded run.
 
 Oscillator (tsp_mirror, tsp_ring)

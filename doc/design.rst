@@ -204,6 +204,8 @@ in lock (bench/locked.py), needs a 1.5 ps step limit (1 ps at ff) and costs 70 t
 90 s of CPU per simulated nanosecond, about 90 minutes a corner with its own
 oscillator runs. It runs outside CI as ``make locked CORNER=tt``.
 
-The oscillator runs load each phase with two phase buffers, as the loop does.
-Two kit inverters instead, as in the first oscillator bench, let the ring run
-about 9% fast against the whole loop at the same cell levels.
+The oscillator runs load each phase with two kit inverters. The loop's two phase
+buffers a phase load the ring more, so at the same cell levels the ring inside
+the whole loop runs about 9% slower (3.650 against 3.998 GHz at one point at tt).
+With the buffers the oscillator runs need trtol=1 and take about 2.5 times as
+long, more than CI's time allows.

@@ -177,7 +177,8 @@ Loop decks
     0.035 mV a cycle (70 aC). The bleed gives 20 aC of it. The rest comes from
     the pulses, and the up switch's gate pulse is 1.6 ps longer than the down
     switch's (27.0 against 25.4 ps at tt). Cancelling it takes the feedback
-    about 8 ps early. The closed loop went further still (−11.6 ps), which is
+    7 to 8 ps early (tb_cell_balance, with the controls held, gives 77 aC at
+    zero phase error). The closed loop went further still (−11.6 ps), which is
     not explained yet.
 
   Tying the idle node to the replica node, which the replica loop holds at vc,
@@ -209,8 +210,23 @@ Locked run
   3.66 GHz inside the whole loop at tt (3.63 at ss, 3.69 at ff), so the run
   could not start in lock. The oscillator deck loaded each phase with two kit
   inverters, where the loop has two phase buffers (3.998 against 3.650 GHz for
-  the same levels). The oscillator runs now carry the buffers, and need
-  trtol=1 to pass the ring's start at a 4 ps step limit.
+  the same levels). With the buffers in the oscillator runs, each run
+  needed trtol=1 to pass the ring's start at a 4 ps step limit and took about
+  2.5 times as long, and the sign-off's oscillator bench at ff ran past its
+  60 minutes. The oscillator runs therefore keep the kit inverters, and their
+  frequencies stand about 9% above the loaded ring's. No oscillator row's
+  verdict depends on it (range_low only improves, and 9% off the top bands
+  still clears 4.5 GHz), but the locked run can't start in lock until the
+  oscillator runs carry the buffers at an affordable cost.
+
+- The first ``make locked`` at tt, with the oscillator runs carrying the phase
+  buffers, stopped in the alignment run's operating point (transient operating
+  point failed with a time step too small) at every step it tried. Its lock
+  point was poor as well. With the buffers, 4.0 GHz falls at the very bottom of
+  band 3 (3.980 GHz with cell 3 at vd), where cell 3's transconductor is nearly
+  off and the tuning curve is flat, so three secant steps ended at 4.036 GHz.
+  The band search should prefer the band that holds the target well inside its
+  range and iterate to a tolerance.
 
 Controller and co-simulation
 ----------------------------
