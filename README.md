@@ -14,7 +14,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit @COMMIT@ unless its row says otherwise. The divider margin is a lower bound, because the dividers divided correctly at every step of the bench up to twice the ring's top frequency. The oscillator runs load every phase with two kit inverters, where the loop has two phase buffers, so their frequencies stand about 9% above those of the loaded ring; no oscillator row's verdict depends on it.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 413e337 (54 minutes on 8 cores) unless its row says otherwise. The divider margin is a lower bound, because the dividers divided correctly at every step of the bench up to twice the ring's top frequency. The oscillator runs load every phase with two kit inverters, where the loop has two phase buffers, so their frequencies stand about 9% above those of the loaded ring; no oscillator row's verdict depends on it.
 
 The loop does not yet lock within 5 ps. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the band and cell levels that the oscillator runs give for 4.0 GHz, with the trim that calibration would reach, and the feedback 50 ps late, and runs 45 reference cycles. Its lock figure counts only if the phase error has moved by at most 1 ps over the last ten cycles, and no corner has settled by then. A 104-cycle run at tt of the deck that the bench wrote in the sign-off of commit b761164 drifts on to −11.6 ps. Most of it comes from the tuning cell: after the pointer restore its replica loop takes about 50 ns to balance the pump, and once settled the cell gains about 77 aC a reference cycle at zero phase error (tb_cell_balance at tt), which the loop cancels with 7 to 8 ps of phase error. doc/failures.rst has the details.
 
@@ -24,14 +24,14 @@ tools/plots.py draws the bands from the oscillator bench's log of the sign-off a
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
-| range_low, lowest band bottom | at most 3.0 GHz | @tt_fmin@ | @ss_fmin@ | @ff_fmin@ | transistors | osc bench |
-| range_high, highest band top | at least 4.5 GHz | @tt_fmax@ | @ss_fmax@ | @ff_fmax@ | transistors | osc bench |
-| band_overlap, least adjacent overlap | at least 25% | @tt_ovl@ | @ss_ovl@ | @ff_ovl@ | transistors | osc bench |
-| divider_margin, above the ring's top | at least 10% | ≥ @tt_div@ | ≥ @ss_div@ | ≥ @ff_div@ | transistors | osc bench |
-| lock_typical, phase error after settling | at most 5 ps | @tt_lock@ | | | transistors with behavioural ring and dividers | loop bench, settling run |
-| lock_every_corner | at most 5 ps | @tt_lock@ | @ss_lock@ | @ff_lock@ | transistors with behavioural ring and dividers | loop bench, settling run |
+| range_low, lowest band bottom | at most 3.0 GHz | 2.43 | 2.62 | 2.41 | transistors | osc bench |
+| range_high, highest band top | at least 4.5 GHz | 7.94 | 6.70 | 8.99 | transistors | osc bench |
+| band_overlap, least adjacent overlap | at least 25% | 38.8 | 39.3 | 38.8 | transistors | osc bench |
+| divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc bench |
+| lock_typical, phase error after settling | at most 5 ps | not settled (2.73 ps, moving 5.1 ps over the last ten cycles) | | | transistors with behavioural ring and dividers | loop bench, settling run |
+| lock_every_corner | at most 5 ps | not settled (2.73 ps, moving 5.1 ps over the last ten cycles) | not settled (22.2 ps, moving 3.6 ps) | not settled (6.07 ps, moving 1.6 ps) | transistors with behavioural ring and dividers | loop bench, settling run |
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`. Its first run, at tt, stopped in its operating point, so it has no figures yet. The block figures (bias currents, pump compliance, PFD reset pulse, cell pump mismatch and charge balance, ring tuning, divider speed, buffer and tap delays) are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`. Its one run so far, at tt with an earlier oscillator deck that carried the phase buffers, stopped in its operating point, so it has no figures yet. The block figures (bias currents, pump compliance, PFD reset pulse, cell pump mismatch and charge balance, ring tuning, divider speed, buffer and tap delays) are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
 
 ## Use
 
