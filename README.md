@@ -42,7 +42,7 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
-`make lock` takes about an hour, and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 40 minutes and ends with the settling run's verdict, and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
