@@ -49,10 +49,11 @@ lock: all
 	$(PYTHON) bench/loop.py --corner tt
 
 # The locked bench takes about 90 minutes a corner, so it runs outside CI:
-# make locked CORNER=ss
-CORNER ?= tt
+# make locked LOCKED_CORNER=ss. CORNER itself is taken by the header rules above,
+# and a CORNER on the command line would overwrite their values.
+LOCKED_CORNER ?= tt
 locked: all
-	$(PYTHON) bench/locked.py --corner $(CORNER)
+	$(PYTHON) bench/locked.py --corner $(LOCKED_CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -252,13 +252,13 @@ def settle(corner, p, levels, table, kp, cycles, log):
     for index in range(0, len(errors), 8):
         log(f"cycle {index + 2}: phase error {errors[index] * 1e12:+.2f} ps")
     log(f"cycle {len(errors) + 1}: phase error {errors[-1] * 1e12:+.2f} ps")
+    error = measure.lock_error(ref, fb, TREF, WINDOW)
     spread = measure.settling_spread(ref, fb, TREF, WINDOW)
     if spread > SETTLED_SPREAD:
         raise measure.MeasureError(
             f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
-            f"over the last {WINDOW}, so its lock error ({measure.lock_error(ref, fb, TREF, WINDOW) * 1e12:.2f} ps) "
-            "is no settled figure")
-    return measure.lock_error(ref, fb, TREF, WINDOW)
+            f"over the last {WINDOW}, so its lock error ({error * 1e12:.2f} ps) is no settled figure")
+    return error
 
 
 def main(argv=None):

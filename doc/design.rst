@@ -202,10 +202,11 @@ cells needs well over 100 cycles to show its settled offset.
 The second run, ten reference cycles of the whole design on transistors started
 in lock (bench/locked.py), needs a 1.5 ps step limit (1 ps at ff) and costs 70 to
 90 s of CPU per simulated nanosecond, about 90 minutes a corner with its own
-oscillator runs. It runs outside CI as ``make locked CORNER=tt``.
+oscillator runs. It runs outside CI as ``make locked LOCKED_CORNER=tt``.
 
 The oscillator runs load each phase with two kit inverters. The loop's two phase
 buffers a phase load the ring more, so at the same cell levels the ring inside
-the whole loop runs about 9% slower (3.650 against 3.998 GHz at one point at tt).
+the whole loop runs about 9% slower (3.650 against 3.998 GHz in band 2 at tt, in
+two oscillator runs outside signoff with each load, transistors).
 With the buffers the oscillator runs need trtol=1 and take about 2.5 times as
 long, more than CI's time allows.

@@ -228,6 +228,14 @@ Locked run
   The band search should prefer the band that holds the target well inside its
   range and iterate to a tolerance.
 
+- The first sign-off with the phase buffers in the oscillator runs stopped the
+  loop bench at once at every corner (unknown subcircuit tsp_phbuf), because the
+  loop bench's cell list in the sign-off configuration did not name it. It was
+  added, and taken out again with the buffers.
+- tb_cell_balance found no operating point at ss, with KLU or the sparse
+  solver (time step too small at the reference node), where tt and ff run. Not
+  fixed yet; its ss figure is missing from the datasheet.
+
 Controller and co-simulation
 ----------------------------
 
