@@ -7,7 +7,8 @@ are in the README's table of results. Every figure here is from pre-layout
 schematic transistors with 0.15 fF·kwire on every local net, measured with the
 testbench named beside it (in bench/blocks) at the corner given. The testbenches
 are design aids and run outside CI; the figures below are from their runs at
-the time of the first loop.
+the time of the first loop, except the cells' charge balance, from runs of
+tb_cell_balance with the netlists of commit 413e337.
 
 Bias (tsp_bias)
 ---------------
