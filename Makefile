@@ -28,6 +28,7 @@ $(BUILD)/corners/tt.inc: CORNER = TT 0.70 25 1.0
 $(BUILD)/corners/ss.inc: CORNER = SS 0.665 100 1.15
 $(BUILD)/corners/ff.inc: CORNER = FF 0.735 0 0.85
 $(BUILD)/corners/%.inc: Makefile
+	@test -f "$(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm" || { echo "PDK_ROOT must name the folder that holds asap7"; exit 1; }
 	@mkdir -p $(@D)
 	@set -- $(CORNER); { \
 	  echo "* design corner $*, written by make"; \

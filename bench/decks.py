@@ -34,9 +34,20 @@ def bias_nodeset(vdd):
             "v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35")
 
 
-def cell(index, upi, dni, hi, lo, bup, strong, clk):
-    return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} {strong} {clk} vu vd nint "
+def cell(index, upi, dni, hi, lo, bup, strong, clk, bdn="vss"):
+    return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} {bdn} {strong} {clk} vu vd nint "
             f"cmp_hi{index} cmp_lo{index} isum tsp_cell")
+
+
+def controller():
+    """The co-simulated controller, with the loop's node names."""
+    names = lambda stem: " ".join(f"{stem}{k}" for k in range(1, CELLS + 1))
+    data = " ".join(f"reg_wdata{b}" for b in range(7, -1, -1))
+    return (f"Xctrl vdd vss ref fb rst_n {names('cmp_hi')} {names('cmp_lo')} wide miss "
+            f"reg_we reg_addr2 reg_addr1 reg_addr0 {data} "
+            f"{names('cell_hi')} {names('cell_lo')} {names('cell_bup')} {names('cell_bdn')} "
+            "pump_en int_en guard force_up force_dn trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
+            "restart preset range_edge locked p2 p1 p0 tsp_ctrl_cosim")
 
 
 def cell_latch_ics(index, vdd):
@@ -55,16 +66,32 @@ def oscillator(vprop="vprop", start="start"):
 
 
 def phase_loads():
-    """Each phase drives two kit INVx1 inverters.
+    """Each phase drives two phase buffers, as in the loop.
 
-    The loop's phase buffers load the ring more (it runs about 9% slower inside the
-    whole loop at the same cell levels), but with the buffers' 40-fin outputs the
-    oscillator runs need a step limit near 1.5 ps, which CI's time can't carry.
+    The first is the phase's own buffer into the first spine tap. The oscillator
+    benches do not carry tsp_tap, so the tap stands as an equivalent: its 150 um
+    segment as the same three-section ladder with its wire loads, and its four
+    repeaters' inputs as 2 fF, the charge they draw over a full swing at tt
+    (1.9 fF at ss, 2.5 fF at ff). The second is the divider's buffer on ph0 and a
+    dummy copy on every other phase, each into a kit INVx1, the size of the
+    divide-by-2's input stage.
     """
     lines = []
     for k in range(PHASES):
-        lines.append(kit_inverter(f"load{k}a", f"ph{k}", f"ph{k}_la"))
-        lines.append(kit_inverter(f"load{k}b", f"ph{k}", f"ph{k}_lb"))
+        out, w1, w2, inner = f"out{k}", f"tap{k}_w1", f"tap{k}_w2", f"tap{k}_in"
+        lines += [
+            f"Xbuf{k} vdd vss ph{k} {out} tsp_phbuf",
+            f"Rtap{k}a {out} {w1} {{100*kres}}",
+            f"Rtap{k}b {w1} {w2} {{100*kres}}",
+            f"Rtap{k}c {w2} {inner} {{100*kres}}",
+            f"Ctap{k}a {out} vss {{5f*kwire*kcap+0.15f*kwire}}",
+            f"Ctap{k}b {w1} vss {{10f*kwire*kcap+0.15f*kwire}}",
+            f"Ctap{k}c {w2} vss {{10f*kwire*kcap+0.15f*kwire}}",
+            f"Ctap{k}d {inner} vss {{5f*kwire*kcap+0.15f*kwire+2f}}",
+        ]
+        second = "ckdiv" if k == 0 else f"dummy{k}"
+        lines.append(f"Xbuf{k}d vdd vss ph{k} {second} tsp_phbuf")
+        lines.append(kit_inverter(f"dload{k}", second, f"{second}_load"))
     return "\n".join(lines)
 
 

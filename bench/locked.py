@@ -97,7 +97,8 @@ def locked_deck(corner, p, levels, trim, edges, delay):
     for k in range(1, decks.CELLS + 1):
         lines.append(static_level(f"hi{k}", f"cell_hi{k}", roles[k] == "hi", vdd))
         lines.append(static_level(f"lo{k}", f"cell_lo{k}", roles[k] == "lo", vdd))
-        lines.append(static_level(f"bup{k}", f"cell_bup{k}", k == p, vdd))
+        lines.append(static_level(f"bup{k}", f"cell_bup{k}", False, vdd))
+        lines.append(static_level(f"bdn{k}", f"cell_bdn{k}", False, vdd))
 
     # START AND RESTART
     # preset doubles as the ring's start, and only a short pulse at power-up is
@@ -112,7 +113,7 @@ def locked_deck(corner, p, levels, trim, edges, delay):
     group = lambda stem: " ".join(f"{stem}{k}" for k in range(1, decks.CELLS + 1))
     lines.append("Xloop vdd vss ref pump_en int_en restart guard force_up force_dn "
                  "trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
-                 f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} preset "
+                 f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} {group('cell_bdn')} preset "
                  f"{group('cmp_hi')} {group('cmp_lo')} wide miss fb "
                  + " ".join(f"out{k}" for k in range(decks.PHASES)) + " tsp_loop")
 
@@ -250,11 +251,11 @@ def main(argv=None):
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
     parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
     args = parser.parse_args(argv)
-    corner = Corner(args.corner, args.rundir)
     log = lambda text: print(f"# {text}", flush=True)
     try:
+        corner = Corner(args.corner, args.rundir)
         p, levels, _, kp = loop.lock_state(corner, log)
-        trim = loop.trim_code(kp, corner.kres)
+        trim = loop.trim_code(corner, kp, log)
         log(f"band {p}, trim code {trim}")
         data = locked_run(corner, p, levels, trim, log)
         count_error, sign_ok, spur = figures(data, corner.vdd, log)

@@ -3,24 +3,26 @@
 
 The settling run uses the transistor PFD, pumps, cells, mirror and bias with the
 co-simulated logic, and a behavioural ring and divider fitted to oscillator runs
-made here at the same corner.
+made here at the same corner. Its trim is the code whose proportional pump current,
+measured here at the same corner, is nearest the current that sets K_P.
 """
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
 import decks
 import measure
 import osc
-from spice import ROOT, Corner, SimulationError, run
+from spice import ROOT, Corner, SimulationError, run, run_dc
 
 TREF = 4e-9
 N = 16
 F_TARGET = N / TREF
 PHASE_STEP = 50e-12
 KP_STEP = 0.04
-SETTLE_CYCLES = 45
+SETTLE_CYCLES = 70
 WINDOW = 10
 
 # The lock error counts only once the loop has settled: the phase error may move
@@ -39,6 +41,7 @@ FB_FIRST = 2.55e-9
 LOAD_WITHOUT_PRESET = 0x80
 K_P = 0.8e9
 R_PROP = 1.5e3
+TRIM_CODES = 32
 COSIM = ROOT / "build" / "cosim" / "tsp_ctrl_cosim.spice"
 
 
@@ -91,11 +94,94 @@ Bfb fb vss V = v(vdd) * 0.5 * (1 + tanh(110 * (sin(6.283185307 * ({F_TARGET:.8g}
 """
 
 
-def trim_code(kp, kres):
-    """Trim code that sets K_P/N = 50 MHz at N = 16 for the measured Kp."""
-    current = K_P / (kp * R_PROP * kres)
-    code = round((current - 40e-6) / (120e-6 / 31))
-    return min(max(code, 0), 31)
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def wanted_current(kp, kres):
+    """Proportional pump current that sets K_P = 0.8 GHz for the measured Kp and the corner's R."""
+    if not kp > 0 or not kres > 0:
+        raise measure.MeasureError(f"no pump current for Kp {kp:.4g} Hz/V and kres {kres:.4g}")
+    return K_P / (kp * R_PROP * kres)
+
+
+def pump_deck(corner):
+    """The proportional pump on the loop's bias with up on and vprop held at vcm.
+
+    The trim bits follow the node code, which the DC run sweeps over every code.
+    """
+    vdd = corner.vdd
+    lines = [decks.supplies(vdd), decks.bias(div_sel=2),
+             f".nodeset v(nbias)=0.36 v(pbias)={vdd - 0.4:.3f} v(nint)=0.36"]
+
+    # CONTROLS
+    lines.append(f"Vup up 0 {vdd}")
+    lines.append("Vupb upb 0 0")
+    lines.append("Vdn dn 0 0")
+    lines.append(f"Vdnb dnb 0 {vdd}")
+
+    # TRIM
+    # The half-code offset keeps floor() clear of its step at every swept code.
+    lines.append("Vcode code 0 0")
+    for bit in range(5):
+        lines.append(f"Btrim{bit} trim{bit} 0 V = {vdd} * (floor((v(code) + 0.5) / {2 ** bit}) "
+                     f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+
+    # PUMP
+    # With vprop held at vcm the resistor carries nothing, so the up current is
+    # the current of Vforce.
+    lines.append("Vforce vprop vcm 0")
+    lines.append("Xcp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop tsp_cpprop")
+    return "\n".join(lines)
+
+
+def code_currents(sweep, currents):
+    """Up current of each trim code, keyed by code, from a DC sweep of the code."""
+    if len(sweep) != len(currents):
+        raise measure.MeasureError("sweep and current columns differ in length")
+    table = {}
+    for value, current in zip(sweep, currents):
+        code = round(value)
+        if abs(value - code) > 1e-6 or code in table:
+            raise measure.MeasureError(f"sweep point {value:.6g} is no new trim code")
+        table[code] = current
+    if sorted(table) != list(range(TRIM_CODES)):
+        raise measure.MeasureError(f"the sweep holds {len(table)} of the {TRIM_CODES} trim codes")
+    return table
+
+
+def pump_currents(corner, log):
+    before = cpu_seconds()
+    data = run_dc(corner, "loop_trim", pump_deck(corner), ["i(vforce)"], "Vcode", 0,
+                  TRIM_CODES - 1, 1)
+    log(f"trim run: {cpu_seconds() - before:.1f} s of CPU")
+    return code_currents(data["sweep"], data["i(vforce)"])
+
+
+def nearest_code(currents, wanted):
+    """Trim code whose measured current is nearest the wanted current.
+
+    A wanted current outside the measured range has no code, and is an error.
+    """
+    if not currents:
+        raise measure.MeasureError("no pump currents")
+    low, high = min(currents.values()), max(currents.values())
+    if not low <= wanted <= high:
+        raise measure.MeasureError(
+            f"the wanted pump current {wanted * 1e6:.2f} uA lies outside the trim range, "
+            f"{low * 1e6:.2f} to {high * 1e6:.2f} uA")
+    return min(sorted(currents), key=lambda code: abs(currents[code] - wanted))
+
+
+def trim_code(corner, kp, log):
+    """Trim code from the pump currents measured at the corner, nearest K_P/(Kp R kres)."""
+    wanted = wanted_current(kp, corner.kres)
+    currents = pump_currents(corner, log)
+    code = nearest_code(currents, wanted)
+    log(f"trim code {code}: up current {currents[code] * 1e6:.2f} uA measured")
+    log(f"wanted up current {wanted * 1e6:.2f} uA for K_P {K_P / 1e9:.2f} GHz")
+    return code
 
 
 def settling_deck(corner, p, levels, table, kp, trim):
@@ -135,14 +221,8 @@ def settling_deck(corner, p, levels, table, kp, trim):
     word("wdata", 8, "data")
 
     # LOGIC
-    names = lambda stem: " ".join(f"{stem}{k}" for k in range(1, 9))
-    data = " ".join(f"reg_wdata{b}" for b in range(7, -1, -1))
     trims = "trim4 trim3 trim2 trim1 trim0"
-    lines.append(f"Xctrl vdd vss ref fb rst_n {names('cmp_hi')} {names('cmp_lo')} wide miss "
-                 f"reg_we reg_addr2 reg_addr1 reg_addr0 {data} "
-                 f"{names('cell_hi')} {names('cell_lo')} {names('cell_bup')} "
-                 f"pump_en int_en guard force_up force_dn {trims} div_sel1 div_sel0 "
-                 f"restart preset range_edge locked p2 p1 p0 tsp_ctrl_cosim")
+    lines.append(decks.controller())
 
     # LOOP
     lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias")
@@ -152,13 +232,49 @@ def settling_deck(corner, p, levels, table, kp, trim):
     lines.append(f"Xcp vdd vss up upb dn dnb {trims} nbias vcm vprop tsp_cpprop")
     for k in range(1, 9):
         lines.append(decks.cell(k, "upi", "dni", f"cell_hi{k}", f"cell_lo{k}", f"cell_bup{k}",
-                                "preset", "cell_clk"))
+                                "preset", "cell_clk", bdn=f"cell_bdn{k}"))
     lines.append("Xmirror vdd vss isum nbias vbp vbn tsp_mirror")
     lines.append("Xvco vdd vss vbn vprop vcm fb tsp_ring_div_model")
     ics = [f"v(xcell{k}.vc)={levels[k][0]:.6g} " + decks.cell_latch_ics(k, vdd) for k in range(1, 9)]
     ics.append("v(xvco.phase)=0")
     lines.append(".ic " + " ".join(ics))
     return "\n".join(lines)
+
+
+def hold_deck(corner):
+    """Bias, mirror and two idle cells, one held high and one held low."""
+    vdd = corner.vdd
+    lines = [decks.supplies(vdd), decks.bias(div_sel=2), decks.bias_nodeset(vdd)]
+    lines.append(decks.cell(1, "vss", "vss", "vdd", "vss", "vss", "vss", "vss"))
+    lines.append(decks.cell(2, "vss", "vss", "vss", "vdd", "vss", "vss", "vss"))
+    lines.append("Xmirror vdd vss isum nbias vbp vbn tsp_mirror")
+    lines.append(".ic " + decks.cell_latch_ics(1, vdd) + " " + decks.cell_latch_ics(2, vdd))
+    return "\n".join(lines)
+
+
+def hold_levels(corner, log):
+    """Levels at which a cell held high and a cell held low come to rest.
+
+    The weak hold pulls a held cell toward its rail against the leakage of its
+    open switches, so that in lock it sits a few mV inside the rail (tens of mV
+    at ss). A loop that has been locked for a while has its held cells there,
+    and the settling run starts them there; started at the rail, they drift for
+    microseconds and the loop tracks the drift as a frequency ramp.
+    """
+    data = run(corner, "loop_hold", hold_deck(corner), ["v(xcell1.vc)", "v(xcell2.vc)"],
+               1e-14, "1e-14", options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+    high, low = data["v(xcell1.vc)"][0], data["v(xcell2.vc)"][0]
+    if not (corner.vdd / 2 < high <= corner.vdd and 0.0 <= low < corner.vdd / 2):
+        raise measure.MeasureError(f"held cells rest at {high:.4f} V and {low:.4f} V, "
+                                   "not near their rails")
+    log(f"held cells rest at {high:.4f} V and {low:.4f} V")
+    return high, low
+
+
+def held_at(levels, high, low):
+    """Cell levels with every held cell at its resting level."""
+    rest = {"hi": high, "lo": low}
+    return {index: (rest.get(role, level), role) for index, (level, role) in levels.items()}
 
 
 def lock_state(corner, log):
@@ -170,6 +286,8 @@ def lock_state(corner, log):
     vdd = corner.vdd
     vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
     table = []
+    high, low = hold_levels(corner, log)
+    band = lambda p, v_low, v_up: held_at(osc.band_levels(p, v_low, v_up, vdd), high, low)
 
     def at(name, levels, offset=0.0):
         freq, vbn = fit_point(corner, name, levels, offset)
@@ -180,29 +298,29 @@ def lock_state(corner, log):
 
     p = 4
     for _ in range(7):
-        middle = at(f"loop_p{p}_mid", osc.band_levels(p, vdd, 0.0, vdd))
+        middle = at(f"loop_p{p}_mid", band(p, vdd, 0.0))
         if F_TARGET <= middle:
-            bottom = at(f"loop_p{p}_bottom", osc.band_levels(p, vd, 0.0, vdd))
+            bottom = at(f"loop_p{p}_bottom", band(p, vd, 0.0))
             if bottom < F_TARGET or p == 1:
                 break
             p -= 1
         else:
-            top = at(f"loop_p{p}_top", osc.band_levels(p, vdd, vu, vdd))
+            top = at(f"loop_p{p}_top", band(p, vdd, vu))
             if top > F_TARGET or p == 7:
                 break
             p += 1
     if F_TARGET <= middle:
         if bottom >= F_TARGET:
             raise measure.MeasureError(f"the lowest band starts above {F_TARGET / 1e9:.2f} GHz")
-        measure_at = lambda v: at(f"loop_low_{v:.4f}", osc.band_levels(p, v, 0.0, vdd))
+        measure_at = lambda v: at(f"loop_low_{v:.4f}", band(p, v, 0.0))
         v_low = solve_level(measure_at, vd, vdd, bottom, middle, log)
-        levels = osc.band_levels(p, v_low, 0.0, vdd)
+        levels = band(p, v_low, 0.0)
     else:
         if top <= F_TARGET:
             raise measure.MeasureError(f"the highest band ends below {F_TARGET / 1e9:.2f} GHz")
-        measure_at = lambda v: at(f"loop_up_{v:.4f}", osc.band_levels(p, vdd, v, vdd))
+        measure_at = lambda v: at(f"loop_up_{v:.4f}", band(p, vdd, v))
         v_up = solve_level(measure_at, 0.0, vu, middle, top, log)
-        levels = osc.band_levels(p, vdd, v_up, vdd)
+        levels = band(p, vdd, v_up)
     f_plus = at("loop_kp_plus", levels, KP_STEP)
     f_minus = at("loop_kp_minus", levels, -KP_STEP)
     kp = (f_plus - f_minus) / (2 * KP_STEP)
@@ -236,16 +354,9 @@ def fit_table(points, merge=5e-4):
     return [low] + points + [high]
 
 
-def settle(corner, p, levels, table, kp, cycles, log):
-    stop = (cycles + 4) * TREF
-    trim = trim_code(kp, corner.kres)
-    log(f"trim code {trim}")
-    body = settling_deck(corner, p, levels, table, kp, trim)
-    data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
-               + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=OPTIONS, fallbacks=((SPARSE, True, None), (OPTIONS, False, None),
-                                           (OPTIONS, True, "5p")))
-    level = corner.vdd / 2
+def settling_figures(data, vdd, log):
+    """Phase error of each cycle, lock error and spread over the last WINDOW cycles."""
+    level = vdd / 2
     ref = measure.crossings(data["time"], data["v(ref)"], level)
     fb = measure.crossings(data["time"], data["v(fb)"], level)
     errors = measure.phase_errors(ref[1:], fb, TREF)
@@ -254,11 +365,22 @@ def settle(corner, p, levels, table, kp, cycles, log):
     log(f"cycle {len(errors) + 1}: phase error {errors[-1] * 1e12:+.2f} ps")
     error = measure.lock_error(ref, fb, TREF, WINDOW)
     spread = measure.settling_spread(ref, fb, TREF, WINDOW)
+    return errors, error, spread
+
+
+def settle(corner, p, levels, table, kp, cycles, log):
+    stop = (cycles + 4) * TREF
+    trim = trim_code(corner, kp, log)
+    body = settling_deck(corner, p, levels, table, kp, trim)
+    data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
+               + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
+               options=OPTIONS, fallbacks=((SPARSE, True, None), (OPTIONS, False, None),
+                                           (OPTIONS, True, "5p")))
+    _, error, spread = settling_figures(data, corner.vdd, log)
     if spread > SETTLED_SPREAD:
-        raise measure.MeasureError(
-            f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
-            f"over the last {WINDOW}, so its lock error ({error * 1e12:.2f} ps) is no settled figure")
-    return error
+        log(f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
+            f"over the last {WINDOW}, so the lock error is no settled figure")
+    return error, spread
 
 
 def main(argv=None):
@@ -267,15 +389,16 @@ def main(argv=None):
     parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     args = parser.parse_args(argv)
-    corner = Corner(args.corner, args.rundir)
     log = lambda text: print(f"# {text}", flush=True)
     try:
+        corner = Corner(args.corner, args.rundir)
         p, levels, table, kp = lock_state(corner, log)
-        error = settle(corner, p, levels, table, kp, args.cycles, log)
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+        error, spread = settle(corner, p, levels, table, kp, args.cycles, log)
+    except (SimulationError, measure.MeasureError) as failure:
+        print(f"loop: {failure}", file=sys.stderr)
         return 1
     print(f"lock_error_ps = {error * 1e12:.3f}")
+    print(f"settle_spread_ps = {spread * 1e12:.3f}")
     return 0
 
 

@@ -299,3 +299,147 @@ def reference_spur(vco, modulus):
         raise MeasureError("periodic deviation is below the resolution of the edge times")
     theta = 2 * math.pi * peak / slope
     return 20 * math.log10(theta / 2)
+
+
+def cycle_samples(times, values, edges, delay):
+    """Waveform values at a fixed delay after each edge, linearly interpolated."""
+    _check_series(times, values)
+    _ascending(edges, "edge")
+    if not edges:
+        raise MeasureError("no edges to sample at")
+    samples = []
+    index = 1
+    for edge in edges:
+        t = edge + delay
+        if t < times[0] or t > times[-1]:
+            raise MeasureError(f"sample at {t:.6g} s lies outside the waveform")
+        while index < len(times) - 1 and times[index] < t:
+            index += 1
+        t0, t1 = times[index - 1], times[index]
+        share = 0.0 if t1 == t0 else (t - t0) / (t1 - t0)
+        samples.append(values[index - 1] + share * (values[index] - values[index - 1]))
+    return samples
+
+
+def pulse_charges(times, values, edges, delay, capacitance):
+    """Charge that a capacitor gains in each cycle, from its voltage at a fixed
+    delay after consecutive edges. Positive is charge gained."""
+    if not capacitance > 0 or not math.isfinite(capacitance):
+        raise MeasureError("capacitance must be positive")
+    if len(edges) < 2:
+        raise MeasureError("need two edges for a cycle")
+    samples = cycle_samples(times, values, edges, delay)
+    return [capacitance * (later - earlier) for earlier, later in zip(samples, samples[1:])]
+
+
+def net_charge(times, values, edges, delay, capacitance):
+    """Mean charge gained a cycle over whole cycles, and how much the mean of the
+    later half of the cycles exceeds that of the earlier half.
+
+    A cell that is still settling shows the second figure well above the
+    resolution of the run.
+    """
+    charges = pulse_charges(times, values, edges, delay, capacitance)
+    if len(charges) < 4:
+        raise MeasureError(f"need four whole cycles, found {len(charges)}")
+    half = len(charges) // 2
+    earlier = sum(charges[:half]) / half
+    later = sum(charges[-half:]) / half
+    return sum(charges) / len(charges), later - earlier
+
+
+def release_percent(released, settled):
+    """Charge of a pulse into a cell just released, as a percentage of the charge of
+    the same pulse into a settled cell."""
+    for value in (released, settled):
+        if not math.isfinite(value):
+            raise MeasureError("a pulse charge is not finite")
+    if settled == 0:
+        raise MeasureError("the settled cell took no charge")
+    return 100.0 * released / settled
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("a value is not finite")
+    return max(values, key=abs)
+
+
+def ring_slope(current_a, freq_a, current_b, freq_b):
+    """Ring frequency slope against the summed current between two runs.
+
+    The ring must speed up with current; a slope that is not positive fails.
+    """
+    for value in (current_a, freq_a, current_b, freq_b):
+        if not math.isfinite(value):
+            raise MeasureError("a ring point is not finite")
+    if current_a == current_b:
+        raise MeasureError("the two ring runs have the same current")
+    slope = (freq_b - freq_a) / (current_b - current_a)
+    if slope <= 0:
+        raise MeasureError(f"ring frequency does not rise with current ({slope:.4g} Hz/A)")
+    return slope
+
+
+def park_shift(rail_current, latched_current, slope):
+    """Frequency moved by a cell's current change between its rail and its latched level."""
+    for value in (rail_current, latched_current, slope):
+        if not math.isfinite(value):
+            raise MeasureError("a park figure is not finite")
+    if slope <= 0:
+        raise MeasureError("ring slope must be positive")
+    return abs(rail_current - latched_current) * slope
+
+
+def division_ok(feedback, period, modulus, start, stop, tolerance=0.25):
+    """Whether the feedback edges after start show the clock divided by modulus.
+
+    Every interval between feedback edges after start must be modulus clock periods
+    to within tolerance, there must be at least two of them, and the last edge must
+    lie within one output period of stop, so that a divider that stopped, skipped
+    or doubled an edge fails. A garbled edge list is an error, not a failed division.
+    """
+    _ascending(feedback, "feedback")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError("clock period must be positive")
+    if modulus < 2 or modulus != int(modulus):
+        raise MeasureError(f"modulus {modulus} is not a whole number of at least 2")
+    if not stop > start:
+        raise MeasureError("the check window is empty")
+    edges = [t for t in feedback if start <= t <= stop]
+    if len(edges) < 3:
+        return False
+    for earlier, later in zip(edges, edges[1:]):
+        if abs((later - earlier) / period - modulus) >= tolerance:
+            return False
+    return stop - edges[-1] < (modulus + tolerance) * period
+
+
+def divider_bracket(results, ring_max):
+    """Both ends of the divider search as (margin, fail).
+
+    results is a list of (frequency, every code divided correctly) in any order.
+    margin is the percentage over ring_max of the highest tested frequency below
+    the lowest failure, or None where the lowest tested frequency failed. fail is
+    the lowest tested frequency that failed, or None where none did.
+    """
+    if not ring_max > 0:
+        raise MeasureError("ring top frequency must be positive")
+    if not results:
+        raise MeasureError("no divider results")
+    frequencies = [freq for freq, _ in results]
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("a divider frequency is listed twice")
+    for freq in frequencies:
+        if not (freq > 0 and math.isfinite(freq)):
+            raise MeasureError(f"divider frequency {freq} is not positive")
+    failed = [freq for freq, correct in results if not correct]
+    fail = min(failed) if failed else None
+    passed = [freq for freq, correct in results if correct and (fail is None or freq < fail)]
+    margin = 100.0 * (max(passed) / ring_max - 1.0) if passed else None
+    return margin, fail

@@ -2,6 +2,7 @@
 """Oscillator bench: band edges of ring, mirror, cells and bias, and the dividers' margin."""
 
 import argparse
+import resource
 import sys
 
 import decks
@@ -11,40 +12,79 @@ from spice import Corner, SimulationError, run
 VU_SHARE = 0.75
 VD_SHARE = 0.25
 PROP_SWING = 0.16
-DIVIDER_STEPS = (1.1, 1.5, 2.0)
-DIVIDER_CODES = (0, 3)
+DIVIDER_CODES = (0, 1, 2, 3)
+DIVIDER_FIRST = 1.1
+DIVIDER_TOP = 2.0
+DIVIDER_BELOW = 1.0
+DIVIDER_RELEASE = 0.3e-9
+DIVIDER_START = 0.4e-9
 
-# The default charge tolerance is coarse beside 0.15 fF wire loads, and
-# trapezoidal ringing after fast edges stops some runs with a time step too
-# small; a fine charge tolerance and Gear integration avoid both. KLU and the
-# default iteration limit find the operating point of ring, mirror, eight cells
-# and bias in about 8 s where the sparse solver with 1000 iterations took 40 s;
-# the operating point at ff needs more source steps than the default.
+# SOLVER SETTINGS
+# The default charge tolerance is coarse beside 0.15 fF wire loads, and a fine
+# one with Gear integration keeps fast edges from stopping a run with a time
+# step too small. KLU and the default iteration limit found the operating point
+# of the whole oscillator deck in about 8 s where the sparse solver with 1000
+# iterations took 40 s; the operating point at ff needs more source steps than
+# the default. These settings serve the operating points, the dividers and the
+# locked bench.
 OPTIONS = "method=gear klu chgtol=1e-16 itl6=1000"
 
 # KLU's operating point at ff can end in NaN on every node where the sparse
 # solver with 1,000 iterations converges, so the sparse solver is the fallback.
 SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
-# At ff the start of the ring stops some runs at a 4 ps step limit with a time
-# step too small, deterministically at the same instant, where a 2 ps limit
-# passes. A failed run is tried again with other settings, each once.
+# A failed run is tried again with other settings, each once.
 FALLBACKS = (
     (OPTIONS, True, "2p"),
     (SPARSE, True, "2p"),
     (SPARSE, False, "1p"),
 )
+DIVIDER_FALLBACKS = (
+    (OPTIONS, True, "0.5p"),
+    (SPARSE, True, "0.5p"),
+)
+OPERATING_POINT_FALLBACKS = (
+    (SPARSE, True, None),
+    (SPARSE, False, None),
+)
 
+# The ring's transient takes the trapezoidal rule at a 1 ps step limit, because
+# Gear's damping slows the edges. At the top of band 7 with vprop at vcm + 0.16 V,
+# Gear at 1 ps read 0.14% low against a trapezoidal run at 0.2 ps with reltol
+# 1e-4, and 0.5% low with its step left to the truncation error, where the
+# trapezoidal rule at 1 ps read within 0.06% at tt, ss and ff. A 1.5 ps limit
+# read 0.1% low, and 2 ps stopped with a time step too small.
+RING_OPTIONS = "method=trap klu chgtol=1e-16 itl6=1000"
+RING_STEP = "1p"
+RING_FALLBACKS = (
+    (RING_OPTIONS, True, "0.5p"),
+    ("method=trap chgtol=1e-16 itl1=1000 itl6=1000", True, "0.5p"),
+)
 
-# The ring settles to its frequency within 0.8 ns of the start's release at every
+# RING TIMING
+# The ring settles to its frequency within 0.5 ns of the start's release at every
 # corner: in runs of 3 ns, edges from 0.8 to 1.8 ns gave the frequency of edges from
 # 1.2 to 3.0 ns within 0.1%. Edges are counted from there.
+START_RELEASE = 0.3e-9
 SETTLED = 0.8e-9
 STOP = 1.8e-9
 
+BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
 
-def oscillator_deck(corner, levels, vprop_offset=0.0, ring_ics=""):
-    """Ring, mirror, eight cells and bias with the cell voltages set by levels."""
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def start_input(vdd):
+    return decks.logic_input("start", "start",
+                             f"0 0 {START_RELEASE:.4g} 0 {START_RELEASE + 20e-12:.4g} {vdd}")
+
+
+def cells_deck(corner, levels):
+    """Bias, mirror and the eight cells with their voltages set by levels. The
+    cells' current reaches the mirror through Vcells."""
     vdd = corner.vdd
     lines = [decks.supplies(vdd), decks.bias(div_sel=2), decks.bias_nodeset(vdd)]
     ics = []
@@ -55,12 +95,25 @@ def oscillator_deck(corner, levels, vprop_offset=0.0, ring_ics=""):
         bup = "vdd" if role == "lower" else "vss"
         lines.append(decks.cell(index, "vss", "vss", hi, lo, bup, "vss", "vss"))
         ics.append(f"v(xcell{index}.vc)={level:.6g} " + decks.cell_latch_ics(index, vdd))
-    lines.append(f"Vprop vprop vcm {vprop_offset}")
-    lines.append(decks.logic_input("start", "start", f"0 0 0.3n 0 0.32n {vdd}"))
-    lines.append(decks.oscillator())
-    lines.append(decks.phase_loads())
-    lines.append(".ic " + " ".join(ics) + ring_ics)
+    lines.append("Vcells isum_mirror isum 0")
+    lines.append("Xmirror vdd vss isum_mirror nbias vbp vbn tsp_mirror")
+    lines.append(".ic " + " ".join(ics))
     return "\n".join(lines)
+
+
+def ring_deck(corner, cells_current, vprop_offset=0.0):
+    """Bias, mirror, ring and phase loads, with the cells replaced by the current
+    they sink."""
+    vdd = corner.vdd
+    return "\n".join([
+        decks.supplies(vdd),
+        decks.bias(div_sel=2),
+        f"Icells isum vss {cells_current:.9g}",
+        decks.oscillator(),
+        f"Vprop vprop vcm {vprop_offset}",
+        start_input(vdd),
+        decks.phase_loads(),
+    ])
 
 
 def band_levels(p, v_low, v_up, vdd):
@@ -79,9 +132,27 @@ def band_levels(p, v_low, v_up, vdd):
 
 
 def ring_frequency(corner, name, levels, vprop_offset=0.0, extra=(), ring_ics=""):
-    body = oscillator_deck(corner, levels, vprop_offset, ring_ics)
-    data = run(corner, name, body, ["v(ph0)"] + list(extra), STOP, "4p", options=OPTIONS,
-               fallbacks=FALLBACKS)
+    """Frequency of ph0 at the given cell levels, and the transient's vectors.
+
+    The cells hold their levels through the run and only sink a DC current, yet
+    they are most of the devices. Each point therefore takes two runs: the
+    operating point of bias, mirror and cells, which gives the cells' current and
+    the bias levels, and the transient of bias, mirror, ring and phase loads with
+    the cells replaced by that current and the bias started at those levels.
+    Against the transient of the whole deck with the cells on transistors, this
+    read within 0.003% at the top of band 7 at tt and ff and at the bottom of
+    band 1 at tt. The operating point without ring and loads takes a third of
+    the CPU time of one with them, and the transient's own operating point
+    converges only with the bias levels given.
+    """
+    state = run(corner, f"{name}_op", cells_deck(corner, levels),
+                ["i(vcells)"] + [f"v({node})" for node in BIAS_NODES], 1e-14, "1e-14",
+                options=OPTIONS, fallbacks=OPERATING_POINT_FALLBACKS)
+    levels_ic = " ".join(f"v({node})={state[f'v({node})'][0]:.9g}" for node in BIAS_NODES)
+    body = ring_deck(corner, state["i(vcells)"][0], vprop_offset)
+    body += f"\n.ic {levels_ic}{ring_ics}"
+    data = run(corner, name, body, ["v(ph0)"] + list(extra), STOP, RING_STEP,
+               options=RING_OPTIONS, fallbacks=RING_FALLBACKS)
     edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
              if t > SETTLED]
     freq = measure.frequency(edges, len(edges) - 1)
@@ -102,47 +173,77 @@ def band_points(corner, log):
 
 
 def divider_deck(corner, freq, code):
+    """Both dividers at code, clocked through kit inverters and a phase buffer.
+
+    The clock source is a sine, which the inverters square up: a pulse source
+    puts four breakpoints in every period, and the run then takes several small
+    steps after each.
+    """
     vdd = corner.vdd
-    period = 1.0 / freq
-    rise = min(15e-12, period / 6)
     m1 = "vdd" if code & 2 else "vss"
     m0 = "vdd" if code & 1 else "vss"
+    release = DIVIDER_RELEASE
     return "\n".join([
         decks.supplies(vdd),
-        f"Vclk clk_src 0 PULSE(0 {vdd} 0.2n {rise} {rise} {period / 2 - rise} {period})",
+        f"Vclk clk_src 0 SIN({vdd / 2} {vdd / 2} {freq} 0 0 -90)",
         decks.kit_inverter("clk1", "clk_src", "clk_b"),
         decks.kit_inverter("clk2", "clk_b", "clk_in"),
         "Xbuf vdd vss clk_in ck tsp_phbuf",
-        decks.logic_input("rst", "rst", f"0 0 1n 0 1.02n {vdd}"),
+        decks.logic_input("rst", "rst", f"0 0 {release:.4g} 0 {release + 20e-12:.4g} {vdd}"),
         "Xdiv2 vdd vss ck rst q qb tsp_div2",
         f"Xdivm vdd vss q rst {m1} {m0} fb tsp_divm",
         decks.kit_inverter("fbload", "fb", "fb_load"),
     ])
 
 
-def divides(corner, freq, code):
+def divides(corner, freq, code, log):
+    """Whether both dividers at code divide a clock at freq correctly.
+
+    The run lasts until the third feedback edge after the reset's release and
+    eight clock periods more. With Gear at a 1 ps step limit the feedback edges
+    fell within 0.5 ps of those of a trapezoidal run at a hundredth of the period
+    with reltol 1e-4, and their intervals within 0.1 ps, at 9.7 and 17.6 GHz at
+    tt. At 2 ps a run at 9.1 GHz stopped with a time step too small.
+    """
     modulus = 2 * (6 + code)
     period = 1.0 / freq
-    stop = 1.1e-9 + (3 * modulus + 8) * period
+    stop = DIVIDER_START + (3 * modulus + 8) * period
     data = run(corner, f"div_{code}_{freq / 1e9:.3f}", divider_deck(corner, freq, code),
-               ["v(fb)"], stop, f"{min(1e-12, period / 100):.3g}", options=OPTIONS,
-               fallbacks=FALLBACKS)
+               ["v(fb)"], stop, "1p", options=OPTIONS, fallbacks=DIVIDER_FALLBACKS)
     edges = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
-    if len(edges) < 3:
-        return False
-    cycles = [(later - earlier) / period for earlier, later in zip(edges[-3:], edges[-2:])]
-    return all(abs(count - modulus) < 0.25 for count in cycles)
+    correct = measure.division_ok(edges, period, modulus, DIVIDER_START, stop)
+    log(f"divide by {modulus} at {freq / 1e9:.3f} GHz: {'correct' if correct else 'wrong'}")
+    return correct
+
+
+def next_divider_step(tested):
+    """The next multiple of the ring's top to test, from {multiple: every code correct}.
+
+    The search tries 1.1 and then 2.0, and halves a failed span once, so that both
+    ends of the bracket are named in at most three frequencies.
+    """
+    if DIVIDER_FIRST not in tested:
+        return DIVIDER_FIRST
+    if not tested[DIVIDER_FIRST]:
+        return DIVIDER_BELOW if DIVIDER_BELOW not in tested else None
+    if DIVIDER_TOP not in tested:
+        return DIVIDER_TOP
+    middle = round((DIVIDER_FIRST + DIVIDER_TOP) / 2, 3)
+    if not tested[DIVIDER_TOP] and middle not in tested:
+        return middle
+    return None
 
 
 def divider_results(corner, ring_max, log):
+    tested = {}
     results = []
-    for step in DIVIDER_STEPS:
+    step = next_divider_step(tested)
+    while step is not None:
         freq = ring_max * step
-        correct = all(divides(corner, freq, code) for code in DIVIDER_CODES)
-        log(f"dividers at {freq / 1e9:.3f} GHz: {'correct' if correct else 'wrong count'}")
-        results.append((freq, correct))
-        if not correct:
-            break
+        outcomes = [divides(corner, freq, code, log) for code in DIVIDER_CODES]
+        tested[step] = all(outcomes)
+        results.append((freq, tested[step]))
+        step = next_divider_step(tested)
     return results
 
 
@@ -166,14 +267,30 @@ def main(argv=None):
         ring_max, _ = ring_frequency(corner, "osc_top", band_levels(7, corner.vdd, corner.vdd, corner.vdd),
                                      vprop_offset=PROP_SWING)
         log(f"ring top with vprop at vcm + {PROP_SWING} V: {ring_max / 1e9:.4f} GHz")
-        margin = measure.divider_margin(divider_results(corner, ring_max, log), ring_max)
+        results = divider_results(corner, ring_max, log)
+        margin, fail = measure.divider_bracket(results, ring_max)
+        overlap = measure.band_overlap(bands)
     except (SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
+    log(f"ngspice CPU time: {cpu_seconds():.0f} s")
     print(f"fmin_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
-    print(f"overlap_pct = {measure.band_overlap(bands):.2f}")
+    print(f"overlap_pct = {overlap:.2f}")
+
+    # DIVIDER BRACKET
+    # Where even the lowest tested frequency failed, no frequency passed and the
+    # margin is printed as -100%, which no limit can take for a pass.
+    if margin is None:
+        log(f"no tested frequency divided correctly, down to {fail / 1e9:.3f} GHz")
+        margin = -100.0
     print(f"divider_margin_pct = {margin:.2f}")
+    if fail is None:
+        top = max(freq for freq, _ in results)
+        log(f"no divider failed up to {top / 1e9:.3f} GHz, the highest tested, "
+            "so the margin is a lower bound")
+    else:
+        print(f"divider_fail_ghz = {fail / 1e9:.3f}")
     return 0
 
 

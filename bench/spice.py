@@ -1,5 +1,6 @@
 """Writing and running ngspice decks for the command benches."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -7,11 +8,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_CORNERS = {"tt": ("tt", 0.70, 25, 1.0), "ss": ("ss", 0.665, 100, 1.15),
                   "ff": ("ff", 0.735, 0, 0.85)}
-OSDI = "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
+
+# ngspice can exit 0 after a failed run, so its log is searched for these and for
+# lines that begin with Error.
+FAILURE_MARKS = ("simulation interrupted", "timestep too small", "simulation(s) aborted",
+                 "no simulations run")
 
 
 class SimulationError(Exception):
     pass
+
+
+def osdi_path():
+    """The kit's BSIM-CMG model under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds asap7")
+    path = Path(root) / OSDI
+    if not path.is_file():
+        raise SimulationError(f"no OSDI model at {path} (PDK_ROOT={root})")
+    return path
 
 
 class Corner:
@@ -31,6 +48,7 @@ class Corner:
             key = name or "tt"
             if key not in DESIGN_CORNERS:
                 raise SimulationError(f"unknown design corner {key}")
+            osdi = osdi_path()
             self.name = key
             self.process, self.vdd, self.temp, self.kres = DESIGN_CORNERS[key]
             netlists = sorted((ROOT / "build" / "netlist").glob("tsp_*.spice"))
@@ -41,7 +59,7 @@ class Corner:
         self.kit_cells = str(ROOT / "build" / "netlist" / "kit_cells.spice")
         self.rundir.mkdir(parents=True, exist_ok=True)
         if not self.signoff:
-            (self.rundir / ".spiceinit").write_text(f"set num_threads=1\n{OSDI}\n")
+            (self.rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
     def include_lines(self):
         lines = [f'.include "{path}"' for path in self.includes]
@@ -60,15 +78,28 @@ def run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
     attempts = [(options, True, step)] + list(fallbacks)
     failures = []
     for number, (attempt_options, keep_hints, attempt_step) in enumerate(attempts):
+        analysis = f"tran {attempt_step or step} {stop}"
         try:
-            return _run_once(corner, name, body, vectors, stop, attempt_step or step,
-                             attempt_options, keep_hints, number)
+            return _run_once(corner, name, body, vectors, analysis, stop, attempt_options,
+                             keep_hints, number)
         except SimulationError as error:
             failures.append(str(error))
     raise SimulationError("; ".join(failures))
 
 
-def _run_once(corner, name, body, vectors, stop, step, options, keep_hints, number):
+def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
+    """Run one DC sweep of a source and return its vectors as lists, keyed by name.
+
+    The sweep values come back under "sweep". The run fails unless ngspice exits
+    cleanly and the sweep reaches its stop value.
+    """
+    analysis = f"dc {source} {start:.12g} {stop:.12g} {step:.12g}"
+    columns = _run_once(corner, name, body, vectors, analysis, stop, options, True, 0)
+    columns["sweep"] = columns.pop("time")
+    return columns
+
+
+def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
@@ -80,7 +111,7 @@ def _run_once(corner, name, body, vectors, stop, step, options, keep_hints, numb
         body,
         f".options {options}" if options else "",
         ".control",
-        f"tran {step} {stop}",
+        analysis,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file.name} " + " ".join(vectors),
@@ -97,34 +128,50 @@ def _run_once(corner, name, body, vectors, stop, step, options, keep_hints, numb
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
-        low = line.lower()
-        if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
+        low = line.strip().lower()
+        if low.startswith("error") or any(mark in low for mark in FAILURE_MARKS):
             raise SimulationError(f"{name}: {line.strip()}")
     if not data_file.exists():
         raise SimulationError(f"{name}: no data written")
     columns = read_data(data_file)
-    if columns["time"][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"{name}: stopped at {columns['time'][-1]:.4g} s of {stop:.4g} s")
+    for vector in vectors:
+        if vector.lower() not in columns:
+            raise SimulationError(f"{name}: no column {vector} in the data")
+    end = columns["time"][-1]
+    if end < stop - 1e-6 * abs(stop):
+        raise SimulationError(f"{name}: stopped at {end:.4g} of {stop:.4g}")
     return columns
 
 
 def read_data(path):
-    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    """Columns of an ngspice wrdata file written with one scale and vector names.
+
+    The scale (time, or the swept source of a DC run) is returned as "time".
+    """
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise SimulationError(f"{path}: empty")
     names = lines[0].split()
+    if not names or len(set(names)) != len(names):
+        raise SimulationError(f"{path}: unreadable header")
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
             raise SimulationError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         try:
-            for name, field in zip(names, fields):
-                columns[name].append(float(field))
+            values = [float(field) for field in fields]
         except ValueError:
             raise SimulationError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{path}:{number}: a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
     if len(columns[names[0]]) < 2:
         raise SimulationError(f"{path}: fewer than two points")
+    scale = columns[names[0]]
+    for earlier, later in zip(scale, scale[1:]):
+        if later < earlier:
+            raise SimulationError(f"{path}: {names[0]} is not ascending")
     columns["time"] = columns.pop(names[0])
     return columns

@@ -7,8 +7,8 @@ are in the README's table of results. Every figure here is from pre-layout
 schematic transistors with 0.15 fF·kwire on every local net, measured with the
 testbench named beside it (in bench/blocks) at the corner given. The testbenches
 are design aids and run outside CI; the figures below are from their runs at
-the time of the first loop, except the cells' charge balance, from runs of
-tb_cell_balance with the netlists of commit 413e337.
+the time of the first loop, except those of the storage cell, whose section
+names its runs.
 
 Bias (tsp_bias)
 ---------------
@@ -110,56 +110,100 @@ corner.
 Storage cell (tsp_cell)
 -----------------------
 
+The cell figures below are from the testbenches named, run at each corner on
+the netlist of the pump with transmission-gate steering (20 December 2026),
+and from the cell bench of the sign-off configuration (bench/cell.py: PFD,
+pumps, bias, mirror and four cells, ref and fb edges coincident), run at each
+corner outside signoff on the same netlist.
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tb_cell_pump, tb_cell_gm, tb_cell_hold, tb_cell_cmp, tb_cell_balance)
+   * - Figure (testbench or bench)
      - tt
      - ss
      - ff
-   * - pump mismatch over vc 0.1 V to VDD − 0.1 V, %
-     - 1.23
-     - 1.02
-     - 1.07
-   * - pump current at vc = 0.35 V, µA
-     - 10.8
-     - 10.7
-     - 10.9
-   * - bleed at mid-swing, nA
-     - 5.0
-     - 4.4
-     - 6.2
-   * - charge gained by the tuning cell a reference cycle at zero phase error
-       (PFD, pumps and all eight cells in lock, vc = 0.53 V), aC
-     - 77
-     - no operating point
-     - 83
-   * - iout at vc = VDD, isum at 0.4 V, µA
+   * - net charge a cycle of equal 35 ps up and down pulses at vc = 0.2 / 0.35 /
+       0.5 V, aC (tb_cell_pulse)
+     - 9.5 / −12.4 / −1.5
+     - 18.0 / −14.4 / −8.2
+     - 9.5 / −7.4 / −4.6
+   * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
+       0.5 / 0.7 of VDD, aC (cell bench)
+     - 8.3 / −9.1 / −3.1
+     - 13.7 / −16.7 / −9.6
+     - 4.0 / −6.9 / −1.9
+   * - first pulse after release against a settled cell, % (cell bench)
+     - 103.9
+     - 101.7
+     - 102.6
+   * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell bench)
+     - 10.6
+     - 9.5
+     - 12.1
+   * - step of a 1 ns up / down pulse at 0.35 V, mV (tb_cell_pump)
+     - 5.48 / 5.29
+     - 4.50 / 4.45
+     - 6.71 / 6.34
+   * - step of a 49 ps up / down pulse at 0.35 V, mV (tb_cell_pump)
+     - 0.248 / 0.257
+     - 0.196 / 0.207
+     - 0.313 / 0.317
+   * - keeper current at mid-swing, toward VDD / ground, nA (tb_cell_pump)
+     - 5.0 / 5.0
+     - 3.9 / 4.3
+     - 6.5 / 5.9
+   * - idle leak, worst over vc, mV in 5 µs (tb_cell_pump)
+     - 0.21
+     - 2.20
+     - 0.32
+   * - supply current, active / held, µA (tb_cell_pump)
+     - 11.9 / 15.6
+     - 12.7 / 15.7
+     - 12.0 / 15.9
+   * - resting level of a held cell, below VDD / above ground, mV (loop bench)
+     - 3.2 / 1.8
+     - 27 / 13
+     - 1.2 / 0.8
+   * - iout at vc = VDD, isum at 0.4 V, µA (tb_cell_gm)
      - 19.8
      - 15.1
      - 25.7
-   * - cell band overlap from iout alone, %
+   * - frequency moved by a parked cell over its last 125 mV, MHz (cell bench)
+     - 254
+     - 221
+     - 265
+   * - cell band overlap from iout alone, % (tb_cell_gm)
      - 36.9
      - 36.3
      - 38.0
-   * - weak hold, distance from VDD after 5 µs from 60 mV, mV
-     - 10.2
-     - 35.7
-     - 4.7
-   * - strong switch to within 10 mV of the rail, ns
-     - 10.6
-     - 18.1
-     - 6.7
-   * - clk to cmp_lo / cmp_hi, ps
-     - 67 / 49
-     - 89 / 76
-     - 55 / 39
+   * - weak hold, distance from VDD after 5 µs from 60 mV, mV (tb_cell_hold)
+     - 9.3
+     - 29.2
+     - 4.3
+   * - strong switch to within 10 mV of the rail, up / down, ns (tb_cell_hold)
+     - 10.6 / 11.0
+     - 18.1 / 17.2
+     - 6.7 / 7.3
+   * - comparator trip against vd / vu, mV (tb_cell_cmp)
+     - 0.98 / 0.21
+     - 1.77 / 0.55
+     - 0.19 / not reached
+   * - clk to cmp_lo / cmp_hi, ps (tb_cell_cmp)
+     - 62 / 52
+     - 84 / 69
+     - 49 / not reached
 
-The weak hold misses its 5 µs at ss, and pulses near 50 ps lose up to 20% of
-their charge. In lock the tuning cell gains about 77 aC a cycle at tt, of which
-the bleed gives 20 aC, so the loop settles with the feedback 7 to 8 ps early.
-The operating point of tb_cell_balance is not found at ss with either solver. The comparator offset is an estimate (about 15 mV σ), not a
-seeded run.
+The pump's current can't be read from a DC sweep any more, because the balance
+loop holds the source only while the idle path carries it. A 1 ns pulse shows
+3% more up than down charge at tt and 6% at ff, as the loop starts to answer
+within the pulse. The idle leak and the held cells' resting levels at ss come
+from the open transmission gates of the pump at 100 °C (about 20 nA against the
+weak hold's 1.2 MΩ·kres), and a held cell that rests 27 mV below VDD still runs
+the ring slower than one at VDD, because its current is not flat near VDD. The comparator
+testbench stopped at 222 ns at tt and 274 ns at ff with a time step too small,
+after the trips that it measures at tt and before the cmp_hi trip at ff. The
+comparator offset is an estimate (about 15 mV σ), not a seeded run.
 
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------

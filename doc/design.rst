@@ -51,6 +51,33 @@ the number of copies (or fins, in steps of the reference's fin count).
      - ladder
      - 0.75·VDD and 0.25·VDD
 
+Storage cell
+------------
+
+Each cell stores its state on Cs (2 pF·kcap). Its pump is a PMOS source and an
+NMOS sink (a copy of the ``nint`` reference), each steered by a pair of one-fin
+transmission gates between vc and an idle node. The up and down gates are the
+same circuit, driven by the same NAND and inverter from ``upi`` and ``dni``, so
+the gates that carry the current at a given vc are the PMOS halves of both near
+VDD and the NMOS halves of both near ground. One-fin gates keep their switching
+charge small. A 2 fF capacitor on the sink node evens the charge that the
+source and sink nodes share with vc at the switch edges.
+
+The idle node is the replica. A rail-to-rail error amplifier (an NMOS and a
+PMOS input pair folded onto one output) sets the source's gate so that the idle
+node sits at vc, which can only hold while the source and sink currents are
+equal at vc. The amplifier compares the idle node with vc while the cell is
+active, with vu while it is held high and with vd while it is held low. It
+never stops, so a released cell pumps with a settled source gate from its
+first pulse.
+
+A cell is active when neither ``hi`` nor ``lo`` is set. A held cell is pulled
+to its rail by a weak switch through 1.2 MΩ·kres (about 5 µs), or by the strong
+switch while ``strong`` is set. The keepers are 70 MΩ·kres to VDD (``bup``) and
+to ground (``bdn``), and act only on an active cell. The logic sets ``bup`` on
+L and ``bdn`` on U only while L is below Vu and U above Vd, so that the pair's
+split is held while both cells tune and a lone tuning cell carries no keeper.
+
 Oscillator path
 ---------------
 
@@ -81,7 +108,7 @@ The ports follow the plan's table, with the changes listed below it.
    * - tsp_cpprop
      - vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop
    * - tsp_cell
-     - vdd vss upi dni hi lo bup strong clk vu vd nint cmp_hi cmp_lo iout
+     - vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi cmp_lo iout
    * - tsp_mirror
      - vdd vss isum nbias vbp vbn
    * - tsp_ring
@@ -102,6 +129,8 @@ Changes from the plan's port table:
 - ``tsp_cell`` has ``strong``, which closes the strong hold switch toward the
   rail that ``hi`` or ``lo`` selects. The plan uses that switch during reset
   and preset only.
+- ``tsp_cell`` has ``bdn`` beside ``bup``: the keeper toward ground and the
+  keeper toward VDD each have their own enable, so that both can be off.
 - ``tsp_ring`` has ``start``, which forces complementary levels on the stages.
   An even loop of eight inverters has a stable latched state, and the ring must
   leave it after reset.
@@ -167,12 +196,12 @@ review of the plan found:
   of a cell that is moving to its rail freezes, and resumes after relock.
 - Every miss enters hold, and hold is left only through 8 good reference edges
   and a restart, whether or not a loss was declared.
-- The bleed must be at least twice the worst drift of the pair's difference,
-  with its own mismatch and leakage at 100 °C. The present 5 nA only equals the
-  plan's drift.
+- The differential keeper must be at least twice the worst drift of the
+  pair's difference, with its own mismatch and leakage at 100 °C. The present
+  5 nA at mid-swing only equals the plan's drift.
 
 In the loop decks the controller is co-simulated through d_cosim with Verilator.
-The wrapper (rtl/tsp_ctrl_cosim.sv) has fourteen ports of at most 8 bits rather
+The wrapper (rtl/tsp_ctrl_cosim.sv) has fifteen ports of at most 8 bits rather
 than one input and one output vector, because vlnggen's shim builds its bit
 masks from a 32-bit integer and corrupts any wider vector. The build checks the
 port order that vlnggen generates. Bridges have explicit delays (1 ps in, 10 ps

@@ -47,6 +47,38 @@ Storage cell
   pump current and raised mismatch to 2.8%, so it was taken out. The weak hold
   is still 36 mV short of VDD after 5 µs at ss.
 
+- The first loop's pump lost its balance in lock (77 aC a cycle at tt). Its
+  idle node floated wherever the source and sink happened to balance, its NMOS
+  down switch had almost no overdrive at vc = 0.53 V, and its up and down
+  gating differed by a stage. The pump was rebuilt around transmission-gate
+  steering, with the same NAND and inverter gating on both sides, and the
+  balance loop now holds the idle node at vc instead of balancing a separate
+  replica, so the idle path is the replica.
+- With two-fin transmission gates the new pump still gained 23 aC a cycle at
+  0.35 V with equal 35 ps pulses (one cell, ideal pulses through kit
+  inverters, tt), and 79 aC with four fins. The error is the gates' switching
+  charge, which grows with their size. One-fin gates gave −3 aC.
+- 20 fF and 100 fF on the idle node made the balance worse (43 aC against
+  23 aC) instead of better, so the idle node carries only its wire load.
+- A held cell's balance loop was switched off with its source gate at VDD, and
+  after release it took about 50 ns to slew back. The loop now runs in held
+  cells too, balancing at vu while the cell is held high and at vd while it is
+  held low. After a release at 0.53 V the source gate moved 2.6 mV.
+- The bleed sat on the tuning cell whenever the pair was active (2.4 nA,
+  about 10 aC a cycle at 0.53 V). The keepers now have their own enables (bup
+  toward VDD, bdn toward ground), and the logic sets them only while both cells
+  of the pair lie between Vd and Vu, so a lone tuning cell has none.
+
+- With the balance loop running in every cell, tb_cell_cmp stopped at tt with a
+  time step too small at nint under trapezoidal integration. It now uses Gear
+  with a 1e-16 C charge tolerance, and still stops at 222 ns at tt and 274 ns
+  at ff, after the trips it measures at tt and before the cmp_hi trip at ff.
+- Held cells leak through their open transmission gates at 100 °C (about 20 nA
+  at ss), and the weak hold's 1.2 MΩ leaves them 27 mV below VDD and 13 mV above
+  ground at ss. The pump's open gates see the idle node's level, not vc.
+  Not fixed. The loop bench starts held cells at these resting levels (see
+  Loop decks).
+
 Phase detector
 --------------
 
@@ -72,6 +104,44 @@ Oscillator
   0.29 of the summed current and 3-fin proportional legs.
 - A 28-fin mirror diode put isum at 0.19 V at ss and 195 µA, below the cells'
   floor. Fixed with a 56-fin diode.
+- Flat cell ends and centred bands, first attempt (not installed). A
+  transconductor folded through a PMOS copy, with a dead-zone sink below about
+  0.25 V and a cascoded limit from an nbias copy near VDD (about 6 µA full
+  current), on a mirror base of five nbias copies (50 µA at tt), centred the
+  bands: 2.65 to 4.81 GHz at tt, 2.80 to 4.85 at ss and 2.65 to 4.78 at ff, with
+  at least 50% overlap and mid-scale at 3.78 GHz at tt. The figures combine a
+  transient of ring, mirror and loaded phase buffers against the summed current
+  with DC sweeps of the cell at each corner, and one whole oscillator run at tt
+  (3.784 against 3.779 GHz) checks the combination. A parked cell moved the
+  ring by at most 0.03 MHz over its 125 mV next to ground, but by 0.8 to
+  2.8 MHz next to VDD, where the limit's drain still moves a few mV, against
+  0.2 MHz. The linear span (about 0.25 to 0.5 V) also put both Vd and Vu in the
+  flat zones, which breaks continuity after a move, and Kt stayed at 1.65 GHz/V.
+  It needs a new nbias port on the cell. The next attempt places Vu and Vd
+  inside the linear span and hardens the limit.
+
+- Oscillator runs with the real phase buffers stopped shortly after the ring's
+  start with a time step too small at nbias under the trapezoidal rule at 2 ps
+  or more and under Gear at the default or 1e-15 C charge tolerance. The cause
+  was not found. They run at a 1 ps step limit.
+- Gear read the ring 0.5% slow at a 4 ps limit with its step left to the
+  truncation error, 0.15% with trtol=1 and 0.14% at 1 ps, against the
+  trapezoidal rule at 0.2 ps with reltol 1e-4 (top of band 7 with vprop at
+  vcm + 0.16 V, tt). The ring runs take the trapezoidal rule at 1 ps, within
+  0.06% at tt, ss and ff.
+- The operating point of the whole oscillator deck always went through gmin
+  stepping (about 1,000 iterations, 13 to 28 s) with the ring and its loads in,
+  whatever the hints and gmin settings. Each point now takes two runs: the
+  operating point of bias, mirror and cells gives the cells' current and the
+  bias levels, and the transient of bias, mirror, ring and loads runs with the
+  cells replaced by that current. Against the whole deck this read within
+  0.003% at the top of band 7 at tt and ff and at the bottom of band 1 at tt.
+  Without the bias levels as initial conditions that transient found no
+  operating point at band 1 bottom (tt) and band 7 top (ff).
+- The divider run at ÷18 and 9.14 GHz stopped at 2.19 ns under Gear at 2 ps
+  with KLU and with the sparse solver, and passes at 1 ps. A pulse clock put
+  four breakpoints in every period, so the dividers now take a sine through the
+  kit inverters.
 
 Divider
 -------
@@ -196,6 +266,31 @@ Loop decks
   are one state seen twice (a cell at vd adds almost no current). Such points
   are now averaged.
 
+- The trim code came from a straight-line law clamped to 0 to 31, so a Kp
+  outside the range got an end code silently (code 0 for a wanted 31 µA) and
+  the settling run went on with the wrong proportional gain. The loop bench now
+  measures the pump's up current at all 32 codes at the corner (one DC sweep)
+  and takes the nearest code, and a wanted current outside the measured range
+  fails the bench.
+- At ss the first settling run with the new pump drifted from +3 ps to +25 ps
+  over 55 cycles, 0.4 ps a cycle. The held cells had been started at their
+  rails, and they leaked toward their resting levels (27 mV below VDD at ss)
+  through the whole run, which the loop tracked as a frequency ramp because a
+  cell near VDD still tunes. The bench now finds the resting levels of a held
+  cell from an operating point at the corner and starts every held cell there,
+  in its oscillator fits as in the settling run.
+- The cell bench found no operating point at ss with the PFD enabled from time
+  zero (node miss, KLU and the sparse solver). pump_en now rises 0.2 ns after
+  the start, as the co-simulated controller's does. tb_cell_balance still
+  enables it from time zero.
+- The cell bench's charge scattered by up to 1 aC from cycle to cycle under the
+  loop's options (chgtol=1e-16, 10 to 40 ps steps) and read up to 2.5 aC off a
+  fine run. It takes chgtol=1e-17 at a 40 ps step limit, within 0.7 aC of runs
+  at 2 ps with trtol=1 and chgtol=1e-17.
+- With the cell clock taken from ref, one kit inverter on fb left fb 0.065 ps
+  behind ref at the PFD (0.7 aC of pump charge). fb now drives two inverters in
+  a row as well (0.014 ps).
+
 Locked run
 ----------
 
@@ -240,7 +335,7 @@ Controller and co-simulation
 ----------------------------
 
 - vlnggen's shim builds bit masks from a 32-bit int, so a port wider than 32
-  bits is corrupted. The wrapper therefore has fourteen ports of at most 8 bits,
+  bits is corrupted. The wrapper therefore has ports of at most 8 bits (fifteen now),
   and the build checks their order.
 - vlnggen names its output after the first ``.v`` source and finds none among
   ``.sv`` files, and ngspice exits 0 when Verilator fails. The build renames the

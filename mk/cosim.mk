@@ -28,7 +28,7 @@ $(COSIM_DIR)/tsp_ctrl_cosim.so: $(COSIM_RTL) mk/cosim.mk
 	  | tr '\n' ' ' > $(@D)/ports.txt
 	@test "$$(cat $(@D)/ports.txt)" = "clocks,2,0 cmp_hi,7,0 cmp_lo,7,0 \
 	flags,1,0 reg_ctl,3,0 reg_wdata,7,0 cell_hi,7,0 cell_lo,7,0 \
-	cell_bup,7,0 loop,4,0 trim,4,0 div_sel,1,0 status,3,0 pointer,2,0 " || { echo "cosim port order changed: $$(cat $(@D)/ports.txt)"; exit 1; }
+	cell_bup,7,0 cell_bdn,7,0 loop,4,0 trim,4,0 div_sel,1,0 status,3,0 pointer,2,0 " || { echo "cosim port order changed: $$(cat $(@D)/ports.txt)"; exit 1; }
 	mv $(@D)/.so $@
 
 $(COSIM_DIR)/tsp_ctrl_cosim.spice: spice/tsp_ctrl_cosim.spice $(COSIM_DIR)/tsp_ctrl_cosim.so

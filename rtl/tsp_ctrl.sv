@@ -14,6 +14,7 @@ module tsp_ctrl (
   output logic [7:0] cell_hi,
   output logic [7:0] cell_lo,
   output logic [7:0] cell_bup,
+  output logic [7:0] cell_bdn,
   output logic       pump_en,
   output logic       int_en,
   output logic       guard,
@@ -125,6 +126,13 @@ module tsp_ctrl (
   // CELL CONTROLS
   // Decoded from the next state and registered, so the cells see flop outputs only.
   logic [7:0] below_next, above_next, lower_next, upper_next;
+  logic       keep_next;
+
+  // The differential keeper (L toward VDD, U toward ground) runs only while
+  // both cells of the pair tune, so it never lands on a lone tuning cell. It
+  // is off through presets, writes and the holdoff after a move.
+  assign keep_next = !write_pointer && preset_next == 5'd0 && pointer_next == pointer
+                     && holdoff == 2'd0 && !cmp_hi[pointer - 3'd1] && !cmp_lo[pointer];
 
   always_comb
     for (int k = 0; k < 8; k++) begin
@@ -138,13 +146,15 @@ module tsp_ctrl (
     if (!reset_n) begin
       cell_hi    <= 8'b0000_1111;
       cell_lo    <= 8'b1111_0000;
-      cell_bup   <= 8'b0000_1000;
+      cell_bup   <= 8'd0;
+      cell_bdn   <= 8'd0;
       preset     <= 1'b0;
       range_edge <= 1'b0;
     end else begin
       cell_hi    <= below_next | (preset_next != 5'd0 ? lower_next : 8'd0);
       cell_lo    <= above_next | (preset_next != 5'd0 ? upper_next : 8'd0);
-      cell_bup   <= lower_next;
+      cell_bup   <= keep_next ? lower_next : 8'd0;
+      cell_bdn   <= keep_next ? upper_next : 8'd0;
       preset     <= preset_next != 5'd0;
       range_edge <= pointer_next == 3'd1 || pointer_next == 3'd7;
     end

@@ -9,6 +9,7 @@ module tsp_ctrl_cosim (
   output logic [7:0] cell_hi,
   output logic [7:0] cell_lo,
   output logic [7:0] cell_bup,
+  output logic [7:0] cell_bdn,
   output logic [4:0] loop,         // pump_en, int_en, guard, force_up, force_dn
   output logic [4:0] trim,
   output logic [1:0] div_sel,
@@ -40,6 +41,7 @@ module tsp_ctrl_cosim (
     .cell_hi    (cell_hi),
     .cell_lo    (cell_lo),
     .cell_bup   (cell_bup),
+    .cell_bdn   (cell_bdn),
     .pump_en    (pump_en),
     .int_en     (int_en),
     .guard      (guard),

@@ -4,7 +4,8 @@
 + cmp_lo8 wide miss reg_we reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5
 + reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0 cell_hi1 cell_hi2 cell_hi3 cell_hi4 cell_hi5
 + cell_hi6 cell_hi7 cell_hi8 cell_lo1 cell_lo2 cell_lo3 cell_lo4 cell_lo5 cell_lo6 cell_lo7
-+ cell_lo8 cell_bup1 cell_bup2 cell_bup3 cell_bup4 cell_bup5 cell_bup6 cell_bup7 cell_bup8 pump_en
++ cell_lo8 cell_bup1 cell_bup2 cell_bup3 cell_bup4 cell_bup5 cell_bup6 cell_bup7 cell_bup8
++ cell_bdn1 cell_bdn2 cell_bdn3 cell_bdn4 cell_bdn5 cell_bdn6 cell_bdn7 cell_bdn8 pump_en
 + int_en guard force_up force_dn trim4 trim3 trim2 trim1 trim0 div_sel1
 + div_sel0 restart preset range_edge locked p2 p1 p0
 
@@ -28,7 +29,9 @@ acore [d_clk_ref d_clk_fb d_rst_n d_cmp_hi8 d_cmp_hi7 d_cmp_hi6 d_cmp_hi5
 + q_cell_hi8 q_cell_hi7 q_cell_hi6 q_cell_hi5 q_cell_hi4 q_cell_hi3 q_cell_hi2
 + q_cell_hi1 q_cell_lo8 q_cell_lo7 q_cell_lo6 q_cell_lo5 q_cell_lo4 q_cell_lo3
 + q_cell_lo2 q_cell_lo1 q_cell_bup8 q_cell_bup7 q_cell_bup6 q_cell_bup5
-+ q_cell_bup4 q_cell_bup3 q_cell_bup2 q_cell_bup1 q_pump_en q_int_en q_guard
++ q_cell_bup4 q_cell_bup3 q_cell_bup2 q_cell_bup1
++ q_cell_bdn8 q_cell_bdn7 q_cell_bdn6 q_cell_bdn5 q_cell_bdn4 q_cell_bdn3 q_cell_bdn2 q_cell_bdn1
++ q_pump_en q_int_en q_guard
 + q_force_up q_force_dn q_trim4 q_trim3 q_trim2 q_trim1 q_trim0 q_div_sel1
 + q_div_sel0 q_restart q_preset q_range_edge q_locked q_p2 q_p1 q_p0]
 + cosim_core
@@ -37,13 +40,16 @@ acore [d_clk_ref d_clk_fb d_rst_n d_cmp_hi8 d_cmp_hi7 d_cmp_hi6 d_cmp_hi5
 aout [q_cell_hi8 q_cell_hi7 q_cell_hi6 q_cell_hi5 q_cell_hi4 q_cell_hi3
 + q_cell_hi2 q_cell_hi1 q_cell_lo8 q_cell_lo7 q_cell_lo6 q_cell_lo5 q_cell_lo4
 + q_cell_lo3 q_cell_lo2 q_cell_lo1 q_cell_bup8 q_cell_bup7 q_cell_bup6
-+ q_cell_bup5 q_cell_bup4 q_cell_bup3 q_cell_bup2 q_cell_bup1 q_pump_en
++ q_cell_bup5 q_cell_bup4 q_cell_bup3 q_cell_bup2 q_cell_bup1
++ q_cell_bdn8 q_cell_bdn7 q_cell_bdn6 q_cell_bdn5 q_cell_bdn4 q_cell_bdn3 q_cell_bdn2 q_cell_bdn1
++ q_pump_en
 + q_int_en q_guard q_force_up q_force_dn q_trim4 q_trim3 q_trim2 q_trim1
 + q_trim0 q_div_sel1 q_div_sel0 q_restart q_preset q_range_edge q_locked q_p2
 + q_p1 q_p0] [a_cell_hi8 a_cell_hi7 a_cell_hi6 a_cell_hi5 a_cell_hi4
 + a_cell_hi3 a_cell_hi2 a_cell_hi1 a_cell_lo8 a_cell_lo7 a_cell_lo6 a_cell_lo5
 + a_cell_lo4 a_cell_lo3 a_cell_lo2 a_cell_lo1 a_cell_bup8 a_cell_bup7
 + a_cell_bup6 a_cell_bup5 a_cell_bup4 a_cell_bup3 a_cell_bup2 a_cell_bup1
++ a_cell_bdn8 a_cell_bdn7 a_cell_bdn6 a_cell_bdn5 a_cell_bdn4 a_cell_bdn3 a_cell_bdn2 a_cell_bdn1
 + a_pump_en a_int_en a_guard a_force_up a_force_dn a_trim4 a_trim3 a_trim2
 + a_trim1 a_trim0 a_div_sel1 a_div_sel0 a_restart a_preset a_range_edge
 + a_locked a_p2 a_p1 a_p0] cosim_dac
@@ -76,6 +82,14 @@ xcell_bup4 vss vdd a_cell_bup4 cell_bup4 INVx1_ASAP7_75t_L
 xcell_bup3 vss vdd a_cell_bup3 cell_bup3 INVx1_ASAP7_75t_L
 xcell_bup2 vss vdd a_cell_bup2 cell_bup2 INVx1_ASAP7_75t_L
 xcell_bup1 vss vdd a_cell_bup1 cell_bup1 INVx1_ASAP7_75t_L
+xcell_bdn8 vss vdd a_cell_bdn8 cell_bdn8 INVx1_ASAP7_75t_L
+xcell_bdn7 vss vdd a_cell_bdn7 cell_bdn7 INVx1_ASAP7_75t_L
+xcell_bdn6 vss vdd a_cell_bdn6 cell_bdn6 INVx1_ASAP7_75t_L
+xcell_bdn5 vss vdd a_cell_bdn5 cell_bdn5 INVx1_ASAP7_75t_L
+xcell_bdn4 vss vdd a_cell_bdn4 cell_bdn4 INVx1_ASAP7_75t_L
+xcell_bdn3 vss vdd a_cell_bdn3 cell_bdn3 INVx1_ASAP7_75t_L
+xcell_bdn2 vss vdd a_cell_bdn2 cell_bdn2 INVx1_ASAP7_75t_L
+xcell_bdn1 vss vdd a_cell_bdn1 cell_bdn1 INVx1_ASAP7_75t_L
 xpump_en vss vdd a_pump_en pump_en INVx1_ASAP7_75t_L
 xint_en vss vdd a_int_en int_en INVx1_ASAP7_75t_L
 xguard vss vdd a_guard guard INVx1_ASAP7_75t_L

@@ -13,7 +13,7 @@ module tb_tsp_ctrl;
   logic [7:0] reg_wdata = '0;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
-  logic [7:0] cell_hi, cell_lo, cell_bup;
+  logic [7:0] cell_hi, cell_lo, cell_bup, cell_bdn;
   logic       pump_en, int_en, guard, force_up, force_dn;
   logic [4:0] trim;
   logic [1:0] div_sel;
@@ -24,8 +24,8 @@ module tb_tsp_ctrl;
   always #2 clk_ref = ~clk_ref;
 
   // REFERENCE MODEL
-  int model_sync, model_p, model_preset, model_holdoff, moves_up, moves_down;
-  bit model_started;
+  int model_sync, model_p, model_preset, model_holdoff, moves_up, moves_down, keeps;
+  bit model_started, model_keep;
 
   always @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -34,17 +34,21 @@ module tb_tsp_ctrl;
       model_preset  = 16;
       model_holdoff = 0;
       model_started = 0;
+      model_keep    = 0;
     end else if (model_sync < 2) begin
       model_sync = model_sync + 1;
     end else begin
-      int lower, upper;
-      bit up, down, idle;
+      int lower, upper, old_p;
+      bit up, down, idle, wrote, both_tune;
       model_started = 1;
       lower = model_p - 1;
       upper = model_p;
       up    = cmp_hi[upper] && model_p < 7;
       down  = cmp_lo[lower] && model_p > 1;
       idle = model_holdoff == 0;
+      old_p = model_p;
+      both_tune = !cmp_hi[lower] && !cmp_lo[upper];
+      wrote = reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0;
       if (model_holdoff > 0) model_holdoff = model_holdoff - 1;
       if (reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0) begin
         model_p      = reg_wdata[2:0];
@@ -57,6 +61,8 @@ module tb_tsp_ctrl;
         if (up) moves_up++;
         else    moves_down++;
       end
+      model_keep = !wrote && model_preset == 0 && model_p == old_p && idle && both_tune;
+      if (model_keep) keeps++;
     end
   end
 
@@ -64,28 +70,30 @@ module tb_tsp_ctrl;
   int failures = 0, unknown_bits = 0, checks = 0;
 
   task automatic check_outputs;
-    logic [7:0] want_hi, want_lo, want_bup;
+    logic [7:0] want_hi, want_lo, want_bup, want_bdn;
     logic       want_edge;
-    logic [53:0] observed;
+    logic [61:0] observed;
     for (int k = 1; k <= 8; k++) begin
       want_hi[k-1]  = k < model_p || (model_preset > 0 && k == model_p);
       want_lo[k-1]  = k > model_p + 1 || (model_preset > 0 && k == model_p + 1);
-      want_bup[k-1] = k == model_p;
+      want_bup[k-1] = model_keep && k == model_p;
+      want_bdn[k-1] = model_keep && k == model_p + 1;
     end
     want_edge = model_p == 1 || model_p == 7;
-    observed = {cell_hi, cell_lo, cell_bup, preset, range_edge, trim, div_sel, pump_en, int_en,
+    observed = {cell_hi, cell_lo, cell_bup, cell_bdn, preset, range_edge, trim, div_sel, pump_en, int_en,
                 guard, force_up, force_dn, restart, locked, ref_lost, hold, cal_done, cal_fail,
                 reg_rdata};
     foreach (observed[b]) if (observed[b] !== 1'b0 && observed[b] !== 1'b1) unknown_bits++;
     checks++;
     if (cell_hi !== want_hi || cell_lo !== want_lo || cell_bup !== want_bup
+        || cell_bdn !== want_bdn
         || preset !== (model_preset > 0 && model_started) || range_edge !== want_edge
         || (cell_hi & cell_lo) !== 8'd0) begin
       failures++;
       if (failures <= 10)
-        $display("FAIL %0t p=%0d preset=%0d hi=%b/%b lo=%b/%b bup=%b/%b preset=%b edge=%b",
+        $display("FAIL %0t p=%0d preset=%0d hi=%b/%b lo=%b/%b bup=%b/%b bdn=%b/%b preset=%b edge=%b",
                  $time, model_p, model_preset, cell_hi, want_hi, cell_lo, want_lo,
-                 cell_bup, want_bup, preset, range_edge);
+                 cell_bup, want_bup, cell_bdn, want_bdn, preset, range_edge);
     end
     if (dut.pointer !== model_p[2:0]) begin
       failures++;
@@ -202,6 +210,7 @@ module tb_tsp_ctrl;
     $display("checks = %0d", checks);
     $display("moves_up = %0d", moves_up);
     $display("moves_down = %0d", moves_down);
+    $display("keeper_cycles = %0d", keeps);
     $display("unknown_bits = %0d", unknown_bits);
     $display("failures = %0d", failures);
     $finish;

@@ -6,46 +6,49 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 5 -2.5 -202.5 2.5 -197.5 {name=vdd dir=inout}
-B 5 -2.5 197.5 2.5 202.5 {name=vss dir=inout}
-B 5 -122.5 -162.5 -117.5 -157.5 {name=upi dir=in}
-B 5 -122.5 -142.5 -117.5 -137.5 {name=dni dir=in}
-B 5 -122.5 -122.5 -117.5 -117.5 {name=hi dir=in}
-B 5 -122.5 -102.5 -117.5 -97.5 {name=lo dir=in}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=bup dir=in}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=strong dir=in}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=clk dir=in}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vu dir=in}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vd dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=nint dir=in}
+B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+B 5 -122.5 -122.5 -117.5 -117.5 {name=upi dir=in}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=dni dir=in}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=hi dir=in}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=lo dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=bup dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=bdn dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=strong dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=clk dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=vu dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=vd dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=nint dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=cmp_hi dir=out}
 B 5 117.5 -22.5 122.5 -17.5 {name=cmp_lo dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=iout dir=inout}
-P 4 5 -100 -180 100 -180 100 180 -100 180 -100 -180 {}
-L 4 0 -200 0 -180 {}
-T {vdd} 5 -178 0 0 0.15 0.15 {}
-L 4 0 200 0 180 {}
-T {vss} 5 168 0 0 0.15 0.15 {}
-L 4 -120 -160 -100 -160 {}
-T {upi} -95 -166 0 0 0.15 0.15 {}
-L 4 -120 -140 -100 -140 {}
-T {dni} -95 -146 0 0 0.15 0.15 {}
+P 4 5 -100 -140 100 -140 100 140 -100 140 -100 -140 {}
+L 4 0 -160 0 -140 {}
+T {vdd} 5 -138 0 0 0.15 0.15 {}
+L 4 0 160 0 140 {}
+T {vss} 5 128 0 0 0.15 0.15 {}
 L 4 -120 -120 -100 -120 {}
-T {hi} -95 -126 0 0 0.15 0.15 {}
+T {upi} -95 -126 0 0 0.15 0.15 {}
 L 4 -120 -100 -100 -100 {}
-T {lo} -95 -106 0 0 0.15 0.15 {}
+T {dni} -95 -106 0 0 0.15 0.15 {}
 L 4 -120 -80 -100 -80 {}
-T {bup} -95 -86 0 0 0.15 0.15 {}
+T {hi} -95 -86 0 0 0.15 0.15 {}
 L 4 -120 -60 -100 -60 {}
-T {strong} -95 -66 0 0 0.15 0.15 {}
+T {lo} -95 -66 0 0 0.15 0.15 {}
 L 4 -120 -40 -100 -40 {}
-T {clk} -95 -46 0 0 0.15 0.15 {}
+T {bup} -95 -46 0 0 0.15 0.15 {}
 L 4 -120 -20 -100 -20 {}
-T {vu} -95 -26 0 0 0.15 0.15 {}
+T {bdn} -95 -26 0 0 0.15 0.15 {}
 L 4 -120 0 -100 0 {}
-T {vd} -95 -6 0 0 0.15 0.15 {}
+T {strong} -95 -6 0 0 0.15 0.15 {}
 L 4 -120 20 -100 20 {}
-T {nint} -95 14 0 0 0.15 0.15 {}
+T {clk} -95 14 0 0 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+T {vu} -95 34 0 0 0.15 0.15 {}
+L 4 -120 60 -100 60 {}
+T {vd} -95 54 0 0 0.15 0.15 {}
+L 4 -120 80 -100 80 {}
+T {nint} -95 74 0 0 0.15 0.15 {}
 L 4 100 -60 120 -60 {}
 T {cmp_hi} 95 -66 0 1 0.15 0.15 {}
 L 4 100 -20 120 -20 {}

@@ -22,8 +22,9 @@ Xfb_drive vss vdd fb_src fb INVx1_ASAP7_75t_L
 Xcell_clk vss vdd ref cell_clk INVx1_ASAP7_75t_L
 
 * CONTROLS THROUGH KIT INVERTERS
-* Pointer at 2 (cell 1 held high, cells 2 and 3 the active pair, cell 2 bleeding
-* up, cells 4 to 8 held low), trim code 3, div_sel 2, pumps enabled.
+* Pointer at 2 (cell 1 held high, cells 2 and 3 the active pair with cell 3 at
+* ground, so the keepers are off, cells 4 to 8 held low), trim code 3, div_sel 2,
+* pumps enabled.
 Vpump_en pump_en_src 0 0
 Xpump_en_drive vss vdd pump_en_src pump_en INVx1_ASAP7_75t_L
 Vint_en int_en_src 0 0
@@ -58,61 +59,77 @@ Vcell_lo1 cell_lo1_src 0 {vdd}
 Xcell_lo1_drive vss vdd cell_lo1_src cell_lo1 INVx1_ASAP7_75t_L
 Vcell_bup1 cell_bup1_src 0 {vdd}
 Xcell_bup1_drive vss vdd cell_bup1_src cell_bup1 INVx1_ASAP7_75t_L
+Vcell_bdn1 cell_bdn1_src 0 {vdd}
+Xcell_bdn1_drive vss vdd cell_bdn1_src cell_bdn1 INVx1_ASAP7_75t_L
 Vcell_hi2 cell_hi2_src 0 {vdd}
 Xcell_hi2_drive vss vdd cell_hi2_src cell_hi2 INVx1_ASAP7_75t_L
 Vcell_lo2 cell_lo2_src 0 {vdd}
 Xcell_lo2_drive vss vdd cell_lo2_src cell_lo2 INVx1_ASAP7_75t_L
-Vcell_bup2 cell_bup2_src 0 0
+Vcell_bup2 cell_bup2_src 0 {vdd}
 Xcell_bup2_drive vss vdd cell_bup2_src cell_bup2 INVx1_ASAP7_75t_L
+Vcell_bdn2 cell_bdn2_src 0 {vdd}
+Xcell_bdn2_drive vss vdd cell_bdn2_src cell_bdn2 INVx1_ASAP7_75t_L
 Vcell_hi3 cell_hi3_src 0 {vdd}
 Xcell_hi3_drive vss vdd cell_hi3_src cell_hi3 INVx1_ASAP7_75t_L
 Vcell_lo3 cell_lo3_src 0 {vdd}
 Xcell_lo3_drive vss vdd cell_lo3_src cell_lo3 INVx1_ASAP7_75t_L
 Vcell_bup3 cell_bup3_src 0 {vdd}
 Xcell_bup3_drive vss vdd cell_bup3_src cell_bup3 INVx1_ASAP7_75t_L
+Vcell_bdn3 cell_bdn3_src 0 {vdd}
+Xcell_bdn3_drive vss vdd cell_bdn3_src cell_bdn3 INVx1_ASAP7_75t_L
 Vcell_hi4 cell_hi4_src 0 {vdd}
 Xcell_hi4_drive vss vdd cell_hi4_src cell_hi4 INVx1_ASAP7_75t_L
 Vcell_lo4 cell_lo4_src 0 0
 Xcell_lo4_drive vss vdd cell_lo4_src cell_lo4 INVx1_ASAP7_75t_L
 Vcell_bup4 cell_bup4_src 0 {vdd}
 Xcell_bup4_drive vss vdd cell_bup4_src cell_bup4 INVx1_ASAP7_75t_L
+Vcell_bdn4 cell_bdn4_src 0 {vdd}
+Xcell_bdn4_drive vss vdd cell_bdn4_src cell_bdn4 INVx1_ASAP7_75t_L
 Vcell_hi5 cell_hi5_src 0 {vdd}
 Xcell_hi5_drive vss vdd cell_hi5_src cell_hi5 INVx1_ASAP7_75t_L
 Vcell_lo5 cell_lo5_src 0 0
 Xcell_lo5_drive vss vdd cell_lo5_src cell_lo5 INVx1_ASAP7_75t_L
 Vcell_bup5 cell_bup5_src 0 {vdd}
 Xcell_bup5_drive vss vdd cell_bup5_src cell_bup5 INVx1_ASAP7_75t_L
+Vcell_bdn5 cell_bdn5_src 0 {vdd}
+Xcell_bdn5_drive vss vdd cell_bdn5_src cell_bdn5 INVx1_ASAP7_75t_L
 Vcell_hi6 cell_hi6_src 0 {vdd}
 Xcell_hi6_drive vss vdd cell_hi6_src cell_hi6 INVx1_ASAP7_75t_L
 Vcell_lo6 cell_lo6_src 0 0
 Xcell_lo6_drive vss vdd cell_lo6_src cell_lo6 INVx1_ASAP7_75t_L
 Vcell_bup6 cell_bup6_src 0 {vdd}
 Xcell_bup6_drive vss vdd cell_bup6_src cell_bup6 INVx1_ASAP7_75t_L
+Vcell_bdn6 cell_bdn6_src 0 {vdd}
+Xcell_bdn6_drive vss vdd cell_bdn6_src cell_bdn6 INVx1_ASAP7_75t_L
 Vcell_hi7 cell_hi7_src 0 {vdd}
 Xcell_hi7_drive vss vdd cell_hi7_src cell_hi7 INVx1_ASAP7_75t_L
 Vcell_lo7 cell_lo7_src 0 0
 Xcell_lo7_drive vss vdd cell_lo7_src cell_lo7 INVx1_ASAP7_75t_L
 Vcell_bup7 cell_bup7_src 0 {vdd}
 Xcell_bup7_drive vss vdd cell_bup7_src cell_bup7 INVx1_ASAP7_75t_L
+Vcell_bdn7 cell_bdn7_src 0 {vdd}
+Xcell_bdn7_drive vss vdd cell_bdn7_src cell_bdn7 INVx1_ASAP7_75t_L
 Vcell_hi8 cell_hi8_src 0 {vdd}
 Xcell_hi8_drive vss vdd cell_hi8_src cell_hi8 INVx1_ASAP7_75t_L
 Vcell_lo8 cell_lo8_src 0 0
 Xcell_lo8_drive vss vdd cell_lo8_src cell_lo8 INVx1_ASAP7_75t_L
 Vcell_bup8 cell_bup8_src 0 {vdd}
 Xcell_bup8_drive vss vdd cell_bup8_src cell_bup8 INVx1_ASAP7_75t_L
+Vcell_bdn8 cell_bdn8_src 0 {vdd}
+Xcell_bdn8_drive vss vdd cell_bdn8_src cell_bdn8 INVx1_ASAP7_75t_L
 
 * LOOP WITHOUT ITS OSCILLATOR
 Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias
 Xpfd vdd vss ref fb pump_en int_en restart guard force_up force_dn up upb dn dnb upi dni wide miss tsp_pfd
 Xcp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop tsp_cpprop
-Xcell1 vdd vss upi dni cell_hi1 cell_lo1 cell_bup1 preset cell_clk vu vd nint cmp_hi1 cmp_lo1 isum tsp_cell
-Xcell2 vdd vss upi dni cell_hi2 cell_lo2 cell_bup2 preset cell_clk vu vd nint cmp_hi2 cmp_lo2 isum tsp_cell
-Xcell3 vdd vss upi dni cell_hi3 cell_lo3 cell_bup3 preset cell_clk vu vd nint cmp_hi3 cmp_lo3 isum tsp_cell
-Xcell4 vdd vss upi dni cell_hi4 cell_lo4 cell_bup4 preset cell_clk vu vd nint cmp_hi4 cmp_lo4 isum tsp_cell
-Xcell5 vdd vss upi dni cell_hi5 cell_lo5 cell_bup5 preset cell_clk vu vd nint cmp_hi5 cmp_lo5 isum tsp_cell
-Xcell6 vdd vss upi dni cell_hi6 cell_lo6 cell_bup6 preset cell_clk vu vd nint cmp_hi6 cmp_lo6 isum tsp_cell
-Xcell7 vdd vss upi dni cell_hi7 cell_lo7 cell_bup7 preset cell_clk vu vd nint cmp_hi7 cmp_lo7 isum tsp_cell
-Xcell8 vdd vss upi dni cell_hi8 cell_lo8 cell_bup8 preset cell_clk vu vd nint cmp_hi8 cmp_lo8 isum tsp_cell
+Xcell1 vdd vss upi dni cell_hi1 cell_lo1 cell_bup1 cell_bdn1 preset cell_clk vu vd nint cmp_hi1 cmp_lo1 isum tsp_cell
+Xcell2 vdd vss upi dni cell_hi2 cell_lo2 cell_bup2 cell_bdn2 preset cell_clk vu vd nint cmp_hi2 cmp_lo2 isum tsp_cell
+Xcell3 vdd vss upi dni cell_hi3 cell_lo3 cell_bup3 cell_bdn3 preset cell_clk vu vd nint cmp_hi3 cmp_lo3 isum tsp_cell
+Xcell4 vdd vss upi dni cell_hi4 cell_lo4 cell_bup4 cell_bdn4 preset cell_clk vu vd nint cmp_hi4 cmp_lo4 isum tsp_cell
+Xcell5 vdd vss upi dni cell_hi5 cell_lo5 cell_bup5 cell_bdn5 preset cell_clk vu vd nint cmp_hi5 cmp_lo5 isum tsp_cell
+Xcell6 vdd vss upi dni cell_hi6 cell_lo6 cell_bup6 cell_bdn6 preset cell_clk vu vd nint cmp_hi6 cmp_lo6 isum tsp_cell
+Xcell7 vdd vss upi dni cell_hi7 cell_lo7 cell_bup7 cell_bdn7 preset cell_clk vu vd nint cmp_hi7 cmp_lo7 isum tsp_cell
+Xcell8 vdd vss upi dni cell_hi8 cell_lo8 cell_bup8 cell_bdn8 preset cell_clk vu vd nint cmp_hi8 cmp_lo8 isum tsp_cell
 Xmirror vdd vss isum nbias vbp vbn tsp_mirror
 Cvbn vbn vss 1f
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.4} v(nint)=0.36 v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35

@@ -29,7 +29,7 @@ xiclk vss vdd ref clk INVx1_ASAP7_75t_L
 vzero zero_b 0 {vdd}
 xizero vss vdd zero_b zero INVx1_ASAP7_75t_L
 
-xcell vdd vss zero zero zero zero zero zero clk vu vd nint cmp_hi cmp_lo isum tsp_cell
+xcell vdd vss zero zero zero zero zero zero zero clk vu vd nint cmp_hi cmp_lo isum tsp_cell
 
 * outputs load a kit inverter each, as a flop input would
 xlh vss vdd cmp_hi cmp_hi_b INVx1_ASAP7_75t_L
@@ -42,7 +42,9 @@ iramp 0 xcell.vc pwl(0 0 2n 0 2.01n {1u*kcap} 130n {1u*kcap} 130.01n {30u*kcap} 
 .ic v(xcell.hq)=0 v(xcell.hqb)={vdd} v(xcell.kq)=0 v(xcell.kqb)={vdd}
 .ic v(xcell.vc)=0.14
 .csparam vsup={vdd}
-.options method=trap
+* Trapezoidal integration stopped at tt with a time step too small at nint once
+* the cell's balance loop ran in this deck, so Gear is used.
+.options method=gear chgtol=1e-16
 
 .control
 tran 1p 290n 0 5p

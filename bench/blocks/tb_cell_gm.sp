@@ -18,16 +18,17 @@ vdni dni 0 0
 vhi hi 0 0
 vlo lo 0 0
 vbup bup 0 0
+vbdn bdn 0 0
 vstrong strong 0 0
 * clk stays low: with clk high the operating point failed at ss
 vclk clk 0 0
 
 * isum held by a source
 visum isum 0 0.4
-xcell vdd vss upi dni hi lo bup strong clk vu vd nint cmp_hi cmp_lo isum tsp_cell
+xcell vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi cmp_lo isum tsp_cell
 
 * isum from a diode pmos that also carries the mirror's 40 uA base current
-xcell2 vdd vss upi dni hi lo bup strong clk vu vd nint cmp_hi2 cmp_lo2 iout2 tsp_cell
+xcell2 vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi2 cmp_lo2 iout2 tsp_cell
 vmeas isum2 iout2 0
 ndiode isum2 isum2 vdd vdd pmos_lvt l=40n nfin=16
 ibase isum2 0 40u

@@ -1,0 +1,247 @@
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+import loop
+import osc
+from measure import MeasureError
+from spice import SimulationError, read_data
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+UA = 1e-6
+
+# A trim law like the pump's, 41 to 162 uA, with an uneven step at the major carry
+TABLE = {code: (41.0 + 3.9 * code + (1.5 if code >= 16 else 0.0)) * UA for code in range(32)}
+
+
+def quiet(text):
+    pass
+
+
+# WANTED CURRENT
+def test_wanted_current_from_kp_and_kres():
+    assert loop.wanted_current(5e9, 1.0) == pytest.approx(0.8e9 / (5e9 * 1.5e3))
+    assert loop.wanted_current(5e9, 1.15) == pytest.approx(106.6667 * UA / 1.15, rel=1e-5)
+    assert loop.wanted_current(8e9, 0.85) == pytest.approx(78.431 * UA, rel=1e-4)
+
+
+@pytest.mark.parametrize("kp, kres", [(0.0, 1.0), (-5e9, 1.0), (5e9, 0.0), (math.nan, 1.0)])
+def test_wanted_current_refuses_a_gain_or_resistor_that_is_not_positive(kp, kres):
+    with pytest.raises(MeasureError):
+        loop.wanted_current(kp, kres)
+
+
+# NEAREST CODE
+def test_exact_current_gives_its_code():
+    assert loop.nearest_code(TABLE, TABLE[9]) == 9
+    assert loop.nearest_code(TABLE, TABLE[17]) == 17
+
+
+def test_between_codes_the_nearer_wins():
+    step = TABLE[10] - TABLE[9]
+    assert loop.nearest_code(TABLE, TABLE[9] + 0.3 * step) == 9
+    assert loop.nearest_code(TABLE, TABLE[9] + 0.7 * step) == 10
+    # the carry step is 5.4 uA
+    assert loop.nearest_code(TABLE, TABLE[15] + 2.0 * UA) == 15
+    assert loop.nearest_code(TABLE, TABLE[15] + 3.4 * UA) == 16
+
+
+def test_range_ends_are_codes():
+    assert loop.nearest_code(TABLE, TABLE[0]) == 0
+    assert loop.nearest_code(TABLE, TABLE[31]) == 31
+
+
+def test_order_of_the_table_does_not_matter():
+    shuffled = {code: TABLE[code] for code in reversed(range(32))}
+    assert loop.nearest_code(shuffled, TABLE[20] + 0.2 * UA) == 20
+
+
+@pytest.mark.parametrize("wanted", [31 * UA, TABLE[0] - 0.1 * UA, TABLE[31] + 0.1 * UA, 400 * UA,
+                                    -80 * UA])
+def test_current_outside_the_codes_fails(wanted):
+    with pytest.raises(MeasureError, match="outside the trim range"):
+        loop.nearest_code(TABLE, wanted)
+
+
+def test_empty_table_fails():
+    with pytest.raises(MeasureError):
+        loop.nearest_code({}, 80 * UA)
+
+
+# SWEEP TO TABLE
+def test_sweep_gives_each_code_its_current():
+    sweep = [float(code) for code in range(32)]
+    table = loop.code_currents(sweep, [TABLE[code] for code in range(32)])
+    assert table == TABLE
+
+
+def test_sweep_values_a_hair_off_their_codes():
+    sweep = [code + (1e-9 if code % 2 else -1e-9) for code in range(32)]
+    table = loop.code_currents(sweep, [TABLE[code] for code in range(32)])
+    assert table == TABLE
+
+
+@pytest.mark.parametrize("sweep", [
+    [float(code) for code in range(31)],
+    [float(code) for code in range(31)] + [30.0],
+    [float(code) for code in range(32)] + [5.0],
+    [code + 0.5 for code in range(32)],
+])
+def test_sweep_missing_a_code_fails(sweep):
+    with pytest.raises(MeasureError):
+        loop.code_currents(sweep, [80 * UA] * len(sweep))
+
+
+def test_deck_sets_each_trim_bit_of_the_swept_code():
+    corner = SimpleNamespace(vdd=0.7, kres=1.0)
+    deck = loop.pump_deck(corner)
+    sources = {}
+    for line in deck.splitlines():
+        found = re.match(r"Btrim(\d) trim\1 0 V = (.*)$", line)
+        if found:
+            sources[int(found.group(1))] = found.group(2)
+    assert sorted(sources) == [0, 1, 2, 3, 4]
+    for code in range(32):
+        for swept in (code - 1e-9, code + 1e-9):
+            for bit, expression in sources.items():
+                value = eval(expression.replace("v(code)", repr(swept)), {"floor": math.floor})
+                assert value == pytest.approx(0.7 * (code >> bit & 1)), (swept, bit)
+
+
+def test_deck_holds_up_on_and_vprop_at_vcm():
+    lines = loop.pump_deck(SimpleNamespace(vdd=0.7, kres=1.0)).splitlines()
+    for line in ("Vup up 0 0.7", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0.7",
+                 "Vforce vprop vcm 0"):
+        assert line in lines
+    pump = [line for line in lines if line.startswith("Xcp ")]
+    assert pump == ["Xcp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop "
+                    "tsp_cpprop"]
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    """The trim run replaced by a sweep that returns TABLE."""
+    def fake_run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
+        assert (source, start, stop, step) == ("Vcode", 0, 31, 1)
+        codes = [float(code) for code in range(32)]
+        return {"sweep": codes, "i(vforce)": [TABLE[code] for code in range(32)]}
+
+    monkeypatch.setattr(loop, "run_dc", fake_run_dc)
+    return SimpleNamespace(vdd=0.7, kres=1.0)
+
+
+def test_trim_code_prints_measured_and_wanted_current(measured):
+    lines = []
+    # 0.8 GHz / (6.4 GHz/V x 1.5 kohm) = 83.33 uA, between codes 10 (80.0) and 11 (83.9)
+    assert loop.trim_code(measured, 6.4e9, lines.append) == 11
+    assert "trim code 11: up current 83.90 uA measured" in lines
+    assert "wanted up current 83.33 uA for K_P 0.80 GHz" in lines
+
+
+def test_trim_code_follows_kres(measured):
+    measured.kres = 1.15
+    # 83.33 uA / 1.15 = 72.46 uA, between codes 8 (72.2) and 9 (76.1)
+    assert loop.trim_code(measured, 6.4e9, quiet) == 8
+
+
+@pytest.mark.parametrize("kp", [25e9, 3e9])
+def test_trim_code_out_of_range_fails(measured, kp):
+    with pytest.raises(MeasureError):
+        loop.trim_code(measured, kp, quiet)
+
+
+# SETTLING FIGURES
+def test_feedback_7ps_late():
+    data = read_data(CASES / "settle_fb_late_7ps.data")
+    lines = []
+    errors, error, spread = loop.settling_figures(data, 0.7, lines.append)
+    assert len(errors) == 15
+    assert errors[0] == pytest.approx(20 * PS, abs=1e-15)
+    assert errors[-1] == pytest.approx(7 * PS, abs=1e-15)
+    assert error == pytest.approx(7 * PS, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    assert lines[-1] == "cycle 16: phase error +7.00 ps"
+
+
+def test_feedback_moving_over_the_last_ten_cycles():
+    data = read_data(CASES / "settle_moving.data")
+    errors, error, spread = loop.settling_figures(data, 0.7, quiet)
+    assert errors[0] == pytest.approx(-20 * PS, abs=1e-15)
+    assert errors[-1] == pytest.approx(4 * PS, abs=1e-15)
+    assert error == pytest.approx(4 * PS, abs=1e-15)
+    assert spread == pytest.approx(6 * PS, abs=1e-15)
+
+
+# BENCH
+@pytest.fixture
+def bench(monkeypatch, measured, tmp_path):
+    """main() with the oscillator search and the settling run replaced by a case file."""
+    levels = osc.band_levels(4, 0.3, 0.0, 0.7)
+    table = [(0.25, 3.8e9), (0.35, 4.2e9)]
+    monkeypatch.setattr(loop, "Corner", lambda name, rundir: measured)
+    monkeypatch.setattr(loop, "lock_state", lambda corner, log: (4, levels, table, 6.4e9))
+
+    def arrange(case=None, failure=None):
+        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+            assert name == "loop_settle" and "Btrim" not in body
+            if failure:
+                raise failure
+            return read_data(CASES / case)
+
+        monkeypatch.setattr(loop, "run", fake_run)
+        return loop.main(["--rundir", str(tmp_path)])
+
+    return arrange
+
+
+def figures(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_unsettled_run_prints_both_figures_and_passes(bench, capsys):
+    assert bench("settle_moving.data") == 0
+    out = capsys.readouterr().out
+    assert figures(out) == {"lock_error_ps": "4.000", "settle_spread_ps": "6.000"}
+    assert "# not settled after 45 cycles" in out
+    assert "# trim code 11: up current 83.90 uA measured" in out
+    assert "# cycle 16: phase error +4.00 ps" in out
+
+
+def test_settled_run_prints_both_figures(bench, capsys):
+    assert bench("settle_fb_late_7ps.data") == 0
+    out = capsys.readouterr().out
+    assert figures(out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000"}
+    assert "not settled" not in out
+
+
+@pytest.mark.parametrize("failure", [SimulationError("loop_settle: ngspice exited with 1"),
+                                     MeasureError("no feedback edge")])
+def test_failed_run_prints_no_figure_and_fails(bench, capsys, failure):
+    assert bench(failure=failure) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {}
+    assert str(failure) in captured.err
+
+
+def test_trim_out_of_range_fails_the_bench(bench, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "lock_state", lambda corner, log: (4, {}, [], 30e9))
+    assert bench("settle_moving.data") == 1
+    assert "outside the trim range" in capsys.readouterr().err
+
+
+# HELD CELLS
+
+def test_held_cells_take_their_resting_levels_and_the_pair_keeps_its_own():
+    levels = loop.held_at(osc.band_levels(3, 0.41, 0.0, 0.7), 0.6968, 0.0018)
+    assert levels[1] == (0.6968, "hi") and levels[2] == (0.6968, "hi")
+    assert levels[3] == (0.41, "lower") and levels[4] == (0.0, "upper")
+    assert all(levels[k] == (0.0018, "lo") for k in range(5, 9))
+
+
+def test_resting_levels_are_not_swapped():
+    levels = loop.held_at(osc.band_levels(2, 0.3, 0.1, 0.665), 0.638, 0.013)
+    assert levels[1][0] > 0.6 and levels[8][0] < 0.02

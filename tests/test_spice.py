@@ -1,0 +1,170 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from spice import Corner, SimulationError, read_data, run, run_dc
+
+CASES = Path(__file__).resolve().parent / "cases"
+STOP = 1e-9
+
+
+# PDK
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    root = tmp_path / "pdk"
+    model = root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    model.parent.mkdir(parents=True)
+    model.write_bytes(b"")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def test_osdi_comes_from_pdk_root(kit, tmp_path):
+    corner = Corner("tt", tmp_path / "run")
+    init = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert init == ["set num_threads=1", f"osdi {kit}/asap7/models/osdi/bsimcmg.osdi"]
+    assert corner.vdd == 0.70
+
+
+def test_unset_pdk_root_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        Corner("tt", tmp_path / "run")
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        Corner("tt", tmp_path / "run")
+
+
+def test_missing_osdi_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimulationError, match="no OSDI model"):
+        Corner("tt", tmp_path / "run")
+
+
+# RUN WRAPPER
+@pytest.fixture
+def fake(kit, tmp_path, monkeypatch):
+    """A Corner and an ngspice that hands back a given data file, message and exit code."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "ngspice"
+    program.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    for name in ("FAKE_NGSPICE_DATA", "FAKE_NGSPICE_SAY", "FAKE_NGSPICE_EXIT"):
+        monkeypatch.delenv(name, raising=False)
+
+    def arrange(data=None, say=None, status=0):
+        if data:
+            monkeypatch.setenv("FAKE_NGSPICE_DATA", str(CASES / data))
+        if say:
+            monkeypatch.setenv("FAKE_NGSPICE_SAY", say)
+        monkeypatch.setenv("FAKE_NGSPICE_EXIT", str(status))
+        return Corner("tt", tmp_path / "run")
+
+    return arrange
+
+
+def transient(corner):
+    return run(corner, "case", "R1 out 0 1k", ["v(out)", "i(vsense)"], STOP, "1p")
+
+
+def test_good_run_returns_its_columns(fake):
+    data = transient(fake("run_good.data"))
+    assert sorted(data) == ["i(vsense)", "time", "v(out)"]
+    assert data["time"][-1] == pytest.approx(STOP)
+    assert data["v(out)"][3] == pytest.approx(0.38)
+    assert data["i(vsense)"][10] == pytest.approx(-1e-5)
+    assert len(data["v(out)"]) == 11
+
+
+def test_deck_holds_the_analysis_and_vectors(fake, tmp_path):
+    transient(fake("run_good.data"))
+    deck = (tmp_path / "run" / "case.sp").read_text().splitlines()
+    assert "tran 1p 1e-09" in deck
+    assert "wrdata case.data v(out) i(vsense)" in deck
+
+
+def test_run_short_of_the_stop_time_fails(fake):
+    with pytest.raises(SimulationError, match="stopped at"):
+        transient(fake("run_short.data"))
+
+
+@pytest.mark.parametrize("message", [
+    "Error: unknown subckt: xfoo a b nosuch",
+    "  ERROR: (internal)  unexpected end of netlist",
+    "    Simulation interrupted due to error!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
+    "tran simulation(s) aborted",
+])
+def test_error_line_with_exit_zero_fails(fake, message):
+    with pytest.raises(SimulationError):
+        transient(fake("run_good.data", say=message))
+
+
+@pytest.mark.parametrize("data", ["run_truncated.data", "run_garbled.data", "run_nan.data"])
+def test_damaged_data_fails(fake, data):
+    with pytest.raises(SimulationError):
+        transient(fake(data))
+
+
+def test_missing_data_fails(fake):
+    with pytest.raises(SimulationError, match="no data"):
+        transient(fake())
+
+
+def test_nonzero_exit_fails(fake):
+    with pytest.raises(SimulationError, match="exited with 1"):
+        transient(fake("run_good.data", status=1))
+
+
+def test_missing_vector_fails(fake):
+    corner = fake("run_good.data")
+    with pytest.raises(SimulationError, match="no column"):
+        run(corner, "case", "R1 out 0 1k", ["v(out)", "v(other)"], STOP, "1p")
+
+
+def test_each_fallback_runs_once_and_all_failures_are_kept(fake, tmp_path):
+    corner = fake("run_short.data")
+    with pytest.raises(SimulationError) as failure:
+        run(corner, "case", "R1 out 0 1k\n.nodeset v(out)=0.3", ["v(out)"], STOP, "1p",
+            fallbacks=(("method=gear", False, "2p"),))
+    assert str(failure.value).count("stopped at") == 2
+    deck = (tmp_path / "run" / "case.sp").read_text()
+    assert "tran 2p 1e-09" in deck and ".nodeset" not in deck
+    assert (tmp_path / "run" / "case.log.1").exists()
+
+
+def test_dc_sweep_returns_its_columns(fake, tmp_path):
+    data = run_dc(fake("run_sweep.data"), "sweep", "R1 out 0 1k", ["i(vforce)"], "Vcode", 0, 3, 1)
+    assert data["sweep"] == [0, 1, 2, 3]
+    assert data["i(vforce)"][2] == pytest.approx(48e-6)
+    assert "dc Vcode 0 3 1" in (tmp_path / "run" / "sweep.sp").read_text().splitlines()
+
+
+def test_dc_sweep_short_of_its_stop_fails(fake):
+    with pytest.raises(SimulationError, match="stopped at"):
+        run_dc(fake("run_sweep.data"), "sweep", "R1 out 0 1k", ["i(vforce)"], "Vcode", 0, 31, 1)
+
+
+# DATA FILES
+def test_read_data_refuses_empty_and_single_point_files(tmp_path):
+    empty = tmp_path / "empty.data"
+    empty.write_text("")
+    with pytest.raises(SimulationError):
+        read_data(empty)
+    single = tmp_path / "single.data"
+    single.write_text(" time v(out)\n 0 0.3\n")
+    with pytest.raises(SimulationError):
+        read_data(single)
+
+
+def test_read_data_refuses_time_running_back(tmp_path):
+    path = tmp_path / "back.data"
+    path.write_text(" time v(out)\n 0 0.3\n 2e-12 0.31\n 1e-12 0.32\n")
+    with pytest.raises(SimulationError, match="not ascending"):
+        read_data(path)
