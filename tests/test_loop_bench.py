@@ -206,7 +206,7 @@ def test_unsettled_run_prints_both_figures_and_passes(bench, capsys):
     assert bench("settle_moving.data") == 0
     out = capsys.readouterr().out
     assert figures(out) == {"lock_error_ps": "4.000", "settle_spread_ps": "6.000"}
-    assert "# not settled after 45 cycles" in out
+    assert f"# not settled after {loop.SETTLE_CYCLES} cycles" in out
     assert "# trim code 11: up current 83.90 uA measured" in out
     assert "# cycle 16: phase error +4.00 ps" in out
 
