@@ -38,6 +38,14 @@ OPTIONS = "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
 # where the sparse solver converges.
 SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 FB_FIRST = 2.55e-9
+
+# LOCK POINT
+# The level search stops within LEVEL_SETTLED of the target and fails beyond
+# LEVEL_TOLERANCE, about 0.25%, where the settling run would no longer start in
+# lock.
+LEVEL_STEPS = 8
+LEVEL_SETTLED = 2e6
+LEVEL_TOLERANCE = 10e6
 LOAD_WITHOUT_PRESET = 0x80
 K_P = 0.8e9
 R_PROP = 1.5e3
@@ -57,20 +65,41 @@ def fit_point(corner, name, levels, vprop_offset=0.0):
     return freq, mean_after(data, "v(vbn)", osc.SETTLED)
 
 
-def solve_level(measure_at, low, high, f_low, f_high, log, steps=3):
-    """Voltage in [low, high] where the ring runs at the target, by secant steps."""
-    x0, f0, x1, f1 = low, f_low, high, f_high
-    best = None
+def solve_level(measure_at, low, high, f_low, f_high, log, steps=LEVEL_STEPS):
+    """Voltage in [low, high] where the ring runs at the target, by false position.
+
+    The bracket keeps the target between its ends, and an end that stays put for
+    two steps has its frequency error halved (the Illinois rule), because near
+    vd the tuning curve is flat and plain secant steps overshoot into its steep
+    part. The closest level is returned, and it must lie within LEVEL_TOLERANCE.
+    """
+    if not f_low < F_TARGET < f_high:
+        raise measure.MeasureError(f"the target lies outside {f_low / 1e9:.4f} to "
+                                   f"{f_high / 1e9:.4f} GHz")
+    x0, e0, x1, e1 = low, f_low - F_TARGET, high, f_high - F_TARGET
+    best, best_error, kept = None, None, 0
     for _ in range(steps):
-        if f1 == f0:
-            raise measure.MeasureError("flat tuning curve")
-        guess = min(max(x1 + (F_TARGET - f1) * (x1 - x0) / (f1 - f0), low), high)
-        freq = measure_at(guess)
-        log(f"level {guess:.4f} V gives {freq / 1e9:.4f} GHz")
-        best = guess
-        if abs(freq - F_TARGET) < 2e6:
+        guess = x1 - e1 * (x1 - x0) / (e1 - e0)
+        error = measure_at(guess) - F_TARGET
+        log(f"level {guess:.4f} V gives {(error + F_TARGET) / 1e9:.4f} GHz")
+        if best is None or abs(error) < abs(best_error):
+            best, best_error = guess, error
+        if abs(error) < LEVEL_SETTLED:
             break
-        x0, f0, x1, f1 = x1, f1, guess, freq
+        if (error < 0) == (e0 < 0):
+            x0, e0 = guess, error
+            kept = kept + 1 if kept > 0 else 1
+            if kept >= 2:
+                e1 /= 2
+        else:
+            x1, e1 = guess, error
+            kept = kept - 1 if kept < 0 else -1
+            if kept <= -2:
+                e0 /= 2
+    if abs(best_error) > LEVEL_TOLERANCE:
+        raise measure.MeasureError(f"no level within {LEVEL_TOLERANCE / 1e6:.0f} MHz of the target "
+                                   f"after {steps} steps (best {best:.4f} V, "
+                                   f"{best_error / 1e6:+.1f} MHz)")
     return best
 
 
@@ -281,7 +310,7 @@ def lock_state(corner, log):
     """Band, cell levels, frequency table and Kp at the target, from oscillator runs.
 
     The search walks from the mid-scale band to the band that holds the target,
-    then finds the tuning cell's level by secant steps.
+    then finds the tuning cell's level by false position.
     """
     vdd = corner.vdd
     vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
@@ -309,18 +338,29 @@ def lock_state(corner, log):
             if top > F_TARGET or p == 7:
                 break
             p += 1
+    # The lock point is taken in the lower half of a band, with L tuning and U
+    # parked at ground, where a cell's current is flat. In the upper half L
+    # would sit active at VDD, where its current still moves the ring and its
+    # pump, short of headroom, drains it toward its compliance level. A target
+    # in the upper half of band p is the lower half of band p + 1.
+    if F_TARGET > middle and p < 7:
+        if top <= F_TARGET:
+            raise measure.MeasureError(f"the highest band ends below {F_TARGET / 1e9:.2f} GHz")
+        p += 1
+        bottom = at(f"loop_p{p}_bottom", band(p, vd, 0.0))
+        middle = at(f"loop_p{p}_mid", band(p, vdd, 0.0))
     if F_TARGET <= middle:
         if bottom >= F_TARGET:
             raise measure.MeasureError(f"the lowest band starts above {F_TARGET / 1e9:.2f} GHz")
-        measure_at = lambda v: at(f"loop_low_{v:.4f}", band(p, v, 0.0))
-        v_low = solve_level(measure_at, vd, vdd, bottom, middle, log)
-        levels = band(p, v_low, 0.0)
+        level = solve_level(lambda v: at(f"loop_low_{v:.4f}", band(p, v, 0.0)),
+                            vd, vdd, bottom, middle, log)
+        levels = band(p, level, 0.0)
     else:
         if top <= F_TARGET:
             raise measure.MeasureError(f"the highest band ends below {F_TARGET / 1e9:.2f} GHz")
-        measure_at = lambda v: at(f"loop_up_{v:.4f}", band(p, vdd, v))
-        v_up = solve_level(measure_at, 0.0, vu, middle, top, log)
-        levels = band(p, vdd, v_up)
+        level = solve_level(lambda v: at(f"loop_up_{v:.4f}", band(p, vdd, v)),
+                            0.0, vu, middle, top, log)
+        levels = band(p, vdd, level)
     f_plus = at("loop_kp_plus", levels, KP_STEP)
     f_minus = at("loop_kp_minus", levels, -KP_STEP)
     kp = (f_plus - f_minus) / (2 * KP_STEP)

@@ -26,8 +26,10 @@ First review
        5 mV/µs, so both cells drift to mid-swing and a move latches one half a
        supply from its rail.
      - blocks lock
-     - A bleed toward each active cell's own rail while the pumps run.
-     - tsp_cell has the bleed (``bup``); move_hit row pending (model)
+     - A keeper toward each active cell's own rail while both cells tune.
+     - tsp_cell has keepers with their own enables (``bup``, ``bdn``), set by
+       the logic only while both cells tune (checked by tb_tsp_ctrl);
+       move_hit row pending (model)
    * - pump_en reached no block, so calibration ran against a live PFD and
        ended at an end code.
      - blocks a row
@@ -113,3 +115,102 @@ Second review
      - blocks a row
      - Bleed at least twice the worst drift with its own mismatch and hot leak.
      - pending (cell bleed sizing, move_hit with fixed-seed mismatch)
+
+First transistor loop
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1. In lock at tt the tuning cell's NMOS down switch conducted only
+       near the top of its gate pulse (220 aC against 290 aC up), and the
+       cell gained 77 aC a cycle at zero phase error.
+     - blocks lock
+     - Transmission-gate steering on both sides, with the idle node held at
+       vc by the balance loop.
+     - cell_charge row (cell bench, every corner); lock_typical and
+       lock_every_corner rows
+   * - FL-2. upi reached its switch through one gate and dni through two.
+     - degrades margin
+     - Up and down gating of the same NAND and inverter.
+     - cell_charge row; tb_cell_pulse
+   * - FL-3. The cell's gain is 2.4 times the plan's, so peaking reaches 2.06
+       dB at tt with both cells tuning.
+     - blocks a row
+     - Design K_I from the measured gains with Cs or Kt, never a smaller
+       pump.
+     - pending (model: bandwidth and peaking rows); K_I is still 8.6e15 Hz/s
+       a cell
+   * - FL-4. A cell parked near VDD still tunes (81 MHz over its last 60 mV
+       at tt).
+     - blocks a row
+     - A cell current flat near both rails.
+     - cell_park row, pending (254 MHz at tt); one attempt recorded in
+       doc/failures.rst
+   * - FL-5. A released cell's pump bias loop slewed for about 50 ns.
+     - blocks lock
+     - The balance loop runs in held cells, balancing at vu or vd.
+     - cell_release row (cell bench, every corner)
+   * - FL-6. The bleed sat on the tuning cell (9.7 aC a cycle).
+     - degrades margin
+     - Keepers only while both cells of the pair tune.
+     - keeper enables checked by tb_tsp_ctrl; cell_charge row runs with the
+       keepers off
+   * - FL-7. Mid-scale runs at 5.93 GHz, 2.9 GHz above N = 12's target.
+     - blocks a row
+     - Centre the bands with the least cell gain that covers the range.
+     - pending (cold_lock row, model); one attempt recorded in
+       doc/failures.rst
+   * - FL-8. The behavioural ring was fitted to kit-inverter loads, about 9%
+       fast.
+     - blocks a row
+     - Oscillator runs carry the real phase buffers and their loads.
+     - osc bench and the loop bench's fits (decks.phase_loads)
+   * - FL-9. A crashed loop bench passed CI behind pending rows.
+     - blocks trust in CI
+     - Benches print their figures whenever their runs ran and exit non-zero
+       only on a failure.
+     - settle_spread row (met), cell_charge and cell_release rows, unit tests
+       of the loop bench
+   * - FL-10. Trims from a clamped formula, a divider search without a
+       bracket, and tests that missed planted slips.
+     - blocks trust in the rows
+     - Trim from pump currents measured at the corner; divider search over
+       all four codes naming its bracket; known-answer tests of the bench
+       code.
+     - tests/test_loop_bench.py, test_osc.py, test_spice.py,
+       test_cell_bench.py
+   * - FL-11. CI cost about 190 CPU minutes with two benches.
+     - blocks landing on two cores
+     - A budget of about 200 CPU minutes, each bench priced from its own run.
+     - README, Cost of the sign-off
+   * - RP-1. A keeper enabled from Vu or Vd lands on a tuning cell.
+     - blocks a row
+     - A parked cell's keeper only from a threshold inside its flat zone;
+       every keeper stops with the pumps.
+     - pending (flat zones and hold logic)
+   * - RP-2. With both cells tuning nothing holds their split.
+     - blocks lock
+     - Differential keeper from one bias while both tune.
+     - keepers on while both tune (tb_tsp_ctrl); pending (move_hit over a
+       1 ms lock, model)
+   * - RP-3. Flat to 1% is not hitless.
+     - blocks a row
+     - Flatness stated in frequency, 0.2 MHz over the excursion.
+     - cell_park row, pending
+   * - RP-4. Every miss entering hold locks the loop out of a downward N
+       change.
+     - blocks a row
+     - A miss enters hold only while locked; a divider write clears locked
+       first.
+     - pending (hold logic, logic bench cases)
+   * - RP-5. The cost budget did not add up.
+     - blocks landing on two cores
+     - Settling run from the locked state; locked bench step control checked
+       against a fine run.
+     - settling run starts from the locked state; locked bench pending

@@ -245,3 +245,40 @@ def test_held_cells_take_their_resting_levels_and_the_pair_keeps_its_own():
 def test_resting_levels_are_not_swapped():
     levels = loop.held_at(osc.band_levels(2, 0.3, 0.1, 0.665), 0.638, 0.013)
     assert levels[1][0] > 0.6 and levels[8][0] < 0.02
+
+
+# LEVEL SEARCH
+
+def curve_with_a_flat_start(v):
+    """A tuning curve like a cell's near vd: flat to 0.2 V, then steep."""
+    return 3.9734e9 + 0.9e9 * max(v - 0.2, 0.0) ** 1.5 / 0.5 ** 1.5 + 0.02e9 * v
+
+
+def test_level_search_converges_where_secant_steps_overshot():
+    calls = []
+
+    def measure_at(v):
+        calls.append(v)
+        return curve_with_a_flat_start(v)
+
+    level = loop.solve_level(measure_at, 0.175, 0.7, curve_with_a_flat_start(0.175),
+                             curve_with_a_flat_start(0.7), quiet)
+    assert abs(curve_with_a_flat_start(level) - loop.F_TARGET) < loop.LEVEL_SETTLED
+    assert 0.2 < level < 0.35
+    # Plain false position keeps one end for good on this curve and takes all
+    # eight steps; the halved end brings it in within five.
+    assert len(calls) <= 5
+
+
+def test_level_search_on_a_falling_side_or_outside_the_bracket_fails():
+    falling = lambda v: 4.5e9 - 1e9 * v
+    with pytest.raises(MeasureError):
+        loop.solve_level(falling, 0.0, 1.0, falling(0.0), falling(1.0), quiet)
+    with pytest.raises(MeasureError):
+        loop.solve_level(curve_with_a_flat_start, 0.175, 0.25, 3.97e9, 3.99e9, quiet)
+
+
+def test_level_search_that_runs_out_of_steps_fails():
+    with pytest.raises(MeasureError):
+        loop.solve_level(curve_with_a_flat_start, 0.175, 0.7, curve_with_a_flat_start(0.175),
+                         curve_with_a_flat_start(0.7), quiet, steps=1)
