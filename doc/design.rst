@@ -88,8 +88,9 @@ from near zero at 0 V to Ic,max = 20 µA at VDD (±30% over corners), so a cell
 over its full swing moves the ring by Kc, about 0.45 to 0.6 GHz. The mirror adds
 a base current of 40 µA from ``nbias`` and gives ``vbp`` and ``vbn`` to the
 ring's starving devices. The ring's proportional legs take ``vprop`` near
-``vcm`` and give Kp of about 6.7 GHz/V. Every sign is positive: UP raises the
-cell voltage, ``vprop`` and the frequency.
+``vcm`` and give Kp of 9.8 GHz/V at the lock point at tt (6.4 at ss, 12.9 at
+ff, in the loop bench's fits with the phase buffers). Every sign is positive: UP
+raises the cell voltage, ``vprop`` and the frequency.
 
 Ports
 -----
@@ -219,23 +220,27 @@ controller) took 73 s of CPU per simulated nanosecond at tt with a 1 ps step
 about four hours, so the loop bench uses the specification's two runs. Its
 settling run keeps the PFD, pumps, cells, mirror and bias on transistors with the
 co-simulated controller, and replaces the ring and dividers by a behavioural
-model fitted to oscillator runs made in the same bench at the same corner. That
-run costs about 9 s of CPU per simulated nanosecond, and a 20 ps step limit gave
-the same phase errors as 10 ps to 0.05 ps and was barely faster.
+model fitted to oscillator runs made in the same bench at the same corner, with
+the ring loaded by its real phase buffers. That run costs 7 to 9 s of CPU per
+simulated nanosecond.
 
-The settling run lasts 45 reference cycles, and its lock figure counts only if
-the phase error moved by at most 1 ps over the last ten. The loop's slow pole
-(about 40 cycles at tt) means that a loop with a static charge error in its
-cells needs well over 100 cycles to show its settled offset.
+The settling run starts from the locked state at the corner: the band and the
+tuning cell's level that put the fitted ring within 2 MHz of 4.0 GHz, every held
+cell at the level where its weak hold balances its leakage, vprop at vcm and
+the trim from the pump currents measured at the corner. The lock point is taken
+in the lower half of a band, with L tuning and U parked at ground. The feedback
+starts 50 ps late, and the run lasts 70 reference cycles, because at ss the
+slow tail of the step still moves about 1.5 ps over ten cycles after 45. The
+lock error counts only as a settled figure, so the bench prints the spread of
+the phase error over the last ten cycles beside it, and a row of the project's
+own holds that spread to 1 ps.
+
+The oscillator bench takes each band point in two runs: the operating point of
+bias, mirror and cells gives the cells' current, and a transient of bias,
+mirror, ring and loaded phase buffers runs with the cells replaced by that
+current (trapezoidal rule, 1 ps step limit). The dividers run at all four codes.
 
 The second run, ten reference cycles of the whole design on transistors started
 in lock (bench/locked.py), needs a 1.5 ps step limit (1 ps at ff) and costs 70 to
 90 s of CPU per simulated nanosecond, about 90 minutes a corner with its own
 oscillator runs. It runs outside CI as ``make locked LOCKED_CORNER=tt``.
-
-The oscillator runs load each phase with two kit inverters. The loop's two phase
-buffers a phase load the ring more, so at the same cell levels the ring inside
-the whole loop runs about 9% slower (3.650 against 3.998 GHz in band 2 at tt, in
-two oscillator runs outside signoff with each load, transistors).
-With the buffers the oscillator runs need trtol=1 and take about 2.5 times as
-long, more than CI's time allows.

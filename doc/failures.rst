@@ -291,6 +291,16 @@ Loop decks
   behind ref at the PFD (0.7 aC of pump charge). fb now drives two inverters in
   a row as well (0.014 ps).
 
+- With the phase buffers in the oscillator runs, 4.0 GHz at tt fell at the very
+  bottom of band 3, where the tuning cell's current is still nearly off. Three
+  secant steps ended at 0.2954 V and 4.044 GHz, 44 MHz off, and the settling
+  run would have started far from lock. The level search is now false position
+  with the Illinois rule, to within 2 MHz in at most eight steps, and fails
+  beyond 10 MHz; at tt it ends at 0.2489 V and 3.9992 GHz. Taking the same state
+  as U of band 2 was searched once and not used, because L then sits active at
+  VDD, where its current is not flat and its pump drains it, so the lock point
+  is always taken in the lower half of a band.
+
 Locked run
 ----------
 

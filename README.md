@@ -1,6 +1,6 @@
 # Tempspine
 
-Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receiver, on ASAP7 at 0.7 V ±5% and 0 to 100 °C. It is a dual-path ring PLL from a 250 MHz reference, whose integral path keeps its state in eight capacitor cells (semi-digital storage): the two cells of the active pair tune in analog, the others sit at a rail, and a pointer in the logic moves the pair when a cell's window comparator trips. The proportional path is a separate pump into a resistor and a small ripple capacitor. A clock spine carries the phases to four lanes.
+Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receiver, on ASAP7 at 0.7 V ±5% and 0 to 100 °C. It is a dual-path ring PLL from a 250 MHz reference, whose integral path keeps its state in eight capacitor cells (semi-digital storage): the two cells of the active pair tune in analog, the others rest at a rail, and a pointer in the logic moves the pair when a cell's window comparator trips. The proportional path is a separate pump into a resistor and a small ripple capacitor. A clock spine carries the phases to four lanes.
 
 ```
  ref ─► tsp_pfd ─up/dn──────► tsp_cpprop ─► R ∥ Cr to vcm ─────────── vprop ───────┐
@@ -14,24 +14,42 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 413e337 (54 minutes on 8 cores) unless its row says otherwise. The divider margin is a lower bound, because the dividers divided correctly at every step of the bench up to twice the ring's top frequency. The oscillator runs load every phase with two kit inverters, where the loop has two phase buffers, so their frequencies stand about 9% above those of the loaded ring; no oscillator row's verdict depends on it.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 3d4b1dd with an empty HOME (38 minutes on 8 cores), which ended SIGNOFF OPEN. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
-The loop does not yet lock within 5 ps. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the band and cell levels that the oscillator runs give for 4.0 GHz, with the trim that calibration would reach, and the feedback 50 ps late, and runs 45 reference cycles. Its lock figure counts only if the phase error has moved by at most 1 ps over the last ten cycles, and no corner has settled by then. A 104-cycle run at tt of the deck that the bench wrote in the sign-off of commit b761164 drifts on to −11.6 ps. Most of it comes from the tuning cell: after the pointer restore its replica loop takes about 50 ns to balance the pump, and once settled the cell gains about 77 aC a reference cycle at zero phase error (tb_cell_balance at tt), which the loop cancels with 7 to 8 ps of phase error. doc/failures.rst has the details.
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the locked state at the corner (the tuning cell's level that puts the fitted ring within 2 MHz of 4.0 GHz, every held cell at its resting level, the trim from pump currents measured at the corner) with the feedback 50 ps late, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled.
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
-tools/plots.py draws the bands from the oscillator bench's log of the sign-off above, and the settling plot from the 104-cycle run.
+tools/plots.py draws both plots from the sign-off above: the bands from the oscillator bench's log at tt, and the settling plot from the loop bench's settling run at tt.
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
-| range_low, lowest band bottom | at most 3.0 GHz | 2.43 | 2.62 | 2.41 | transistors | osc bench |
-| range_high, highest band top | at least 4.5 GHz | 7.94 | 6.70 | 8.99 | transistors | osc bench |
-| band_overlap, least adjacent overlap | at least 25% | 38.8 | 39.3 | 38.8 | transistors | osc bench |
-| divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc bench |
-| lock_typical, phase error after settling | at most 5 ps | not settled (2.73 ps, moving 5.1 ps over the last ten cycles) | | | transistors with behavioural ring and dividers | loop bench, settling run |
-| lock_every_corner | at most 5 ps | not settled (2.73 ps, moving 5.1 ps over the last ten cycles) | not settled (22.2 ps, moving 3.6 ps) | not settled (6.07 ps, moving 1.6 ps) | transistors with behavioural ring and dividers | loop bench, settling run |
+| range_low, lowest band bottom | at most 3.0 GHz | 2.21 | 2.36 | 2.23 | transistors | osc |
+| range_high, highest band top | at least 4.5 GHz | 7.40 | 6.20 | 8.53 | transistors | osc |
+| band_overlap, least adjacent overlap | at least 25% | 38.6 | 38.9 | 38.8 | transistors | osc |
+| divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
+| lock_typical, phase error after settling | at most 5 ps | 3.97 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 3.97 | 2.26 | 2.61 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.26 | 0.55 | 0.05 | transistors with behavioural ring and dividers | loop, settling run |
+| cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 9.1 | 16.7 | 6.9 | transistors | cell |
+| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 103.9 | 101.7 | 102.6 | transistors | cell |
+| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 254 (missed) | 221 (missed) | 265 (missed) | transistors | cell |
+| cell_pump, settled pump current (project's own) | at least 11 µA | 10.6 (missed) | 9.5 (missed) | 12.1 | transistors | cell |
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`. Its one run so far, at tt with an earlier oscillator deck that carried the phase buffers, stopped in its operating point, so it has no figures yet. The block figures (bias currents, pump compliance, PFD reset pulse, cell pump mismatch and charge balance, ring tuning, divider speed, buffer and tap delays) are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the two missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`, and it has no figures yet. The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
+
+## Cost of the sign-off
+
+Each bench at each corner, from the sign-off above (wall time of one core each, with nine benches sharing eight cores, so an upper bound on CPU time):
+
+| Bench | tt | ss | ff | Total |
+|---|---|---|---|---|
+| osc | 6.0 | 5.8 | 6.1 | 17.9 |
+| cell | 5.5 | 5.1 | 5.3 | 15.9 |
+| loop | 30.4 | 28.9 | 27.4 | 86.7 |
+| all, CPU minutes | | | | 120.5 |
+
+On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about an hour; it has not been run on one.
 
 ## Use
 
@@ -42,7 +60,7 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
-`make lock` takes about 40 minutes and ends with the settling run's verdict, and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 30 minutes and ends with the settling run's figures, and `make test` about 40 minutes on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
@@ -55,8 +73,8 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
 | spice/ | levels above the leaves (tsp_loop) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
-| bench/ | the command benches (osc, loop, locked) and block testbenches in bench/blocks |
+| bench/ | the command benches (osc, cell, loop, locked) and block testbenches in bench/blocks |
 | tools/ | the netlister that adds wire loads, and the kit-cell extraction |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, datasheet, design review and failure notes |
-| tests/ | unit tests of the netlister and the measurements |
+| tests/ | unit tests of the netlister, the measurements and the bench code, with their inputs in tests/cases |
