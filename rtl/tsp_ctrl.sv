@@ -77,10 +77,12 @@ module tsp_ctrl (
 
   // FEEDBACK DOMAIN
   // The fb flops use the falling edge. In lock the divider output rises with
-  // the reference, so its falling edge samples the reference toggle well away
-  // from the toggle's own change and sees exactly one reference edge a cycle.
-  logic       ref_toggle;
-  logic [2:0] toggle_sync;
+  // the reference, so its falling edge samples the reference count well away
+  // from the count's own change. The count is a 3-bit Gray code rather than a
+  // toggle, so that a divider running slower than the reference, which sees
+  // two reference edges in some of its cycles, never looks like a missing edge.
+  logic [2:0] ref_bin, ref_gray;
+  logic [2:0] ref_sync1, ref_sync2, ref_last, ref_now;
   logic [1:0] ack_sync;
   logic       ref_seen;
   logic [1:0] missing, primed;
@@ -90,14 +92,22 @@ module tsp_ctrl (
   logic       loss_ack;
 
   always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) ref_toggle <= 1'b0;
-    else          ref_toggle <= ~ref_toggle;
+    if (!reset_n) begin
+      ref_bin  <= 3'd0;
+      ref_gray <= 3'd0;
+    end else begin
+      ref_bin  <= ref_bin + 3'd1;
+      ref_gray <= (ref_bin + 3'd1) ^ ((ref_bin + 3'd1) >> 1);
+    end
 
-  assign ref_seen = toggle_sync[2] ^ toggle_sync[1];
+  assign ref_now  = {ref_sync2[2], ref_sync2[2] ^ ref_sync2[1], ^ref_sync2};
+  assign ref_seen = ref_now != ref_last;
 
   always_ff @(negedge clk_fb or negedge fb_reset_n)
     if (!fb_reset_n) begin
-      toggle_sync <= 3'd0;
+      ref_sync1   <= 3'd0;
+      ref_sync2   <= 3'd0;
+      ref_last    <= 3'd0;
       ack_sync    <= 2'd0;
       missing     <= 2'd0;
       primed      <= 2'd0;
@@ -107,7 +117,9 @@ module tsp_ctrl (
       fb_bin      <= 10'd0;
       fb_gray     <= 10'd0;
     end else begin
-      toggle_sync <= {toggle_sync[1:0], ref_toggle};
+      ref_sync1   <= ref_gray;
+      ref_sync2   <= ref_sync1;
+      ref_last    <= ref_now;
       ack_sync    <= {ack_sync[0], loss_ack};
       fb_bin      <= fb_bin + 10'd1;
       fb_gray     <= (fb_bin + 10'd1) ^ ((fb_bin + 10'd1) >> 1);
@@ -209,6 +221,7 @@ module tsp_ctrl (
   logic [6:0]  quiet_cycles;
   logic [15:0] wide_history;
   logic [4:0]  wide_count;
+  logic [4:0]  lock_recent;
   logic        pump_run, integrating, loss_seen, lockup;
 
   // calibration
@@ -256,6 +269,7 @@ module tsp_ctrl (
       timer           <= 8'd0;
       integral_hold   <= 4'd0;
       quiet_cycles    <= 7'd0;
+      lock_recent     <= 5'd0;
       wide_history    <= 16'd0;
       wide_count      <= 5'd0;
       locked          <= 1'b0;
@@ -287,9 +301,12 @@ module tsp_ctrl (
       if (state != RUN) begin
         integral_hold <= 4'(INTEGRAL_HOLD);
         quiet_cycles  <= 7'd0;
+        lock_recent   <= 5'd0;
         wide_history  <= 16'd0;
         wide_count    <= 5'd0;
-        check_timer   <= 8'd0;
+        // The first window opens 8 cycles into RUN, so that its count never
+        // spans a restart, when the divider is held.
+        check_timer   <= 8'd248;
         check_valid   <= 1'b0;
       end
       if (write_trim && state != CAL) trim_reg <= reg_wdata[4:0];
@@ -312,7 +329,12 @@ module tsp_ctrl (
           if (wide)                                        quiet_cycles <= 7'd0;
           else if (quiet_cycles != 7'(LOCK_CYCLES))        quiet_cycles <= quiet_cycles + 7'd1;
           if (!locked && !wide && quiet_cycles == 7'(LOCK_CYCLES - 1)) locked <= 1'b1;
-          if (locked && wide_count_next >= 5'(UNLOCK_WIDE))           locked <= 1'b0;
+          if (locked && wide_count_next >= 5'(UNLOCK_WIDE)) begin
+            locked      <= 1'b0;
+            lock_recent <= 5'd16;
+          end else if (lock_recent != 5'd0) begin
+            lock_recent <= lock_recent - 5'd1;
+          end
 
           if (integral_hold != 4'd0) integral_hold <= integral_hold - 4'd1;
 
@@ -332,13 +354,18 @@ module tsp_ctrl (
           end
 
           // A miss out of lock is a cycle slip, and the pumps keep running.
-          // In lock a reference edge can go missing with the divider edge
-          // close enough that the PFD reports no miss, so the monitor's
-          // missing edge counts as one.
-          if (lost || force_hold || (locked && (miss || gap_event))) begin
-            state  <= HOLD;
-            timer  <= 8'd0;
-            locked <= 1'b0;
+          // A reference edge missing in lock leaves DN on for a whole period,
+          // which slows the ring, so the next reference edge usually resets
+          // the PFD before the divider edge can report a miss. The monitor's
+          // missing edge therefore counts as a miss too, and it arrives
+          // through its synchroniser after the wide cycles may have cleared
+          // locked, so lock counts for 16 cycles after it is lost to wide.
+          if (lost || force_hold
+              || ((locked || lock_recent != 5'd0) && (miss || gap_event))) begin
+            state       <= HOLD;
+            timer       <= 8'd0;
+            locked      <= 1'b0;
+            lock_recent <= 5'd0;
           end else if (locked && !cal_done && !skip_cal && !write_divider) begin
             state       <= CAL;
             locked      <= 1'b0;
@@ -352,8 +379,10 @@ module tsp_ctrl (
           end
         end
 
+        // Out of lock the ring may run well off the reference in hold, and
+        // its missing edges then mean nothing, so only a loss restarts the count.
         HOLD:
-          if (lost || gap_event)                             timer <= 8'd0;
+          if (lost)                                          timer <= 8'd0;
           else if (timer == 8'(GOOD_EDGES - 1) && !force_hold) begin
             state     <= RESTART;
             timer     <= 8'd0;
@@ -415,7 +444,8 @@ module tsp_ctrl (
 
       // register commands, last so that they win
       if (write_divider) begin
-        locked <= 1'b0;
+        locked      <= 1'b0;
+        lock_recent <= 5'd0;
         if (!skip_cal) cal_done <= 1'b0;
         if (state == CAL) begin
           state    <= RESTART;

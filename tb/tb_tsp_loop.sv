@@ -237,6 +237,10 @@ module tb_tsp_loop;
   always @(posedge pump_en) if (pump_start < 0) pump_start = $time;
   always @(posedge preset) preset_seen = 1'b1;
 
+  longint restart_fall = -1, integral_rise = -1;
+  always @(negedge restart) restart_fall = $time;
+  always @(posedge int_en) integral_rise = $time;
+
   // STIMULUS HELPERS
   task automatic write_register(input logic [2:0] address, input logic [7:0] value);
     @(negedge clk_ref);
@@ -380,8 +384,8 @@ module tb_tsp_loop;
 
   task automatic case_divider(input int from, input int to, input bit calibrated);
     real taken;
-    start_case($sformatf("divider_%0d_to_%0d%s", from, to, calibrated ? "_calibrating" : ""),
-               2.6e9);
+    start_case(calibrated ? $sformatf("divider_%0d_to_%0d_calibrating", from, to)
+                          : $sformatf("divider_%0d_to_%0d", from, to), 2.6e9);
     cold_start(from, 1'b1, taken);
     if (taken < 0.0) fail("no first lock");
     #(100 * TREF);
@@ -431,24 +435,20 @@ module tb_tsp_loop;
     logic [4:0] trim_before;
     real moved, taken;
     longint released, integrating_from;
-    locked_start($sformatf("dropout_%0d_edge%s", count, count > 1 ? "s" : ""));
+    locked_start(count > 1 ? $sformatf("dropout_%0d_edges", count) : "dropout_1_edge");
     trim_before = trim;
+    restart_fall = -1;
     drop_edges(count);
-    #(count * TREF + 3 * TREF);
+    #(count * TREF + 8 * TREF);
     if (!hold) fail("hold not entered");
     if (ref_lost) fail("reference loss declared");
     watch_cells(20.0, moved);
     if (moved > 1e-3) fail($sformatf("a cell moved %0.2f mV in hold", moved * 1e3));
-    released = $time + 4_000_000;
-    while (!restart && $time < released) #(STEP);
-    while (restart && $time < released) #(STEP);
-    released = $time;
-    integrating_from = $time + 1_000_000;
-    while (!int_en && $time < integrating_from) #(STEP);
-    integrating_from = $time;
-    if (integrating_from - released < 12 * TREF)
-      fail($sformatf("integral pumps on %0d cycles after the restart", (integrating_from - released) / TREF));
     wait_lock(2.0, 1'b1, taken);
+    released = restart_fall;
+    integrating_from = integral_rise;
+    if (released < 0 || integrating_from - released < 12 * TREF)
+      fail($sformatf("integral pumps on %0d cycles after the restart", (integrating_from - released) / TREF));
     if (taken < 0.0) fail("no relock within 2 us");
     if (trim != trim_before || !cal_done) fail("calibration disturbed");
     check_settled("after the dropout");
@@ -466,6 +466,10 @@ module tb_tsp_loop;
     if (pump_en || int_en) fail("pumps running with the reference stopped");
     watch_cells(4900.0, moved);
     if (moved > 1e-3) fail($sformatf("a cell moved %0.2f mV in hold", moved * 1e3));
+    // locked reads 1 until the returning reference clocks the loss in
+    while ($time < drop_until) #(TREF);
+    #(4 * TREF);
+    if (!hold) fail("hold not entered when the reference returned");
     wait_lock(2.0, 1'b1, taken);
     if (taken < 0.0) fail("no relock within 2 us of the reference's return");
     $display("  relock %0.2f us after the return", taken);
@@ -481,7 +485,7 @@ module tb_tsp_loop;
     real start, taken;
     longint stop;
     n = upward ? 18 : 12;
-    start_case($sformatf("loss_after_move_%s", upward ? "up" : "down"), 2.6e9);
+    start_case(upward ? "loss_after_move_up" : "loss_after_move_down", 2.6e9);
     if (n != 16) write_register(3'd1, 8'(n / 2 - 6));
     first_pointer = dut.pointer;
     stop = $time + 10_000_000;
