@@ -6,7 +6,7 @@ module tb_tsp_ctrl;
 
   logic       clk_ref = 1'b0;
   logic       clk_fb = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'bx;
   logic [7:0] cmp_hi = '0, cmp_lo = '0;
   logic       wide = 1'b0, miss = 1'b0;
   logic [2:0] reg_addr = '0;
@@ -25,7 +25,9 @@ module tb_tsp_ctrl;
 
   // REFERENCE MODEL
   int model_sync, model_p, model_preset, model_holdoff, moves_up, moves_down, keeps;
+  int model_ramp_time;
   bit model_started, model_keep;
+  logic [7:0] model_ramp;
 
   always @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -35,17 +37,22 @@ module tb_tsp_ctrl;
       model_holdoff = 0;
       model_started = 0;
       model_keep    = 0;
+      model_ramp    = 0;
+      model_ramp_time = 0;
     end else if (model_sync < 2) begin
       model_sync = model_sync + 1;
     end else begin
       int lower, upper, old_p;
-      bit up, down, idle, wrote, both_tune;
+      bit up, down, idle, wrote, both_tune, run, moved;
       model_started = 1;
       lower = model_p - 1;
       upper = model_p;
       up    = cmp_hi[upper] && model_p < 7;
       down  = cmp_lo[lower] && model_p > 1;
       idle = model_holdoff == 0;
+      // pointer moves and hold ramps follow the sequencer's integral enable
+      run = int_en;
+      moved = 0;
       old_p = model_p;
       both_tune = !cmp_hi[lower] && !cmp_lo[upper];
       wrote = reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0;
@@ -53,13 +60,28 @@ module tb_tsp_ctrl;
       if (reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0) begin
         model_p      = reg_wdata[2:0];
         model_preset = reg_wdata[7] ? 0 : 16;
+      end else if (reg_we && reg_addr == 0 && reg_wdata[4]) begin
+        model_preset = 0;
       end else if (model_preset > 0) begin
         model_preset = model_preset - 1;
-      end else if (idle && up != down) begin
+      end else if (idle && run && up != down) begin
         model_p       = up ? model_p + 1 : model_p - 1;
         model_holdoff = 2;
+        moved = 1;
         if (up) moves_up++;
         else    moves_down++;
+      end
+      if (wrote || model_preset > 0) begin
+        model_ramp = 0;
+        model_ramp_time = 0;
+      end else if (moved) begin
+        // the cell just latched ramps to its rail, cells now in the pair drop out
+        model_ramp[up ? old_p - 1 : old_p] = 1'b1;
+        for (int k = 1; k <= 8; k++) if (k == model_p || k == model_p + 1) model_ramp[k-1] = 1'b0;
+        model_ramp_time = 1280;
+      end else if (model_ramp_time > 0 && run) begin
+        model_ramp_time = model_ramp_time - 1;
+        if (model_ramp_time == 0) model_ramp = 0;
       end
       model_keep = !wrote && model_preset == 0 && model_p == old_p && idle && both_tune;
       if (model_keep) keeps++;
@@ -76,8 +98,12 @@ module tb_tsp_ctrl;
     for (int k = 1; k <= 8; k++) begin
       want_hi[k-1]  = k < model_p || (model_preset > 0 && k == model_p);
       want_lo[k-1]  = k > model_p + 1 || (model_preset > 0 && k == model_p + 1);
-      want_bup[k-1] = model_keep && k == model_p;
-      want_bdn[k-1] = model_keep && k == model_p + 1;
+      want_bup[k-1] = model_keep && int_en && k == model_p;
+      want_bdn[k-1] = model_keep && int_en && k == model_p + 1;
+    end
+    if (!int_en) begin
+      want_hi = want_hi & ~model_ramp;
+      want_lo = want_lo & ~model_ramp;
     end
     want_edge = model_p == 1 || model_p == 7;
     observed = {cell_hi, cell_lo, cell_bup, cell_bdn, preset, range_edge, trim, div_sel, pump_en, int_en,
@@ -125,6 +151,8 @@ module tb_tsp_ctrl;
   int seed = 20260417;
 
   initial begin
+    // a falling edge on rst_n, so the asynchronous resets act with clk_fb stopped
+    #0.5 rst_n = 1'b0;
     repeat (3) @(negedge clk_ref);
     rst_n = 1'b1;
 
@@ -136,8 +164,8 @@ module tb_tsp_ctrl;
     expect_read(3'd4, 8'd0, "status");
     expect_read(3'd5, 8'd4, "pointer");
     expect_read(3'd6, 8'd0, "count");
-    if (div_sel !== 2'd2 || trim !== 5'd16 || pump_en !== 1'b1 || int_en !== 1'b1
-        || guard !== 1'b0 || force_up !== 1'b0 || force_dn !== 1'b0 || restart !== 1'b0) begin
+    if (div_sel !== 2'd2 || trim !== 5'd16 || pump_en !== 1'b0 || int_en !== 1'b0
+        || guard !== 1'b0 || force_up !== 1'b0 || force_dn !== 1'b0 || restart !== 1'b1) begin
       failures++;
       $display("FAIL loop controls after reset");
     end
@@ -150,8 +178,10 @@ module tb_tsp_ctrl;
       $display("FAIL pointer moved during the preset");
     end
 
-    // one up move after the preset, then none for two cycles
-    repeat (8) @(negedge clk_ref);
+    // the locked write ends the preset and runs the pumps at once, then one
+    // up move and none for two cycles
+    write_register(3'd0, 8'h15);
+    repeat (6) @(negedge clk_ref);
     cmp_hi = 8'h00;
     repeat (4) @(negedge clk_ref);
 
@@ -159,11 +189,11 @@ module tb_tsp_ctrl;
     write_register(3'd1, 8'd3);
     write_register(3'd3, 8'd5);
     write_register(3'd2, 8'd60);
-    write_register(3'd0, 8'h0e);
+    write_register(3'd0, 8'h05);
     expect_read(3'd1, 8'd3, "divider");
     expect_read(3'd3, 8'd5, "trim");
     expect_read(3'd2, 8'd60, "cal_target");
-    expect_read(3'd0, 8'h0e, "control");
+    expect_read(3'd0, 8'h05, "control");
     if (div_sel !== 2'd3 || trim !== 5'd5) begin
       failures++;
       $display("FAIL divider or trim output");
@@ -172,7 +202,7 @@ module tb_tsp_ctrl;
     // pointer writes, 0 and 8 ignored
     write_register(3'd5, 8'd1);
     expect_read(3'd5, 8'd1, "pointer");
-    expect_read(3'd4, 8'h20, "status");
+    expect_read(3'd4, 8'h28, "status");
     write_register(3'd5, 8'd0);
     write_register(3'd5, 8'd8);
     expect_read(3'd5, 8'd1, "pointer");
