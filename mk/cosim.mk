@@ -44,3 +44,12 @@ ctrl_tb: $(COSIM_DIR)/tb_tsp_ctrl.vvp
 $(COSIM_DIR)/tb_tsp_ctrl.vvp: tb/tb_tsp_ctrl.sv rtl/tsp_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# CLOSED-LOOP AND RESET BENCHES
+# The same command benches that signoff runs, from build/work.
+.PHONY: logic_tb reset_tb
+logic_tb:
+	$(PYTHON) bench/logic.py logic
+
+reset_tb:
+	$(PYTHON) bench/logic.py reset
