@@ -182,6 +182,7 @@ module tsp_ctrl (
   assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
   assign write_divider   = reg_we && reg_addr == ADDR_DIVIDER;
   assign write_trim      = reg_we && reg_addr == ADDR_TRIM;
+  // Control bits 3 (restart) and 4 (start locked) act once and read back 0.
   assign restart_request = write_control && reg_wdata[3];
   assign lock_request    = write_control && reg_wdata[4];
   assign force_hold      = control[1];
@@ -235,6 +236,7 @@ module tsp_ctrl (
   logic [4:0]  cal_trial;
   logic [9:0]  window_count;
   logic signed [11:0] cal_diff;
+  logic        cal_met;
 
   // lock-up check
   logic [7:0]  check_timer;
@@ -246,6 +248,7 @@ module tsp_ctrl (
   assign cal_trial    = cal_final ? cal_code : cal_code | 5'(1 << cal_bit);
   assign window_count = fb_count - window_start;
   assign cal_diff     = 12'(up_count) - 12'(window_count);
+  assign cal_met      = cal_diff <= $signed(12'(cal_target));
 
   function automatic logic out_of_band(input logic signed [11:0] diff, input logic [7:0] target);
     logic signed [12:0] error;
@@ -415,23 +418,22 @@ module tsp_ctrl (
                   state    <= RESTART;
                   timer    <= 8'd0;
                 end else begin
-                  if (cal_diff <= 12'(cal_target)) begin
+                  if (cal_met) begin
                     cal_code  <= cal_trial;
                     cal_kept  <= 1'b1;
                     kept_diff <= cal_diff;
                   end
                   if (cal_bit != 3'd0) begin
                     cal_bit <= cal_bit - 3'd1;
-                  end else if (cal_diff <= 12'(cal_target) || cal_kept) begin
-                    trim_reg <= cal_diff <= 12'(cal_target) ? cal_trial : cal_code;
-                    count    <= saturate(cal_diff <= 12'(cal_target) ? cal_diff : kept_diff);
-                    cal_fail <= out_of_band(cal_diff <= 12'(cal_target) ? cal_diff : kept_diff,
-                                            cal_target);
+                  end else if (cal_met || cal_kept) begin
+                    trim_reg <= cal_met ? cal_trial : cal_code;
+                    count    <= saturate(cal_met ? cal_diff : kept_diff);
+                    cal_fail <= out_of_band(cal_met ? cal_diff : kept_diff, cal_target);
                     cal_done <= 1'b1;
                     state    <= RESTART;
                     timer    <= 8'd0;
                   end else begin
-                    // no code met the target: measure code 0 as the result
+                    // No trial met the target, so code 0 is measured for the result.
                     cal_final <= 1'b1;
                   end
                 end

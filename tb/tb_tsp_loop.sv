@@ -370,14 +370,22 @@ module tb_tsp_loop;
     return int'(dut.count);
   endfunction
 
-  task automatic case_cal_fail();
+  // A ring gain too low or too high for the trim range: the search ends at
+  // an end code, cal_fail is set and the loop runs on that code.
+  task automatic case_cal_fail(input bit high);
     real taken;
-    start_case("calibration_fails", 2.6e9);
-    k_prop = 1.8e9;
+    int want;
+    start_case(high ? "calibration_fails_high" : "calibration_fails_low", 2.6e9);
+    k_prop = high ? 2.2e10 : 1.8e9;
+    want = high ? 0 : 31;
     cold_start(16, 1'b1, taken);
     if (taken < 0.0) fail("no lock after calibration");
     if (!cal_fail) fail("cal_fail not set");
-    if (trim != 5'd31) fail($sformatf("trim %0d, the search should end at 31", trim));
+    if (int'(trim) != want) fail($sformatf("trim %0d, the search should end at %0d", trim, want));
+    // each end of a count window is synchronised, so the difference is good to 2
+    if (real'(reg_read_count()) < trial_count(want, 16) - 2.0
+        || real'(reg_read_count()) > trial_count(want, 16) + 2.0)
+      fail($sformatf("count register %0d, %0.1f expected", reg_read_count(), trial_count(want, 16)));
     check_settled("on the failed code");
     end_case();
   endtask
@@ -580,7 +588,8 @@ module tb_tsp_loop;
     if (wanted("cold_12")) case_cold(12);
     if (wanted("cold_16")) case_cold(16);
     if (wanted("cold_18")) case_cold(18);
-    if (wanted("cal_fail")) case_cal_fail();
+    if (wanted("cal_fail_low")) case_cal_fail(1'b0);
+    if (wanted("cal_fail_high")) case_cal_fail(1'b1);
     if (wanted("div_16_12")) case_divider(16, 12, 1'b0);
     if (wanted("div_18_12")) case_divider(18, 12, 1'b0);
     if (wanted("div_16_18")) case_divider(16, 18, 1'b1);
