@@ -430,6 +430,19 @@ module tb_tsp_loop;
     end_case();
   endtask
 
+  // Spreads the pair about its sum, both cells inside the comparators, so
+  // that the differential keeper runs when the reference goes.
+  task automatic split_pair();
+    int lower;
+    real sum;
+    lower = int'(dut.pointer) - 1;
+    sum = transfer(level[lower]) + transfer(level[lower + 1]);
+    level[lower]     = FLAT + sum / 2.0 + 0.05;
+    level[lower + 1] = FLAT + sum / 2.0 - 0.05;
+    #(20 * TREF);
+    if (cell_bup == 8'd0 || cell_bdn == 8'd0) fail("keepers off, so the case does not test their stop");
+  endtask
+
   task automatic locked_start(input string name);
     real taken;
     start_case(name, 2.6e9);
@@ -446,6 +459,7 @@ module tb_tsp_loop;
     locked_start(count > 1 ? $sformatf("dropout_%0d_edges", count) : "dropout_1_edge");
     trim_before = trim;
     restart_fall = -1;
+    split_pair();
     drop_edges(count);
     #(count * TREF + 8 * TREF);
     if (!hold) fail("hold not entered");
@@ -468,6 +482,7 @@ module tb_tsp_loop;
     real moved, taken;
     locked_start("loss_5us_in_hold");
     trim_before = trim;
+    split_pair();
     stop_reference(5000.0);
     #(1000 + 20_000);
     if (!ref_lost) fail("ref_lost not set");
@@ -495,10 +510,14 @@ module tb_tsp_loop;
     n = upward ? 18 : 12;
     start_case(upward ? "loss_after_move_up" : "loss_after_move_down", 2.6e9);
     if (n != 16) write_register(3'd1, 8'(n / 2 - 6));
-    first_pointer = dut.pointer;
+    // The first move latches the preset cell, already at its rail, so the
+    // loss follows the second.
     stop = $time + 10_000_000;
-    while (dut.pointer == first_pointer && $time < stop) #(TREF / 4);
-    if (dut.pointer == first_pointer) fail("no move");
+    for (int move = 0; move < 2; move++) begin
+      first_pointer = dut.pointer;
+      while (dut.pointer == first_pointer && $time < stop) #(TREF / 4);
+    end
+    if (dut.pointer == first_pointer) fail("no second move");
     if ((dut.pointer > first_pointer) != upward) fail("moved the wrong way");
     latched = upward ? int'(first_pointer) - 1 : int'(first_pointer);
     #(3 * TREF);
