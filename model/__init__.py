@@ -1,0 +1,1 @@
+from model.params import Cell, Loop, ModelError, Scenario, load, loop_from, with_mismatch

@@ -1,0 +1,266 @@
+import math
+
+from model.linear import response_at
+from model.loop import Pll, lock_time, prop_segment
+from model.oscillator import frequency_of_levels
+from model.params import ModelError, with_mismatch
+
+CAL_CYCLES = 256
+BAND_SEARCH = (4, 3, 5, 2, 6, 1, 7)
+
+
+# WORST OF
+
+def worst_high(cases):
+    """Largest figure of (case, value) pairs."""
+    return max(cases, key=lambda item: item[1])
+
+
+def worst_band(cases, low, high):
+    """Figure nearest a bound of [low, high] on a log scale, or farthest outside."""
+    centre = math.sqrt(low * high)
+    return max(cases, key=lambda item: abs(math.log(item[1] / centre)))
+
+
+# LOCK POINTS
+
+def _solve(function, low, high, target, steps=60):
+    f_low, f_high = function(low) - target, function(high) - target
+    if f_low * f_high > 0:
+        return None
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        f_middle = function(middle) - target
+        if (f_middle > 0) == (f_high > 0):
+            high, f_high = middle, f_middle
+        else:
+            low, f_low = middle, f_middle
+    return 0.5 * (low + high)
+
+
+def lock_point(loop, n, tuning):
+    """(p, levels) where the ring runs at N * fref with one or both cells tuning.
+
+    Both: the pair keeps a split of half the trip window, as after a move. One: the
+    other cell of the pair rests at its pump's compliance.
+    """
+    target = n / loop.tref
+    trip_high = min(c.trip_high for c in loop.cells)
+    trip_low = max(c.trip_low for c in loop.cells)
+    split = 0.5 * (trip_high - trip_low)
+
+    def levels_for(p, v_low, v_up):
+        levels = [loop.vdd if k < p - 1 else 0.0 for k in range(8)]
+        levels[p - 1], levels[p] = v_low, v_up
+        return levels
+
+    for p in BAND_SEARCH:
+        if tuning == 2:
+            def ring(level):
+                return frequency_of_levels(loop.frequency, p, levels_for(p, level + split, level),
+                                           loop.vdd)
+            level = _solve(ring, trip_low, trip_high - split, target)
+            if level is not None:
+                return p, levels_for(p, level + split, level)
+        else:
+            parked_high = loop.cells[p - 1].compliance_high
+            parked_low = loop.cells[p].compliance_low
+
+            def upper(level):
+                return frequency_of_levels(loop.frequency, p, levels_for(p, parked_high, level),
+                                           loop.vdd)
+
+            def lower(level):
+                return frequency_of_levels(loop.frequency, p, levels_for(p, level, parked_low),
+                                           loop.vdd)
+            level = _solve(upper, trip_low, trip_high, target)
+            if level is not None:
+                return p, levels_for(p, parked_high, level)
+            level = _solve(lower, trip_low, trip_high, target)
+            if level is not None:
+                return p, levels_for(p, level, parked_low)
+
+    # A lone tuning cell may not reach the target inside the trip window, so its
+    # whole pump range is tried before giving up.
+    if tuning == 1:
+        for p in BAND_SEARCH:
+            low, high = loop.cells[p].compliance_low, loop.cells[p].compliance_high
+            levels = lambda level: levels_for(p, loop.cells[p - 1].compliance_high, level)
+            level = _solve(lambda v: frequency_of_levels(loop.frequency, p, levels(v), loop.vdd),
+                           low, high, target)
+            if level is not None:
+                return p, levels(level)
+    raise ModelError(f"no band reaches {target / 1e9:.3f} GHz with {tuning} cell(s) tuning")
+
+
+# CALIBRATION
+
+def calibration_count(loop, n, trim, base):
+    """Count difference of the divider over two windows with the pump forced up, then down."""
+    current = loop.icp_prop[trim]
+    vprop, phase, counts = loop.vcm, 0.0, []
+    for sign in (1, -1):
+        start = phase
+        for _ in range(CAL_CYCLES):
+            for pump, span in ((sign * current, 0.5 * loop.tref), (0.0, 0.5 * loop.tref)):
+                vprop, cycles = prop_segment(vprop, pump, span, loop)
+                phase += base * span + cycles
+        counts.append(math.floor(phase / n) - math.floor(start / n))
+    return counts[0] - counts[1]
+
+
+def calibrate(loop, n, base):
+    """Binary search of trim to cal_target. Returns (trim, count, fail)."""
+    trim = 0
+    for bit in (16, 8, 4, 2, 1):
+        if calibration_count(loop, n, trim | bit, base) <= loop.cal_target:
+            trim |= bit
+    count = calibration_count(loop, n, trim, base)
+    return trim, count, abs(count - loop.cal_target) > loop.cal_target / 8
+
+
+# COLD LOCK
+
+def cold_lock(loop, scenario, n):
+    """Lock time from reset release with p = 4 and the trim at mid-scale, or None."""
+    pll = Pll(loop, n, loop.trim_reset)
+    begin = loop.bias_wait + loop.preset_cycles * loop.tref
+    pll.start(begin)
+    pll.run_until(begin + scenario.cold_cycles * loop.tref)
+    return lock_time(pll.errors, scenario.lock_tolerance, begin, scenario.settle_cycles), pll
+
+
+# RELOCK
+
+def settled(loop, n, trim, tuning, cycles):
+    p, levels = lock_point(loop, n, tuning)
+    pll = Pll(loop, n, trim, levels=levels, pointer=p)
+    pll.ignore = 0
+    pll.start(0.0)
+    pll.run_until(cycles * loop.tref)
+    if not pll.locked:
+        raise ModelError(f"N = {n}: the loop started at its lock point did not lock")
+    return pll
+
+
+def relock(loop, scenario, n, trim, tuning, log=None):
+    """Worst relock time over the restart instant after a reference loss in hold.
+
+    Timed from the first returned reference edge. Returns (time or None, fraction).
+    """
+    pll = settled(loop, n, trim, tuning, 300)
+    loss = pll.next_ref
+    back = loss + scenario.hold_time
+    back = loss + math.ceil((back - loss) / loop.tref) * loop.tref
+    pll.ref_gap = (loss, back)
+    pll.run_until(back - 0.5 * loop.tref)
+    if not pll.hold:
+        raise ModelError(f"N = {n}: the loop did not enter hold when the reference stopped")
+
+    worst = None
+    for point in range(scenario.restart_points):
+        fraction = point / scenario.restart_points
+        trial = pll.copy()
+        trial.restart_fraction = fraction
+        trial.run_until(back + (loop.validate_edges + 1 + scenario.relock_cycles) * loop.tref)
+        restarts = [t for t, name in trial.events if name == "restart"]
+        if not restarts:
+            raise ModelError(f"N = {n}: no restart after the reference came back")
+        found = lock_time(trial.errors, scenario.lock_tolerance, restarts[-1],
+                          scenario.settle_cycles)
+        time = None if found is None else found - back
+        if log:
+            log(f"relock N = {n}, {tuning} cell(s), restart at {fraction:.3f} of the VCO period: "
+                + ("not locked" if time is None else f"{time * 1e9:.1f} ns"))
+        if time is None:
+            return None, fraction
+        if worst is None or time > worst[0]:
+            worst = (time, fraction)
+    return worst
+
+
+# POINTER MOVES IN A LONG LOCK
+
+def triangle(walk, length):
+    def offset(time):
+        share = min(max(time / length, 0.0), 1.0)
+        return -walk * (1 - abs(2 * share - 1))
+    return offset
+
+
+def move_hit(loop, scenario, n, trim, seed, window=64):
+    """Largest phase error within `window` cycles after a move made in lock.
+
+    The ring drifts down and back by `walk` over the run so that the pointer moves.
+    Returns (hit or None, number of moves in lock).
+    """
+    varied = with_mismatch(loop, seed, scenario.trip_sigma, scenario.pump_sigma,
+                           scenario.leak_sigma, scenario.charge_sigma)
+    p, levels = lock_point(varied, n, 2)
+    length = scenario.long_lock_cycles * loop.tref
+    pll = Pll(varied, n, trim, levels=levels, pointer=p, offset=triangle(scenario.walk, length))
+    pll.ignore = 0
+    pll.start(0.0)
+    pll.run_until(length)
+    hits = []
+    for time, _, locked in pll.moves:
+        if locked:
+            after = [abs(e) for t, e in pll.errors if time < t <= time + window * loop.tref]
+            hits.append(max(after))
+    return (max(hits) if hits else None), len(hits)
+
+
+# ALL FIGURES
+
+def evaluate(loop, scenario, log=print):
+    figures, cases = {}, {"cold": [], "relock": [], "bandwidth": [], "peaking": []}
+    for n in scenario.dividers:
+        time, pll = cold_lock(loop, scenario, n)
+        if time is None:
+            raise ModelError(f"N = {n}: no cold lock within {scenario.cold_cycles} reference cycles")
+        log(f"cold lock N = {n}: {time * 1e9:.1f} ns, p = {pll.pointer}, "
+            f"moves {len(pll.moves)}")
+        cases["cold"].append((n, time))
+
+        base = frequency_of_levels(loop.frequency, pll.pointer, pll.levels, loop.vdd)
+        trim, count, fail = calibrate(loop, n, base)
+        log(f"calibration N = {n}: trim {trim}, count {count}" + (", cal_fail" if fail else ""))
+
+        for tuning in (1, 2):
+            p, levels = lock_point(loop, n, tuning)
+            (bandwidth, peaking), k_int = response_at(loop, n, trim, p, levels)
+            log(f"N = {n}, {tuning} cell(s) tuning in band {p}: K_P {loop.k_prop(trim) / 1e9:.3f} GHz, "
+                f"K_I {k_int:.3g} Hz/s, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+            cases["bandwidth"].append(((n, tuning), bandwidth))
+            cases["peaking"].append(((n, tuning), peaking))
+
+            found = relock(loop, scenario, n, trim, tuning)
+            if found is None or found[0] is None:
+                raise ModelError(f"N = {n}, {tuning} cell(s): no relock within "
+                                 f"{scenario.relock_cycles} reference cycles")
+            log(f"relock N = {n}, {tuning} cell(s): {found[0] * 1e9:.1f} ns worst, "
+                f"restart at {found[1]:.3f} of the VCO period")
+            cases["relock"].append(((n, tuning), found[0]))
+
+    figures["cold_lock_ns"] = worst_high(cases["cold"])[1] * 1e9
+    figures["relock_ns"] = worst_high(cases["relock"])[1] * 1e9
+    figures["bandwidth_mhz"] = worst_band(cases["bandwidth"], 8e6, 16e6)[1] / 1e6
+    figures["bandwidth_min_mhz"] = min(v for _, v in cases["bandwidth"]) / 1e6
+    figures["bandwidth_max_mhz"] = max(v for _, v in cases["bandwidth"]) / 1e6
+    figures["peaking_db"] = worst_high(cases["peaking"])[1]
+
+    n = loop.reference_n if loop.reference_n in scenario.dividers else scenario.dividers[0]
+    base = n / loop.tref
+    trim = calibrate(loop, n, base)[0]
+    hits, moves = [], 0
+    for seed in scenario.seeds:
+        hit, count = move_hit(loop, scenario, n, trim, seed)
+        log(f"long lock N = {n}, seed {seed}: {count} moves in lock"
+            + ("" if hit is None else f", largest error after a move {hit * 1e12:.2f} ps"))
+        moves += count
+        if hit is not None:
+            hits.append((seed, hit))
+    figures["moves"] = moves
+    if hits:
+        figures["move_hit_ps"] = worst_high(hits)[1] * 1e12
+    return figures

@@ -1,0 +1,393 @@
+import copy
+import math
+
+from model.oscillator import frequency_of_levels
+
+
+# PROPORTIONAL PATH
+
+def prop_response(v0, current, r, cr, vcm, time):
+    """Voltage of R || Cr (R to vcm) after `time` of a constant pump current."""
+    target = vcm + current * r
+    return target + (v0 - target) * math.exp(-time / (r * cr))
+
+
+def prop_cycles(v0, current, r, cr, vcm, kp, time):
+    """Cycles that Kp * (vprop - vcm) adds to the ring over the same interval."""
+    tau = r * cr
+    target = vcm + current * r
+    return kp * ((target - vcm) * time + (v0 - target) * tau * (1 - math.exp(-time / tau)))
+
+
+def prop_segment(v0, current, span, loop):
+    """vprop and the ring's added cycles after `span` of a pump current, with the
+    pump's compliance at vcm +- prop_swing."""
+    high, low = loop.vcm + loop.prop_swing, loop.vcm - loop.prop_swing
+    target = loop.vcm + current * loop.r
+    bound = high if target > high else low if target < low else None
+    if bound is not None:
+        if (bound == high and v0 >= high) or (bound == low and v0 <= low):
+            return bound, loop.kp * (bound - loop.vcm) * span
+        reach = loop.tau * math.log((v0 - target) / (bound - target))
+        if reach < span:
+            cycles = prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, reach)
+            return bound, cycles + loop.kp * (bound - loop.vcm) * (span - reach)
+    return (prop_response(v0, current, loop.r, loop.cr, loop.vcm, span),
+            prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, span))
+
+
+# POINTER
+
+def pointer_step(pointer, holdoff, cmp_high, cmp_low):
+    """Next pointer and holdoff from one reference edge's comparator samples.
+
+    cmp_high and cmp_low hold cells 1 to 8 at indices 0 to 7, so L = p sits at
+    index p - 1 and U = p + 1 at index p. Returns (pointer, holdoff, move).
+    """
+    if holdoff > 0:
+        return pointer, holdoff - 1, 0
+    up = cmp_high[pointer] and pointer < 7
+    down = cmp_low[pointer - 1] and pointer > 1
+    # Both flags at once has no defined move, so the pointer stays.
+    if up and not down:
+        return pointer + 1, 2, 1
+    if down and not up:
+        return pointer - 1, 2, -1
+    return pointer, 0, 0
+
+
+def preset_levels(pointer, vdd):
+    return [vdd if k < pointer else 0.0 for k in range(8)]
+
+
+# LOOP
+
+class Pll:
+    MAX_PUMP_STEP = 0.25e-9
+
+    def __init__(self, loop, n, trim, levels=None, pointer=4, offset=None):
+        self.loop = loop
+        self.n = n
+        self.trim = trim
+        self.icp_prop = loop.icp_prop[trim]
+        self.currents = [loop.icp_integral(k, n) for k in range(8)]
+        self.offset = offset                   # ring offset in Hz against time, or None
+
+        self.time = 0.0
+        self.ref_origin = 0.0
+        self.next_ref = loop.tref
+        self.ref_gap = None                    # (start, end) with no reference edges
+        self.pointer = pointer
+        self.levels = list(levels) if levels is not None else preset_levels(pointer, loop.vdd)
+        self.vprop = loop.vcm
+        self.divider_phase = 0.0
+        self.vco_cycles = 0.0
+
+        self.up = self.down = False
+        self.up_rise = self.down_rise = 0.0
+        self.reset_at = None
+        self.enabled = True
+        self.int_hold = 0
+        self.guard = False
+        self.locked = False
+        self.hold = False
+        self.keeper_on = False
+        self.holdoff = 0
+        self.ignore = 2
+        self.good_edges = 0
+        self.fb_since_ref = 0
+        self.clean = 0
+        self.wide_history = []
+        self.restart_fraction = None
+
+        self.errors = []                       # (time, error) at every divider edge
+        self.moves = []                        # (time, direction, locked)
+        self.events = []                       # (time, name)
+
+    # STATE
+
+    def copy(self):
+        duplicate = copy.copy(self)
+        duplicate.levels = list(self.levels)
+        duplicate.wide_history = list(self.wide_history)
+        duplicate.errors = list(self.errors)
+        duplicate.moves = list(self.moves)
+        duplicate.events = list(self.events)
+        return duplicate
+
+    def active(self, k):
+        return k == self.pointer - 1 or k == self.pointer
+
+    def ring_frequency(self):
+        value = frequency_of_levels(self.loop.frequency, self.pointer, self.levels, self.loop.vdd)
+        if self.offset is not None:
+            value += self.offset(self.time)
+        return value
+
+    def integral_on(self):
+        return self.enabled and self.int_hold == 0
+
+    def upi(self):
+        if not (self.up and self.integral_on()):
+            return False
+        return not self.guard or self.time < self.up_rise + self.loop.guard_clip
+
+    def dni(self):
+        if not (self.down and self.integral_on()):
+            return False
+        return not self.guard or self.time < self.down_rise + self.loop.guard_clip
+
+    def prop_current(self):
+        if not self.enabled:
+            return 0.0
+        return self.icp_prop * (int(self.up) - int(self.down))
+
+    def reference_present(self, time):
+        return self.ref_gap is None or not self.ref_gap[0] <= time < self.ref_gap[1]
+
+    # INTEGRATION
+
+    def _prop_trajectory(self):
+        """(v0, target, limit time): the R || Cr path until it meets the pump's compliance."""
+        loop = self.loop
+        target = loop.vcm + self.prop_current() * loop.r
+        high, low = loop.vcm + loop.prop_swing, loop.vcm - loop.prop_swing
+        v0 = self.vprop
+        bound = high if target > high else low if target < low else None
+        if bound is None:
+            return v0, target, math.inf
+        if (bound == high and v0 >= high) or (bound == low and v0 <= low):
+            return bound, bound, math.inf
+        return v0, target, loop.tau * math.log((v0 - target) / (bound - target))
+
+    def _cycles(self, base, v0, target, span):
+        loop = self.loop
+        tau = loop.tau
+        return (base * span + loop.kp * ((target - loop.vcm) * span
+                                         + (v0 - target) * tau * (1 - math.exp(-span / tau))))
+
+    def _advance(self, span, base, v0, target):
+        loop = self.loop
+        cycles = self._cycles(base, v0, target, span)
+        self.vco_cycles += cycles
+        self.divider_phase += cycles
+        self.vprop = target + (v0 - target) * math.exp(-span / loop.tau)
+        high, low = loop.vcm + loop.prop_swing, loop.vcm - loop.prop_swing
+        self.vprop = min(max(self.vprop, low), high)
+
+        upi, dni = self.upi(), self.dni()
+        pumps_running = self.enabled
+        for k, cell in enumerate(loop.cells):
+            level = self.levels[k]
+            if self.active(k):
+                current = cell.leak
+                if self.keeper_on:
+                    current += loop.keeper if k == self.pointer - 1 else -loop.keeper
+                level += current * span / cell.cs
+                if upi and not dni:
+                    rise = self.currents[k][0] * span / cell.cs
+                    level = min(level + rise, max(level, cell.compliance_high))
+                elif dni and not upi:
+                    fall = self.currents[k][1] * span / cell.cs
+                    level = max(level - fall, min(level, cell.compliance_low))
+            elif pumps_running:
+                # The weak hold switch only runs while the pumps do.
+                rail = loop.vdd if k < self.pointer - 1 else 0.0
+                rest = rail + cell.leak * loop.hold_resistance
+                level = rest + (level - rest) * math.exp(-span / (loop.hold_resistance * cell.cs))
+            else:
+                level += cell.leak * span / cell.cs
+            self.levels[k] = min(max(level, 0.0), loop.vdd)
+        self.time += span
+
+    def _divider_span(self, base, v0, target, limit):
+        """Time to the next divider edge if it comes within `limit`, else None."""
+        needed = self.n - self.divider_phase
+        if needed <= 0:
+            return 0.0
+        if self._cycles(base, v0, target, limit) < needed:
+            return None
+        low, high = 0.0, limit
+        span = min(limit, needed / max(base + self.loop.kp * (v0 - self.loop.vcm), 1.0))
+        for _ in range(100):
+            value = self._cycles(base, v0, target, span) - needed
+            if value > 0:
+                high = span
+            else:
+                low = span
+            if abs(value) < 1e-10:
+                break
+            slope = base + self.loop.kp * (target - self.loop.vcm
+                                           + (v0 - target) * math.exp(-span / self.loop.tau))
+            step = span - value / slope if slope > 0 else 0.5 * (low + high)
+            span = step if low < step < high else 0.5 * (low + high)
+        return span
+
+    # EVENTS
+
+    def run_until(self, end):
+        loop = self.loop
+        while self.time < end:
+            base = self.ring_frequency()
+            if base <= 0:
+                raise ValueError("the ring frequency fell to zero")
+            v0, target, limit_span = self._prop_trajectory()
+            candidates = [end - self.time, limit_span, self.next_ref - self.time]
+            if self.reset_at is not None:
+                candidates.append(self.reset_at - self.time)
+            upi, dni = self.upi(), self.dni()
+            if self.guard and upi:
+                candidates.append(self.up_rise + loop.guard_clip - self.time)
+            if self.guard and dni:
+                candidates.append(self.down_rise + loop.guard_clip - self.time)
+            if upi != dni:
+                candidates.append(self.MAX_PUMP_STEP)
+            span = max(min(candidates), 0.0)
+            divider = self._divider_span(base, v0, target, span)
+            if divider is not None and divider <= span:
+                self._advance(divider, base, v0, target)
+                self._divider_edge()
+                continue
+            self._advance(span, base, v0, target)
+            if self.reset_at is not None and self.time >= self.reset_at - 1e-18:
+                self.up = self.down = False
+                self.reset_at = None
+            if self.time >= self.next_ref - 1e-18:
+                present = self.reference_present(self.next_ref)
+                edge = self.next_ref
+                self.next_ref += loop.tref
+                if present:
+                    self.time = max(self.time, edge)
+                    self._reference_edge()
+
+    def _reference_edge(self):
+        loop = self.loop
+        self.fb_since_ref = 0
+
+        if self.hold:
+            self.good_edges += 1
+            if self.good_edges > loop.validate_edges:
+                self._restart()
+            return
+
+        # integral pump charge at zero error
+        if self.integral_on():
+            for k in (self.pointer - 1, self.pointer):
+                cell = loop.cells[k]
+                self.levels[k] += cell.net_charge / cell.cs
+        if self.int_hold > 0:
+            self.int_hold -= 1
+
+        # comparators and pointer
+        cmp_high = [v >= c.trip_high for v, c in zip(self.levels, loop.cells)]
+        cmp_low = [v <= c.trip_low for v, c in zip(self.levels, loop.cells)]
+        if self.ignore > 0:
+            self.ignore -= 1
+            move = 0
+        else:
+            self.pointer, self.holdoff, move = pointer_step(self.pointer, self.holdoff,
+                                                            cmp_high, cmp_low)
+        if move:
+            self.moves.append((self.time, move, self.locked))
+        self.keeper_on = (loop.keeper > 0 and not move and self.holdoff == 0
+                          and not cmp_high[self.pointer - 1] and not cmp_low[self.pointer])
+
+        # PFD
+        if self.enabled:
+            if not self.up:
+                self.up = True
+                self.up_rise = self.time
+            if self.down and self.reset_at is None:
+                self.reset_at = self.time + loop.reset_pulse
+
+    def _divider_edge(self):
+        loop = self.loop
+        self.divider_phase -= self.n
+        error = self.time - self.ref_origin
+        error -= round(error / loop.tref) * loop.tref
+        self.errors.append((self.time, error))
+
+        # lock detector
+        wide = abs(error) > loop.lock_window
+        self.clean = 0 if wide else self.clean + 1
+        self.wide_history = (self.wide_history + [wide])[-16:]
+        if not self.locked and self.clean >= 64:
+            self.locked = True
+            self.guard = True
+            self.events.append((self.time, "locked"))
+        elif self.locked and sum(self.wide_history) >= 4:
+            self.locked = False
+            self.guard = False
+            self.events.append((self.time, "unlocked"))
+
+        # PFD and reference monitor
+        self.fb_since_ref += 1
+        if self.enabled and self.down and self.locked:
+            self.events.append((self.time, "miss"))
+            self._enter_hold()
+            return
+        if self.fb_since_ref > 3 and not self.hold:
+            # Three divider edges in a row without a reference edge declare a loss.
+            self.events.append((self.time, "loss"))
+            self._enter_hold()
+            return
+        if not self.enabled or self.down:
+            # Out of lock a miss is a cycle slip and the pumps run on.
+            return
+        self.down = True
+        self.down_rise = self.time
+        if self.up and self.reset_at is None:
+            self.reset_at = self.time + loop.reset_pulse
+
+    def _enter_hold(self):
+        self.hold = True
+        self.enabled = False
+        self.up = self.down = False
+        self.reset_at = None
+        self.locked = False
+        self.guard = False
+        self.keeper_on = False
+        self.good_edges = 0
+        self.clean = 0
+        self.wide_history = []
+
+    def _restart(self):
+        """Divider and PFD restart from this reference edge, integral pumps held off."""
+        loop = self.loop
+        fraction = self.restart_fraction
+        if fraction is None:
+            fraction = math.ceil(self.vco_cycles) - self.vco_cycles
+        self.divider_phase = -fraction
+        self.ref_origin = self.time
+        self.hold = False
+        self.enabled = True
+        self.up = self.down = False
+        self.reset_at = None
+        self.int_hold = loop.restart_hold_cycles
+        self.ignore = 2
+        self.holdoff = 0
+        self.events.append((self.time, "restart"))
+
+    # SCENARIOS
+
+    def start(self, time):
+        """Acquisition from a reference edge at `time`, divider and PFD fresh."""
+        self.time = time
+        self.ref_origin = time
+        self.next_ref = time + self.loop.tref
+        self.divider_phase = 0.0
+        self.events.append((time, "start"))
+
+
+def lock_time(errors, tolerance, after, minimum):
+    """Time of the first divider edge after `after` from which every error stays
+    within tolerance, or None if fewer than `minimum` edges follow it."""
+    samples = [(t, e) for t, e in errors if t >= after]
+    start = None
+    for index in range(len(samples) - 1, -1, -1):
+        if abs(samples[index][1]) > tolerance:
+            break
+        start = index
+    if start is None or len(samples) - start < minimum:
+        return None
+    return samples[start][0]
