@@ -189,24 +189,29 @@ def triangle(walk, length):
 
 
 def move_hit(loop, scenario, n, trim, seed, window=64):
-    """Largest phase error within `window` cycles after a move made in lock.
+    """Largest change of phase error within `window` cycles after a move made in lock.
 
-    The ring drifts down and back by `walk` over the run so that the pointer moves.
-    Returns (hit or None, number of moves in lock).
+    The loop starts cold from mid-scale and only moves made while the lock detector
+    is set count. The ring drifts down and back by `walk` so that the pointer moves.
+    The drift holds a small tracking error of its own, so each move is measured from
+    the error at the last divider edge before it. Returns (hit or None, moves in lock).
     """
     varied = with_mismatch(loop, seed, scenario.trip_sigma, scenario.pump_sigma,
                            scenario.leak_sigma, scenario.charge_sigma)
-    p, levels = lock_point(varied, n, 2)
+    # Started cold, so that the pair's split is one that the moves themselves leave.
     length = scenario.long_lock_cycles * loop.tref
-    pll = Pll(varied, n, trim, levels=levels, pointer=p, offset=triangle(scenario.walk, length))
-    pll.ignore = 0
+    pll = Pll(varied, n, trim, offset=triangle(scenario.walk, length))
     pll.start(0.0)
     pll.run_until(length)
     hits = []
     for time, _, locked in pll.moves:
-        if locked:
-            after = [abs(e) for t, e in pll.errors if time < t <= time + window * loop.tref]
-            hits.append(max(after))
+        if not locked:
+            continue
+        before = [e for t, e in pll.errors if t <= time]
+        after = [e for t, e in pll.errors if time < t <= time + window * loop.tref]
+        if not before or not after:
+            raise ModelError("a move in lock came too close to an end of the long lock")
+        hits.append(max(abs(e - before[-1]) for e in after))
     return (max(hits) if hits else None), len(hits)
 
 

@@ -46,8 +46,22 @@ def bandwidth_peaking(k_prop, k_int, n, tau, tref, points=20000):
             high = middle
         else:
             low = middle
-    peaking = 20 * math.log10(max(peak, 1.0))
-    return 0.5 * (low + high), peaking
+    bandwidth = 0.5 * (low + high)
+
+    # Refine the peak by golden section between the grid's neighbours.
+    k = int(np.argmax(magnitude))
+    left, right = grid[max(k - 1, 0)], grid[min(k + 1, points - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if (abs(closed_loop(inner_left, k_prop, k_int, n, tau, tref))
+                < abs(closed_loop(inner_right, k_prop, k_int, n, tau, tref))):
+            left = inner_left
+        else:
+            right = inner_right
+    peak = max(peak, float(abs(closed_loop(0.5 * (left + right), k_prop, k_int, n, tau, tref))))
+    return bandwidth, 20 * math.log10(max(peak, 1.0))
 
 
 # GAINS AT A LOCKED POINT

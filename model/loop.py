@@ -162,26 +162,25 @@ class Pll:
 
     def _cycles(self, base, v0, target, span):
         loop = self.loop
-        tau = loop.tau
-        return (base * span + loop.kp * ((target - loop.vcm) * span
-                                         + (v0 - target) * tau * (1 - math.exp(-span / tau))))
+        current = (target - loop.vcm) / loop.r
+        return base * span + prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, span)
 
     def _advance(self, span, base, v0, target):
         loop = self.loop
         cycles = self._cycles(base, v0, target, span)
         self.vco_cycles += cycles
         self.divider_phase += cycles
-        self.vprop = target + (v0 - target) * math.exp(-span / loop.tau)
+        self.vprop = prop_response(v0, (target - loop.vcm) / loop.r, loop.r, loop.cr, loop.vcm, span)
         high, low = loop.vcm + loop.prop_swing, loop.vcm - loop.prop_swing
         self.vprop = min(max(self.vprop, low), high)
 
         upi, dni = self.upi(), self.dni()
-        pumps_running = self.enabled
+        pumps_running = self.integral_on()
         for k, cell in enumerate(loop.cells):
             level = self.levels[k]
             if self.active(k):
                 current = cell.leak
-                if self.keeper_on:
+                if self.keeper_on and pumps_running:
                     current += loop.keeper if k == self.pointer - 1 else -loop.keeper
                 level += current * span / cell.cs
                 if upi and not dni:
@@ -191,7 +190,7 @@ class Pll:
                     fall = self.currents[k][1] * span / cell.cs
                     level = max(level - fall, min(level, cell.compliance_low))
             elif pumps_running:
-                # The weak hold switch only runs while the pumps do.
+                # Keepers and the weak hold switch run only while the integral pumps do.
                 rail = loop.vdd if k < self.pointer - 1 else 0.0
                 rest = rail + cell.leak * loop.hold_resistance
                 level = rest + (level - rest) * math.exp(-span / (loop.hold_resistance * cell.cs))
