@@ -41,8 +41,9 @@ def _solve(function, low, high, target, steps=60):
 def lock_point(loop, n, tuning):
     """(p, levels) where the ring runs at N * fref with one or both cells tuning.
 
-    Both: the pair keeps a split of half the trip window, as after a move. One: the
-    other cell of the pair rests at its pump's compliance.
+    Both: the pair keeps a split of half the trip window. One: the other cell of the
+    pair rests at its pump's compliance. Levels inside the trip window are tried
+    first, then the whole pump range, because a band may reach the target only there.
     """
     target = n / loop.tref
     trip_high = min(c.trip_high for c in loop.cells)
@@ -54,42 +55,25 @@ def lock_point(loop, n, tuning):
         levels[p - 1], levels[p] = v_low, v_up
         return levels
 
-    for p in BAND_SEARCH:
-        if tuning == 2:
-            def ring(level):
-                return frequency_of_levels(loop.frequency, p, levels_for(p, level + split, level),
-                                           loop.vdd)
-            level = _solve(ring, trip_low, trip_high - split, target)
-            if level is not None:
-                return p, levels_for(p, level + split, level)
-        else:
-            parked_high = loop.cells[p - 1].compliance_high
-            parked_low = loop.cells[p].compliance_low
+    def ring(levels):
+        return lambda level: frequency_of_levels(loop.frequency, p, levels(level), loop.vdd)
 
-            def upper(level):
-                return frequency_of_levels(loop.frequency, p, levels_for(p, parked_high, level),
-                                           loop.vdd)
-
-            def lower(level):
-                return frequency_of_levels(loop.frequency, p, levels_for(p, level, parked_low),
-                                           loop.vdd)
-            level = _solve(upper, trip_low, trip_high, target)
-            if level is not None:
-                return p, levels_for(p, parked_high, level)
-            level = _solve(lower, trip_low, trip_high, target)
-            if level is not None:
-                return p, levels_for(p, level, parked_low)
-
-    # A lone tuning cell may not reach the target inside the trip window, so its
-    # whole pump range is tried before giving up.
-    if tuning == 1:
+    windows = [(trip_low, trip_high)]
+    windows.append((max(c.compliance_low for c in loop.cells),
+                    min(c.compliance_high for c in loop.cells)))
+    for low, high in windows:
         for p in BAND_SEARCH:
-            low, high = loop.cells[p].compliance_low, loop.cells[p].compliance_high
-            levels = lambda level: levels_for(p, loop.cells[p - 1].compliance_high, level)
-            level = _solve(lambda v: frequency_of_levels(loop.frequency, p, levels(v), loop.vdd),
-                           low, high, target)
-            if level is not None:
-                return p, levels(level)
+            if tuning == 2:
+                choices = [(lambda v, p=p: levels_for(p, v + split, v), low, high - split)]
+            else:
+                parked_high = loop.cells[p - 1].compliance_high
+                parked_low = loop.cells[p].compliance_low
+                choices = [(lambda v, p=p, h=parked_high: levels_for(p, h, v), low, high),
+                           (lambda v, p=p, q=parked_low: levels_for(p, v, q), low, high)]
+            for levels, bottom, top in choices:
+                level = _solve(ring(levels), bottom, top, target)
+                if level is not None:
+                    return p, levels(level)
     raise ModelError(f"no band reaches {target / 1e9:.3f} GHz with {tuning} cell(s) tuning")
 
 

@@ -235,9 +235,9 @@ class Pll:
             if self.reset_at is not None:
                 candidates.append(self.reset_at - self.time)
             upi, dni = self.upi(), self.dni()
-            if self.guard and upi:
+            if self.guard and upi and self.up_rise + loop.guard_clip > self.time:
                 candidates.append(self.up_rise + loop.guard_clip - self.time)
-            if self.guard and dni:
+            if self.guard and dni and self.down_rise + loop.guard_clip > self.time:
                 candidates.append(self.down_rise + loop.guard_clip - self.time)
             if upi != dni:
                 candidates.append(self.MAX_PUMP_STEP)

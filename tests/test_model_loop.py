@@ -123,3 +123,16 @@ def test_cold_lock_from_mid_scale_slews_the_right_way():
     start = loop.bias_wait + loop.preset_cycles * loop.tref
     assert pll.errors[0][0] > start
     assert time is None or time > start
+
+
+def test_held_cells_only_leak_in_hold():
+    loop, _ = load(CASE)
+    loop = replace(loop, cells=tuple(replace(c, leak=-0.4e-9) for c in loop.cells))
+    pll = settled(loop, N, TRIM, 2, 300)
+    stop_reference(pll, 6e-6)
+    pll.run_until(pll.time + 3 * loop.tref)
+    parked = pll.pointer - 2
+    before = pll.levels[parked]
+    pll.run_until(pll.time + 2e-6)
+    assert before - pll.levels[parked] == pytest.approx(0.4e-9 * 2e-6 / 1.8e-12, rel=1e-3)
+
