@@ -13,17 +13,15 @@ def main(argv=None):
     log = lambda text: print(f"# {text}", flush=True)
     try:
         loop, scenario = load(args.parameters)
-        figures = evaluate(loop, scenario, log)
+        figures, failures = evaluate(loop, scenario, log)
     except (ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    if "move_hit_ps" not in figures:
-        print("model: no pointer move in lock over the long lock, so move_hit has no figure",
-              file=sys.stderr)
-        return 1
-    return 0
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -202,54 +202,82 @@ def move_hit(loop, scenario, n, trim, seed, window=64):
 # ALL FIGURES
 
 def evaluate(loop, scenario, log=print):
-    figures, cases = {}, {"cold": [], "relock": [], "bandwidth": [], "peaking": []}
+    """Figures over every case, and the failures that kept a figure from being made.
+
+    A figure is given only when every one of its cases was measured.
+    """
+    cases = {"cold": [], "relock": [], "bandwidth": [], "peaking": [], "move": []}
+    failures, moves = [], 0
+
+    def fail(figure, text):
+        failures.append(text)
+        cases[figure] = None
+
     for n in scenario.dividers:
+        # cold lock
         time, pll = cold_lock(loop, scenario, n)
         if time is None:
-            raise ModelError(f"N = {n}: no cold lock within {scenario.cold_cycles} reference cycles")
-        log(f"cold lock N = {n}: {time * 1e9:.1f} ns, p = {pll.pointer}, "
-            f"moves {len(pll.moves)}")
-        cases["cold"].append((n, time))
+            fail("cold", f"N = {n}: no cold lock within {scenario.cold_cycles} reference cycles")
+        else:
+            log(f"cold lock N = {n}: {time * 1e9:.1f} ns, p = {pll.pointer}, "
+                f"moves {len(pll.moves)}")
+            if cases["cold"] is not None:
+                cases["cold"].append((n, time))
 
-        base = frequency_of_levels(loop.frequency, pll.pointer, pll.levels, loop.vdd)
-        trim, count, fail = calibrate(loop, n, base)
-        log(f"calibration N = {n}: trim {trim}, count {count}" + (", cal_fail" if fail else ""))
+        # trim at the locked frequency
+        trim, count, cal_fail = calibrate(loop, n, n / loop.tref)
+        log(f"calibration N = {n}: trim {trim}, count {count}" + (", cal_fail" if cal_fail else ""))
 
         for tuning in (1, 2):
-            p, levels = lock_point(loop, n, tuning)
+            try:
+                p, levels = lock_point(loop, n, tuning)
+            except ModelError as error:
+                fail("bandwidth", str(error))
+                fail("peaking", str(error))
+                fail("relock", str(error))
+                continue
             (bandwidth, peaking), k_int = response_at(loop, n, trim, p, levels)
             log(f"N = {n}, {tuning} cell(s) tuning in band {p}: K_P {loop.k_prop(trim) / 1e9:.3f} GHz, "
                 f"K_I {k_int:.3g} Hz/s, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
-            cases["bandwidth"].append(((n, tuning), bandwidth))
-            cases["peaking"].append(((n, tuning), peaking))
+            if cases["bandwidth"] is not None:
+                cases["bandwidth"].append(((n, tuning), bandwidth))
+                cases["peaking"].append(((n, tuning), peaking))
 
             found = relock(loop, scenario, n, trim, tuning)
             if found is None or found[0] is None:
-                raise ModelError(f"N = {n}, {tuning} cell(s): no relock within "
-                                 f"{scenario.relock_cycles} reference cycles")
+                fail("relock", f"N = {n}, {tuning} cell(s): no relock within "
+                               f"{scenario.relock_cycles} reference cycles")
+                continue
             log(f"relock N = {n}, {tuning} cell(s): {found[0] * 1e9:.1f} ns worst, "
                 f"restart at {found[1]:.3f} of the VCO period")
-            cases["relock"].append(((n, tuning), found[0]))
+            if cases["relock"] is not None:
+                cases["relock"].append(((n, tuning), found[0]))
 
-    figures["cold_lock_ns"] = worst_high(cases["cold"])[1] * 1e9
-    figures["relock_ns"] = worst_high(cases["relock"])[1] * 1e9
-    figures["bandwidth_mhz"] = worst_band(cases["bandwidth"], 8e6, 16e6)[1] / 1e6
-    figures["bandwidth_min_mhz"] = min(v for _, v in cases["bandwidth"]) / 1e6
-    figures["bandwidth_max_mhz"] = max(v for _, v in cases["bandwidth"]) / 1e6
-    figures["peaking_db"] = worst_high(cases["peaking"])[1]
-
+    # long lock
     n = loop.reference_n if loop.reference_n in scenario.dividers else scenario.dividers[0]
-    base = n / loop.tref
-    trim = calibrate(loop, n, base)[0]
-    hits, moves = [], 0
+    trim = calibrate(loop, n, n / loop.tref)[0]
     for seed in scenario.seeds:
         hit, count = move_hit(loop, scenario, n, trim, seed)
         log(f"long lock N = {n}, seed {seed}: {count} moves in lock"
-            + ("" if hit is None else f", largest error after a move {hit * 1e12:.2f} ps"))
+            + ("" if hit is None else f", largest change of error after a move {hit * 1e12:.2f} ps"))
         moves += count
-        if hit is not None:
-            hits.append((seed, hit))
+        if hit is None:
+            fail("move", f"seed {seed}: no pointer move in lock over the long lock")
+        elif cases["move"] is not None:
+            cases["move"].append((seed, hit))
+
+    figures = {}
+    if cases["cold"]:
+        figures["cold_lock_ns"] = worst_high(cases["cold"])[1] * 1e9
+    if cases["relock"]:
+        figures["relock_ns"] = worst_high(cases["relock"])[1] * 1e9
+    if cases["bandwidth"]:
+        figures["bandwidth_mhz"] = worst_band(cases["bandwidth"], 8e6, 16e6)[1] / 1e6
+        figures["bandwidth_min_mhz"] = min(v for _, v in cases["bandwidth"]) / 1e6
+        figures["bandwidth_max_mhz"] = max(v for _, v in cases["bandwidth"]) / 1e6
+    if cases["peaking"]:
+        figures["peaking_db"] = worst_high(cases["peaking"])[1]
     figures["moves"] = moves
-    if hits:
-        figures["move_hit_ps"] = worst_high(hits)[1] * 1e12
-    return figures
+    if cases["move"]:
+        figures["move_hit_ps"] = worst_high(cases["move"])[1] * 1e12
+    return figures, failures

@@ -131,3 +131,14 @@ def test_parked_cells_enter_through_the_band_table(tmp_path):
     # Cell 6 held low but risen to 0.35 V moves it as U would: +0.1 GHz.
     levels[0], levels[5] = 0.7, 0.35
     assert frequency_of_levels(loop.frequency, 3, levels, 0.7) == pytest.approx(3.6e9)
+
+
+def test_command_prints_what_it_made_and_fails_on_the_rest(tmp_path, capsys):
+    table = json.loads((CASES / "model_short.json").read_text())
+    table["scenario"].update(cold_cycles=100, walk=0.0)
+    assert main([str(written(tmp_path, table))]) == 1
+    out, err = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    assert "cold_lock_ns" not in printed and "move_hit_ps" not in printed
+    assert float(printed["relock_ns"]) > 0 and float(printed["peaking_db"]) > 0
+    assert "no cold lock" in err and "no pointer move" in err

@@ -42,11 +42,13 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
+`python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst). It is not yet a sign-off bench, because the block benches that will write its parameters at each corner are still to come.
+
 `make lock` takes about 40 minutes and ends with the settling run's verdict, and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
-tools/plots.py also needs matplotlib, which CI does not install because it draws no plots. The project needs ngspice 45 with OSDI and Verilator (d_cosim through vlnggen), xschem, Icarus Verilog, Python 3 with pytest, the ASAP7 kit in `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` fails CI.
+tools/plots.py also needs matplotlib, which CI does not install because it draws no plots. The project needs ngspice 45 with OSDI and Verilator (d_cosim through vlnggen), xschem, Icarus Verilog, Python 3 with pytest, numpy and scipy (the loop model), the ASAP7 kit in `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` fails CI.
 
 ## Layout of the repository
 
@@ -56,6 +58,7 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | spice/ | levels above the leaves (tsp_loop) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
 | bench/ | the command benches (osc, loop, locked) and block testbenches in bench/blocks |
+| model/ | the z-domain loop model (Python) |
 | tools/ | the netlister that adds wire loads, and the kit-cell extraction |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, datasheet, design review and failure notes |
