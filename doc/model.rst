@@ -129,6 +129,40 @@ on 3.75 GHz at mid-scale.
 A missing or garbled file, a missing key, an unknown key or a value that is not
 a finite number stops the run with an error.
 
+Example run
+-----------
+
+``python3 -m model tests/cases/model_loop.json`` takes about 50 s of CPU. Its
+bands are synthetic, so its figures show how the loop behaves, not the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Worst case
+   * - cold_lock_ns
+     - 2924
+     - N = 12
+   * - relock_ns
+     - 224
+     - N = 16, both cells tuning
+   * - bandwidth_mhz (min, max)
+     - 10.37 (10.37, 11.55)
+     - N = 18, one cell tuning
+   * - peaking_db
+     - 0.99
+     - N = 18, both cells tuning
+   * - move_hit_ps
+     - 0.00 (8 moves in lock)
+     - flat cell ends, so no move shows
+
+Cold lock is set by the slow closed-loop pole, not by the slew. At N = 12 the
+slew from mid-scale ends by about 0.56 µs but leaves about 1.7 ns of phase
+error, which decays with a time constant of about 0.4 µs, so the error reaches
+5 ps only at 2.9 µs. A higher K_I where peaking allows, or a start closer to
+the target, is what shortens it.
+
 Limits of the model
 -------------------
 

@@ -1,5 +1,7 @@
 import math
 
+from scipy import optimize
+
 from model.linear import response_at
 from model.loop import Pll, lock_time, prop_segment
 from model.oscillator import frequency_of_levels
@@ -24,18 +26,11 @@ def worst_band(cases, low, high):
 
 # LOCK POINTS
 
-def _solve(function, low, high, target, steps=60):
+def _solve(function, low, high, target):
     f_low, f_high = function(low) - target, function(high) - target
     if f_low * f_high > 0:
         return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        f_middle = function(middle) - target
-        if (f_middle > 0) == (f_high > 0):
-            high, f_high = middle, f_middle
-        else:
-            low, f_low = middle, f_middle
-    return 0.5 * (low + high)
+    return optimize.brentq(lambda level: function(level) - target, low, high, xtol=1e-12)
 
 
 def lock_point(loop, n, tuning):
