@@ -47,6 +47,10 @@ LEVEL_STEPS = 8
 LEVEL_SETTLED = 2e6
 LEVEL_TOLERANCE = 10e6
 LOAD_WITHOUT_PRESET = 0x80
+
+# Control write: enable, skip calibration and start locked, so that the
+# settling run starts in lock with the pumps on from the sixth reference edge.
+START_LOCKED = 0x15
 K_P = 0.8e9
 R_PROP = 1.5e3
 TRIM_CODES = 32
@@ -214,9 +218,16 @@ def trim_code(corner, kp, log):
 
 
 def settling_deck(corner, p, levels, table, kp, trim):
-    """Loop with its logic, started at the levels with the feedback 50 ps late."""
+    """Loop with its logic, started at the levels with the feedback 50 ps early.
+
+    The controller holds the PFD in reset until the start write takes effect
+    and releases it just after a reference edge. A feedback edge that came after
+    the release would be taken as the first edge of a new pair and leave DN on
+    for a whole period, so the step puts the feedback early and the first pair
+    that the PFD compares is the next one.
+    """
     vdd = corner.vdd
-    ref_edge = FB_FIRST - PHASE_STEP
+    ref_edge = FB_FIRST + PHASE_STEP
     lines = [decks.supplies(vdd), model_subckt(table, kp), f'.include "{COSIM}"']
 
     # REFERENCE
@@ -227,27 +238,30 @@ def settling_deck(corner, p, levels, table, kp, trim):
     lines.append(decks.kit_inverter("refdrv", "ref_src", "ref"))
     lines.append(decks.kit_inverter("cellclk", "ref", "cell_clk"))
 
-    # RESET, POINTER AND TRIM
-    # The writes are sampled at the third and fourth reference edges, the first
-    # two after the reset synchroniser. The pointer restore comes first, because
-    # it also cancels the cold-start preset that would otherwise close the strong
-    # switches at the third edge; the trim that calibration would reach follows.
+    # RESET, POINTER, TRIM AND START
+    # The writes are sampled at the third, fourth and fifth reference edges, the
+    # first three after the reset synchroniser. The pointer restore comes first,
+    # because it also cancels the cold-start preset that would otherwise close
+    # the strong switches at the third edge; the trim that calibration would
+    # reach follows, and the control write then puts the controller straight
+    # into lock with the pumps running, without bias wait or calibration.
     lines.append(decks.logic_input("rstn", "rst_n", f"0 {vdd} 1n {vdd} 1.02n 0"))
-    we_on, swap, we_off = ref_edge + 1.5 * TREF, ref_edge + 2.5 * TREF, ref_edge + 3.5 * TREF
+    writes = [(5, LOAD_WITHOUT_PRESET | p), (3, trim), (0, START_LOCKED)]
+    we_on, we_off = ref_edge + 1.5 * TREF, ref_edge + (1.5 + len(writes)) * TREF
     lines.append(f"Vwe reg_we 0 PWL(0 0 {we_on:.6g} 0 {we_on + 20e-12:.6g} {vdd} "
                  f"{we_off:.6g} {vdd} {we_off + 20e-12:.6g} 0)")
-    first = {"addr": 5, "data": LOAD_WITHOUT_PRESET | p}
-    second = {"addr": 3, "data": trim}
 
-    def word(name, bits, key):
+    def word(name, bits, field):
         for bit in range(bits - 1, -1, -1):
-            a = vdd * (first[key] >> bit & 1)
-            b = vdd * (second[key] >> bit & 1)
-            lines.append(f"V{name}{bit} reg_{name}{bit} 0 PWL(0 {a} {swap:.6g} {a} "
-                         f"{swap + 20e-12:.6g} {b})")
+            levels = [vdd * (write[field] >> bit & 1) for write in writes]
+            points = [f"0 {levels[0]}"]
+            for k in range(1, len(writes)):
+                swap = we_on + k * TREF
+                points.append(f"{swap:.6g} {levels[k - 1]} {swap + 20e-12:.6g} {levels[k]}")
+            lines.append(f"V{name}{bit} reg_{name}{bit} 0 PWL({' '.join(points)})")
 
-    word("addr", 3, "addr")
-    word("wdata", 8, "data")
+    word("addr", 3, 0)
+    word("wdata", 8, 1)
 
     # LOGIC
     trims = "trim4 trim3 trim2 trim1 trim0"

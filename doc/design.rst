@@ -140,12 +140,42 @@ Logic and co-simulation
 -----------------------
 
 The controller (rtl/tsp_ctrl.sv) runs on clk_ref and holds the pointer of the
-semi-digital storage. Reset presets p = 4. From the first reference edge after
-the synchronised release it asserts ``preset`` for 16 cycles, which closes the
-strong switches of every cell (cells up to L at VDD, U and above at ground) and
-forces the ring's start input, and then frees the active pair. A pointer move
-follows the plan's table, with no move during a preset or for two cycles after
-a move. If the up and down conditions hold together the pointer stays.
+semi-digital storage and the start-up sequence. Reset presets p = 4 and the trim
+to mid-scale. From the third reference edge after the synchronised release it
+asserts ``preset`` for 16 cycles, which closes the strong switches of every
+cell (cells up to L at VDD, U and above at ground) and forces the ring's start
+input, and then frees the active pair. The sequencer holds ``restart`` for 64
+cycles of bias wait, acquires on the mid-scale codes with the integral pumps
+held for the first 12 cycles, and once locked calibrates the trim in hold,
+restarts the divider and the PFD from a reference edge and relocks.
+
+- Calibration forces the proportional pump up and then down for 264 cycles
+  each, with the PFD disabled, and counts divider edges in the fb domain over
+  the last 256. Five binary-search steps bring the count difference to
+  cal_target. cal_fail is set when the final count is more than 1/8 from
+  cal_target, and the loop runs on that code. A declared loss, force hold, a
+  divider write or a restart abandons the search and restores the old trim.
+- Lock needs 64 cycles without ``wide``, and loss of lock 4 wide cycles in 16.
+- The reference monitor counts reference edges in a 3-bit Gray code sampled on
+  the falling edge of clk_fb, and declares a loss after 3 missing edges in any
+  state, stopping the pumps itself.
+- While locked, a miss or a missing edge enters hold, and so does a missing
+  edge for 16 cycles after lock is lost to ``wide``. Out of lock a miss is a
+  cycle slip and the pumps keep running. A divider write clears ``locked``
+  before the new modulus takes effect.
+- Hold is left after 8 good reference edges, through a restart (``restart``
+  high for 2 cycles, the integral pumps held for 12).
+- Lock-up is declared only when p = 7, cell 8 has stayed at or above Vu for a
+  whole 256-cycle count window and the count is at least 3 below the reference
+  count; the first window opens 8 cycles into each acquisition. The pointer is
+  then preset and the loop acquires again. A loop that locks in band 1 or band 7
+  is left alone.
+- The keepers and the weak hold switch of a cell latched by a move stop
+  whenever the integral pumps stop.
+
+A pointer move follows the plan's table, with no move during a preset or for two
+cycles after a move. If the up and down conditions hold together the pointer
+stays.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +187,8 @@ a move. If the up and down conditions hold together the pointer stays.
    * - 0
      - control
      - 0x01
-     - restart, skip calibration, force hold, enable (stored only)
+     - start locked (bit 4) and restart (bit 3) act once and read back 0; skip
+       calibration, force hold, enable
    * - 1
      - divider
      - 2
@@ -169,7 +200,7 @@ a move. If the up and down conditions hold together the pointer stays.
    * - 3
      - trim
      - 16
-     - drives trim while calibration is not built
+     - calibration result, or the written trim while calibration is skipped
    * - 4
      - status
      - read only
@@ -182,24 +213,21 @@ a move. If the up and down conditions hold together the pointer stays.
    * - 6
      - count
      - read only
-     - 0 until the frequency counter is built
+     - last count difference
 
-The restore write serves a loop that restarts from stored cell levels. The loop
-bench uses it to start from the levels that its oscillator runs give.
+The restore write and the start-locked write serve a loop that restarts from
+stored cell levels. The loop bench writes the pointer restore, the trim and
+0x15 to the control register on the third, fourth and fifth reference edges,
+which puts the controller into lock with the pumps running from the sixth edge.
 
-The parts of the logic still to come must keep these rules, which a second
-review of the plan found:
+The differential keeper must still be at least twice the worst drift of the
+pair's difference, with its own mismatch and leakage at 100 °C. The present
+5 nA at mid-swing only equals the plan's drift.
 
-- Lock-up is declared only when p = 7, cell 8 has stayed above Vu for a whole
-  count window and the count is at least 3 below the reference count, so that a
-  loop locking in band 7 is left alone.
-- Whenever the pumps stop (hold, miss or a declared loss) the weak hold switch
-  of a cell that is moving to its rail freezes, and resumes after relock.
-- Every miss enters hold, and hold is left only through 8 good reference edges
-  and a restart, whether or not a loss was declared.
-- The differential keeper must be at least twice the worst drift of the
-  pair's difference, with its own mismatch and leakage at 100 °C. The present
-  5 nA at mid-swing only equals the plan's drift.
+The logic bench (bench/logic.py, Verilator) closes the controller's loops
+around a behavioural loop model in tb/tb_tsp_loop.sv and runs 18 cases, and an
+Icarus bench checks that no output bit is unknown after reset. Their loop
+model's gains are not the measured ones.
 
 In the loop decks the controller is co-simulated through d_cosim with Verilator.
 The wrapper (rtl/tsp_ctrl_cosim.sv) has fifteen ports of at most 8 bits rather

@@ -344,6 +344,32 @@ Locked run
 Controller and co-simulation
 ----------------------------
 
+- The first reference monitor compared a reference toggle across clk_fb
+  cycles. A divider slower than the reference saw two edges as none, and the
+  synchroniser filling after reset looked like missing edges, so it declared
+  false losses. It now samples a 3-bit Gray count of reference edges on the
+  falling edge of clk_fb and counts nothing until the synchroniser is filled.
+- A one-edge dropout in lock raised no miss, because DN stays on for a whole
+  period, slows the ring, and the next reference edge resets the PFD before the
+  divider edge can report it. The monitor's missing edge now counts as a miss
+  while locked and for 16 cycles after lock is lost to wide.
+- Calibration stopped itself: the forced frequency offset slips the divider
+  against the reference, which looked like missing edges. Only a declared loss
+  stops the search now.
+- Hold never ended after a loss out of lock, because with the ring off
+  frequency the missing edges recurred and 8 good edges never came. Only a
+  declared loss restarts the count now.
+- A false lock-up in band 7 came right after the restart, because the first
+  count window spanned the restart, while the divider is held. The first
+  window now opens 8 cycles into acquisition.
+- An Icarus ``rst_n`` initialised to 0 in its declaration never fired the
+  asynchronous resets, so with clk_fb stopped the clk_fb-side logic stayed
+  unknown. Both Icarus benches drive ``rst_n`` from x to 0.
+- With the sequencer in, the settling run's PFD was held in reset until the
+  start-locked write and released just after a reference edge. With the
+  feedback 50 ps late, its edge came after the release and was taken as the
+  first of a new pair, so DN stayed on for a whole period and the loop slipped.
+  The settling run now starts with the feedback 50 ps early.
 - vlnggen's shim builds bit masks from a 32-bit int, so a port wider than 32
   bits is corrupted. The wrapper therefore has ports of at most 8 bits (fifteen now),
   and the build checks their order.
@@ -361,3 +387,18 @@ Controller and co-simulation
   levels to the rails before it could run. The preset now starts after the
   reset is released, and a pointer write with bit 7 set restores a pointer with
   the pair left free.
+
+Loop model
+----------
+
+- Cold lock is set by the slow pole, not by the slew. With the first cut's
+  gains at N = 12 the slew ended by 0.56 µs but left about 1.7 ns of phase
+  error, which decays with a time constant of about 0.4 µs, so 5 ps came only
+  at 2.9 µs, over the 2 µs limit (model, synthetic bands centred on 3.75 GHz).
+  A higher K_I where peaking allows, or a start nearer the target, is still to
+  be chosen.
+- Keepers and hold ramps ran during the 12 cycles of integral hold after a
+  restart in the first version of the model, moving the pair by about 0.12 mV.
+  They now stop whenever the integral pumps are off.
+- The model could stall on a guard event whose time had passed. Only events
+  ahead are scheduled now.
