@@ -257,7 +257,8 @@ tuning cell's level that put the fitted ring within 2 MHz of 4.0 GHz, every held
 cell at the level where its weak hold balances its leakage, vprop at vcm and
 the trim from the pump currents measured at the corner. The lock point is taken
 in the lower half of a band, with L tuning and U parked at ground. The feedback
-starts 50 ps late, and the run lasts 70 reference cycles, because at ss the
+starts 50 ps early, the controller's start write closes the loop at the sixth
+reference edge, and the run lasts 70 reference cycles, because at ss the
 slow tail of the step still moves about 1.5 ps over ten cycles after 45. The
 lock error counts only as a settled figure, so the bench prints the spread of
 the phase error over the last ten cycles beside it, and a row of the project's

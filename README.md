@@ -14,9 +14,9 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 3d4b1dd with an empty HOME (38 minutes on 8 cores), which ended SIGNOFF OPEN. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 4c6ea75 with an empty HOME (32 minutes on 8 cores), which ended SIGNOFF OPEN. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the locked state at the corner (the tuning cell's level that puts the fitted ring within 2 MHz of 4.0 GHz, every held cell at its resting level, the trim from pump currents measured at the corner) with the feedback 50 ps late, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled.
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the locked state at the corner (the tuning cell's level that puts the fitted ring within 2 MHz of 4.0 GHz, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The controller holds the PFD until the deck's start write puts it into lock at the sixth reference edge, and the frequency left at the start (a few MHz) moves the step to 36 ps at tt and ff and 64 ps at ss by the time the loop closes. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled.
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
@@ -28,13 +28,18 @@ tools/plots.py draws both plots from the sign-off above: the bands from the osci
 | range_high, highest band top | at least 4.5 GHz | 7.40 | 6.20 | 8.53 | transistors | osc |
 | band_overlap, least adjacent overlap | at least 25% | 38.6 | 38.9 | 38.8 | transistors | osc |
 | divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
-| lock_typical, phase error after settling | at most 5 ps | 3.97 | | | transistors with behavioural ring and dividers | loop, settling run |
-| lock_every_corner | at most 5 ps | 3.97 | 2.26 | 2.61 | transistors with behavioural ring and dividers | loop, settling run |
-| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.26 | 0.55 | 0.05 | transistors with behavioural ring and dividers | loop, settling run |
+| lock_typical, phase error after settling | at most 5 ps | 2.16 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 2.16 | 0.38 | 2.48 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.06 | 0.14 | 0.05 | transistors with behavioural ring and dividers | loop, settling run |
 | cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 9.1 | 16.7 | 6.9 | transistors | cell |
 | cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 103.9 | 101.7 | 102.6 | transistors | cell |
 | cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 254 (missed) | 221 (missed) | 265 (missed) | transistors | cell |
 | cell_pump, settled pump current (project's own) | at least 11 µA | 10.6 (missed) | 9.5 (missed) | 12.1 | transistors | cell |
+| logic_bench, failed cases around the loop model | none | 0 | | | RTL | logic (Verilator) |
+| logic_cases, cases run | at least 7 | 18 | | | RTL | logic (Verilator) |
+| reset_known, unknown output bits after reset | none | 0 | | | RTL | reset (Icarus) |
+
+The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) was caught by the logic bench, with 3 failed cases.
 
 Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the two missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`, and it has no figures yet. The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
 
@@ -44,10 +49,12 @@ Each bench at each corner, from the sign-off above (wall time of one core each, 
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 6.0 | 5.8 | 6.1 | 17.9 |
-| cell | 5.5 | 5.1 | 5.3 | 15.9 |
-| loop | 30.4 | 28.9 | 27.4 | 86.7 |
-| all, CPU minutes | | | | 120.5 |
+| osc | 4.8 | 4.8 | 4.7 | 14.4 |
+| cell | 4.5 | 4.3 | 4.5 | 13.3 |
+| loop | 31.0 | 28.7 | 28.9 | 88.6 |
+| logic and reset, once | 0.6 | | | 0.6 |
+| planted fault, once | 0.8 | | | 0.8 |
+| all, CPU minutes | | | | 117.7 |
 
 On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about an hour; it has not been run on one.
 
@@ -62,7 +69,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 `python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst). It is not yet a sign-off bench, because the block benches that will write its parameters at each corner are still to come.
 
-`make lock` takes about 30 minutes and ends with the settling run's figures, and `make test` about 40 minutes on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 30 minutes and ends with the settling run's figures, and `make test` about 35 minutes on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
