@@ -35,8 +35,8 @@ First review
      - blocks a row
      - PFD enable clears all but forced outputs; int_en gates the integral pulses;
        a cell is active when neither hi nor lo is set.
-     - tsp_pfd has en and int_en, tsp_cell gates its pump; calibration case
-       pending (logic bench)
+     - tsp_pfd has en and int_en, tsp_cell gates its pump; calibration cases
+       of the logic bench, whose loop model keeps the PFD live unless disabled
    * - The divider loaded ph0 alone, and the spacing budget ignored that a
        spacing is the difference of two paths.
      - blocks a row
@@ -61,12 +61,12 @@ First review
      - blocks a row
      - Both dividers work 10% above F(7, VDD, VDD) + Kp·0.16 V; lock-up restarts
        acquisition.
-     - divider_margin row (osc bench); lock-up case pending (logic bench)
+     - divider_margin row (osc bench); lock-up case of the logic bench
    * - A divider write or a reference loss during calibration left a stale or
        corrupt trim.
      - blocks a row
      - Such events restart calibration; cal_fail beyond 1/8 of cal_target.
-     - pending (logic bench)
+     - divider-write and calibration cases of the logic bench
    * - Latching a railed cell at once steps the ring by about 40 MHz.
      - margin
      - A weak hold switch takes the cell to its rail over about 5 µs; a strong
@@ -90,12 +90,13 @@ Second review
      - blocks lock
      - Lock-up only when p = 7, cell 8 has stayed above Vu for a whole count
        window and the count is at least 3 low.
-     - pending (sequencer, logic bench cases in bands 1 and 7)
+     - logic bench cases locking in bands 1 and 7 and recovering from
+       lock-up at p = 7
    * - A reference loss just after a pointer move lets the weak hold switch move
        the ring by about 40 MHz during 5 µs of hold.
      - blocks a row
      - Freeze the moving cell's hold switch whenever the pumps stop.
-     - pending (hold logic, relock cases with a move in progress)
+     - logic bench cases of a loss right after a move in each direction
    * - The even loop of the ring has a latched DC state, and nothing starts it.
      - blocks lock
      - tsp_ring has a start input that forces complementary levels.
@@ -106,7 +107,7 @@ Second review
        start them again.
      - blocks a row
      - Every miss enters hold, left through 8 good edges and a restart.
-     - pending (hold logic, logic bench dropout cases)
+     - logic bench cases of one-edge and two-edge dropouts
    * - The jitter estimate leaves out the transconductors, mirror and bias.
      - blocks a row
      - Add their .noise through the measured frequency sensitivity.
@@ -208,7 +209,8 @@ First transistor loop
      - blocks a row
      - A miss enters hold only while locked; a divider write clears locked
        first.
-     - pending (hold logic, logic bench cases)
+     - logic bench cases of divider writes from 16 and 18 to 12; the
+       planted fault miss_out_of_lock is caught by them
    * - RP-5. The cost budget did not add up.
      - blocks landing on two cores
      - Settling run from the locked state; locked bench step control checked
