@@ -416,7 +416,8 @@ def settling_figures(data, vdd, log):
     errors = measure.phase_errors(ref[1:], fb, TREF)
     for index in range(0, len(errors), 8):
         log(f"cycle {index + 2}: phase error {errors[index] * 1e12:+.2f} ps")
-    log(f"cycle {len(errors) + 1}: phase error {errors[-1] * 1e12:+.2f} ps")
+    if (len(errors) - 1) % 8:
+        log(f"cycle {len(errors) + 1}: phase error {errors[-1] * 1e12:+.2f} ps")
     error = measure.lock_error(ref, fb, TREF, WINDOW)
     spread = measure.settling_spread(ref, fb, TREF, WINDOW)
     return errors, error, spread

@@ -114,7 +114,8 @@ The cell figures below are from the testbenches named, run at each corner on
 the netlist of the pump with transmission-gate steering (20 December 2026),
 and from the cell bench of the sign-off configuration (bench/cell.py: PFD,
 pumps, bias, mirror and four cells, ref and fb edges coincident), run at each
-corner outside signoff on the same netlist.
+corner outside signoff on the same netlist; the sign-off of 4c6ea75 printed the
+same cell-bench figures.
 
 .. list-table::
    :header-rows: 1

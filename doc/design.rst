@@ -89,7 +89,8 @@ over its full swing moves the ring by Kc, about 0.45 to 0.6 GHz. The mirror adds
 a base current of 40 µA from ``nbias`` and gives ``vbp`` and ``vbn`` to the
 ring's starving devices. The ring's proportional legs take ``vprop`` near
 ``vcm`` and give Kp of 9.8 GHz/V at the lock point at tt (6.4 at ss, 12.9 at
-ff, in the loop bench's fits with the phase buffers). Every sign is positive: UP
+ff, transistors, from the loop bench's fits with the phase buffers in the
+sign-off of 4c6ea75). Every sign is positive: UP
 raises the cell voltage, ``vprop`` and the frequency.
 
 Ports
@@ -249,7 +250,10 @@ about four hours, so the loop bench uses the specification's two runs. Its
 settling run keeps the PFD, pumps, cells, mirror and bias on transistors with the
 co-simulated controller, and replaces the ring and dividers by a behavioural
 model fitted to oscillator runs made in the same bench at the same corner, with
-the ring loaded by its real phase buffers. That run costs 7 to 9 s of CPU per
+the ring loaded by its real phase buffers. In the sign-off of 4c6ea75 the loop
+bench took 29 to 31 minutes a corner for its fits and a 296 ns settling run,
+about 6 s per simulated nanosecond with nine benches sharing eight cores; the
+settling runs made in development outside signoff took 7 to 9 s of CPU per
 simulated nanosecond.
 
 The settling run starts from the locked state at the corner: the band and the

@@ -301,6 +301,15 @@ Loop decks
   VDD, where its current is not flat and its pump drains it, so the lock point
   is always taken in the lower half of a band.
 
+- The cell bench's ring runs stopped at the ring's start with a time step too
+  small at nbias at 2 and 4 ps step limits at tt, as at ff, so they take 1 ps
+  from the start. Some charge runs stopped at fb's falling edge at one step
+  limit and not another; the cause is not found, and fallback step limits
+  cover it.
+- The first CI run of the new loop bench failed in the unit tests, because a
+  test expected the settling length as a literal 45 after the bench went to 70
+  cycles. The test now takes the length from the bench.
+
 Locked run
 ----------
 
