@@ -4,8 +4,10 @@ SCHEMATICS := $(wildcard xschem/tsp_*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORNERS := tt ss ff
+CROSSINGS := ss_cold ff_hot
 
-.PHONY: all netlist corners test unit lock locked signoff clean block
+.PHONY: all netlist corners test unit lock locked signoff clean block crossings \
+  $(CROSSINGS:%=crossing_%)
 
 all: netlist corners cosim
 
@@ -22,16 +24,22 @@ $(BUILD)/netlist/kit_cells.spice: tools/kitcells.py
 
 # DESIGN CORNERS
 # Headers for designing outside signoff; signoff writes its own.
-corners: $(CORNERS:%=$(BUILD)/corners/%.inc)
+corners: $(CORNERS:%=$(BUILD)/corners/%.inc) $(CROSSINGS:%=$(BUILD)/corners/%.inc)
 
 $(BUILD)/corners/tt.inc: CORNER = TT 0.70 25 1.0
 $(BUILD)/corners/ss.inc: CORNER = SS 0.665 100 1.15
 $(BUILD)/corners/ff.inc: CORNER = FF 0.735 0 0.85
+
+# Crossings, run outside signoff. Below the temperature-inversion point a slow
+# device at low supply is slowest cold, and a fast one leaks most hot, so each
+# takes the low supply and the passives from the opposite end.
+$(BUILD)/corners/ss_cold.inc: CORNER = SS 0.665 0 0.85
+$(BUILD)/corners/ff_hot.inc: CORNER = FF 0.665 100 1.15
 $(BUILD)/corners/%.inc: Makefile
 	@test -f "$(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm" || { echo "PDK_ROOT must name the folder that holds asap7"; exit 1; }
 	@mkdir -p $(@D)
 	@set -- $(CORNER); { \
-	  echo "* design corner $*, written by make"; \
+	  echo "* corner $*, written by make"; \
 	  echo ".include $(PDK_ROOT)/asap7/models/ngspice/7nm_$$1.pm"; \
 	  echo ".temp $$3"; \
 	  echo ".param vdd=$$2 kres=$$4 kcap=$$4 kwire=1.0"; \

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_CORNERS = {"tt": ("tt", 0.70, 25, 1.0), "ss": ("ss", 0.665, 100, 1.15),
                   "ff": ("ff", 0.735, 0, 0.85)}
+CROSSINGS = {"ss_cold": ("ss", 0.665, 0, 0.85), "ff_hot": ("ff", 0.665, 100, 1.15)}
 OSDI = Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 
 # ngspice can exit 0 after a failed run, so its log is searched for these and for
@@ -32,7 +33,8 @@ def osdi_path():
 
 
 class Corner:
-    """The corner a bench runs at, from signoff's environment or a design corner name."""
+    """The corner a bench runs at, from signoff's environment or the name of a design
+    corner or a crossing."""
 
     def __init__(self, name=None, rundir=None):
         if os.environ.get("SIGNOFF_HEADER"):
@@ -46,11 +48,12 @@ class Corner:
             self.signoff = True
         else:
             key = name or "tt"
-            if key not in DESIGN_CORNERS:
-                raise SimulationError(f"unknown design corner {key}")
+            corners = {**DESIGN_CORNERS, **CROSSINGS}
+            if key not in corners:
+                raise SimulationError(f"unknown corner {key}")
             osdi = osdi_path()
             self.name = key
-            self.process, self.vdd, self.temp, self.kres = DESIGN_CORNERS[key]
+            self.process, self.vdd, self.temp, self.kres = corners[key]
             netlists = sorted((ROOT / "build" / "netlist").glob("tsp_*.spice"))
             self.includes = [str(ROOT / "build" / "corners" / f"{key}.inc")]
             self.includes += [str(path) for path in netlists]
