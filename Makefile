@@ -67,6 +67,15 @@ locked: all
 clean:
 	rm -rf $(BUILD)
 
+# CROSSINGS
+# Every block's shortest testbench, the cell bench and the oscillator bench at
+# each crossing, one run at a time, into build/work/crossings. Outside CI.
+# make crossing_ff_hot runs one crossing.
+crossings: $(CROSSINGS:%=crossing_%)
+
+$(CROSSINGS:%=crossing_%): crossing_%: all
+	$(PYTHON) tools/crossings.py $*
+
 # BLOCK TESTBENCHES
 # make block TB=tb_cell_pump.sp runs one block testbench at tt from bench/blocks.
 block: all
