@@ -67,6 +67,12 @@ def test_negative_offset_against_a_symmetric_limit():
     assert judge(rule(r"^static_offset_ps = (\S+)$", 1, -1.0, 1.0), logs)[3] == "met"
 
 
+@pytest.mark.parametrize("lines", [("a = 1.5", "a = 3.0"), ("a = 3.0", "a = 1.5")])
+def test_figure_outside_the_loop_is_recorded_at_its_largest(lines):
+    assert judge(rule(r"^a = (\S+)$", 2), {"deck.sp": "\n".join(lines)}) == (3.0, None, None,
+                                                                            "recorded")
+
+
 def test_case_that_printed_no_number_misses():
     worst, _, _, verdict = judge(rule(STARTED, 2, lowest=0.0), {"deck.sp": text("crossings_ring.log")})
     assert math.isnan(worst) and verdict == "missed"
@@ -102,6 +108,12 @@ def test_figure_printed_too_few_times_fails():
     log = text("crossings_mirror.log").splitlines()[:-1]
     with pytest.raises(CrossingError, match="found 2 times"):
         judge(rule(SETTLE, 4, highest=2000.0), {"deck.sp": "\n".join(log)})
+
+
+def test_figure_printed_too_many_times_fails():
+    log = text("crossings_mirror.log") + "vbp low = 0.3 high = 0.2 settle_up_ps = 40 settle_down_ps = 60\n"
+    with pytest.raises(CrossingError, match="found 6 times"):
+        judge(rule(SETTLE, 4, highest=2000.0), {"deck.sp": log})
 
 
 def test_garbled_value_fails():

@@ -26,7 +26,7 @@ DECKS = [
     ("tsp_cpprop", "tb_cpprop_dc.sp"),
     ("tsp_cell", "tb_cell_gm.sp"),
     ("tsp_div2", "tb_div_div2.sp"),
-    ("tsp_divm", "tb_div_divm.sp"),
+    ("tsp_divm", "tb_div_restart.sp"),
     ("tsp_mirror", "tb_mirror_step.sp"),
     ("tsp_pfd", "tb_pfd_transfer.sp"),
     ("tsp_phbuf", "tb_phbuf_load.sp"),
@@ -47,7 +47,8 @@ class Rule:
     """A figure of one log, found by a pattern with one group, printed count times.
 
     Every value is judged and the worst is reported. A pattern whose group can
-    stay empty (a case that printed no number) gives a value that misses.
+    stay empty (a case that printed no number) gives a value that misses. A rule
+    without bounds records the largest value of a block outside the loop.
     """
 
     def __init__(self, block, source, figure, pattern, count, lowest, highest, basis):
@@ -77,9 +78,9 @@ RULES = [
          Scaled("osc", r"^# ring top with vprop at vcm \+ \S+ V: (\S+) GHz$", 1.1), None,
          "divides 10% above the ring's top frequency from the oscillator bench "
          "(architecture, Blocks and ports)"),
-    Rule("tsp_divm", "tb_div_divm.sp", "count errors over M = 6 to 9",
-         r"^divm_count_errors = (\S+)$", 1, None, 0.0,
-         "divides by 6 to 9 (architecture, Blocks and ports)"),
+    Rule("tsp_divm", "tb_div_restart.sp", "count errors after a restart, M = 6 to 9",
+         r"^restart_count_errors = (\S+)$", 1, None, 0.0,
+         "first fb edge on ring edge N - 1 after a restart (datasheet, Divider)"),
     Rule("tsp_mirror", "tb_mirror_step.sp", "settling of vbp and vbn, ps",
          r"settle_(?:up|down)_ps = (\S+)", 4, None, 2000.0,
          "settles within 2 ns (architecture, Blocks and ports)"),
@@ -90,6 +91,10 @@ RULES = [
     Rule("tsp_ring", "tb_ring_start.sp", "frequency after start from the latched state, GHz",
          r"^latched_start(?:_200ua)? (?:oscillates f_ghz = (\S+)|does not oscillate)", 2,
          0.0, None, "the ring leaves its latched state through start (design notes, Ports)"),
+    Rule("tsp_phbuf", "tb_phbuf_load.sp", "delay into a tap from a 35 ps ramp, ps",
+         r"^ramp35p_spine_delay_(?:rise|fall)_ps = (\S+)$", 2, None, None, "outside the loop"),
+    Rule("tsp_tap", "tb_tap_spine.sp", "tap delay, lane to lane, ps",
+         r"^k1_tap\d_delay_(?:rise|fall)_ps = (\S+)$", 8, None, None, "outside the loop"),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([^=\s]+)\s*$")
@@ -149,6 +154,8 @@ def judge(rule, logs):
         return min(value - lowest if lowest is not None else math.inf,
                    highest - value if highest is not None else math.inf)
 
+    if lowest is None and highest is None:
+        return max(values), None, None, "recorded"
     worst = min(values, key=margin)
     return worst, lowest, highest, "met" if margin(worst) >= 0 else "missed"
 
@@ -233,7 +240,13 @@ def main(argv=None):
     except (CrossingError, SimulationError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    say = lambda text: print(f"# {text}", flush=True)
+    lines = []
+
+    def show(line):
+        print(line, flush=True)
+        lines.append(line)
+
+    say = lambda text: show(f"# {text}")
     logs, failures, costs = {}, [], []
 
     # BLOCK TESTBENCHES
@@ -253,7 +266,7 @@ def main(argv=None):
             costs.append((script, spent))
             say(f"{script}: {spent:.1f} s of CPU")
             for figure, value in figures.items():
-                print(f"{name}.{figure} = {value:.6g}")
+                show(f"{name}.{figure} = {value:.6g}")
         except (CrossingError, OSError) as error:
             failures.append(str(error))
             say(f"failed: {error}")
@@ -273,6 +286,8 @@ def main(argv=None):
     say(f"{args.crossing}: {sum(spent for _, spent in costs) / 60:.1f} CPU minutes in all")
     for failure in failures:
         print(f"crossings: {failure}", file=sys.stderr)
+        lines.append(f"failed: {failure}")
+    (rundir / "summary.txt").write_text("\n".join(lines) + "\n")
     return 1 if failures else 0
 
 
