@@ -70,7 +70,7 @@ clean:
 # CROSSINGS
 # Every block's shortest testbench, the cell bench and the oscillator bench at
 # each crossing, one run at a time, into build/work/crossings. Outside CI.
-# make crossing_ff_hot runs one crossing.
+# make crossing_ff_hot runs one crossing, make -j2 crossings both side by side.
 crossings: $(CROSSINGS:%=crossing_%)
 
 $(CROSSINGS:%=crossing_%): crossing_%: all

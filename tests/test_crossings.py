@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 import crossings
-from crossings import CrossingError, Rule, Scaled, crossing_deck, judge, log_failure, parse_figures
+from crossings import (CrossingError, Rule, Scaled, crossing_deck, failed_measurements, judge,
+                       log_failure, parse_figures)
 from spice import CROSSINGS, DESIGN_CORNERS, Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,6 +158,13 @@ def test_failed_run_is_seen_in_the_log():
     assert log_failure("Doing analysis\ntran: Timestep too small; time = 2e-9\n")
     assert log_failure("Error: no such vector v(x)\n")
     assert log_failure(text("crossings_mirror.log")) is None
+
+
+def test_measurement_without_a_crossing_is_counted_not_failed():
+    log = text("crossings_mirror.log") + "Error: measure  tb  when(WHEN) : out of interval\n"
+    assert log_failure(log) is None
+    assert failed_measurements(log) == 1
+    assert log_failure(log + "Error: no such vector v(isum)\n") == "Error: no such vector v(isum)"
 
 
 # CORNERS

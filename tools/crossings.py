@@ -88,6 +88,8 @@ RULES = [
          30.0, 50.0, "reset pulse 30 to 50 ps (architecture, Blocks and ports)"),
     Rule("tsp_pfd", "tb_pfd_transfer.sp", "static offset, ps", r"^static_offset_ps = (\S+)$", 1,
          -1.0, 1.0, "static offset under 1 ps (architecture, Blocks and ports)"),
+    Rule("tsp_pfd", "tb_pfd_transfer.sp", "gain at +-2 ps", r"^gain_at_-?2 = (\S+)$", 2,
+         0.5, None, "no dead zone, taken as half the unit gain (architecture, Blocks and ports)"),
     Rule("tsp_ring", "tb_ring_start.sp", "frequency after start from the latched state, GHz",
          r"^latched_start(?:_200ua)? (?:oscillates f_ghz = (\S+)|does not oscillate)", 2,
          0.0, None, "the ring leaves its latched state through start (design notes, Ports)"),
@@ -177,12 +179,23 @@ def crossing_deck(text, header):
 
 
 def log_failure(text):
-    """The first line of an ngspice log that marks a failed run, or None."""
+    """The first line of an ngspice log that marks a failed run, or None.
+
+    A measurement that finds no crossing prints an error but leaves the run
+    intact. The testbenches preset what such a measurement sets, so these lines
+    are counted by failed_measurements instead.
+    """
     for line in text.splitlines():
         low = line.strip().lower()
+        if low.startswith("error: measure"):
+            continue
         if low.startswith("error") or any(mark in low for mark in FAILURE_MARKS):
             return line.strip()
     return None
+
+
+def failed_measurements(text):
+    return sum(line.strip().lower().startswith("error: measure") for line in text.splitlines())
 
 
 def child_cpu():
@@ -254,7 +267,9 @@ def main(argv=None):
         try:
             logs[deck], spent = run_deck(deck, folder, header)
             costs.append((deck, spent))
-            say(f"{deck}: {spent:.1f} s of CPU")
+            misses = failed_measurements(logs[deck])
+            say(f"{deck}: {spent:.1f} s of CPU" + (f", {misses} measurements found no crossing"
+                                                   if misses else ""))
         except (CrossingError, OSError) as error:
             failures.append(str(error))
             say(f"failed: {error}")
