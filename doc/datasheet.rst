@@ -285,3 +285,254 @@ Spine power at tt is 2.9 mW (kwire 1) and 4.5 mW (kwire 2). A fixed-seed
 mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
 for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
 phase spacing row is at risk until the spacing bench is built.
+
+Crossings
+---------
+
+The crossings pair each process corner with the low supply and with passives at
+the opposite end from the transistors. They run outside CI, and their results
+are recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD, V
+     - Temperature, °C
+     - kres, kcap
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
+     - 0.85
+   * - ff_hot
+     - ff
+     - 0.665
+     - 100
+     - 1.15
+
+We take the slow devices cold because their threshold is then highest, which
+leaves the least overdrive at 0.665 V for the pumps' transmission gates and
+current sources. With kres and kcap at 0.85 the storage capacitor is smallest
+and the proportional resistor gives the least K_P for a given pump current. We
+take the fast devices hot because their leakage is then largest, and with kres
+and kcap at 1.15 the weak holds and keepers are weakest against it and the
+beta multiplier gives its least current. ss_cold is not the slowest corner
+for speed. Its highest band top (6.84 GHz) is above that at ss (6.20 GHz),
+because the bias runs 7% above its aim with kres at 0.85, and its PFD reset
+pulse is shorter (41.7 ps against 47.7 ps).
+
+``make crossings`` runs both crossings and ``make crossing_ss_cold`` or
+``make crossing_ff_hot`` one. tools/crossings.py copies each block's shortest
+testbench from bench/blocks with the crossing's header in place of tt.inc, runs
+it, then runs the cell bench (bench/cell.py) and the oscillator bench
+(bench/osc.py) at the crossing, and judges each block figure against the figure
+that its block must give in the loop. Logs, copied decks and a summary go to
+build/work/crossings/CROSSING. The bias also runs its start-up testbench,
+because the architecture document asks for start-up within 200 ns at every
+crossing (Blocks and ports). For the modulus divider the restart testbench
+(tb_div_restart) is taken, which took 108 s of CPU at ss_cold where
+tb_div_divm had not ended after 120 s. For the PFD tb_pfd_transfer is taken for
+its shorter run (62 ns against 70 ns of tb_pfd_controls, not timed). The
+controller's testbench is not run, because the logic is RTL and only its
+output inverters would see the crossing.
+
+The figures below are from one ``make -j2 crossings`` at commit 9c20a4e, on
+netlists built from that commit's schematics (unchanged since 79a3cbd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Testbench
+     - Figure
+     - Needed in the loop
+     - ss_cold
+     - ff_hot
+   * - tsp_bias
+     - tb_bias_dc
+     - nint at div_sel 2, µA
+     - at least 11 (a)
+     - 11.79, met
+     - 10.22, missed
+   * - tsp_bias
+     - tb_bias_startup
+     - start-up, ns
+     - at most 200 (b)
+     - 79.7, met
+     - 95.3, met
+   * - tsp_cpprop
+     - tb_cpprop_dc
+     - lesser of up and down at code 31, µA
+     - at least 160 (a)
+     - 154.2, missed
+     - 167.1, met
+   * - tsp_cell
+     - tb_cell_gm
+     - iout at vc = VDD, isum at 0.4 V, µA
+     - 14 to 26 (c)
+     - 18.5, met
+     - 18.0, met
+   * - tsp_cell
+     - tb_cell_gm
+     - least step of iout on the 5 mV grid, pA
+     - above 0 (c)
+     - 3.1, met
+     - 311, met
+   * - tsp_cell
+     - tb_cell_gm
+     - band overlap from iout alone, %
+     - at least 25 (d)
+     - 34.8, met
+     - 37.4, met
+   * - tsp_div2
+     - tb_div_div2
+     - highest input divided, GHz
+     - 10% above the ring's top at the crossing (b)
+     - at least 18 against 8.47, met
+     - at least 18 against 8.59, met
+   * - tsp_divm
+     - tb_div_restart
+     - codes whose first fb edge after a restart misses ring edge N − 1
+     - none (e)
+     - 0, met
+     - 0, met
+   * - tsp_mirror
+     - tb_mirror_step
+     - slowest settling of vbp and vbn to 1%, ps
+     - at most 2000 (b)
+     - 115, met
+     - 135, met
+   * - tsp_pfd
+     - tb_pfd_transfer
+     - reset pulse at zero error, ps
+     - 30 to 50 (b)
+     - 41.7, met
+     - 39.6, met
+   * - tsp_pfd
+     - tb_pfd_transfer
+     - static offset, up minus down, ps
+     - within ±1 (b)
+     - −1.13, missed
+     - −1.41, missed
+   * - tsp_pfd
+     - tb_pfd_transfer
+     - lesser gain at ±2 ps
+     - at least 0.5, no dead zone (b)
+     - 1.33, met
+     - 1.22, met
+   * - tsp_ring
+     - tb_ring_start
+     - frequency after release from the latched state, at 80 and 160 µA of isum, GHz
+     - oscillates (f)
+     - 6.37, met
+     - 6.04, met
+   * - tsp_phbuf
+     - tb_phbuf_load
+     - delay into a tap from a 35 ps ramp, ps
+     - outside the loop
+     - 39.4
+     - 33.1
+   * - tsp_tap
+     - tb_tap_spine
+     - slowest tap delay, lane to lane (kwire 1), ps
+     - outside the loop
+     - 28.8
+     - 26.6
+
+Sources of the figures needed: (a) the architecture document, Loop
+parameters; (b) the architecture document, Blocks and ports; (c) the design
+notes, Oscillator path; (d) the architecture document, Semi-digital storage;
+(e) this datasheet, Divider; (f) the design notes, Ports. A gain of half the
+unit gain within ±2 ps of lock is our threshold for a dead zone. The ring's top
+for tsp_div2 is the oscillator bench's top frequency at the same crossing
+(band 7 with every cell at VDD and vprop at vcm + 0.16 V). The pump testbench
+takes nbias from an ideal 10 µA, and at ss_cold the bias gives 10.7 µA, which
+would bring code 31 to about 165 µA in the loop.
+
+The cell and oscillator benches at the crossings, against the specification's
+limits and the project's own rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - range_low, lowest band bottom, GHz
+     - at most 3.0
+     - 2.38
+     - 2.22
+   * - range_high, highest band top, GHz
+     - at least 4.5
+     - 6.84
+     - 6.95
+   * - band_overlap, least adjacent overlap, %
+     - at least 25
+     - 38.1
+     - 38.3
+   * - divider_margin, above the ring's top, %
+     - at least 10
+     - ≥ 100
+     - ≥ 100
+   * - cell_charge, tuning cell's net charge a cycle, aC
+     - at most 20
+     - 36.0 (missed)
+     - 8.3
+   * - cell_release, first pulse after a hold is dropped, %
+     - at least 99
+     - 101.6
+     - 104.0
+   * - cell_park, frequency moved by a parked cell, MHz
+     - at most 0.2
+     - 274 (missed)
+     - 225 (missed)
+   * - cell_pump, settled pump current, µA
+     - at least 11
+     - 11.04
+     - 9.92 (missed)
+
+The divider margin is a lower bound, because every code divided correctly at
+both tested frequencies. At ss_cold the tuning cell's charge is −36.0 aC a
+cycle with L at 0.333 V (13.2 at 0.200 V, −20.4 at 0.465 V). At ff_hot the
+pump current follows nint, which is 5 to 8% below its aim over the div_sel
+codes, because the beta multiplier's current falls as its resistor grows. The park figure
+misses at every design corner as well.
+
+Both crossings ran side by side, one ngspice thread each, with other work on
+the machine. Their cost in CPU seconds, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_cold
+     - ff_hot
+   * - tb_pfd_transfer
+     - 129
+     - 125
+   * - tb_div_restart
+     - 85
+     - 86
+   * - tb_ring_start
+     - 46
+     - 45
+   * - tb_div_div2
+     - 37
+     - 38
+   * - the other seven testbenches
+     - 45
+     - 45
+   * - cell bench
+     - 267
+     - 257
+   * - oscillator bench
+     - 342
+     - 335
+   * - all, CPU minutes
+     - 15.8
+     - 15.5
+
+The whole ``make crossings`` costs 31 CPU minutes.
