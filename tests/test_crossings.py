@@ -165,6 +165,47 @@ def test_measurement_without_a_crossing_is_counted_not_failed():
     assert log_failure(log) is None
     assert failed_measurements(log) == 1
     assert log_failure(log + "Error: no such vector v(isum)\n") == "Error: no such vector v(isum)"
+    assert failed_measurements(log + "Error: no such vector v(isum)\n") == 1
+
+
+# WHOLE CROSSING
+@pytest.fixture
+def offline(tmp_path, monkeypatch):
+    """The runner with a header in a scratch tree and no simulator."""
+    header = tmp_path / "build" / "corners" / "ss_cold.inc"
+    header.parent.mkdir(parents=True)
+    header.write_text("* corner ss_cold\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "osdi_path", lambda: tmp_path / "bsimcmg.osdi")
+    return tmp_path
+
+
+def test_failed_runs_fail_the_crossing(offline, monkeypatch):
+    def stopped(*args):
+        raise CrossingError("ngspice exited with 1")
+
+    monkeypatch.setattr(crossings, "run_deck", stopped)
+    monkeypatch.setattr(crossings, "run_bench", stopped)
+    assert crossings.main(["ss_cold", "--rundir", str(offline / "run")]) == 1
+    summary = (offline / "run" / "summary.txt").read_text()
+    assert "failed: ngspice exited with 1" in summary
+
+
+def test_missing_figure_fails_the_crossing(offline, monkeypatch):
+    monkeypatch.setattr(crossings, "run_deck", lambda *args: ("power_uw = 3\n", 1.0))
+    monkeypatch.setattr(crossings, "run_bench",
+                        lambda *args: (text("crossings_osc.log"), {"fmin_ghz": 2.4}, 1.0))
+    assert crossings.main(["ss_cold", "--rundir", str(offline / "run")]) == 1
+    assert "found 0 times" in (offline / "run" / "summary.txt").read_text()
+
+
+def test_missing_header_fails_before_any_run(offline, monkeypatch):
+    runs = []
+    monkeypatch.setattr(crossings, "run_deck", lambda *args: runs.append(args))
+    monkeypatch.setattr(crossings, "run_bench", lambda *args: runs.append(args))
+    (offline / "build" / "corners" / "ss_cold.inc").unlink()
+    assert crossings.main(["ss_cold", "--rundir", str(offline / "run")]) == 1
+    assert runs == []
 
 
 # CORNERS
