@@ -30,9 +30,9 @@ $(BUILD)/corners/tt.inc: CORNER = TT 0.70 25 1.0
 $(BUILD)/corners/ss.inc: CORNER = SS 0.665 100 1.15
 $(BUILD)/corners/ff.inc: CORNER = FF 0.735 0 0.85
 
-# Crossings, run outside signoff. Below the temperature-inversion point a slow
-# device at low supply is slowest cold, and a fast one leaks most hot, so each
-# takes the low supply and the passives from the opposite end.
+# Crossings, run outside signoff. Slow devices are taken cold, where their
+# threshold leaves the least overdrive, and fast ones hot, where they leak most,
+# each at the low supply with the passives from the opposite end.
 $(BUILD)/corners/ss_cold.inc: CORNER = SS 0.665 0 0.85
 $(BUILD)/corners/ff_hot.inc: CORNER = FF 0.665 100 1.15
 $(BUILD)/corners/%.inc: Makefile

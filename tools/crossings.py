@@ -18,8 +18,8 @@ BLOCKS = ROOT / "bench" / "blocks"
 TT_HEADER = ".include ../../build/corners/tt.inc"
 
 # TESTBENCHES
-# The shortest of each block, and the bias start-up, whose 200 ns the plan asks
-# for at every crossing.
+# The shortest of each block, and the bias start-up, which must end within
+# 200 ns at every crossing.
 DECKS = [
     ("tsp_bias", "tb_bias_dc.sp"),
     ("tsp_bias", "tb_bias_startup.sp"),
