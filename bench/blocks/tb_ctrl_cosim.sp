@@ -60,6 +60,7 @@ xctrl vdd vss clk_ref clk_fb rst_n
 + cell_hi1 cell_hi2 cell_hi3 cell_hi4 cell_hi5 cell_hi6 cell_hi7 cell_hi8
 + cell_lo1 cell_lo2 cell_lo3 cell_lo4 cell_lo5 cell_lo6 cell_lo7 cell_lo8
 + cell_bup1 cell_bup2 cell_bup3 cell_bup4 cell_bup5 cell_bup6 cell_bup7 cell_bup8
++ cell_bdn1 cell_bdn2 cell_bdn3 cell_bdn4 cell_bdn5 cell_bdn6 cell_bdn7 cell_bdn8
 + pump_en int_en guard force_up force_dn trim4 trim3 trim2 trim1 trim0
 + div_sel1 div_sel0 restart preset range_edge locked p2 p1 p0 tsp_ctrl_cosim
 
