@@ -1,7 +1,7 @@
 tsp_ctrl co-simulated in ngspice: reset, preset, register writes, bias wait, pointer moves and keepers
 
-* Absolute includes: build/corners/tt.inc, build/netlist/kit_cells.spice and
-* build/cosim/tsp_ctrl_cosim.spice (written by make cosim).
+* Paths are relative to bench/blocks, where make block runs the deck. The
+* controller subcircuit is written by make cosim.
 .include ../../build/corners/tt.inc
 .include ../../build/netlist/kit_cells.spice
 .include ../../build/cosim/tsp_ctrl_cosim.spice
