@@ -142,8 +142,9 @@ Logic and co-simulation
 
 The controller (rtl/tsp_ctrl.sv) runs on clk_ref and holds the pointer of the
 semi-digital storage and the start-up sequence. Reset presets p = 4 and the trim
-to mid-scale. From the third reference edge after the synchronised release it
-asserts ``preset`` for 16 cycles, which closes the strong switches of every
+to mid-scale. At start-up it asserts ``preset`` until 16 reference cycles
+after the synchronised release (15 cycles from the first edge that sets it),
+and after a pointer write with a preset for 16 whole cycles. The preset closes the strong switches of every
 cell (cells up to L at VDD, U and above at ground) and forces the ring's start
 input, and then frees the active pair. The sequencer holds ``restart`` for 64
 cycles of bias wait, acquires on the mid-scale codes with the integral pumps
