@@ -40,12 +40,15 @@ CURRENT_STEP = 1e-6
 # lie more than one period after it, because the ring's amplitude needs most of
 # a period to settle.
 KICK_CHARGE = 20e-18
-KICK_WIDTH = 2e-12
+KICK_WIDTH = 3e-12
 KICKS_PER_NODE = 16
-KICK_SPACING = 2 + (math.sqrt(5) - 1) / 2
 KICK_SETTLE = 1.0
 KICK_FIRST = 1.5e-9
 KICK_NODES = ("ph0", "xring.hph0", "xring.fph0")
+
+# The kicks are 2.5 periods and a share apart, the share chosen so that each
+# node's kicks fall on its own grid of 16 equally spaced instants of the cycle.
+KICK_SPACING = 2.5 + 1 / (len(KICK_NODES) * KICKS_PER_NODE)
 STAGE_NODES = {"ph0": "ph0", "hph0": "xring.hph0", "fph0": "xring.fph0"}
 STAGES = 8
 DELAYS_PER_PERIOD = 8
@@ -214,7 +217,8 @@ def kick_schedule(period, count=KICKS_PER_NODE, nodes=KICK_NODES):
             for k in range(count * len(nodes))]
 
 
-def kick_sources(schedule, charge=KICK_CHARGE, width=KICK_WIDTH):
+def kick_sources(schedule, charge=KICK_CHARGE, width=None):
+    width = width or KICK_WIDTH
     lines = []
     for index, node in enumerate(sorted({node for _, node in schedule})):
         points = ["0 0"]
@@ -667,6 +671,8 @@ def jitter_terms(corner, rundir, loop, log=None):
         f"K_P {gains.k_prop / 1e9:.3f} GHz, K_I {gains.k_int:.3g} Hz/s")
     before = cpu_seconds()
     measured, runs = measure_noise(corner, loop, trim, p, levels, log)
+    for name, usage in runs:
+        log(f"cost of {name}: {usage['cpu']:.1f} s of CPU, {usage['points']} time points")
     log(f"ngspice CPU time: {cpu_seconds() - before:.0f} s")
     return estimate(measured, gains, loop, corner.temp)
 

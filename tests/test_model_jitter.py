@@ -8,6 +8,13 @@ from model.jitter import (BOLTZMANN, FlickerWhite, JitterError, LoopGains, Spect
                           rate_of_frequency, resistor_voltage, ring_rate, sampled_white_time,
                           shaped_rms, timing_of_rate)
 
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # Relative only: the figures here are far below pytest's default absolute tolerance.
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 LOW, HIGH = 100e3, 125e6
 CORNER = 10e6
 
@@ -34,31 +41,31 @@ def test_white_frequency_noise_through_a_first_order_high_pass():
     rate = 3e-22
     rms = shaped_rms(lambda f: timing_of_rate(np.full_like(f, rate), f), high_pass)
     expected = math.sqrt(rate / (4 * math.pi ** 2 * CORNER) * arctan_span(CORNER))
-    assert rms == pytest.approx(expected, rel=1e-4)
+    assert rms == approx(expected, rel=1e-4)
 
 
 def test_white_phase_noise_through_a_first_order_low_pass():
     level = 2e-33
     rms = shaped_rms(lambda f: np.full_like(f, level), low_pass)
-    assert rms == pytest.approx(math.sqrt(level * CORNER * arctan_span(CORNER)), rel=1e-4)
+    assert rms == approx(math.sqrt(level * CORNER * arctan_span(CORNER)), rel=1e-4)
 
 
 def test_frequency_gain_enters_squared_over_the_carrier():
-    assert rate_of_frequency(4.0, 2e9, 4e9) == pytest.approx(1.0)
-    assert timing_of_rate(1.0, 1 / (2 * math.pi)) == pytest.approx(1.0)
+    assert rate_of_frequency(4.0, 2e9, 4e9) == approx(1.0)
+    assert timing_of_rate(1.0, 1 / (2 * math.pi)) == approx(1.0)
 
 
 def test_integral_of_a_power_law_on_the_log_grid():
     f = np.geomspace(1e3, 1e6, 3000)
-    assert integrate(f, 1 / f) == pytest.approx(math.log(1e3), rel=1e-6)
-    assert integrate(f, np.ones_like(f)) == pytest.approx(1e6 - 1e3, rel=1e-5)
+    assert integrate(f, 1 / f) == approx(math.log(1e3), rel=1e-6)
+    assert integrate(f, np.ones_like(f)) == approx(1e6 - 1e3, rel=1e-5)
 
 
 def test_resistor_noise_at_100_degrees():
-    assert resistor_voltage(1725, 0.0, 100, 1e6) == pytest.approx(4 * BOLTZMANN * 373.15 * 1725)
+    assert resistor_voltage(1725, 0.0, 100, 1e6) == approx(4 * BOLTZMANN * 373.15 * 1725)
     tau = 1725 * 2.3e-12
     corner = 1 / (2 * math.pi * tau)
-    assert resistor_voltage(1725, 2.3e-12, 100, corner) == pytest.approx(
+    assert resistor_voltage(1725, 2.3e-12, 100, corner) == approx(
         0.5 * resistor_voltage(1725, 0.0, 100, corner))
 
 
@@ -66,7 +73,7 @@ def test_resistor_noise_at_100_degrees():
 
 @pytest.mark.parametrize("terms", [{"a": 3e-12, "b": 4e-12}, {"b": 4e-12, "a": 3e-12}, [4e-12, 3e-12]])
 def test_independent_terms_add_in_quadrature(terms):
-    assert quadrature(terms) == pytest.approx(5e-12)
+    assert quadrature(terms) == approx(5e-12)
 
 
 @pytest.mark.parametrize("terms", [{}, [float("nan")], [-1e-12], [1e-12, float("inf")]])
@@ -79,7 +86,7 @@ def test_quadrature_refuses_what_is_no_rms(terms):
 
 def test_spectrum_reads_between_its_points_on_log_axes():
     spectrum = Spectrum([1e3, 1e5], [1e-20, 1e-22])
-    assert spectrum(1e4) == pytest.approx(1e-21)
+    assert spectrum(1e4) == approx(1e-21)
 
 
 @pytest.mark.parametrize("frequencies, values", [
@@ -109,8 +116,8 @@ def test_spectrum_is_never_extended_past_its_span():
 def test_flicker_and_white_are_recovered():
     f = np.geomspace(1e3, 1e10, 15)
     fit = fit_flicker_white(f, 2e-17 / f + 3e-24)
-    assert fit.flicker == pytest.approx(2e-17, rel=1e-6)
-    assert fit.white == pytest.approx(3e-24, rel=1e-6)
+    assert fit.flicker == approx(2e-17, rel=1e-6)
+    assert fit.white == approx(3e-24, rel=1e-6)
 
 
 def test_a_spectrum_of_another_form_fails_the_fit():
@@ -131,8 +138,8 @@ def test_proportional_loop_is_the_sampled_first_order_low_pass():
     g = 0.8e9 * 4e-9 / 16
     for f in (1e5, 3e6, 2e7, 1.2e8):
         z = np.exp(2j * np.pi * f * 4e-9)
-        assert gains.reference(f) == pytest.approx(g / (z - 1 + g), rel=1e-9)
-        assert gains.oscillator(f) == pytest.approx((z - 1) / (z - 1 + g), rel=1e-9)
+        assert gains.reference(f) == approx(g / (z - 1 + g), rel=1e-9)
+        assert gains.oscillator(f) == approx((z - 1) / (z - 1 + g), rel=1e-9)
 
 
 def test_paths_add_up():
@@ -149,15 +156,15 @@ def test_paths_add_up():
 def test_constant_sensitivity_passes_flicker_and_white():
     tau, flicker, white = 2e4, 1e-17, 1e-23
     rate = ring_rate(np.full((1, 8), tau), np.full((1, 8), flicker), np.full((1, 8), white), stages=8)
-    assert rate.flicker == pytest.approx(8 * tau ** 2 * flicker)
-    assert rate.white == pytest.approx(8 * tau ** 2 * white)
+    assert rate.flicker == approx(8 * tau ** 2 * flicker)
+    assert rate.white == approx(8 * tau ** 2 * white)
 
 
 def test_symmetric_sensitivity_cancels_flicker_only():
     tau = np.array([[2e4, -2e4, 2e4, -2e4]])
     rate = ring_rate(tau, np.full((1, 4), 1e-17), np.full((1, 4), 1e-23), stages=8)
-    assert rate.flicker == pytest.approx(0.0, abs=1e-30)
-    assert rate.white == pytest.approx(8 * 4e8 * 1e-23)
+    assert rate.flicker == approx(0.0, abs=1e-30)
+    assert rate.white == approx(8 * 4e8 * 1e-23)
 
 
 def test_noise_follows_its_own_instant():
@@ -166,7 +173,7 @@ def test_noise_follows_its_own_instant():
     tau = np.array([[1e4, 0.0]])
     aligned = ring_rate(tau, np.array([[0.0, 0.0]]), np.array([[2e-23, 0.0]]), stages=1)
     crossed = ring_rate(tau, np.array([[0.0, 0.0]]), np.array([[0.0, 2e-23]]), stages=1)
-    assert aligned.white == pytest.approx(1e8 * 2e-23 / 2)
+    assert aligned.white == approx(1e8 * 2e-23 / 2)
     assert crossed.white == 0.0
 
 
@@ -174,8 +181,8 @@ def test_devices_add_as_independent_sources():
     one = ring_rate(np.array([[1e4, 1e4]]), np.full((1, 2), 1e-17), np.full((1, 2), 1e-23), 1)
     two = ring_rate(np.array([[1e4, 1e4], [-1e4, -1e4]]), np.full((2, 2), 1e-17),
                     np.full((2, 2), 1e-23), 1)
-    assert two.flicker == pytest.approx(2 * one.flicker)
-    assert two.white == pytest.approx(2 * one.white)
+    assert two.flicker == approx(2 * one.flicker)
+    assert two.white == approx(2 * one.white)
 
 
 @pytest.mark.parametrize("shapes", [((1, 4), (1, 3), (1, 4)), ((4,), (4,), (4,)), ((0, 0), (0, 0), (0, 0))])
@@ -194,13 +201,13 @@ def test_ring_noise_that_is_negative_fails():
 def test_pulsed_white_pump_keeps_duty_of_its_noise():
     source = FlickerWhite(0.0, 4e-23)
     density = pulsed_pump_time(source, 0.01, 80e-6, 4e-9, folded_floor(source, 4e-9, 1e10))
-    assert density(1e6) == pytest.approx(0.01 * 4e-23 * (4e-9 / 80e-6) ** 2)
+    assert density(1e6) == approx(0.01 * 4e-23 * (4e-9 / 80e-6) ** 2)
 
 
 def test_pulsed_flicker_keeps_duty_squared():
     source = FlickerWhite(1e-16, 0.0)
     density = pulsed_pump_time(source, 0.01, 80e-6, 4e-9, 0.0)
-    assert density(1e6) == pytest.approx(1e-4 * 1e-22 * (4e-9 / 80e-6) ** 2)
+    assert density(1e6) == approx(1e-4 * 1e-22 * (4e-9 / 80e-6) ** 2)
 
 
 @pytest.mark.parametrize("duty, current", [(0.0, 1e-5), (1.5, 1e-5), (0.01, 0.0)])
@@ -211,11 +218,12 @@ def test_pump_outside_its_range_fails(duty, current):
 
 def test_folded_floor_is_the_mean_at_the_harmonics():
     spectrum = Spectrum([1e8, 1e9], [1e-22, 1e-22])
-    assert folded_floor(spectrum, 4e-9, 1e9) == pytest.approx(1e-22)
+    assert folded_floor(spectrum, 4e-9, 1e9) == approx(1e-22)
     with pytest.raises(JitterError):
         folded_floor(spectrum, 4e-9, 1e8)
 
 
 def test_one_error_a_cycle_spreads_over_half_the_reference():
     density = sampled_white_time(1e-24, 4e-9)
-    assert integrate(np.array([1e3, 125e6]), np.full(2, density)) == pytest.approx(1e-24, rel=1e-4)
+    grid = np.geomspace(1e3, 125e6, 4000)
+    assert integrate(grid, np.full_like(grid, density)) == approx(1e-24, rel=1e-4)
