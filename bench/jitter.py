@@ -22,9 +22,9 @@ from spice import FAILURE_MARKS, Corner, SimulationError, read_data, run  # noqa
 
 from model.figures import calibrate, lock_point  # noqa: E402
 from model.jitter import (JitterError, Spectrum, fit_flicker_white, folded_floor,  # noqa: E402
-                          loop_gains,
-                          pulsed_pump_time, quadrature, rate_of_frequency, resistor_voltage,
-                          ring_rate, sampled_white_time, shaped_rms, timing_of_rate)
+                          loop_gains, pulsed_pump_time, quadrature, rate_of_frequency,
+                          resistor_voltage, ring_rate, sampled_white_time, shaped_rms,
+                          timing_of_rate)
 from model.params import ModelError, load  # noqa: E402
 
 N = 16
@@ -32,13 +32,16 @@ TUNING = 1
 
 # RING SENSITIVITY TO THE SUMMED CURRENT
 CURRENT_STEP = 1e-6
+BIAS_STEP = 2e-3
 
 # CHARGE KICKS
-# A 20 aC kick moves an edge by up to 0.4 ps at ss, 1.9% short of half the shift
-# of a 40 aC kick, while the edge fit of a run without kicks reads within 2 fs
-# of zero. A kick's phase shift is read from the crossings of every phase that
-# lie more than one period after it, because the ring's amplitude needs most of
-# a period to settle.
+# At ss a 20 aC kick moves the edges by up to 0.6 ps and reads within 3% of half
+# the shift of a 40 aC kick, and the edge fit of a run without kicks reads within
+# 2 fs of zero. Against a run at a 0.25 ps step with reltol 1e-4 the 1 ps
+# trapezoidal run read within 2.3% at the largest shift and 2 fs elsewhere. A
+# kick's shift is read from the crossings more than one period after it, because
+# the ring's amplitude takes most of a period to settle. Kicks of 2 ps stopped a
+# 1 ps run with a time step too small, and 3 ps kicks do not.
 KICK_CHARGE = 20e-18
 KICK_WIDTH = 3e-12
 KICKS_PER_NODE = 16
@@ -64,8 +67,10 @@ NOISE_OPTIONS = "chgtol=1e-16 itl1=1000 itl6=1000"
 OUTPUT_WEIGHTS = {"ph0": 1.0, "hph0": 3.0, "fph0": -2.0}
 
 # PFD, REFERENCE BUFFER AND DIVIDERS
-# Counted from the netlists' logic depth, reference edge to pump switch and ph0
-# to pump switch through the phase buffer and both dividers.
+# About 20 gate delays from the netlists: the reference buffer and the PFD to the
+# pump switches, and ph0 through its phase buffer, both dividers and the PFD.
+# Each is given the white jitter of one of the ring's eight stage delays a
+# period, a starved stage at the same corner; flicker is left out of this term.
 GATE_DELAYS = 20
 
 TERMS = ("ring", "isum", "resistor", "vcm", "pump_prop", "pump_int", "pfd")
@@ -198,8 +203,19 @@ def ring_body(corner, state, current, extra=""):
     return osc.ring_deck(corner, current) + f"\n.ic {ics}\n" + extra
 
 
-def ring_frequency(corner, name, state, current, log):
-    data = run(corner, name, ring_body(corner, state, current), ["v(ph0)"], osc.STOP, osc.RING_STEP,
+def offset_body(corner, state, current, node, offset):
+    """Ring deck with the mirror's output `node` (vbp or vbn) moved by offset at the ring."""
+    body = ring_body(corner, state, current)
+    mirror = "Xmirror vdd vss isum nbias vbp vbn tsp_mirror"
+    if mirror not in body:
+        raise BenchError("the ring deck has no mirror line to split")
+    split = mirror.replace(f" {node} ", f" {node}_mirror ")
+    return body.replace(mirror, f"{split}\nVoffset {node} {node}_mirror {offset:.6g}")
+
+
+def ring_frequency(corner, name, state, current, log, body=None):
+    body = body or ring_body(corner, state, current)
+    data = run(corner, name, body, ["v(ph0)"], osc.STOP, osc.RING_STEP,
                options=osc.RING_OPTIONS, fallbacks=osc.RING_FALLBACKS)
     edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
              if t > osc.SETTLED]
@@ -386,6 +402,7 @@ class Measured:
     ring_period_variance: float  # s^2 of white jitter a period
     hz_per_amp: float
     isum: Spectrum              # A^2/Hz
+    bias_frequency: Spectrum    # Hz^2/Hz, from vbp and vbn through their own slopes
     vcm: Spectrum               # V^2/Hz
     pump_prop: Spectrum         # A^2/Hz, both sources on
     pump_int: Spectrum
@@ -405,8 +422,9 @@ def estimate(measured, gains, loop, temperature):
     rate = lambda f: rate_of_frequency(measured.isum(f), measured.hz_per_amp, f0)
     terms["isum"] = shaped_rms(lambda f: timing_of_rate(rate(f), f), gains.oscillator)
 
-    # resistor and vcm through Kp
-    resistor = lambda f: rate_of_frequency(resistor_voltage(loop.r, loop.cr, temperature, f), loop.kp, f0)
+    # resistor, and vcm with the idle pump's currents, through Kp
+    resistor = lambda f: rate_of_frequency(resistor_voltage(loop.r, loop.cr, temperature, f),
+                                           loop.kp, f0)
     terms["resistor"] = shaped_rms(lambda f: timing_of_rate(resistor(f), f), gains.oscillator)
     vcm = lambda f: rate_of_frequency(measured.vcm(f), loop.kp, f0)
     terms["vcm"] = shaped_rms(lambda f: timing_of_rate(vcm(f), f), gains.oscillator)
@@ -426,6 +444,12 @@ def estimate(measured, gains, loop, temperature):
 
     terms["total"] = quadrature([terms[name] for name in TERMS])
     return terms
+
+
+def bias_check(measured, gains):
+    """The isum term again, from the frequency read off vbp and vbn through their own slopes."""
+    rate = lambda f: measured.bias_frequency(f) / measured.carrier ** 2
+    return shaped_rms(lambda f: timing_of_rate(rate(f), f), gains.oscillator)
 
 
 # TRANSIENT WITH KICKS
@@ -523,38 +547,44 @@ def stage_rate(samples, devices, spectra, log):
 
 # SUMMED CURRENT AND VCM
 
-def isum_deck(corner, levels):
+def isum_deck(corner, levels, bias_gains):
     """Bias, mirror and the eight cells, each cell's level held by a source so that
-    only the transconductors, mirror and bias are heard; a probe current enters isum."""
+    only the transconductors, mirror and bias are heard; a probe current enters isum.
+    Bfreq reads the ring's frequency from vbp and vbn through their own slopes."""
     lines = [osc.cells_deck(corner, levels).replace(f"Vdd vdd 0 {corner.vdd}", f"Vdd vdd 0 {corner.vdd} ac 1")]
     for index, (level, _) in sorted(levels.items()):
         lines.append(f"Vhold{index} xcell{index}.vc 0 {level:.6g}")
     lines.append("Iprobe vss isum_mirror dc 0 ac 1")
+    lines.append(f"Bfreq fprobe 0 V = {bias_gains['vbp']:.6g} * v(vbp) + {bias_gains['vbn']:.6g} * v(vbn)")
     return "\n".join(lines)
 
 
-def isum_noise(corner, levels, log):
-    """Noise of the summed current as the ring's bias sees it, and of vcm.
+def isum_noise(corner, levels, bias_gains, log):
+    """Noise of the summed current as the ring's bias sees it, and of the frequency
+    read from vbp and vbn.
 
-    The output is vbn, referred back to isum at the mirror's gain at the lowest
-    frequency, so that noise the mirror filters is not counted.
+    The summed current's output is vbn, referred back to isum at the mirror's gain
+    at the lowest frequency, so that noise the mirror filters is not counted. The
+    mirror's vbn branch moves vbn alone, and is referred as if isum had moved it,
+    which the frequency probe does not assume.
     """
     control = [f"noise v(vbn) iprobe {NOISE_SWEEP}", "setplot noise1",
                "wrdata jitter_isum.data onoise_spectrum inoise_spectrum", "destroy all",
-               f"noise v(vcm) vdd {NOISE_SWEEP}", "setplot noise1",
-               "wrdata jitter_vcm.data onoise_spectrum", "destroy all"]
-    columns, usage = simulate(corner, "jitter_isum", isum_deck(corner, levels), control,
-                              ["jitter_isum.data", "jitter_vcm.data"])
-    log(f"isum and vcm noise: {usage['cpu']:.1f} s of CPU")
+               f"noise v(fprobe) vdd {NOISE_SWEEP}", "setplot noise1",
+               "wrdata jitter_fprobe.data onoise_spectrum", "destroy all"]
+    columns, usage = simulate(corner, "jitter_isum", isum_deck(corner, levels, bias_gains), control,
+                              ["jitter_isum.data", "jitter_fprobe.data"])
+    log(f"isum noise: {usage['cpu']:.1f} s of CPU")
     found = noise_spectra(columns["jitter_isum.data"], ["onoise_spectrum", "inoise_spectrum"],
                           "jitter_isum.data")
     output, referred = found["onoise_spectrum"], found["inoise_spectrum"]
     gain = output.values[0] / referred.values[0]
     isum = Spectrum(output.frequencies, output.values / gain, "isum")
-    vcm = noise_spectra(columns["jitter_vcm.data"], ["onoise_spectrum"], "jitter_vcm.data")["onoise_spectrum"]
+    probe = noise_spectra(columns["jitter_fprobe.data"], ["onoise_spectrum"],
+                          "jitter_fprobe.data")["onoise_spectrum"]
     log(f"isum noise {math.sqrt(isum(1e6)) * 1e12:.3g} pA/rtHz at 1 MHz, "
-        f"{math.sqrt(isum(1e8)) * 1e12:.3g} at 100 MHz; vcm {math.sqrt(vcm(1e6)) * 1e9:.3g} nV/rtHz at 1 MHz")
-    return isum, vcm, usage
+        f"{math.sqrt(isum(1e8)) * 1e12:.3g} at 100 MHz")
+    return isum, probe, usage
 
 
 # PUMPS WITH BOTH SOURCES ON
@@ -589,12 +619,21 @@ def pump_deck(corner, trim, level, index, gate=None):
 
 
 def pump_noise(corner, trim, level, index, log):
-    """Current noise of each pump with both its sources steered to its output."""
+    """Current noise of each pump with both its sources steered to its output, and the
+    noise of vcm with the pumps idle.
+
+    The idle proportional pump steers both its currents into vcm, so their noise
+    reaches vprop through vcm for all but the reset pulse of every cycle.
+    """
     gate_node = f"v(xcell{index}.pg)"
     columns, usage = simulate(corner, "jitter_pump_bias", pump_deck(corner, trim, level, index),
-                              ["op", f"wrdata jitter_pump_bias_op.data {gate_node}"],
-                              ["jitter_pump_bias_op.data"])
+                              ["op", f"wrdata jitter_pump_bias_op.data {gate_node}",
+                               f"noise v(vcm) vdd {NOISE_SWEEP}", "setplot noise1",
+                               "wrdata jitter_vcm.data onoise_spectrum", "destroy all"],
+                              ["jitter_pump_bias_op.data", "jitter_vcm.data"])
     gate = columns["jitter_pump_bias_op.data"][gate_node]
+    vcm = noise_spectra(columns["jitter_vcm.data"], ["onoise_spectrum"], "jitter_vcm.data")["onoise_spectrum"]
+    log(f"vcm noise {math.sqrt(vcm(1e6)) * 1e9:.3g} nV/rtHz at 1 MHz with the pumps idle")
     cpu = usage["cpu"]
     control = [f"noise v(pprop) vdd {NOISE_SWEEP}", "setplot noise1",
                "wrdata jitter_pump_prop.data onoise_spectrum", "destroy all",
@@ -615,7 +654,7 @@ def pump_noise(corner, trim, level, index, log):
         spectra.append(spectrum)
         log(f"{path}: {math.sqrt(spectrum(1e4)) * 1e12:.3g} pA/rtHz at 10 kHz, "
             f"{math.sqrt(spectrum(1e7)) * 1e12:.3g} at 10 MHz, {math.sqrt(spectrum(1e10)) * 1e12:.3g} at 10 GHz")
-    return spectra[0], spectra[1], usage
+    return spectra[0], spectra[1], vcm, usage
 
 
 # WHOLE ESTIMATE
@@ -638,19 +677,29 @@ def measure_noise(corner, loop, trim, p, levels, log):
     data, schedule, usage = kick_run(corner, state, locked, 1 / target, log)
     runs.append(("kicks", usage))
     samples, period, reference = impulse_sensitivity(corner, data, schedule, 1 / target, log)
+
+    # slopes of vbp and vbn alone
+    base = ring_frequency(corner, "jitter_ring_locked", state, locked, log)
+    bias_gains = {}
+    for node in ("vbp", "vbn"):
+        moved = ring_frequency(corner, f"jitter_ring_{node}", state, locked, log,
+                               offset_body(corner, state, locked, node, BIAS_STEP))
+        bias_gains[node] = (moved - base) / BIAS_STEP
+    log(f"ring slopes {bias_gains['vbp'] / 1e9:+.3f} GHz/V of vbp, {bias_gains['vbn'] / 1e9:+.3f} GHz/V of vbn")
     devices = stage_devices(ring_text(corner))
     spectra, usage = ring_noise(corner, bias_points(data, reference, period), devices, log)
     runs.append(("ring noise", usage))
     ring = stage_rate(samples, devices, spectra, log)
 
-    isum, vcm, usage = isum_noise(corner, cells, log)
+    isum, probe, usage = isum_noise(corner, cells, bias_gains, log)
     runs.append(("isum", usage))
     tuning = p - 1
-    pump_prop, pump_int, usage = pump_noise(corner, trim, levels[tuning], tuning + 1, log)
+    pump_prop, pump_int, vcm, usage = pump_noise(corner, trim, levels[tuning], tuning + 1, log)
     runs.append(("pumps", usage))
     up, down = loop.icp_integral(tuning, N)
     measured = Measured(carrier=1 / period, ring=ring, ring_period_variance=ring.white * period / 2,
-                        hz_per_amp=slope, isum=isum, vcm=vcm, pump_prop=pump_prop, pump_int=pump_int,
+                        hz_per_amp=slope, isum=isum, vcm=vcm, bias_frequency=probe,
+                        pump_prop=pump_prop, pump_int=pump_int,
                         icp_prop=loop.icp_prop[trim], icp_int=0.5 * (up + down))
     return measured, runs
 
@@ -674,7 +723,15 @@ def jitter_terms(corner, rundir, loop, log=None):
     for name, usage in runs:
         log(f"cost of {name}: {usage['cpu']:.1f} s of CPU, {usage['points']} time points")
     log(f"ngspice CPU time: {cpu_seconds() - before:.0f} s")
+    log(f"ring phase noise L(1 MHz) {ring_phase_noise(measured, 1e6):.1f} dBc/Hz free-running")
+    log(f"check: the isum term through vbp and vbn slopes is {bias_check(measured, gains) * 1e12:.3f} ps")
     return estimate(measured, gains, loop, corner.temp)
+
+
+def ring_phase_noise(measured, offset):
+    """Single-sideband phase noise of the free-running ring, dBc/Hz."""
+    phase = (2 * math.pi * measured.carrier) ** 2 * timing_of_rate(measured.ring(offset), offset)
+    return 10 * math.log10(phase / 2)
 
 
 def main(argv=None):

@@ -178,7 +178,8 @@ def flat(level):
 
 def measured(**changes):
     base = Measured(carrier=4e9, ring=FlickerWhite(1e-10, 3e-15), ring_period_variance=1e-27,
-                    hz_per_amp=4e13, isum=flat(1e-22), vcm=flat(1e-16), pump_prop=flat(1e-22),
+                    hz_per_amp=4e13, isum=flat(1e-22), vcm=flat(1e-16), bias_frequency=flat(1.6e5),
+                    pump_prop=flat(1e-22),
                     pump_int=flat(1e-23), icp_prop=72e-6, icp_int=9.5e-6)
     return replace(base, **changes)
 
@@ -253,6 +254,19 @@ def test_carrier_scales_the_terms_that_move_its_frequency():
     for name in jitter.TERMS:
         factor = 0.5 if name in ("isum", "resistor", "vcm") else 1.0
         assert after[name] == approx(factor * before[name], rel=1e-9)
+
+
+def test_bias_check_reads_the_same_as_isum_for_the_same_frequency_noise():
+    # 4e13 Hz/A on 1e-22 A^2/Hz is 1.6e5 Hz^2/Hz of frequency noise.
+    terms = estimate(measured(), GAINS, LOOP, 100)
+    assert jitter.bias_check(measured(), GAINS) == approx(terms["isum"], rel=1e-9)
+
+
+def test_ring_phase_noise_of_white_frequency_noise():
+    # L(f) = f0^2 rate / (2 f^2) for a rate density rate (1/Hz).
+    ring = FlickerWhite(0.0, 1e-16)
+    expected = 10 * math.log10(4e9 ** 2 * 1e-16 / (2 * 1e6 ** 2))
+    assert jitter.ring_phase_noise(measured(ring=ring), 1e6) == approx(expected, rel=1e-9)
 
 
 def test_resistor_term_follows_kp_and_the_resistor():
