@@ -73,7 +73,7 @@ OUTPUT_WEIGHTS = {"ph0": 1.0, "hph0": 3.0, "fph0": -2.0}
 # period, a starved stage at the same corner; flicker is left out of this term.
 GATE_DELAYS = 20
 
-TERMS = ("ring", "isum", "resistor", "vcm", "pump_prop", "pump_int", "pfd")
+TERMS = ("ring", "isum", "mirror_vbn", "resistor", "vcm", "pump_prop", "pump_int", "pfd")
 
 
 class BenchError(Exception):
@@ -402,6 +402,8 @@ class Measured:
     ring_period_variance: float  # s^2 of white jitter a period
     hz_per_amp: float
     isum: Spectrum              # A^2/Hz
+    vbn_branch: Spectrum        # V^2/Hz of vbn not explained by vbp
+    vbn_gain: float             # Hz/V
     bias_frequency: Spectrum    # Hz^2/Hz, from vbp and vbn through their own slopes
     vcm: Spectrum               # V^2/Hz
     pump_prop: Spectrum         # A^2/Hz, both sources on
@@ -421,6 +423,10 @@ def estimate(measured, gains, loop, temperature):
     # transconductors, mirror and bias through the summed current
     rate = lambda f: rate_of_frequency(measured.isum(f), measured.hz_per_amp, f0)
     terms["isum"] = shaped_rms(lambda f: timing_of_rate(rate(f), f), gains.oscillator)
+
+    # the mirror's vbn branch through the ring's slope of vbn
+    branch = lambda f: rate_of_frequency(measured.vbn_branch(f), measured.vbn_gain, f0)
+    terms["mirror_vbn"] = shaped_rms(lambda f: timing_of_rate(branch(f), f), gains.oscillator)
 
     # resistor, and vcm with the idle pump's currents, through Kp
     resistor = lambda f: rate_of_frequency(resistor_voltage(loop.r, loop.cr, temperature, f),
@@ -447,7 +453,8 @@ def estimate(measured, gains, loop, temperature):
 
 
 def bias_check(measured, gains):
-    """The isum term again, from the frequency read off vbp and vbn through their own slopes."""
+    """The isum and mirror_vbn terms together again, from the frequency read off vbp and
+    vbn through their own slopes."""
     rate = lambda f: measured.bias_frequency(f) / measured.carrier ** 2
     return shaped_rms(lambda f: timing_of_rate(rate(f), f), gains.oscillator)
 
@@ -559,32 +566,52 @@ def isum_deck(corner, levels, bias_gains):
     return "\n".join(lines)
 
 
+def own_branch(vbn, vbp, gain_vbn, gain_vbp):
+    """Density of vbn that vbp does not explain, the noise of the mirror's vbn branch.
+
+    vbn follows vbp through the branch with the transfer gain_vbn / gain_vbp (the
+    squared gains from the probe current), and the branch's own noise adds to it,
+    independent of every source ahead of vbp. A remainder more than 1% of vbn below
+    zero is no such sum, and fails.
+    """
+    follows = vbp.values * gain_vbn / gain_vbp
+    remainder = vbn.values - follows
+    if np.any(remainder < -0.01 * vbn.values):
+        raise BenchError("vbn holds less noise than it takes from vbp")
+    return Spectrum(vbn.frequencies, np.maximum(remainder, 1e-6 * vbn.values), "vbn branch")
+
+
 def isum_noise(corner, levels, bias_gains, log):
-    """Noise of the summed current as the ring's bias sees it, and of the frequency
+    """Noise of the summed current, of the mirror's vbn branch, and of the frequency
     read from vbp and vbn.
 
-    The summed current's output is vbn, referred back to isum at the mirror's gain
-    at the lowest frequency, so that noise the mirror filters is not counted. The
-    mirror's vbn branch moves vbn alone, and is referred as if isum had moved it,
-    which the frequency probe does not assume.
+    The summed current flows into the mirror's diode, so its noise is vbp's referred
+    back to isum at the mirror's gain at the lowest frequency, and noise the mirror
+    filters is not counted. The vbn branch moves vbn alone.
     """
-    control = [f"noise v(vbn) iprobe {NOISE_SWEEP}", "setplot noise1",
-               "wrdata jitter_isum.data onoise_spectrum inoise_spectrum", "destroy all",
-               f"noise v(fprobe) vdd {NOISE_SWEEP}", "setplot noise1",
-               "wrdata jitter_fprobe.data onoise_spectrum", "destroy all"]
+    control = []
+    for node in ("vbp", "vbn"):
+        control += [f"noise v({node}) iprobe {NOISE_SWEEP}", "setplot noise1",
+                    f"wrdata jitter_{node}.data onoise_spectrum inoise_spectrum", "destroy all"]
+    control += [f"noise v(fprobe) vdd {NOISE_SWEEP}", "setplot noise1",
+                "wrdata jitter_fprobe.data onoise_spectrum", "destroy all"]
     columns, usage = simulate(corner, "jitter_isum", isum_deck(corner, levels, bias_gains), control,
-                              ["jitter_isum.data", "jitter_fprobe.data"])
+                              ["jitter_vbp.data", "jitter_vbn.data", "jitter_fprobe.data"])
     log(f"isum noise: {usage['cpu']:.1f} s of CPU")
-    found = noise_spectra(columns["jitter_isum.data"], ["onoise_spectrum", "inoise_spectrum"],
-                          "jitter_isum.data")
-    output, referred = found["onoise_spectrum"], found["inoise_spectrum"]
-    gain = output.values[0] / referred.values[0]
-    isum = Spectrum(output.frequencies, output.values / gain, "isum")
+    outputs, gains = {}, {}
+    for node in ("vbp", "vbn"):
+        path = f"jitter_{node}.data"
+        found = noise_spectra(columns[path], ["onoise_spectrum", "inoise_spectrum"], path)
+        outputs[node] = found["onoise_spectrum"]
+        gains[node] = found["onoise_spectrum"].values / found["inoise_spectrum"].values
+    isum = Spectrum(outputs["vbp"].frequencies, outputs["vbp"].values / gains["vbp"][0], "isum")
+    branch = own_branch(outputs["vbn"], outputs["vbp"], gains["vbn"], gains["vbp"])
     probe = noise_spectra(columns["jitter_fprobe.data"], ["onoise_spectrum"],
                           "jitter_fprobe.data")["onoise_spectrum"]
     log(f"isum noise {math.sqrt(isum(1e6)) * 1e12:.3g} pA/rtHz at 1 MHz, "
-        f"{math.sqrt(isum(1e8)) * 1e12:.3g} at 100 MHz")
-    return isum, probe, usage
+        f"{math.sqrt(isum(1e8)) * 1e12:.3g} at 100 MHz; vbn branch {math.sqrt(branch(1e6)) * 1e9:.3g} "
+        f"nV/rtHz at 1 MHz")
+    return isum, branch, probe, usage
 
 
 # PUMPS WITH BOTH SOURCES ON
@@ -691,14 +718,15 @@ def measure_noise(corner, loop, trim, p, levels, log):
     runs.append(("ring noise", usage))
     ring = stage_rate(samples, devices, spectra, log)
 
-    isum, probe, usage = isum_noise(corner, cells, bias_gains, log)
+    isum, branch, probe, usage = isum_noise(corner, cells, bias_gains, log)
     runs.append(("isum", usage))
     tuning = p - 1
     pump_prop, pump_int, vcm, usage = pump_noise(corner, trim, levels[tuning], tuning + 1, log)
     runs.append(("pumps", usage))
     up, down = loop.icp_integral(tuning, N)
     measured = Measured(carrier=1 / period, ring=ring, ring_period_variance=ring.white * period / 2,
-                        hz_per_amp=slope, isum=isum, vcm=vcm, bias_frequency=probe,
+                        hz_per_amp=slope, isum=isum, vbn_branch=branch,
+                        vbn_gain=bias_gains["vbn"], vcm=vcm, bias_frequency=probe,
                         pump_prop=pump_prop, pump_int=pump_int,
                         icp_prop=loop.icp_prop[trim], icp_int=0.5 * (up + down))
     return measured, runs
@@ -724,7 +752,8 @@ def jitter_terms(corner, rundir, loop, log=None):
         log(f"cost of {name}: {usage['cpu']:.1f} s of CPU, {usage['points']} time points")
     log(f"ngspice CPU time: {cpu_seconds() - before:.0f} s")
     log(f"ring phase noise L(1 MHz) {ring_phase_noise(measured, 1e6):.1f} dBc/Hz free-running")
-    log(f"check: the isum term through vbp and vbn slopes is {bias_check(measured, gains) * 1e12:.3f} ps")
+    log(f"check: isum and mirror_vbn together through the slopes of vbp and vbn "
+        f"{bias_check(measured, gains) * 1e12:.3f} ps")
     return estimate(measured, gains, loop, corner.temp)
 
 

@@ -178,13 +178,14 @@ def flat(level):
 
 def measured(**changes):
     base = Measured(carrier=4e9, ring=FlickerWhite(1e-10, 3e-15), ring_period_variance=1e-27,
-                    hz_per_amp=4e13, isum=flat(1e-22), vcm=flat(1e-16), bias_frequency=flat(1.6e5),
+                    hz_per_amp=4e13, isum=flat(1e-22), vbn_branch=flat(1e-15), vbn_gain=1.2e10,
+                    vcm=flat(1e-16), bias_frequency=flat(1.6e5),
                     pump_prop=flat(1e-22),
                     pump_int=flat(1e-23), icp_prop=72e-6, icp_int=9.5e-6)
     return replace(base, **changes)
 
 
-NAMES = ("ring", "isum", "resistor", "vcm", "pump_prop", "pump_int", "pfd")
+NAMES = ("ring", "isum", "mirror_vbn", "resistor", "vcm", "pump_prop", "pump_int", "pfd")
 
 
 def test_estimate_total_is_the_quadrature_of_its_terms():
@@ -210,6 +211,7 @@ def test_terms_match_direct_integrals():
     expected = {
         "isum": band_integral(lambda f: (4e13 / 4e9) ** 2 * 1e-22 * vco(f)),
         "vcm": band_integral(lambda f: (6.4e9 / 4e9) ** 2 * 1e-16 * vco(f)),
+        "mirror_vbn": band_integral(lambda f: (1.2e10 / 4e9) ** 2 * 1e-15 * vco(f)),
         "resistor": band_integral(lambda f: (6.4e9 / 4e9) ** 2 * resistor(f) * vco(f)),
         "pump_prop": band_integral(lambda f: duty * 1e-22 * (4e-9 / 72e-6) ** 2
                                    * abs(GAINS.proportional(f)) ** 2),
@@ -234,6 +236,8 @@ def test_ring_term_matches_a_direct_integral():
     ({"hz_per_amp": 8e13}, "isum", 2.0),
     ({"isum": flat(4e-22)}, "isum", 2.0),
     ({"vcm": flat(4e-16)}, "vcm", 2.0),
+    ({"vbn_branch": flat(4e-15)}, "mirror_vbn", 2.0),
+    ({"vbn_gain": 2.4e10}, "mirror_vbn", 2.0),
     ({"icp_prop": 144e-6}, "pump_prop", 0.5),
     ({"icp_int": 19e-6}, "pump_int", 0.5),
     ({"ring_period_variance": 4e-27}, "pfd", 2.0),
@@ -252,7 +256,7 @@ def test_carrier_scales_the_terms_that_move_its_frequency():
     before = estimate(measured(), GAINS, LOOP, 100)
     after = estimate(measured(carrier=8e9), GAINS, LOOP, 100)
     for name in jitter.TERMS:
-        factor = 0.5 if name in ("isum", "resistor", "vcm") else 1.0
+        factor = 0.5 if name in ("isum", "mirror_vbn", "resistor", "vcm") else 1.0
         assert after[name] == approx(factor * before[name], rel=1e-9)
 
 
@@ -297,6 +301,23 @@ def test_cell_levels_give_each_cell_its_role():
     assert table[1] == (0.665, "hi") and table[2] == (0.665, "hi")
     assert table[3] == (0.43, "lower") and table[4] == (0.06, "upper")
     assert all(table[k] == (0.0, "lo") for k in range(5, 9))
+
+
+# VBN BRANCH
+
+def test_own_branch_is_what_vbp_does_not_explain():
+    vbp = Spectrum(FREQUENCIES, np.full(15, 4e-15))
+    vbn = Spectrum(FREQUENCIES, np.full(15, 3e-15))
+    # vbn takes a quarter of vbp's density through the branch, 1e-15, and adds 2e-15.
+    branch = jitter.own_branch(vbn, vbp, np.full(15, 0.25), np.full(15, 1.0))
+    assert branch(1e6) == approx(2e-15)
+
+
+def test_own_branch_refuses_less_noise_than_it_takes():
+    vbp = Spectrum(FREQUENCIES, np.full(15, 4e-15))
+    vbn = Spectrum(FREQUENCIES, np.full(15, 0.5e-15))
+    with pytest.raises(BenchError):
+        jitter.own_branch(vbn, vbp, np.full(15, 0.25), np.full(15, 1.0))
 
 
 # STAGE RATE
