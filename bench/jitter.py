@@ -48,10 +48,6 @@ KICKS_PER_NODE = 16
 KICK_SETTLE = 1.0
 KICK_FIRST = 1.5e-9
 KICK_NODES = ("ph0", "xring.hph0", "xring.fph0")
-
-# The kicks are 2.5 periods and a share apart, the share chosen so that each
-# node's kicks fall on its own grid of 16 equally spaced instants of the cycle.
-KICK_SPACING = 2.5 + 1 / (len(KICK_NODES) * KICKS_PER_NODE)
 STAGE_NODES = {"ph0": "ph0", "hph0": "xring.hph0", "fph0": "xring.fph0"}
 STAGES = 8
 DELAYS_PER_PERIOD = 8
@@ -226,15 +222,19 @@ def ring_frequency(corner, name, state, current, log, body=None):
 
 # IMPULSE SENSITIVITY
 
-def kick_schedule(period, count=KICKS_PER_NODE, nodes=KICK_NODES):
-    """(time, node) of each kick, nodes in turn, spaced by a non-whole number of periods
-    so that the kicks fall at spread instants of the cycle."""
-    return [(KICK_FIRST + k * KICK_SPACING * period, nodes[k % len(nodes)])
-            for k in range(count * len(nodes))]
+def kick_schedule(period):
+    """(time, node) of each kick, the nodes in turn.
+
+    The kicks are 2.5 periods and a share apart, the share chosen so that each
+    node's kicks fall on its own grid of equally spaced instants of the cycle.
+    """
+    spacing = 2.5 + 1 / (len(KICK_NODES) * KICKS_PER_NODE)
+    return [(KICK_FIRST + k * spacing * period, KICK_NODES[k % len(KICK_NODES)])
+            for k in range(KICKS_PER_NODE * len(KICK_NODES))]
 
 
-def kick_sources(schedule, charge=KICK_CHARGE, width=None):
-    width = width or KICK_WIDTH
+def kick_sources(schedule):
+    charge, width = KICK_CHARGE, KICK_WIDTH
     lines = []
     for index, node in enumerate(sorted({node for _, node in schedule})):
         points = ["0 0"]
@@ -506,11 +506,11 @@ def impulse_sensitivity(corner, data, schedule, period, log):
     return samples, measured_period, offsets[0]
 
 
-def bias_points(data, reference, period, count=INSTANTS):
-    """Node voltages at count equally spaced instants of the period before the first kick."""
+def bias_points(data, reference, period):
+    """Node voltages at equally spaced instants of the period before the first kick."""
     points = []
-    for index in range(count):
-        time = reference - period + index * period / count
+    for index in range(INSTANTS):
+        time = reference - period + index * period / INSTANTS
         point = {node: float(np.interp(time, data["time"], data[f"v({node})"])) for node in RING_NODES}
         for node in ("vbp", "vbn", "vprop"):
             point[node] = float(np.interp(time, data["time"], data[f"v({node})"]))
