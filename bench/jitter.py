@@ -187,10 +187,12 @@ def cell_levels(p, levels):
     return table
 
 
-def cells_point(corner, name, levels):
+def cells_point(corner, name, levels, log):
+    before = cpu_seconds()
     state = run(corner, name, osc.cells_deck(corner, levels),
                 ["i(vcells)"] + [f"v({node})" for node in osc.BIAS_NODES], 1e-14, "1e-14",
                 options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+    log(f"{name}: {cpu_seconds() - before:.1f} s of CPU")
     return {key: values[0] for key, values in state.items()}
 
 
@@ -211,12 +213,14 @@ def offset_body(corner, state, current, node, offset):
 
 def ring_frequency(corner, name, state, current, log, body=None):
     body = body or ring_body(corner, state, current)
+    before = cpu_seconds()
     data = run(corner, name, body, ["v(ph0)"], osc.STOP, osc.RING_STEP,
                options=osc.RING_OPTIONS, fallbacks=osc.RING_FALLBACKS)
     edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
              if t > osc.SETTLED]
     freq = measure.frequency(edges, len(edges) - 1)
-    log(f"{name}: cells {current * 1e6:.3f} uA, {freq / 1e9:.4f} GHz")
+    log(f"{name}: cells {current * 1e6:.3f} uA, {freq / 1e9:.4f} GHz, {cpu_seconds() - before:.1f} s of CPU, "
+        f"{len(data['time'])} time points")
     return freq
 
 
@@ -689,7 +693,7 @@ def pump_noise(corner, trim, level, index, log):
 def measure_noise(corner, loop, trim, p, levels, log):
     runs = []
     cells = cell_levels(p, levels)
-    state = cells_point(corner, "jitter_cells_op", cells)
+    state = cells_point(corner, "jitter_cells_op", cells, log)
     current = state["i(vcells)"]
 
     # sensitivity to the summed current
