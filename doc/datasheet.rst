@@ -42,7 +42,8 @@ Bias (tsp_bias)
      - 70.3
 
 The current moves about 1% for each 1% of VDD and rises 26% from 0 to 100 °C.
-At the fast, hot, low-supply crossing nint is 30% above its aim.
+At the ff_hot crossing (0.665 V, 100 °C, kres 1.15) nint was 5 to 8% below its
+aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 
 Proportional pump (tsp_cpprop)
 ------------------------------

@@ -411,3 +411,52 @@ Loop model
   They now stop whenever the integral pumps are off.
 - The model could stall on a guard event whose time had passed. Only events
   ahead are scheduled now.
+- The random jitter estimate at ss reads 14.9 ps rms from 100 kHz to 125 MHz
+  against 4 ps (bench/jitter.py at ss on commit eed5981, loop parameters of
+  tests/cases/jitter_loop_ss.json from the sign-off of 4c6ea75). This is the
+  first attempt at the jitter row. Three terms set it: the summed current at
+  9.7 ps (8.6 ps of it from the bias core's devices through the mirror's nbias
+  copies, 3.4 ps from the mirror, 1.3 ps from the transconductors), vcm at
+  9.4 ps (the idle proportional pump steers both of its currents of about
+  72 µA into vcm, an 8 kΩ node with 5 pF, so their noise reaches vprop at full
+  gain below about 4.6 MHz), and the ring at 5.8 ps (about 0.1 mW, where the
+  plan's budget of 2.2 ps assumes 1.5 mW). The fixes are an idle path that
+  keeps the pump's currents out of vcm, a filter on nbias at the mirror, and
+  a ring with several times its current, whose bands must then be centred
+  again.
+- Charge kicks of 2 ps stopped the 1 ps trapezoidal ring run with a time step
+  too small at the start of a kick. Kicks of 3 ps pass at 1 ps and keep the
+  jitter bench off its 0.5 ps fallback, which cost 237 s.
+- With both cell pumps turned on at a DC point for the pump noise, the cell's
+  idle node floated and its balance amplifier railed the source gate (−7.3 µA
+  net). The noise deck holds the source gate at its pump-off level (0.341 V at
+  ss), which leaves 0.022 µA net.
+- The first jitter tests caught no factor of 2, because pytest.approx's default
+  absolute tolerance of 1e-12 passes any two values in seconds or A²/Hz. The
+  tests now compare with relative tolerances only.
+
+Crossings
+---------
+
+The first run of ``make crossings`` (commit 9c20a4e, schematics of 79a3cbd,
+before the storage cell's second revision) found these.
+
+- The tuning cell's net charge at ss_cold was −36.0 aC a cycle with L at
+  0.333 V (13.2 at 0.200 V, −20.4 at 0.465 V), against 20. The cause is
+  probably the one-fin transmission gates' overdrive at mid-swing with a slow,
+  cold threshold at 0.665 V. No run isolated it.
+- At ff_hot nint was 10.22 µA at div_sel 2 (5 to 8% below its aim over the
+  codes), so the settled pump current was 9.92 µA against 11. The beta
+  multiplier's current falls as its resistor grows with kres.
+- The proportional pump gave 154.2 µA at code 31 at ss_cold with an ideal
+  10 µA nbias, below the plan's 160 µA top. The real bias gives 10.7 µA there,
+  which should bring it to about 165 µA. No loop run has checked this.
+- The PFD's static offset was −1.13 ps at ss_cold and −1.41 ps at ff_hot,
+  against the plan's 1 ps. It is −1.21 ps at tt, so the crossings are not its
+  cause.
+- cell_park read 274 MHz at ss_cold and 225 MHz at ff_hot, the same miss as
+  at the design corners.
+- tb_mirror_step and tb_ring_start print an error line when a measurement
+  finds no crossing, and the first runner took it for a failed run. These
+  decks preset the values concerned, so the runner now counts such lines and
+  shows them in its summary.
