@@ -9,8 +9,8 @@ import decks
 import measure
 from spice import Corner, SimulationError, run
 
-VU_SHARE = 0.75
-VD_SHARE = 0.25
+VU_SHARE = 0.57
+VD_SHARE = 0.43
 PROP_SWING = 0.16
 DIVIDER_CODES = (0, 1, 2, 3)
 DIVIDER_FIRST = 1.1

@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 2220 -100 0 0 {name=l68 lab=div_sel1}
 C {devices/lab_pin.sym} 2260 -70 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 2260 -100 0 1 {name=l70 lab=vdd}
 T {parks the leg gate at vdd} 2310 -140 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1280 -200 0 0 {name=MN10 model=nmos_lvt l=40n nfin=36}
+C {asap7/nmos_lvt.sym} 1280 -200 0 0 {name=MN10 model=nmos_lvt l=40n nfin=29}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l71 lab=nint}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l72 lab=nint}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l74 lab=vss}
-T {36 fins against 30 + 5 + 10 leg fins, so a 2-fin copy carries 11 uA N/16} 1350 -240 0 0 0.15 0.15 {}
+T {29 fins against 30 + 5 + 10 leg fins, so a 2-fin copy carries 13.8 uA N/16 and the cell's sink, whose steering gate drops 80 to 105 mV, still delivers 11 uA at ss} 1350 -240 0 0 0.15 0.15 {}
 C {asap7/cap.sym} 1280 0 0 0 {name=C3 value=1p}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l75 lab=nint}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l76 lab=vss}
@@ -138,18 +138,18 @@ C {asap7/cap.sym} 3040 -300 0 0 {name=C5 value=2.5p}
 C {devices/lab_pin.sym} 3040 -330 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 3040 -270 0 1 {name=l84 lab=vss}
 T {other half of the bypass} 3090 -340 0 0 0.15 0.15 {}
-C {asap7/res.sym} 3680 -400 0 0 {name=R5 value=10k}
+C {asap7/res.sym} 3680 -400 0 0 {name=R5 value=17.2k}
 C {devices/lab_pin.sym} 3680 -430 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 3680 -370 0 1 {name=l86 lab=vu}
-T {top quarter} 3730 -440 0 0 0.15 0.15 {}
-C {asap7/res.sym} 3680 -300 0 0 {name=R6 value=20k}
+T {top 43%, vu at 0.57 VDD, inside the cells' linear span with the comparator's 3-sigma offset} 3730 -440 0 0 0.15 0.15 {}
+C {asap7/res.sym} 3680 -300 0 0 {name=R6 value=5.6k}
 C {devices/lab_pin.sym} 3680 -330 0 1 {name=l87 lab=vu}
 C {devices/lab_pin.sym} 3680 -270 0 1 {name=l88 lab=vd}
-T {middle half} 3730 -340 0 0 0.15 0.15 {}
-C {asap7/res.sym} 3680 -200 0 0 {name=R7 value=10k}
+T {middle 14%, sets the band overlap} 3730 -340 0 0 0.15 0.15 {}
+C {asap7/res.sym} 3680 -200 0 0 {name=R7 value=17.2k}
 C {devices/lab_pin.sym} 3680 -230 0 1 {name=l89 lab=vd}
 C {devices/lab_pin.sym} 3680 -170 0 1 {name=l90 lab=vss}
-T {bottom quarter} 3730 -240 0 0 0.15 0.15 {}
+T {bottom 43%, vd at 0.43 VDD} 3730 -240 0 0 0.15 0.15 {}
 C {asap7/cap.sym} 4160 -400 0 0 {name=C6 value=1p}
 C {devices/lab_pin.sym} 4160 -430 0 1 {name=l91 lab=vu}
 C {devices/lab_pin.sym} 4160 -370 0 1 {name=l92 lab=vss}
