@@ -7,16 +7,16 @@ tsp_cell clocked comparators
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd nint 11u
+iref vdd nint 13.8u
 nref nint nint vss vss nmos_lvt l=40n nfin=2
 cnint nint 0 1p
 visum isum 0 0.4
 
 * vu and vd through the Thevenin equivalent of the 10k/20k/10k ladder and its bypass
-vut vut 0 {0.75*vdd}
+vut vut 0 {0.57*vdd}
 rut vut vu {7.5k*kres}
 cu vu 0 {1p*kcap}
-vdt vdt 0 {0.25*vdd}
+vdt vdt 0 {0.43*vdd}
 rdt vdt vd {7.5k*kres}
 cdl vd 0 {1p*kcap}
 

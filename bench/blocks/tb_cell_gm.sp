@@ -6,11 +6,11 @@ tsp_cell transconductor iout against vc
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd nint 11u
+iref vdd nint 13.8u
 nref nint nint vss vss nmos_lvt l=40n nfin=2
 cnint nint 0 1p
-vu vu 0 {0.75*vdd}
-vd vd 0 {0.25*vdd}
+vu vu 0 {0.57*vdd}
+vd vd 0 {0.43*vdd}
 
 * CONTROLS
 vupi upi 0 0
@@ -55,8 +55,8 @@ let isum_diode = dc2.v(isum2)
 print vcs g g_diode isum_diode > gm_table.txt
 
 * iout at 0, vd, vu and VDD by linear interpolation on the 5 mV grid
-let vu_v = 0.75*vsup
-let vd_v = 0.25*vsup
+let vu_v = 0.57*vsup
+let vd_v = 0.43*vsup
 let step = vcs[1] - vcs[0]
 let k_vd = floor(vd_v/step)
 let k_vu = floor(vu_v/step)
@@ -79,6 +79,14 @@ let isum_max = vecmax(isum_diode[0,k_vdd])
 let dg = g[1,k_vdd] - g[0,k_vdd-1]
 let dg_min = vecmin(dg)
 
+* flat ends, the change over the 125 mV next to each rail
+let k_fz = floor(0.125/step)
+let k_top = floor((vsup - 0.125)/step)
+let g_fz = g[k_fz] + (g[k_fz+1] - g[k_fz])*(0.125/step - k_fz)
+let g_top = g[k_top] + (g[k_top+1] - g[k_top])*((vsup - 0.125)/step - k_top)
+let flat_low = g_fz - g0
+let flat_high = g_vdd - g_top
+
 * deviation from the straight line through the end points
 let line = g0 + (g_vdd - g0)*vcs/vsup
 let err = abs(g[0,k_vdd] - line[0,k_vdd])
@@ -90,6 +98,8 @@ echo "iout_vu = $&g_vu"
 echo "iout_vdd = $&g_vdd"
 echo "overlap_pct = $&overlap_pct"
 echo "step_min = $&dg_min"
+echo "flat_low = $&flat_low"
+echo "flat_high = $&flat_high"
 echo "nonlin_pct = $&nonlin_pct"
 echo "diode_iout_vdd = $&d_vdd"
 echo "diode_overlap_pct = $&overlap_diode_pct"

@@ -7,11 +7,11 @@ tsp_cell weak and strong hold switches
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd nint 11u
+iref vdd nint 13.8u
 nref nint nint vss vss nmos_lvt l=40n nfin=2
 cnint nint 0 1p
-vu vu 0 {0.75*vdd}
-vd vd 0 {0.25*vdd}
+vu vu 0 {0.57*vdd}
+vd vd 0 {0.43*vdd}
 visum isum 0 0.4
 
 * CONTROLS THROUGH KIT INVERTERS
