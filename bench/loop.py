@@ -323,14 +323,22 @@ def held_at(levels, high, low):
 def lock_state(corner, log):
     """Band, cell levels, frequency table and Kp at the target, from oscillator runs.
 
-    The search walks from the mid-scale band to the band that holds the target,
-    then finds the tuning cell's level by false position.
+    Both cells of the active pair take the same pulses, so in lock they keep the
+    difference that the last move left: the new L at Vu and the new U at its
+    held level after an up move, or the new U at Vd and the new L at its held
+    level after a down move. The search walks from the mid-scale band to a band
+    that holds the target on that line, then finds L's level by false position.
     """
     vdd = corner.vdd
     vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
     table = []
     high, low = hold_levels(corner, log)
-    band = lambda p, v_low, v_up: held_at(osc.band_levels(p, v_low, v_up, vdd), high, low)
+    split = vu - low
+    log(f"pair difference {split:.4f} V")
+    ends = {}
+
+    def pair(p, v_low):
+        return held_at(osc.band_levels(p, v_low, max(v_low - split, 0.0), vdd), high, low)
 
     def at(name, levels, offset=0.0):
         freq, vbn = fit_point(corner, name, levels, offset)
@@ -339,46 +347,46 @@ def lock_state(corner, log):
         log(f"{name}: {freq / 1e9:.4f} GHz, vbn {vbn:.4f} V")
         return freq
 
+    def band_ends(p):
+        if p not in ends:
+            ends[p] = (at(f"loop_p{p}_bottom", pair(p, vd)),
+                       at(f"loop_p{p}_top", pair(p, min(vu + split, vdd))))
+        return ends[p]
+
+    # A target inside the outer quarter of a band that the next band also holds
+    # is taken in whichever band puts it nearer the middle, where both cells tune.
+    def place(p):
+        bottom, top = band_ends(p)
+        return (F_TARGET - bottom) / (top - bottom)
+
     p = 4
     for _ in range(7):
-        middle = at(f"loop_p{p}_mid", band(p, vdd, 0.0))
-        if F_TARGET <= middle:
-            bottom = at(f"loop_p{p}_bottom", band(p, vd, 0.0))
-            if bottom < F_TARGET or p == 1:
-                break
+        bottom, top = band_ends(p)
+        if F_TARGET < bottom and p > 1:
             p -= 1
-        else:
-            top = at(f"loop_p{p}_top", band(p, vdd, vu))
-            if top > F_TARGET or p == 7:
-                break
+        elif F_TARGET > top and p < 7:
             p += 1
-    # The lock point is taken in the lower half of a band, with L tuning and U
-    # parked at ground, where a cell's current is flat. In the upper half L
-    # would sit active at VDD, where its current still moves the ring and its
-    # pump, short of headroom, drains it toward its compliance level. A target
-    # in the upper half of band p is the lower half of band p + 1.
-    if F_TARGET > middle and p < 7:
-        if top <= F_TARGET:
-            raise measure.MeasureError(f"the highest band ends below {F_TARGET / 1e9:.2f} GHz")
-        p += 1
-        bottom = at(f"loop_p{p}_bottom", band(p, vd, 0.0))
-        middle = at(f"loop_p{p}_mid", band(p, vdd, 0.0))
-    if F_TARGET <= middle:
-        if bottom >= F_TARGET:
-            raise measure.MeasureError(f"the lowest band starts above {F_TARGET / 1e9:.2f} GHz")
-        level = solve_level(lambda v: at(f"loop_low_{v:.4f}", band(p, v, 0.0)),
-                            vd, vdd, bottom, middle, log)
-        levels = band(p, level, 0.0)
-    else:
-        if top <= F_TARGET:
-            raise measure.MeasureError(f"the highest band ends below {F_TARGET / 1e9:.2f} GHz")
-        level = solve_level(lambda v: at(f"loop_up_{v:.4f}", band(p, vdd, v)),
-                            0.0, vu, middle, top, log)
-        levels = band(p, vdd, level)
+        else:
+            break
+    bottom, top = band_ends(p)
+    if not bottom < F_TARGET < top:
+        raise measure.MeasureError(f"no band holds {F_TARGET / 1e9:.2f} GHz "
+                                   f"(band {p} spans {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz)")
+    share = place(p)
+    neighbour = p + 1 if share > 0.75 and p < 7 else p - 1 if share < 0.25 and p > 1 else None
+    if neighbour is not None:
+        other = place(neighbour)
+        if 0.0 < other < 1.0 and abs(other - 0.5) < abs(share - 0.5):
+            p = neighbour
+    bottom, top = band_ends(p)
+    level = solve_level(lambda v: at(f"loop_level_{v:.4f}", pair(p, v)),
+                        vd, min(vu + split, vdd), bottom, top, log)
+    levels = pair(p, level)
     f_plus = at("loop_kp_plus", levels, KP_STEP)
     f_minus = at("loop_kp_minus", levels, -KP_STEP)
     kp = (f_plus - f_minus) / (2 * KP_STEP)
-    log(f"band {p}, Kp = {kp / 1e9:.3f} GHz/V at the lock point")
+    log(f"band {p}, L {level:.4f} V, U {max(level - split, 0.0):.4f} V, "
+        f"Kp = {kp / 1e9:.3f} GHz/V at the lock point")
     return p, levels, fit_table(table), kp
 
 

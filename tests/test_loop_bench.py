@@ -282,3 +282,55 @@ def test_level_search_that_runs_out_of_steps_fails():
     with pytest.raises(MeasureError):
         loop.solve_level(curve_with_a_flat_start, 0.175, 0.7, curve_with_a_flat_start(0.175),
                          curve_with_a_flat_start(0.7), quiet, steps=1)
+
+
+# LOCK POINT
+def ring_of_cells(levels, base=2.55e9, step=0.5e9, knee_low=0.19, knee_high=0.48):
+    """A ring whose frequency is a base plus each cell's clipped linear share."""
+    total = base
+    for level, _ in levels.values():
+        total += step * min(max((level - knee_low) / (knee_high - knee_low), 0.0), 1.0)
+    return total
+
+
+@pytest.fixture
+def search(monkeypatch):
+    runs = []
+
+    def fit_point(corner, name, levels, offset=0.0):
+        runs.append(name)
+        return ring_of_cells(levels) + 10e9 * offset, 0.3 + ring_of_cells(levels) / 1e11
+
+    monkeypatch.setattr(loop, "fit_point", fit_point)
+    monkeypatch.setattr(loop, "hold_levels", lambda corner, log: (0.567, 0.133))
+    monkeypatch.setattr(osc, "VU_SHARE", 0.57)
+    monkeypatch.setattr(osc, "VD_SHARE", 0.43)
+    return SimpleNamespace(vdd=0.7), runs
+
+
+def test_lock_point_keeps_the_pair_difference_and_hits_the_target(search):
+    corner, _ = search
+    p, levels, _, kp = loop.lock_state(corner, quiet)
+    split = 0.57 * 0.7 - 0.133
+    low, up = levels[p][0], levels[p + 1][0]
+    assert up == pytest.approx(max(low - split, 0.0), abs=1e-9)
+    assert ring_of_cells(levels) == pytest.approx(loop.F_TARGET, abs=loop.LEVEL_SETTLED)
+    assert kp == pytest.approx(10e9, rel=1e-6)
+    assert all(levels[k] == (0.567, "hi") for k in range(1, p))
+    assert all(levels[k] == (0.133, "lo") for k in range(p + 2, 9))
+
+
+def test_lock_point_walks_down_to_a_lower_band(search, monkeypatch):
+    corner, runs = search
+    monkeypatch.setattr(loop, "F_TARGET", 3.2e9)
+    p, levels, _, _ = loop.lock_state(corner, quiet)
+    assert p < 4
+    assert ring_of_cells(levels) == pytest.approx(3.2e9, abs=loop.LEVEL_SETTLED)
+    assert "loop_p4_bottom" in runs
+
+
+def test_lock_point_outside_every_band_fails(search, monkeypatch):
+    corner, _ = search
+    monkeypatch.setattr(loop, "F_TARGET", 9e9)
+    with pytest.raises(MeasureError):
+        loop.lock_state(corner, quiet)
