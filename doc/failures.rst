@@ -79,6 +79,39 @@ Storage cell
   Not fixed. The loop bench starts held cells at these resting levels (see
   Loop decks).
 
+- The settled pump current was 10.6, 9.5 and 12.1 µA at tt, ss and ff against
+  11 µA (cell bench, sign-off of 4c6ea75). nint was 10.45, 9.8 and 11.9 µA a
+  two-fin copy, and the one-fin steering gate dropped 80 to 105 mV, so the sink
+  worked at 0.25 to 0.29 V against its diode's 0.37 V. Fixed by a 29-fin nint
+  diode in the bias (12.8, 11.1 and 14.8 µA).
+- Raising nint by 24% moved the tuning cell's charge at mid level from −9 to
+  −20 aC a cycle at tt. Neither the comparator's size nor Cs was the cause
+  (the same −20 aC with 2-, 8- and 16-fin inputs and with 2 pF). Fixed by 3 fF
+  on the sink node, which moves the charge by about 12 aC a fF.
+- Flat cell ends, second attempt, first try: a limit and a dead zone biased
+  from nbias. The knees moved with the corner (the bottom one at 0.13 V at ss
+  against 0.2 V at tt, the top one beyond its edge at ss once the degeneration
+  carried kres), so ss lost its flatness (8 nA, 0.35 MHz) and no Vu and Vd met
+  rule 1. Fixed by replicas of the transconductor biased from a ladder inside
+  each cell, so that the knees follow the ladder.
+- A replica limit at the ratio 1:1 clamped softly (300 to 550 nA over the last
+  125 mV), because the excess grows only linearly past the knee. Fixed by a
+  limit at half ratio, which clamps hard.
+- A level-shifted diode against the clamp's residual current left a 5 to 7 µA
+  offset at the bottom. Dropped.
+- With flat zones of 125 mV, 15 mV of comparator offset and the holds at the
+  rails, rules 1 and 2 left about 5% of band overlap. Fixed with two of the
+  plan's options: parked cells are held inside their flat zones (a second
+  ladder in each cell gives 0.81 and 0.19 of VDD), and the comparators have
+  16-fin inputs. Rule 1 then holds at every corner, with 11 mV to spare at tt
+  and 1 mV at ff. cell_park reads 0.007, 0.082 and 0.003 MHz at tt, ss and ff
+  (cell bench runs of the storage cell at commit a86502a).
+- After that change, held cells still balanced their pump at vu and vd, which
+  moved to 0.57 and 0.43 of VDD, while they rest at their hold levels, so the
+  first pulse after a release from low carried 135% of an active cell's charge
+  at tt and 163% at ss. The balance loop of a held cell now takes the hold
+  level of its own ladder.
+
 Phase detector
 --------------
 
