@@ -8,14 +8,19 @@ measured here at the same corner, is nearest the current that sets K_P.
 """
 
 import argparse
+import importlib.util
+import math
 import resource
 import sys
 from pathlib import Path
 
-import decks
-import measure
-import osc
-from spice import ROOT, Corner, SimulationError, run, run_dc
+# The model package lives at the root, where bench/model.py would otherwise hide it.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import decks  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+from spice import ROOT, Corner, SimulationError, run, run_dc  # noqa: E402
 
 TREF = 4e-9
 N = 16
@@ -320,11 +325,12 @@ def held_at(levels, high, low):
     return {index: (rest.get(role, level), role) for index, (level, role) in levels.items()}
 
 
-def lock_state(corner, log):
+def lock_state(corner, log, points=None):
     """Band, cell levels, frequency table and Kp at the target, from oscillator runs.
 
     The search walks from the mid-scale band to the band that holds the target,
-    then finds the tuning cell's level by false position.
+    then finds the tuning cell's level by false position. Where points is a list,
+    every oscillator point at vcm is added to it as (name, levels, frequency).
     """
     vdd = corner.vdd
     vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
@@ -336,6 +342,8 @@ def lock_state(corner, log):
         freq, vbn = fit_point(corner, name, levels, offset)
         if offset == 0.0:
             table.append((vbn, freq))
+            if points is not None:
+                points.append((name, levels, freq))
         log(f"{name}: {freq / 1e9:.4f} GHz, vbn {vbn:.4f} V")
         return freq
 
@@ -423,7 +431,9 @@ def settling_figures(data, vdd, log):
     return errors, error, spread
 
 
-def settle(corner, p, levels, table, kp, cycles, log):
+def settle(corner, p, levels, table, kp, cycles, log, record=None):
+    """Lock error and spread of the settling run. Where record is a dict, the run's
+    data and trim go into it."""
     stop = (cycles + 4) * TREF
     trim = trim_code(corner, kp, log)
     body = settling_deck(corner, p, levels, table, kp, trim)
@@ -432,10 +442,155 @@ def settle(corner, p, levels, table, kp, cycles, log):
                options=OPTIONS, fallbacks=((SPARSE, True, None), (OPTIONS, False, None),
                                            (OPTIONS, True, "5p")))
     _, error, spread = settling_figures(data, corner.vdd, log)
+    if record is not None:
+        record.update(data=data, trim=trim)
     if spread > SETTLED_SPREAD:
         log(f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
             f"over the last {WINDOW}, so the lock error is no settled figure")
     return error, spread
+
+
+# MODEL AGREEMENT
+
+# The model starts at the first reference edge after which vprop leaves its
+# starting level by this much, which is the first pair that the PFD compares.
+VPROP_MOVED = 2e-3
+
+
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest difference of two phase-error trajectories, edge by edge, as a
+    percentage of the phase step.
+
+    Both lists start at the same reference edge. The shorter one sets the span.
+    """
+    if not step > 0 or not math.isfinite(step):
+        raise measure.MeasureError(f"the phase step must be positive ({step!r})")
+    if not model_errors or not transistor_errors:
+        raise measure.MeasureError("a phase-error trajectory is empty")
+    for value in list(model_errors) + list(transistor_errors):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasureError(f"a phase error is no finite number ({value!r})")
+    span = min(len(model_errors), len(transistor_errors))
+    return 100.0 * max(abs(a - b) for a, b in
+                       zip(model_errors[:span], transistor_errors[:span])) / step
+
+
+def closing_edge(ref, times, vprop, period):
+    """Index of the first reference edge after which vprop moves by VPROP_MOVED
+    within half a period."""
+    if len(times) != len(vprop) or not times:
+        raise measure.MeasureError("vprop and time columns differ in length or are empty")
+    start = vprop[0]
+    for index, edge in enumerate(ref):
+        window = [v for t, v in zip(times, vprop) if edge <= t <= edge + period / 2]
+        if window and max(abs(v - start) for v in window) > VPROP_MOVED:
+            return index
+    raise measure.MeasureError("vprop never moved, so the loop never closed")
+
+
+def open_loop_offset(errors, period, n):
+    """Ring frequency offset from the target, from the drift of the phase error over
+    reference edges before the loop closed (at least two of them)."""
+    if len(errors) < 2:
+        raise measure.MeasureError("fewer than two open-loop edges to read the frequency offset")
+    drift = (errors[-1] - errors[0]) / (len(errors) - 1)
+    return n / (period + drift) - n / period
+
+
+def tuning_slope(points, p, level):
+    """Kt of the tuning cell from the level search's two points nearest the lock level.
+
+    points holds (name, levels, frequency) from lock_state; only the search's own
+    points of band p count, each with the tuning cell (L, or U for an upper-half
+    search) at a different level.
+    """
+    found = []
+    for name, levels, freq in points:
+        if name.startswith("loop_low_"):
+            found.append((levels[p][0], freq))
+        elif name.startswith("loop_up_"):
+            found.append((levels[p + 1][0], freq))
+    found = sorted(set(found))
+    if len(found) < 2:
+        raise measure.MeasureError("fewer than two points of the level search for Kt")
+    nearest = sorted(found, key=lambda item: abs(item[0] - level))[:2]
+    (v0, f0), (v1, f1) = sorted(nearest)
+    if v1 == v0:
+        raise measure.MeasureError("the level search gave two points at one level")
+    return (f1 - f0) / (v1 - v0)
+
+
+def model_bench_module():
+    path = Path(__file__).resolve().parent / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_trajectory(loop_model, p, levels, trim, start_error, offset, edges):
+    """Phase errors of the z-domain model from a compared edge with start_error and
+    the ring offset from the target by offset, for the given number of edges."""
+    from model.loop import Pll
+    pll = Pll(loop_model, N, trim, levels=levels, pointer=p,
+              offset=lambda time: offset)
+    pll.start(0.0)
+    pll.divider_phase = N - (F_TARGET + offset) * (TREF + start_error)
+    pll.run_until((edges + 0.5) * TREF)
+    errors = [error for _, error in pll.errors]
+    if len(errors) < edges:
+        raise measure.MeasureError(f"the model gave {len(errors)} divider edges of {edges}")
+    return errors[:edges]
+
+
+def agreement(corner, p, levels, kp, record, points, log):
+    """The model from this bench's own fits, on the settling run's phase step."""
+    from model.oscillator import Wrapped
+    from model.params import Cell, Loop
+
+    data, trim = record["data"], record["trim"]
+    vdd = corner.vdd
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
+    close = closing_edge(ref, data["time"], data["v(vprop)"], TREF)
+    if close < 3:
+        raise measure.MeasureError(f"the loop closed at reference edge {close}, before two "
+                                   "open-loop edges")
+    before = measure.phase_errors(ref[1:close], fb, TREF)
+    transistor = measure.phase_errors(ref[close:], fb, TREF)
+    offset = open_loop_offset(before, TREF, N)
+
+    # The tuning cell is L in the lower half of a band, U in the upper half.
+    tuning = p + 1 if levels[p][0] >= vdd else p
+    level = levels[tuning][0]
+    kt = tuning_slope(points, p, level)
+
+    bench = model_bench_module().ModelBench(corner, log)
+    cells = bench.cells()
+    currents = pump_currents(corner, log)
+    cell_model = Cell(icp_up=cells["icp_up"], icp_down=cells["icp_down"], cs=cells["cs"],
+                      leak=cells["leak"], compliance_low=cells["compliance_low"],
+                      compliance_high=cells["compliance_high"], trip_high=cells["vu"],
+                      trip_low=cells["vd"])
+    frequency = Wrapped(lambda band, v_low, v_up: F_TARGET + kt * (
+        (v_low if tuning == p else v_up) - level))
+    loop_model = Loop(frequency=frequency, cells=(cell_model,) * 8, kp=kp,
+                      r=R_PROP * corner.kres, cr=cells["cr"],
+                      icp_prop=tuple(currents[code] for code in range(TRIM_CODES)), vdd=vdd,
+                      vcm=vdd / 2, reference_n=N)
+
+    # Held cells sit at their rails in the model, where F is flat.
+    start = [vdd if k < p else 0.0 for k in range(1, 9)]
+    start[p - 1] = levels[p][0] if tuning == p else vdd
+    start[p] = levels[p + 1][0] if tuning == p + 1 else 0.0
+    model = model_trajectory(loop_model, p, start, trim, transistor[0], offset, len(transistor))
+    share = agreement_pct(model, transistor, PHASE_STEP)
+    log(f"model from reference edge {close}: Kt {kt / 1e9:.3f} GHz/V, ring offset "
+        f"{offset / 1e6:+.2f} MHz, trim {trim}, start error {transistor[0] * 1e12:+.2f} ps")
+    for index in range(0, len(transistor), 8):
+        log(f"edge {close + index}: transistors {transistor[index] * 1e12:+.2f} ps, "
+            f"model {model[index] * 1e12:+.2f} ps")
+    return share
 
 
 def main(argv=None):
@@ -447,13 +602,20 @@ def main(argv=None):
     log = lambda text: print(f"# {text}", flush=True)
     try:
         corner = Corner(args.corner, args.rundir)
-        p, levels, table, kp = lock_state(corner, log)
-        error, spread = settle(corner, p, levels, table, kp, args.cycles, log)
+        points, record = [], {}
+        p, levels, table, kp = lock_state(corner, log, points)
+        error, spread = settle(corner, p, levels, table, kp, args.cycles, log, record)
     except (SimulationError, measure.MeasureError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"settle_spread_ps = {spread * 1e12:.3f}")
+    try:
+        share = agreement(corner, p, levels, kp, record, points, log)
+    except (SimulationError, measure.MeasureError, ValueError) as failure:
+        print(f"loop: model agreement: {failure}", file=sys.stderr)
+        return 1
+    print(f"agreement_pct = {share:.2f}")
     return 0
 
 

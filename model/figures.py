@@ -176,7 +176,7 @@ def move_hit(loop, scenario, n, trim, seed, window=64):
     the error at the last divider edge before it. Returns (hit or None, moves in lock).
     """
     varied = with_mismatch(loop, seed, scenario.trip_sigma, scenario.pump_sigma,
-                           scenario.leak_sigma, scenario.charge_sigma)
+                           scenario.leak_sigma, scenario.charge_sigma, scenario.keeper_sigma)
     # Started cold, so that the pair's split is one that the moves themselves leave.
     length = scenario.long_lock_cycles * loop.tref
     pll = Pll(varied, n, trim, offset=triangle(scenario.walk, length))

@@ -181,7 +181,8 @@ class Pll:
             if self.active(k):
                 current = cell.leak
                 if self.keeper_on and pumps_running:
-                    current += loop.keeper if k == self.pointer - 1 else -loop.keeper
+                    keeper = loop.keeper * cell.keeper_gain
+                    current += keeper if k == self.pointer - 1 else -keeper
                 level += current * span / cell.cs
                 if upi and not dni:
                     rise = self.currents[k][0] * span / cell.cs

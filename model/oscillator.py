@@ -1,4 +1,5 @@
 import bisect
+import math
 
 import numpy as np
 
@@ -45,23 +46,43 @@ class BandTable:
 
 
 class SummedCurrent:
-    """Ring frequency against the mirror's summed current, with one cell transfer."""
+    """Ring frequency against the mirror's summed current, with one cell transfer.
 
-    def __init__(self, ring, base_current, cell_current, knee_low, knee_high, vdd):
+    The transfer is either a straight line between two knees with flat ends, or a
+    measured table of (level, current) pairs, flat beyond its ends.
+    """
+
+    def __init__(self, ring, base_current, cell_current=None, knee_low=None, knee_high=None,
+                 vdd=0.7, transfer=None):
         points = sorted((float(i), float(f)) for i, f in ring)
         if len(points) < 2 or any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(points, points[1:])):
             raise ValueError("the ring's points must rise in current and frequency")
-        if not 0 <= knee_low < knee_high <= vdd:
-            raise ValueError("the cell's knees must lie in order between 0 and VDD")
         self.currents = [i for i, _ in points]
         self.frequencies = [f for _, f in points]
         self.base_current = float(base_current)
+        self.vdd = vdd
+        self.transfer = None
+        if transfer is not None:
+            pairs = [(float(v), float(i)) for v, i in transfer]
+            if len(pairs) < 2 or any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+                raise ValueError("the cell transfer's levels must rise, at least two of them")
+            if not all(math.isfinite(v) and math.isfinite(i) for v, i in pairs):
+                raise ValueError("the cell transfer holds a value that is not finite")
+            self.transfer = ([v for v, _ in pairs], [i for _, i in pairs])
+            return
+        if None in (cell_current, knee_low, knee_high):
+            raise ValueError("the cell needs a transfer table or cell_current and two knees")
+        if not 0 <= knee_low < knee_high <= vdd:
+            raise ValueError("the cell's knees must lie in order between 0 and VDD")
         self.cell_current = float(cell_current)
         self.knee_low = float(knee_low)
         self.knee_high = float(knee_high)
-        self.vdd = vdd
 
     def cell(self, level):
+        if self.transfer is not None:
+            levels, currents = self.transfer
+            level = min(max(level, levels[0]), levels[-1])
+            return _interpolate(levels, currents, level)
         share = (level - self.knee_low) / (self.knee_high - self.knee_low)
         return self.cell_current * min(max(share, 0.0), 1.0)
 
@@ -110,6 +131,9 @@ def oscillator_from(table, vdd):
         raise ValueError("the oscillator must be a table")
     if "bands" in table:
         return BandTable(table["levels_low"], table["levels_up"], table["bands"])
+    if "ring" in table and "transfer" in table:
+        return SummedCurrent(table["ring"], table["base_current"], vdd=vdd,
+                             transfer=table["transfer"])
     if "ring" in table:
         return SummedCurrent(table["ring"], table["base_current"], table["cell_current"],
                              table["knee_low"], table["knee_high"], vdd)

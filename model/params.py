@@ -22,6 +22,7 @@ class Cell:
     compliance_high: float = 0.7
     trip_high: float = 0.525       # cmp_hi at or above
     trip_low: float = 0.175        # cmp_lo at or below
+    keeper_gain: float = 1.0       # this cell's keeper against the loop's keeper current
 
 
 @dataclass(frozen=True)
@@ -78,6 +79,7 @@ class Scenario:
     pump_sigma: float = 0.0        # relative, each pump current
     leak_sigma: float = 0.0        # A
     charge_sigma: float = 0.0      # C a cycle
+    keeper_sigma: float = 0.0      # relative, each cell's keeper
 
 
 # LOADING
@@ -127,8 +129,9 @@ LOOP_COUNTS = ("reference_n", "cal_target", "trim_reset", "preset_cycles", "rest
 def loop_from(table):
     if not isinstance(table, dict):
         raise ModelError("parameters: the top level must be a table")
+    # runs names the simulation behind each measured value and is not read further.
     known = set(LOOP_NUMBERS) | set(LOOP_COUNTS) | {"oscillator", "cells", "cell", "icp_prop",
-                                                    "scenario"}
+                                                    "scenario", "runs"}
     unknown = set(table) - known
     if unknown:
         raise ModelError(f"parameters: unknown keys {sorted(unknown)}")
@@ -152,8 +155,8 @@ def loop_from(table):
         raise ModelError("parameters: icp_prop must list 32 currents, one a trim code")
     for code, current in enumerate(codes):
         _number({"icp_prop": current}, "icp_prop", f"parameters, trim code {code}", positive=True)
-    if any(b <= a for a, b in zip(codes, codes[1:])):
-        raise ModelError("parameters: icp_prop must rise with the trim code")
+    # The codes are taken as measured, rising or not, because calibration is a
+    # binary search that ends wherever the pump's own law leads it.
     values["icp_prop"] = tuple(float(c) for c in codes)
 
     # cells
@@ -220,11 +223,15 @@ def load(path):
 
 # MISMATCH
 
-def with_mismatch(loop, seed, trip_sigma=0.0, pump_sigma=0.0, leak_sigma=0.0, charge_sigma=0.0):
+def with_mismatch(loop, seed, trip_sigma=0.0, pump_sigma=0.0, leak_sigma=0.0, charge_sigma=0.0,
+                  keeper_sigma=0.0):
     generator = np.random.default_rng(seed)
+    # Keepers draw from a stream of their own, so that a seed gives the same
+    # offsets and pump currents with or without keeper mismatch.
+    keepers = np.random.default_rng([seed, 1])
     cells = []
     for cell in loop.cells:
-        draw = generator.standard_normal(6)
+        draw = list(generator.standard_normal(6)) + [keepers.standard_normal()]
         cells.append(replace(
             cell,
             trip_high=cell.trip_high + trip_sigma * draw[0],
@@ -232,5 +239,6 @@ def with_mismatch(loop, seed, trip_sigma=0.0, pump_sigma=0.0, leak_sigma=0.0, ch
             icp_up=cell.icp_up * (1 + pump_sigma * draw[2]),
             icp_down=cell.icp_down * (1 + pump_sigma * draw[3]),
             leak=cell.leak + leak_sigma * draw[4],
-            net_charge=cell.net_charge + charge_sigma * draw[5]))
+            net_charge=cell.net_charge + charge_sigma * draw[5],
+            keeper_gain=cell.keeper_gain * (1 + keeper_sigma * draw[6])))
     return replace(loop, cells=tuple(cells))

@@ -48,7 +48,7 @@ def test_garbled_file_fails(tmp_path):
     (lambda t: t.update(r="1.5k"), "r is not a finite number"),
     (lambda t: t.update(cr=-2e-12), "cr must be positive"),
     (lambda t: t["icp_prop"].pop(), "32 currents"),
-    (lambda t: t["icp_prop"].reverse(), "rise with the trim code"),
+    (lambda t: t["icp_prop"].__setitem__(5, 0.0), "trim code 5"),
     (lambda t: t.pop("oscillator"), "oscillator is missing"),
     (lambda t: t["oscillator"].pop("knee_low"), "oscillator"),
     (lambda t: t["cell"].update(trip_low=0.5), "trip_low < trip_high"),

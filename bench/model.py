@@ -1,0 +1,748 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model's parameters from short block runs at the corner, then the model."""
+
+import argparse
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+# The model package lives at the root, and this script's own name would hide it.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import cell  # noqa: E402
+import decks  # noqa: E402
+import loop as loop_bench  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+from spice import Corner, SimulationError, run, run_dc  # noqa: E402
+
+from model.figures import evaluate, lock_point  # noqa: E402
+from model.linear import cell_slopes  # noqa: E402
+from model.oscillator import frequency_of_levels  # noqa: E402
+from model.params import ModelError, load  # noqa: E402
+
+TREF = 4e-9
+N_REFERENCE = 16
+DIV_SEL = 2
+F_TARGET = N_REFERENCE / TREF
+
+# CELL SWEEP
+# Cell 4 is L of band 4 with the other seven cells in their band-4 roles, so that
+# the mirror's summing node sits where it does in the loop. Four more cells, one
+# for each pump state, follow the same level with their outputs on a copy of the
+# summing node's voltage, so that they do not load the mirror.
+SWEEP_STEP = 5e-3
+SWEPT = 4
+PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keeper": 12}
+MID_SHARE = 0.5
+
+# A pump's compliance is the level at which its current has fallen to this share
+# of its value at mid-swing.
+COMPLIANCE_SHARE = 0.5
+
+# The hold resistance is fitted over the upper part of the swing, away from the
+# rail, where the hold switch conducts fully.
+HOLD_FIT = (0.55, 0.9)
+
+# PROPORTIONAL PUMP
+PROP_SPAN = 0.3
+PROP_STEP = 5e-3
+PROP_CODE = 31
+PROP_SHARE = 0.9
+
+# COMPARATORS
+# vc is ramped by a source at 2 mV a clock cycle through each threshold, so the
+# trip is read to 2 mV. The comparators are clocked at 1 GHz to keep the run short.
+CMP_PERIOD = 1e-9
+CMP_SPAN = 0.02
+CMP_RATE = 2e-3 / CMP_PERIOD
+CMP_START = 2e-9
+
+# A comparator's input pair carries two devices of 10 mV sigma each, so its
+# offset is drawn with sqrt(2) times that. The latch's own devices are left out.
+DEVICE_SIGMA = 10e-3
+TRIP_SIGMA = math.sqrt(2) * DEVICE_SIGMA
+
+# PFD
+# Phase offsets of successive cycles (fb after ref), three at zero for the reset
+# pulse and the offset, small ones for the dead zone, and one long one for the
+# guard's clip of upi.
+PFD_OFFSETS = (0.0, 0.0, 0.0, 2e-12, -2e-12, 1.5e-9, 0.0)
+PFD_ZERO = (1, 2)
+PFD_SMALL = (3, 4)
+PFD_GUARD = 5
+PFD_STEP = "5p"
+PFD_OPTIONS = "method=trap klu chgtol=1e-16 itl1=1000 itl6=1000"
+PFD_FALLBACKS = (("method=gear chgtol=1e-16 itl1=1000 itl6=1000", True, "0.5p"),)
+DEAD_ZONE_GAIN = 0.5
+
+# RING
+# One transient a ninth of the cells' span, then Kp at the current nearest the
+# target, and the top with vprop at the pump's compliance.
+RING_POINTS = 9
+KP_STEP = 0.04
+RING_FALLBACKS = osc.RING_FALLBACKS + ((osc.SPARSE, False, "1p"),)
+
+# MISMATCH OF THE LONG LOCK
+# Pump and keeper spreads are the cell's budget (2%) and ten times it, because no
+# mismatch run of the cell exists yet. The leak and net charge spread by their
+# own measured size.
+SEEDS = (1, 2, 3)
+PUMP_SIGMA = 0.02
+KEEPER_SIGMA = 0.2
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Runs:
+    """Runs of the bench with their CPU time and time points, for the log and the parameter file."""
+
+    def __init__(self, corner, log):
+        self.corner = corner
+        self.log = log
+        self.spent = 0.0
+        self.entries = []
+
+    def _book(self, name, before, data, what):
+        spent = cpu_seconds() - before
+        self.spent += spent
+        points = len(data["time"] if "time" in data else data["sweep"])
+        self.entries.append({"run": name, "cpu_s": round(spent, 2), "points": points})
+        self.log(f"{name}: {spent:.1f} s of CPU, {points} {what}")
+        return data
+
+    def transient(self, name, body, vectors, stop, step, options, fallbacks=()):
+        before = cpu_seconds()
+        data = run(self.corner, name, body, vectors, stop, step, options=options,
+                   fallbacks=fallbacks)
+        return self._book(name, before, data, f"time points over {stop * 1e9:.2f} ns")
+
+    def sweep(self, name, body, vectors, source, start, stop, step, options=""):
+        before = cpu_seconds()
+        data = run_dc(self.corner, name, body, vectors, source, start, stop, step, options)
+        return self._book(name, before, data, "sweep points")
+
+    def call(self, name, function):
+        before = cpu_seconds()
+        result = function()
+        spent = cpu_seconds() - before
+        self.spent += spent
+        self.entries.append({"run": name, "cpu_s": round(spent, 2)})
+        self.log(f"{name}: {spent:.1f} s of CPU")
+        return result
+
+
+# CELL SWEEP
+
+def cell_line(index, upi="vss", dni="vss", hi="vss", lo="vss", bup="vss", iout="isum"):
+    return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} vss vss vss vu vd nint "
+            f"cmp_hi{index} cmp_lo{index} {iout} tsp_cell")
+
+
+def cell_sweep_deck(corner):
+    vdd = corner.vdd
+    lines = [decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+             "Vkcap kcap_probe 0 {kcap}", "Vkwire kwire_probe 0 {kwire}",
+             "Vlevel level 0 0"]
+    hints = []
+
+    # BAND 4
+    for index, role in decks.band_roles(4).items():
+        if role == "hi":
+            lines.append(cell_line(index, hi="vdd"))
+        elif role == "lo":
+            lines.append(cell_line(index, lo="vdd"))
+        elif index == SWEPT:
+            lines.append(cell_line(index, iout=f"iout{index}"))
+            lines.append(f"Vmeter iout{index} isum 0")
+            lines.append(f"Vforce{index} xcell{index}.vc level 0")
+        else:
+            lines.append(cell_line(index))
+            lines.append(f"Vpark{index} xcell{index}.vc 0 0")
+        hints.append(decks.cell_latch_ics(index, vdd))
+    lines.append("Xmirror vdd vss isum nbias vbp vbn tsp_mirror")
+
+    # PUMP STATES
+    lines.append("Ecopy isum_copy 0 isum 0 1")
+    states = {"up": dict(upi="vdd"), "down": dict(dni="vdd"), "hold": dict(hi="vdd"),
+              "keeper": dict(bup="vdd")}
+    for state, index in PUMP_CELLS.items():
+        lines.append(cell_line(index, iout="isum_copy", **states[state]))
+        lines.append(f"Vforce{index} xcell{index}.vc level 0")
+        hints.append(decks.cell_latch_ics(index, vdd))
+    lines.append(".nodeset " + " ".join(hints))
+    return "\n".join(lines)
+
+
+def cell_sweep_vectors():
+    vectors = [f"i(vforce{SWEPT})", "i(vmeter)", "v(vu)", "v(vd)", "v(isum)", "v(kcap_probe)",
+               "v(kwire_probe)"]
+    return vectors + [f"i(vforce{index})" for index in PUMP_CELLS.values()]
+
+
+def at_level(levels, values, level):
+    """Linear interpolation of a swept quantity at a level inside the sweep."""
+    if len(levels) != len(values) or len(levels) < 2:
+        raise measure.MeasureError("sweep columns differ in length or hold under two points")
+    if not levels[0] <= level <= levels[-1]:
+        raise measure.MeasureError(f"level {level:.4g} V lies outside the sweep")
+    for k in range(1, len(levels)):
+        if levels[k] >= level:
+            share = (level - levels[k - 1]) / (levels[k] - levels[k - 1])
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def compliance(levels, currents, start, share, upward):
+    """Level at which a pump's current first falls below share of its value at start,
+    going up from start (upward) or down from it, interpolated between sweep points.
+
+    A pump whose current never falls that far within the sweep reaches the sweep's end.
+    A current that is not positive at start is no pump current, and fails.
+    """
+    reference = at_level(levels, currents, start)
+    if not reference > 0:
+        raise measure.MeasureError(f"pump current {reference:.4g} A at {start:.3f} V is not positive")
+    limit = share * reference
+    order = range(len(levels)) if upward else range(len(levels) - 1, -1, -1)
+    previous = None
+    for k in order:
+        if (levels[k] > start) if upward else (levels[k] < start):
+            if currents[k] < limit:
+                if previous is None:
+                    return levels[k]
+                v0, i0 = levels[previous], currents[previous]
+                return v0 + (limit - i0) * (levels[k] - v0) / (currents[k] - i0)
+            previous = k
+        elif (levels[k] <= start) if upward else (levels[k] >= start):
+            previous = k
+    return levels[-1] if upward else levels[0]
+
+
+def hold_resistance(levels, currents, low, high):
+    """Resistance of the hold path from the slope of its current over [low, high] V.
+
+    The current into the cell falls as the level rises toward the rail it is
+    held to, so the slope must be negative.
+    """
+    points = [(v, i) for v, i in zip(levels, currents) if low <= v <= high]
+    if len(points) < 3:
+        raise measure.MeasureError("fewer than three sweep points for the hold resistance")
+    mean_v = sum(v for v, _ in points) / len(points)
+    mean_i = sum(i for _, i in points) / len(points)
+    slope = (sum((v - mean_v) * (i - mean_i) for v, i in points)
+             / sum((v - mean_v) ** 2 for v, _ in points))
+    if not slope < 0:
+        raise measure.MeasureError(f"the hold current does not fall toward the rail "
+                                   f"(slope {slope:.4g} A/V)")
+    return -1.0 / slope
+
+
+def pulse_up(static_up, down):
+    """Up current of a short pulse at each level.
+
+    The pump's balance loop holds the source's gate where the source matches the
+    sink at vc, and over a pulse the gate stays there, so a pulse takes the sink's
+    current. A static up state pulls the loop off balance and drives the source
+    as hard as the amplifier can, which bounds the pulse from above where the
+    source runs out of headroom near VDD.
+    """
+    if len(static_up) != len(down):
+        raise measure.MeasureError("up and down columns differ in length")
+    return [min(a, b) for a, b in zip(static_up, down)]
+
+
+def cell_figures(data, vdd):
+    """Pump currents, compliance, leak, keeper, hold resistance and transfer from the sweep.
+
+    Currents into a forced storage node are positive toward VDD. The transfer is the
+    current that the swept cell sinks from the mirror, which must rise with its level.
+    """
+    needed = ["sweep", "v(vu)", "v(vd)", "v(isum)", "v(kcap_probe)", "v(kwire_probe)"]
+    needed += [name for name in cell_sweep_vectors() if name.startswith("i(")]
+    missing = [name for name in needed if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the cell sweep lacks {', '.join(missing)}")
+    levels = data["sweep"]
+    idle = data[f"i(vforce{SWEPT})"]
+    down = [b - a for a, b in zip(data[f"i(vforce{PUMP_CELLS['down']})"], idle)]
+    up = pulse_up([a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['up']})"], idle)], down)
+    keeper = [a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['keeper']})"], idle)]
+    hold = data[f"i(vforce{PUMP_CELLS['hold']})"]
+    transfer = [-i for i in data["i(vmeter)"]]
+    mid = MID_SHARE * vdd
+    if not transfer[-1] > transfer[0]:
+        raise measure.MeasureError(f"the cell's current does not rise with its level "
+                                   f"({transfer[0]:.4g} A at 0, {transfer[-1]:.4g} A at the top)")
+    figures = {
+        "icp_up": at_level(levels, up, mid),
+        "icp_down": at_level(levels, down, mid),
+        "leak": at_level(levels, idle, mid),
+        "keeper": at_level(levels, keeper, mid),
+        "compliance_high": compliance(levels, up, mid, COMPLIANCE_SHARE, True),
+        "compliance_low": compliance(levels, down, mid, COMPLIANCE_SHARE, False),
+        "hold_resistance": hold_resistance(levels, hold, HOLD_FIT[0] * vdd, HOLD_FIT[1] * vdd),
+        "vu": data["v(vu)"][0],
+        "vd": data["v(vd)"][0],
+        "isum": at_level(levels, data["v(isum)"], mid),
+        "kcap": data["v(kcap_probe)"][0],
+        "kwire": data["v(kwire_probe)"][0],
+    }
+    if figures["icp_down"] <= 0:
+        raise measure.MeasureError(f"down current {figures['icp_down']:.4g} A is not positive")
+    figures["transfer"] = [[round(v, 6), i] for v, i in zip(levels, transfer)]
+    return figures
+
+
+def netlist_capacitance(corner, subckt, node, params):
+    for path in corner.includes:
+        text = cell.netlist_text(path)
+        if f".subckt {subckt} " in text.lower():
+            return cell.storage_capacitance(text, params, subckt, node)
+    raise measure.MeasureError(f"no netlist holds {subckt}")
+
+
+# PROPORTIONAL PUMP
+
+def prop_deck(corner):
+    """Three proportional pumps at the top code, up on, down on and idle, with vprop
+    forced at vcm plus the swept offset."""
+    vdd = corner.vdd
+    lines = [decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+             "Voffset offset 0 0", "Eshift shifted vcm offset 0 1"]
+    trims = " ".join("vdd" if PROP_CODE >> bit & 1 else "vss" for bit in range(4, -1, -1))
+    for name, up, dn in (("up", "vdd", "vss"), ("down", "vss", "vdd"), ("idle", "vss", "vss")):
+        upb = "vss" if up == "vdd" else "vdd"
+        dnb = "vss" if dn == "vdd" else "vdd"
+        lines.append(f"Xcp{name} vdd vss {up} {upb} {dn} {dnb} {trims} nbias vcm vprop_{name} "
+                     "tsp_cpprop")
+        lines.append(f"Vf{name} vprop_{name} shifted 0")
+    return "\n".join(lines)
+
+
+def prop_figures(data):
+    """R from the idle pump and the compliance offset, the lesser of up and down.
+
+    At an offset x the resistor carries x/R out of vprop, which the idle copy
+    reads as its own current, so each pump's current is its copy's less the idle's.
+    """
+    missing = [name for name in ("sweep", "i(vfup)", "i(vfdown)", "i(vfidle)") if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the pump sweep lacks {', '.join(missing)}")
+    offsets = data["sweep"]
+    idle = data["i(vfidle)"]
+    up = [a - b for a, b in zip(data["i(vfup)"], idle)]
+    down = [b - a for a, b in zip(data["i(vfdown)"], idle)]
+    points = [(x, i) for x, i in zip(offsets, idle) if abs(x) <= 0.05 + 1e-9]
+    if len(points) < 3:
+        raise measure.MeasureError("fewer than three sweep points near vcm for R")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_i = sum(i for _, i in points) / len(points)
+    slope = (sum((x - mean_x) * (i - mean_i) for x, i in points)
+             / sum((x - mean_x) ** 2 for x, _ in points))
+    if not slope < 0:
+        raise measure.MeasureError(f"the idle pump's resistor does not pull vprop to vcm "
+                                   f"(slope {slope:.4g} A/V)")
+    high = compliance(offsets, up, 0.0, PROP_SHARE, True)
+    low = compliance(offsets, down, 0.0, PROP_SHARE, False)
+    return {"r": -1.0 / slope, "swing_high": high, "swing_low": -low,
+            "prop_swing": min(high, -low), "icp_up_top": at_level(offsets, up, 0.0)}
+
+
+# COMPARATORS
+
+def comparator_deck(corner, vu, vd, isum):
+    """Two cells with their levels ramped by sources: cell 1 up through vu, cell 2
+    down through vd, clocked through a kit inverter as in the loop."""
+    vdd = corner.vdd
+    stop = CMP_START + 2 * CMP_SPAN / CMP_RATE
+    lines = [decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+             f"Visum isum 0 {isum:.6g}",
+             f"Vref ref 0 PULSE({vdd} 0 {CMP_PERIOD / 2:.6g} 20p 20p "
+             f"{CMP_PERIOD / 2 - 20e-12:.6g} {CMP_PERIOD:.6g})",
+             decks.kit_inverter("cellclk", "ref", "clk")]
+    ramps = {1: (vu - CMP_SPAN, vu + CMP_SPAN), 2: (vd + CMP_SPAN, vd - CMP_SPAN)}
+    ics = []
+    for index, (first, last) in ramps.items():
+        lines.append(f"Xcell{index} vdd vss vss vss vss vss vss vss vss clk vu vd nint "
+                     f"cmp_hi{index} cmp_lo{index} isum tsp_cell")
+        lines.append(f"Vramp{index} xcell{index}.vc 0 PWL(0 {first:.6g} {CMP_START:.6g} {first:.6g} "
+                     f"{stop:.6g} {last:.6g})")
+        for side in ("hi", "lo"):
+            lines.append(decks.kit_inverter(f"load_{side}{index}", f"cmp_{side}{index}",
+                                            f"cmp_{side}{index}_b"))
+        ics.append(decks.cell_latch_ics(index, vdd))
+    lines.append(".ic " + " ".join(ics))
+    return "\n".join(lines), stop
+
+
+def trip_level(times, clock, output, level_at, vdd):
+    """Level sampled at the last rising clock edge before the output's first rise
+    after the ramp began."""
+    rises = [t for t in measure.crossings(times, output, vdd / 2) if t > CMP_START]
+    if not rises:
+        raise measure.MeasureError("the comparator output never rose over the ramp")
+    edges = [t for t in measure.crossings(times, clock, vdd / 2) if t < rises[0]]
+    if not edges:
+        raise measure.MeasureError("no clock edge before the comparator decided")
+    return level_at(edges[-1])
+
+
+# PFD
+
+def pfd_deck(corner):
+    vdd = corner.vdd
+    lines = [decks.supplies(vdd), cell.clock_sources(vdd, PFD_OFFSETS),
+             cell.switched("en", "en", False, cell.ENABLE, vdd)]
+    for name, high in (("int_en", True), ("rst", False), ("guard", True), ("force_up", False),
+                       ("force_dn", False)):
+        lines.append(cell.level(name, name, high, vdd))
+    lines.append("Xpfd vdd vss ref fb en int_en rst guard force_up force_dn up upb dn dnb upi dni "
+                 "wide miss tsp_pfd")
+
+    # LOADS
+    # The steering gates of the proportional pump and the sixteen integral
+    # inverters of the eight cells, lumped as in the PFD's own testbench.
+    lines += [f"Vtail_p tail_p 0 {0.6 * vdd:.4g}", f"Vtail_n tail_n 0 {0.4 * vdd:.4g}",
+              "Nload_up tail_p up tail_p vdd pmos_lvt l=20n nfin=4",
+              "Nload_upb tail_p upb tail_p vdd pmos_lvt l=20n nfin=4",
+              "Nload_dn tail_n dn tail_n 0 nmos_lvt l=20n nfin=4",
+              "Nload_dnb tail_n dnb tail_n 0 nmos_lvt l=20n nfin=4",
+              "Nupi_p upi_load upi vdd vdd pmos_lvt l=20n nfin=32",
+              "Nupi_n upi_load upi 0 0 nmos_lvt l=20n nfin=32",
+              "Ndni_p dni_load dni vdd vdd pmos_lvt l=20n nfin=32",
+              "Ndni_n dni_load dni 0 0 nmos_lvt l=20n nfin=32",
+              decks.kit_inverter("wide_load", "wide", "wide_b"),
+              decks.kit_inverter("miss_load", "miss", "miss_b")]
+    return "\n".join(lines)
+
+
+def pulses_of(times, values, level, windows):
+    """(rise, fall) of the first pulse that rises inside each window."""
+    rises = measure.crossings(times, values, level)
+    falls = measure.crossings(times, values, level, rising=False)
+    found = []
+    for start, end in windows:
+        rise = next((t for t in rises if start <= t < end), None)
+        if rise is None:
+            found.append(None)
+            continue
+        fall = next((t for t in falls if t > rise), None)
+        found.append(None if fall is None else (rise, fall))
+    return found
+
+
+def pfd_figures(up, down, upi, offsets):
+    """Reset pulse, static offset, dead zone and guard clip from each cycle's pulses.
+
+    up, down and upi hold (rise, fall) or None for each cycle. The reset pulse is
+    the overlap of up and dn at zero error, and the net pulse less the offset must
+    follow each small error with at least DEAD_ZONE_GAIN of it; the dead zone is
+    the largest small error that it does not follow.
+    """
+    if not len(up) == len(down) == len(upi) == len(offsets):
+        raise measure.MeasureError("the PFD's pulses and offsets differ in length")
+    overlap, net = {}, {}
+    for k in PFD_ZERO + PFD_SMALL:
+        if up[k] is None or down[k] is None:
+            raise measure.MeasureError(f"cycle {k}: up or dn gave no pulse")
+        overlap[k] = min(up[k][1], down[k][1]) - max(up[k][0], down[k][0])
+        net[k] = (up[k][1] - up[k][0]) - (down[k][1] - down[k][0])
+    reset = sum(overlap[k] for k in PFD_ZERO) / len(PFD_ZERO)
+    offset = sum(net[k] for k in PFD_ZERO) / len(PFD_ZERO)
+    if not reset > 0:
+        raise measure.MeasureError(f"up and dn do not overlap at zero error ({reset:.4g} s)")
+    dead = 0.0
+    for k in PFD_SMALL:
+        if (net[k] - offset) / offsets[k] < DEAD_ZONE_GAIN:
+            dead = max(dead, abs(offsets[k]))
+    if upi[PFD_GUARD] is None:
+        raise measure.MeasureError("upi gave no pulse in the guard's cycle")
+    clip = upi[PFD_GUARD][1] - upi[PFD_GUARD][0]
+    if not clip < offsets[PFD_GUARD]:
+        raise measure.MeasureError(f"the guard did not clip upi ({clip * 1e12:.0f} ps against a "
+                                   f"{offsets[PFD_GUARD] * 1e12:.0f} ps error)")
+    return {"reset_pulse": reset, "static_offset": offset, "dead_zone": dead, "guard_clip": clip}
+
+
+# RING
+
+def ring_deck(corner, current, offset=0.0):
+    vdd = corner.vdd
+    return "\n".join([
+        decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+        f"Icells isum vss {current:.9g}",
+        f"Vprop vprop vcm {offset:.6g}",
+        osc.start_input(vdd),
+        decks.oscillator(),
+        decks.phase_loads(),
+    ])
+
+
+def ring_currents(transfer, points=RING_POINTS):
+    """Summed cell currents from all eight cells at their lowest to all at their highest."""
+    currents = [i for _, i in transfer]
+    low, high = 8 * min(currents), 8 * max(currents)
+    return [low + (high - low) * k / (points - 1) for k in range(points)]
+
+
+def interpolate_current(ring, frequency):
+    """Summed current at which the ring table reaches a frequency."""
+    for (i0, f0), (i1, f1) in zip(ring, ring[1:]):
+        if f0 <= frequency <= f1:
+            return i0 + (frequency - f0) * (i1 - i0) / (f1 - f0)
+    raise measure.MeasureError(f"the ring's table does not reach {frequency / 1e9:.3f} GHz")
+
+
+# BENCH
+
+class ModelBench:
+    def __init__(self, corner, log):
+        self.corner = corner
+        self.log = log
+        self.runs = Runs(corner, log)
+        self.sources = {}
+
+    def ring(self, name, current, offset=0.0):
+        data = self.runs.transient(name, ring_deck(self.corner, current, offset), ["v(ph0)"],
+                                   osc.STOP, osc.RING_STEP, osc.RING_OPTIONS, RING_FALLBACKS)
+        edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], self.corner.vdd / 2)
+                 if t > osc.SETTLED]
+        freq = measure.frequency(edges, len(edges) - 1)
+        self.log(f"{name}: {freq / 1e9:.4f} GHz with the cells sinking {current * 1e6:.2f} uA, "
+                 f"vprop at vcm {offset:+.3f} V")
+        return freq
+
+    def cells(self):
+        vdd = self.corner.vdd
+        data = self.runs.sweep("model_cell_sweep", cell_sweep_deck(self.corner),
+                               cell_sweep_vectors(), "Vlevel", 0.0, vdd, SWEEP_STEP,
+                               options=osc.OPTIONS)
+        figures = cell_figures(data, vdd)
+        params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": self.corner.kres}
+        figures["cs"] = netlist_capacitance(self.corner, "tsp_cell", "vc", params)
+        figures["cr"] = netlist_capacitance(self.corner, "tsp_cpprop", "vprop", params)
+        self.log(f"cell at {MID_SHARE * vdd:.3f} V: up {figures['icp_up'] * 1e6:.3f} uA, down "
+                 f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keeper "
+                 f"{figures['keeper'] * 1e9:+.3f} nA; compliance {figures['compliance_low']:.3f} to "
+                 f"{figures['compliance_high']:.3f} V; hold {figures['hold_resistance'] / 1e6:.3f} "
+                 f"Mohm; Cs {figures['cs'] * 1e12:.4g} pF, Cr {figures['cr'] * 1e12:.4g} pF; "
+                 f"vu {figures['vu']:.4f} V, vd {figures['vd']:.4f} V")
+        transfer = figures["transfer"]
+        self.log("cell transfer: " + ", ".join(
+            f"{v:.3f} V {i * 1e6:.2f} uA" for v, i in transfer[::max(1, len(transfer) // 10)]))
+        return figures
+
+    def net_charge(self):
+        bench = cell.Bench(self.corner, self.log)
+        before = cpu_seconds()
+        charge, _, _ = cell.charge_run(bench, "mid", MID_SHARE)
+        self.runs.spent += cpu_seconds() - before
+        self.runs.entries.append({"run": "cell_charge_mid", "cpu_s": round(cpu_seconds() - before, 2),
+                                  "points": bench.points})
+        return charge
+
+    def prop(self):
+        data = self.runs.sweep("model_prop_sweep", prop_deck(self.corner),
+                               ["i(vfup)", "i(vfdown)", "i(vfidle)"], "Voffset", -PROP_SPAN,
+                               PROP_SPAN, PROP_STEP, options=osc.OPTIONS)
+        figures = prop_figures(data)
+        self.log(f"proportional pump: R {figures['r']:.1f} ohm, compliance "
+                 f"{figures['swing_low']:+.3f} to {figures['swing_high']:+.3f} V about vcm at code "
+                 f"{PROP_CODE} ({figures['icp_up_top'] * 1e6:.1f} uA)")
+        codes = self.runs.call("loop_trim", lambda: loop_bench.pump_currents(self.corner, self.log))
+        figures["icp_prop"] = [codes[code] for code in range(loop_bench.TRIM_CODES)]
+        self.log("trim codes: " + ", ".join(f"{c} {codes[c] * 1e6:.1f}" for c in (0, 8, 16, 24, 31))
+                 + " uA")
+        return figures
+
+    def comparators(self, vu, vd, isum):
+        vdd = self.corner.vdd
+        body, stop = comparator_deck(self.corner, vu, vd, isum)
+        vectors = ["v(clk)", "v(cmp_hi1)", "v(cmp_lo2)"]
+        data = self.runs.transient("model_cmp", body, vectors, stop, "5p", osc.OPTIONS,
+                                   osc.FALLBACKS)
+
+        def ramp(first, last):
+            return lambda t: first + (last - first) * (t - CMP_START) / (stop - CMP_START)
+
+        high = trip_level(data["time"], data["v(clk)"], data["v(cmp_hi1)"],
+                          ramp(vu - CMP_SPAN, vu + CMP_SPAN), vdd)
+        low = trip_level(data["time"], data["v(clk)"], data["v(cmp_lo2)"],
+                         ramp(vd + CMP_SPAN, vd - CMP_SPAN), vdd)
+        self.log(f"comparators trip at {high:.4f} V ({(high - vu) * 1e3:+.1f} mV from vu) and "
+                 f"{low:.4f} V ({(low - vd) * 1e3:+.1f} mV from vd)")
+        return high, low
+
+    def pfd(self):
+        vdd = self.corner.vdd
+        stop = cell.FIRST_EDGE + len(PFD_OFFSETS) * TREF
+        data = self.runs.transient("model_pfd", pfd_deck(self.corner),
+                                   ["v(up)", "v(dn)", "v(upi)"], stop, PFD_STEP, PFD_OPTIONS,
+                                   PFD_FALLBACKS)
+        windows = [(cell.FIRST_EDGE + k * TREF - TREF / 4, cell.FIRST_EDGE + k * TREF + TREF / 2)
+                   for k in range(len(PFD_OFFSETS))]
+        pulses = {name: pulses_of(data["time"], data[f"v({name})"], vdd / 2, windows)
+                  for name in ("up", "dn", "upi")}
+        figures = pfd_figures(pulses["up"], pulses["dn"], pulses["upi"], PFD_OFFSETS)
+        self.log(f"PFD: reset pulse {figures['reset_pulse'] * 1e12:.1f} ps, offset "
+                 f"{figures['static_offset'] * 1e12:+.2f} ps, dead zone under "
+                 f"{figures['dead_zone'] * 1e12:.0f} ps, guard clip "
+                 f"{figures['guard_clip'] * 1e9:.3f} ns")
+        return figures
+
+    def oscillator(self, transfer, prop_swing):
+        ring = []
+        for k, current in enumerate(ring_currents(transfer)):
+            ring.append((current, self.ring(f"model_ring_{k}", current)))
+        locked_current = interpolate_current(ring, F_TARGET)
+        plus = self.ring("model_kp_plus", locked_current, KP_STEP)
+        minus = self.ring("model_kp_minus", locked_current, -KP_STEP)
+        kp = (plus - minus) / (2 * KP_STEP)
+        top = self.ring("model_top", ring[-1][0], prop_swing)
+        self.log(f"Kp {kp / 1e9:.3f} GHz/V at {locked_current * 1e6:.2f} uA; highest ring "
+                 f"frequency {top / 1e9:.4f} GHz")
+        return ring, kp, top
+
+    def parameters(self):
+        vdd = self.corner.vdd
+        cells = self.cells()
+        prop = self.prop()
+        high, low = self.comparators(cells["vu"], cells["vd"], cells["isum"])
+        pfd = self.pfd()
+        charge = self.net_charge()
+        ring, kp, top = self.oscillator(cells["transfer"], prop["prop_swing"])
+        table = {
+            "kp": kp, "r": prop["r"], "cr": cells["cr"], "vdd": vdd, "vcm": vdd / 2,
+            "prop_swing": prop["prop_swing"], "tref": TREF, "reference_n": N_REFERENCE,
+            "icp_prop": prop["icp_prop"],
+            "cell": {"icp_up": cells["icp_up"], "icp_down": cells["icp_down"], "cs": cells["cs"],
+                     "leak": cells["leak"], "net_charge": charge,
+                     "compliance_low": cells["compliance_low"],
+                     "compliance_high": cells["compliance_high"],
+                     "trip_high": high, "trip_low": low},
+            "oscillator": {"ring": [[i, f] for i, f in ring], "base_current": 0.0,
+                           "transfer": cells["transfer"]},
+            "reset_pulse": pfd["reset_pulse"], "guard_clip": pfd["guard_clip"],
+            "hold_resistance": cells["hold_resistance"], "keeper": max(cells["keeper"], 0.0),
+            "runs": {
+                "corner": self.corner.name,
+                "kp, ring, highest frequency": "model_ring_*, model_kp_plus, model_kp_minus, model_top",
+                "r, prop_swing": "model_prop_sweep",
+                "icp_prop": "loop_trim",
+                "icp_up, icp_down, leak, keeper, compliance, hold_resistance, transfer":
+                    "model_cell_sweep",
+                "cs, cr": "netlists, with kcap and kwire from model_cell_sweep",
+                "trip_high, trip_low": "model_cmp",
+                "reset_pulse, guard_clip": "model_pfd",
+                "net_charge": "cell_charge_mid",
+                "highest_frequency": top,
+                "dead_zone": pfd["dead_zone"],
+                "pfd_offset": pfd["static_offset"],
+                "cpu": self.runs.entries,
+            },
+        }
+        return table, top
+
+
+def scenario_for(table, frequency):
+    """The long lock's drift and spreads at this corner.
+
+    The ring drifts down and back by 1.5 band widths, so that the pointer moves
+    in both directions during the lock.
+    """
+    vdd = table["vdd"]
+    cell_table = table["cell"]
+    width = (frequency(4, vdd, cell_table["trip_high"]) - frequency(4, cell_table["trip_low"], 0.0))
+    return {
+        "dividers": [12, 16, 18],
+        "walk": 1.5 * width,
+        "seeds": list(SEEDS),
+        "trip_sigma": TRIP_SIGMA,
+        "pump_sigma": PUMP_SIGMA,
+        "keeper_sigma": KEEPER_SIGMA,
+        "leak_sigma": abs(cell_table["leak"]),
+        "charge_sigma": abs(cell_table["net_charge"]),
+        "long_lock_cycles": 250000,
+    }
+
+
+def summary(loop, log):
+    """Kt and K_I at N = 16 with one cell tuning at the lock point."""
+    p, levels = lock_point(loop, N_REFERENCE, 1)
+    slopes = cell_slopes(loop, p, levels)
+    kt = max(slopes)
+    cell0 = loop.cells[p - 1]
+    k_int = kt * 0.5 * (cell0.icp_up + cell0.icp_down) / cell0.cs
+    log(f"lock point at N = {N_REFERENCE}: band {p}, L {levels[p - 1]:.4f} V, U {levels[p]:.4f} V, "
+        f"Kt {kt / 1e9:.3f} GHz/V, K_I {k_int:.3g} Hz/s a cell")
+    return kt, k_int
+
+
+def jitter_figures(corner, loop):
+    """The jitter estimate's terms in ps, from bench/jitter.py."""
+    try:
+        import jitter
+    except ImportError as error:
+        raise measure.MeasureError(f"no jitter estimate: {error}") from error
+    terms = jitter.jitter_terms(corner.name, str(corner.rundir), loop)
+    if "total" not in terms:
+        raise measure.MeasureError("the jitter estimate gave no total")
+    figures = {}
+    for name, value in terms.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value < 0:
+            raise measure.MeasureError(f"jitter term {name} is no rms value ({value!r})")
+        key = "jitter_ps" if name == "total" else f"jitter_{name}_ps"
+        figures[key] = value * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
+    parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
+    args = parser.parse_args(argv)
+    log = lambda text: print(f"# {text}", flush=True)
+    try:
+        corner = Corner(args.corner, args.rundir)
+        bench = ModelBench(corner, log)
+        table, top = bench.parameters()
+        log(f"{bench.runs.spent:.0f} s of CPU in ngspice")
+
+        from model.oscillator import oscillator_from
+        frequency = oscillator_from(table["oscillator"], table["vdd"])
+        table["scenario"] = scenario_for(table, frequency)
+        path = corner.rundir / "model_params.json"
+        path.write_text(json.dumps(table, indent=1))
+        log(f"parameters in {path}")
+        loop, scenario = load(path)
+        kt, k_int = summary(loop, log)
+
+        started = time.process_time()
+        figures, failures = evaluate(loop, scenario, log)
+        log(f"model: {time.process_time() - started:.0f} s of CPU")
+        if corner.process == "ss" or corner.name.startswith("ss"):
+            figures.update(jitter_figures(corner, loop))
+    except (SimulationError, measure.MeasureError, ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["kt_ghz_per_v"] = kt / 1e9
+    figures["k_int_per_cell"] = k_int
+    figures["ring_max_ghz"] = top / 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
