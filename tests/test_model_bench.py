@@ -305,7 +305,9 @@ def test_transfer_table_drives_the_summed_current_oscillator():
     # band 4: three cells at VDD, L at 0.4 V (5 uA), U at ground
     assert frequency(4, 0.4, 0.0) == pytest.approx(2e9 + 35 * UA / (100 * UA) * 2e9)
     # flat past the table's ends
-    assert frequency(4, 0.65, 0.0) == pytest.approx(frequency(4, 0.7, 0.0))
+    short = oscillator_from(dict(table, transfer=[[0.2, 0.0], [0.6, 10 * UA]]), VDD)
+    assert short(4, 0.7, 0.0) == pytest.approx(short(4, 0.6, 0.0))
+    assert short(4, 0.4, 0.1) == pytest.approx(short(4, 0.4, 0.0))
     with pytest.raises(ValueError):
         oscillator_from(dict(table, transfer=[[0.3, 0.0], [0.2, 1.0]]), VDD)
 
@@ -378,6 +380,11 @@ def test_keeper_mismatch_is_drawn_on_its_own():
     assert all(c.keeper_gain == 1.0 for c in plain.cells)
     gains = [c.keeper_gain for c in spread.cells]
     assert len(set(gains)) == 8 and 0.3 < min(gains) and max(gains) < 1.7
+    # the keepers' draws are not the offsets' draws
+    keeper_draws = [round((g - 1) / 0.2, 9) for g in gains]
+    trip_draws = [round((c.trip_high - b.trip_high) / 0.01, 9)
+                  for c, b in zip(plain.cells, loop_model.cells)]
+    assert keeper_draws != trip_draws
 
 
 # AGREEMENT OF THE LOOP BENCH
