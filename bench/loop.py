@@ -8,6 +8,7 @@ measured here at the same corner, is nearest the current that sets K_P.
 """
 
 import argparse
+import bisect
 import importlib.util
 import math
 import resource
@@ -452,9 +453,13 @@ def settle(corner, p, levels, table, kp, cycles, log, record=None):
 
 # MODEL AGREEMENT
 
-# The model starts at the first reference edge after which vprop leaves its
-# starting level by this much, which is the first pair that the PFD compares.
-VPROP_MOVED = 2e-3
+# The model starts at the first reference edge across which vprop steps by more
+# than VPROP_STEP within VPROP_WINDOW either side, which is the first pair that
+# the PFD compares. The first pulse, about 36 ps of 53 uA at tt, steps vprop by
+# about 1 mV, while vcm settles from the operating point at under 0.5 mV/ns and
+# the pumps' switching kicks vprop by well under 0.1 mV.
+VPROP_STEP = 0.5e-3
+VPROP_WINDOW = 0.25e-9
 
 
 def agreement_pct(model_errors, transistor_errors, step):
@@ -475,25 +480,35 @@ def agreement_pct(model_errors, transistor_errors, step):
                        zip(model_errors[:span], transistor_errors[:span])) / step
 
 
-def closing_edge(ref, times, vprop, period):
-    """Index of the first reference edge after which vprop moves by VPROP_MOVED
-    within half a period."""
-    if len(times) != len(vprop) or not times:
+def closing_edge(ref, times, vprop):
+    """Index of the first reference edge across which vprop steps by VPROP_STEP."""
+    if len(times) != len(vprop) or len(times) < 2:
         raise measure.MeasureError("vprop and time columns differ in length or are empty")
-    start = vprop[0]
+
+    def at(time):
+        k = max(min(bisect.bisect_left(times, time), len(times) - 1), 1)
+        t0, t1 = times[k - 1], times[k]
+        share = 0.0 if t1 == t0 else min(max((time - t0) / (t1 - t0), 0.0), 1.0)
+        return vprop[k - 1] + share * (vprop[k] - vprop[k - 1])
+
     for index, edge in enumerate(ref):
-        window = [v for t, v in zip(times, vprop) if edge <= t <= edge + period / 2]
-        if window and max(abs(v - start) for v in window) > VPROP_MOVED:
+        if edge + VPROP_WINDOW > times[-1]:
+            break
+        if abs(at(edge + VPROP_WINDOW) - at(edge - VPROP_WINDOW)) > VPROP_STEP:
             return index
-    raise measure.MeasureError("vprop never moved, so the loop never closed")
+    raise measure.MeasureError("vprop never stepped, so the loop never closed")
 
 
 def open_loop_offset(errors, period, n):
     """Ring frequency offset from the target, from the drift of the phase error over
-    reference edges before the loop closed (at least two of them)."""
+    the last open-loop period.
+
+    The behavioural ring settles from the operating point over the first few
+    edges, so only the last drift before the loop closes counts.
+    """
     if len(errors) < 2:
         raise measure.MeasureError("fewer than two open-loop edges to read the frequency offset")
-    drift = (errors[-1] - errors[0]) / (len(errors) - 1)
+    drift = errors[-1] - errors[-2]
     return n / (period + drift) - n / period
 
 
@@ -552,11 +567,13 @@ def agreement(corner, p, levels, kp, record, points, log):
     vdd = corner.vdd
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
-    close = closing_edge(ref, data["time"], data["v(vprop)"], TREF)
-    if close < 3:
-        raise measure.MeasureError(f"the loop closed at reference edge {close}, before two "
-                                   "open-loop edges")
-    before = measure.phase_errors(ref[1:close], fb, TREF)
+    # The error at the closing edge is the last one that the open loop made, so the
+    # ring's offset is read from the period that ends there.
+    close = closing_edge(ref, data["time"], data["v(vprop)"])
+    if close < 1:
+        raise measure.MeasureError("the loop closed at the first reference edge, with no "
+                                   "open-loop period before it")
+    before = measure.phase_errors(ref[close - 1:close + 1], fb, TREF)
     transistor = measure.phase_errors(ref[close:], fb, TREF)
     offset = open_loop_offset(before, TREF, N)
 

@@ -36,6 +36,12 @@ F_TARGET = N_REFERENCE / TREF
 # for each pump state, follow the same level with their outputs on a copy of the
 # summing node's voltage, so that they do not load the mirror.
 SWEEP_STEP = 5e-3
+
+# At ff no solver found the operating point with the cells forced to 0 V, where
+# every pump sits past its compliance. The sweep starts at 20 mV, and the transfer
+# is taken as flat below it.
+SWEEP_START = 0.02
+SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keeper": 12}
 MID_SHARE = 0.5
@@ -125,9 +131,17 @@ class Runs:
         return self._book(name, before, data, f"time points over {stop * 1e9:.2f} ns")
 
     def sweep(self, name, body, vectors, source, start, stop, step, options=""):
+        """A DC sweep, tried again with the sparse solver where KLU finds no operating
+        point (seen at ff)."""
         before = cpu_seconds()
-        data = run_dc(self.corner, name, body, vectors, source, start, stop, step, options)
-        return self._book(name, before, data, "sweep points")
+        failures = []
+        for attempt in (options, SWEEP_FALLBACK):
+            try:
+                data = run_dc(self.corner, name, body, vectors, source, start, stop, step, attempt)
+                return self._book(name, before, data, "sweep points")
+            except SimulationError as error:
+                failures.append(str(error))
+        raise SimulationError("; ".join(failures))
 
     def call(self, name, function):
         before = cpu_seconds()
@@ -150,7 +164,7 @@ def cell_sweep_deck(corner):
     vdd = corner.vdd
     lines = [decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
              "Vkcap kcap_probe 0 {kcap}", "Vkwire kwire_probe 0 {kwire}",
-             "Vlevel level 0 0"]
+             f"Vlevel level 0 {SWEEP_START}"]
     hints = []
 
     # BAND 4
@@ -523,7 +537,7 @@ class ModelBench:
     def cells(self):
         vdd = self.corner.vdd
         data = self.runs.sweep("model_cell_sweep", cell_sweep_deck(self.corner),
-                               cell_sweep_vectors(), "Vlevel", 0.0, vdd, SWEEP_STEP,
+                               cell_sweep_vectors(), "Vlevel", SWEEP_START, vdd, SWEEP_STEP,
                                options=osc.OPTIONS)
         figures = cell_figures(data, vdd)
         params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": self.corner.kres}

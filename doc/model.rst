@@ -109,14 +109,16 @@ on 3.75 GHz at mid-scale.
    * - kp, r, cr
      - Hz/V of vprop, the proportional resistor and ripple capacitor
    * - icp_prop
-     - proportional pump current of each of the 32 trim codes, rising
+     - proportional pump current of each of the 32 trim codes, as measured
+       (calibration searches whatever law the pump has)
    * - cell or cells
      - one cell for all eight, or eight: icp_up, icp_down (at N = 16), cs,
        leak, net_charge, compliance_low, compliance_high, trip_high, trip_low
    * - oscillator
      - levels_low, levels_up and seven bands of frequencies (a measured
-       table), or ring (current and frequency pairs), base_current,
-       cell_current, knee_low and knee_high
+       table), or ring (current and frequency pairs) and base_current with
+       either a measured cell transfer (level and current pairs, flat past
+       its ends) or cell_current, knee_low and knee_high
    * - vdd, vcm, prop_swing, tref, reset_pulse, guard_clip, lock_window,
        hold_resistance, keeper, cal_target, trim_reset, bias_wait,
        preset_cycles, restart_hold_cycles, validate_edges
@@ -124,7 +126,10 @@ on 3.75 GHz at mid-scale.
    * - scenario
      - dividers, lock_tolerance, hold_time, restart_points, cold_cycles,
        relock_cycles, settle_cycles, long_lock_cycles, walk, seeds, and the
-       fixed-seed spreads trip_sigma, pump_sigma, leak_sigma, charge_sigma
+       fixed-seed spreads trip_sigma, pump_sigma, leak_sigma, charge_sigma,
+       keeper_sigma
+   * - runs
+     - the runs that measured each value, kept for the reader and not read
 
 A missing or garbled file, a missing key, an unknown key or a value that is not
 a finite number stops the run with an error.

@@ -418,21 +418,34 @@ def test_agreement_of_missing_or_garbled_trajectories_fails(model, transistors, 
         loop.agreement_pct(model, transistors, step)
 
 
-def test_loop_closes_where_vprop_moves():
-    times = [k * 0.1e-9 for k in range(400)]
-    vprop = [0.35 if t < 22.1e-9 else 0.36 for t in times]
+def test_loop_closes_where_vprop_steps():
+    # vcm settles at 0.5 mV/ns over the first 4 ns, a switching kick of 0.05 mV
+    # comes at every edge, and the first pump pulse steps vprop down by 1 mV in
+    # 40 ps just before the edge at 22 ns.
+    times = [k * 0.01e-9 for k in range(4000)]
     ref = [2e-9 + 4e-9 * k for k in range(9)]
-    assert loop.closing_edge(ref, times, vprop, 4e-9) == 5
+    settling = [0.35 + 0.5e6 * min(t, 4e-9) for t in times]
+    kicks = [v + (5e-5 if any(0 <= t - r < 10e-12 for r in ref) else 0.0)
+             for t, v in zip(times, settling)]
+    vprop = [v - 1e-3 * min(max((t - 21.96e-9) / 40e-12, 0.0), 1.0) for t, v in zip(times, kicks)]
+    assert loop.closing_edge(ref, times, vprop) == 5
+    rising = [v + 1e-3 * min(max((t - 21.96e-9) / 40e-12, 0.0), 1.0) for t, v in zip(times, kicks)]
+    assert loop.closing_edge(ref, times, rising) == 5
     with pytest.raises(MeasureError):
-        loop.closing_edge(ref, times, [0.35] * len(times), 4e-9)
+        loop.closing_edge(ref, times, kicks)
+    with pytest.raises(MeasureError):
+        loop.closing_edge(ref, times[:-1], vprop)
 
 
-def test_open_loop_offset_from_the_drift():
-    # The feedback comes 1 ps earlier each cycle, so the ring runs fast.
-    errors = [-20 * PS - k * PS for k in range(4)]
+def test_open_loop_offset_from_the_last_drift():
+    # The feedback comes 1 ps later each cycle at the end, so the ring runs slow.
+    errors = [-30 * PS, -22 * PS, -21 * PS]
     offset = loop.open_loop_offset(errors, 4e-9, 16)
-    assert offset == pytest.approx(16 / (4e-9 - 1 * PS) - 4e9)
-    assert offset > 0
+    assert offset == pytest.approx(16 / (4e-9 + 1 * PS) - 4e9)
+    assert offset < 0
+    late = loop.open_loop_offset([-20 * PS, -21 * PS], 4e-9, 16)
+    assert late == pytest.approx(16 / (4e-9 - 1 * PS) - 4e9)
+    assert late > 0
     with pytest.raises(MeasureError):
         loop.open_loop_offset(errors[:1], 4e-9, 16)
 
