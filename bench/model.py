@@ -68,6 +68,11 @@ CMP_SPAN = 0.02
 CMP_RATE = 2e-3 / CMP_PERIOD
 CMP_START = 2e-9
 
+# Gear with the sparse solver at a 10 ps step limit read the same trips as a
+# 2 ps run at ff, where KLU at 5 ps stopped at nbias with a time step too small.
+CMP_STEP = "10p"
+CMP_OPTIONS = "method=gear chgtol=1e-17 itl1=1000 itl6=1000"
+
 # A comparator's input pair carries two devices of 10 mV sigma each, so its
 # offset is drawn with sqrt(2) times that. The latch's own devices are left out.
 DEVICE_SIGMA = 10e-3
@@ -81,9 +86,16 @@ PFD_OFFSETS = (0.0, 0.0, 0.0, 2e-12, -2e-12, 1.5e-9, 0.0)
 PFD_ZERO = (1, 2)
 PFD_SMALL = (3, 4)
 PFD_GUARD = 5
-PFD_STEP = "5p"
-PFD_OPTIONS = "method=trap klu chgtol=1e-16 itl1=1000 itl6=1000"
-PFD_FALLBACKS = (("method=gear chgtol=1e-16 itl1=1000 itl6=1000", True, "0.5p"),)
+PFD_STEP = "10p"
+
+# Gear with the sparse solver and a 1e-17 C charge tolerance at a 10 ps step limit
+# read the reset pulse within 0.1 ps and the guard's clip within 1 ps of a
+# trapezoidal run at 1 ps at ff, at under a third of its cost. At ff, KLU under
+# either rule, and the trapezoidal rule at 5 ps, stopped at the clock's edges with
+# a time step too small.
+PFD_OPTIONS = "method=gear chgtol=1e-17 itl1=1000 itl6=1000"
+PFD_FALLBACKS = (("method=gear klu chgtol=1e-17 itl1=1000 itl6=1000", True, "5p"),
+                 ("method=trap klu chgtol=1e-16 itl1=1000 itl6=1000", True, "1p"))
 DEAD_ZONE_GAIN = 0.5
 
 # RING
@@ -581,7 +593,7 @@ class ModelBench:
         vdd = self.corner.vdd
         body, stop = comparator_deck(self.corner, vu, vd, isum)
         vectors = ["v(clk)", "v(cmp_hi1)", "v(cmp_lo2)"]
-        data = self.runs.transient("model_cmp", body, vectors, stop, "5p", osc.OPTIONS,
+        data = self.runs.transient("model_cmp", body, vectors, stop, CMP_STEP, CMP_OPTIONS,
                                    osc.FALLBACKS)
 
         def ramp(first, last):
