@@ -183,7 +183,8 @@ def bench(monkeypatch, measured, tmp_path):
     levels = osc.band_levels(4, 0.3, 0.0, 0.7)
     table = [(0.25, 3.8e9), (0.35, 4.2e9)]
     monkeypatch.setattr(loop, "Corner", lambda name, rundir: measured)
-    monkeypatch.setattr(loop, "lock_state", lambda corner, log: (4, levels, table, 6.4e9))
+    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, levels, table, 6.4e9))
+    monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
 
     def arrange(case=None, failure=None):
         def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
@@ -205,7 +206,8 @@ def figures(text):
 def test_unsettled_run_prints_both_figures_and_passes(bench, capsys):
     assert bench("settle_moving.data") == 0
     out = capsys.readouterr().out
-    assert figures(out) == {"lock_error_ps": "4.000", "settle_spread_ps": "6.000"}
+    assert figures(out) == {"lock_error_ps": "4.000", "settle_spread_ps": "6.000",
+                            "agreement_pct": "12.50"}
     assert f"# not settled after {loop.SETTLE_CYCLES} cycles" in out
     assert "# trim code 11: up current 83.90 uA measured" in out
     assert "# cycle 16: phase error +4.00 ps" in out
@@ -214,8 +216,20 @@ def test_unsettled_run_prints_both_figures_and_passes(bench, capsys):
 def test_settled_run_prints_both_figures(bench, capsys):
     assert bench("settle_fb_late_7ps.data") == 0
     out = capsys.readouterr().out
-    assert figures(out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000"}
+    assert figures(out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000",
+                            "agreement_pct": "12.50"}
     assert "not settled" not in out
+
+
+def test_failed_agreement_keeps_the_lock_figures_and_fails(bench, monkeypatch, capsys):
+    def broken(*args):
+        raise MeasureError("vprop never stepped, so the loop never closed")
+
+    monkeypatch.setattr(loop, "agreement", broken)
+    assert bench("settle_fb_late_7ps.data") == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000"}
+    assert "never closed" in captured.err
 
 
 @pytest.mark.parametrize("failure", [SimulationError("loop_settle: ngspice exited with 1"),
@@ -228,7 +242,7 @@ def test_failed_run_prints_no_figure_and_fails(bench, capsys, failure):
 
 
 def test_trim_out_of_range_fails_the_bench(bench, monkeypatch, capsys):
-    monkeypatch.setattr(loop, "lock_state", lambda corner, log: (4, {}, [], 30e9))
+    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, {}, [], 30e9))
     assert bench("settle_moving.data") == 1
     assert "outside the trim range" in capsys.readouterr().err
 
