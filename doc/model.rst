@@ -168,10 +168,211 @@ error, which decays with a time constant of about 0.4 µs, so the error reaches
 5 ps only at 2.9 µs. A higher K_I where peaking allows, or a start closer to
 the target, is what shortens it.
 
+Model bench
+-----------
+
+bench/model.py measures the model's parameters at the corner with short block
+runs, writes them to model_params.json in its run folder with the run behind
+each value, and runs every figure above on them. At ss it also prints the jitter
+estimate and its terms from bench/jitter.py. Every block is on transistors with
+its real bias from tsp_bias at div_sel = 2 (N = 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Parameters
+   * - model_cell_sweep
+     - DC sweep of the level of cell 4 (L of band 4, the other cells in their
+       band-4 roles into the mirror) and of four cells forced to the same level,
+       one in each pump state, whose outputs see a copy of the summing node
+     - Icp_i up and down at mid-swing, compliance (half the mid-swing current),
+       leak, keeper, hold resistance, the transfer iout(vc), vu and vd
+   * - model_prop_sweep, loop_trim
+     - DC sweeps of tsp_cpprop at the top code against vprop, and of its up
+       current against the trim code with vprop at vcm
+     - R, the pump's compliance about vcm (90% of its current), Icp_p of all 32
+       codes
+   * - model_cmp
+     - two cells whose levels are ramped by 2 mV a cycle through vu and vd,
+       clocked at 1 GHz through a kit inverter
+     - trip points
+   * - model_pfd
+     - tsp_pfd with lumped pump and cell loads, ref and fb through kit
+       inverters, errors of 0, ±2 ps and 1.5 ns with the guard on
+     - reset pulse, static offset, dead zone (logged), guard clip
+   * - cell_charge_mid
+     - the cell bench's charge run at mid-swing
+     - net charge a cycle at zero phase error
+   * - model_ring_0 to 8, model_kp_plus and minus, model_top
+     - ring, mirror and loaded phase buffers with the cells replaced by a sink,
+       at nine summed currents from all cells at their lowest to all at their
+       highest, ±40 mV of vprop at the current for 4.0 GHz, and the highest
+       current with vprop at the pump's compliance
+     - F through the summed current and the transfer, Kp, highest frequency
+
+Cs and Cr are read from the netlists with the corner's kcap and kwire. The
+random spreads of the long lock are fixed-seed draws (seeds 1 to 3): 14.1 mV a
+comparator (its input pair at 10 mV a device), 2% a pump (the cell's mismatch
+budget, since no mismatch run of the cell exists), 20% a keeper, and the
+measured leak and net charge as their own spreads. The ring drifts down and
+back by 1.5 band widths over the 1 ms lock so that the pointer moves both
+ways.
+
+The pump's up current is the sink's current. The balance loop holds the
+source's gate where the source matches the sink at vc, and a short pulse leaves
+it there, while a static up state pulls the loop off balance (32 µA against
+10.6 µA at tt). The static up current bounds the pulse only where the source
+runs out of headroom near VDD.
+
+Figures of the model bench
+--------------------------
+
+Runs of bench/model.py of commit 7f5b5c1 at the design corners, outside
+signoff, one corner at a time on one core. The ss run took its jitter terms
+from a stand-in, so it gives no jitter figure here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - cold_lock_ns
+     - 2272
+     - 9484
+     - 1764
+     - at most 2000
+   * - relock_ns
+     - 252
+     - 268
+     - 200
+     - at most 400
+   * - bandwidth_mhz
+     - 14.82
+     - 13.69
+     - 18.29
+     - 8 to 16
+   * - peaking_db
+     - 2.446
+     - 1.909
+     - 3.178
+     - at most 2
+   * - move_hit_ps
+     - 27.15
+     - 44.34
+     - 16.74
+     - at most 25
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Kt at the lock point, N = 16 (GHz/V)
+     - 1.133
+     - 1.509
+     - 2.216
+   * - K_I a cell, N = 16, one cell tuning (Hz/s)
+     - 6.01e+15
+     - 6.28e+15
+     - 1.58e+16
+   * - Kp (GHz/V)
+     - 9.80
+     - 6.41
+     - 12.87
+   * - K_P at trim 0 to 31, N = 16 (GHz)
+     - 0.60 to 2.38
+     - 0.43 to 1.67
+     - 0.76 to 3.03
+   * - Icp_p, trim 0 to 31 (µA)
+     - 41.1 to 162.2
+     - 38.9 to 151.1
+     - 46.6 to 184.4
+   * - R (kΩ), Cr (pF)
+     - 1.500, 2.00
+     - 1.725, 2.30
+     - 1.275, 1.70
+   * - proportional compliance about vcm (mV)
+     - ±282
+     - ±231
+     - ±295
+   * - Icp_i up and down (µA)
+     - 10.62
+     - 9.57
+     - 12.11
+   * - Cs (pF)
+     - 2.00
+     - 2.30
+     - 1.70
+   * - cell compliance (V)
+     - 0.080 to 0.655
+     - 0.094 to 0.602
+     - 0.074 to 0.697
+   * - trip points, cmp_lo and cmp_hi (V)
+     - 0.1740, 0.5260
+     - 0.1652, 0.4998
+     - 0.1827, 0.5523
+   * - net charge at zero error (aC a cycle)
+     - -9.1
+     - -16.7
+     - -6.9
+   * - leak at mid-swing (pA)
+     - -6.9
+     - +2.9
+     - -12.4
+   * - keeper (nA)
+     - 5.00
+     - 4.13
+     - 6.18
+   * - hold resistance (MΩ)
+     - 1.22
+     - 1.38
+     - 1.03
+   * - reset pulse (ps)
+     - 37.5
+     - 47.7
+     - 31.5
+   * - guard clip (ns)
+     - 0.507
+     - 0.465
+     - 0.568
+   * - highest ring frequency (GHz)
+     - 8.68
+     - 7.08
+     - 10.04
+
+The runs cost 6.0 CPU minutes at tt (238 s in ngspice, 119 s in the model), 6.1 CPU minutes at ss (265 s in ngspice, 99 s in the model), 6.2 CPU minutes at ff (283 s in ngspice, 86 s in the model).
+
+Relock is met at every corner. Bandwidth is met at tt and ss. The other rows
+are missed, for these reasons:
+
+- Peaking (2.45 dB at tt, 3.18 dB at ff) comes from K_I with both cells tuning:
+  1.65e16 Hz/s at N = 12 at tt and 3.0e16 Hz/s at N = 16 at ff, where Kt is
+  2.2 GHz/V and Cs 1.7 pF. The ff bandwidth of 18.3 MHz has the same cause at
+  N = 12, and calibration ends there at code 0 with cal_fail, because the lowest
+  code already gives K_P/N = 64 MHz. A larger Cs is the cure, with the trim's
+  lowest current lowered for ff.
+- Cold lock is set at N = 12. At tt the slew from mid-scale ends in band 1 and
+  the slow pole then needs 2.27 µs. At ss the loop settles in band 1 with L at
+  its pump's compliance (0.60 V), where its up pulses are lost, and the phase
+  error drifts by 30 ps over 5 µs before it settles.
+- Move hit (27 ps at tt, 44 ps at ss) comes from cells that are latched where
+  their current still depends on their level, because the transfer is not flat
+  near VDD (the cell_park row).
+
 Limits of the model
 -------------------
 
 - A cell's transfer is one curve for all cells. Mismatch is drawn for trip
   points, pump currents, leak and net charge only.
-- The jitter estimate is not built yet.
+- The comparators' random offsets are drawn in the model, not simulated with
+  offsets on their devices.
+- The pumps stop hard at their compliance, where the transistors lose current
+  gradually.
 - The trim search keeps the highest code whose count is at most cal_target.
