@@ -349,8 +349,8 @@ from a stand-in, so it gives no jitter figure here.
 
 The runs cost 6.0 CPU minutes at tt (238 s in ngspice, 119 s in the model), 6.1 CPU minutes at ss (265 s in ngspice, 99 s in the model), 6.2 CPU minutes at ff (283 s in ngspice, 86 s in the model).
 
-Relock is met at every corner. Bandwidth is met at tt and ss. The other rows
-are missed, for these reasons:
+Relock is met at every corner, bandwidth at tt and ss, and cold lock and move
+hit at ff. The misses have these causes:
 
 - Peaking (2.45 dB at tt, 3.18 dB at ff) comes from K_I with both cells tuning:
   1.65e16 Hz/s at N = 12 at tt and 3.0e16 Hz/s at N = 16 at ff, where Kt is
@@ -358,7 +358,7 @@ are missed, for these reasons:
   N = 12, and calibration ends there at code 0 with cal_fail, because the lowest
   code already gives K_P/N = 64 MHz. A larger Cs is the cure, with the trim's
   lowest current lowered for ff.
-- Cold lock is set at N = 12. At tt the slew from mid-scale ends in band 1 and
+- Cold lock is missed at N = 12. At tt the slew from mid-scale ends in band 1 and
   the slow pole then needs 2.27 µs. At ss the loop settles in band 1 with L at
   its pump's compliance (0.60 V), where its up pulses are lost, and the phase
   error drifts by 30 ps over 5 µs before it settles.
