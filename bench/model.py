@@ -22,7 +22,7 @@ from spice import Corner, SimulationError, run, run_dc  # noqa: E402
 
 from model.figures import evaluate, lock_point  # noqa: E402
 from model.linear import cell_slopes  # noqa: E402
-from model.oscillator import frequency_of_levels  # noqa: E402
+from model.oscillator import oscillator_from  # noqa: E402
 from model.params import ModelError, load  # noqa: E402
 
 TREF = 4e-9
@@ -743,7 +743,6 @@ def main(argv=None):
         table, top = bench.parameters()
         log(f"{bench.runs.spent:.0f} s of CPU in ngspice")
 
-        from model.oscillator import oscillator_from
         frequency = oscillator_from(table["oscillator"], table["vdd"])
         table["scenario"] = scenario_for(table, frequency)
         path = corner.rundir / "model_params.json"
