@@ -1,5 +1,5 @@
 tsp_cell pump currents against vc
-* .include paths are absolute /work/main paths for now
+* .include paths are relative to bench/blocks, where make block runs the deck
 .include ../../build/corners/tt.inc
 .include ../../build/netlist/tsp_cell.spice
 .include ../../build/netlist/kit_cells.spice
