@@ -210,14 +210,19 @@ def evaluate(loop, scenario, log=print):
 
     for n in scenario.dividers:
         # cold lock
+        # A loop that has not locked by the end of its run is given the run's length,
+        # a lower bound of its lock time, so the figure still fails its row.
         time, pll = cold_lock(loop, scenario, n)
         if time is None:
-            fail("cold", f"N = {n}: no cold lock within {scenario.cold_cycles} reference cycles")
+            time = pll.time
+            log(f"cold lock N = {n}: none within {scenario.cold_cycles} reference cycles, "
+                f"so at least {time * 1e9:.1f} ns (phase error "
+                f"{pll.errors[-1][1] * 1e12:+.2f} ps at the end, p = {pll.pointer})")
         else:
             log(f"cold lock N = {n}: {time * 1e9:.1f} ns, p = {pll.pointer}, "
                 f"moves {len(pll.moves)}")
-            if cases["cold"] is not None:
-                cases["cold"].append((n, time))
+        if cases["cold"] is not None:
+            cases["cold"].append((n, time))
 
         # trim at the locked frequency
         trim, count, cal_fail = calibrate(loop, n, n / loop.tref)

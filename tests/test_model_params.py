@@ -139,6 +139,10 @@ def test_command_prints_what_it_made_and_fails_on_the_rest(tmp_path, capsys):
     assert main([str(written(tmp_path, table))]) == 1
     out, err = capsys.readouterr()
     printed = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
-    assert "cold_lock_ns" not in printed and "move_hit_ps" not in printed
+    # No lock within the 100 cycles after bias wait and preset: the run's end is
+    # a lower bound, 256 ns + 16 and 100 reference cycles.
+    assert float(printed["cold_lock_ns"]) == pytest.approx(256 + 116 * 4, abs=4)
+    assert "at least" in out
+    assert "move_hit_ps" not in printed
     assert float(printed["relock_ns"]) > 0 and float(printed["peaking_db"]) > 0
-    assert "no cold lock" in err and "no pointer move" in err
+    assert "no pointer move" in err and "no cold lock" not in err
