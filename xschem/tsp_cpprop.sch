@@ -365,38 +365,250 @@ C {devices/lab_pin.sym} 2080 1400 0 0 {name=l240 lab=ng0}
 C {devices/lab_pin.sym} 2120 1430 0 1 {name=l241 lab=vss}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l242 lab=vss}
 T {bit 0, 12 units of 10/31 uA} 2190 1360 0 0 0.15 0.15 {}
+T {LOOP FILTER} -400 4840 0 0 0.15 0.15 {}
+C {asap7/res.sym} -400 5000 0 0 {name=R1 value=1.5k}
+C {devices/lab_pin.sym} -400 4970 0 1 {name=l259 lab=vprop}
+C {devices/lab_pin.sym} -400 5030 0 1 {name=l260 lab=vcm}
+T {proportional resistor} -350 4960 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 0 5000 0 0 {name=C3 value=2p}
+C {devices/lab_pin.sym} 0 4970 0 1 {name=l261 lab=vprop}
+C {devices/lab_pin.sym} 0 5030 0 1 {name=l262 lab=vcm}
+T {ripple capacitor, tau 3 ns} 50 4960 0 0 0.15 0.15 {}
 T {STEERING SWITCHES} -400 1640 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 1800 0 0 {name=MP60 model=pmos_lvt l=20n nfin=32}
-C {devices/lab_pin.sym} -380 1770 0 1 {name=l243 lab=vprop}
-C {devices/lab_pin.sym} -420 1800 0 0 {name=l244 lab=upb}
-C {devices/lab_pin.sym} -380 1830 0 1 {name=l245 lab=src}
-C {devices/lab_pin.sym} -380 1800 0 1 {name=l246 lab=vdd}
+C {devices/lab_pin.sym} -380 1770 0 1 {name=l301 lab=vprop}
+C {devices/lab_pin.sym} -420 1800 0 0 {name=l302 lab=upb}
+C {devices/lab_pin.sym} -380 1830 0 1 {name=l303 lab=src}
+C {devices/lab_pin.sym} -380 1800 0 1 {name=l304 lab=vdd}
 T {up switch, drops 80 mV at 160 uA and so also cascodes the source} -310 1760 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 100 1800 0 0 {name=MP61 model=pmos_lvt l=20n nfin=32}
-C {devices/lab_pin.sym} 120 1770 0 1 {name=l247 lab=vcm}
-C {devices/lab_pin.sym} 80 1800 0 0 {name=l248 lab=up}
-C {devices/lab_pin.sym} 120 1830 0 1 {name=l249 lab=src}
-C {devices/lab_pin.sym} 120 1800 0 1 {name=l250 lab=vdd}
-T {dump switch, matches the up switch} 190 1760 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} -400 2000 0 0 {name=MN60 model=nmos_lvt l=20n nfin=24}
-C {devices/lab_pin.sym} -380 1970 0 1 {name=l251 lab=vprop}
-C {devices/lab_pin.sym} -420 2000 0 0 {name=l252 lab=dn}
-C {devices/lab_pin.sym} -380 2030 0 1 {name=l253 lab=snk}
-C {devices/lab_pin.sym} -380 2000 0 1 {name=l254 lab=vss}
-T {dn switch, drops 75 mV at 160 uA and so also cascodes the sink} -310 1960 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 100 2000 0 0 {name=MN61 model=nmos_lvt l=20n nfin=24}
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l255 lab=vcm}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l256 lab=dnb}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l257 lab=snk}
-C {devices/lab_pin.sym} 120 2000 0 1 {name=l258 lab=vss}
-T {dump switch, matches the dn switch} 190 1960 0 0 0.15 0.15 {}
-T {Both dumps go to vcm, which already sits at the middle of the vprop swing.} -400 2100 0 0 0.15 0.15 {}
-T {LOOP FILTER} -400 2240 0 0 0.15 0.15 {}
-C {asap7/res.sym} -400 2400 0 0 {name=R1 value=1.5k}
-C {devices/lab_pin.sym} -400 2370 0 1 {name=l259 lab=vprop}
-C {devices/lab_pin.sym} -400 2430 0 1 {name=l260 lab=vcm}
-T {proportional resistor} -350 2360 0 0 0.15 0.15 {}
-C {asap7/cap.sym} 0 2400 0 0 {name=C3 value=2p}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l261 lab=vprop}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l262 lab=vcm}
-T {ripple capacitor, tau 3 ns} 50 2360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l305 lab=src_idle}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l306 lab=up}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l307 lab=src}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l308 lab=vdd}
+T {idle switch, matches the up switch so that the source node sits where a pulse starts} 190 1760 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 1800 0 0 {name=MP62 model=pmos_lvt l=20n nfin=192}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l309 lab=dump}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l310 lab=dn_sw}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l311 lab=src_idle}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l312 lab=vdd}
+T {to the dump node while dn is low; 192 fins keep its drop near 7 mV at 80 uA} 690 1760 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 1800 0 0 {name=MP63 model=pmos_lvt l=20n nfin=96}
+C {devices/lab_pin.sym} 1120 1770 0 1 {name=l313 lab=src_return}
+C {devices/lab_pin.sym} 1080 1800 0 0 {name=l314 lab=dnb_sw}
+C {devices/lab_pin.sym} 1120 1830 0 1 {name=l315 lab=src_idle}
+C {devices/lab_pin.sym} 1120 1800 0 1 {name=l316 lab=vdd}
+T {with MP64 to vcm during a dn pulse alone, so that the dn current returns through vcm as before} 1190 1760 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 2000 0 0 {name=MP64 model=pmos_lvt l=20n nfin=96}
+C {devices/lab_pin.sym} -380 1970 0 1 {name=l317 lab=vcm}
+C {devices/lab_pin.sym} -420 2000 0 0 {name=l318 lab=up_sw}
+C {devices/lab_pin.sym} -380 2030 0 1 {name=l319 lab=src_return}
+C {devices/lab_pin.sym} -380 2000 0 1 {name=l320 lab=vdd}
+T {keeps src_idle off vcm while up and dn overlap; 96 fins in series with MP63 carry 160 uA with the source in saturation} -310 1960 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 2000 0 0 {name=MN60 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l321 lab=vprop}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l322 lab=dn}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l323 lab=snk}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l324 lab=vss}
+T {dn switch, drops 75 mV at 160 uA and so also cascodes the sink} 190 1960 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 2000 0 0 {name=MN61 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 620 1970 0 1 {name=l325 lab=snk_idle}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l326 lab=dnb}
+C {devices/lab_pin.sym} 620 2030 0 1 {name=l327 lab=snk}
+C {devices/lab_pin.sym} 620 2000 0 1 {name=l328 lab=vss}
+T {idle switch, matches the dn switch so that the sink node sits where a pulse starts} 690 1960 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 2000 0 0 {name=MN62 model=nmos_lvt l=20n nfin=144}
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=l329 lab=dump}
+C {devices/lab_pin.sym} 1080 2000 0 0 {name=l330 lab=upb_sw}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=l331 lab=snk_idle}
+C {devices/lab_pin.sym} 1120 2000 0 1 {name=l332 lab=vss}
+T {to the dump node while up is low; 144 fins keep its drop near 6 mV at 80 uA} 1190 1960 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 2200 0 0 {name=MN63 model=nmos_lvt l=20n nfin=72}
+C {devices/lab_pin.sym} -380 2170 0 1 {name=l333 lab=snk_return}
+C {devices/lab_pin.sym} -420 2200 0 0 {name=l334 lab=up_sw}
+C {devices/lab_pin.sym} -380 2230 0 1 {name=l335 lab=snk_idle}
+C {devices/lab_pin.sym} -380 2200 0 1 {name=l336 lab=vss}
+T {with MN64 to vcm during an up pulse alone, so that the up current returns through vcm as before} -310 2160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 2200 0 0 {name=MN64 model=nmos_lvt l=20n nfin=72}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l337 lab=vcm}
+C {devices/lab_pin.sym} 80 2200 0 0 {name=l338 lab=dnb_sw}
+C {devices/lab_pin.sym} 120 2230 0 1 {name=l339 lab=snk_return}
+C {devices/lab_pin.sym} 120 2200 0 1 {name=l340 lab=vss}
+T {keeps snk_idle off vcm while up and dn overlap; 72 fins in series with MN63 carry 160 uA with the sink in saturation} 190 2160 0 0 0.15 0.15 {}
+T {SWITCH DRIVERS} -400 2540 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 2700 0 0 {name=MP80 model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -380 2670 0 1 {name=l341 lab=up_inv}
+C {devices/lab_pin.sym} -420 2700 0 0 {name=l342 lab=up}
+C {devices/lab_pin.sym} -380 2730 0 1 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} -380 2700 0 1 {name=l344 lab=vdd}
+T {first stage for up, a small load on the PFD output that also drives the pump switches} -310 2660 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 2700 0 0 {name=MN80 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 120 2670 0 1 {name=l345 lab=up_inv}
+C {devices/lab_pin.sym} 80 2700 0 0 {name=l346 lab=up}
+C {devices/lab_pin.sym} 120 2730 0 1 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 120 2700 0 1 {name=l348 lab=vss}
+T {first stage for up} 190 2660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 2700 0 0 {name=MP84 model=pmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 620 2670 0 1 {name=l349 lab=up_sw}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l350 lab=up_inv}
+C {devices/lab_pin.sym} 620 2730 0 1 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 620 2700 0 1 {name=l352 lab=vdd}
+T {drives the up second-level switch gates, three times the first stage} 690 2660 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 2700 0 0 {name=MN84 model=nmos_lvt l=20n nfin=9}
+C {devices/lab_pin.sym} 1120 2670 0 1 {name=l353 lab=up_sw}
+C {devices/lab_pin.sym} 1080 2700 0 0 {name=l354 lab=up_inv}
+C {devices/lab_pin.sym} 1120 2730 0 1 {name=l355 lab=vss}
+C {devices/lab_pin.sym} 1120 2700 0 1 {name=l356 lab=vss}
+T {drives the up second-level switch gates} 1190 2660 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 2900 0 0 {name=MP81 model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -380 2870 0 1 {name=l357 lab=upb_inv}
+C {devices/lab_pin.sym} -420 2900 0 0 {name=l358 lab=upb}
+C {devices/lab_pin.sym} -380 2930 0 1 {name=l359 lab=vdd}
+C {devices/lab_pin.sym} -380 2900 0 1 {name=l360 lab=vdd}
+T {first stage for upb, a small load on the PFD output that also drives the pump switches} -310 2860 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 2900 0 0 {name=MN81 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 120 2870 0 1 {name=l361 lab=upb_inv}
+C {devices/lab_pin.sym} 80 2900 0 0 {name=l362 lab=upb}
+C {devices/lab_pin.sym} 120 2930 0 1 {name=l363 lab=vss}
+C {devices/lab_pin.sym} 120 2900 0 1 {name=l364 lab=vss}
+T {first stage for upb} 190 2860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 2900 0 0 {name=MP85 model=pmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 620 2870 0 1 {name=l365 lab=upb_sw}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l366 lab=upb_inv}
+C {devices/lab_pin.sym} 620 2930 0 1 {name=l367 lab=vdd}
+C {devices/lab_pin.sym} 620 2900 0 1 {name=l368 lab=vdd}
+T {drives the upb second-level switch gates, three times the first stage} 690 2860 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 2900 0 0 {name=MN85 model=nmos_lvt l=20n nfin=9}
+C {devices/lab_pin.sym} 1120 2870 0 1 {name=l369 lab=upb_sw}
+C {devices/lab_pin.sym} 1080 2900 0 0 {name=l370 lab=upb_inv}
+C {devices/lab_pin.sym} 1120 2930 0 1 {name=l371 lab=vss}
+C {devices/lab_pin.sym} 1120 2900 0 1 {name=l372 lab=vss}
+T {drives the upb second-level switch gates} 1190 2860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 3100 0 0 {name=MP82 model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -380 3070 0 1 {name=l373 lab=dn_inv}
+C {devices/lab_pin.sym} -420 3100 0 0 {name=l374 lab=dn}
+C {devices/lab_pin.sym} -380 3130 0 1 {name=l375 lab=vdd}
+C {devices/lab_pin.sym} -380 3100 0 1 {name=l376 lab=vdd}
+T {first stage for dn, a small load on the PFD output that also drives the pump switches} -310 3060 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 3100 0 0 {name=MN82 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 120 3070 0 1 {name=l377 lab=dn_inv}
+C {devices/lab_pin.sym} 80 3100 0 0 {name=l378 lab=dn}
+C {devices/lab_pin.sym} 120 3130 0 1 {name=l379 lab=vss}
+C {devices/lab_pin.sym} 120 3100 0 1 {name=l380 lab=vss}
+T {first stage for dn} 190 3060 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 3100 0 0 {name=MP86 model=pmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 620 3070 0 1 {name=l381 lab=dn_sw}
+C {devices/lab_pin.sym} 580 3100 0 0 {name=l382 lab=dn_inv}
+C {devices/lab_pin.sym} 620 3130 0 1 {name=l383 lab=vdd}
+C {devices/lab_pin.sym} 620 3100 0 1 {name=l384 lab=vdd}
+T {drives the dn second-level switch gates, three times the first stage} 690 3060 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 3100 0 0 {name=MN86 model=nmos_lvt l=20n nfin=9}
+C {devices/lab_pin.sym} 1120 3070 0 1 {name=l385 lab=dn_sw}
+C {devices/lab_pin.sym} 1080 3100 0 0 {name=l386 lab=dn_inv}
+C {devices/lab_pin.sym} 1120 3130 0 1 {name=l387 lab=vss}
+C {devices/lab_pin.sym} 1120 3100 0 1 {name=l388 lab=vss}
+T {drives the dn second-level switch gates} 1190 3060 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 3300 0 0 {name=MP83 model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -380 3270 0 1 {name=l389 lab=dnb_inv}
+C {devices/lab_pin.sym} -420 3300 0 0 {name=l390 lab=dnb}
+C {devices/lab_pin.sym} -380 3330 0 1 {name=l391 lab=vdd}
+C {devices/lab_pin.sym} -380 3300 0 1 {name=l392 lab=vdd}
+T {first stage for dnb, a small load on the PFD output that also drives the pump switches} -310 3260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 3300 0 0 {name=MN83 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 120 3270 0 1 {name=l393 lab=dnb_inv}
+C {devices/lab_pin.sym} 80 3300 0 0 {name=l394 lab=dnb}
+C {devices/lab_pin.sym} 120 3330 0 1 {name=l395 lab=vss}
+C {devices/lab_pin.sym} 120 3300 0 1 {name=l396 lab=vss}
+T {first stage for dnb} 190 3260 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 3300 0 0 {name=MP87 model=pmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 620 3270 0 1 {name=l397 lab=dnb_sw}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l398 lab=dnb_inv}
+C {devices/lab_pin.sym} 620 3330 0 1 {name=l399 lab=vdd}
+C {devices/lab_pin.sym} 620 3300 0 1 {name=l400 lab=vdd}
+T {drives the dnb second-level switch gates, three times the first stage} 690 3260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 3300 0 0 {name=MN87 model=nmos_lvt l=20n nfin=9}
+C {devices/lab_pin.sym} 1120 3270 0 1 {name=l401 lab=dnb_sw}
+C {devices/lab_pin.sym} 1080 3300 0 0 {name=l402 lab=dnb_inv}
+C {devices/lab_pin.sym} 1120 3330 0 1 {name=l403 lab=vss}
+C {devices/lab_pin.sym} 1120 3300 0 1 {name=l404 lab=vss}
+T {drives the dnb second-level switch gates} 1190 3260 0 0 0.15 0.15 {}
+T {DUMP BUFFER} -400 3500 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 3660 0 0 {name=MN70 model=nmos_lvt l=40n nfin=12}
+C {devices/lab_pin.sym} -380 3630 0 1 {name=l405 lab=ntail}
+C {devices/lab_pin.sym} -420 3660 0 0 {name=l406 lab=nbias}
+C {devices/lab_pin.sym} -380 3690 0 1 {name=l407 lab=vss}
+C {devices/lab_pin.sym} -380 3660 0 1 {name=l408 lab=vss}
+T {tail, six copies of the nbias reference; 45 uA with its drain near 0.1 V at vprop = vcm, for a gm that holds the dump node within 1 mV of vprop} -310 3620 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 100 3660 0 0 {name=MN71 model=nmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 120 3630 0 1 {name=l409 lab=na}
+C {devices/lab_pin.sym} 80 3660 0 0 {name=l410 lab=vprop}
+C {devices/lab_pin.sym} 120 3690 0 1 {name=l411 lab=ntail}
+C {devices/lab_pin.sym} 120 3660 0 1 {name=l412 lab=vss}
+T {pair, works for vprop above about 0.3 V; 48 fins for gm with the tail near its knee} 190 3620 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 600 3660 0 0 {name=MN72 model=nmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 620 3630 0 1 {name=l413 lab=dump}
+C {devices/lab_pin.sym} 580 3660 0 0 {name=l414 lab=dump}
+C {devices/lab_pin.sym} 620 3690 0 1 {name=l415 lab=ntail}
+C {devices/lab_pin.sym} 620 3660 0 1 {name=l416 lab=vss}
+T {pair, follower input} 690 3620 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 3660 0 0 {name=MP71 model=pmos_lvt l=100n nfin=12}
+C {devices/lab_pin.sym} 1120 3630 0 1 {name=l417 lab=na}
+C {devices/lab_pin.sym} 1080 3660 0 0 {name=l418 lab=na}
+C {devices/lab_pin.sym} 1120 3690 0 1 {name=l419 lab=vdd}
+C {devices/lab_pin.sym} 1120 3660 0 1 {name=l420 lab=vdd}
+T {load diode, 100n puts its drain near vcm like the output so that the pair has no systematic offset} 1190 3620 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 3660 0 0 {name=MP72 model=pmos_lvt l=100n nfin=12}
+C {devices/lab_pin.sym} 1620 3630 0 1 {name=l421 lab=dump}
+C {devices/lab_pin.sym} 1580 3660 0 0 {name=l422 lab=na}
+C {devices/lab_pin.sym} 1620 3690 0 1 {name=l423 lab=vdd}
+C {devices/lab_pin.sym} 1620 3660 0 1 {name=l424 lab=vdd}
+T {load, sources into the dump node} 1690 3620 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2100 3660 0 0 {name=MN75 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 2120 3630 0 1 {name=l425 lab=pt}
+C {devices/lab_pin.sym} 2080 3660 0 0 {name=l426 lab=nbias}
+C {devices/lab_pin.sym} 2120 3690 0 1 {name=l427 lab=vss}
+C {devices/lab_pin.sym} 2120 3660 0 1 {name=l428 lab=vss}
+T {copy of the nbias reference for the p tail} 2190 3620 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} -400 3860 0 0 {name=MP75 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} -380 3830 0 1 {name=l429 lab=pt}
+C {devices/lab_pin.sym} -420 3860 0 0 {name=l430 lab=pt}
+C {devices/lab_pin.sym} -380 3890 0 1 {name=l431 lab=vdd}
+C {devices/lab_pin.sym} -380 3860 0 1 {name=l432 lab=vdd}
+T {tail bias diode} -310 3820 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 100 3860 0 0 {name=MP70 model=pmos_lvt l=40n nfin=12}
+C {devices/lab_pin.sym} 120 3830 0 1 {name=l433 lab=ptail}
+C {devices/lab_pin.sym} 80 3860 0 0 {name=l434 lab=pt}
+C {devices/lab_pin.sym} 120 3890 0 1 {name=l435 lab=vdd}
+C {devices/lab_pin.sym} 120 3860 0 1 {name=l436 lab=vdd}
+T {tail, 40 uA with the drain near VDD - 0.1 V at vprop = vcm} 190 3820 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 600 3860 0 0 {name=MP76 model=pmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 620 3830 0 1 {name=l437 lab=pa}
+C {devices/lab_pin.sym} 580 3860 0 0 {name=l438 lab=vprop}
+C {devices/lab_pin.sym} 620 3890 0 1 {name=l439 lab=ptail}
+C {devices/lab_pin.sym} 620 3860 0 1 {name=l440 lab=vdd}
+T {pair, works for vprop below about 0.4 V; 48 fins like the n pair} 690 3820 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 3860 0 0 {name=MP77 model=pmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 1120 3830 0 1 {name=l441 lab=dump}
+C {devices/lab_pin.sym} 1080 3860 0 0 {name=l442 lab=dump}
+C {devices/lab_pin.sym} 1120 3890 0 1 {name=l443 lab=ptail}
+C {devices/lab_pin.sym} 1120 3860 0 1 {name=l444 lab=vdd}
+T {pair, follower input} 1190 3820 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 3860 0 0 {name=MN76 model=nmos_lvt l=200n nfin=12}
+C {devices/lab_pin.sym} 1620 3830 0 1 {name=l445 lab=pa}
+C {devices/lab_pin.sym} 1580 3860 0 0 {name=l446 lab=pa}
+C {devices/lab_pin.sym} 1620 3890 0 1 {name=l447 lab=vss}
+C {devices/lab_pin.sym} 1620 3860 0 1 {name=l448 lab=vss}
+T {load diode, 200n puts its drain near vcm like the output} 1690 3820 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2100 3860 0 0 {name=MN77 model=nmos_lvt l=200n nfin=12}
+C {devices/lab_pin.sym} 2120 3830 0 1 {name=l449 lab=dump}
+C {devices/lab_pin.sym} 2080 3860 0 0 {name=l450 lab=pa}
+C {devices/lab_pin.sym} 2120 3890 0 1 {name=l451 lab=vss}
+C {devices/lab_pin.sym} 2120 3860 0 1 {name=l452 lab=vss}
+T {load, sinks from the dump node} 2190 3820 0 0 0.15 0.15 {}
+C {asap7/cap.sym} -400 4060 0 0 {name=C4 value=1p}
+C {devices/lab_pin.sym} -400 4030 0 1 {name=l453 lab=dump}
+C {devices/lab_pin.sym} -400 4090 0 1 {name=l454 lab=vss}
+T {holds the dump node through the switch edges and the driver delay, about 1 mV for 1 fC} -350 4020 0 0 0.15 0.15 {}
+T {The follower OTAs in parallel cover the vprop swing. Their noise stays on the dump node, which reaches vprop only} -400 4160 0 0 0.15 0.15 {}
+T {through the charge of the source and sink nodes at the switch edges. The second-level switches follow the PFD} -400 4180 0 0 0.15 0.15 {}
+T {through two inverters, about 10 ps late, because only the dump or vcm side of an idle current depends on them.} -400 4200 0 0 0.15 0.15 {}

@@ -29,8 +29,8 @@ Vforce vprop vcm 0
 Xdut vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop tsp_cpprop
 
 .control
-* Modes: 0 both off (both currents in the dump), 1 up alone, 2 dn alone,
-* 3 both on, whose net current is the mismatch.
+* Modes: 0 both off (both currents into the dump node), 1 up alone, 2 dn
+* alone, 3 both on, whose net current is the mismatch.
 foreach code 0 10 16 31
   let c = $code
   let bit4 = floor(c/16)
@@ -88,6 +88,11 @@ foreach code 0 10 16 31
     if $mode = 0
       let shift = (v(vcm)[8] - 0.35)/1m
       echo "cpprop.{$name}_code{$code}_vcm_shift_mv = $&shift"
+      let dump_error = (v(xdut.dump) - v(vprop))/1m
+      let dump_center = dump_error[8]
+      let dump_worst = vecmax(abs(dump_error))
+      echo "cpprop.{$name}_code{$code}_dump_offset_mv = $&dump_center"
+      echo "cpprop.{$name}_code{$code}_dump_worst_mv = $&dump_worst"
     end
     if $mode = 1 or $mode = 2
       let inom = ipump[8]
@@ -180,5 +185,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 echo "cpprop.trim_least_step_lsb = $least"
 echo "cpprop.trim_largest_step_lsb = $largest"
+rusage all
 .endc
 .end

@@ -45,6 +45,7 @@ Xdut vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop tsp_cppro
 
 * Voltage across R and Cr, for the charge integral
 Bacross across 0 V = v(vprop) - v(vcm)
+Bdump dump_error 0 V = v(xdut.dump) - v(vprop)
 
 .control
 option method=trap
@@ -88,6 +89,9 @@ foreach code 10 31
   meas tran b2 find v(across) at=21.5n
   meas tran int2 integ v(across) from=11.5n to=21.5n
   meas tran step1 max v(across) from=1.5n to=3n
+  meas tran dump_before find v(dump_error) at=11.5n
+  meas tran dump_peak max v(dump_error) from=1.5n to=11.5n
+  meas tran dump_trough min v(dump_error) from=1.5n to=11.5n
   let q1 = (cprop*(b1 - a1) + int1/rprop)/1f
   let q2 = (cprop*(b2 - a2) + int2/rprop)/1f
   let width1 = upwidth/1p
@@ -106,6 +110,11 @@ foreach code 10 31
   let odw = overlapdn/1p
   echo "cpprop.pulse_code{$code}_overlap_width_up_ps = $&ow"
   echo "cpprop.pulse_code{$code}_overlap_width_dn_ps = $&odw"
+  let dump_offset = dump_before/1m
+  let dump_swing = max(abs(dump_peak), abs(dump_trough))/1m
+  echo "cpprop.pulse_code{$code}_dump_offset_mv = $&dump_offset"
+  echo "cpprop.pulse_code{$code}_dump_swing_mv = $&dump_swing"
 end
+rusage all
 .endc
 .end
