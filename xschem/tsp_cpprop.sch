@@ -447,19 +447,19 @@ C {devices/lab_pin.sym} 120 2670 0 1 {name=l345 lab=up_inv}
 C {devices/lab_pin.sym} 80 2700 0 0 {name=l346 lab=up}
 C {devices/lab_pin.sym} 120 2730 0 1 {name=l347 lab=vss}
 C {devices/lab_pin.sym} 120 2700 0 1 {name=l348 lab=vss}
-T {first stage for up} 190 2660 0 0 0.15 0.15 {}
+T {first stage for up, one fin} 190 2660 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 600 2700 0 0 {name=MP84 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 620 2670 0 1 {name=l349 lab=up_sw}
 C {devices/lab_pin.sym} 580 2700 0 0 {name=l350 lab=up_inv}
 C {devices/lab_pin.sym} 620 2730 0 1 {name=l351 lab=vdd}
 C {devices/lab_pin.sym} 620 2700 0 1 {name=l352 lab=vdd}
-T {drives the up second-level switch gates, whose timing is not critical} 690 2660 0 0 0.15 0.15 {}
+T {drives the up second-level switch gates, 23 ps behind the pin at tt, which only moves where an idle current goes} 690 2660 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 1100 2700 0 0 {name=MN84 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1120 2670 0 1 {name=l353 lab=up_sw}
 C {devices/lab_pin.sym} 1080 2700 0 0 {name=l354 lab=up_inv}
 C {devices/lab_pin.sym} 1120 2730 0 1 {name=l355 lab=vss}
 C {devices/lab_pin.sym} 1120 2700 0 1 {name=l356 lab=vss}
-T {drives the up second-level switch gates} 1190 2660 0 0 0.15 0.15 {}
+T {drives the up second-level switch gates, 3 fins against 4 for even edges} 1190 2660 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 2900 0 0 {name=MP81 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 2870 0 1 {name=l357 lab=upb_inv}
 C {devices/lab_pin.sym} -420 2900 0 0 {name=l358 lab=upb}
@@ -471,19 +471,19 @@ C {devices/lab_pin.sym} 120 2870 0 1 {name=l361 lab=upb_inv}
 C {devices/lab_pin.sym} 80 2900 0 0 {name=l362 lab=upb}
 C {devices/lab_pin.sym} 120 2930 0 1 {name=l363 lab=vss}
 C {devices/lab_pin.sym} 120 2900 0 1 {name=l364 lab=vss}
-T {first stage for upb} 190 2860 0 0 0.15 0.15 {}
+T {first stage for upb, one fin} 190 2860 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 600 2900 0 0 {name=MP85 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 620 2870 0 1 {name=l365 lab=upb_sw}
 C {devices/lab_pin.sym} 580 2900 0 0 {name=l366 lab=upb_inv}
 C {devices/lab_pin.sym} 620 2930 0 1 {name=l367 lab=vdd}
 C {devices/lab_pin.sym} 620 2900 0 1 {name=l368 lab=vdd}
-T {drives the upb second-level switch gates, whose timing is not critical} 690 2860 0 0 0.15 0.15 {}
+T {drives the upb second-level switch gates, 23 ps behind the pin at tt, which only moves where an idle current goes} 690 2860 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 1100 2900 0 0 {name=MN85 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1120 2870 0 1 {name=l369 lab=upb_sw}
 C {devices/lab_pin.sym} 1080 2900 0 0 {name=l370 lab=upb_inv}
 C {devices/lab_pin.sym} 1120 2930 0 1 {name=l371 lab=vss}
 C {devices/lab_pin.sym} 1120 2900 0 1 {name=l372 lab=vss}
-T {drives the upb second-level switch gates} 1190 2860 0 0 0.15 0.15 {}
+T {drives the upb second-level switch gates, 3 fins against 4 for even edges} 1190 2860 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 3100 0 0 {name=MP82 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 3070 0 1 {name=l373 lab=dn_inv}
 C {devices/lab_pin.sym} -420 3100 0 0 {name=l374 lab=dn}
@@ -495,19 +495,19 @@ C {devices/lab_pin.sym} 120 3070 0 1 {name=l377 lab=dn_inv}
 C {devices/lab_pin.sym} 80 3100 0 0 {name=l378 lab=dn}
 C {devices/lab_pin.sym} 120 3130 0 1 {name=l379 lab=vss}
 C {devices/lab_pin.sym} 120 3100 0 1 {name=l380 lab=vss}
-T {first stage for dn} 190 3060 0 0 0.15 0.15 {}
+T {first stage for dn, one fin} 190 3060 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 600 3100 0 0 {name=MP86 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 620 3070 0 1 {name=l381 lab=dn_sw}
 C {devices/lab_pin.sym} 580 3100 0 0 {name=l382 lab=dn_inv}
 C {devices/lab_pin.sym} 620 3130 0 1 {name=l383 lab=vdd}
 C {devices/lab_pin.sym} 620 3100 0 1 {name=l384 lab=vdd}
-T {drives the dn second-level switch gates, whose timing is not critical} 690 3060 0 0 0.15 0.15 {}
+T {drives the dn second-level switch gates, 23 ps behind the pin at tt, which only moves where an idle current goes} 690 3060 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 1100 3100 0 0 {name=MN86 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1120 3070 0 1 {name=l385 lab=dn_sw}
 C {devices/lab_pin.sym} 1080 3100 0 0 {name=l386 lab=dn_inv}
 C {devices/lab_pin.sym} 1120 3130 0 1 {name=l387 lab=vss}
 C {devices/lab_pin.sym} 1120 3100 0 1 {name=l388 lab=vss}
-T {drives the dn second-level switch gates} 1190 3060 0 0 0.15 0.15 {}
+T {drives the dn second-level switch gates, 3 fins against 4 for even edges} 1190 3060 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 3300 0 0 {name=MP83 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 3270 0 1 {name=l389 lab=dnb_inv}
 C {devices/lab_pin.sym} -420 3300 0 0 {name=l390 lab=dnb}
@@ -519,19 +519,19 @@ C {devices/lab_pin.sym} 120 3270 0 1 {name=l393 lab=dnb_inv}
 C {devices/lab_pin.sym} 80 3300 0 0 {name=l394 lab=dnb}
 C {devices/lab_pin.sym} 120 3330 0 1 {name=l395 lab=vss}
 C {devices/lab_pin.sym} 120 3300 0 1 {name=l396 lab=vss}
-T {first stage for dnb} 190 3260 0 0 0.15 0.15 {}
+T {first stage for dnb, one fin} 190 3260 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 600 3300 0 0 {name=MP87 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 620 3270 0 1 {name=l397 lab=dnb_sw}
 C {devices/lab_pin.sym} 580 3300 0 0 {name=l398 lab=dnb_inv}
 C {devices/lab_pin.sym} 620 3330 0 1 {name=l399 lab=vdd}
 C {devices/lab_pin.sym} 620 3300 0 1 {name=l400 lab=vdd}
-T {drives the dnb second-level switch gates, whose timing is not critical} 690 3260 0 0 0.15 0.15 {}
+T {drives the dnb second-level switch gates, 23 ps behind the pin at tt, which only moves where an idle current goes} 690 3260 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 1100 3300 0 0 {name=MN87 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1120 3270 0 1 {name=l401 lab=dnb_sw}
 C {devices/lab_pin.sym} 1080 3300 0 0 {name=l402 lab=dnb_inv}
 C {devices/lab_pin.sym} 1120 3330 0 1 {name=l403 lab=vss}
 C {devices/lab_pin.sym} 1120 3300 0 1 {name=l404 lab=vss}
-T {drives the dnb second-level switch gates} 1190 3260 0 0 0.15 0.15 {}
+T {drives the dnb second-level switch gates, 3 fins against 4 for even edges} 1190 3260 0 0 0.15 0.15 {}
 T {DUMP BUFFER} -400 3500 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} -400 3660 0 0 {name=MN70 model=nmos_lvt l=40n nfin=12}
 C {devices/lab_pin.sym} -380 3630 0 1 {name=l405 lab=ntail}
@@ -611,4 +611,4 @@ C {devices/lab_pin.sym} -400 4090 0 1 {name=l454 lab=vss}
 T {holds the dump node through the switch edges and the driver delay, about 1 mV for 1 fC} -350 4020 0 0 0.15 0.15 {}
 T {The follower OTAs in parallel cover the vprop swing. Their noise stays on the dump node, which reaches vprop only} -400 4160 0 0 0.15 0.15 {}
 T {through the charge of the source and sink nodes at the switch edges. The second-level switches follow the PFD} -400 4180 0 0 0.15 0.15 {}
-T {through two small inverters, later than the pump switches, because only the dump or vcm side of an idle current depends on them.} -400 4200 0 0 0.15 0.15 {}
+T {through two small inverters, 23 ps (33 ps at ss) after the pump switches, because only the dump or vcm side of an idle current depends on them.} -400 4200 0 0 0.15 0.15 {}
