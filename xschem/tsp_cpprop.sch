@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 1120 2670 0 1 {name=l353 lab=up_sw}
 C {devices/lab_pin.sym} 1080 2700 0 0 {name=l354 lab=up_inv}
 C {devices/lab_pin.sym} 1120 2730 0 1 {name=l355 lab=vss}
 C {devices/lab_pin.sym} 1120 2700 0 1 {name=l356 lab=vss}
-T {drives the up second-level switch gates, 3 fins against 4 for even edges} 1190 2660 0 0 0.15 0.15 {}
+T {drives the up second-level switch gates, in the 4 to 3 ratio of the PFD output stage} 1190 2660 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 2900 0 0 {name=MP81 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 2870 0 1 {name=l357 lab=upb_inv}
 C {devices/lab_pin.sym} -420 2900 0 0 {name=l358 lab=upb}
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 1120 2870 0 1 {name=l369 lab=upb_sw}
 C {devices/lab_pin.sym} 1080 2900 0 0 {name=l370 lab=upb_inv}
 C {devices/lab_pin.sym} 1120 2930 0 1 {name=l371 lab=vss}
 C {devices/lab_pin.sym} 1120 2900 0 1 {name=l372 lab=vss}
-T {drives the upb second-level switch gates, 3 fins against 4 for even edges} 1190 2860 0 0 0.15 0.15 {}
+T {drives the upb second-level switch gates, in the 4 to 3 ratio of the PFD output stage} 1190 2860 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 3100 0 0 {name=MP82 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 3070 0 1 {name=l373 lab=dn_inv}
 C {devices/lab_pin.sym} -420 3100 0 0 {name=l374 lab=dn}
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 1120 3070 0 1 {name=l385 lab=dn_sw}
 C {devices/lab_pin.sym} 1080 3100 0 0 {name=l386 lab=dn_inv}
 C {devices/lab_pin.sym} 1120 3130 0 1 {name=l387 lab=vss}
 C {devices/lab_pin.sym} 1120 3100 0 1 {name=l388 lab=vss}
-T {drives the dn second-level switch gates, 3 fins against 4 for even edges} 1190 3060 0 0 0.15 0.15 {}
+T {drives the dn second-level switch gates, in the 4 to 3 ratio of the PFD output stage} 1190 3060 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -400 3300 0 0 {name=MP83 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 3270 0 1 {name=l389 lab=dnb_inv}
 C {devices/lab_pin.sym} -420 3300 0 0 {name=l390 lab=dnb}
@@ -531,7 +531,7 @@ C {devices/lab_pin.sym} 1120 3270 0 1 {name=l401 lab=dnb_sw}
 C {devices/lab_pin.sym} 1080 3300 0 0 {name=l402 lab=dnb_inv}
 C {devices/lab_pin.sym} 1120 3330 0 1 {name=l403 lab=vss}
 C {devices/lab_pin.sym} 1120 3300 0 1 {name=l404 lab=vss}
-T {drives the dnb second-level switch gates, 3 fins against 4 for even edges} 1190 3260 0 0 0.15 0.15 {}
+T {drives the dnb second-level switch gates, in the 4 to 3 ratio of the PFD output stage} 1190 3260 0 0 0.15 0.15 {}
 T {DUMP BUFFER} -400 3500 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} -400 3660 0 0 {name=MN70 model=nmos_lvt l=40n nfin=12}
 C {devices/lab_pin.sym} -380 3630 0 1 {name=l405 lab=ntail}
