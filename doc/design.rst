@@ -43,55 +43,79 @@ the number of copies (or fins, in steps of the reference's fin count).
      - 10 µA sourced
    * - ``nint``
      - ``nmos_lvt`` l=40n nfin=2, source at ``vss``
-     - Icp_i = 11 µA·N/16 sunk (8.25, 9.63, 11.0, 12.4 µA for div_sel 0 to 3)
+     - about 13.8 µA·N/16 sunk at tt, so that the pump delivers at least 11 µA
+       at N = 16 at every corner (12.8, 11.1 and 14.8 µA at tt, ss and ff, cell
+       bench runs of commit 167fc62)
    * - ``vcm``
      - divider with bypass
      - VDD/2, 8 kΩ source with 5 pF bypass
    * - ``vu``, ``vd``
      - ladder
-     - 0.75·VDD and 0.25·VDD
+     - 0.57·VDD and 0.43·VDD, inside the cells' linear span
 
 Storage cell
 ------------
 
-Each cell stores its state on Cs (2 pF·kcap). Its pump is a PMOS source and an
+Each cell stores its state on Cs (4.7 pF·kcap). Its pump is a PMOS source and an
 NMOS sink (a copy of the ``nint`` reference), each steered by a pair of one-fin
 transmission gates between vc and an idle node. The up and down gates are the
 same circuit, driven by the same NAND and inverter from ``upi`` and ``dni``, so
 the gates that carry the current at a given vc are the PMOS halves of both near
 VDD and the NMOS halves of both near ground. One-fin gates keep their switching
-charge small. A 2 fF capacitor on the sink node evens the charge that the
+charge small. A 3 fF capacitor on the sink node evens the charge that the
 source and sink nodes share with vc at the switch edges.
 
 The idle node is the replica. A rail-to-rail error amplifier (an NMOS and a
 PMOS input pair folded onto one output) sets the source's gate so that the idle
 node sits at vc, which can only hold while the source and sink currents are
 equal at vc. The amplifier compares the idle node with vc while the cell is
-active, with vu while it is held high and with vd while it is held low. It
-never stops, so a released cell pumps with a settled source gate from its
-first pulse.
+active, and with the cell's own hold level while it is held. It never stops,
+so a released cell pumps with a settled source gate from its first pulse.
+
+The cell's current ``iout`` is flat at both ends. Two replicas of the
+transconductor, biased from a ladder inside each cell, set the knees at about
+0.28·VDD and 0.9·VDD of their own inputs: the bottom replica's current is taken
+off as a dead zone, and the top replica at half ratio sets a hard limit, so the
+knees follow the ladder rather than the process. At tt the current rises from
+0.8 µA to 8.0 µA between about 0.2 V and 0.48 V (model bench run at tt, on the
+schematics of 3b54412). A second ladder gives the hold levels, 0.81·VDD and
+0.19·VDD, inside the flat zones, so that a parked cell is latched and held where
+its current no longer depends on its level.
 
 A cell is active when neither ``hi`` nor ``lo`` is set. A held cell is pulled
-to its rail by a weak switch through 1.2 MΩ·kres (about 5 µs), or by the strong
-switch while ``strong`` is set. The keepers are 70 MΩ·kres to VDD (``bup``) and
-to ground (``bdn``), and act only on an active cell. The logic sets ``bup`` on
-L and ``bdn`` on U only while L is below Vu and U above Vd, so that the pair's
-split is held while both cells tune and a lone tuning cell carries no keeper.
+to its hold level by a weak switch through 300 kΩ·kres, or to the rail by the
+strong switch while ``strong`` is set. The keepers are 35 MΩ·kres toward VDD
+(``bup``) and ground (``bdn``), and act only on an active cell. The logic sets
+``bup`` on L and ``bdn`` on U only while L is below Vu and U above Vd, so that
+the pair's split is held while both cells tune and a lone tuning cell carries
+no keeper. The comparators have 16-fin input pairs, which keep 3σ of their
+offsets inside the span between the knees and Vu or Vd.
 
 Oscillator path
 ---------------
 
-Each cell sinks a current ``iout`` from the summing node ``isum`` of
-``tsp_mirror``. ``isum`` is the drain of a diode-connected PMOS and sits between
-0.25 V and 0.5 V. The cell current rises monotonically with the cell voltage
-from near zero at 0 V to Ic,max = 20 µA at VDD (±30% over corners), so a cell
-over its full swing moves the ring by Kc, about 0.45 to 0.6 GHz. The mirror adds
-a base current of 40 µA from ``nbias`` and gives ``vbp`` and ``vbn`` to the
-ring's starving devices. The ring's proportional legs take ``vprop`` near
-``vcm`` and give Kp of 9.8 GHz/V at the lock point at tt (6.4 at ss, 12.9 at
-ff, transistors, from the loop bench's fits with the phase buffers in the
-sign-off of 4c6ea75). Every sign is positive: UP
+Each cell sinks its current ``iout`` from the summing node ``isum`` of
+``tsp_mirror``. ``isum`` is the drain of a diode-connected PMOS. The mirror adds
+a base current from ``nbias`` and gives ``vbp`` and ``vbn`` to the ring's
+starving devices. The bands run from 2.64 to 4.93 GHz at tt, 2.84 to 4.70 GHz
+at ss and 2.69 to 5.30 GHz at ff with at least 29.9% overlap, and mid-scale
+(p = 4, L at VDD, U at ground) runs at 3.82 GHz at tt (oscillator bench runs of
+the cell at a86502a). The ring's proportional legs take ``vprop`` against
+ground and give Kp of 9.8 GHz/V at the lock point at tt (6.4 at ss, 12.9 at ff,
+model bench runs on the schematics of 3b54412). Every sign is positive: UP
 raises the cell voltage, ``vprop`` and the frequency.
+
+Proportional pump
+-----------------
+
+``tsp_cpprop`` switches a PMOS source and an NMOS sink of 32 trim codes (about
+41 to 163 µA at tt) into ``vprop``, where R (1.5 kΩ·kres) and Cr (2 pF·kcap)
+return to ``vcm``. While both pulses are low the idle currents go to a dump node
+that a follower holds at vprop, so their noise does not reach ``vcm`` (an
+8 kΩ node with 5 pF, whose noise moves ``vprop`` at full gain). During a pulse
+on one side alone the other side returns through ``vcm`` as before. The dump
+node sits within 0.09 to 0.9 mV of vprop at the lock point at every corner
+(tb_cpprop_dc).
 
 Ports
 -----

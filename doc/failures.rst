@@ -197,6 +197,28 @@ Proportional pump
   with 20 fins into 21 (within ±0.37%).
 - Lengths of 100 and 150 nm moved the knee out and used up the headroom, so
   compliance got worse. The pump stays at 60 nm.
+- The idle pump steered both of its currents (about 72 µA at the calibrated
+  code) into vcm, an 8 kΩ node with 5 pF, so their noise reached vprop at full
+  gain below about 4.6 MHz (156 nV/√Hz at 1 MHz, 9.4 ps of the jitter estimate
+  at ss). Fixed with a dump node held at vprop by a follower (13.1 nV/√Hz,
+  0.71 ps; bench/jitter.py at ss on the first-cut loop parameters).
+- The first dump node had no return path for the pulse current, which then
+  returned through vcm's divider, and vcm rose to 0.68 V in tb_cpprop_dc (the
+  up current at code 10 fell from 81 to 32 µA). During a pulse on one side the
+  other side now returns through vcm by second-level switches.
+- Driving the pump's own switches through local inverters swapped which PFD
+  edge timed each switch, and the overlap charge reached 1.7 ps of up current.
+  The primary switches stay on the PFD's pins and only the second level goes
+  through drivers, whose one-fin first stages keep the PFD's edges as before.
+- Narrow idle-path switches raised the idle source and sink levels by 5 to
+  10 mV and the pulse charge by 2 to 3%, and 24-fin vcm return switches left
+  7.4% compliance error at code 31 at ss. Fixed with wider switches (192 and
+  144 fins to the dump node, 96 and 72 fins to vcm).
+- The follower's NMOS pair had drains 70 mV apart with 200 nm loads. Fixed with
+  100 nm loads and 48-fin pairs.
+- The overlap charge of a 40 ps reset pulse at code 10 rose from 3 to 15 aC at
+  tt with the dump node (0.13 ps of up current per mV of dump offset), though
+  its worst over the corners fell (0.14 against 0.18 ps). Not fixed.
 
 Phase buffer and spine tap
 --------------------------
@@ -467,6 +489,40 @@ Loop model
 - The first jitter tests caught no factor of 2, because pytest.approx's default
   absolute tolerance of 1e-12 passes any two values in seconds or A²/Hz. The
   tests now compare with relative tolerances only.
+- Jitter, second attempt: the proportional pump's idle path (see Proportional
+  pump) took the vcm term from 9.4 to 0.71 ps and the estimate at ss from 14.9
+  to 11.6 ps on the same loop parameters. The summed current (9.7 ps) and the
+  ring (5.8 ps) are left, so the next attempt filters nbias at the mirror and
+  raises the ring's current.
+- Cold lock, first attempt with measured parameters (model bench runs on the
+  schematics of 3b54412): 4.56 µs at tt and 8.32 µs at ss (N = 12), and none
+  within 10 µs at ff (N = 16), against 2 µs. Acquisition runs at trim 16, where
+  K_P is about twice its calibrated value, and mostly with one cell tuning, so
+  the slow pole's time constant K_P/K_I is about 0.4 µs and a residual error of
+  about 0.5 ns takes about 2 µs to fall to 5 ps. At ff mid-scale lies on the
+  target at N = 16 and both active cells start in their flat zones, so the
+  integral path has no gain and a static error of 9.5 ps stays. A preset that
+  places the active pair at its knees, or a higher K_I during acquisition, is
+  still to be chosen.
+- The model bench read a static up current of 32 µA against a 10.6 µA sink at
+  tt, because a static up state pulls the pump's balance loop off. The bench
+  takes the pulse up current as the lesser of the static up current and the
+  sink's.
+- The model bench's cell sweep found no operating point from 0 V at ff with
+  either solver. It starts at 20 mV, with the sparse solver as fallback.
+- The model bench's PFD run at ff stopped with a time step too small under
+  trapezoidal integration at 5 ps and under KLU at 2 ps, and its 0.5 ps
+  fallback cost 175 s. It runs under Gear with the sparse solver and a 1e-17 C
+  charge tolerance at a 10 ps step (16 s, the reset pulse within 0.1 ps of a
+  1 ps trapezoidal run at tt and ff). The comparator run took the same fix.
+- The loop bench's agreement first took the loop as closed at the first edge,
+  because vprop drifts about 3 mV as vcm settles, and then a switching kick at
+  edge 4 (36.2%). The model now starts at the first edge across which vprop
+  steps by more than 0.5 mV, with the ring's offset from the last open-loop
+  period.
+- A cold lock that did not lock within its run stopped the model bench, so a
+  corner where the loop stays unlocked gave no figure. The run's length is now
+  printed as a lower bound of the lock time, which fails its row.
 
 Crossings
 ---------
