@@ -645,6 +645,7 @@ class ModelBench:
         pfd = self.pfd()
         charge = self.net_charge()
         ring, kp, top = self.oscillator(cells["transfer"], prop["prop_swing"])
+        hold_high, hold_low = loop_bench.hold_levels(self.corner, self.log)
         table = {
             "kp": kp, "r": prop["r"], "cr": cells["cr"], "vdd": vdd, "vcm": vdd / 2,
             "prop_swing": prop["prop_swing"], "tref": TREF, "reference_n": N_REFERENCE,
@@ -658,6 +659,7 @@ class ModelBench:
                            "transfer": cells["transfer"]},
             "reset_pulse": pfd["reset_pulse"], "guard_clip": pfd["guard_clip"],
             "hold_resistance": cells["hold_resistance"], "keeper": max(cells["keeper"], 0.0),
+            "hold_high": hold_high, "hold_low": hold_low,
             "runs": {
                 "corner": self.corner.name,
                 "kp, ring, highest frequency": "model_ring_*, model_kp_plus, model_kp_minus, model_top",
@@ -665,6 +667,7 @@ class ModelBench:
                 "icp_prop": "loop_trim",
                 "icp_up, icp_down, leak, keeper, compliance, hold_resistance, transfer":
                     "model_cell_sweep",
+                "hold_high, hold_low": "loop_hold",
                 "cs, cr": "netlists, with kcap and kwire from model_cell_sweep",
                 "trip_high, trip_low": "model_cmp",
                 "reset_pulse, guard_clip": "model_pfd",

@@ -192,7 +192,7 @@ class Pll:
                     level = max(level - fall, min(level, cell.compliance_low))
             elif pumps_running:
                 # Keepers and the weak hold switch run only while the integral pumps do.
-                rail = loop.vdd if k < self.pointer - 1 else 0.0
+                rail = loop.hold_high if k < self.pointer - 1 else loop.hold_low
                 rest = rail + cell.leak * loop.hold_resistance
                 level = rest + (level - rest) * math.exp(-span / (loop.hold_resistance * cell.cs))
             else:

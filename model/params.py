@@ -42,6 +42,8 @@ class Loop:
     guard_clip: float = 0.5e-9
     lock_window: float = 50e-12
     hold_resistance: float = 1.2e6
+    hold_high: float = None        # V where a cell held high comes to rest, VDD if None
+    hold_low: float = 0.0          # V where a cell held low comes to rest
     keeper: float = 0.0            # A, differential keeper while both cells tune
     cal_target: int = 51
     trim_reset: int = 16
@@ -49,6 +51,10 @@ class Loop:
     preset_cycles: int = 16
     restart_hold_cycles: int = 12
     validate_edges: int = 8
+
+    def __post_init__(self):
+        if self.hold_high is None:
+            object.__setattr__(self, "hold_high", self.vdd)
 
     @property
     def tau(self):
@@ -131,7 +137,7 @@ def loop_from(table):
         raise ModelError("parameters: the top level must be a table")
     # runs names the simulation behind each measured value and is not read further.
     known = set(LOOP_NUMBERS) | set(LOOP_COUNTS) | {"oscillator", "cells", "cell", "icp_prop",
-                                                    "scenario", "runs"}
+                                                    "scenario", "runs", "hold_high", "hold_low"}
     unknown = set(table) - known
     if unknown:
         raise ModelError(f"parameters: unknown keys {sorted(unknown)}")
@@ -148,6 +154,12 @@ def loop_from(table):
         if value != int(value) or value < 0:
             raise ModelError(f"parameters: {key} must be a whole number ({value!r})")
         values[key] = int(value)
+
+    # hold levels, the rails unless measured
+    values["hold_high"] = _number(table, "hold_high", "parameters", default=values["vdd"])
+    values["hold_low"] = _number(table, "hold_low", "parameters", default=0.0)
+    if not 0.0 <= values["hold_low"] < values["vdd"] / 2 < values["hold_high"] <= values["vdd"]:
+        raise ModelError("parameters: needs 0 <= hold_low < VDD/2 < hold_high <= VDD")
 
     # pump codes
     codes = table.get("icp_prop")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -136,3 +137,30 @@ def test_held_cells_only_leak_in_hold():
     pll.run_until(pll.time + 2e-6)
     assert before - pll.levels[parked] == pytest.approx(0.4e-9 * 2e-6 / 1.8e-12, rel=1e-3)
 
+
+
+# HOLD LEVELS
+
+@pytest.mark.parametrize("high, low", [(0.567, 0.133), (0.62, 0.05)])
+def test_held_cells_ramp_to_their_measured_hold_levels(high, low):
+    # A cell held high starts at VDD and one held low at 0.35 V; after three time
+    # constants of the weak hold each has covered 95% of its way to its level.
+    loop, _ = load(CASE)
+    loop = replace(loop, hold_high=high, hold_low=low,
+                   cells=tuple(replace(c, leak=0.0) for c in loop.cells))
+    pll = settled(loop, N, TRIM, 2, 300)
+    above, below = pll.pointer - 2, pll.pointer + 2
+    pll.levels[above], pll.levels[below] = loop.vdd, 0.35
+    tau = loop.hold_resistance * loop.cells[0].cs
+    start = pll.time
+    pll.run_until(start + 3 * tau)
+    span = pll.time - start
+    assert pll.levels[above] == pytest.approx(high + (loop.vdd - high) * math.exp(-span / tau),
+                                              abs=2e-3)
+    assert pll.levels[below] == pytest.approx(low + (0.35 - low) * math.exp(-span / tau),
+                                              abs=2e-3)
+
+
+def test_hold_levels_default_to_the_rails():
+    loop, _ = load(CASE)
+    assert loop.hold_high == loop.vdd and loop.hold_low == 0.0
