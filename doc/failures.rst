@@ -523,6 +523,21 @@ Loop model
 - A cold lock that did not lock within its run stopped the model bench, so a
   corner where the loop stays unlocked gave no figure. The run's length is now
   printed as a lower bound of the lock time, which fails its row.
+- The model held parked cells at the rails while the cell holds them at its
+  own hold levels (0.81 and 0.19 of VDD). The model now takes the held cells'
+  resting levels from the model bench (loop_hold).
+- move_hit, first attempt with measured parameters: at ss seed 2 of the 1 ms
+  lock gives 36.7 ps with the holds at the rails and 51.3 ps at the measured
+  hold levels, against 25 ps (model on the parameters of the model bench run at
+  ss, schematics of 3b54412). The pair's split collapsed over 185 µs, from
+  about 0.25 V after a move to L 0.37 V against U 0.39 V, so the up move
+  latched an L inside its linear span and its hold ramp moved the ring. The
+  keepers are enabled only while L is below Vu and U above Vd, and with Vu and
+  Vd now 0.14·VDD apart that needs a split under about 0.1 V, so nothing held
+  the split against the cells' pump mismatch (about 0.8 µA between one cell's
+  up and down currents in that seed). The keepers need an enable that stands
+  for both cells inside their linear spans, from thresholds at the knees, as
+  the plan's rule for a parked cell's keeper already asks.
 
 Crossings
 ---------
