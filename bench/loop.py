@@ -40,8 +40,9 @@ STEP = "10p"
 # control edges, where the transient otherwise stops with a time step too small.
 OPTIONS = "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
 
-# KLU's operating point of the settling deck at ff can end in NaN on every node,
-# where the sparse solver converges.
+# KLU's operating point of the settling deck failed at every corner with the
+# flat-ended cells (it had ended in NaN at ff before), where the sparse solver
+# converges, so the sparse solver runs first.
 SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 FB_FIRST = 2.55e-9
 
@@ -449,7 +450,7 @@ def settle(corner, p, levels, table, kp, cycles, log, record=None):
     body = settling_deck(corner, p, levels, table, kp, trim)
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=OPTIONS, fallbacks=((SPARSE, True, None), (OPTIONS, False, None),
+               options=SPARSE, fallbacks=((OPTIONS, True, None), (OPTIONS, False, None),
                                            (OPTIONS, True, "5p")))
     _, error, spread = settling_figures(data, corner.vdd, log)
     if record is not None:
