@@ -47,12 +47,13 @@ SPARSE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 FB_FIRST = 2.55e-9
 
 # LOCK POINT
-# The level search stops within LEVEL_SETTLED of the target and fails beyond
-# LEVEL_TOLERANCE, about 0.25%, where the settling run would no longer start in
-# lock.
-LEVEL_STEPS = 8
-LEVEL_SETTLED = 2e6
-LEVEL_TOLERANCE = 10e6
+# A ring that starts off the target by df holds a phase error of df*Tref/K_P,
+# 5 ps a MHz, until the integral path has taken it out, which near a knee takes
+# microseconds. The level search therefore stops within LEVEL_SETTLED of the
+# target, about 1.25 ps, and fails beyond LEVEL_TOLERANCE.
+LEVEL_STEPS = 12
+LEVEL_SETTLED = 0.25e6
+LEVEL_TOLERANCE = 2e6
 LOAD_WITHOUT_PRESET = 0x80
 
 # Control write: enable, skip calibration and start locked, so that the

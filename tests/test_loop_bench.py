@@ -280,8 +280,8 @@ def test_level_search_converges_where_secant_steps_overshot():
     assert abs(curve_with_a_flat_start(level) - loop.F_TARGET) < loop.LEVEL_SETTLED
     assert 0.2 < level < 0.35
     # Plain false position keeps one end for good on this curve and takes all
-    # eight steps; the halved end brings it in within five.
-    assert len(calls) <= 5
+    # twelve steps; the halved end brings it within 0.25 MHz in six.
+    assert len(calls) <= 6
 
 
 def test_level_search_on_a_falling_side_or_outside_the_bracket_fails():
