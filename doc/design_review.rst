@@ -111,11 +111,13 @@ Second review
    * - The jitter estimate leaves out the transconductors, mirror and bias.
      - blocks a row
      - Add their .noise through the measured frequency sensitivity.
-     - pending (jitter budget)
+     - jitter bench terms isum and mirror_vbn, from .noise through the
+       measured frequency sensitivity (model bench at ss)
    * - A bleed equal to the worst drift lets both cells meet at mid-swing.
      - blocks a row
      - Bleed at least twice the worst drift with its own mismatch and hot leak.
-     - pending (cell bleed sizing, move_hit with fixed-seed mismatch)
+     - keeper at 35 MΩ (7.1 nA at ss); move_hit with fixed-seed pump and
+       keeper mismatch (model bench); pending (review_bleed_margin)
 
 First transistor loop
 ---------------------
@@ -145,14 +147,14 @@ First transistor loop
      - blocks a row
      - Design K_I from the measured gains with Cs or Kt, never a smaller
        pump.
-     - pending (model: bandwidth and peaking rows); K_I is still 8.6e15 Hz/s
-       a cell
+     - bandwidth and peaking rows (model bench, every corner); Cs is 4.7 pF,
+       which gives K_I of 3.6e15 Hz/s a cell at tt
    * - FL-4. A cell parked near VDD still tunes (81 MHz over its last 60 mV
        at tt).
      - blocks a row
      - A cell current flat near both rails.
-     - cell_park row, pending (254 MHz at tt); one attempt recorded in
-       doc/failures.rst
+     - cell_park row (cell bench, every corner), met by the second attempt
+       recorded in doc/failures.rst
    * - FL-5. A released cell's pump bias loop slewed for about 50 ns.
      - blocks lock
      - The balance loop runs in held cells, balancing at vu or vd.
@@ -165,8 +167,8 @@ First transistor loop
    * - FL-7. Mid-scale runs at 5.93 GHz, 2.9 GHz above N = 12's target.
      - blocks a row
      - Centre the bands with the least cell gain that covers the range.
-     - pending (cold_lock row, model); one attempt recorded in
-       doc/failures.rst
+     - osc bench rows (mid-scale 3.82 GHz at tt); cold_lock row, still
+       missed and pending, with its first attempt in doc/failures.rst
    * - FL-8. The behavioural ring was fitted to kit-inverter loads, about 9%
        fast.
      - blocks a row
@@ -194,16 +196,17 @@ First transistor loop
      - blocks a row
      - A parked cell's keeper only from a threshold inside its flat zone;
        every keeper stops with the pumps.
-     - pending (flat zones and hold logic)
+     - pending (review_bleed_margin): the keepers are still enabled from Vu
+       and Vd, which the long lock of the model at ss shows to be wrong
    * - RP-2. With both cells tuning nothing holds their split.
      - blocks lock
      - Differential keeper from one bias while both tune.
-     - keepers on while both tune (tb_tsp_ctrl); pending (move_hit over a
-       1 ms lock, model)
+     - keepers on while both tune (tb_tsp_ctrl, tb_ctrl_cosim); move_hit row
+       over a 1 ms lock (model bench), pending at ss
    * - RP-3. Flat to 1% is not hitless.
      - blocks a row
      - Flatness stated in frequency, 0.2 MHz over the excursion.
-     - cell_park row, pending
+     - cell_park row (cell bench, every corner)
    * - RP-4. Every miss entering hold locks the loop out of a downward N
        change.
      - blocks a row
