@@ -48,6 +48,9 @@ aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 Proportional pump (tsp_cpprop)
 ------------------------------
 
+The figures are from tb_cpprop_dc and tb_cpprop_pulse, run at each corner on
+the pump with its dump node (commit 1ebeb6d).
+
 .. list-table::
    :header-rows: 1
 
@@ -56,23 +59,34 @@ Proportional pump (tsp_cpprop)
      - ss
      - ff
    * - up current at codes 0 / 10 / 31, µA
-     - 41.3 / 80.9 / 162.9
-     - 41.4 / 80.5 / 160.4
-     - 42.1 / 82.5 / 166.6
+     - 41.3 / 80.8 / 162.5
+     - 41.3 / 80.3 / 159.6
+     - 42.1 / 82.5 / 166.4
    * - worst compliance error over vcm ± 0.16 V, %
      - 4.6
-     - 5.7
+     - 5.8
      - 4.6
    * - up/down mismatch at vprop = vcm, %
      - 0.26
      - 0.37
      - 0.08
-   * - net charge of a 40 ps overlap at code 10, as ps of up current
-     - 0.04
-     - 0.28
-     - −0.21
+   * - net charge of a 40 ps overlap at code 10 / 31, as ps of up current
+     - 0.14 / 0.27
+     - 0.09 / 0.40
+     - −0.10 / −0.24
+   * - dump node against vprop before the overlap, code 10 / 31, mV
+     - 0.07 / 0.51
+     - −1.64 / −2.61
+     - 0.26 / 0.29
+   * - shift of vcm with both pumps idle at code 31, mV
+     - 0.001
+     - 0.001
+     - 0.001
 
-Mismatch reaches 7% at the ends of the ±0.16 V range.
+Mismatch reaches 7% at the ends of the ±0.16 V range. The testbenches hold vcm
+at 0.35 V at every corner, 17.5 mV above the lock point at ss, which is why
+the dump node's offset is larger there. The follower and its bias draw about
+95 µA at tt.
 
 Phase detector (tsp_pfd)
 ------------------------
