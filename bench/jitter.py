@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import decks  # noqa: E402
 import measure  # noqa: E402
+from cell import netlist_text  # noqa: E402
 import osc  # noqa: E402
 from spice import FAILURE_MARKS, Corner, SimulationError, read_data, run  # noqa: E402
 
@@ -312,8 +313,9 @@ def periodic(points, phases):
 # STAGE DEVICES
 
 def ring_text(corner):
+    # Under signoff the netlist file only includes the cells' netlists.
     for path in corner.includes:
-        text = Path(path).read_text()
+        text = netlist_text(path)
         if re.search(r"^\.subckt\s+tsp_ring\s", text, re.M | re.I):
             return text
     raise BenchError("no netlist holds tsp_ring")

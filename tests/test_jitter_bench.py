@@ -344,3 +344,14 @@ def test_stage_rate_needs_every_node_kicked():
     spectra = [{"a": Spectrum(FREQUENCIES, np.full(15, 1e-23))}]
     with pytest.raises(BenchError):
         jitter.stage_rate(samples, {"a": ("ph0", "vdd")}, spectra, lambda text: None)
+
+
+def test_ring_netlist_is_found_through_an_include(tmp_path):
+    (tmp_path / "ring.spice").write_text(".subckt tsp_ring vdd vss\nM1 a b c d nmos_lvt\n.ends\n")
+    (tmp_path / "cells.spice").write_text('.include "ring.spice"\n')
+    (tmp_path / "header.spice").write_text("* header\n")
+    corner = SimpleNamespace(includes=[str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")])
+    assert ".subckt tsp_ring" in jitter.ring_text(corner)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    with pytest.raises(jitter.BenchError):
+        jitter.ring_text(corner)
