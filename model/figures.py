@@ -56,16 +56,25 @@ def lock_point(loop, n, tuning):
     windows = [(trip_low, trip_high)]
     windows.append((max(c.compliance_low for c in loop.cells),
                     min(c.compliance_high for c in loop.cells)))
+    # A state from which the pointer would move at once (U at or above its trip
+    # high, L at or below its trip low) is no lock point.
+    margin = 1e-3
     for low, high in windows:
         for p in BAND_SEARCH:
             if tuning == 2:
-                choices = [(lambda v, p=p: levels_for(p, v + split, v), low, high - split)]
+                choices = [(lambda v, p=p: levels_for(p, v + split, v),
+                            max(low, trip_low - split + margin),
+                            min(high - split, trip_high - margin))]
             else:
                 parked_high = loop.cells[p - 1].compliance_high
                 parked_low = loop.cells[p].compliance_low
-                choices = [(lambda v, p=p, h=parked_high: levels_for(p, h, v), low, high),
-                           (lambda v, p=p, q=parked_low: levels_for(p, v, q), low, high)]
+                choices = [(lambda v, p=p, h=parked_high: levels_for(p, h, v), low,
+                            min(high, trip_high - margin)),
+                           (lambda v, p=p, q=parked_low: levels_for(p, v, q),
+                            max(low, trip_low + margin), high)]
             for levels, bottom, top in choices:
+                if top <= bottom:
+                    continue
                 level = _solve(ring(levels), bottom, top, target)
                 if level is not None:
                     return p, levels(level)

@@ -127,3 +127,15 @@ def test_relock_counts_validation_and_the_first_compare():
     time, fraction = relock(loop, scenario, 16, 10, 2)
     assert fraction == 0.75
     assert time == pytest.approx(9 * loop.tref + 0.75 * loop.tref / 16, abs=20e-12)
+
+
+@pytest.mark.parametrize("tuning", [1, 2])
+@pytest.mark.parametrize("n", [12, 16, 18])
+def test_lock_point_is_no_state_that_moves_the_pointer(n, tuning):
+    loop, _ = load(Path(__file__).parent / "cases" / "model_loop.json")
+    # A trip window narrower than the pair's split in the case file, as in a cell
+    # whose Vu and Vd sit close together inside its linear span.
+    loop = replace(loop, cells=tuple(replace(c, trip_high=0.40, trip_low=0.30)
+                                     for c in loop.cells))
+    p, levels = lock_point(loop, n, tuning)
+    assert levels[p - 1] > 0.30 and levels[p] < 0.40
