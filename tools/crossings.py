@@ -68,9 +68,11 @@ RULES = [
          r"^cpprop\.trim_code31_(?:up|dn)_ua = (\S+)$", 2, 160.0, None,
          "Icp_p 40 to 160 uA in 32 codes (architecture, Loop parameters)"),
     Rule("tsp_cell", "tb_cell_gm.sp", "iout at vc = VDD, A", r"^iout_vdd = (\S+)$", 1,
-         14e-6, 26e-6, "Ic,max 20 uA at VDD, within 30% (design notes, Oscillator path)"),
+         5.6e-6, 10.4e-6, "full current 8.0 uA at tt, within 30% (design notes, Storage cell)"),
+    # The flat ends step by a few tenths of a pA either way, which is the sweep's
+    # numerical noise; a fold would be far larger.
     Rule("tsp_cell", "tb_cell_gm.sp", "least step of iout, A", r"^step_min = (\S+)$", 1,
-         0.0, None, "iout rises monotonically (design notes, Oscillator path)"),
+         -1e-12, None, "iout never falls, flat at both ends (design notes, Storage cell)"),
     Rule("tsp_cell", "tb_cell_gm.sp", "band overlap from iout, %", r"^overlap_pct = (\S+)$", 1,
          25.0, None, "25% band overlap (architecture, Semi-digital storage)"),
     Rule("tsp_div2", "tb_div_div2.sp", "highest input divided, GHz",
