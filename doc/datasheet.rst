@@ -353,7 +353,81 @@ its shorter run (62 ns against 70 ns of tb_pfd_controls, not timed). The
 controller's testbench is not run, because the logic is RTL and only its
 output inverters would see the crossing.
 
-The figures below are from one ``make -j2 crossings`` at commit 9c20a4e, on
+The latest run is one ``make -j2 crossings`` on the schematics of commit
+0a37904 (the flat-ended storage cell, the bias with the larger nint and the
+pump with its dump node), with the judgments of tools/crossings.py at f02acf2,
+whose cell rules follow the flat-ended cell. It took 17.1 CPU minutes at
+ss_cold and 16.4 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Needed in the loop
+     - ss_cold
+     - ff_hot
+   * - nint at div_sel 2, µA (tb_bias_dc)
+     - at least 11
+     - 14.24, met
+     - 12.50, met
+   * - bias start-up, ns (tb_bias_startup)
+     - at most 200
+     - 82.9, met
+     - 121.7, met
+   * - lesser of up and down at code 31, µA (tb_cpprop_dc)
+     - at least 160
+     - 153.9, missed
+     - 166.7, met
+   * - iout at vc = VDD, µA (tb_cell_gm)
+     - 5.6 to 10.4
+     - 7.76, met
+     - 7.54, met
+   * - least step of iout, pA (tb_cell_gm)
+     - above −1
+     - −0.40, met
+     - 12.2, met
+   * - band overlap from iout alone, % (tb_cell_gm)
+     - at least 25
+     - 31.5, met
+     - 28.4, met
+   * - PFD reset pulse, static offset, ps (tb_pfd_transfer)
+     - 30 to 50, within ±1
+     - 41.7 met, −1.13 missed
+     - 39.6 met, −1.41 missed
+   * - tuning cell's charge at L = 0.3 / 0.5 / 0.7 of VDD, aC (cell bench)
+     - at most 20
+     - 16.9 / −39.0 / −26.2, missed
+     - 13.7 / −0.13 / 0.48, met
+   * - first pulse after release, % (cell bench)
+     - at least 99
+     - 99.93, met
+     - 100.1, met
+   * - settled pump current, µA (cell bench)
+     - at least 11
+     - 12.93, met
+     - 11.97, met
+   * - frequency moved by a parked cell, MHz (cell bench)
+     - at most 0.2
+     - 0.0017, met
+     - 0.160, met
+   * - lowest band bottom / highest band top, GHz (osc bench)
+     - at most 3.0 / at least 4.5
+     - 2.82 / 5.03, met
+     - 2.67 / 4.64, met
+   * - least band overlap, % (osc bench)
+     - at least 25
+     - 32.2, met
+     - 28.5, met
+
+The divider, mirror and ring start-up figures are as in the first run below
+(tsp_div2 at least 18 GHz, no count error after a restart, settling 115 and
+135 ps, the ring leaving its latched state at 6.37 and 6.04 GHz). The tuning
+cell's charge at ss_cold is the new cell's miss: −39.0 aC at mid level, where
+the first run's cell had −36.0 aC, so the steering gates' overdrive with a
+slow, cold threshold at 0.665 V is still its likely cause. The PFD's offset and
+the pump's top code at ss_cold are as in the first run.
+
+The first run, below, is one ``make -j2 crossings`` at commit 9c20a4e, on
 netlists built from that commit's schematics (unchanged since 79a3cbd).
 
 .. list-table::

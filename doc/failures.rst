@@ -564,3 +564,12 @@ before the storage cell's second revision) found these.
   finds no crossing, and the first runner took it for a failed run. These
   decks preset the values concerned, so the runner now counts such lines and
   shows them in its summary.
+
+The second run of ``make crossings`` (schematics of 0a37904, with the
+flat-ended cell and the pump's dump node) found the tuning cell's charge at
+ss_cold at −39.0 aC a cycle at mid level (16.9 at 0.3 and −26.2 at 0.7 of
+VDD) against 20, still a miss, and the same PFD offset and top pump code. The
+other crossing misses of the first run are gone (nint is 12.5 µA at ff_hot,
+cell_park 0.16 MHz there). The crossing runner's rules for the cell's current
+still read the first cell's 20 µA and a strict rise, and were brought to the
+flat-ended cell (8.0 µA at tt within 30%, no fall over 1 pA).
