@@ -491,12 +491,17 @@ Loop model
   tests now compare with relative tolerances only.
 - Jitter, second attempt: the proportional pump's idle path (see Proportional
   pump) took the vcm term from 9.4 to 0.71 ps and the estimate at ss from 14.9
-  to 11.6 ps on the same loop parameters. The summed current (9.7 ps) and the
-  ring (5.8 ps) are left, so the next attempt filters nbias at the mirror and
-  raises the ring's current.
+  to 11.6 ps on the same loop parameters. On the flat-ended cell with its own
+  measured parameters (model bench at ss in the sign-off of f02acf2) the
+  estimate is 14.8 ps: the summed current 13.4 ps, up from 9.7 ps, because the
+  cell's current now comes through replicas and ladders of its own, the ring
+  5.7 ps, the mirror's vbn branch 2.4 ps and vcm 0.78 ps. The next attempt
+  filters nbias at the mirror, quiets the cells' replica bias and raises the
+  ring's current.
 - Cold lock, first attempt with measured parameters (model bench runs on the
   schematics of 3b54412): 4.56 µs at tt and 8.32 µs at ss (N = 12), and none
-  within 10 µs at ff (N = 16), against 2 µs. Acquisition runs at trim 16, where
+  within 10 µs at ff (N = 16), against 2 µs; 4.33, 6.82 and at least 10.3 µs in
+  the sign-off of f02acf2. Acquisition runs at trim 16, where
   K_P is about twice its calibrated value, and mostly with one cell tuning, so
   the slow pole's time constant K_P/K_I is about 0.4 µs and a residual error of
   about 0.5 ns takes about 2 µs to fall to 5 ps. At ff mid-scale lies on the
@@ -529,7 +534,8 @@ Loop model
 - move_hit, first attempt with measured parameters: at ss seed 2 of the 1 ms
   lock gives 36.7 ps with the holds at the rails and 51.3 ps at the measured
   hold levels, against 25 ps (model on the parameters of the model bench run at
-  ss, schematics of 3b54412). The pair's split collapsed over 185 µs, from
+  ss, schematics of 3b54412; 52.0 ps in the sign-off of f02acf2, where tt gives
+  11.1 ps and ff 0.05 ps). The pair's split collapsed over 185 µs, from
   about 0.25 V after a move to L 0.37 V against U 0.39 V, so the up move
   latched an L inside its linear span and its hold ramp moved the ring. The
   keepers are enabled only while L is below Vu and U above Vd, and with Vu and

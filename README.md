@@ -14,49 +14,40 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by one `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone of commit 4c6ea75 with an empty HOME (32 minutes on 8 cores), which ended SIGNOFF OPEN. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The osc, cell and loop figures are from the run of commit a7fadce (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), whose model bench stopped at ss in its jitter runs; the model figures are from the run of commit @MODELRUN@, which ended @VERDICT@. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes (it costs 73 s of CPU per simulated nanosecond at tt). It starts from the locked state at the corner (the tuning cell's level that puts the fitted ring within 2 MHz of 4.0 GHz, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The controller holds the PFD until the deck's start write puts it into lock at the sixth reference edge, and the frequency left at the start (a few MHz) moves the step to 36 ps at tt and ff and 64 ps at ss by the time the loop closes. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled.
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
-tools/plots.py draws both plots from the sign-off above: the bands from the oscillator bench's log at tt, and the settling plot from the loop bench's settling run at tt.
+tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before its flat ends), so they show the earlier bands (2.2 to 7.4 GHz at tt) and settling run. They are to be drawn again from the next sign-off.
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
-| range_low, lowest band bottom | at most 3.0 GHz | 2.21 | 2.36 | 2.23 | transistors | osc |
-| range_high, highest band top | at least 4.5 GHz | 7.40 | 6.20 | 8.53 | transistors | osc |
-| band_overlap, least adjacent overlap | at least 25% | 38.6 | 38.9 | 38.8 | transistors | osc |
+| range_low, lowest band bottom | at most 3.0 GHz | 2.64 | 2.84 | 2.69 | transistors | osc |
+| range_high, highest band top | at least 4.5 GHz | 4.93 | 4.70 | 5.30 | transistors | osc |
+| band_overlap, least adjacent overlap | at least 25% | 30.4 | 29.9 | 30.3 | transistors | osc |
 | divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
-| lock_typical, phase error after settling | at most 5 ps | 2.16 | | | transistors with behavioural ring and dividers | loop, settling run |
-| lock_every_corner | at most 5 ps | 2.16 | 0.38 | 2.48 | transistors with behavioural ring and dividers | loop, settling run |
-| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.06 | 0.14 | 0.05 | transistors with behavioural ring and dividers | loop, settling run |
-| cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 9.1 | 16.7 | 6.9 | transistors | cell |
-| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 103.9 | 101.7 | 102.6 | transistors | cell |
-| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 254 (missed) | 221 (missed) | 265 (missed) | transistors | cell |
-| cell_pump, settled pump current (project's own) | at least 11 µA | 10.6 (missed) | 9.5 (missed) | 12.1 | transistors | cell |
+| lock_typical, phase error after settling | at most 5 ps | 2.88 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 2.88 | 3.48 | 1.50 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.46 | 0.24 | 0.03 | transistors with behavioural ring and dividers | loop, settling run |
+| model_agreement, model against the settling run | at most 20% | 13.4 | 8.8 | 12.5 | model and transistors | loop |
+@MODELROWS@
+| cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 13.9 | 19.1 | 8.3 | transistors | cell |
+| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 100.3 | 99.96 | 100.8 | transistors | cell |
+| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0070 | 0.082 | 0.0028 | transistors | cell |
+| cell_pump, settled pump current (project's own) | at least 11 µA | 12.8 | 11.1 | 14.8 | transistors | cell |
 | logic_bench, failed cases around the loop model | none | 0 | | | RTL | logic (Verilator) |
 | logic_cases, cases run | at least 7 | 18 | | | RTL | logic (Verilator) |
 | reset_known, unknown output bits after reset | none | 0 | | | RTL | reset (Icarus) |
 
-The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) was caught by the logic bench, with 3 failed cases.
+@FAULTS@
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the two missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`, and it has no figures yet. The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`, and it has no figures yet. The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
-Each bench at each corner, from the sign-off above (wall time of one core each, with nine benches sharing eight cores, so an upper bound on CPU time):
-
-| Bench | tt | ss | ff | Total |
-|---|---|---|---|---|
-| osc | 4.8 | 4.8 | 4.7 | 14.4 |
-| cell | 4.5 | 4.3 | 4.5 | 13.3 |
-| loop | 31.0 | 28.7 | 28.9 | 88.6 |
-| logic and reset, once | 0.6 | | | 0.6 |
-| planted fault, once | 0.8 | | | 0.8 |
-| all, CPU minutes | | | | 117.7 |
-
-On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about an hour; it has not been run on one.
+@COST@
 
 ## Use
 
@@ -67,7 +58,7 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
-`python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst). It is not yet a sign-off bench, because the block benches that will write its parameters at each corner are still to come.
+`python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes).
 
 `make lock` takes about 30 minutes and ends with the settling run's figures, and `make test` about 35 minutes on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
@@ -82,9 +73,9 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
 | spice/ | levels above the leaves (tsp_loop) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
-| bench/ | the command benches (osc, cell, loop, logic, locked) and block testbenches in bench/blocks |
+| bench/ | the command benches (osc, cell, loop, model with jitter, logic, locked) and block testbenches in bench/blocks |
 | model/ | the z-domain loop model (Python) |
-| tools/ | the netlister that adds wire loads, and the kit-cell extraction |
+| tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, datasheet, design review and failure notes |
 | tests/ | unit tests of the netlister, the measurements and the bench code, with their inputs in tests/cases |
