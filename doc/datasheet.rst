@@ -125,101 +125,76 @@ corner.
 Storage cell (tsp_cell)
 -----------------------
 
-The cell figures below are from the testbenches named, run at each corner on
-the netlist of the pump with transmission-gate steering (20 December 2026),
-and from the cell bench of the sign-off configuration (bench/cell.py: PFD,
-pumps, bias, mirror and four cells, ref and fb edges coincident), run at each
-corner outside signoff on the same netlist; the sign-off of 4c6ea75 printed the
-same cell-bench figures.
+The cell figures below are from the sign-off of f02acf2: the cell bench
+(bench/cell.py, PFD, pumps, bias, mirror and four cells, ref and fb edges
+coincident) and the model bench's DC sweep of the cell and its runs of the
+held cells and comparators (bench/model.py). The block testbenches'
+figures of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold,
+tb_cell_cmp) were not run again on this cell and are left out.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (testbench or bench)
+   * - Figure (bench)
      - tt
      - ss
      - ff
-   * - net charge a cycle of equal 35 ps up and down pulses at vc = 0.2 / 0.35 /
-       0.5 V, aC (tb_cell_pulse)
-     - 9.5 / −12.4 / −1.5
-     - 18.0 / −14.4 / −8.2
-     - 9.5 / −7.4 / −4.6
    * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
-       0.5 / 0.7 of VDD, aC (cell bench)
-     - 8.3 / −9.1 / −3.1
-     - 13.7 / −16.7 / −9.6
-     - 4.0 / −6.9 / −1.9
-   * - first pulse after release against a settled cell, % (cell bench)
-     - 103.9
-     - 101.7
-     - 102.6
-   * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell bench)
-     - 10.6
-     - 9.5
-     - 12.1
-   * - step of a 1 ns up / down pulse at 0.35 V, mV (tb_cell_pump)
-     - 5.48 / 5.29
-     - 4.50 / 4.45
-     - 6.71 / 6.34
-   * - step of a 49 ps up / down pulse at 0.35 V, mV (tb_cell_pump)
-     - 0.248 / 0.257
-     - 0.196 / 0.207
-     - 0.313 / 0.317
-   * - keeper current at mid-swing, toward VDD / ground, nA (tb_cell_pump)
-     - 5.0 / 5.0
-     - 3.9 / 4.3
-     - 6.5 / 5.9
-   * - idle leak, worst over vc, mV in 5 µs (tb_cell_pump)
-     - 0.21
-     - 2.20
-     - 0.32
-   * - supply current, active / held, µA (tb_cell_pump)
-     - 11.9 / 15.6
-     - 12.7 / 15.7
-     - 12.0 / 15.9
-   * - resting level of a held cell, below VDD / above ground, mV (loop bench)
-     - 3.2 / 1.8
-     - 27 / 13
-     - 1.2 / 0.8
-   * - iout at vc = VDD, isum at 0.4 V, µA (tb_cell_gm)
-     - 19.8
-     - 15.1
-     - 25.7
-   * - frequency moved by a parked cell over its last 125 mV, MHz (cell bench)
-     - 254
-     - 221
-     - 265
-   * - cell band overlap from iout alone, % (tb_cell_gm)
-     - 36.9
-     - 36.3
-     - 38.0
-   * - weak hold, distance from VDD after 5 µs from 60 mV, mV (tb_cell_hold)
-     - 9.3
-     - 29.2
-     - 4.3
-   * - strong switch to within 10 mV of the rail, up / down, ns (tb_cell_hold)
-     - 10.6 / 11.0
-     - 18.1 / 17.2
-     - 6.7 / 7.3
-   * - comparator trip against vd / vu, mV (tb_cell_cmp)
-     - 0.98 / 0.21
-     - 1.77 / 0.55
-     - 0.19 / not reached
-   * - clk to cmp_lo / cmp_hi, ps (tb_cell_cmp)
-     - 62 / 52
-     - 84 / 69
-     - 49 / not reached
+       0.5 / 0.7 of VDD, aC (cell)
+     - 13.9 / −8.2 / −2.7
+     - 19.1 / −17.9 / −15.9
+     - 8.3 / −5.1 / −0.6
+   * - first pulse after release against a settled cell, lesser of up and
+       down, % (cell)
+     - 100.3
+     - 99.96
+     - 100.8
+   * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell)
+     - 12.83
+     - 11.12
+     - 14.79
+   * - frequency moved by a parked cell between 125 mV inside its rail and
+       the rail, MHz (cell)
+     - 0.0070
+     - 0.082
+     - 0.0028
+   * - pump current at mid-swing, up / down, µA (model)
+     - 12.85 / 12.85
+     - 11.26 / 11.26
+     - 14.79 / 14.79
+   * - pump compliance, low to high, V (model)
+     - 0.090 to 0.645
+     - 0.104 to 0.590
+     - 0.084 to 0.689
+   * - keeper current at mid-swing, nA (model)
+     - 10.0
+     - 8.3
+     - 12.3
+   * - idle leak at mid-swing, nA (model)
+     - −0.007
+     - +0.025
+     - −0.011
+   * - weak hold resistance, MΩ (model)
+     - 0.48
+     - 0.56
+     - 0.40
+   * - resting level of a held cell, high / low, V (model, loop_hold)
+     - 0.567 / 0.133
+     - 0.538 / 0.127
+     - 0.595 / 0.140
+   * - comparator trips, cmp_hi / cmp_lo, V (model)
+     - 0.400 / 0.300
+     - 0.380 / 0.285
+     - 0.420 / 0.315
+   * - Cs with kcap and its wire load, pF
+     - 4.70
+     - 5.41
+     - 4.00
 
-The pump's current can't be read from a DC sweep any more, because the balance
-loop holds the source only while the idle path carries it. A 1 ns pulse shows
-3% more up than down charge at tt and 6% at ff, as the loop starts to answer
-within the pulse. The idle leak and the held cells' resting levels at ss come
-from the open transmission gates of the pump at 100 °C (about 20 nA against the
-weak hold's 1.2 MΩ·kres), and a held cell that rests 27 mV below VDD still runs
-the ring slower than one at VDD, because its current is not flat near VDD. The comparator
-testbench stopped at 222 ns at tt and 274 ns at ff with a time step too small,
-after the trips that it measures at tt and before the cmp_hi trip at ff. The
-comparator offset is an estimate (about 15 mV σ), not a seeded run.
+The cell's current at tt rises from 0.84 µA to 8.02 µA between about 0.2 V and
+0.48 V (model bench sweep at tt) and is flat outside. The comparator trips are
+those of the schematic without mismatch; the model draws their offsets by seed
+at 10 mV σ a device. The net charge at ss is 0.9 aC inside its limit.
 
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------

@@ -14,7 +14,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The osc, cell and loop figures are from the run of commit a7fadce (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), whose model bench stopped at ss in its jitter runs; the model figures are from the run of commit @MODELRUN@, which ended @VERDICT@. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), which ended @VERDICT@. The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
 
@@ -32,7 +32,12 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 | lock_every_corner | at most 5 ps | 2.88 | 3.48 | 1.50 | transistors with behavioural ring and dividers | loop, settling run |
 | settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.46 | 0.24 | 0.03 | transistors with behavioural ring and dividers | loop, settling run |
 | model_agreement, model against the settling run | at most 20% | 13.4 | 8.8 | 12.5 | model and transistors | loop |
-@MODELROWS@
+| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 4328 (missed) | 6824 (missed) | ≥ 10320 (missed) | model | model |
+| relock after a 5 µs loss in hold | at most 400 ns | 264 | 288 | 268 | model | model |
+| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.37 to 11.78 | 10.36 to 11.41 | 9.47 to 14.83 | model | model |
+| peaking, worst of N and cell states | at most 2 dB | 1.11 | 0.83 | 1.53 | model | model |
+| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 11.1 | 52.0 (missed) | 0.05 | model | model |
+| jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 14.8 (missed) | | model from .noise and the ring's ISF | model |
 | cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 13.9 | 19.1 | 8.3 | transistors | cell |
 | cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 100.3 | 99.96 | 100.8 | transistors | cell |
 | cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0070 | 0.082 | 0.0028 | transistors | cell |
