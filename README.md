@@ -14,7 +14,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), which ended @VERDICT@. The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node). The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
 
@@ -46,13 +46,25 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 | logic_cases, cases run | at least 7 | 18 | | | RTL | logic (Verilator) |
 | reset_known, unknown output bits after reset | none | 0 | | | RTL | reset (Icarus) |
 
-@FAULTS@
+The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, and the planted circuit fault (tests/faults/prop_top_leg_on.patch, the proportional pump's top trim leg always on) by the model bench's bandwidth row.
 
 Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), needs a 1.5 ps step and about 90 minutes a corner, so it runs outside CI as `make locked`, and it has no figures yet. The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
-@COST@
+ngspice analysis minutes of each bench at each corner, from the logs of the sign-off of a7fadce (eight benches sharing eight cores). The model bench adds about 2 minutes of Python a corner and, at ss, about 4 minutes of jitter runs.
+
+| Bench | tt | ss | ff | Total |
+|---|---|---|---|---|
+| osc | 5.9 | 5.4 | 5.6 | 16.9 |
+| cell | 6.3 | 5.4 | 6.9 | 18.6 |
+| loop | 35.8 | 33.3 | 41.4 | 110.5 |
+| model | 6.3 | 13.6 | 8.3 | 28.2 |
+| logic and reset, once | | | | under 1 |
+| planted faults (the model bench again at every corner, the logic bench) | | | | about 29 |
+| all, CPU minutes | | | | about 204 |
+
+The loop bench's settling runs take about 72,000 time points with 7,600 to 9,800 rejected steps a corner. On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about 105 minutes; it has not been run on one.
 
 ## Use
 
@@ -65,7 +77,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 `python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes).
 
-`make lock` takes about 30 minutes and ends with the settling run's figures, and `make test` about 35 minutes on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 40 minutes and ends with the settling run's figures, and `make test` about an hour on 8 cores. `make` alone builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
