@@ -52,19 +52,19 @@ Rows not listed here are open and stand in [signoff/pending](signoff/pending) wi
 
 ## Cost of the sign-off
 
-ngspice analysis minutes of each bench at each corner, from the logs of the sign-off of a7fadce (eight benches sharing eight cores). The model bench adds about 2 minutes of Python a corner and, at ss, about 4 minutes of jitter runs.
+CPU minutes of each bench at each corner from the run of f02acf2, as the benches print them (ngspice's CPU time for osc and cell, ngspice plus the model's Python for model); the loop bench's figure is ngspice's analysis time alone, a lower bound.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 5.9 | 5.4 | 5.6 | 16.9 |
-| cell | 6.3 | 5.4 | 6.9 | 18.6 |
+| osc | 7.0 | 6.5 | 6.8 | 20.3 |
+| cell | 5.2 | 4.5 | 6.5 | 16.2 |
 | loop | 35.8 | 33.3 | 41.4 | 110.5 |
-| model | 6.3 | 13.6 | 8.3 | 28.2 |
+| model (at ss with the jitter runs) | 7.2 | 11.6 | 16.4 | 35.2 |
 | logic and reset, once | | | | under 1 |
-| planted faults (the model bench again at every corner, the logic bench) | | | | about 29 |
-| all, CPU minutes | | | | about 204 |
+| planted faults (the model bench again at every corner, the logic bench) | | | | about 36 |
+| all, CPU minutes | | | | about 219 |
 
-The loop bench's settling runs take about 72,000 time points with 7,600 to 9,800 rejected steps a corner. On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about 105 minutes; it has not been run on one.
+This is about 10% over the budget of about 200 CPU minutes; the loop bench's settling runs are half of it, with about 72,000 time points and 7,600 to 9,800 rejected steps a corner. On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about 110 minutes; it has not been run on one.
 
 ## Use
 
