@@ -14,7 +14,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node). The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), which ended SIGNOFF OPEN after 76 minutes on 8 cores, with both planted faults caught. The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
 
@@ -64,7 +64,7 @@ CPU minutes of each bench at each corner from the run of f02acf2, as the benches
 | planted faults (the model bench again at every corner, the logic bench) | | | | about 36 |
 | all, CPU minutes | | | | about 219 |
 
-This is about 10% over the budget of about 200 CPU minutes; the loop bench's settling runs are half of it, with about 72,000 time points and 7,600 to 9,800 rejected steps a corner. On a machine with two cores, where signoff runs two benches at a time, these figures put the sign-off at about 110 minutes; it has not been run on one.
+The whole `bash .ci/run` of f02acf2 took 237 CPU minutes (user time, with the build and the unit tests), about 18% over the budget of about 200; the loop bench's settling runs are half of it, with about 72,000 time points and 7,600 to 9,800 rejected steps a corner. On a machine with two cores, where signoff runs two benches at a time, that puts CI at about 120 minutes, its limit; it has not been run on one, and the settling run's cost is the first to cut.
 
 ## Use
 
