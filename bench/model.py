@@ -252,6 +252,14 @@ def compliance(levels, currents, start, share, upward):
     return levels[-1] if upward else levels[0]
 
 
+def line_slope(points):
+    """Least-squares slope of (x, y) points."""
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    return (sum((x - mean_x) * (y - mean_y) for x, y in points)
+            / sum((x - mean_x) ** 2 for x, _ in points))
+
+
 def hold_resistance(levels, currents, low, high):
     """Resistance of the hold path from the slope of its current over [low, high] V.
 
@@ -261,10 +269,7 @@ def hold_resistance(levels, currents, low, high):
     points = [(v, i) for v, i in zip(levels, currents) if low <= v <= high]
     if len(points) < 3:
         raise measure.MeasureError("fewer than three sweep points for the hold resistance")
-    mean_v = sum(v for v, _ in points) / len(points)
-    mean_i = sum(i for _, i in points) / len(points)
-    slope = (sum((v - mean_v) * (i - mean_i) for v, i in points)
-             / sum((v - mean_v) ** 2 for v, _ in points))
+    slope = line_slope(points)
     if not slope < 0:
         raise measure.MeasureError(f"the hold current does not fall toward the rail "
                                    f"(slope {slope:.4g} A/V)")
@@ -369,10 +374,7 @@ def prop_figures(data):
     points = [(x, i) for x, i in zip(offsets, idle) if abs(x) <= 0.05 + 1e-9]
     if len(points) < 3:
         raise measure.MeasureError("fewer than three sweep points near vcm for R")
-    mean_x = sum(x for x, _ in points) / len(points)
-    mean_i = sum(i for _, i in points) / len(points)
-    slope = (sum((x - mean_x) * (i - mean_i) for x, i in points)
-             / sum((x - mean_x) ** 2 for x, _ in points))
+    slope = line_slope(points)
     if not slope < 0:
         raise measure.MeasureError(f"the idle pump's resistor does not pull vprop to vcm "
                                    f"(slope {slope:.4g} A/V)")

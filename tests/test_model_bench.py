@@ -472,3 +472,10 @@ def test_model_trajectory_starts_at_the_step_and_closes_it():
     assert early[0] == pytest.approx(-30 * PS, abs=0.05 * PS)
     assert abs(late[-1]) < 5 * PS and abs(early[-1]) < 5 * PS
     assert late[1] < late[0] and early[1] > early[0]
+
+
+def test_line_slope_known_answer():
+    points = [(0.1, 2.0), (0.2, 1.5), (0.3, 1.0), (0.5, 0.0)]
+    assert bench.line_slope(points) == pytest.approx(-5.0)
+    assert bench.line_slope(list(reversed(points))) == pytest.approx(-5.0)
+    assert bench.line_slope([(0.0, 0.0), (1.0, 2.0), (2.0, 4.0)]) == pytest.approx(2.0)
