@@ -11,7 +11,6 @@ import argparse
 import bisect
 import importlib.util
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -21,7 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import decks  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
-from spice import ROOT, Corner, SimulationError, run, run_dc  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT, Corner, SimulationError, cpu_seconds, run, run_dc  # noqa: E402
 
 TREF = 4e-9
 N = 16
@@ -135,11 +135,6 @@ Bfb fb vss V = v(vdd) * 0.5 * (1 + tanh(110 * (sin(6.283185307 * ({F_TARGET:.8g}
 """
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def wanted_current(kp, kres):
     """Proportional pump current that sets K_P = 0.8 GHz for the measured Kp and the corner's R."""
     if not kp > 0 or not kres > 0:
@@ -215,10 +210,14 @@ def nearest_code(currents, wanted):
     return min(sorted(currents), key=lambda code: abs(currents[code] - wanted))
 
 
-def trim_code(corner, kp, log):
-    """Trim code from the pump currents measured at the corner, nearest K_P/(Kp R kres)."""
+def trim_code(corner, kp, log, currents=None):
+    """Trim code from the pump currents measured at the corner, nearest K_P/(Kp R kres).
+
+    The currents are measured here unless given.
+    """
     wanted = wanted_current(kp, corner.kres)
-    currents = pump_currents(corner, log)
+    if currents is None:
+        currents = pump_currents(corner, log)
     code = nearest_code(currents, wanted)
     log(f"trim code {code}: up current {currents[code] * 1e6:.2f} uA measured")
     log(f"wanted up current {wanted * 1e6:.2f} uA for K_P {K_P / 1e9:.2f} GHz")
@@ -445,9 +444,10 @@ def settling_figures(data, vdd, log):
 
 def settle(corner, p, levels, table, kp, cycles, log, record=None):
     """Lock error and spread of the settling run. Where record is a dict, the run's
-    data and trim go into it."""
+    data, trim and pump currents go into it."""
     stop = (cycles + 4) * TREF
-    trim = trim_code(corner, kp, log)
+    currents = pump_currents(corner, log)
+    trim = trim_code(corner, kp, log, currents)
     body = settling_deck(corner, p, levels, table, kp, trim)
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
@@ -455,7 +455,7 @@ def settle(corner, p, levels, table, kp, cycles, log, record=None):
                                            (OPTIONS, True, "5p")))
     _, error, spread = settling_figures(data, corner.vdd, log)
     if record is not None:
-        record.update(data=data, trim=trim)
+        record.update(data=data, trim=trim, currents=currents)
     if spread > SETTLED_SPREAD:
         log(f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
             f"over the last {WINDOW}, so the lock error is no settled figure")
@@ -571,7 +571,7 @@ def agreement(corner, p, levels, kp, record, points, log):
     from model.oscillator import Wrapped
     from model.params import Cell, Loop
 
-    data, trim = record["data"], record["trim"]
+    data, trim, currents = record["data"], record["trim"], record["currents"]
     vdd = corner.vdd
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
@@ -592,7 +592,6 @@ def agreement(corner, p, levels, kp, record, points, log):
 
     bench = model_bench_module().ModelBench(corner, log)
     cells = bench.cells()
-    currents = pump_currents(corner, log)
     cell_model = Cell(icp_up=cells["icp_up"], icp_down=cells["icp_down"], cs=cells["cs"],
                       leak=cells["leak"], compliance_low=cells["compliance_low"],
                       compliance_high=cells["compliance_high"], trip_high=cells["vu"],
@@ -617,6 +616,18 @@ def agreement(corner, p, levels, kp, record, points, log):
     return share
 
 
+def price(log):
+    """CPU seconds and steps of every ngspice run this bench made, and their total."""
+    total = 0.0
+    for cost in spice.COSTS:
+        total += cost["cpu_s"]
+        attempt = f" (attempt {cost['attempt'] + 1})" if cost["attempt"] else ""
+        counts = (f", {cost['points']} time points, {cost['rejected']} rejected"
+                  if "points" in cost else ", failed")
+        log(f"{cost['run']}{attempt}: {cost['cpu_s']:.1f} s of CPU{counts}")
+    log(f"ngspice CPU time: {total:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
@@ -624,6 +635,13 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     args = parser.parse_args(argv)
     log = lambda text: print(f"# {text}", flush=True)
+    try:
+        return measured(args, log)
+    finally:
+        price(log)
+
+
+def measured(args, log):
     try:
         corner = Corner(args.corner, args.rundir)
         points, record = [], {}

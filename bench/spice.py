@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -17,8 +19,43 @@ FAILURE_MARKS = ("simulation interrupted", "timestep too small", "simulation(s) 
                  "no simulations run")
 
 
+# rusage all prints these counts after every analysis.
+COUNTS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints", "iterations": "Total iterations"}
+
+# Every attempt of every run in this process, in order, with its CPU seconds and
+# the counts of its log (None where the attempt failed before printing them).
+COSTS = []
+
+
 class SimulationError(Exception):
     pass
+
+
+def run_counts(text):
+    """Time points, accepted and rejected steps and iterations from ngspice's rusage lines.
+
+    The last value of each is taken, which is the analysis's own. A missing or
+    unreadable count fails, because the run cannot be priced without it.
+    """
+    counts = {}
+    for key, label in COUNTS.items():
+        found = re.findall(rf"^{label} = (\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise SimulationError(f"no '{label}' line in the log")
+        try:
+            counts[key] = int(found[-1])
+        except ValueError:
+            raise SimulationError(f"'{label}' is no count ({found[-1]!r})") from None
+    if counts["accepted"] + counts["rejected"] != counts["points"]:
+        raise SimulationError(f"{counts['accepted']} accepted and {counts['rejected']} rejected "
+                              f"time points do not add up to {counts['points']}")
+    return counts
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def osdi_path():
@@ -70,13 +107,14 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), controls=()):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
     Where it fails, each fallback (other options, whether node-set hints stay, and
     a step limit or None for the same) is tried once in turn, and the log keeps
-    every attempt.
+    every attempt. controls are lines of the control block that go before the
+    analysis in every attempt.
     """
     attempts = [(options, True, step)] + list(fallbacks)
     failures = []
@@ -84,7 +122,7 @@ def run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
         analysis = f"tran {attempt_step or step} {stop}"
         try:
             return _run_once(corner, name, body, vectors, analysis, stop, attempt_options,
-                             keep_hints, number)
+                             keep_hints, number, controls)
         except SimulationError as error:
             failures.append(str(error))
     raise SimulationError("; ".join(failures))
@@ -102,7 +140,8 @@ def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
     return columns
 
 
-def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number):
+def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number,
+              controls=()):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
@@ -114,6 +153,7 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
         body,
         f".options {options}" if options else "",
         ".control",
+        *controls,
         analysis,
         "rusage all",
         "set wr_singlescale",
@@ -125,8 +165,11 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
     ])
     deck_file = corner.rundir / f"{name}.sp"
     deck_file.write_text(deck)
+    before = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=corner.rundir,
                             capture_output=True, text=True)
+    cost = {"run": name, "attempt": number, "cpu_s": cpu_seconds() - before}
+    COSTS.append(cost)
     suffix = "" if number == 0 else f".{number}"
     (corner.rundir / f"{name}.log{suffix}").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -144,6 +187,10 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
     end = columns["time"][-1]
     if end < stop - 1e-6 * abs(stop):
         raise SimulationError(f"{name}: stopped at {end:.4g} of {stop:.4g}")
+    try:
+        cost.update(run_counts(result.stdout))
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
     return columns
 
 

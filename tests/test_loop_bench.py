@@ -348,3 +348,46 @@ def test_lock_point_outside_every_band_fails(search, monkeypatch):
     monkeypatch.setattr(loop, "F_TARGET", 9e9)
     with pytest.raises(MeasureError):
         loop.lock_state(corner, quiet)
+
+
+# ONE TRIM SWEEP
+def test_settle_keeps_the_pump_currents_of_its_one_sweep(measured, monkeypatch):
+    sweeps = []
+    fake_run_dc = loop.run_dc
+
+    def counted(*args, **kwargs):
+        sweeps.append(args[1])
+        return fake_run_dc(*args, **kwargs)
+
+    monkeypatch.setattr(loop, "run_dc", counted)
+    monkeypatch.setattr(loop, "run", lambda *args, **kwargs: read_data(CASES / "settle_fb_late_7ps.data"))
+    monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
+    record = {}
+    loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet, record)
+    assert sweeps == ["loop_trim"]
+    assert record["currents"] == TABLE and record["trim"] == 11
+
+
+# PRICE
+def test_price_lists_every_run_and_the_total(monkeypatch):
+    monkeypatch.setattr(loop.spice, "COSTS", [
+        {"run": "loop_trim", "attempt": 0, "cpu_s": 6.5, "points": 0, "accepted": 0,
+         "rejected": 0, "iterations": 14628},
+        {"run": "loop_settle", "attempt": 0, "cpu_s": 60.25},
+        {"run": "loop_settle", "attempt": 1, "cpu_s": 812.0, "points": 25309, "accepted": 21917,
+         "rejected": 3392, "iterations": 61234},
+    ])
+    lines = []
+    loop.price(lines.append)
+    assert lines == ["loop_trim: 6.5 s of CPU, 0 time points, 0 rejected",
+                     "loop_settle: 60.2 s of CPU, failed",
+                     "loop_settle (attempt 2): 812.0 s of CPU, 25309 time points, 3392 rejected",
+                     "ngspice CPU time: 879 s"]
+
+
+def test_failed_bench_still_prints_its_price(bench, monkeypatch, capsys):
+    monkeypatch.setattr(loop.spice, "COSTS", [{"run": "loop_settle", "attempt": 0, "cpu_s": 42.0}])
+    assert bench(failure=SimulationError("loop_settle: ngspice exited with 1")) == 1
+    out = capsys.readouterr().out
+    assert "# loop_settle: 42.0 s of CPU, failed" in out
+    assert "# ngspice CPU time: 42 s" in out

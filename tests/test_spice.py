@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from spice import Corner, SimulationError, read_data, run, run_dc
+import spice
+from spice import Corner, SimulationError, read_data, run, run_counts, run_dc
 
 CASES = Path(__file__).resolve().parent / "cases"
 STOP = 1e-9
@@ -57,8 +58,13 @@ def fake(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     for name in ("FAKE_NGSPICE_DATA", "FAKE_NGSPICE_SAY", "FAKE_NGSPICE_EXIT"):
         monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(spice, "COSTS", [])
 
-    def arrange(data=None, say=None, status=0):
+    def arrange(data=None, say=None, status=0, usage="usage_good.log"):
+        if usage:
+            monkeypatch.setenv("FAKE_NGSPICE_USAGE", str(CASES / usage))
+        else:
+            monkeypatch.delenv("FAKE_NGSPICE_USAGE", raising=False)
         if data:
             monkeypatch.setenv("FAKE_NGSPICE_DATA", str(CASES / data))
         if say:
@@ -87,6 +93,53 @@ def test_deck_holds_the_analysis_and_vectors(fake, tmp_path):
     deck = (tmp_path / "run" / "case.sp").read_text().splitlines()
     assert "tran 1p 1e-09" in deck
     assert "wrdata case.data v(out) i(vsense)" in deck
+
+
+def test_controls_go_before_the_analysis(fake, tmp_path):
+    run(fake("run_good.data"), "case", "R1 out 0 1k", ["v(out)"], STOP, "1p",
+        controls=("set xtrtol=7",))
+    deck = (tmp_path / "run" / "case.sp").read_text().splitlines()
+    assert deck.index("set xtrtol=7") == deck.index(".control") + 1
+    assert deck.index("tran 1p 1e-09") == deck.index("set xtrtol=7") + 1
+
+
+def test_good_run_is_priced(fake):
+    transient(fake("run_good.data"))
+    assert len(spice.COSTS) == 1
+    cost = spice.COSTS[0]
+    assert (cost["run"], cost["attempt"]) == ("case", 0)
+    assert (cost["points"], cost["accepted"], cost["rejected"], cost["iterations"]) == (
+        25309, 21917, 3392, 61234)
+    assert cost["cpu_s"] >= 0.0
+
+
+@pytest.mark.parametrize("usage, message", [(None, "no 'Transient timepoints'"),
+                                            ("usage_cut.log", "no 'Accepted timepoints'"),
+                                            ("usage_garbled.log", "no count"),
+                                            ("usage_unbalanced.log", "do not add up")])
+def test_run_without_its_counts_fails(fake, usage, message):
+    with pytest.raises(SimulationError, match=message):
+        transient(fake("run_good.data", usage=usage))
+
+
+def test_failed_attempts_are_priced_without_counts(fake):
+    corner = fake("run_short.data")
+    with pytest.raises(SimulationError):
+        run(corner, "case", "R1 out 0 1k", ["v(out)"], STOP, "1p",
+            fallbacks=(("method=gear", True, "2p"),))
+    assert [cost["attempt"] for cost in spice.COSTS] == [0, 1]
+    assert all("points" not in cost for cost in spice.COSTS)
+
+
+# COUNTS
+def test_counts_of_the_last_analysis_are_taken():
+    counts = run_counts((CASES / "usage_two_analyses.log").read_text())
+    assert counts == {"points": 25309, "accepted": 21917, "rejected": 3392, "iterations": 61234}
+
+
+def test_counts_are_not_swapped():
+    counts = run_counts((CASES / "usage_good.log").read_text())
+    assert counts["accepted"] == 21917 and counts["rejected"] == 3392
 
 
 def test_run_short_of_the_stop_time_fails(fake):
