@@ -36,6 +36,17 @@ WINDOW = 10
 SETTLED_SPREAD = 1e-12
 STEP = "10p"
 
+# STEP PACING
+# The controller takes fb through an input bridge, and a settling run whose time
+# step crosses an fb edge in one long stride stops there with a time step too
+# small (at 20 ps and more). A dummy source therefore puts a breakpoint every
+# PACE over a window around every place an fb edge can fall (the reference edge
+# for its rise, a quarter period later for its fall), and the step limit
+# STEP_LIMIT applies only between the windows.
+STEP_LIMIT = "40p"
+PACE = 10e-12
+PACE_WINDOW = (-120e-12, 60e-12)
+
 # Gear damps the ringing that trapezoidal integration leaves after the cells'
 # control edges, where the transient otherwise stops with a time step too small.
 OPTIONS = "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
@@ -224,7 +235,24 @@ def trim_code(corner, kp, log, currents=None):
     return code
 
 
-def settling_deck(corner, p, levels, table, kp, trim):
+def pacing_source(first_edge, cycles):
+    """Breakpoints every PACE over PACE_WINDOW about each reference edge and each
+    falling fb edge, on a node that nothing else uses."""
+    low, high = PACE_WINDOW
+    count = int(round((high - low) / PACE))
+    offsets = [low + k * PACE for k in range(count + 1)]
+    offsets += [TREF / 4 + offset for offset in offsets]
+    points, level = ["0 0"], 0.0
+    for cycle in range(cycles):
+        for offset in offsets:
+            time = first_edge + cycle * TREF + offset
+            if time > 0:
+                level = 1e-3 - level
+                points.append(f"{time:.6g} {level:g}")
+    return f"Vpace pace 0 PWL({' '.join(points)})\nRpace pace 0 1meg"
+
+
+def settling_deck(corner, p, levels, table, kp, trim, cycles=SETTLE_CYCLES):
     """Loop with its logic, started at the levels with the feedback 50 ps early.
 
     The controller holds the PFD in reset until the start write takes effect
@@ -244,6 +272,7 @@ def settling_deck(corner, p, levels, table, kp, trim):
                  f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})")
     lines.append(decks.kit_inverter("refdrv", "ref_src", "ref"))
     lines.append(decks.kit_inverter("cellclk", "ref", "cell_clk"))
+    lines.append(pacing_source(ref_edge, cycles + 4))
 
     # RESET, POINTER, TRIM AND START
     # The writes are sampled at the third, fourth and fifth reference edges, the
@@ -448,11 +477,15 @@ def settle(corner, p, levels, table, kp, cycles, log, record=None):
     stop = (cycles + 4) * TREF
     currents = pump_currents(corner, log)
     trim = trim_code(corner, kp, log, currents)
-    body = settling_deck(corner, p, levels, table, kp, trim)
+    body = settling_deck(corner, p, levels, table, kp, trim, cycles)
+
+    # The first fallback is the step limit of STEP everywhere. KLU's operating
+    # point fails with the present cell, and KLU from the sparse solver's operating
+    # point stopped at the first output edge of the controller.
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=SPARSE, fallbacks=((OPTIONS, True, None), (OPTIONS, False, None),
-                                           (OPTIONS, True, "5p")))
+               options=SPARSE, limit=STEP_LIMIT,
+               fallbacks=((SPARSE, True, None), (OPTIONS, True, None), (SPARSE, True, "5p")))
     _, error, spread = settling_figures(data, corner.vdd, log)
     if record is not None:
         record.update(data=data, trim=trim, currents=currents)

@@ -107,19 +107,24 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), controls=()):
+def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), controls=(),
+        limit=None):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
-    Where it fails, each fallback (other options, whether node-set hints stay, and
-    a step limit or None for the same) is tried once in turn, and the log keeps
-    every attempt. controls are lines of the control block that go before the
-    analysis in every attempt.
+    Where it fails, each fallback (other options, whether node-set hints stay, a
+    step or None for the same, and optionally a step limit) is tried once in turn,
+    and the log keeps every attempt. Without a limit the step is also the step
+    limit. controls are lines of the control block that go before the analysis in
+    every attempt.
     """
-    attempts = [(options, True, step)] + list(fallbacks)
+    attempts = [(options, True, step, limit)]
+    attempts += [tuple(fallback) + (None,) * (4 - len(fallback)) for fallback in fallbacks]
     failures = []
-    for number, (attempt_options, keep_hints, attempt_step) in enumerate(attempts):
+    for number, (attempt_options, keep_hints, attempt_step, attempt_limit) in enumerate(attempts):
         analysis = f"tran {attempt_step or step} {stop}"
+        if attempt_limit:
+            analysis += f" 0 {attempt_limit}"
         try:
             return _run_once(corner, name, body, vectors, analysis, stop, attempt_options,
                              keep_hints, number, controls)

@@ -187,7 +187,7 @@ def bench(monkeypatch, measured, tmp_path):
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
 
     def arrange(case=None, failure=None):
-        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
             assert name == "loop_settle" and "Btrim" not in body
             if failure:
                 raise failure
@@ -391,3 +391,50 @@ def test_failed_bench_still_prints_its_price(bench, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "# loop_settle: 42.0 s of CPU, failed" in out
     assert "# ngspice CPU time: 42 s" in out
+
+
+# STEP PACING
+def pace_times(line):
+    values = [float(field) for field in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return values[0::2], values[1::2]
+
+
+def test_pacing_puts_a_breakpoint_every_10ps_about_each_fb_edge():
+    source, resistor = loop.pacing_source(2.6e-9, 3).splitlines()
+    assert resistor == "Rpace pace 0 1meg"
+    times, levels = pace_times(source)
+    assert times[0] == 0.0
+    windows = [2.6e-9 + k * 4e-9 + shift for k in range(3) for shift in (0.0, 1e-9)]
+    rest = times[1:]
+    assert len(rest) == 6 * 19
+    for index, centre in enumerate(windows):
+        block = rest[19 * index:19 * (index + 1)]
+        assert block[0] == pytest.approx(centre - 120e-12, abs=1e-16)
+        assert block[-1] == pytest.approx(centre + 60e-12, abs=1e-16)
+        steps = [b - a for a, b in zip(block, block[1:])]
+        assert all(step == pytest.approx(10e-12, abs=1e-16) for step in steps)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert set(levels) == {0.0, 1e-3}
+
+
+def test_pacing_skips_window_times_before_zero():
+    times, _ = pace_times(loop.pacing_source(0.05e-9, 1).splitlines()[0])
+    assert times[1] == pytest.approx(0.01e-9, abs=1e-16)
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measured, monkeypatch):
+    calls = {}
+
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop)
+        return read_data(CASES / "settle_fb_late_7ps.data")
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    monkeypatch.setattr(loop, "settling_deck",
+                        lambda corner, p, levels, table, kp, trim, cycles: f"cycles {cycles}")
+    loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet)
+    assert (calls["step"], calls["limit"]) == ("10p", "40p")
+    assert calls["fallbacks"][0] == (loop.SPARSE, True, None)
+    assert calls["body"] == "cycles 15"
+    assert calls["stop"] == pytest.approx(19 * 4e-9)

@@ -103,6 +103,24 @@ def test_controls_go_before_the_analysis(fake, tmp_path):
     assert deck.index("tran 1p 1e-09") == deck.index("set xtrtol=7") + 1
 
 
+def test_step_limit_goes_on_the_analysis_line_of_its_own_attempt(fake, tmp_path, monkeypatch):
+    corner = fake("run_good.data")
+    run(corner, "case", "R1 out 0 1k", ["v(out)"], STOP, "1p", limit="40p")
+    assert "tran 1p 1e-09 0 40p" in (tmp_path / "run" / "case.sp").read_text().splitlines()
+
+    analyses = []
+
+    def failing(corner, name, body, vectors, analysis, *rest):
+        analyses.append(analysis)
+        raise SimulationError("stopped")
+
+    monkeypatch.setattr(spice, "_run_once", failing)
+    with pytest.raises(SimulationError):
+        run(corner, "case", "R1 out 0 1k", ["v(out)"], STOP, "1p", limit="40p",
+            fallbacks=(("method=gear", True, None), ("method=gear", True, "2p", "20p")))
+    assert analyses == ["tran 1p 1e-09 0 40p", "tran 1p 1e-09", "tran 2p 1e-09 0 20p"]
+
+
 def test_good_run_is_priced(fake):
     transient(fake("run_good.data"))
     assert len(spice.COSTS) == 1
