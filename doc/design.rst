@@ -293,6 +293,26 @@ lock error counts only as a settled figure, so the bench prints the spread of
 the phase error over the last ten cycles beside it, and a row of the project's
 own holds that spread to 1 ps.
 
+Nearly all of the loop bench's CPU time goes into the settling run, and most
+of that into the device loads (1,708 of its 2,052 s at tt), so its cost is set
+by time points and Newton iterations. About 60% of its time points sat at the
+10 ps step limit between the edges, and the rest cluster within 200 ps of each
+reference edge (PFD, pumps and cell pulses), at the comparators' clock edge and
+at the falling feedback edge. A longer step limit everywhere stops the run at a
+feedback edge (Design failures, Loop decks), so the bench paces the steps. A
+dummy source puts a breakpoint every 10 ps from 120 ps before to 60 ps after
+each reference edge and each falling fb edge, and a 40 ps limit applies
+between these windows. The 10 ps limit everywhere is the first fallback.
+
+The pacing was checked against the settling run with the 10 ps limit at tt, in
+runs of the loop bench outside signoff on the schematics of 63839ad. The lock
+error moved by 0.04 ps, the spread by 0.02 ps, the phase error of every cycle by
+at most 0.07 ps, the cell voltages at the end of the run by under 1 µV and the
+model agreement by 0.23 points. The settling run lost 20% of its time points
+but only 15% of its Newton iterations, because the points between the edges
+were the cheap ones. The costs and the figures at every corner are in Design
+failures, Loop decks.
+
 The oscillator bench takes each band point in two runs: the operating point of
 bias, mirror and cells gives the cells' current, and a transient of bias,
 mirror, ring and loaded phase buffers runs with the cells replaced by that

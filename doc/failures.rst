@@ -365,6 +365,65 @@ Loop decks
   test expected the settling length as a literal 45 after the bench went to 70
   cycles. The test now takes the length from the bench.
 
+- The loop bench cost about 36 CPU minutes a corner, 34 of them in the settling
+  run (tt, 2,052 s, 56,772 time points of which 8,760 rejected, 156,807
+  iterations). Raising the settling run's step limit from 10 ps to 20, 40 or
+  100 ps stopped it with a time step too small at a feedback edge (2.50 to
+  2.54 ns, the first one, and 10.55 ns at 20 ps), and so did ngspice's own
+  truncation tolerance for the whole circuit (``set xtrtol=7``, at 26.58 ns),
+  which it otherwise lowers to 1 because the deck holds XSPICE devices. The
+  controller takes fb through an input bridge, and every stop was at an fb
+  edge, where a failed stride could not be recovered at any smaller step. A
+  feedback edge a quarter as steep (tanh gain 30) ran at 40 ps but moved the
+  lock error by +2.55 ps, because the PFD then trips away from the mid level.
+  The settling run now paces its steps with breakpoints every 10 ps over a
+  window about each fb edge and takes a 40 ps limit between the windows. This
+  cut the bench by about 11% at tt, not to the 20 CPU minutes a corner of its
+  budget (loop bench outside signoff, schematics of 63839ad, one run a corner,
+  settling runs side by side on eight cores). At ff the cell sweep of the model
+  agreement had not ended when this was written.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Bench before, CPU min
+       - Bench after, CPU min
+       - Settling run after: time points, rejected, iterations
+       - Lock error, spread, agreement after
+       - The same in the sign-off of f02acf2
+     * - tt
+       - 36.7
+       - 32.5
+       - 45,664, 7,472, 134,283
+       - 2.845 ps, 0.477 ps, 13.61%
+       - 2.88 ps, 0.46 ps, 13.4%
+     * - ss
+       - 33.3 (analysis alone)
+       - 30.8
+       - 42,135, 6,370, 123,842
+       - 3.518 ps, 0.249 ps, 9.12%
+       - 3.48 ps, 0.24 ps, 8.8%
+     * - ff
+       - 41.4 (analysis alone)
+       - 39.0 before the cell sweep
+       - 49,470, 8,839, 148,489
+       - 1.527 ps, 0.017 ps, not read
+       - 1.50 ps, 0.03 ps, 12.5%
+
+  Before, at tt, the settling run with the 10 ps limit took 2,052 s with
+  56,772 time points, 8,760 rejected and 156,807 iterations, and the ring fits,
+  trim, hold and cell sweep about 150 s more. At tt a 100 ps limit between the
+  windows gave the same figures with 5% fewer iterations, and reltol 2e-3 with
+  the 40 ps limit 15% fewer (lock error −0.055 ps, spread +0.023 ps, agreement
+  +0.37 points), neither yet run at ss or ff.
+- KLU from the sparse solver's operating point, handed over as node-set hints
+  or as initial conditions on all 879 circuit nodes, found the operating point
+  in 1,304 iterations but stopped at 10 ps with a time step too small at trim3,
+  the first output edge of the controller. The settling run stays on the sparse
+  solver, which spends about 210 s of the run at tt factoring and solving, where
+  an earlier KLU run of the settling deck had spent about 80 s.
+
 Locked run
 ----------
 
