@@ -43,7 +43,7 @@ STEP = "10p"
 # PACE over a window around every place an fb edge can fall (the reference edge
 # for its rise, a quarter period later for its fall), and the step limit
 # STEP_LIMIT applies only between the windows.
-STEP_LIMIT = "40p"
+STEP_LIMIT = "100p"
 PACE = 10e-12
 PACE_WINDOW = (-120e-12, 60e-12)
 
@@ -584,6 +584,26 @@ def model_bench_module():
     return module
 
 
+def cell_figures(corner, log):
+    """The model bench's cell figures, from its own cell sweep run on the sparse solver.
+
+    At ff KLU meets a singular matrix at the sweep's first level, and its gmin,
+    source and transient stepping then run for minutes before the sparse solver
+    takes over, so the loop bench starts on the sparse solver at every corner.
+    """
+    module = model_bench_module()
+    before = cpu_seconds()
+    data = run_dc(corner, "model_cell_sweep", module.cell_sweep_deck(corner),
+                  module.cell_sweep_vectors(), "Vlevel", module.SWEEP_START, corner.vdd,
+                  module.SWEEP_STEP, SPARSE)
+    log(f"cell sweep: {cpu_seconds() - before:.1f} s of CPU")
+    figures = module.cell_figures(data, corner.vdd)
+    params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": corner.kres}
+    figures["cs"] = module.netlist_capacitance(corner, "tsp_cell", "vc", params)
+    figures["cr"] = module.netlist_capacitance(corner, "tsp_cpprop", "vprop", params)
+    return figures
+
+
 def model_trajectory(loop_model, p, levels, trim, start_error, offset, edges):
     """Phase errors of the z-domain model from a compared edge with start_error and
     the ring offset from the target by offset, for the given number of edges."""
@@ -623,8 +643,7 @@ def agreement(corner, p, levels, kp, record, points, log):
     level, upper = levels[p][0], levels[p + 1][0]
     kt = tuning_slope(points, p, level)
 
-    bench = model_bench_module().ModelBench(corner, log)
-    cells = bench.cells()
+    cells = cell_figures(corner, log)
     cell_model = Cell(icp_up=cells["icp_up"], icp_down=cells["icp_down"], cs=cells["cs"],
                       leak=cells["leak"], compliance_low=cells["compliance_low"],
                       compliance_high=cells["compliance_high"], trip_high=cells["vu"],

@@ -187,7 +187,8 @@ def bench(monkeypatch, measured, tmp_path):
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
 
     def arrange(case=None, failure=None):
-        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
+                     controls=()):
             assert name == "loop_settle" and "Btrim" not in body
             if failure:
                 raise failure
@@ -368,6 +369,47 @@ def test_settle_keeps_the_pump_currents_of_its_one_sweep(measured, monkeypatch):
     assert record["currents"] == TABLE and record["trim"] == 11
 
 
+# CELL SWEEP
+@pytest.fixture
+def sweep_module(monkeypatch):
+    """A model bench whose cell sweep returns given figures, with each run_dc call kept."""
+    calls = []
+    module = SimpleNamespace(
+        cell_sweep_deck=lambda corner: "sweep deck", cell_sweep_vectors=lambda: ["i(vforce4)"],
+        SWEEP_START=0.02, SWEEP_STEP=5e-3,
+        cell_figures=lambda data, vdd: {"icp_up": data["up"][0], "kcap": 0.85, "kwire": 1.0},
+        netlist_capacitance=lambda corner, subckt, node, params: (subckt, node, params["kcap"]))
+    monkeypatch.setattr(loop, "model_bench_module", lambda: module)
+
+    def fake_run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
+        calls.append((name, body, source, start, stop, step, options))
+        return {"sweep": [0.02, 0.7], "up": [12.8 * UA, 12.8 * UA]}
+
+    monkeypatch.setattr(loop, "run_dc", fake_run_dc)
+    return calls
+
+
+def test_cell_sweep_runs_once_on_the_sparse_solver(sweep_module):
+    corner = SimpleNamespace(vdd=0.7, kres=1.0)
+    figures = loop.cell_figures(corner, quiet)
+    assert sweep_module == [("model_cell_sweep", "sweep deck", "Vlevel", 0.02, 0.7, 5e-3, loop.SPARSE)]
+    assert "klu" not in loop.SPARSE
+    assert figures["icp_up"] == pytest.approx(12.8 * UA)
+    assert figures["cs"] == ("tsp_cell", "vc", 0.85)
+    assert figures["cr"] == ("tsp_cpprop", "vprop", 0.85)
+
+
+def test_failed_cell_sweep_fails_without_a_second_run(sweep_module, monkeypatch):
+    def failing(*args):
+        sweep_module.append(args[1])
+        raise SimulationError("model_cell_sweep: stopped at 0.02 of 0.7")
+
+    monkeypatch.setattr(loop, "run_dc", failing)
+    with pytest.raises(SimulationError, match="stopped"):
+        loop.cell_figures(SimpleNamespace(vdd=0.7, kres=1.0), quiet)
+    assert sweep_module == ["model_cell_sweep"]
+
+
 # PRICE
 def test_price_lists_every_run_and_the_total(monkeypatch):
     monkeypatch.setattr(loop.spice, "COSTS", [
@@ -426,15 +468,18 @@ def test_pacing_skips_window_times_before_zero():
 def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measured, monkeypatch):
     calls = {}
 
-    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
-        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop)
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
+                 controls=()):
+        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop,
+                     controls=controls)
         return read_data(CASES / "settle_fb_late_7ps.data")
 
     monkeypatch.setattr(loop, "run", fake_run)
     monkeypatch.setattr(loop, "settling_deck",
                         lambda corner, p, levels, table, kp, trim, cycles: f"cycles {cycles}")
     loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet)
-    assert (calls["step"], calls["limit"]) == ("10p", "40p")
+    assert (calls["step"], calls["limit"]) == ("10p", "100p")
+    assert calls["controls"] == ()
     assert calls["fallbacks"][0] == (loop.SPARSE, True, None)
     assert calls["body"] == "cycles 15"
     assert calls["stop"] == pytest.approx(19 * 4e-9)
