@@ -301,7 +301,7 @@ reference edge (PFD, pumps and cell pulses), at the comparators' clock edge and
 at the falling feedback edge. A longer step limit everywhere stops the run at a
 feedback edge (Design failures, Loop decks), so the bench paces the steps. A
 dummy source puts a breakpoint every 10 ps from 120 ps before to 60 ps after
-each reference edge and each falling fb edge, and a 40 ps limit applies
+each reference edge and each falling fb edge, and a 100 ps limit applies
 between these windows. The 10 ps limit everywhere is the first fallback.
 
 The pacing was checked against the settling run with the 10 ps limit at tt, in
@@ -310,8 +310,15 @@ error moved by 0.04 ps, the spread by 0.02 ps, the phase error of every cycle by
 at most 0.07 ps, the cell voltages at the end of the run by under 1 µV and the
 model agreement by 0.23 points. The settling run lost 20% of its time points
 but only 15% of its Newton iterations, because the points between the edges
-were the cheap ones. The costs and the figures at every corner are in Design
-failures, Loop decks.
+were the cheap ones. The 100 ps limit between the windows, checked the same
+way, gave the figures of the 40 ps limit to within 0.001 ps with 5% fewer
+iterations. ngspice lowers trtol to 1 for the whole circuit because the deck
+holds XSPICE devices, and we keep it there. At xtrtol 3 and 7 the phase error
+took a standing offset of −0.1 to −0.2 ps, and reltol 2e-3 moved one cycle
+by 0.12 ps, all beyond the 0.1 ps that the check allows. The model agreement
+runs the model bench's cell sweep on the sparse solver, because KLU finds no
+operating point of it at ff. The costs and the figures at every corner are in
+Design failures, Loop decks.
 
 The oscillator bench takes each band point in two runs: the operating point of
 bias, mirror and cells gives the cells' current, and a transient of bias,

@@ -423,6 +423,130 @@ Loop decks
   the first output edge of the controller. The settling run stays on the sparse
   solver, which spends about 210 s of the run at tt factoring and solving, where
   an earlier KLU run of the settling deck had spent about 80 s.
+- A looser truncation tolerance did not hold the settling run's figures. With
+  the paced steps, ``set xtrtol=7`` cut the run at tt by 28% but moved the phase
+  error of every cycle by −0.05 to −0.27 ps against the 10 ps run, mostly a
+  standing offset of about −0.2 ps, because the pumps' charge each cycle is
+  integrated less exactly and the loop carries the error as static phase
+  offset. xtrtol 3 halved the offset and still moved one cycle by 0.18 ps.
+  reltol 2e-3 moved one cycle by 0.12 ps. With xtrtol 7, reltol 2e-3 and a
+  100 ps limit together the run stopped at 0.63 ns with a time step too small,
+  just after the first falling reference edge, which lies outside the pacing
+  windows and reaches the controller through its clock bridge. The 100 ps limit
+  between the windows alone gave the figures of the 40 ps limit to within
+  0.001 ps, so the settling run now takes it and keeps ngspice's trtol of 1.
+  The runs below are settling decks of the loop bench at tt outside signoff
+  (schematics of 63839ad), each compared with the 10 ps run of the same
+  schematics (lock error 2.883 ps, spread 0.458 ps, agreement 13.38%), with the
+  agreement recomputed from that run's fits. Each ran on one thread with other
+  runs on the machine. xtrtol 2 and xtrtol 3 with the 100 ps limit were stopped
+  before their end and have no figures.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Settling run
+       - CPU s
+       - Time points, rejected, iterations
+       - Lock error, spread
+       - Largest cycle change
+       - Agreement
+       - Within the check
+     * - 40 ps limit (first cut)
+       - 1,742
+       - 45,664, 7,472, 134,283
+       - −0.038 ps, +0.019 ps
+       - 0.069 ps
+       - +0.23
+       - yes
+     * - 100 ps limit
+       - 1,706
+       - 42,243, 7,425, 127,110
+       - −0.038 ps, +0.019 ps
+       - 0.069 ps
+       - +0.23
+       - yes
+     * - reltol 2e-3, 40 ps
+       - 1,538
+       - 39,016, 5,624, 113,995
+       - −0.055 ps, +0.023 ps
+       - 0.121 ps
+       - +0.37
+       - no
+     * - xtrtol 3, 40 ps
+       - 1,529
+       - 35,489, 4,548, 105,634
+       - −0.119 ps, +0.025 ps
+       - 0.178 ps
+       - +0.87
+       - no
+     * - xtrtol 7, 40 ps
+       - 1,289
+       - 29,941, 2,898, 88,373
+       - −0.204 ps, −0.003 ps
+       - 0.269 ps
+       - +0.69
+       - no
+     * - xtrtol 7, reltol 2e-3, 100 ps
+       - 66
+       - stopped at 0.63 ns
+       -
+       -
+       -
+       - no
+
+  The check allows 0.1 ps on the lock error, the spread and every cycle, 1 point
+  of agreement and 1 mV on every cell at the end of the run. Every run above
+  ended with the cells within 0.008 mV of the 10 ps run.
+- The model agreement's cell sweep took over 4 minutes at ff, against 10 to
+  12 s at tt and ss. At ff KLU meets a singular matrix at the sweep's first
+  level (20 mV, where every pump is past its compliance), gmin stepping and
+  source stepping fail, and ngspice goes on to its transient operating point
+  before the sparse fallback runs. A run of that deck under KLU had spent 3
+  CPU minutes there when it was stopped. The sparse solver finds the
+  operating point by gmin stepping and sweeps all 144 levels in 94 s (3,721
+  iterations), and at tt it gives the same pump currents, compliance, trips
+  and hold resistance as KLU, in 60 s against 11 s. The loop bench now runs
+  the sweep on the sparse solver at every corner, once. The model bench's own
+  cell sweep still takes KLU first and meets the same failure at ff.
+- With the 100 ps limit and the sparse cell sweep the loop bench ran once a
+  corner outside signoff (schematics of 63839ad), with the settling runs of the
+  three corners side by side among other engineers' runs on eight cores. The
+  settling run lost 6 to 8% of its time points and 4 to 5% of its iterations
+  (3.6% at ff) against the 40 ps limit, and the lock error and spread moved by at most
+  0.002 ps. Its CPU time rose all the same, because the same deck with the same
+  counts took 2,028 s at tt in this run against 1,706 s in an earlier one, so
+  on this shared machine a run's CPU time moves by up to 20% with the load, and
+  the counts are the figures to compare. The bench still takes 35 to 45 CPU
+  minutes a corner against its budget of about 20.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Bench, CPU min
+       - Settling run: CPU s, time points, rejected, iterations
+       - Cell sweep, CPU s
+       - Lock error, spread, agreement
+       - The same with the 40 ps limit
+     * - tt
+       - 37.1
+       - 2,028, 42,243, 7,425, 127,110
+       - 64
+       - 2.845 ps, 0.477 ps, 13.61%
+       - 2.845 ps, 0.477 ps, 13.61%
+     * - ss
+       - 35.5
+       - 1,900, 39,394, 6,556, 118,240
+       - 71
+       - 3.518 ps, 0.250 ps, 9.12%
+       - 3.518 ps, 0.249 ps, 9.12%
+     * - ff
+       - 44.2
+       - 2,381, 46,582, 8,980, 143,182
+       - 117
+       - 1.529 ps, 0.015 ps, 12.74%
+       - 1.527 ps, 0.017 ps, not read
 
 Locked run
 ----------
