@@ -11,7 +11,6 @@ import argparse
 import bisect
 import importlib.util
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -21,7 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import decks  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
-from spice import ROOT, Corner, SimulationError, run, run_dc  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT, Corner, SimulationError, cpu_seconds, run, run_dc  # noqa: E402
 
 TREF = 4e-9
 N = 16
@@ -35,6 +35,19 @@ WINDOW = 10
 # by at most this much over the last WINDOW cycles.
 SETTLED_SPREAD = 1e-12
 STEP = "10p"
+
+# STEP PACING
+# The controller takes fb through an input bridge, and a settling run whose time
+# step crosses an fb edge in one long stride stops there with a time step too
+# small (at 20 ps and more). A dummy source therefore puts a breakpoint every
+# PACE over a window around every place an fb edge can fall (the reference edge
+# for its rise, a quarter period later for its fall), and the step limit
+# STEP_LIMIT applies only between the windows. ngspice's trtol stays at the 1
+# that it takes for a deck with XSPICE devices, because xtrtol 3 and above gave
+# the static phase error an offset of 0.1 ps and more.
+STEP_LIMIT = "100p"
+PACE = 10e-12
+PACE_WINDOW = (-120e-12, 60e-12)
 
 # Gear damps the ringing that trapezoidal integration leaves after the cells'
 # control edges, where the transient otherwise stops with a time step too small.
@@ -135,11 +148,6 @@ Bfb fb vss V = v(vdd) * 0.5 * (1 + tanh(110 * (sin(6.283185307 * ({F_TARGET:.8g}
 """
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def wanted_current(kp, kres):
     """Proportional pump current that sets K_P = 0.8 GHz for the measured Kp and the corner's R."""
     if not kp > 0 or not kres > 0:
@@ -215,17 +223,38 @@ def nearest_code(currents, wanted):
     return min(sorted(currents), key=lambda code: abs(currents[code] - wanted))
 
 
-def trim_code(corner, kp, log):
-    """Trim code from the pump currents measured at the corner, nearest K_P/(Kp R kres)."""
+def trim_code(corner, kp, log, currents=None):
+    """Trim code from the pump currents measured at the corner, nearest K_P/(Kp R kres).
+
+    The currents are measured here unless given.
+    """
     wanted = wanted_current(kp, corner.kres)
-    currents = pump_currents(corner, log)
+    if currents is None:
+        currents = pump_currents(corner, log)
     code = nearest_code(currents, wanted)
     log(f"trim code {code}: up current {currents[code] * 1e6:.2f} uA measured")
     log(f"wanted up current {wanted * 1e6:.2f} uA for K_P {K_P / 1e9:.2f} GHz")
     return code
 
 
-def settling_deck(corner, p, levels, table, kp, trim):
+def pacing_source(first_edge, cycles):
+    """Breakpoints every PACE over PACE_WINDOW about each reference edge and each
+    falling fb edge, on a node that nothing else uses."""
+    low, high = PACE_WINDOW
+    count = int(round((high - low) / PACE))
+    offsets = [low + k * PACE for k in range(count + 1)]
+    offsets += [TREF / 4 + offset for offset in offsets]
+    points, level = ["0 0"], 0.0
+    for cycle in range(cycles):
+        for offset in offsets:
+            time = first_edge + cycle * TREF + offset
+            if time > 0:
+                level = 1e-3 - level
+                points.append(f"{time:.6g} {level:g}")
+    return f"Vpace pace 0 PWL({' '.join(points)})\nRpace pace 0 1meg"
+
+
+def settling_deck(corner, p, levels, table, kp, trim, cycles=SETTLE_CYCLES):
     """Loop with its logic, started at the levels with the feedback 50 ps early.
 
     The controller holds the PFD in reset until the start write takes effect
@@ -245,6 +274,7 @@ def settling_deck(corner, p, levels, table, kp, trim):
                  f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})")
     lines.append(decks.kit_inverter("refdrv", "ref_src", "ref"))
     lines.append(decks.kit_inverter("cellclk", "ref", "cell_clk"))
+    lines.append(pacing_source(ref_edge, cycles + 4))
 
     # RESET, POINTER, TRIM AND START
     # The writes are sampled at the third, fourth and fifth reference edges, the
@@ -445,17 +475,22 @@ def settling_figures(data, vdd, log):
 
 def settle(corner, p, levels, table, kp, cycles, log, record=None):
     """Lock error and spread of the settling run. Where record is a dict, the run's
-    data and trim go into it."""
+    data, trim and pump currents go into it."""
     stop = (cycles + 4) * TREF
-    trim = trim_code(corner, kp, log)
-    body = settling_deck(corner, p, levels, table, kp, trim)
+    currents = pump_currents(corner, log)
+    trim = trim_code(corner, kp, log, currents)
+    body = settling_deck(corner, p, levels, table, kp, trim, cycles)
+
+    # The first fallback is the step limit of STEP everywhere. KLU's operating
+    # point fails with the present cell, and KLU from the sparse solver's operating
+    # point stopped at the first output edge of the controller.
     data = run(corner, "loop_settle", body, ["v(ref)", "v(fb)", "v(vprop)", "v(p2)", "v(p1)", "v(p0)"]
                + [f"v(xcell{k}.vc)" for k in range(1, 9)], stop, STEP,
-               options=SPARSE, fallbacks=((OPTIONS, True, None), (OPTIONS, False, None),
-                                           (OPTIONS, True, "5p")))
+               options=SPARSE, limit=STEP_LIMIT,
+               fallbacks=((SPARSE, True, None), (OPTIONS, True, None), (SPARSE, True, "5p")))
     _, error, spread = settling_figures(data, corner.vdd, log)
     if record is not None:
-        record.update(data=data, trim=trim)
+        record.update(data=data, trim=trim, currents=currents)
     if spread > SETTLED_SPREAD:
         log(f"not settled after {cycles} cycles: the phase error moved {spread * 1e12:.2f} ps "
             f"over the last {WINDOW}, so the lock error is no settled figure")
@@ -551,6 +586,26 @@ def model_bench_module():
     return module
 
 
+def cell_figures(corner, log):
+    """The model bench's cell figures, from its own cell sweep run on the sparse solver.
+
+    At ff KLU meets a singular matrix at the sweep's first level, and its gmin,
+    source and transient stepping then run for minutes before the sparse solver
+    takes over, so the loop bench starts on the sparse solver at every corner.
+    """
+    module = model_bench_module()
+    before = cpu_seconds()
+    data = run_dc(corner, "model_cell_sweep", module.cell_sweep_deck(corner),
+                  module.cell_sweep_vectors(), "Vlevel", module.SWEEP_START, corner.vdd,
+                  module.SWEEP_STEP, SPARSE)
+    log(f"cell sweep: {cpu_seconds() - before:.1f} s of CPU")
+    figures = module.cell_figures(data, corner.vdd)
+    params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": corner.kres}
+    figures["cs"] = module.netlist_capacitance(corner, "tsp_cell", "vc", params)
+    figures["cr"] = module.netlist_capacitance(corner, "tsp_cpprop", "vprop", params)
+    return figures
+
+
 def model_trajectory(loop_model, p, levels, trim, start_error, offset, edges):
     """Phase errors of the z-domain model from a compared edge with start_error and
     the ring offset from the target by offset, for the given number of edges."""
@@ -571,7 +626,7 @@ def agreement(corner, p, levels, kp, record, points, log):
     from model.oscillator import Wrapped
     from model.params import Cell, Loop
 
-    data, trim = record["data"], record["trim"]
+    data, trim, currents = record["data"], record["trim"], record["currents"]
     vdd = corner.vdd
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
@@ -590,9 +645,7 @@ def agreement(corner, p, levels, kp, record, points, log):
     level, upper = levels[p][0], levels[p + 1][0]
     kt = tuning_slope(points, p, level)
 
-    bench = model_bench_module().ModelBench(corner, log)
-    cells = bench.cells()
-    currents = pump_currents(corner, log)
+    cells = cell_figures(corner, log)
     cell_model = Cell(icp_up=cells["icp_up"], icp_down=cells["icp_down"], cs=cells["cs"],
                       leak=cells["leak"], compliance_low=cells["compliance_low"],
                       compliance_high=cells["compliance_high"], trip_high=cells["vu"],
@@ -617,6 +670,18 @@ def agreement(corner, p, levels, kp, record, points, log):
     return share
 
 
+def price(log):
+    """CPU seconds and steps of every ngspice run this bench made, and their total."""
+    total = 0.0
+    for cost in spice.COSTS:
+        total += cost["cpu_s"]
+        attempt = f" (attempt {cost['attempt'] + 1})" if cost["attempt"] else ""
+        counts = (f", {cost['points']} time points, {cost['rejected']} rejected"
+                  if "points" in cost else ", failed")
+        log(f"{cost['run']}{attempt}: {cost['cpu_s']:.1f} s of CPU{counts}")
+    log(f"ngspice CPU time: {total:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
@@ -624,6 +689,13 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     args = parser.parse_args(argv)
     log = lambda text: print(f"# {text}", flush=True)
+    try:
+        return measured(args, log)
+    finally:
+        price(log)
+
+
+def measured(args, log):
     try:
         corner = Corner(args.corner, args.rundir)
         points, record = [], {}

@@ -187,7 +187,8 @@ def bench(monkeypatch, measured, tmp_path):
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
 
     def arrange(case=None, failure=None):
-        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
+                     controls=()):
             assert name == "loop_settle" and "Btrim" not in body
             if failure:
                 raise failure
@@ -348,3 +349,137 @@ def test_lock_point_outside_every_band_fails(search, monkeypatch):
     monkeypatch.setattr(loop, "F_TARGET", 9e9)
     with pytest.raises(MeasureError):
         loop.lock_state(corner, quiet)
+
+
+# ONE TRIM SWEEP
+def test_settle_keeps_the_pump_currents_of_its_one_sweep(measured, monkeypatch):
+    sweeps = []
+    fake_run_dc = loop.run_dc
+
+    def counted(*args, **kwargs):
+        sweeps.append(args[1])
+        return fake_run_dc(*args, **kwargs)
+
+    monkeypatch.setattr(loop, "run_dc", counted)
+    monkeypatch.setattr(loop, "run", lambda *args, **kwargs: read_data(CASES / "settle_fb_late_7ps.data"))
+    monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
+    record = {}
+    loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet, record)
+    assert sweeps == ["loop_trim"]
+    assert record["currents"] == TABLE and record["trim"] == 11
+
+
+# CELL SWEEP
+@pytest.fixture
+def sweep_module(monkeypatch):
+    """A model bench whose cell sweep returns given figures, with each run_dc call kept."""
+    calls = []
+    module = SimpleNamespace(
+        cell_sweep_deck=lambda corner: "sweep deck", cell_sweep_vectors=lambda: ["i(vforce4)"],
+        SWEEP_START=0.02, SWEEP_STEP=5e-3,
+        cell_figures=lambda data, vdd: {"icp_up": data["up"][0], "kcap": 0.85, "kwire": 1.0},
+        netlist_capacitance=lambda corner, subckt, node, params: (subckt, node, params["kcap"]))
+    monkeypatch.setattr(loop, "model_bench_module", lambda: module)
+
+    def fake_run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
+        calls.append((name, body, source, start, stop, step, options))
+        return {"sweep": [0.02, 0.7], "up": [12.8 * UA, 12.8 * UA]}
+
+    monkeypatch.setattr(loop, "run_dc", fake_run_dc)
+    return calls
+
+
+def test_cell_sweep_runs_once_on_the_sparse_solver(sweep_module):
+    corner = SimpleNamespace(vdd=0.7, kres=1.0)
+    figures = loop.cell_figures(corner, quiet)
+    assert sweep_module == [("model_cell_sweep", "sweep deck", "Vlevel", 0.02, 0.7, 5e-3, loop.SPARSE)]
+    assert "klu" not in loop.SPARSE
+    assert figures["icp_up"] == pytest.approx(12.8 * UA)
+    assert figures["cs"] == ("tsp_cell", "vc", 0.85)
+    assert figures["cr"] == ("tsp_cpprop", "vprop", 0.85)
+
+
+def test_failed_cell_sweep_fails_without_a_second_run(sweep_module, monkeypatch):
+    def failing(*args):
+        sweep_module.append(args[1])
+        raise SimulationError("model_cell_sweep: stopped at 0.02 of 0.7")
+
+    monkeypatch.setattr(loop, "run_dc", failing)
+    with pytest.raises(SimulationError, match="stopped"):
+        loop.cell_figures(SimpleNamespace(vdd=0.7, kres=1.0), quiet)
+    assert sweep_module == ["model_cell_sweep"]
+
+
+# PRICE
+def test_price_lists_every_run_and_the_total(monkeypatch):
+    monkeypatch.setattr(loop.spice, "COSTS", [
+        {"run": "loop_trim", "attempt": 0, "cpu_s": 6.5, "points": 0, "accepted": 0,
+         "rejected": 0, "iterations": 14628},
+        {"run": "loop_settle", "attempt": 0, "cpu_s": 60.25},
+        {"run": "loop_settle", "attempt": 1, "cpu_s": 812.0, "points": 25309, "accepted": 21917,
+         "rejected": 3392, "iterations": 61234},
+    ])
+    lines = []
+    loop.price(lines.append)
+    assert lines == ["loop_trim: 6.5 s of CPU, 0 time points, 0 rejected",
+                     "loop_settle: 60.2 s of CPU, failed",
+                     "loop_settle (attempt 2): 812.0 s of CPU, 25309 time points, 3392 rejected",
+                     "ngspice CPU time: 879 s"]
+
+
+def test_failed_bench_still_prints_its_price(bench, monkeypatch, capsys):
+    monkeypatch.setattr(loop.spice, "COSTS", [{"run": "loop_settle", "attempt": 0, "cpu_s": 42.0}])
+    assert bench(failure=SimulationError("loop_settle: ngspice exited with 1")) == 1
+    out = capsys.readouterr().out
+    assert "# loop_settle: 42.0 s of CPU, failed" in out
+    assert "# ngspice CPU time: 42 s" in out
+
+
+# STEP PACING
+def pace_times(line):
+    values = [float(field) for field in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return values[0::2], values[1::2]
+
+
+def test_pacing_puts_a_breakpoint_every_10ps_about_each_fb_edge():
+    source, resistor = loop.pacing_source(2.6e-9, 3).splitlines()
+    assert resistor == "Rpace pace 0 1meg"
+    times, levels = pace_times(source)
+    assert times[0] == 0.0
+    windows = [2.6e-9 + k * 4e-9 + shift for k in range(3) for shift in (0.0, 1e-9)]
+    rest = times[1:]
+    assert len(rest) == 6 * 19
+    for index, centre in enumerate(windows):
+        block = rest[19 * index:19 * (index + 1)]
+        assert block[0] == pytest.approx(centre - 120e-12, abs=1e-16)
+        assert block[-1] == pytest.approx(centre + 60e-12, abs=1e-16)
+        steps = [b - a for a, b in zip(block, block[1:])]
+        assert all(step == pytest.approx(10e-12, abs=1e-16) for step in steps)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert set(levels) == {0.0, 1e-3}
+
+
+def test_pacing_skips_window_times_before_zero():
+    times, _ = pace_times(loop.pacing_source(0.05e-9, 1).splitlines()[0])
+    assert times[1] == pytest.approx(0.01e-9, abs=1e-16)
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measured, monkeypatch):
+    calls = {}
+
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
+                 controls=()):
+        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop,
+                     controls=controls)
+        return read_data(CASES / "settle_fb_late_7ps.data")
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    monkeypatch.setattr(loop, "settling_deck",
+                        lambda corner, p, levels, table, kp, trim, cycles: f"cycles {cycles}")
+    loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet)
+    assert (calls["step"], calls["limit"]) == ("10p", "100p")
+    assert calls["controls"] == ()
+    assert calls["fallbacks"][0] == (loop.SPARSE, True, None)
+    assert calls["body"] == "cycles 15"
+    assert calls["stop"] == pytest.approx(19 * 4e-9)
