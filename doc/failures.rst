@@ -728,6 +728,45 @@ Loop model
   for both cells inside their linear spans, from thresholds at the knees, as
   the plan's rule for a parked cell's keeper already asks.
 
+- Attempts built on a branch and not merged (commit 53e4b25 and its
+  sign-off run, with every bench at every corner). They are recorded here
+  because the integration missed the settling row at ff: the settling run's
+  phase error still moved 1.07 ps over its last ten cycles (1.07 ps against
+  settle_spread's 1 ps, so no settled lock error at ff), while tt and ss gave
+  2.86 and 1.34 ps with spreads of 0.60 and 0.24 ps. The changes, each checked
+  by its own block and model bench runs:
+
+  - Cold lock, second attempt: the trim re-centred (4.3 to 96 µA at tt, code 16
+    at the calibrated current) and a knee after the cold preset that pumps U
+    up to its bottom knee with L held, then L down to its top knee, through
+    forced pulses on the integral outputs. Third attempt: an acquisition gear
+    in tsp_bias (15 of the nint diode's 29 fins), on from reset release until
+    the first lock, which raises the cells' pumps 1.69, 1.45 and 1.83 times at
+    tt, ss and ff. The sign-off run gave cold lock 1180, 2160 and 1740 ns, so
+    it stays missed at ss only.
+  - move_hit, second attempt: a flat flag in each cell from current
+    comparisons on the transconductor's nodes, and keepers of 22 MΩ·kres set
+    from it (the differential keeper while neither cell is flat, a parked
+    cell's own keeper otherwise). It met move_hit at every corner (0.06, 0.05
+    and 0.05 ps) but, with resistive keepers, held a static phase error of 4
+    to 6 ps at ff with L near its top knee, so relock at ff, N = 16, both cells
+    tuning, never ended. Third attempt: the differential keeper only inside
+    the comparators' window as well, which gave relock 184, 216 and 184 ns and
+    move_hit 0.06, 66 and 0.05 ps. Keepers of equal currents from one bias are
+    the next step.
+  - Jitter, third attempt: the ring at twelve times its current with its bands
+    kept in place and an RC filter on the mirror's nbias copies (12.8 ps at ss).
+    Fourth attempt: the cells' transconductors and the summing mirror at 24
+    times their current (4.2 mA more at ss), a bypass of the nbias filter while
+    restart is high, and the knee ladder at an eighth of its resistance. The
+    sign-off run gave 3.60 ps at ss (summed current 2.63, ring 1.79, mirror
+    vbn 1.30, vcm 0.77, R 0.69, pumps 0.29 and 0.07, PFD 0.14 ps), which meets
+    the row.
+  - With forced pulses on the integral outputs the tuning cell's net charge at
+    ss reached 21.2 aC; CK at 3.3 fF brought it to 18.6 aC.
+
+  Every osc, cell and model row other than those named was met in that run.
+
 Crossings
 ---------
 
