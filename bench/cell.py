@@ -4,14 +4,13 @@ and the frequency moved by a parked cell's excursion to its rail."""
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import decks
 import measure
 import osc
-from spice import ROOT, Corner, SimulationError, run
+from spice import ROOT, Corner, SimulationError, cpu_seconds, run
 
 TREF = 4e-9
 FIRST_EDGE = 2.5e-9
@@ -128,11 +127,6 @@ def storage_capacitance(text, params, subckt="tsp_cell", node="vc"):
     if total <= 0:
         raise measure.MeasureError(f"no capacitor on {node} in a subcircuit {subckt}")
     return total
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 class Bench:

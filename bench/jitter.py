@@ -5,7 +5,6 @@ sensitivities and device noise."""
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -19,7 +18,7 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 from cell import netlist_text  # noqa: E402
 import osc  # noqa: E402
-from spice import FAILURE_MARKS, Corner, SimulationError, read_data, run  # noqa: E402
+from spice import FAILURE_MARKS, Corner, SimulationError, cpu_seconds, read_data, run  # noqa: E402
 
 from model.figures import calibrate, lock_point  # noqa: E402
 from model.jitter import (JitterError, Spectrum, fit_flicker_white, folded_floor,  # noqa: E402
@@ -75,11 +74,6 @@ TERMS = ("ring", "isum", "mirror_vbn", "resistor", "vcm", "pump_prop", "pump_int
 
 class BenchError(Exception):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # RUNS WITH THEIR OWN CONTROL BLOCK

@@ -2,14 +2,13 @@
 """Locked bench: the whole loop on transistors for ten reference cycles, started in lock."""
 
 import argparse
-import resource
 import sys
 
 import decks
 import loop
 import measure
 import osc
-from spice import ROOT, Corner, SimulationError, run
+from spice import ROOT, Corner, SimulationError, cpu_seconds, run
 
 TREF = loop.TREF
 N = loop.N
@@ -133,11 +132,6 @@ def locked_deck(corner, p, levels, trim, edges, delay):
         ics.append(f"v(xloop.xcell{k}.vc)={levels[k][0]:.6g} {latches}")
     lines.append(".ic " + " ".join(ics))
     return "\n".join(lines)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_first(corner, name, body, stop, attempts, log):

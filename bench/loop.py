@@ -599,11 +599,7 @@ def cell_figures(corner, log):
                   module.cell_sweep_vectors(), "Vlevel", module.SWEEP_START, corner.vdd,
                   module.SWEEP_STEP, SPARSE)
     log(f"cell sweep: {cpu_seconds() - before:.1f} s of CPU")
-    figures = module.cell_figures(data, corner.vdd)
-    params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": corner.kres}
-    figures["cs"] = module.netlist_capacitance(corner, "tsp_cell", "vc", params)
-    figures["cr"] = module.netlist_capacitance(corner, "tsp_cpprop", "vprop", params)
-    return figures
+    return module.cell_parameters(corner, data)
 
 
 def model_trajectory(loop_model, p, levels, trim, start_error, offset, edges):

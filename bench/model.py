@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -18,7 +17,7 @@ import decks  # noqa: E402
 import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
-from spice import Corner, SimulationError, run, run_dc  # noqa: E402
+from spice import Corner, SimulationError, cpu_seconds, run, run_dc  # noqa: E402
 
 from model.figures import evaluate, lock_point  # noqa: E402
 from model.linear import cell_slopes  # noqa: E402
@@ -112,11 +111,6 @@ RING_FALLBACKS = osc.RING_FALLBACKS + ((osc.SPARSE, False, "1p"),)
 SEEDS = (1, 2, 3)
 PUMP_SIGMA = 0.02
 KEEPER_SIGMA = 0.2
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 class Runs:
@@ -329,6 +323,15 @@ def cell_figures(data, vdd):
     if figures["icp_down"] <= 0:
         raise measure.MeasureError(f"down current {figures['icp_down']:.4g} A is not positive")
     figures["transfer"] = [[round(v, 6), i] for v, i in zip(levels, transfer)]
+    return figures
+
+
+def cell_parameters(corner, data):
+    """Cell figures of the sweep, with Cs and Cr from the netlists at the corner."""
+    figures = cell_figures(data, corner.vdd)
+    params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": corner.kres}
+    figures["cs"] = netlist_capacitance(corner, "tsp_cell", "vc", params)
+    figures["cr"] = netlist_capacitance(corner, "tsp_cpprop", "vprop", params)
     return figures
 
 
@@ -553,10 +556,7 @@ class ModelBench:
         data = self.runs.sweep("model_cell_sweep", cell_sweep_deck(self.corner),
                                cell_sweep_vectors(), "Vlevel", SWEEP_START, vdd, SWEEP_STEP,
                                options=osc.OPTIONS)
-        figures = cell_figures(data, vdd)
-        params = {"kcap": figures["kcap"], "kwire": figures["kwire"], "kres": self.corner.kres}
-        figures["cs"] = netlist_capacitance(self.corner, "tsp_cell", "vc", params)
-        figures["cr"] = netlist_capacitance(self.corner, "tsp_cpprop", "vprop", params)
+        figures = cell_parameters(self.corner, data)
         self.log(f"cell at {MID_SHARE * vdd:.3f} V: up {figures['icp_up'] * 1e6:.3f} uA, down "
                  f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keeper "
                  f"{figures['keeper'] * 1e9:+.3f} nA; compliance {figures['compliance_low']:.3f} to "

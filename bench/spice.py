@@ -107,16 +107,14 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), controls=(),
-        limit=None):
+def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
     Where it fails, each fallback (other options, whether node-set hints stay, a
     step or None for the same, and optionally a step limit) is tried once in turn,
     and the log keeps every attempt. Without a limit the step is also the step
-    limit. controls are lines of the control block that go before the analysis in
-    every attempt.
+    limit.
     """
     attempts = [(options, True, step, limit)]
     attempts += [tuple(fallback) + (None,) * (4 - len(fallback)) for fallback in fallbacks]
@@ -127,7 +125,7 @@ def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), contr
             analysis += f" 0 {attempt_limit}"
         try:
             return _run_once(corner, name, body, vectors, analysis, stop, attempt_options,
-                             keep_hints, number, controls)
+                             keep_hints, number)
         except SimulationError as error:
             failures.append(str(error))
     raise SimulationError("; ".join(failures))
@@ -145,8 +143,7 @@ def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
     return columns
 
 
-def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number,
-              controls=()):
+def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
@@ -158,7 +155,6 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
         body,
         f".options {options}" if options else "",
         ".control",
-        *controls,
         analysis,
         "rusage all",
         "set wr_singlescale",

@@ -187,8 +187,7 @@ def bench(monkeypatch, measured, tmp_path):
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
 
     def arrange(case=None, failure=None):
-        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
-                     controls=()):
+        def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
             assert name == "loop_settle" and "Btrim" not in body
             if failure:
                 raise failure
@@ -377,8 +376,7 @@ def sweep_module(monkeypatch):
     module = SimpleNamespace(
         cell_sweep_deck=lambda corner: "sweep deck", cell_sweep_vectors=lambda: ["i(vforce4)"],
         SWEEP_START=0.02, SWEEP_STEP=5e-3,
-        cell_figures=lambda data, vdd: {"icp_up": data["up"][0], "kcap": 0.85, "kwire": 1.0},
-        netlist_capacitance=lambda corner, subckt, node, params: (subckt, node, params["kcap"]))
+        cell_parameters=lambda corner, data: {"icp_up": data["up"][0], "corner": corner})
     monkeypatch.setattr(loop, "model_bench_module", lambda: module)
 
     def fake_run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
@@ -395,8 +393,7 @@ def test_cell_sweep_runs_once_on_the_sparse_solver(sweep_module):
     assert sweep_module == [("model_cell_sweep", "sweep deck", "Vlevel", 0.02, 0.7, 5e-3, loop.SPARSE)]
     assert "klu" not in loop.SPARSE
     assert figures["icp_up"] == pytest.approx(12.8 * UA)
-    assert figures["cs"] == ("tsp_cell", "vc", 0.85)
-    assert figures["cr"] == ("tsp_cpprop", "vprop", 0.85)
+    assert figures["corner"] is corner
 
 
 def test_failed_cell_sweep_fails_without_a_second_run(sweep_module, monkeypatch):
@@ -468,10 +465,8 @@ def test_pacing_skips_window_times_before_zero():
 def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measured, monkeypatch):
     calls = {}
 
-    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None,
-                 controls=()):
-        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop,
-                     controls=controls)
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        calls.update(body=body, step=step, limit=limit, fallbacks=fallbacks, stop=stop)
         return read_data(CASES / "settle_fb_late_7ps.data")
 
     monkeypatch.setattr(loop, "run", fake_run)
@@ -479,7 +474,6 @@ def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measu
                         lambda corner, p, levels, table, kp, trim, cycles: f"cycles {cycles}")
     loop.settle(measured, 4, {}, [], 6.4e9, 15, quiet)
     assert (calls["step"], calls["limit"]) == ("10p", "100p")
-    assert calls["controls"] == ()
     assert calls["fallbacks"][0] == (loop.SPARSE, True, None)
     assert calls["body"] == "cycles 15"
     assert calls["stop"] == pytest.approx(19 * 4e-9)

@@ -479,3 +479,13 @@ def test_line_slope_known_answer():
     assert bench.line_slope(points) == pytest.approx(-5.0)
     assert bench.line_slope(list(reversed(points))) == pytest.approx(-5.0)
     assert bench.line_slope([(0.0, 0.0), (1.0, 2.0), (2.0, 4.0)]) == pytest.approx(2.0)
+
+
+def test_cell_parameters_take_cs_and_cr_from_the_netlists(monkeypatch):
+    monkeypatch.setattr(bench, "cell_figures", lambda data, vdd: {"vdd": vdd, "kcap": 0.85, "kwire": 1.0})
+    monkeypatch.setattr(bench, "netlist_capacitance",
+                        lambda corner, subckt, node, params: (subckt, node, params["kcap"], params["kres"]))
+    figures = bench.cell_parameters(types.SimpleNamespace(vdd=0.735, kres=0.85), {})
+    assert figures["vdd"] == 0.735
+    assert figures["cs"] == ("tsp_cell", "vc", 0.85, 0.85)
+    assert figures["cr"] == ("tsp_cpprop", "vprop", 0.85, 0.85)

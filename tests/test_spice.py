@@ -95,14 +95,6 @@ def test_deck_holds_the_analysis_and_vectors(fake, tmp_path):
     assert "wrdata case.data v(out) i(vsense)" in deck
 
 
-def test_controls_go_before_the_analysis(fake, tmp_path):
-    run(fake("run_good.data"), "case", "R1 out 0 1k", ["v(out)"], STOP, "1p",
-        controls=("set xtrtol=7",))
-    deck = (tmp_path / "run" / "case.sp").read_text().splitlines()
-    assert deck.index("set xtrtol=7") == deck.index(".control") + 1
-    assert deck.index("tran 1p 1e-09") == deck.index("set xtrtol=7") + 1
-
-
 def test_step_limit_goes_on_the_analysis_line_of_its_own_attempt(fake, tmp_path, monkeypatch):
     corner = fake("run_good.data")
     run(corner, "case", "R1 out 0 1k", ["v(out)"], STOP, "1p", limit="40p")
