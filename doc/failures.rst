@@ -731,10 +731,13 @@ Loop model
 - Attempts built on a branch and not merged (commit 53e4b25 and its
   sign-off run, with every bench at every corner). They are recorded here
   because the integration missed the settling row at ff: the settling run's
-  phase error still moved 1.07 ps over its last ten cycles (1.07 ps against
-  settle_spread's 1 ps, so no settled lock error at ff), while tt and ss gave
-  2.86 and 1.34 ps with spreads of 0.60 and 0.24 ps. The changes, each checked
-  by its own block and model bench runs:
+  phase error still moved 1.07 ps over its last ten cycles against
+  settle_spread's 1 ps, so the lock error it printed is no settled figure,
+  while tt and ss gave 2.86 and 1.34 ps with spreads of 0.60 and 0.24 ps
+  (transistors with behavioural ring and dividers, loop bench). The model
+  figures below are from the model bench of the same run, the cell figures
+  from its cell bench (transistors). The changes, each first checked by its
+  own block and model bench runs:
 
   - Cold lock, second attempt: the trim re-centred (4.3 to 96 µA at tt, code 16
     at the calibrated current) and a knee after the cold preset that pumps U
@@ -766,6 +769,28 @@ Loop model
     ss reached 21.2 aC; CK at 3.3 fF brought it to 18.6 aC.
 
   Every osc, cell and model row other than those named was met in that run.
+
+  Design failures met on the way, each mended on the branch:
+
+  - The model took the keepers as constant currents, while the cell's are
+    resistors, which leave a common current (VDD − vL − vU)/R on a pair tuning
+    together. The model now takes them as resistors.
+  - With the flat flag in every cell the model bench's cell sweep at ff found no
+    operating point; 1 GΩ to ground on each comparison node fixed it.
+  - A first knee left the held cells off their rails, and they moved 49.5 mV in
+    a 5 µs loss; they are now marked as ramping, so their holds stop with the
+    pumps.
+  - A loss before the first lock left the gear set in hold, which failed the
+    logic bench's loss-after-move cases; the gear is now cleared in hold.
+  - The controller's co-simulation deck stopped with a time step too small where
+    the gear and the preset switch on the same edge; it now runs on KLU.
+  - After the 24-fold scaling the nbias filter's 2 MΩ gave 23% of the summed
+    current's noise and the knee ladder about 10%; 48 MΩ and a ladder of an
+    eighth of its resistance mended both.
+  - The filter's bypass on ``preset`` left the base current 93% low when the
+    loop started, because preset lasts only 64 ns; it follows ``restart``.
+  - The jitter bench's pump deck measured the parked cell of the pair, whose
+    balance amplifier rails; it now takes the pair's tuning cell.
 
 Crossings
 ---------

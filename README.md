@@ -16,7 +16,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME. The figures are from the run of commit f02acf2 (the storage cell with flat ends, centred bands, Cs of 4.7 pF and the pump's dump node), which ended SIGNOFF OPEN after 76 minutes on 8 cores, with both planted faults caught. The run of a7fadce before it gave the same osc, cell and loop figures, and its model bench stopped at ss in its jitter runs. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
-Since that run the loop bench paces its settling run's steps around the feedback edges (10 ps points from 120 ps before to 60 ps after each edge, a 100 ps limit between them) and measures the pumps once. On the same schematics it gave 2.845, 3.518 and 1.529 ps of lock error, 0.477, 0.250 and 0.015 ps of spread and 13.61, 9.12 and 12.74% of agreement at tt, ss and ff (loop bench runs outside signoff on b24a3fb), within 0.04 ps of the figures below, with 42,000 to 47,000 time points a settling run against about 72,000. A later integration with the knee, the acquisition gear, keepers from flat flags and 24-fold transconductors (commit 53e4b25) met jitter (3.60 ps at ss) and cold lock at tt and ff in its sign-off run, but its settling run at ff had not settled after 70 cycles, so it is not merged; doc/failures.rst (Loop model) records it.
+Since that run the loop bench paces its settling run's steps around the feedback edges (10 ps points from 120 ps before to 60 ps after each edge, a 100 ps limit between them) and measures the pumps once. On the same schematics it gave 2.845, 3.518 and 1.529 ps of lock error, 0.477, 0.250 and 0.015 ps of spread and 13.61, 9.12 and 12.74% of agreement at tt, ss and ff (transistors with behavioural ring and dividers, loop bench runs outside signoff on b24a3fb), within 0.04 ps of the figures below, with 42,000 to 47,000 time points a settling run against about 72,000. A later integration with the knee, the acquisition gear, keepers from flat flags and 24-fold transconductors (commit 53e4b25) met jitter (3.60 ps at ss, model estimate) and cold lock at tt and ff (model) in its sign-off run, but its settling run at ff had not settled after 70 cycles, so it is not merged; doc/failures.rst (Loop model) records it.
 
 The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
 
