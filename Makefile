@@ -1,24 +1,44 @@
-PYTHON ?= python3
 BUILD := build
+
+# PYTHON ENVIRONMENT
+# Every Python call, signoff's benches included, runs in this one environment,
+# whose bin folder goes first on PATH, because signoff starts each bench as
+# python3 and a machine's own python3 may lack scipy.
+TSP_VENV ?= $(abspath $(BUILD)/venv)
+export TSP_VENV
+PYTHON := $(TSP_VENV)/bin/python3
+export PATH := $(TSP_VENV)/bin:$(PATH)
+VENV_READY := $(TSP_VENV)/ready
 SCHEMATICS := $(wildcard xschem/tsp_*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot
 
-.PHONY: all netlist corners test unit lock locked signoff clean block crossings \
+.PHONY: all venv netlist corners test unit lock locked signoff clean block crossings \
   $(CROSSINGS:%=crossing_%)
 
-all: netlist corners cosim
+all: venv netlist corners cosim
+
+venv: $(VENV_READY)
+
+# The environment is made with the machine's python3 and checked by importing
+# every package that the project uses.
+$(VENV_READY): requirements.txt
+	@command -v python3 >/dev/null || { echo "python3 is needed to make $(TSP_VENV)"; exit 1; }
+	@test -x $(PYTHON) || env PATH="$(subst $(TSP_VENV)/bin:,,$(PATH))" python3 -m venv $(TSP_VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c "import numpy, pytest, scipy"
+	@touch $@
 
 include mk/cosim.mk
 
 netlist: $(NETLISTS) $(BUILD)/netlist/kit_cells.spice
 
-$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym tools/netlist.py
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym tools/netlist.py | $(VENV_READY)
 	$(PYTHON) tools/netlist.py $*
 
-$(BUILD)/netlist/kit_cells.spice: tools/kitcells.py
+$(BUILD)/netlist/kit_cells.spice: tools/kitcells.py | $(VENV_READY)
 	@mkdir -p $(@D)
 	$(PYTHON) tools/kitcells.py $@ INVx1_ASAP7_75t_L
 
@@ -46,7 +66,7 @@ $(BUILD)/corners/%.inc: Makefile
 	} > $@
 
 # CHECKS
-unit: ctrl_tb
+unit: ctrl_tb $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -65,7 +85,7 @@ locked: all
 	$(PYTHON) bench/locked.py --corner $(LOCKED_CORNER)
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD)/netlist $(BUILD)/corners $(BUILD)/cosim $(BUILD)/work
 
 # CROSSINGS
 # Every block's shortest testbench, the cell bench and the oscillator bench at

@@ -48,8 +48,8 @@ $(COSIM_DIR)/tb_tsp_ctrl.vvp: tb/tb_tsp_ctrl.sv rtl/tsp_ctrl.sv
 # CLOSED-LOOP AND RESET BENCHES
 # The same command benches that signoff runs, from build/work.
 .PHONY: logic_tb reset_tb
-logic_tb:
+logic_tb: $(VENV_READY)
 	$(PYTHON) bench/logic.py logic
 
-reset_tb:
+reset_tb: $(VENV_READY)
 	$(PYTHON) bench/logic.py reset
