@@ -826,3 +826,17 @@ other crossing misses of the first run are gone (nint is 12.5 µA at ff_hot,
 cell_park 0.16 MHz there). The crossing runner's rules for the cell's current
 still read the first cell's 20 µA and a strict rise, and were brought to the
 flat-ended cell (8.0 µA at tt within 30%, no fall over 1 pA).
+
+Sign-off and CI
+---------------
+
+- The fresh-clone CI of 95e1341 ended SIGNOFF FAIL on a machine whose own
+  python3 has no scipy. CI installed the packages into a virtual environment
+  and exported its interpreter as PYTHON, but signoff starts every bench as
+  ``python3`` from PATH, so the model bench stopped at import at every corner
+  and the loop bench stopped after its settling runs, printing no figure.
+  ``make lock`` failed the same way. Fixed: make builds one environment,
+  build/venv, from requirements.txt as the first step of every target that
+  runs Python, and puts its bin folder first on PATH for every target,
+  signoff's benches included. CI checks the imports with the python3 that the
+  benches find.
