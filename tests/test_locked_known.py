@@ -107,6 +107,14 @@ def test_the_known_run_gives_its_count_sign_and_spur():
     assert SPUR == pytest.approx(-36.08, abs=0.01)
 
 
+@pytest.mark.parametrize("shifts, expected", [({1: 2 * T_VCO, 11: -T_VCO}, 2),
+                                              ({1: T_VCO, 11: -3 * T_VCO}, 3)],
+                         ids=["first 14, last 15", "first 15, last 13"])
+def test_the_count_error_is_the_worse_of_the_first_and_last_cycles(shifts, expected):
+    count_error, _, _ = locked.figures(run_data(fb_shifts=shifts), VDD, quiet)
+    assert count_error == expected
+
+
 def test_the_count_error_is_read_in_both_directions():
     # a first measured cycle of 17 instead of 15
     count_error, _, _ = locked.figures(run_data(fb_shifts={0: -2 * T_VCO, 1: -T_VCO}), VDD, quiet)

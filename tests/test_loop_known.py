@@ -24,6 +24,11 @@ SPREAD = 11 * PS
 # Other windows and what they would read, (lock error, spread) in ps
 WRONG_WINDOWS = {"nine": (4, 6), "eleven": (10, 14), "one earlier": (10, 12)}
 
+# The same in the other order: the largest error is the last one, -9 ps, and the
+# tenth from the end is the largest value, so the figures are 9 and 12 ps.
+ENDING = [20, 15, 10, 8, 6, 5, 4, 4, 3, 12, 3, 1, -2, 2, 0, -1, 1, 2, -1, -9]
+ENDING_WINDOWS = {"nine": (9, 11), "eleven": (12, 21), "one earlier": (12, 14)}
+
 
 def record(errors_ps, vdd=VDD):
     """ref and fb of a run whose feedback edge k lands errors_ps[k - 1] ps after
@@ -46,11 +51,13 @@ def window_figures(errors_ps, first, last):
     return max(abs(e) for e in chosen), max(chosen) - min(chosen)
 
 
-def test_the_record_reads_other_figures_in_every_other_window():
-    assert window_figures(SETTLING, -10, None) == (7, 11)
-    assert window_figures(SETTLING, -9, None) == WRONG_WINDOWS["nine"]
-    assert window_figures(SETTLING, -11, None) == WRONG_WINDOWS["eleven"]
-    assert window_figures(SETTLING, -11, -1) == WRONG_WINDOWS["one earlier"]
+@pytest.mark.parametrize("errors_ps, figures, wrong", [(SETTLING, (7, 11), WRONG_WINDOWS),
+                                                       (ENDING, (9, 12), ENDING_WINDOWS)])
+def test_the_records_read_other_figures_in_every_other_window(errors_ps, figures, wrong):
+    assert window_figures(errors_ps, -10, None) == figures
+    assert window_figures(errors_ps, -9, None) == wrong["nine"]
+    assert window_figures(errors_ps, -11, None) == wrong["eleven"]
+    assert window_figures(errors_ps, -11, -1) == wrong["one earlier"]
 
 
 # KNOWN ANSWERS
@@ -60,6 +67,13 @@ def test_lock_error_and_spread_of_the_last_ten_cycles():
     assert errors == pytest.approx([e * PS for e in SETTLING], abs=1e-16)
     assert error == pytest.approx(LOCK_ERROR, abs=1e-16)
     assert spread == pytest.approx(SPREAD, abs=1e-16)
+
+
+def test_the_largest_error_at_the_window_end_and_early():
+    errors, error, spread = loop.settling_figures(record(ENDING), VDD, quiet)
+    assert errors[-1] == pytest.approx(-9 * PS, abs=1e-16)
+    assert error == pytest.approx(9 * PS, abs=1e-16)
+    assert spread == pytest.approx(12 * PS, abs=1e-16)
 
 
 def test_an_early_feedback_edge_counts_by_its_size():
