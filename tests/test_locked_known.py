@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -181,3 +182,64 @@ def test_a_garbled_run_fails(kind):
         del data["v(xloop.vprop)"]
     with pytest.raises((MeasureError, KeyError)):
         locked.figures(data, VDD, quiet)
+
+
+# ALIGNMENT
+# The ring starts at 3.8 GHz and runs at its own frequency from 1.4 ns; the
+# first fb edge comes 16 of its periods after restart's release at 1.1 ns, and a
+# stray one at 0.9 ns, before the release, must be ignored. The probe's falling
+# edge at 0.7 ns reaches ref 12 ps later.
+
+DRIVER = 12e-12
+
+
+def alignment_run(frequency, probes=1):
+    def fake(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+        vco, t = [], 0.35e-9
+        while t < stop:
+            vco.append(t)
+            t += 1 / (3.8e9 if t < 1.2e-9 else frequency)
+        fb = [0.9e-9, locked.RESTART_RELEASE + 16 / frequency + 20e-12]
+        source = [(0.0, 0.0)]
+        for k in range(probes):
+            start = 0.5e-9 + k * 0.4e-9
+            source += [(start - 10e-12, 0.0), (start + 10e-12, VDD), (start + 0.19e-9, VDD),
+                       (start + 0.21e-9, 0.0)]
+        return sample({"v(ref_src)": source,
+                       "v(ref)": [(t + DRIVER, VDD - v) for t, v in source],
+                       "v(fb)": clock_points(fb, TREF / 4, VDD),
+                       "v(xloop.ph0)": clock_points(vco, 0.5 / frequency, VDD, ramp=10e-12)}, stop)
+
+    return fake
+
+
+@pytest.fixture
+def aligned(monkeypatch):
+    import osc
+
+    monkeypatch.setattr(locked, "cpu_seconds", lambda: 0.0)
+    levels = osc.band_levels(4, 0.3, 0.0, VDD)
+
+    def arrange(frequency, probes=1):
+        monkeypatch.setattr(locked, "run", alignment_run(frequency, probes))
+        return locked.align(SimpleNamespace(vdd=VDD), 4, levels, 11, quiet)
+
+    return arrange
+
+
+def test_alignment_gives_the_first_fb_edge_and_the_driver_delay(aligned):
+    number, first, delay = aligned(4.008e9)
+    assert number == 0
+    assert first == pytest.approx(locked.RESTART_RELEASE + 16 / 4.008e9 + 20e-12, abs=1e-15)
+    assert delay == pytest.approx(DRIVER, abs=1e-16)
+
+
+@pytest.mark.parametrize("frequency", [4.012e9, 3.988e9], ids=["fast", "slow"])
+def test_a_ring_off_the_target_by_three_tenths_of_a_percent_fails(aligned, frequency):
+    with pytest.raises(MeasureError, match="ring runs at"):
+        aligned(frequency)
+
+
+def test_alignment_with_a_second_probe_edge_fails(aligned):
+    with pytest.raises(MeasureError, match="probe"):
+        aligned(4.0e9, probes=2)
