@@ -71,8 +71,9 @@ def transfer(v):
 
 class Circuit:
     def __init__(self, net_charge, first_share=(0.8, 0.9), up=up_current, down=down_current,
-                 ring=(3.0e9, 3e13), scatter=SCATTER):
+                 ring=(3.0e9, 3e13), scatter=SCATTER, skew=0.0):
         self.net_charge = net_charge
+        self.skew = skew
         self.scatter = scatter
         self.first_share = dict(zip(("up", "down"), first_share))
         self.up, self.down = up, down
@@ -122,9 +123,9 @@ class Circuit:
 
         ref_src, fb_src = pwl(body, "Vref"), pwl(body, "Vfb")
         ref = [t + DELAY for t in falls(ref_src, VDD / 2)]
-        fb = [t + DELAY for t in falls(fb_src, VDD / 2)]
+        fb = [t + DELAY + self.skew for t in falls(fb_src, VDD / 2)]
         columns["v(ref)"] = [(t + DELAY, VDD - v) for t, v in ref_src]
-        columns["v(fb)"] = [(t + DELAY, VDD - v) for t, v in fb_src]
+        columns["v(fb)"] = [(t + DELAY + self.skew, VDD - v) for t, v in fb_src]
         for index, level in start.items():
             points, vc, released = [(0.0, level)], level, False
             for k, (edge, fb_edge) in enumerate(zip(ref, fb)):
@@ -195,6 +196,13 @@ def test_a_cell_still_settling_in_the_window_fails(bench, capsys):
     captured = capsys.readouterr()
     assert printed(captured.out) == {}
     assert "not settled" in captured.err
+
+
+@pytest.mark.parametrize("skew, code", [(0.15e-12, 0), (0.25e-12, 1), (-0.25e-12, 1)])
+def test_ref_and_fb_must_reach_the_pfd_within_a_fifth_of_a_ps(bench, capsys, skew, code):
+    assert bench(Circuit(net_by_level(12, -31, 25), skew=skew)) == code
+    if code:
+        assert "apart at the PFD" in capsys.readouterr().err
 
 
 # RELEASE
