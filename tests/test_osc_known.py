@@ -219,3 +219,58 @@ def test_a_missing_band_fails_the_bench(bench, monkeypatch, capsys):
     monkeypatch.setattr(osc, "band_points", short)
     assert bench(FIRST_SET) == 1
     assert printed(capsys.readouterr().out) == {}
+
+
+# RING FREQUENCY
+# The cells' operating point gives their summed current, and the ring run with
+# that current in their place runs at 3 GHz plus 30 MHz/uA, and 5 GHz/V of vprop.
+# Its first edges, up to 0.7 ns, come 10% slower, as a ring that is still starting.
+
+def cell_current(level):
+    return 20e-6 * (level / VDD) ** 2
+
+
+def ring_runs(calls):
+    def fake(corner, name, body, vectors, stop, step, options="", fallbacks=()):
+        calls.append(name)
+        if name.endswith("_op"):
+            levels = [float(v) for v in re.findall(r"v\(xcell\d\.vc\)=(\S+)", body)]
+            data = {"time": [0.0, 1e-14], "i(vcells)": [sum(map(cell_current, levels))] * 2}
+            data.update({f"v({node})": [0.3, 0.3] for node in osc.BIAS_NODES})
+            return data
+        current = float(re.search(r"^Icells isum vss (\S+)", body, re.M).group(1))
+        offset = float(re.search(r"^Vprop vprop vcm (\S+)", body, re.M).group(1))
+        frequency = 3e9 + 3e13 * current + KP * offset
+        rises, t = [], 0.35e-9
+        while t < stop:
+            rises.append(t)
+            t += (1.1 if t < 0.7e-9 else 1.0) / frequency
+        return sample({"v(ph0)": clock_points(rises, 0.5 / frequency, VDD, ramp=10e-12)}, stop)
+
+    return fake
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.16, -0.16])
+def test_ring_frequency_from_the_cells_current(monkeypatch, offset):
+    calls = []
+    monkeypatch.setattr(osc, "run", ring_runs(calls))
+    levels = osc.band_levels(3, 0.4, 0.1, VDD)
+    frequency, _ = osc.ring_frequency(SimpleNamespace(vdd=VDD), "osc_case", levels, offset)
+    # cells 1 and 2 at VDD, 3 at 0.4 V and 4 at 0.1 V
+    current = 2 * 20e-6 + cell_current(0.4) + cell_current(0.1)
+    assert frequency == pytest.approx(3e9 + 3e13 * current + KP * offset, rel=1e-9)
+    assert calls == ["osc_case_op", "osc_case"]
+
+
+def test_a_ring_that_stops_fails(monkeypatch):
+    real = ring_runs([])
+
+    def stopped(*args, **kwargs):
+        data = real(*args, **kwargs)
+        if "v(ph0)" in data:
+            data["v(ph0)"] = [v if t < 1.0e-9 else 0.0 for t, v in zip(data["time"], data["v(ph0)"])]
+        return data
+
+    monkeypatch.setattr(osc, "run", stopped)
+    with pytest.raises(MeasureError):
+        osc.ring_frequency(SimpleNamespace(vdd=VDD), "osc_case", osc.band_levels(3, 0.4, 0.1, VDD))
