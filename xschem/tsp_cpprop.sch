@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} -420 -200 0 0 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l18 lab=vss}
 T {copy of the nbias reference, 10 uA} -310 -240 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} -400 -400 0 0 {name=MP1 model=pmos_lvt l=60n nfin=31}
+C {asap7/pmos_lvt.sym} -400 -400 0 0 {name=MP1 model=pmos_lvt l=60n nfin=28}
 C {devices/lab_pin.sym} -380 -430 0 1 {name=l19 lab=pgate}
 C {devices/lab_pin.sym} -420 -400 0 0 {name=l20 lab=pgate}
 C {devices/lab_pin.sym} -380 -370 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -380 -400 0 1 {name=l22 lab=vdd}
-T {source diode, 31 fins make one fin 10/31 uA in weak inversion for a low knee} -310 -440 0 0 0.15 0.15 {}
+T {source diode, fixed part; with every part in, 124 fins make one fin 10/124 uA} -310 -440 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 0 -400 0 0 {name=MP2 model=pmos_lvt l=60n nfin=20}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l23 lab=ngate}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=pgate}
@@ -42,7 +42,25 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 lab=ngate}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l28 lab=ngate}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l30 lab=vss}
-T {sink diode, about 0.31 uA a fin like the sink segments} 90 -240 0 0 0.15 0.15 {}
+T {sink diode, a fin carries 20/21 of a source fin's current} 90 -240 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 800 -400 0 0 {name=MP1A model=pmos_lvt l=60n nfin=49}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l601 lab=pgate}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l602 lab=pga}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l603 lab=vdd}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l604 lab=vdd}
+T {diode part in at exponent 0 only (trim4:3 = 0), 124 fins in all} 890 -440 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1300 -400 0 0 {name=MP1B model=pmos_lvt l=60n nfin=29}
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l605 lab=pgate}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=l606 lab=pgb}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l607 lab=vdd}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l608 lab=vdd}
+T {diode part in below exponent 2 (trim4 = 0), 75 fins at exponent 1} 1390 -440 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1800 -400 0 0 {name=MP1C model=pmos_lvt l=60n nfin=18}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l609 lab=pgate}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l610 lab=pgc}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l611 lab=vdd}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l612 lab=vdd}
+T {diode part in below exponent 3, 46 fins at exponent 2 and 28 at exponent 3} 1890 -440 0 0 0.15 0.15 {}
 C {asap7/cap.sym} 400 -400 0 0 {name=C1 value=0.5p}
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l32 lab=pgate}
@@ -64,42 +82,6 @@ C {devices/lab_pin.sym} -420 300 0 0 {name=l40 lab=trim4}
 C {devices/lab_pin.sym} -380 330 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} -380 300 0 1 {name=l42 lab=vss}
 T {trim inverter, static} -310 260 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} -400 400 0 0 {name=MN24 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 370 0 1 {name=l43 lab=pg4}
-C {devices/lab_pin.sym} -420 400 0 0 {name=l44 lab=trim4}
-C {devices/lab_pin.sym} -380 430 0 1 {name=l45 lab=pgate}
-C {devices/lab_pin.sym} -380 400 0 1 {name=l46 lab=vss}
-T {passes pgate when the bit is set} -310 360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} -400 500 0 0 {name=MP24 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 470 0 1 {name=l47 lab=pg4}
-C {devices/lab_pin.sym} -420 500 0 0 {name=l48 lab=trimb4}
-C {devices/lab_pin.sym} -380 530 0 1 {name=l49 lab=pgate}
-C {devices/lab_pin.sym} -380 500 0 1 {name=l50 lab=vdd}
-T {passes pgate when the bit is set} -310 460 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} -400 600 0 0 {name=MP34 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 570 0 1 {name=l51 lab=pg4}
-C {devices/lab_pin.sym} -420 600 0 0 {name=l52 lab=trim4}
-C {devices/lab_pin.sym} -380 630 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} -380 600 0 1 {name=l54 lab=vdd}
-T {parks the segment off at vdd} -310 560 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} -400 700 0 0 {name=MN34 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 670 0 1 {name=l55 lab=ng4}
-C {devices/lab_pin.sym} -420 700 0 0 {name=l56 lab=trim4}
-C {devices/lab_pin.sym} -380 730 0 1 {name=l57 lab=ngate}
-C {devices/lab_pin.sym} -380 700 0 1 {name=l58 lab=vss}
-T {passes ngate when the bit is set} -310 660 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} -400 800 0 0 {name=MP44 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 770 0 1 {name=l59 lab=ng4}
-C {devices/lab_pin.sym} -420 800 0 0 {name=l60 lab=trimb4}
-C {devices/lab_pin.sym} -380 830 0 1 {name=l61 lab=ngate}
-C {devices/lab_pin.sym} -380 800 0 1 {name=l62 lab=vdd}
-T {passes ngate when the bit is set} -310 760 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} -400 900 0 0 {name=MN44 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -380 870 0 1 {name=l63 lab=ng4}
-C {devices/lab_pin.sym} -420 900 0 0 {name=l64 lab=trimb4}
-C {devices/lab_pin.sym} -380 930 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} -380 900 0 1 {name=l66 lab=vss}
-T {parks the segment off at vss} -310 860 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 100 200 0 0 {name=MP13 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l67 lab=trimb3}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l68 lab=trim3}
@@ -112,42 +94,6 @@ C {devices/lab_pin.sym} 80 300 0 0 {name=l72 lab=trim3}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l74 lab=vss}
 T {trim inverter, static} 190 260 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 100 400 0 0 {name=MN23 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 370 0 1 {name=l75 lab=pg3}
-C {devices/lab_pin.sym} 80 400 0 0 {name=l76 lab=trim3}
-C {devices/lab_pin.sym} 120 430 0 1 {name=l77 lab=pgate}
-C {devices/lab_pin.sym} 120 400 0 1 {name=l78 lab=vss}
-T {passes pgate when the bit is set} 190 360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 100 500 0 0 {name=MP23 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 470 0 1 {name=l79 lab=pg3}
-C {devices/lab_pin.sym} 80 500 0 0 {name=l80 lab=trimb3}
-C {devices/lab_pin.sym} 120 530 0 1 {name=l81 lab=pgate}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l82 lab=vdd}
-T {passes pgate when the bit is set} 190 460 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 100 600 0 0 {name=MP33 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 570 0 1 {name=l83 lab=pg3}
-C {devices/lab_pin.sym} 80 600 0 0 {name=l84 lab=trim3}
-C {devices/lab_pin.sym} 120 630 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 120 600 0 1 {name=l86 lab=vdd}
-T {parks the segment off at vdd} 190 560 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 100 700 0 0 {name=MN33 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 670 0 1 {name=l87 lab=ng3}
-C {devices/lab_pin.sym} 80 700 0 0 {name=l88 lab=trim3}
-C {devices/lab_pin.sym} 120 730 0 1 {name=l89 lab=ngate}
-C {devices/lab_pin.sym} 120 700 0 1 {name=l90 lab=vss}
-T {passes ngate when the bit is set} 190 660 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 100 800 0 0 {name=MP43 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l91 lab=ng3}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l92 lab=trimb3}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l93 lab=ngate}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l94 lab=vdd}
-T {passes ngate when the bit is set} 190 760 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 100 900 0 0 {name=MN43 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l95 lab=ng3}
-C {devices/lab_pin.sym} 80 900 0 0 {name=l96 lab=trimb3}
-C {devices/lab_pin.sym} 120 930 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 120 900 0 1 {name=l98 lab=vss}
-T {parks the segment off at vss} 190 860 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 600 200 0 0 {name=MP12 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l99 lab=trimb2}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l100 lab=trim2}
@@ -292,79 +238,195 @@ C {devices/lab_pin.sym} 1580 900 0 0 {name=l192 lab=trimb0}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l194 lab=vss}
 T {parks the segment off at vss} 1690 860 0 0 0.15 0.15 {}
+T {EXPONENT DECODER} 2600 40 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2600 200 0 0 {name=MP90 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=l613 lab=expb0}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l614 lab=trimb3}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=l615 lab=vdd}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=l616 lab=vdd}
+T {expb0 = trim3 or trim4, from trimb so that every use of bit 4 passes its inverter} 2690 160 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 3100 200 0 0 {name=MP91 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 170 0 1 {name=l617 lab=expb0}
+C {devices/lab_pin.sym} 3080 200 0 0 {name=l618 lab=trimb4}
+C {devices/lab_pin.sym} 3120 230 0 1 {name=l619 lab=vdd}
+C {devices/lab_pin.sym} 3120 200 0 1 {name=l620 lab=vdd}
+T {nand of the inverted bits} 3190 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 3600 200 0 0 {name=MN90 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=l621 lab=expb0}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l622 lab=trimb3}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=l623 lab=dec_a}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=l624 lab=vss}
+T {nand of the inverted bits} 3690 160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 4100 200 0 0 {name=MN91 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 4120 170 0 1 {name=l625 lab=dec_a}
+C {devices/lab_pin.sym} 4080 200 0 0 {name=l626 lab=trimb4}
+C {devices/lab_pin.sym} 4120 230 0 1 {name=l627 lab=vss}
+C {devices/lab_pin.sym} 4120 200 0 1 {name=l628 lab=vss}
+T {nand of the inverted bits} 4190 160 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2600 300 0 0 {name=MP92 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=l629 lab=exp0}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l630 lab=expb0}
+C {devices/lab_pin.sym} 2620 330 0 1 {name=l631 lab=vdd}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l632 lab=vdd}
+T {exp0, exponent 0} 2690 260 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 3100 300 0 0 {name=MN92 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 270 0 1 {name=l633 lab=exp0}
+C {devices/lab_pin.sym} 3080 300 0 0 {name=l634 lab=expb0}
+C {devices/lab_pin.sym} 3120 330 0 1 {name=l635 lab=vss}
+C {devices/lab_pin.sym} 3120 300 0 1 {name=l636 lab=vss}
+T {exp0, exponent 0} 3190 260 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2600 400 0 0 {name=MP93 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 370 0 1 {name=l637 lab=dec_c}
+C {devices/lab_pin.sym} 2580 400 0 0 {name=l638 lab=trimb3}
+C {devices/lab_pin.sym} 2620 430 0 1 {name=l639 lab=vdd}
+C {devices/lab_pin.sym} 2620 400 0 1 {name=l640 lab=vdd}
+T {exp3 = trim3 and trim4, nor of the inverted bits} 2690 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 3100 400 0 0 {name=MP94 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l641 lab=exp3}
+C {devices/lab_pin.sym} 3080 400 0 0 {name=l642 lab=trimb4}
+C {devices/lab_pin.sym} 3120 430 0 1 {name=l643 lab=dec_c}
+C {devices/lab_pin.sym} 3120 400 0 1 {name=l644 lab=vdd}
+T {nor of the inverted bits} 3190 360 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 3600 400 0 0 {name=MN93 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l645 lab=exp3}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=l646 lab=trimb3}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=l647 lab=vss}
+C {devices/lab_pin.sym} 3620 400 0 1 {name=l648 lab=vss}
+T {nor of the inverted bits} 3690 360 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 4100 400 0 0 {name=MN94 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 4120 370 0 1 {name=l649 lab=exp3}
+C {devices/lab_pin.sym} 4080 400 0 0 {name=l650 lab=trimb4}
+C {devices/lab_pin.sym} 4120 430 0 1 {name=l651 lab=vss}
+C {devices/lab_pin.sym} 4120 400 0 1 {name=l652 lab=vss}
+T {nor of the inverted bits} 4190 360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2600 500 0 0 {name=MP95 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 470 0 1 {name=l653 lab=expb3}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l654 lab=exp3}
+C {devices/lab_pin.sym} 2620 530 0 1 {name=l655 lab=vdd}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l656 lab=vdd}
+T {expb3, below exponent 3} 2690 460 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 3100 500 0 0 {name=MN95 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 470 0 1 {name=l657 lab=expb3}
+C {devices/lab_pin.sym} 3080 500 0 0 {name=l658 lab=exp3}
+C {devices/lab_pin.sym} 3120 530 0 1 {name=l659 lab=vss}
+C {devices/lab_pin.sym} 3120 500 0 1 {name=l660 lab=vss}
+T {expb3, below exponent 3} 3190 460 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2600 600 0 0 {name=MP96 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 570 0 1 {name=l661 lab=bit4}
+C {devices/lab_pin.sym} 2580 600 0 0 {name=l662 lab=trimb4}
+C {devices/lab_pin.sym} 2620 630 0 1 {name=l663 lab=vdd}
+C {devices/lab_pin.sym} 2620 600 0 1 {name=l664 lab=vdd}
+T {bit 4 again, taken from trimb4 like the decoder} 2690 560 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 3100 600 0 0 {name=MN96 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 570 0 1 {name=l665 lab=bit4}
+C {devices/lab_pin.sym} 3080 600 0 0 {name=l666 lab=trimb4}
+C {devices/lab_pin.sym} 3120 630 0 1 {name=l667 lab=vss}
+C {devices/lab_pin.sym} 3120 600 0 1 {name=l668 lab=vss}
+T {bit 4 again} 3190 560 0 0 0.15 0.15 {}
+T {DIODE PART SWITCHES} 2600 740 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2600 900 0 0 {name=MN97A model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 870 0 1 {name=l669 lab=pga}
+C {devices/lab_pin.sym} 2580 900 0 0 {name=l670 lab=exp0}
+C {devices/lab_pin.sym} 2620 930 0 1 {name=l671 lab=pgate}
+C {devices/lab_pin.sym} 2620 900 0 1 {name=l672 lab=vss}
+T {passes pgate to the part's gate while it is in} 2690 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 3100 900 0 0 {name=MP97A model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3120 870 0 1 {name=l673 lab=pga}
+C {devices/lab_pin.sym} 3080 900 0 0 {name=l674 lab=expb0}
+C {devices/lab_pin.sym} 3120 930 0 1 {name=l675 lab=pgate}
+C {devices/lab_pin.sym} 3120 900 0 1 {name=l676 lab=vdd}
+T {passes pgate to the part's gate while it is in} 3190 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 3600 900 0 0 {name=MP97B model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3620 870 0 1 {name=l677 lab=pga}
+C {devices/lab_pin.sym} 3580 900 0 0 {name=l678 lab=exp0}
+C {devices/lab_pin.sym} 3620 930 0 1 {name=l679 lab=vdd}
+C {devices/lab_pin.sym} 3620 900 0 1 {name=l680 lab=vdd}
+T {parks the part off at vdd} 3690 860 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 4100 900 0 0 {name=MN98A model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 4120 870 0 1 {name=l681 lab=pgb}
+C {devices/lab_pin.sym} 4080 900 0 0 {name=l682 lab=trimb4}
+C {devices/lab_pin.sym} 4120 930 0 1 {name=l683 lab=pgate}
+C {devices/lab_pin.sym} 4120 900 0 1 {name=l684 lab=vss}
+T {passes pgate to the part's gate while it is in} 4190 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 4600 900 0 0 {name=MP98A model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 4620 870 0 1 {name=l685 lab=pgb}
+C {devices/lab_pin.sym} 4580 900 0 0 {name=l686 lab=bit4}
+C {devices/lab_pin.sym} 4620 930 0 1 {name=l687 lab=pgate}
+C {devices/lab_pin.sym} 4620 900 0 1 {name=l688 lab=vdd}
+T {passes pgate to the part's gate while it is in} 4690 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 5100 900 0 0 {name=MP98B model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 5120 870 0 1 {name=l689 lab=pgb}
+C {devices/lab_pin.sym} 5080 900 0 0 {name=l690 lab=trimb4}
+C {devices/lab_pin.sym} 5120 930 0 1 {name=l691 lab=vdd}
+C {devices/lab_pin.sym} 5120 900 0 1 {name=l692 lab=vdd}
+T {parks the part off at vdd} 5190 860 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 5600 900 0 0 {name=MN99A model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 5620 870 0 1 {name=l693 lab=pgc}
+C {devices/lab_pin.sym} 5580 900 0 0 {name=l694 lab=expb3}
+C {devices/lab_pin.sym} 5620 930 0 1 {name=l695 lab=pgate}
+C {devices/lab_pin.sym} 5620 900 0 1 {name=l696 lab=vss}
+T {passes pgate to the part's gate while it is in} 5690 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 6100 900 0 0 {name=MP99A model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 6120 870 0 1 {name=l697 lab=pgc}
+C {devices/lab_pin.sym} 6080 900 0 0 {name=l698 lab=exp3}
+C {devices/lab_pin.sym} 6120 930 0 1 {name=l699 lab=pgate}
+C {devices/lab_pin.sym} 6120 900 0 1 {name=l700 lab=vdd}
+T {passes pgate to the part's gate while it is in} 6190 860 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 6600 900 0 0 {name=MP99B model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 6620 870 0 1 {name=l701 lab=pgc}
+C {devices/lab_pin.sym} 6580 900 0 0 {name=l702 lab=expb3}
+C {devices/lab_pin.sym} 6620 930 0 1 {name=l703 lab=vdd}
+C {devices/lab_pin.sym} 6620 900 0 1 {name=l704 lab=vdd}
+T {parks the part off at vdd} 6690 860 0 0 0.15 0.15 {}
 T {SOURCE AND SINK SEGMENTS} -400 1040 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} -400 1200 0 0 {name=MP50 model=pmos_lvt l=60n nfin=124}
+C {asap7/pmos_lvt.sym} -400 1200 0 0 {name=MP50 model=pmos_lvt l=60n nfin=247}
 C {devices/lab_pin.sym} -380 1170 0 1 {name=l195 lab=src}
 C {devices/lab_pin.sym} -420 1200 0 0 {name=l196 lab=pgate}
 C {devices/lab_pin.sym} -380 1230 0 1 {name=l197 lab=vdd}
 C {devices/lab_pin.sym} -380 1200 0 1 {name=l198 lab=vdd}
-T {40 uA base, 124 units of 10/31 uA, l=60n as longer L moves the knee out} -310 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} -400 1400 0 0 {name=MN50 model=nmos_lvt l=60n nfin=124}
+T {base, 13 of the mantissa's 19-fin steps; l=60n as longer L moves the knee out} -310 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} -400 1400 0 0 {name=MN50 model=nmos_lvt l=60n nfin=247}
 C {devices/lab_pin.sym} -380 1370 0 1 {name=l199 lab=snk}
 C {devices/lab_pin.sym} -420 1400 0 0 {name=l200 lab=ngate}
 C {devices/lab_pin.sym} -380 1430 0 1 {name=l201 lab=vss}
 C {devices/lab_pin.sym} -380 1400 0 1 {name=l202 lab=vss}
-T {40 uA base, 124 units of 10/31 uA, l=60n as longer L moves the knee out} -310 1360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 100 1200 0 0 {name=MP55 model=pmos_lvt l=60n nfin=192}
-C {devices/lab_pin.sym} 120 1170 0 1 {name=l203 lab=src}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l204 lab=pg4}
-C {devices/lab_pin.sym} 120 1230 0 1 {name=l205 lab=vdd}
-C {devices/lab_pin.sym} 120 1200 0 1 {name=l206 lab=vdd}
-T {bit 4, 192 units of 10/31 uA} 190 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 100 1400 0 0 {name=MN55 model=nmos_lvt l=60n nfin=192}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l207 lab=snk}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l208 lab=ng4}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l209 lab=vss}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l210 lab=vss}
-T {bit 4, 192 units of 10/31 uA} 190 1360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 600 1200 0 0 {name=MP54 model=pmos_lvt l=60n nfin=96}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l211 lab=src}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l212 lab=pg3}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l214 lab=vdd}
-T {bit 3, 96 units of 10/31 uA} 690 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 600 1400 0 0 {name=MN54 model=nmos_lvt l=60n nfin=96}
-C {devices/lab_pin.sym} 620 1370 0 1 {name=l215 lab=snk}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l216 lab=ng3}
-C {devices/lab_pin.sym} 620 1430 0 1 {name=l217 lab=vss}
-C {devices/lab_pin.sym} 620 1400 0 1 {name=l218 lab=vss}
-T {bit 3, 96 units of 10/31 uA} 690 1360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 1100 1200 0 0 {name=MP53 model=pmos_lvt l=60n nfin=48}
+T {base, 13 of the mantissa's 19-fin steps; l=60n as longer L moves the knee out} -310 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1100 1200 0 0 {name=MP53 model=pmos_lvt l=60n nfin=76}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l219 lab=src}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l220 lab=pg2}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 1120 1200 0 1 {name=l222 lab=vdd}
-T {bit 2, 48 units of 10/31 uA} 1190 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1100 1400 0 0 {name=MN53 model=nmos_lvt l=60n nfin=48}
+T {bit 2, 76 fins} 1190 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1100 1400 0 0 {name=MN53 model=nmos_lvt l=60n nfin=76}
 C {devices/lab_pin.sym} 1120 1370 0 1 {name=l223 lab=snk}
 C {devices/lab_pin.sym} 1080 1400 0 0 {name=l224 lab=ng2}
 C {devices/lab_pin.sym} 1120 1430 0 1 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 1120 1400 0 1 {name=l226 lab=vss}
-T {bit 2, 48 units of 10/31 uA} 1190 1360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 1600 1200 0 0 {name=MP52 model=pmos_lvt l=60n nfin=24}
+T {bit 2, 76 fins} 1190 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1600 1200 0 0 {name=MP52 model=pmos_lvt l=60n nfin=38}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l227 lab=src}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l228 lab=pg1}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l229 lab=vdd}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l230 lab=vdd}
-T {bit 1, 24 units of 10/31 uA} 1690 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1600 1400 0 0 {name=MN52 model=nmos_lvt l=60n nfin=24}
+T {bit 1, 38 fins} 1690 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1600 1400 0 0 {name=MN52 model=nmos_lvt l=60n nfin=38}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=l231 lab=snk}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l232 lab=ng1}
 C {devices/lab_pin.sym} 1620 1430 0 1 {name=l233 lab=vss}
 C {devices/lab_pin.sym} 1620 1400 0 1 {name=l234 lab=vss}
-T {bit 1, 24 units of 10/31 uA} 1690 1360 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 2100 1200 0 0 {name=MP51 model=pmos_lvt l=60n nfin=12}
+T {bit 1, 38 fins} 1690 1360 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2100 1200 0 0 {name=MP51 model=pmos_lvt l=60n nfin=19}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l235 lab=src}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l236 lab=pg0}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l237 lab=vdd}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l238 lab=vdd}
-T {bit 0, 12 units of 10/31 uA} 2190 1160 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 2100 1400 0 0 {name=MN51 model=nmos_lvt l=60n nfin=12}
+T {bit 0, 19 fins, one step is 1/13 of the base, the coarsest step of the law} 2190 1160 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2100 1400 0 0 {name=MN51 model=nmos_lvt l=60n nfin=19}
 C {devices/lab_pin.sym} 2120 1370 0 1 {name=l239 lab=snk}
 C {devices/lab_pin.sym} 2080 1400 0 0 {name=l240 lab=ng0}
 C {devices/lab_pin.sym} 2120 1430 0 1 {name=l241 lab=vss}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l242 lab=vss}
-T {bit 0, 12 units of 10/31 uA} 2190 1360 0 0 0.15 0.15 {}
+T {bit 0, 19 fins, one step is 1/13 of the base, the coarsest step of the law} 2190 1360 0 0 0.15 0.15 {}
 T {LOOP FILTER} -400 4840 0 0 0.15 0.15 {}
 C {asap7/res.sym} -400 5000 0 0 {name=R1 value=1.5k}
 C {devices/lab_pin.sym} -400 4970 0 1 {name=l259 lab=vprop}
