@@ -123,11 +123,12 @@ end
 
 * TRIM LAW AT VPROP = VCM
 * Every code with up alone and then dn alone, for monotonicity and the
-* model's Icp_p table. State is kept in shell variables because vectors
-* belong to the plot of the analysis that made them.
+* model's Icp_p table. Each step is taken as a share of the code below it,
+* because the law is an exponent on a mantissa. State is kept in shell
+* variables because vectors belong to the plot of the analysis that made them.
 set previous_up = 0
 set previous_dn = 0
-set least = 10
+set least = 1000
 set largest = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
@@ -161,8 +162,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   echo "cpprop.trim_code{$code}_up_ua = $up_now"
   echo "cpprop.trim_code{$code}_dn_ua = $dn_now"
   if $code > 0
-    let step_up = ($up_now - $previous_up)*31/120
-    let step_dn = ($dn_now - $previous_dn)*31/120
+    let step_up = 100*($up_now/$previous_up - 1)
+    let step_dn = 100*($dn_now/$previous_dn - 1)
     let low = $least
     let high = $largest
     if step_up < low
@@ -183,8 +184,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set previous_up = $up_now
   set previous_dn = $dn_now
 end
-echo "cpprop.trim_least_step_lsb = $least"
-echo "cpprop.trim_largest_step_lsb = $largest"
+echo "cpprop.trim_least_step_pct = $least"
+echo "cpprop.trim_largest_step_pct = $largest"
 rusage all
 .endc
 .end
