@@ -31,18 +31,18 @@ C {devices/lab_pin.sym} -420 -400 0 0 {name=l20 lab=pgate}
 C {devices/lab_pin.sym} -380 -370 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -380 -400 0 1 {name=l22 lab=vdd}
 T {source diode, fixed part; with every part in, 124 fins make one fin 10/124 uA} -310 -440 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 -400 0 0 {name=MP2 model=pmos_lvt l=60n nfin=20}
+C {asap7/pmos_lvt.sym} 0 -400 0 0 {name=MP2 model=pmos_lvt l=60n nfin=33}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l23 lab=ngate}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=pgate}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l26 lab=vdd}
-T {feeds the sink diode, 20 into 21 fins offsets its high Vsd so up equals dn at vprop = vcm} 90 -440 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 -200 0 0 {name=MN2 model=nmos_lvt l=60n nfin=21}
+T {feeds the sink diode; 33 into 35 fins offsets its high Vsd, which matters more at the low fin currents of exponent 0, so up and dn stay within 2% at vprop = vcm} 90 -440 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 0 -200 0 0 {name=MN2 model=nmos_lvt l=60n nfin=35}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 lab=ngate}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l28 lab=ngate}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l30 lab=vss}
-T {sink diode, a fin carries 20/21 of a source fin's current} 90 -240 0 0 0.15 0.15 {}
+T {sink diode, a fin carries 33/35 of a source fin's current} 90 -240 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 800 -400 0 0 {name=MP1A model=pmos_lvt l=60n nfin=49}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l601 lab=pgate}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l602 lab=pga}
