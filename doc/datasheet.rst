@@ -48,8 +48,169 @@ aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 Proportional pump (tsp_cpprop)
 ------------------------------
 
-The figures are from tb_cpprop_dc and tb_cpprop_pulse, run at each corner on
-the pump with its dump node (commit 1ebeb6d).
+The trim is an exponent on a mantissa. The mantissa (trim2 to trim0) switches
+source and sink segments of 19, 38 and 76 fins beside a base of 247 fins, so a
+mantissa step is 1/13 of the base. The exponent (trim4 and trim3) sets how much
+of the source diode is in against the 10 µA copy of nbias: 124, 75, 46 or 28
+fins, so that a segment fin carries 10/124 to 10/28 µA. Each exponent step
+raises the current 1.60 to 1.63 times, more than the 20/13 that the mantissa
+gives back when it wraps, so the current rises at every code, and no step is
+more than 7.7% of the code below it. The sink diode copies the source's fin
+current (33 into 35 fins), so the sink follows the exponent. Reset's mid-scale
+code 16 is exponent 2 with the mantissa at zero, 55.5 µA at tt, which is near
+the need at N = 16.
+
+We sized the range from the need at every corner and N. The need is the up
+current at which the calibration count reaches cal_target, with the count taken
+from the response of R ∥ Cr to the calibration's pulses and the ring's
+frequency against vprop at that N's lock point. The frequencies come from ring
+runs of the model bench's ring deck (schematic transistors, commit dbb8a2c,
+whose ring and mirror are unchanged since) with the cells' current set for
+N/4 ns and vprop at vcm and ±40 mV, or at nine points from −0.16 to +0.16 V
+where marked. The counts were computed from them as the model computes its
+calibration. The bias gives 13% more current at ff, where the need is least,
+so in segment fins the needs span 3.6 to 1.
+
+.. list-table:: Kp at the lock point (GHz/V) and needed up current (µA)
+   :header-rows: 1
+
+   * - Corner
+     - N = 12
+     - N = 14
+     - N = 16
+     - N = 18
+   * - tt
+     - 10.86 / 36.3
+     - 10.26 / 44.6
+     - 9.80 / 54.1
+     - 9.45 / 64.6
+   * - ss
+     - 6.90 / 49.4
+     - 6.63 / 62.3
+     - 6.42 / 79.1 (a)
+     - 6.22 / 95.6 (a)
+   * - ff
+     - 14.54 / 32.7
+     - 13.61 / 40.6
+     - 12.88 / 48.8
+     - 12.29 / 57.4
+   * - ss_cold
+     - 9.00 / 51.2
+     - 8.61 / 64.6
+     - 8.34 / 75.9
+     - 8.11 / 99.8 (a)
+   * - ff_hot
+     - 9.96 / 35.4
+     - 9.43 / 43.4
+     - 9.02 / 51.7
+     - 8.69 / 60.2
+
+(a) Through F(vprop) at nine points. At ss, N = 18 the straight line through
+±40 mV gives 84.5 µA, because the ring gains only 607 MHz at +0.16 V.
+
+The up current of every code in µA, with vprop at vcm and the loop's own bias,
+is below (loop_trim, the loop bench's pump sweep, run at each corner on
+schematic transistors, commit bc2cdd1).
+
+.. csv-table::
+   :header: Code, tt, ss, ff, ss_cold, ff_hot
+
+   0, 21.1, 20.1, 23.9, 22.4, 20.6
+   1, 22.7, 21.7, 25.8, 24.1, 22.1
+   2, 24.4, 23.2, 27.6, 25.8, 23.7
+   3, 26.0, 24.7, 29.4, 27.5, 25.3
+   4, 27.6, 26.2, 31.3, 29.2, 26.8
+   5, 29.2, 27.8, 33.1, 30.9, 28.4
+   6, 30.8, 29.3, 34.9, 32.6, 29.9
+   7, 32.5, 30.8, 36.8, 34.3, 31.5
+   8, 34.5, 32.6, 39.0, 36.5, 33.2
+   9, 37.1, 35.1, 42.0, 39.3, 35.7
+   10, 39.8, 37.5, 45.0, 42.1, 38.3
+   11, 42.4, 40.0, 48.0, 44.9, 40.8
+   12, 45.0, 42.5, 51.0, 47.6, 43.3
+   13, 47.7, 44.9, 54.0, 50.4, 45.8
+   14, 50.3, 47.4, 57.0, 53.2, 48.3
+   15, 52.9, 49.9, 60.0, 56.0, 50.8
+   16, 55.5, 52.1, 62.9, 58.7, 53.0
+   17, 59.7, 56.0, 67.7, 63.2, 57.0
+   18, 64.0, 60.0, 72.5, 67.7, 61.1
+   19, 68.2, 63.9, 77.3, 72.1, 65.1
+   20, 72.4, 67.8, 82.1, 76.6, 69.1
+   21, 76.6, 71.7, 86.9, 81.0, 73.1
+   22, 80.8, 75.6, 91.7, 85.4, 77.1
+   23, 85.0, 79.5, 96.5, 89.8, 81.1
+   24, 89.8, 83.6, 101.9, 94.8, 85.3
+   25, 96.7, 89.9, 109.7, 102.0, 91.8
+   26, 103.5, 96.1, 117.5, 109.1, 98.2
+   27, 110.3, 102.3, 125.2, 116.2, 104.6
+   28, 117.0, 108.5, 132.9, 123.2, 111.1
+   29, 123.8, 114.7, 140.7, 130.3, 117.5
+   30, 130.6, 120.9, 148.4, 137.3, 123.9
+   31, 137.3, 127.0, 156.1, 144.3, 130.3
+
+Calibration lands on these codes. The model bench's lines are from its runs on
+bc2cdd1 (model, with Kp taken at N = 16's lock point for every N). The
+estimates take the same count with each N's own Kp from the table above and
+the codes above, through F(vprop) where it was measured.
+
+.. list-table:: Calibrated trim code (count)
+   :header-rows: 1
+
+   * - Corner
+     - N = 12
+     - N = 14
+     - N = 16
+     - N = 18
+   * - tt, model bench
+     - 10 (48)
+     -
+     - 15 (48)
+     - 17 (48)
+   * - ss, model bench
+     - 16 (48)
+     -
+     - 21 (50)
+     - 23 (48)
+   * - ff, model bench
+     - 7 (50)
+     -
+     - 11 (50)
+     - 13 (50)
+   * - tt, estimate
+     - 9
+     - 12
+     - 15
+     - 18
+   * - ss, estimate
+     - 15
+     - 18
+     - 22
+     - 25
+   * - ff, estimate
+     - 4
+     - 8
+     - 11
+     - 14
+   * - ss_cold, estimate
+     - 13
+     - 17
+     - 19
+     - 24
+   * - ff_hot, estimate
+     - 8
+     - 12
+     - 15
+     - 18
+
+Every case lands inside codes 4 to 25. At ss, N = 18 the count through
+F(vprop) never falls from one code to the next, and the top code counts 61,
+20% above cal_target (66 at ss_cold). With these codes the model bench gives a
+bandwidth of 10.21 to 11.43 MHz at tt, 10.28 to 11.16 MHz at ss and 9.80 to
+12.10 MHz at ff, with peaking of at most 1.17, 0.87 and 1.46 dB.
+
+The block figures are from tb_cpprop_dc and tb_cpprop_pulse, run at each
+corner on the pump with its dump node and an ideal 10 µA reference (schematic
+transistors, commit bc2cdd1).
 
 .. list-table::
    :header-rows: 1
@@ -59,34 +220,46 @@ the pump with its dump node (commit 1ebeb6d).
      - ss
      - ff
    * - up current at codes 0 / 10 / 31, µA
-     - 41.3 / 80.8 / 162.5
-     - 41.3 / 80.3 / 159.6
-     - 42.1 / 82.5 / 166.4
+     - 21.2 / 39.9 / 137.8
+     - 21.4 / 39.9 / 134.7
+     - 21.6 / 40.7 / 141.0
+   * - largest and least step between codes, % of the code below
+     - 7.7 / 4.0
+     - 7.6 / 3.5
+     - 7.7 / 3.9
    * - worst compliance error over vcm ± 0.16 V, %
-     - 4.6
-     - 5.8
-     - 4.6
-   * - up/down mismatch at vprop = vcm, %
-     - 0.26
-     - 0.37
-     - 0.08
+     - 4.9
+     - 5.7
+     - 4.9
+   * - up/down mismatch at vprop = vcm over codes 0, 10, 16 and 31, %
+     - −1.6 to +1.0
+     - −2.2 to +0.3
+     - −2.0 to +0.7
    * - net charge of a 40 ps overlap at code 10 / 31, as ps of up current
-     - 0.14 / 0.27
-     - 0.09 / 0.40
-     - −0.10 / −0.24
+     - −0.14 / 0.66
+     - −0.59 / 0.44
+     - −0.33 / 0.45
    * - dump node against vprop before the overlap, code 10 / 31, mV
-     - 0.07 / 0.51
-     - −1.64 / −2.61
-     - 0.26 / 0.29
+     - −0.38 / 1.66
+     - −1.95 / −0.72
+     - 0.01 / 1.40
    * - shift of vcm with both pumps idle at code 31, mV
      - 0.001
      - 0.001
      - 0.001
 
-Mismatch reaches 7% at the ends of the ±0.16 V range. The testbenches hold vcm
-at 0.35 V at every corner, 17.5 mV above the lock point at ss, which is why
-the dump node's offset is larger there. The follower and its bias draw about
-95 µA at tt.
+Mismatch reaches 9% at the ends of the ±0.16 V range at code 0. At vcm it
+moves with the fin current, from dn above up at exponent 0 to up above dn at
+exponent 3. Calibration counts the sum of the two, so mismatch does not move
+the trim. The
+testbenches hold vcm at 0.35 V at every corner, 17.5 mV above the lock point at
+ss, which is why the dump node's offset is larger there. The follower and its
+bias draw about 95 µA at tt.
+
+The planted fault tests/faults/prop_top_leg_on.patch (bit 4 always on) was
+applied to a copy of bc2cdd1 and run through the model bench at ff.
+Calibration ended at code 0 with counts of 86, 64 and 58 and cal_fail at
+N = 12, 16 and 18, and the bandwidth reached 20.28 MHz at N = 12 (model).
 
 Phase detector (tsp_pfd)
 ------------------------

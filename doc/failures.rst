@@ -219,6 +219,19 @@ Proportional pump
 - The overlap charge of a 40 ps reset pulse at code 10 rose from 3 to 15 aC at
   tt with the dump node (0.13 ps of up current per mV of dump offset), though
   its worst over the corners fell (0.14 against 0.18 ps). Not fixed.
+- The first trim (a base of 124 fins and 12 fins a code, 41 to 162 µA at tt)
+  started above the need at N = 12 at tt, ff and ff_hot and at N = 14 at ff,
+  because Kp rises at low frequencies and the bias gives 13% more current at
+  ff. At ff the model bench ended N = 12 at code 0 with a count of 64. No
+  binary law of 32 equal steps fits, because steps under 1/8 of the count at
+  the least need reach 3.4 times the bottom code against the 3.6 needed.
+  Super-binary weights (steps growing with the bit) still left an 11% step.
+  Fixed with a 2-bit exponent on the source diode and a 3-bit mantissa
+  (21 to 137 µA at tt, steps of 4.3 to 7.7%).
+- The sink copy of 20 into 21 fins, set at 0.32 µA a fin, left dn 2.5 to 3.0%
+  above up at code 0 once exponent 0 ran the fins at 0.08 µA (tb_cpprop_dc at
+  tt, ss and ff). Fixed with 33 into 35 fins (−2.2 to +1.0% over codes 0, 10,
+  16 and 31).
 
 Phase buffer and spine tap
 --------------------------
