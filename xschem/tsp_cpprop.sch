@@ -30,13 +30,13 @@ C {devices/lab_pin.sym} -380 -430 0 1 {name=l19 lab=pgate}
 C {devices/lab_pin.sym} -420 -400 0 0 {name=l20 lab=pgate}
 C {devices/lab_pin.sym} -380 -370 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -380 -400 0 1 {name=l22 lab=vdd}
-T {source diode, fixed part; with every part in, 124 fins make one fin 10/124 uA} -310 -440 0 0 0.15 0.15 {}
+T {source diode, fixed part; the parts make 124, 75, 46 or 28 fins, steps of about 1.6 times, more than the 20/13 that the mantissa loses when it wraps, so the current rises at every code} -310 -440 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 0 -400 0 0 {name=MP2 model=pmos_lvt l=60n nfin=33}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l23 lab=ngate}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=pgate}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l26 lab=vdd}
-T {feeds the sink diode; 33 into 35 fins offsets its high Vsd, which matters more at the low fin currents of exponent 0, so up and dn stay within 2% at vprop = vcm} 90 -440 0 0 0.15 0.15 {}
+T {feeds the sink diode; 33 into 35 fins offsets its high Vsd, which matters more at the low fin currents of exponent 0, so up and dn stay within 2.2% at vprop = vcm} 90 -440 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 0 -200 0 0 {name=MN2 model=nmos_lvt l=60n nfin=35}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 lab=ngate}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l28 lab=ngate}
