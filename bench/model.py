@@ -23,11 +23,11 @@ from model.figures import evaluate, lock_point  # noqa: E402
 from model.linear import cell_slopes  # noqa: E402
 from model.oscillator import oscillator_from  # noqa: E402
 from model.params import ModelError, load  # noqa: E402
+from model.prop import PropPath  # noqa: E402
 
 TREF = 4e-9
 N_REFERENCE = 16
 DIV_SEL = 2
-F_TARGET = N_REFERENCE / TREF
 
 # CELL SWEEP
 # Cell 4 is L of band 4 with the other seven cells in their band-4 roles, so that
@@ -98,11 +98,21 @@ PFD_FALLBACKS = (("method=gear klu chgtol=1e-17 itl1=1000 itl6=1000", True, "5p"
 DEAD_ZONE_GAIN = 0.5
 
 # RING
-# One transient a ninth of the cells' span, then Kp at the current nearest the
-# target, and the top with vprop at the pump's compliance.
+# One transient a ninth of the cells' span, then F(vprop) at each N's lock point,
+# and the top with vprop at the pump's compliance.
 RING_POINTS = 9
-KP_STEP = 0.04
 RING_FALLBACKS = osc.RING_FALLBACKS + ((osc.SPARSE, False, "1p"),)
+
+# PROPORTIONAL PATH
+# One ring run for each N at the summed current that puts the ring on N's target.
+# vprop sits at vcm over the ring's usual start and measurement, which gives the
+# centre, and then steps through the offsets, each held for GRID_HOLD and read
+# after GRID_SETTLE. The proportional legs' gates follow vprop within a cycle.
+GRID_DIVIDERS = (12, 16, 18)
+GRID_OFFSETS = (0.04, 0.08, 0.16, -0.04, -0.08, -0.16)
+GRID_HOLD = 1.0e-9
+GRID_SETTLE = 0.2e-9
+GRID_RAMP = 20e-12
 
 # MISMATCH OF THE LONG LOCK
 # Pump and keeper spreads are the cell's budget (2%) and ten times it, because no
@@ -505,12 +515,23 @@ def pfd_figures(up, down, upi, offsets):
 
 # RING
 
-def ring_deck(corner, current, offset=0.0):
+def ring_deck(corner, current, offset=0.0, steps=()):
+    """Bias, mirror, ring and phase loads with the cells as a sink. vprop sits at
+    vcm + offset, or at vcm and then at each of steps in turn (see grid_windows)."""
     vdd = corner.vdd
+    if steps:
+        points = ["0 0"]
+        for k, step in enumerate(steps):
+            start = osc.STOP + k * GRID_HOLD
+            before = steps[k - 1] if k else 0.0
+            points.append(f"{start:.6g} {before:.6g} {start + GRID_RAMP:.6g} {step:.6g}")
+        source = f"Vprop vprop vcm PWL({' '.join(points)})"
+    else:
+        source = f"Vprop vprop vcm {offset:.6g}"
     return "\n".join([
         decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
         f"Icells isum vss {current:.9g}",
-        f"Vprop vprop vcm {offset:.6g}",
+        source,
         osc.start_input(vdd),
         decks.oscillator(),
         decks.phase_loads(),
@@ -530,6 +551,39 @@ def interpolate_current(ring, frequency):
         if f0 <= frequency <= f1:
             return i0 + (frequency - f0) * (i1 - i0) / (f1 - f0)
     raise measure.MeasureError(f"the ring's table does not reach {frequency / 1e9:.3f} GHz")
+
+
+def grid_windows(steps=GRID_OFFSETS):
+    """(offset, start, end) of each level of a staircase run, the centre first."""
+    windows = [(0.0, osc.SETTLED, osc.STOP)]
+    for k, step in enumerate(steps):
+        start = osc.STOP + k * GRID_HOLD
+        windows.append((step, start + GRID_SETTLE, start + GRID_HOLD))
+    return windows
+
+
+def plateau_frequencies(times, values, level, windows):
+    """(offset, frequency) of each window, from the rising edges inside it."""
+    edges = measure.crossings(times, values, level)
+    found = []
+    for offset, start, end in windows:
+        inside = [t for t in edges if start <= t <= end]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"{len(inside)} rising edge(s) between "
+                                       f"{start * 1e9:.2f} and {end * 1e9:.2f} ns, "
+                                       f"vprop at vcm {offset:+.3f} V")
+        found.append((offset, measure.frequency(inside, len(inside) - 1)))
+    return found
+
+
+def prop_table(points):
+    """The proportional path's table, sorted by offset, which must rise through vcm."""
+    table = sorted([round(x, 6), f] for x, f in points)
+    try:
+        PropPath(table)
+    except ValueError as error:
+        raise measure.MeasureError(f"proportional table: {error}") from error
+    return table
 
 
 # BENCH
@@ -626,18 +680,31 @@ class ModelBench:
                  f"{figures['guard_clip'] * 1e9:.3f} ns")
         return figures
 
+    def prop_paths(self, ring):
+        """F(vprop) at each N's lock point, keyed by N."""
+        tables = {}
+        for n in GRID_DIVIDERS:
+            current = interpolate_current(ring, n / TREF)
+            name = f"model_prop_{n}"
+            data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_OFFSETS),
+                                       ["v(ph0)"], osc.STOP + len(GRID_OFFSETS) * GRID_HOLD,
+                                       osc.RING_STEP, osc.RING_OPTIONS, RING_FALLBACKS)
+            table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
+                                                   self.corner.vdd / 2, grid_windows()))
+            tables[n] = table
+            self.log(f"{name}: N = {n} at {current * 1e6:.2f} uA, Kp "
+                     f"{PropPath(table).slope() / 1e9:.3f} GHz/V at vcm; " + ", ".join(
+                         f"{x * 1e3:+.0f} mV {f / 1e9:.4f}" for x, f in table) + " GHz")
+        return tables
+
     def oscillator(self, transfer, prop_swing):
         ring = []
         for k, current in enumerate(ring_currents(transfer)):
             ring.append((current, self.ring(f"model_ring_{k}", current)))
-        locked_current = interpolate_current(ring, F_TARGET)
-        plus = self.ring("model_kp_plus", locked_current, KP_STEP)
-        minus = self.ring("model_kp_minus", locked_current, -KP_STEP)
-        kp = (plus - minus) / (2 * KP_STEP)
+        tables = self.prop_paths(ring)
         top = self.ring("model_top", ring[-1][0], prop_swing)
-        self.log(f"Kp {kp / 1e9:.3f} GHz/V at {locked_current * 1e6:.2f} uA; highest ring "
-                 f"frequency {top / 1e9:.4f} GHz")
-        return ring, kp, top
+        self.log(f"highest ring frequency {top / 1e9:.4f} GHz")
+        return ring, tables, top
 
     def parameters(self):
         vdd = self.corner.vdd
@@ -646,10 +713,11 @@ class ModelBench:
         high, low = self.comparators(cells["vu"], cells["vd"], cells["isum"])
         pfd = self.pfd()
         charge = self.net_charge()
-        ring, kp, top = self.oscillator(cells["transfer"], prop["prop_swing"])
+        ring, tables, top = self.oscillator(cells["transfer"], prop["prop_swing"])
         hold_high, hold_low = loop_bench.hold_levels(self.corner, self.log)
         table = {
-            "kp": kp, "r": prop["r"], "cr": cells["cr"], "vdd": vdd, "vcm": vdd / 2,
+            "prop": {str(n): table for n, table in tables.items()},
+            "r": prop["r"], "cr": cells["cr"], "vdd": vdd, "vcm": vdd / 2,
             "prop_swing": prop["prop_swing"], "tref": TREF, "reference_n": N_REFERENCE,
             "icp_prop": prop["icp_prop"],
             "cell": {"icp_up": cells["icp_up"], "icp_down": cells["icp_down"], "cs": cells["cs"],
@@ -664,7 +732,8 @@ class ModelBench:
             "hold_high": hold_high, "hold_low": hold_low,
             "runs": {
                 "corner": self.corner.name,
-                "kp, ring, highest frequency": "model_ring_*, model_kp_plus, model_kp_minus, model_top",
+                "ring, highest frequency": "model_ring_*, model_top",
+                "prop": "model_prop_12, model_prop_16, model_prop_18",
                 "r, prop_swing": "model_prop_sweep",
                 "icp_prop": "loop_trim",
                 "icp_up, icp_down, leak, keeper, compliance, hold_resistance, transfer":
@@ -765,6 +834,8 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["kt_ghz_per_v"] = kt / 1e9
+    for n in GRID_DIVIDERS:
+        figures[f"kp_n{n}_ghz_per_v"] = loop.kp_at(n) / 1e9
     figures["k_int_per_cell"] = k_int
     figures["ring_max_ghz"] = top / 1e9
     for name, value in figures.items():

@@ -91,7 +91,7 @@ def calibration_count(loop, n, trim, base):
         start = phase
         for _ in range(CAL_CYCLES):
             for pump, span in ((sign * current, 0.5 * loop.tref), (0.0, 0.5 * loop.tref)):
-                vprop, cycles = prop_segment(vprop, pump, span, loop)
+                vprop, cycles = prop_segment(vprop, pump, span, loop, n)
                 phase += base * span + cycles
         counts.append(math.floor(phase / n) - math.floor(start / n))
     return counts[0] - counts[1]
@@ -211,7 +211,7 @@ def evaluate(loop, scenario, log=print):
     A figure is given only when every one of its cases was measured.
     """
     cases = {"cold": [], "relock": [], "bandwidth": [], "peaking": [], "move": []}
-    failures, moves = [], 0
+    failures, moves, cal_failures = [], 0, 0
 
     def fail(figure, text):
         failures.append(text)
@@ -235,9 +235,13 @@ def evaluate(loop, scenario, log=print):
 
         # trim at the locked frequency
         trim, count, cal_fail = calibrate(loop, n, n / loop.tref)
-        log(f"calibration N = {n}: trim {trim}, count {count}" + (", cal_fail" if cal_fail else ""))
+        log(f"calibration N = {n}: trim {trim}, count {count}, Kp {loop.kp_at(n) / 1e9:.3f} GHz/V "
+            f"at vcm" + (", cal_fail" if cal_fail else ""))
 
         for tuning in (1, 2):
+            # The case keeps the trim that calibration ended on, so its bandwidth is
+            # the one that the loop would run at, and it is counted as a failure.
+            cal_failures += cal_fail
             try:
                 p, levels = lock_point(loop, n, tuning)
             except ModelError as error:
@@ -246,7 +250,7 @@ def evaluate(loop, scenario, log=print):
                 fail("relock", str(error))
                 continue
             (bandwidth, peaking), k_int = response_at(loop, n, trim, p, levels)
-            log(f"N = {n}, {tuning} cell(s) tuning in band {p}: K_P {loop.k_prop(trim) / 1e9:.3f} GHz, "
+            log(f"N = {n}, {tuning} cell(s) tuning in band {p}: K_P {loop.k_prop(trim, n) / 1e9:.3f} GHz, "
                 f"K_I {k_int:.3g} Hz/s, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
             if cases["bandwidth"] is not None:
                 cases["bandwidth"].append(((n, tuning), bandwidth))
@@ -287,6 +291,7 @@ def evaluate(loop, scenario, log=print):
     if cases["peaking"]:
         figures["peaking_db"] = worst_high(cases["peaking"])[1]
     figures["moves"] = moves
+    figures["cal_failures"] = cal_failures
     if cases["move"]:
         figures["move_hit_ps"] = worst_high(cases["move"])[1] * 1e12
     return figures, failures

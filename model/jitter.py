@@ -116,7 +116,7 @@ class LoopGains:
 
 
 def loop_gains(loop, n, trim, p, levels):
-    return LoopGains(loop.k_prop(trim), integral_gain(loop, n, p, levels), n, loop.tau, loop.tref)
+    return LoopGains(loop.k_prop(trim, n), integral_gain(loop, n, p, levels), n, loop.tau, loop.tref)
 
 
 # SOURCES AS TIME-ERROR DENSITIES (s^2/Hz, one-sided)

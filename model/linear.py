@@ -89,4 +89,4 @@ def integral_gain(loop, n, p, levels):
 
 def response_at(loop, n, trim, p, levels):
     k_int = integral_gain(loop, n, p, levels)
-    return bandwidth_peaking(loop.k_prop(trim), k_int, n, loop.tau, loop.tref), k_int
+    return bandwidth_peaking(loop.k_prop(trim, n), k_int, n, loop.tau, loop.tref), k_int

@@ -12,28 +12,23 @@ def prop_response(v0, current, r, cr, vcm, time):
     return target + (v0 - target) * math.exp(-time / (r * cr))
 
 
-def prop_cycles(v0, current, r, cr, vcm, kp, time):
-    """Cycles that Kp * (vprop - vcm) adds to the ring over the same interval."""
-    tau = r * cr
-    target = vcm + current * r
-    return kp * ((target - vcm) * time + (v0 - target) * tau * (1 - math.exp(-time / tau)))
-
-
-def prop_segment(v0, current, span, loop):
+def prop_segment(v0, current, span, loop, n=None):
     """vprop and the ring's added cycles after `span` of a pump current, with the
-    pump's compliance at vcm +- prop_swing."""
+    pump's compliance at vcm +- prop_swing, on N's proportional path (reference_n
+    unless given)."""
+    path = loop.prop_at(loop.reference_n if n is None else n)
     high, low = loop.vcm + loop.prop_swing, loop.vcm - loop.prop_swing
     target = loop.vcm + current * loop.r
     bound = high if target > high else low if target < low else None
     if bound is not None:
         if (bound == high and v0 >= high) or (bound == low and v0 <= low):
-            return bound, loop.kp * (bound - loop.vcm) * span
+            return bound, path.deviation(bound - loop.vcm) * span
         reach = loop.tau * math.log((v0 - target) / (bound - target))
         if reach < span:
-            cycles = prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, reach)
-            return bound, cycles + loop.kp * (bound - loop.vcm) * (span - reach)
+            cycles = path.cycles(v0 - loop.vcm, target - loop.vcm, reach, loop.tau)
+            return bound, cycles + path.deviation(bound - loop.vcm) * (span - reach)
     return (prop_response(v0, current, loop.r, loop.cr, loop.vcm, span),
-            prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, span))
+            path.cycles(v0 - loop.vcm, target - loop.vcm, span, loop.tau))
 
 
 # POINTER
@@ -70,6 +65,7 @@ class Pll:
         self.n = n
         self.trim = trim
         self.icp_prop = loop.icp_prop[trim]
+        self.prop = loop.prop_at(n)
         self.currents = [loop.icp_integral(k, n) for k in range(8)]
         self.offset = offset                   # ring offset in Hz against time, or None
 
@@ -162,8 +158,7 @@ class Pll:
 
     def _cycles(self, base, v0, target, span):
         loop = self.loop
-        current = (target - loop.vcm) / loop.r
-        return base * span + prop_cycles(v0, current, loop.r, loop.cr, loop.vcm, loop.kp, span)
+        return base * span + self.prop.cycles(v0 - loop.vcm, target - loop.vcm, span, loop.tau)
 
     def _advance(self, span, base, v0, target):
         loop = self.loop
@@ -208,7 +203,8 @@ class Pll:
         if self._cycles(base, v0, target, limit) < needed:
             return None
         low, high = 0.0, limit
-        span = min(limit, needed / max(base + self.loop.kp * (v0 - self.loop.vcm), 1.0))
+        vcm, tau = self.loop.vcm, self.loop.tau
+        span = min(limit, needed / max(base + self.prop.deviation(v0 - vcm), 1.0))
         for _ in range(100):
             value = self._cycles(base, v0, target, span) - needed
             if value > 0:
@@ -217,8 +213,7 @@ class Pll:
                 low = span
             if abs(value) < 1e-10:
                 break
-            slope = base + self.loop.kp * (target - self.loop.vcm
-                                           + (v0 - target) * math.exp(-span / self.loop.tau))
+            slope = base + self.prop.deviation(target - vcm + (v0 - target) * math.exp(-span / tau))
             step = span - value / slope if slope > 0 else 0.5 * (low + high)
             span = step if low < step < high else 0.5 * (low + high)
         return span

@@ -5,6 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from model.oscillator import oscillator_from
+from model.prop import PropPath
 
 
 class ModelError(Exception):
@@ -29,10 +30,11 @@ class Cell:
 class Loop:
     frequency: object              # F(p, vL, vU) in Hz, see model.oscillator
     cells: tuple
-    kp: float                      # Hz/V of vprop - vcm
+    kp: float                      # Hz/V of vprop - vcm at reference_n, from prop if given
     r: float                       # ohm
     cr: float                      # F
     icp_prop: tuple                # A for trim codes 0 to 31
+    prop: dict = None              # N to PropPath, measured at each N's lock point
     vdd: float = 0.7
     vcm: float = 0.35
     prop_swing: float = 0.16       # V either side of vcm
@@ -56,6 +58,19 @@ class Loop:
         if self.hold_high is None:
             object.__setattr__(self, "hold_high", self.vdd)
 
+        # A loop given by tables takes its Kp from them, so a changed kp beside
+        # them would be silently lost and is refused instead.
+        if self.prop is not None:
+            if self.reference_n not in self.prop:
+                raise ModelError(f"no proportional table at N = {self.reference_n}")
+            slope = self.prop[self.reference_n].slope()
+            if self.kp is not None and not math.isclose(self.kp, slope, rel_tol=1e-9):
+                raise ModelError(f"kp {self.kp:.6g} Hz/V differs from the table's slope "
+                                 f"{slope:.6g} Hz/V at N = {self.reference_n}")
+            object.__setattr__(self, "kp", slope)
+        elif self.kp is None or not self.kp > 0:
+            raise ModelError("the loop needs kp or a proportional table")
+
     @property
     def tau(self):
         return self.r * self.cr
@@ -65,8 +80,20 @@ class Loop:
         scale = n / self.reference_n
         return cell.icp_up * scale, cell.icp_down * scale
 
-    def k_prop(self, trim):
-        return self.kp * self.r * self.icp_prop[trim]
+    def prop_at(self, n):
+        """The proportional path at N's lock point."""
+        if self.prop is None:
+            return PropPath.line(self.kp)
+        if n not in self.prop:
+            raise ModelError(f"no proportional table at N = {n}")
+        return self.prop[n]
+
+    def kp_at(self, n):
+        return self.prop_at(n).slope()
+
+    def k_prop(self, trim, n=None):
+        """K_P at a trim code, with Kp as the slope at vcm at N (reference_n unless given)."""
+        return self.kp_at(self.reference_n if n is None else n) * self.r * self.icp_prop[trim]
 
 
 @dataclass(frozen=True)
@@ -132,19 +159,42 @@ LOOP_COUNTS = ("reference_n", "cal_target", "trim_reset", "preset_cycles", "rest
                "validate_edges")
 
 
+def _prop_tables(tables):
+    """N to PropPath from {"N": [[offset, frequency], ...]}."""
+    if not isinstance(tables, dict) or not tables:
+        raise ModelError("parameters: prop must map each N to its table")
+    paths = {}
+    for key, points in tables.items():
+        if not (isinstance(key, str) and key.isdigit() and 12 <= int(key) <= 18 and int(key) % 2 == 0):
+            raise ModelError(f"prop: {key!r} is no divider (even, 12 to 18)")
+        try:
+            paths[int(key)] = PropPath(points)
+        except ValueError as error:
+            raise ModelError(f"prop at N = {key}: {error}") from error
+    return paths
+
+
 def loop_from(table):
     if not isinstance(table, dict):
         raise ModelError("parameters: the top level must be a table")
     # runs names the simulation behind each measured value and is not read further.
     known = set(LOOP_NUMBERS) | set(LOOP_COUNTS) | {"oscillator", "cells", "cell", "icp_prop",
-                                                    "scenario", "runs", "hold_high", "hold_low"}
+                                                    "scenario", "runs", "hold_high", "hold_low",
+                                                    "prop"}
     unknown = set(table) - known
     if unknown:
         raise ModelError(f"parameters: unknown keys {sorted(unknown)}")
 
     values = {}
     defaults = Loop.__dataclass_fields__
+    # proportional path, a table at each N or one slope
+    if ("kp" in table) == ("prop" in table):
+        raise ModelError("parameters: give either kp or prop, the proportional tables")
+    values["prop"] = _prop_tables(table["prop"]) if "prop" in table else None
     for key in LOOP_NUMBERS:
+        if key == "kp" and values["prop"] is not None:
+            values[key] = None
+            continue
         required = key in ("kp", "r", "cr")
         default = None if required else float(defaults[key].default)
         values[key] = _number(table, key, "parameters", default=default,
@@ -230,7 +280,11 @@ def load(path):
         raise ModelError(f"cannot read {path}: {error.strerror}") from error
     except json.JSONDecodeError as error:
         raise ModelError(f"{path} is not valid JSON: {error}") from error
-    return loop_from(table), scenario_from(table if isinstance(table, dict) else {})
+    loop = loop_from(table)
+    scenario = scenario_from(table)
+    for n in scenario.dividers:
+        loop.prop_at(n)
+    return loop, scenario
 
 
 # MISMATCH

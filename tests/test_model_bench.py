@@ -12,6 +12,7 @@ from measure import MeasureError
 from model.figures import calibrate
 from model.oscillator import oscillator_from
 from model.params import load, with_mismatch
+from model.prop import PropPath
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -489,3 +490,62 @@ def test_cell_parameters_take_cs_and_cr_from_the_netlists(monkeypatch):
     assert figures["vdd"] == 0.735
     assert figures["cs"] == ("tsp_cell", "vc", 0.85, 0.85)
     assert figures["cr"] == ("tsp_cpprop", "vprop", 0.85, 0.85)
+
+
+# PROPORTIONAL PATH
+
+def staircase(frequencies, step=1e-12, settle_shift=0.0):
+    """ph0 of a ring whose frequency is held over each window of the bench's grid
+    run, as a sine with its phase carried across the steps."""
+    windows = bench.grid_windows()
+    stop = windows[-1][2]
+    times, values, phase = [], [], 0.0
+    edges = [0.0] + [start - bench.GRID_SETTLE + settle_shift for _, start, _ in windows[1:]]
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        level = sum(1 for e in edges if t >= e) - 1
+        phase += frequencies[level] * step
+        times.append(t)
+        values.append(VDD / 2 * (1 + math.sin(2 * math.pi * phase)))
+    return times, values
+
+
+def test_grid_windows_follow_the_staircase():
+    windows = bench.grid_windows()
+    assert windows[0][0] == 0.0
+    assert [w[0] for w in windows[1:]] == list(bench.GRID_OFFSETS)
+    # the deck's steps start where each window's settling begins
+    deck = bench.ring_deck(types.SimpleNamespace(vdd=VDD), 20 * UA, steps=bench.GRID_OFFSETS)
+    line = next(text for text in deck.splitlines() if text.startswith("Vprop"))
+    for offset, start, _ in windows[1:]:
+        assert f"{start - bench.GRID_SETTLE + bench.GRID_RAMP:.6g} {offset:.6g}" in line
+    plain = bench.ring_deck(types.SimpleNamespace(vdd=VDD), 20 * UA, 0.04)
+    assert "Vprop vprop vcm 0.04" in plain.splitlines()
+
+
+def test_plateau_frequencies_of_a_known_staircase():
+    # 4.0 GHz at vcm, and steps that differ in both directions
+    known = [4.0e9, 4.25e9, 4.4e9, 4.6e9, 3.75e9, 3.6e9, 3.4e9]
+    times, values = staircase(known)
+    found = bench.plateau_frequencies(times, values, VDD / 2, bench.grid_windows())
+    assert [x for x, _ in found] == [0.0] + list(bench.GRID_OFFSETS)
+    for (_, frequency), expected in zip(found, known):
+        assert frequency == pytest.approx(expected, rel=2e-4)
+    table = bench.prop_table(found)
+    assert [x for x, _ in table] == sorted([0.0] + list(bench.GRID_OFFSETS))
+    assert PropPath(table).slope() == pytest.approx((4.25e9 - 3.75e9) / 0.08, rel=5e-3)
+
+
+def test_a_staircase_with_a_swapped_step_fails():
+    known = [4.0e9, 3.75e9, 4.4e9, 4.6e9, 4.25e9, 3.6e9, 3.4e9]
+    times, values = staircase(known)
+    found = bench.plateau_frequencies(times, values, VDD / 2, bench.grid_windows())
+    with pytest.raises(MeasureError, match="proportional table"):
+        bench.prop_table(found)
+
+
+def test_a_window_without_edges_fails():
+    times, values = staircase([4.0e9] * 7)
+    values = [v if t < 3e-9 else 0.0 for t, v in zip(times, values)]
+    with pytest.raises(MeasureError, match="rising edge"):
+        bench.plateau_frequencies(times, values, VDD / 2, bench.grid_windows())

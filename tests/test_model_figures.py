@@ -1,13 +1,14 @@
+import json
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from model.figures import (calibrate, calibration_count, lock_point, move_hit, relock, worst_band,
-                           worst_high)
+from model.figures import (calibrate, calibration_count, evaluate, lock_point, move_hit, relock,
+                           worst_band, worst_high)
 from model.loop import lock_time
 from model.oscillator import frequency_of_levels
-from model.params import load
+from model.params import load, loop_from, scenario_from
 
 CASE = Path(__file__).parent / "cases" / "model_loop.json"
 SHORT = Path(__file__).parent / "cases" / "model_short.json"
@@ -139,3 +140,32 @@ def test_lock_point_is_no_state_that_moves_the_pointer(n, tuning):
                                      for c in loop.cells))
     p, levels = lock_point(loop, n, tuning)
     assert levels[p - 1] > 0.30 and levels[p] < 0.40
+
+
+# FAILED CALIBRATION
+
+def short_with_tables(scale):
+    """The short case at N = 12 on proportional tables, with every pump code scaled."""
+    table = json.loads(SHORT.read_text())
+    table["scenario"].update(dividers=[12], cold_cycles=300, relock_cycles=100, restart_points=1,
+                             long_lock_cycles=3000)
+    table.pop("kp")
+    table["prop"] = {str(n): [[x, n / 4e-9 + 6.7e9 * x] for x in (-0.16, -0.04, 0.0, 0.04, 0.16)]
+                     for n in (12, 16)}
+    table["icp_prop"] = [scale * current for current in table["icp_prop"]]
+    return loop_from(table), scenario_from(table)
+
+
+@pytest.mark.parametrize("scale, end", [(2.0, 0), (0.3, 31)])
+def test_a_failed_calibration_is_a_failed_figure(scale, end):
+    # At twice the currents code 0 gives K_P/N = 69 MHz at N = 12, a count of
+    # about 70 against 51; at 0.3 times code 31 gives about 42.
+    loop, scenario = short_with_tables(1.0)
+    figures, _ = evaluate(loop, scenario, lambda text: None)
+    assert figures["cal_failures"] == 0
+    planted, scenario = short_with_tables(scale)
+    trim, _, fail = calibrate(planted, 12, 3e9)
+    assert fail and trim == end
+    figures, _ = evaluate(planted, scenario, lambda text: None)
+    # one for each cell state at N = 12
+    assert figures["cal_failures"] == 2

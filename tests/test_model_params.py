@@ -44,7 +44,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda t: t.pop("kp"), "kp is missing"),
+    (lambda t: t.pop("kp"), "either kp or prop"),
     (lambda t: t.update(r="1.5k"), "r is not a finite number"),
     (lambda t: t.update(cr=-2e-12), "cr must be positive"),
     (lambda t: t["icp_prop"].pop(), "32 currents"),
