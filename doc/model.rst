@@ -16,14 +16,20 @@ Time-domain loop
 The loop runs from edge to edge. Between two edges every control is constant,
 so the ring's phase is integrated in closed form:
 
-- The ring runs at F(p, vL, vU) + Kp·(vprop − vcm). F is a function argument,
+- The ring runs at F(p, vL, vU) + ΔF_N(vprop − vcm). F is a function argument,
   either a table measured on transistors (levels of L and U for each band p) or
   the ring's frequency against the mirror's summed current with one cell
   transfer with flat ends. A held cell that is off its rail moves the ring as L
   (held high) or U (held low) would at that level.
+- ΔF_N is the frequency that vprop moves, from a table of the ring's frequency
+  against vprop measured at N's lock point, linear between its points and
+  extended along its end slopes. Each N in use has its own table, and a loop
+  given by one slope (kp) takes a straight line at every N.
 - The proportional voltage follows the exact response of R ∥ Cr (R to vcm) to
   Icp_p for as long as UP or DN is high, and stops at the pump's compliance
-  (vcm ± prop_swing).
+  (vcm ± prop_swing). Along that exponential vprop crosses the table's points
+  at known times, and ΔF_N is linear between them, so the cycles that it adds
+  are integrated in closed form piece by piece.
 - Each active cell takes its own up or down current (Icp_i scaled by N/16)
   while its integral pulse is high, stops at its pump's compliance, and takes
   its net charge at zero error once a reference cycle. While UP and DN overlap
@@ -51,14 +57,19 @@ Linear response
 A pulse of width Δt adds K_P·Δt cycles through R ∥ Cr, spread over the
 following updates by a = exp(−Tref/τ), and steps the frequency by
 K_I·Δt from the next update on, where K_I is the sum of Kt·Icp_i/Cs over the
-tuning cells and Kt comes from F at the locked point. With f0 = N/Tref the
+tuning cells and Kt comes from F at the locked point. K_P = Kp_N·R·Icp_p, where
+Kp_N is the slope of N's table at vcm, through its points at ±40 mV. With
+f0 = N/Tref the
 open loop from the divider's time error to itself is
 
    L(z) = [K_P·(1 − a)/(1 − a·z⁻¹) + K_I·Tref/(1 − z⁻¹)] / (f0·(z − 1))
 
-and the bandwidth is the −3 dB point of L/(1 + L) below fref/2. Because
-calibration holds K_P/N and Icp_i scales with N, the response depends on N
-only through Kt and the trim step.
+and the bandwidth is the −3 dB point of L/(1 + L) below fref/2. Calibration
+holds the count, not K_P/N. The calibration's pulses take vprop 50 to 80 mV from
+vcm, where the ring's slope has fallen, so a table that bends away from its
+slope at vcm needs a higher code for the same count and leaves K_P/N above
+50 MHz. Icp_i scales with N, so the response depends on N through Kt, the
+trim step and the bend of N's table.
 
 Figures
 -------
@@ -89,6 +100,11 @@ Figures
        by walk
    * - moves
      - the number of moves made in lock, which must not be zero
+   * - cal_failures
+     - the number of cases of N and cell state whose calibration ended in
+       cal_fail (count more than cal_target/8 from cal_target). Such a case
+       keeps the code that calibration ended on in its bandwidth, peaking and
+       relock, so its figures are those of the loop it leaves
 
 A lock figure that is not reached within its run, a lock point that no band
 reaches, or a long lock without a move ends the run with an error, after the
@@ -106,8 +122,13 @@ on 3.75 GHz at mid-scale.
 
    * - Key
      - Meaning
-   * - kp, r, cr
-     - Hz/V of vprop, the proportional resistor and ripple capacitor
+   * - prop or kp
+     - the ring's frequency against vprop − vcm at each N's lock point
+       (``{"12": [[offset, frequency], ...], ...}``, offsets rising through 0,
+       frequencies rising, at least three points, a table for reference_n and
+       for every N of the scenario), or one slope in Hz/V for every N
+   * - r, cr
+     - the proportional resistor and ripple capacitor
    * - icp_prop
      - proportional pump current of each of the 32 trim codes, as measured
        (calibration searches whatever law the pump has)
@@ -205,12 +226,17 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
    * - cell_charge_mid
      - the cell bench's charge run at mid-swing
      - net charge a cycle at zero phase error
-   * - model_ring_0 to 8, model_kp_plus and minus, model_top
+   * - model_ring_0 to 8, model_top
      - ring, mirror and loaded phase buffers with the cells replaced by a sink,
        at nine summed currents from all cells at their lowest to all at their
-       highest, ±40 mV of vprop at the current for 4.0 GHz, and the highest
-       current with vprop at the pump's compliance
-     - F through the summed current and the transfer, Kp, highest frequency
+       highest, and the highest current with vprop at the pump's compliance
+     - F through the summed current and the transfer, highest frequency
+   * - model_prop_12, 16 and 18
+     - the same deck at the summed current that the nine points put on N's
+       target, vprop at vcm for the ring's usual start and count (0.8 to
+       1.8 ns), then at +40, +80, +160, −40, −80 and −160 mV for 1 ns each,
+       counted after 0.2 ns
+     - the table of F(vprop) at N's lock point, Kp_N
 
 Cs and Cr are read from the netlists with the corner's kcap and kwire. The
 random spreads of the long lock are fixed-seed draws (seeds 1 to 3): 14.1 mV a
@@ -375,4 +401,8 @@ Limits of the model
   offsets on their devices.
 - The pumps stop hard at their compliance, where the transistors lose current
   gradually.
+- F(vprop) is measured over ±0.16 V and extended along its end slopes up to
+  the pump's compliance (±0.23 to ±0.30 V). It is measured with the ring at
+  N's lock point and taken as the same shift at any other ring frequency of
+  that N, as in cold lock.
 - The trim search keeps the highest code whose count is at most cal_target.

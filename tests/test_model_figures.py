@@ -147,8 +147,8 @@ def test_lock_point_is_no_state_that_moves_the_pointer(n, tuning):
 def short_with_tables(scale):
     """The short case at N = 12 on proportional tables, with every pump code scaled."""
     table = json.loads(SHORT.read_text())
-    table["scenario"].update(dividers=[12], cold_cycles=300, relock_cycles=100, restart_points=1,
-                             long_lock_cycles=3000)
+    table["scenario"].update(dividers=[12], cold_cycles=100, relock_cycles=50, restart_points=1,
+                             long_lock_cycles=1000)
     table.pop("kp")
     table["prop"] = {str(n): [[x, n / 4e-9 + 6.7e9 * x] for x in (-0.16, -0.04, 0.0, 0.04, 0.16)]
                      for n in (12, 16)}
@@ -156,13 +156,17 @@ def short_with_tables(scale):
     return loop_from(table), scenario_from(table)
 
 
+def test_a_calibrated_loop_has_no_failed_calibration():
+    loop, scenario = short_with_tables(1.0)
+    assert not calibrate(loop, 12, 3e9)[2]
+    figures, _ = evaluate(loop, scenario, lambda text: None)
+    assert figures["cal_failures"] == 0
+
+
 @pytest.mark.parametrize("scale, end", [(2.0, 0), (0.3, 31)])
 def test_a_failed_calibration_is_a_failed_figure(scale, end):
     # At twice the currents code 0 gives K_P/N = 69 MHz at N = 12, a count of
     # about 70 against 51; at 0.3 times code 31 gives about 42.
-    loop, scenario = short_with_tables(1.0)
-    figures, _ = evaluate(loop, scenario, lambda text: None)
-    assert figures["cal_failures"] == 0
     planted, scenario = short_with_tables(scale)
     trim, _, fail = calibrate(planted, 12, 3e9)
     assert fail and trim == end
