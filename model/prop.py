@@ -39,6 +39,11 @@ class PropPath:
         self.offsets = offsets
         self.frequencies = frequencies
         self.moved = [f - frequencies[self.centre] for f in frequencies]
+        self.last = len(offsets) - 2
+        self.lines = []
+        for k in range(len(offsets) - 1):
+            slope = (self.moved[k + 1] - self.moved[k]) / (offsets[k + 1] - offsets[k])
+            self.lines.append((self.moved[k] - slope * offsets[k], slope))
 
     @classmethod
     def line(cls, kp):
@@ -47,17 +52,11 @@ class PropPath:
 
     def _segment(self, offset):
         k = bisect.bisect_right(self.offsets, offset) - 1
-        return min(max(k, 0), len(self.offsets) - 2)
-
-    def _line_of(self, k):
-        """(value at 0 offset, slope) of segment k."""
-        x0, x1 = self.offsets[k], self.offsets[k + 1]
-        slope = (self.moved[k + 1] - self.moved[k]) / (x1 - x0)
-        return self.moved[k] - slope * x0, slope
+        return 0 if k < 0 else self.last if k > self.last else k
 
     def deviation(self, offset):
         """Frequency moved by vprop at vcm + offset, in Hz."""
-        intercept, slope = self._line_of(self._segment(offset))
+        intercept, slope = self.lines[self._segment(offset)]
         return intercept + slope * offset
 
     def slope(self):
@@ -76,9 +75,12 @@ class PropPath:
         if span <= 0:
             return 0.0
         distance = start - target
-        end = target + distance * math.exp(-span / tau)
-        if distance == 0 or end == start:
-            return self.deviation(start) * span
+        decay = math.exp(-span / tau)
+        end = target + distance * decay
+        first = self._segment(start)
+        if first == self._segment(end):
+            intercept, slope = self.lines[first]
+            return intercept * span + slope * (target * span + distance * tau * (1 - decay))
         low, high = min(start, end), max(start, end)
         inner = [x for x in self.offsets[1:-1] if low < x < high]
         inner.sort(reverse=end < start)
@@ -88,7 +90,7 @@ class PropPath:
             if t1 <= t0:
                 continue
             middle = target + distance * math.exp(-0.5 * (t0 + t1) / tau)
-            intercept, slope = self._line_of(self._segment(middle))
+            intercept, slope = self.lines[self._segment(middle)]
             mean = target * (t1 - t0) + distance * tau * (math.exp(-t0 / tau) - math.exp(-t1 / tau))
             total += intercept * (t1 - t0) + slope * mean
         return total
