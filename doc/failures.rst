@@ -728,6 +728,39 @@ Loop model
   for both cells inside their linear spans, from thresholds at the knees, as
   the plan's rule for a parked cell's keeper already asks.
 
+- The model took the proportional path as one straight line, Kp at N = 16's
+  lock point from ±40 mV. The ring's proportional legs leave their linear
+  range past about 40 mV, so at tt (N = 16) the slope falls from 9.8 GHz/V
+  about vcm to 6.3 GHz/V between 40 and 80 mV and 3.4 GHz/V past 80 mV, and
+  at ss from 6.4 to 4.3 and 2.5 GHz/V. Kp also differs with N (10.85, 9.80
+  and 9.45 GHz/V at N = 12, 16 and 18 at tt). The line over-counted the
+  calibration, whose pulses take vprop 50 to 80 mV from vcm, so the model
+  chose code 3 at tt N = 16 where the bent path needs code 4, and it took
+  N = 12's K_P with N = 16's Kp. The model bench now measures F(vprop) at
+  each N's lock point on seven points over ±0.16 V, and the model integrates
+  that table in the proportional path, the calibration, cold lock and relock,
+  with Kp_N as its slope at vcm for bandwidth and peaking (model bench runs
+  at tt, ss and ff of commit dd18d06, transistors for the tables).
+- A calibration that ended in cal_fail gave a bandwidth that looked like any
+  other. The model bench now prints cal_failures, the count of cases of N and
+  cell state whose calibration failed, against a row of at most 0.
+- Seven separate ring runs for each N's table would have cost 4 to 14 CPU
+  minutes a corner (21 runs of 11 to 40 s), because the ring's operating
+  point fails under KLU at some currents and each failed attempt costs about
+  10 s. One run a N steps
+  vprop through the offsets after the ring's usual start (7.8 ns, 35 to 97 s
+  of CPU). It read 4.3615 and 3.5779 GHz at ±40 mV at tt N = 16, against
+  4.3616 and 3.5778 GHz from separate runs.
+- In a locked loop vprop cannot pass vcm ± Icp_p·R, which is K_P/Kp_N (about
+  85 mV at tt and 62 mV at ff for N = 16), and with pulses under half a
+  period it stays under about two thirds of that. A phase or frequency step in the loop
+  bench therefore cannot drive vprop past ±80 mV at tt or ff, and at ss only
+  with errors near half a period. The bend is reached in calibration and in
+  acquisition with cycle slips, which only the model runs.
+- The model bench's cell sweep at ff spent about 12 CPU minutes in KLU's
+  failing operating point before the sparse solver, so the bench cost 22 CPU
+  minutes at ff. The loop bench already starts that sweep on the sparse solver.
+
 - Attempts built on a branch and not merged (commit 53e4b25 and its
   sign-off run, with every bench at every corner). They are recorded here
   because the integration missed the settling row at ff: the settling run's
