@@ -106,11 +106,13 @@ RING_FALLBACKS = osc.RING_FALLBACKS + ((osc.SPARSE, False, "1p"),)
 # PROPORTIONAL PATH
 # One ring run for each N at the summed current that puts the ring on N's target.
 # vprop sits at vcm over the ring's usual start and measurement, which gives the
-# centre, and then steps through the offsets, each held for GRID_HOLD and read
+# centre, and then steps through the offsets, each held for its own time and read
 # after GRID_SETTLE. The proportional legs' gates follow vprop within a cycle.
+# The lowest offsets are held longest, because at ff N = 12 the ring slows to
+# under 2 GHz at -80 mV and a 0.8 ns count saw one edge.
 GRID_DIVIDERS = (12, 16, 18)
-GRID_OFFSETS = (0.04, 0.08, 0.16, -0.04, -0.08, -0.16)
-GRID_HOLD = 1.0e-9
+GRID_STEPS = ((0.04, 1.0e-9), (0.08, 1.0e-9), (0.16, 1.0e-9), (-0.04, 1.0e-9), (-0.08, 1.5e-9),
+              (-0.16, 2.0e-9))
 GRID_SETTLE = 0.2e-9
 GRID_RAMP = 20e-12
 
@@ -517,14 +519,14 @@ def pfd_figures(up, down, upi, offsets):
 
 def ring_deck(corner, current, offset=0.0, steps=()):
     """Bias, mirror, ring and phase loads with the cells as a sink. vprop sits at
-    vcm + offset, or at vcm and then at each of steps in turn (see grid_windows)."""
+    vcm + offset, or at vcm and then at each (offset, hold) of steps in turn."""
     vdd = corner.vdd
     if steps:
-        points = ["0 0"]
-        for k, step in enumerate(steps):
-            start = osc.STOP + k * GRID_HOLD
-            before = steps[k - 1] if k else 0.0
+        points, before = ["0 0"], 0.0
+        for (step, _), (_, start, _) in zip(steps, grid_windows(steps)[1:]):
+            start -= GRID_SETTLE
             points.append(f"{start:.6g} {before:.6g} {start + GRID_RAMP:.6g} {step:.6g}")
+            before = step
         source = f"Vprop vprop vcm PWL({' '.join(points)})"
     else:
         source = f"Vprop vprop vcm {offset:.6g}"
@@ -553,12 +555,12 @@ def interpolate_current(ring, frequency):
     raise measure.MeasureError(f"the ring's table does not reach {frequency / 1e9:.3f} GHz")
 
 
-def grid_windows(steps=GRID_OFFSETS):
+def grid_windows(steps=GRID_STEPS):
     """(offset, start, end) of each level of a staircase run, the centre first."""
-    windows = [(0.0, osc.SETTLED, osc.STOP)]
-    for k, step in enumerate(steps):
-        start = osc.STOP + k * GRID_HOLD
-        windows.append((step, start + GRID_SETTLE, start + GRID_HOLD))
+    windows, start = [(0.0, osc.SETTLED, osc.STOP)], osc.STOP
+    for step, hold in steps:
+        windows.append((step, start + GRID_SETTLE, start + hold))
+        start += hold
     return windows
 
 
@@ -686,9 +688,9 @@ class ModelBench:
         for n in GRID_DIVIDERS:
             current = interpolate_current(ring, n / TREF)
             name = f"model_prop_{n}"
-            data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_OFFSETS),
-                                       ["v(ph0)"], osc.STOP + len(GRID_OFFSETS) * GRID_HOLD,
-                                       osc.RING_STEP, osc.RING_OPTIONS, RING_FALLBACKS)
+            data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_STEPS),
+                                       ["v(ph0)"], grid_windows()[-1][2], osc.RING_STEP,
+                                       osc.RING_OPTIONS, RING_FALLBACKS)
             table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
                                                    self.corner.vdd / 2, grid_windows()))
             tables[n] = table

@@ -513,9 +513,13 @@ def staircase(frequencies, step=1e-12, settle_shift=0.0):
 def test_grid_windows_follow_the_staircase():
     windows = bench.grid_windows()
     assert windows[0][0] == 0.0
-    assert [w[0] for w in windows[1:]] == list(bench.GRID_OFFSETS)
+    assert [w[0] for w in windows[1:]] == [x for x, _ in bench.GRID_STEPS]
+    # each window ends where the next step begins, and the run where the last ends
+    for (_, _, end), (_, start, _) in zip(windows[1:], windows[2:]):
+        assert start - bench.GRID_SETTLE == pytest.approx(end)
+    assert windows[-1][2] == pytest.approx(bench.osc.STOP + sum(h for _, h in bench.GRID_STEPS))
     # the deck's steps start where each window's settling begins
-    deck = bench.ring_deck(types.SimpleNamespace(vdd=VDD), 20 * UA, steps=bench.GRID_OFFSETS)
+    deck = bench.ring_deck(types.SimpleNamespace(vdd=VDD), 20 * UA, steps=bench.GRID_STEPS)
     line = next(text for text in deck.splitlines() if text.startswith("Vprop"))
     for offset, start, _ in windows[1:]:
         assert f"{start - bench.GRID_SETTLE + bench.GRID_RAMP:.6g} {offset:.6g}" in line
@@ -524,15 +528,16 @@ def test_grid_windows_follow_the_staircase():
 
 
 def test_plateau_frequencies_of_a_known_staircase():
-    # 4.0 GHz at vcm, and steps that differ in both directions
-    known = [4.0e9, 4.25e9, 4.4e9, 4.6e9, 3.75e9, 3.6e9, 3.4e9]
+    # 4.0 GHz at vcm, steps that differ in both directions, and a ring that slows
+    # below 2 GHz at the lowest offsets, as at ff N = 12
+    known = [4.0e9, 4.25e9, 4.4e9, 4.6e9, 3.75e9, 1.9e9, 1.2e9]
     times, values = staircase(known)
     found = bench.plateau_frequencies(times, values, VDD / 2, bench.grid_windows())
-    assert [x for x, _ in found] == [0.0] + list(bench.GRID_OFFSETS)
+    assert [x for x, _ in found] == [0.0] + [x for x, _ in bench.GRID_STEPS]
     for (_, frequency), expected in zip(found, known):
         assert frequency == pytest.approx(expected, rel=2e-4)
     table = bench.prop_table(found)
-    assert [x for x, _ in table] == sorted([0.0] + list(bench.GRID_OFFSETS))
+    assert [x for x, _ in table] == sorted([0.0] + [x for x, _ in bench.GRID_STEPS])
     assert PropPath(table).slope() == pytest.approx((4.25e9 - 3.75e9) / 0.08, rel=5e-3)
 
 
