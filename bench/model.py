@@ -101,7 +101,14 @@ DEAD_ZONE_GAIN = 0.5
 # One transient a ninth of the cells' span, then F(vprop) at each N's lock point,
 # and the top with vprop at the pump's compliance.
 RING_POINTS = 9
-RING_FALLBACKS = osc.RING_FALLBACKS + ((osc.SPARSE, False, "1p"),)
+
+# Where the ring's operating point fails under KLU (a time step too small at the
+# bias's kick node), the sparse solver finds it, so it is tried first at the same
+# rule and step. The oscillator bench's fallbacks halve the step first, which
+# doubled the run's cost without mending the operating point.
+RING_SPARSE = "method=trap chgtol=1e-16 itl1=1000 itl6=1000"
+RING_FALLBACKS = ((RING_SPARSE, True, osc.RING_STEP),) + osc.RING_FALLBACKS + (
+    (osc.SPARSE, False, "1p"),)
 
 # PROPORTIONAL PATH
 # One ring run for each N at the summed current that puts the ring on N's target.

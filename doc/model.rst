@@ -182,6 +182,9 @@ bands are synthetic, so its figures show how the loop behaves, not the design:
    * - move_hit_ps
      - 0.00 (8 moves in lock)
      - flat cell ends, so no move shows
+   * - cal_failures
+     - 0
+     - one slope at every N (kp), trim 5 to 12
 
 Cold lock is set by the slow closed-loop pole, not by the slew. At N = 12 the
 slew from mid-scale ends by about 0.56 µs but leaves about 1.7 ns of phase
