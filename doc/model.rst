@@ -258,9 +258,12 @@ runs out of headroom near VDD.
 Figures of the model bench
 --------------------------
 
-Runs of bench/model.py of commit 7f5b5c1 at the design corners, outside
-signoff, one corner at a time on one core. The ss run took its jitter terms
-from a stand-in, so it gives no jitter figure here.
+Runs of bench/model.py outside signoff, one corner at a time on one core:
+tt of commit 4ff49b4, ss of commit dd18d06 and ff of commit 120e3bf. The three
+commits measure the same tables (the later ones hold the lowest offsets longer
+and change a ring run's fallbacks, and tt and ss read the same frequencies to
+0.1 MHz on either). Every parameter comes from transistor runs of the
+schematics at the corner, and the figures from the model.
 
 .. list-table::
    :header-rows: 1
@@ -271,30 +274,103 @@ from a stand-in, so it gives no jitter figure here.
      - ff
      - Limit
    * - cold_lock_ns
-     - 2272
-     - 9484
-     - 1764
+     - 4968 (N = 12)
+     - 7524 (N = 12)
+     - at least 10320 (N = 16)
      - at most 2000
    * - relock_ns
-     - 252
+     - 264
+     - 296
      - 268
-     - 200
      - at most 400
-   * - bandwidth_mhz
-     - 14.82
-     - 13.69
-     - 18.29
+   * - bandwidth_mhz (min, max)
+     - 12.95 (10.71, 12.95)
+     - 12.59 (10.64, 12.59)
+     - 16.71 (9.49, 16.71)
      - 8 to 16
    * - peaking_db
-     - 2.446
-     - 1.909
-     - 3.178
+     - 0.99
+     - 0.83
+     - 1.53
      - at most 2
    * - move_hit_ps
-     - 27.15
-     - 44.34
-     - 16.74
+     - 11.10
+     - 48.02
+     - 0.05
      - at most 25
+   * - cal_failures
+     - 0
+     - 0
+     - 2 (N = 12)
+     - 0
+   * - jitter_ps
+     -
+     - 14.43
+     -
+     - at most 4
+
+Calibration at each N (trim code, count against cal_target = 51, and Kp_N):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 12
+     - 0, 57, 10.85 GHz/V
+     - 3, 49, 6.90 GHz/V
+     - 0, 73, 14.54 GHz/V, cal_fail
+   * - 16
+     - 4, 51, 9.80 GHz/V
+     - 10, 50, 6.41 GHz/V
+     - 0, 47, 12.87 GHz/V
+   * - 18
+     - 6, 49, 9.45 GHz/V
+     - 15, 49, 6.21 GHz/V
+     - 2, 48, 12.28 GHz/V
+
+The proportional path bends away from its slope at vcm in both directions.
+At N = 16 vprop moves the ring by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vprop − vcm (mV)
+     - tt (MHz)
+     - ss (MHz)
+     - ff (MHz)
+   * - −160
+     - −1113
+     - −749
+     - −1663
+   * - −80
+     - −799
+     - −519
+     - −1118
+   * - −40
+     - −423
+     - −275
+     - −567
+   * - +40
+     - +361
+     - +238
+     - +463
+   * - +80
+     - +614
+     - +412
+     - +779
+   * - +160
+     - +885
+     - +614
+     - +1107
+
+The same parameters run with one line of Kp_16 at every N give codes 0, 3 and
+5 at tt and 4, 9 and 11 at ss for N = 12, 16 and 18. With the tables, K_P/N
+of the calibrated loop at ss rises from 49.6 MHz at N = 12 to 55.8 MHz at
+N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz where N = 16's Kp gave
+14.83 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -304,96 +380,50 @@ from a stand-in, so it gives no jitter figure here.
      - ss
      - ff
    * - Kt at the lock point, N = 16 (GHz/V)
-     - 1.133
-     - 1.509
-     - 2.216
+     - 1.376
+     - 1.128
+     - 0.685
    * - K_I a cell, N = 16, one cell tuning (Hz/s)
-     - 6.01e+15
-     - 6.28e+15
-     - 1.58e+16
-   * - Kp (GHz/V)
-     - 9.80
-     - 6.41
-     - 12.87
-   * - K_P at trim 0 to 31, N = 16 (GHz)
-     - 0.60 to 2.38
-     - 0.43 to 1.67
-     - 0.76 to 3.03
+     - 3.76e+15
+     - 2.35e+15
+     - 2.54e+15
    * - Icp_p, trim 0 to 31 (µA)
-     - 41.1 to 162.2
-     - 38.9 to 151.1
-     - 46.6 to 184.4
+     - 41.1 to 162.0
+     - 38.9 to 150.5
+     - 46.6 to 184.2
    * - R (kΩ), Cr (pF)
      - 1.500, 2.00
      - 1.725, 2.30
      - 1.275, 1.70
    * - proportional compliance about vcm (mV)
-     - ±282
-     - ±231
-     - ±295
-   * - Icp_i up and down (µA)
-     - 10.62
-     - 9.57
-     - 12.11
-   * - Cs (pF)
-     - 2.00
-     - 2.30
-     - 1.70
-   * - cell compliance (V)
-     - 0.080 to 0.655
-     - 0.094 to 0.602
-     - 0.074 to 0.697
+     - ±300
+     - ±252
+     - ±300
+   * - Icp_i up and down (µA), Cs (pF)
+     - 12.85, 4.70
+     - 11.26, 5.41
+     - 14.79, 4.00
    * - trip points, cmp_lo and cmp_hi (V)
-     - 0.1740, 0.5260
-     - 0.1652, 0.4998
-     - 0.1827, 0.5523
-   * - net charge at zero error (aC a cycle)
-     - -9.1
-     - -16.7
-     - -6.9
-   * - leak at mid-swing (pA)
-     - -6.9
-     - +2.9
-     - -12.4
-   * - keeper (nA)
-     - 5.00
-     - 4.13
-     - 6.18
-   * - hold resistance (MΩ)
-     - 1.22
-     - 1.38
-     - 1.03
-   * - reset pulse (ps)
-     - 37.5
-     - 47.7
-     - 31.5
-   * - guard clip (ns)
-     - 0.507
-     - 0.465
-     - 0.568
+     - 0.3000, 0.4000
+     - 0.2849, 0.3801
+     - 0.3150, 0.4200
    * - highest ring frequency (GHz)
-     - 8.68
-     - 7.08
-     - 10.04
+     - 6.04
+     - 5.49
+     - 6.60
 
-The runs cost 6.0 CPU minutes at tt (238 s in ngspice, 119 s in the model), 6.1 CPU minutes at ss (265 s in ngspice, 99 s in the model), 6.2 CPU minutes at ff (283 s in ngspice, 86 s in the model).
+The runs cost 8.6 CPU minutes at tt (391 s in ngspice, 122 s in the
+model), 11.8 at ss before the jitter estimate (522 s and 187 s) and 20.9 at ff
+(1134 s and 123 s). The three F(vprop) runs take 32 to 44 s each where the
+ring's operating point converges under KLU, and 97 to 122 s at ss N = 18,
+where it did not and the run fell back to a 0.5 ps step. At ff the cell sweep
+alone takes 658 to 826 s, most of it in KLU's failing operating point before
+the sparse solver.
 
-Relock is met at every corner, bandwidth at tt and ss, and cold lock and move
-hit at ff. The misses have these causes:
-
-- Peaking (2.45 dB at tt, 3.18 dB at ff) comes from K_I with both cells tuning:
-  1.65e16 Hz/s at N = 12 at tt and 3.0e16 Hz/s at N = 16 at ff, where Kt is
-  2.2 GHz/V and Cs 1.7 pF. The ff bandwidth of 18.3 MHz has the same cause at
-  N = 12, and calibration ends there at code 0 with cal_fail, because the lowest
-  code already gives K_P/N = 64 MHz. A larger Cs is the cure, with the trim's
-  lowest current lowered for ff.
-- Cold lock is missed at N = 12. At tt the slew from mid-scale ends in band 1 and
-  the slow pole then needs 2.27 µs. At ss the loop settles in band 1 with L at
-  its pump's compliance (0.60 V), where its up pulses are lost, and the phase
-  error drifts by 30 ps over 5 µs before it settles.
-- Move hit (27 ps at tt, 44 ps at ss) comes from cells that are latched where
-  their current still depends on their level, because the transfer is not flat
-  near VDD (the cell_park row).
+Relock is met at every corner, and bandwidth and peaking at tt and ss. Cold
+lock is missed at every corner and move_hit at ss. At ff the proportional
+trim has no code low enough for N = 12, whose Kp is 14.5 GHz/V: code 0 counts
+73 and leaves K_P/N at 72 MHz, which takes the bandwidth past 16 MHz.
 
 Limits of the model
 -------------------
