@@ -747,19 +747,28 @@ Loop model
 - Seven separate ring runs for each N's table would have cost 4 to 14 CPU
   minutes a corner (21 runs of 11 to 40 s), because the ring's operating
   point fails under KLU at some currents and each failed attempt costs about
-  10 s. One run a N steps
-  vprop through the offsets after the ring's usual start (7.8 ns, 35 to 97 s
-  of CPU). It read 4.3615 and 3.5779 GHz at ±40 mV at tt N = 16, against
-  4.3616 and 3.5778 GHz from separate runs.
+  10 s. One run a N steps vprop through the offsets after the ring's usual
+  start. It read 4.3615 and 3.5779 GHz at ±40 mV at tt N = 16, against 4.3616
+  and 3.5778 GHz from separate runs.
+- The first staircase held every offset for 1 ns and failed at ff N = 12,
+  where the ring slows to 1.70 GHz at −80 mV and 0.99 GHz at −160 mV, so its
+  0.8 ns count saw one edge. The two lowest offsets are now held 1.5 and 2 ns
+  (9.3 ns a run, 32 to 44 s of CPU).
+- A ring run whose operating point failed under KLU fell back to a 0.5 ps
+  step, which doubled its cost (97 to 122 s at ss N = 18) without mending the
+  operating point, which the sparse solver finds. The model bench's ring runs
+  now try the sparse solver at the same 1 ps step first.
 - In a locked loop vprop cannot pass vcm ± Icp_p·R, which is K_P/Kp_N (about
-  85 mV at tt and 62 mV at ff for N = 16), and with pulses under half a
-  period it stays under about two thirds of that. A phase or frequency step in the loop
-  bench therefore cannot drive vprop past ±80 mV at tt or ff, and at ss only
-  with errors near half a period. The bend is reached in calibration and in
-  acquisition with cycle slips, which only the model runs.
-- The model bench's cell sweep at ff spent about 12 CPU minutes in KLU's
-  failing operating point before the sparse solver, so the bench cost 22 CPU
-  minutes at ff. The loop bench already starts that sweep on the sparse solver.
+  85 mV at tt, 130 mV at ss and 59 mV at ff for N = 16), and with pulses
+  under half a period it stays under about two thirds of that. A phase or
+  frequency step in the loop bench therefore cannot drive vprop past ±80 mV
+  at tt or ff, and at ss only with errors near half a period. The bend is
+  reached in calibration and in acquisition with cycle slips, which only the
+  model runs.
+- The model bench's cell sweep at ff spends 11 to 14 CPU minutes, most of it
+  in KLU's failing operating point before the sparse solver, so the bench
+  costs about 21 CPU minutes at ff. The loop bench already starts that sweep
+  on the sparse solver.
 
 - Attempts built on a branch and not merged (commit 53e4b25 and its
   sign-off run, with every bench at every corner). They are recorded here
