@@ -740,7 +740,7 @@ Loop model
   each N's lock point on seven points over ±0.16 V, and the model integrates
   that table in the proportional path, the calibration, cold lock and relock,
   with Kp_N as its slope at vcm for bandwidth and peaking (model bench runs
-  at tt, ss and ff of commit dd18d06, transistors for the tables).
+  at tt, ss and ff of commit 4ff49b4, transistors for the tables).
 - A calibration that ended in cal_fail gave a bandwidth that looked like any
   other. The model bench now prints cal_failures, the count of cases of N and
   cell state whose calibration failed, against a row of at most 0.

@@ -258,11 +258,8 @@ runs out of headroom near VDD.
 Figures of the model bench
 --------------------------
 
-Runs of bench/model.py outside signoff, one corner at a time on one core:
-tt of commit 4ff49b4, ss of commit dd18d06 and ff of commit 120e3bf. The three
-commits measure the same tables (the later ones hold the lowest offsets longer
-and change a ring run's fallbacks, and tt and ss read the same frequencies to
-0.1 MHz on either). Every parameter comes from transistor runs of the
+Runs of bench/model.py of commit 4ff49b4 outside signoff, at most two corners
+at a time, each on one core. Every parameter comes from transistor runs of the
 schematics at the corner, and the figures from the model.
 
 .. list-table::
@@ -286,7 +283,7 @@ schematics at the corner, and the figures from the model.
    * - bandwidth_mhz (min, max)
      - 12.95 (10.71, 12.95)
      - 12.59 (10.64, 12.59)
-     - 16.71 (9.49, 16.71)
+     - 16.71 (9.47, 16.71)
      - 8 to 16
    * - peaking_db
      - 0.99
@@ -295,7 +292,7 @@ schematics at the corner, and the figures from the model.
      - at most 2
    * - move_hit_ps
      - 11.10
-     - 48.02
+     - 48.06
      - 0.05
      - at most 25
    * - cal_failures
@@ -366,11 +363,12 @@ At N = 16 vprop moves the ring by:
      - +614
      - +1107
 
-The same parameters run with one line of Kp_16 at every N give codes 0, 3 and
-5 at tt and 4, 9 and 11 at ss for N = 12, 16 and 18. With the tables, K_P/N
+The tt and ss parameter files run through ``python3 -m model`` with one line
+of Kp_16 at every N give codes 0, 3 and 5 at tt and 4, 9 and 11 at ss for
+N = 12, 16 and 18. With the tables, K_P/N
 of the calibrated loop at ss rises from 49.6 MHz at N = 12 to 55.8 MHz at
-N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz where N = 16's Kp gave
-14.83 MHz.
+N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz, where the bench with
+one Kp (commit dbb8a2c) read 14.83 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -381,12 +379,12 @@ N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz where N = 16's Kp gave
      - ff
    * - Kt at the lock point, N = 16 (GHz/V)
      - 1.376
-     - 1.128
-     - 0.685
+     - 1.127
+     - 0.665
    * - K_I a cell, N = 16, one cell tuning (Hz/s)
      - 3.76e+15
      - 2.35e+15
-     - 2.54e+15
+     - 2.46e+15
    * - Icp_p, trim 0 to 31 (µA)
      - 41.1 to 162.0
      - 38.9 to 150.5
@@ -412,13 +410,11 @@ N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz where N = 16's Kp gave
      - 5.49
      - 6.60
 
-The runs cost 8.6 CPU minutes at tt (391 s in ngspice, 122 s in the
-model), 11.8 at ss before the jitter estimate (522 s and 187 s) and 20.9 at ff
-(1134 s and 123 s). The three F(vprop) runs take 32 to 44 s each where the
-ring's operating point converges under KLU, and 97 to 122 s at ss N = 18,
-where it did not and the run fell back to a 0.5 ps step. At ff the cell sweep
-alone takes 658 to 826 s, most of it in KLU's failing operating point before
-the sparse solver.
+The runs cost 8.6 CPU minutes at tt (391 s in ngspice, 122 s in the model),
+8.5 at ss before the jitter estimate (398 s and 113 s) and 21.2 at ff (1126 s
+and 145 s). The three F(vprop) runs take 32 to 54 s each. At ff the cell sweep
+alone takes 636 s, most of it in KLU's failing operating point before the
+sparse solver.
 
 Relock is met at every corner, and bandwidth and peaking at tt and ss. Cold
 lock is missed at every corner and move_hit at ss. At ff the proportional
