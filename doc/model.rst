@@ -16,14 +16,20 @@ Time-domain loop
 The loop runs from edge to edge. Between two edges every control is constant,
 so the ring's phase is integrated in closed form:
 
-- The ring runs at F(p, vL, vU) + Kp·(vprop − vcm). F is a function argument,
+- The ring runs at F(p, vL, vU) + ΔF_N(vprop − vcm). F is a function argument,
   either a table measured on transistors (levels of L and U for each band p) or
   the ring's frequency against the mirror's summed current with one cell
   transfer with flat ends. A held cell that is off its rail moves the ring as L
   (held high) or U (held low) would at that level.
+- ΔF_N is the frequency that vprop moves, from a table of the ring's frequency
+  against vprop measured at N's lock point, linear between its points and
+  extended along its end slopes. Each N in use has its own table, and a loop
+  given by one slope (kp) takes a straight line at every N.
 - The proportional voltage follows the exact response of R ∥ Cr (R to vcm) to
   Icp_p for as long as UP or DN is high, and stops at the pump's compliance
-  (vcm ± prop_swing).
+  (vcm ± prop_swing). Along that exponential vprop crosses the table's points
+  at known times, and ΔF_N is linear between them, so the cycles that it adds
+  are integrated in closed form piece by piece.
 - Each active cell takes its own up or down current (Icp_i scaled by N/16)
   while its integral pulse is high, stops at its pump's compliance, and takes
   its net charge at zero error once a reference cycle. While UP and DN overlap
@@ -51,14 +57,19 @@ Linear response
 A pulse of width Δt adds K_P·Δt cycles through R ∥ Cr, spread over the
 following updates by a = exp(−Tref/τ), and steps the frequency by
 K_I·Δt from the next update on, where K_I is the sum of Kt·Icp_i/Cs over the
-tuning cells and Kt comes from F at the locked point. With f0 = N/Tref the
+tuning cells and Kt comes from F at the locked point. K_P = Kp_N·R·Icp_p, where
+Kp_N is the slope of N's table at vcm, through its points at ±40 mV. With
+f0 = N/Tref the
 open loop from the divider's time error to itself is
 
    L(z) = [K_P·(1 − a)/(1 − a·z⁻¹) + K_I·Tref/(1 − z⁻¹)] / (f0·(z − 1))
 
-and the bandwidth is the −3 dB point of L/(1 + L) below fref/2. Because
-calibration holds K_P/N and Icp_i scales with N, the response depends on N
-only through Kt and the trim step.
+and the bandwidth is the −3 dB point of L/(1 + L) below fref/2. Calibration
+holds the count, not K_P/N. The calibration's pulses take vprop 50 to 80 mV from
+vcm, where the ring's slope has fallen, so a table that bends away from its
+slope at vcm needs a higher code for the same count and leaves K_P/N above
+50 MHz. Icp_i scales with N, so the response depends on N through Kt, the
+trim step and the bend of N's table.
 
 Figures
 -------
@@ -89,6 +100,11 @@ Figures
        by walk
    * - moves
      - the number of moves made in lock, which must not be zero
+   * - cal_failures
+     - the number of cases of N and cell state whose calibration ended in
+       cal_fail (count more than cal_target/8 from cal_target). Such a case
+       keeps the code that calibration ended on in its bandwidth, peaking and
+       relock, so its figures are those of the loop it leaves
 
 A lock figure that is not reached within its run, a lock point that no band
 reaches, or a long lock without a move ends the run with an error, after the
@@ -106,8 +122,13 @@ on 3.75 GHz at mid-scale.
 
    * - Key
      - Meaning
-   * - kp, r, cr
-     - Hz/V of vprop, the proportional resistor and ripple capacitor
+   * - prop or kp
+     - the ring's frequency against vprop − vcm at each N's lock point
+       (``{"12": [[offset, frequency], ...], ...}``, offsets rising through 0,
+       frequencies rising, at least three points, a table for reference_n and
+       for every N of the scenario), or one slope in Hz/V for every N
+   * - r, cr
+     - the proportional resistor and ripple capacitor
    * - icp_prop
      - proportional pump current of each of the 32 trim codes, as measured
        (calibration searches whatever law the pump has)
@@ -161,6 +182,9 @@ bands are synthetic, so its figures show how the loop behaves, not the design:
    * - move_hit_ps
      - 0.00 (8 moves in lock)
      - flat cell ends, so no move shows
+   * - cal_failures
+     - 0
+     - one slope at every N (kp), trim 5 to 12
 
 Cold lock is set by the slow closed-loop pole, not by the slew. At N = 12 the
 slew from mid-scale ends by about 0.56 µs but leaves about 1.7 ns of phase
@@ -205,12 +229,17 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
    * - cell_charge_mid
      - the cell bench's charge run at mid-swing
      - net charge a cycle at zero phase error
-   * - model_ring_0 to 8, model_kp_plus and minus, model_top
+   * - model_ring_0 to 8, model_top
      - ring, mirror and loaded phase buffers with the cells replaced by a sink,
        at nine summed currents from all cells at their lowest to all at their
-       highest, ±40 mV of vprop at the current for 4.0 GHz, and the highest
-       current with vprop at the pump's compliance
-     - F through the summed current and the transfer, Kp, highest frequency
+       highest, and the highest current with vprop at the pump's compliance
+     - F through the summed current and the transfer, highest frequency
+   * - model_prop_12, 16 and 18
+     - the same deck at the summed current that the nine points put on N's
+       target, vprop at vcm for the ring's usual start and count (0.8 to
+       1.8 ns), then at +40, +80, +160, −40, −80 and −160 mV for 1 ns each,
+       counted after 0.2 ns
+     - the table of F(vprop) at N's lock point, Kp_N
 
 Cs and Cr are read from the netlists with the corner's kcap and kwire. The
 random spreads of the long lock are fixed-seed draws (seeds 1 to 3): 14.1 mV a
@@ -229,9 +258,9 @@ runs out of headroom near VDD.
 Figures of the model bench
 --------------------------
 
-Runs of bench/model.py of commit 7f5b5c1 at the design corners, outside
-signoff, one corner at a time on one core. The ss run took its jitter terms
-from a stand-in, so it gives no jitter figure here.
+Runs of bench/model.py of commit 4ff49b4 outside signoff, at most two corners
+at a time, each on one core. Every parameter comes from transistor runs of the
+schematics at the corner, and the figures from the model.
 
 .. list-table::
    :header-rows: 1
@@ -242,30 +271,104 @@ from a stand-in, so it gives no jitter figure here.
      - ff
      - Limit
    * - cold_lock_ns
-     - 2272
-     - 9484
-     - 1764
+     - 4968 (N = 12)
+     - 7524 (N = 12)
+     - at least 10320 (N = 16)
      - at most 2000
    * - relock_ns
-     - 252
+     - 264
+     - 296
      - 268
-     - 200
      - at most 400
-   * - bandwidth_mhz
-     - 14.82
-     - 13.69
-     - 18.29
+   * - bandwidth_mhz (min, max)
+     - 12.95 (10.71, 12.95)
+     - 12.59 (10.64, 12.59)
+     - 16.71 (9.47, 16.71)
      - 8 to 16
    * - peaking_db
-     - 2.446
-     - 1.909
-     - 3.178
+     - 0.99
+     - 0.83
+     - 1.53
      - at most 2
    * - move_hit_ps
-     - 27.15
-     - 44.34
-     - 16.74
+     - 11.10
+     - 48.06
+     - 0.05
      - at most 25
+   * - cal_failures
+     - 0
+     - 0
+     - 2 (N = 12)
+     - 0
+   * - jitter_ps
+     -
+     - 14.43
+     -
+     - at most 4
+
+Calibration at each N (trim code, count against cal_target = 51, and Kp_N):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 12
+     - 0, 57, 10.85 GHz/V
+     - 3, 49, 6.90 GHz/V
+     - 0, 73, 14.54 GHz/V, cal_fail
+   * - 16
+     - 4, 51, 9.80 GHz/V
+     - 10, 50, 6.41 GHz/V
+     - 0, 47, 12.87 GHz/V
+   * - 18
+     - 6, 49, 9.45 GHz/V
+     - 15, 49, 6.21 GHz/V
+     - 2, 48, 12.28 GHz/V
+
+The proportional path bends away from its slope at vcm in both directions.
+At N = 16 vprop moves the ring by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vprop − vcm (mV)
+     - tt (MHz)
+     - ss (MHz)
+     - ff (MHz)
+   * - −160
+     - −1113
+     - −749
+     - −1663
+   * - −80
+     - −799
+     - −519
+     - −1118
+   * - −40
+     - −423
+     - −275
+     - −567
+   * - +40
+     - +361
+     - +238
+     - +463
+   * - +80
+     - +614
+     - +412
+     - +779
+   * - +160
+     - +885
+     - +614
+     - +1107
+
+The tt and ss parameter files run through ``python3 -m model`` with one line
+of Kp_16 at every N give codes 0, 3 and 5 at tt and 4, 9 and 11 at ss for
+N = 12, 16 and 18. With the tables, K_P/N
+of the calibrated loop at ss rises from 49.6 MHz at N = 12 to 55.8 MHz at
+N = 18, and the ff bandwidth at N = 12 reads 16.71 MHz, where the bench with
+one Kp (commit dbb8a2c) read 14.83 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -275,96 +378,48 @@ from a stand-in, so it gives no jitter figure here.
      - ss
      - ff
    * - Kt at the lock point, N = 16 (GHz/V)
-     - 1.133
-     - 1.509
-     - 2.216
+     - 1.376
+     - 1.127
+     - 0.665
    * - K_I a cell, N = 16, one cell tuning (Hz/s)
-     - 6.01e+15
-     - 6.28e+15
-     - 1.58e+16
-   * - Kp (GHz/V)
-     - 9.80
-     - 6.41
-     - 12.87
-   * - K_P at trim 0 to 31, N = 16 (GHz)
-     - 0.60 to 2.38
-     - 0.43 to 1.67
-     - 0.76 to 3.03
+     - 3.76e+15
+     - 2.35e+15
+     - 2.46e+15
    * - Icp_p, trim 0 to 31 (µA)
-     - 41.1 to 162.2
-     - 38.9 to 151.1
-     - 46.6 to 184.4
+     - 41.1 to 162.0
+     - 38.9 to 150.5
+     - 46.6 to 184.2
    * - R (kΩ), Cr (pF)
      - 1.500, 2.00
      - 1.725, 2.30
      - 1.275, 1.70
    * - proportional compliance about vcm (mV)
-     - ±282
-     - ±231
-     - ±295
-   * - Icp_i up and down (µA)
-     - 10.62
-     - 9.57
-     - 12.11
-   * - Cs (pF)
-     - 2.00
-     - 2.30
-     - 1.70
-   * - cell compliance (V)
-     - 0.080 to 0.655
-     - 0.094 to 0.602
-     - 0.074 to 0.697
+     - ±300
+     - ±252
+     - ±300
+   * - Icp_i up and down (µA), Cs (pF)
+     - 12.85, 4.70
+     - 11.26, 5.41
+     - 14.79, 4.00
    * - trip points, cmp_lo and cmp_hi (V)
-     - 0.1740, 0.5260
-     - 0.1652, 0.4998
-     - 0.1827, 0.5523
-   * - net charge at zero error (aC a cycle)
-     - -9.1
-     - -16.7
-     - -6.9
-   * - leak at mid-swing (pA)
-     - -6.9
-     - +2.9
-     - -12.4
-   * - keeper (nA)
-     - 5.00
-     - 4.13
-     - 6.18
-   * - hold resistance (MΩ)
-     - 1.22
-     - 1.38
-     - 1.03
-   * - reset pulse (ps)
-     - 37.5
-     - 47.7
-     - 31.5
-   * - guard clip (ns)
-     - 0.507
-     - 0.465
-     - 0.568
+     - 0.3000, 0.4000
+     - 0.2849, 0.3801
+     - 0.3150, 0.4200
    * - highest ring frequency (GHz)
-     - 8.68
-     - 7.08
-     - 10.04
+     - 6.04
+     - 5.49
+     - 6.60
 
-The runs cost 6.0 CPU minutes at tt (238 s in ngspice, 119 s in the model), 6.1 CPU minutes at ss (265 s in ngspice, 99 s in the model), 6.2 CPU minutes at ff (283 s in ngspice, 86 s in the model).
+The runs cost 8.6 CPU minutes at tt (391 s in ngspice, 122 s in the model),
+8.5 at ss before the jitter estimate (398 s and 113 s) and 21.2 at ff (1126 s
+and 145 s). The three F(vprop) runs take 32 to 54 s each. At ff the cell sweep
+alone takes 636 s, most of it in KLU's failing operating point before the
+sparse solver.
 
-Relock is met at every corner, bandwidth at tt and ss, and cold lock and move
-hit at ff. The misses have these causes:
-
-- Peaking (2.45 dB at tt, 3.18 dB at ff) comes from K_I with both cells tuning:
-  1.65e16 Hz/s at N = 12 at tt and 3.0e16 Hz/s at N = 16 at ff, where Kt is
-  2.2 GHz/V and Cs 1.7 pF. The ff bandwidth of 18.3 MHz has the same cause at
-  N = 12, and calibration ends there at code 0 with cal_fail, because the lowest
-  code already gives K_P/N = 64 MHz. A larger Cs is the cure, with the trim's
-  lowest current lowered for ff.
-- Cold lock is missed at N = 12. At tt the slew from mid-scale ends in band 1 and
-  the slow pole then needs 2.27 µs. At ss the loop settles in band 1 with L at
-  its pump's compliance (0.60 V), where its up pulses are lost, and the phase
-  error drifts by 30 ps over 5 µs before it settles.
-- Move hit (27 ps at tt, 44 ps at ss) comes from cells that are latched where
-  their current still depends on their level, because the transfer is not flat
-  near VDD (the cell_park row).
+Relock is met at every corner, and bandwidth and peaking at tt and ss. Cold
+lock is missed at every corner and move_hit at ss. At ff the proportional
+trim has no code low enough for N = 12, whose Kp is 14.5 GHz/V: code 0 counts
+73 and leaves K_P/N at 72 MHz, which takes the bandwidth past 16 MHz.
 
 Limits of the model
 -------------------
@@ -375,4 +430,8 @@ Limits of the model
   offsets on their devices.
 - The pumps stop hard at their compliance, where the transistors lose current
   gradually.
+- F(vprop) is measured over ±0.16 V and extended along its end slopes up to
+  the pump's compliance (±0.23 to ±0.30 V). It is measured with the ring at
+  N's lock point and taken as the same shift at any other ring frequency of
+  that N, as in cold lock.
 - The trim search keeps the highest code whose count is at most cal_target.
