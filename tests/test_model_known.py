@@ -70,7 +70,8 @@ def cases(monkeypatch):
         monkeypatch.setattr(model_figures, "response_at", response_at)
         monkeypatch.setattr(model_figures, "relock", relock)
         monkeypatch.setattr(model_figures, "move_hit", move_hit)
-        loop = SimpleNamespace(reference_n=16, tref=4e-9, k_prop=lambda trim: 0.8e9)
+        loop = SimpleNamespace(reference_n=16, tref=4e-9, k_prop=lambda trim, n=None: 0.8e9,
+                               kp_at=lambda n: 10e9)
         return model_figures.evaluate(loop, scenario(), quiet)
 
     arrange.visited = visited
