@@ -2,12 +2,13 @@
 """Locked bench: the whole loop on transistors for ten reference cycles, started in lock."""
 
 import argparse
+import re
 import sys
 
 import decks
 import loop
 import measure
-import osc
+import spice
 from spice import ROOT, Corner, SimulationError, cpu_seconds, run
 
 TREF = loop.TREF
@@ -16,77 +17,132 @@ DIV_SEL = 2
 LOOP = ROOT / "spice" / "tsp_loop.spice"
 
 START_RELEASE = 0.3e-9
-RESTART_RELEASE = 1.1e-9
+RESTART_RELEASE = 0.8e-9
 PROBE = (0.5e-9, 0.7e-9)
 RAMP = 20e-12
 
-# One warm-up cycle precedes the ten measured ones. The reference moves 30 ps
-# late from the fifth measured cycle and back from the eighth, and the spur is
-# taken over the first four, before the step. Cycle indices below count from 0.
-WARMUP = 1
+# The PFD stays disabled (en low) until the first fb edge after the restart has
+# been seen, so the run finds its own alignment. The reference then rises at that
+# edge plus whole periods and the PFD is enabled ENABLE_AT of a period after it,
+# while ref and fb are both low, so the first comparison is the first measured
+# edge. The reference moves 30 ps late from the fifth measured cycle and back
+# from the eighth, and the spur is taken over the first four, before the step.
+# Cycle indices below count from 0.
+WARMUP = 0
 CYCLES = 10
 PHASE_STEP = 30e-12
 LATE_FROM = 4
 EARLY_FROM = 7
 SPUR_CYCLES = 4
 COUNT_GUARD = 5e-12
+ENABLE_AT = 0.75
+
+# The first fb edge comes on the ring's edge N - 1 after the restart's release,
+# plus the divider's delay. These bound it with margin, and the run's length
+# follows from the later bound.
+FIRST_FB = (RESTART_RELEASE + (N - 2) / loop.F_TARGET, RESTART_RELEASE + (N + 1) / loop.F_TARGET + 0.2e-9)
 
 # The ring must run within 0.25% of 4 GHz between the restart's release and the
-# first fb edge, or the run would not start in lock. The long run is not started
-# otherwise.
+# first fb edge, or the run did not start in lock.
 RING_TOLERANCE = 2.5e-3
 RING_SETTLED = 1.1e-9
 
-# With steps of 4 ps and 2 ps the run stops with a time step too small near the
-# ring's start or the restart's release, at the same instant in every repeat and
-# with every solver option tried (trapezoidal, no KLU, default chgtol, itl4,
-# abstol, reltol, rshunt). 1.5 ps passes at tt and ss, and at ff only 1 ps
-# passes. The long run first tries the attempt that passed the alignment run.
-# The alignment runs (6.4 ns with the operating point) took 80 s of CPU a ns at
-# tt and 69 s at ss with 1.5 ps, and 87 s at tt and 89 s at ff with 1 ps, beside
-# four to six other ngspice jobs on the machine.
-ATTEMPTS = (
-    (osc.OPTIONS, True, "1.5p"),
-    (osc.OPTIONS, True, "1p"),
-    (osc.OPTIONS, False, "1p"),
-)
-VECTORS = ["v(ref_src)", "v(ref)", "v(fb)", "v(xloop.ph0)", "v(xloop.vprop)", "v(xloop.vcm)"]
+# CAPTURE
+# Two behavioural integrators hold times in ns as volts (1 mA into 1 pF). One
+# runs while fb is low and stops at the first fb edge after the restart, the
+# other runs from the probe's release of the reference until the reference
+# rises, which gives the delay of the reference driver. Each integrand falls
+# with its signal across the edge, so each holds the edge's mid-point to well
+# under a time step. A latch charged while the signal is high keeps each held
+# afterwards. The gate ramp of 1 ps delays the first integrator by 0.5 ps.
+GATE_RAMP = 1e-12
+CAPTURE_TOLERANCE = 1e-12
+
+# SOLVER SETTINGS
+# REFERENCE is the fine run against which the settings were chosen; SETTINGS are
+# the bench's own (doc/datasheet.rst, Locked bench).
+REFERENCE = ("method=gear klu chgtol=1e-16 itl6=1000", "1.5p", None)
+SETTINGS = REFERENCE
+VECTORS = ["v(ref_src)", "v(ref)", "v(fb)", "v(xloop.ph0)", "v(xloop.vprop)", "v(xloop.vcm)",
+           "v(first_fb)", "v(driver_delay)", "i(vdd_loop)"]
 
 
 def static_level(name, node, high, vdd):
     return decks.logic_input(name, node, f"0 {0.0 if high else vdd}")
 
 
-def reference_source(vdd, edges, delay):
-    """Reference through a kit inverter, high from the start, with one probe pulse
-    while restart holds the PFD and then rising edges at the given times."""
-    points = [(0.0, 0.0)]
-
-    def ramp(mid, level):
-        before = points[-1][1]
-        points.append((mid - RAMP / 2, before))
-        points.append((mid + RAMP / 2, level))
-
-    ramp(PROBE[0], vdd)
-    ramp(PROBE[1], 0.0)
+def train_points(vdd, edges, enable):
+    """Points of the reference source and of the PFD enable, in ns after the
+    first fb edge, for edges of the reference given at those times."""
+    half = RAMP / 2 * 1e9
+    reference = [(-1e3, 0.0)]
     for edge in edges:
-        ramp(edge - TREF / 2 - delay, vdd)
-        ramp(edge - delay, 0.0)
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return "\n".join([f"Vref ref_src 0 PWL({pwl})", decks.kit_inverter("refdrv", "ref_src", "ref")])
+        for mid, level in ((edge - TREF / 2, vdd), (edge, 0.0)):
+            before = reference[-1][1]
+            reference += [(mid * 1e9 - half, before), (mid * 1e9 + half, level)]
+    reference.append((1e3, 0.0))
+    enable_points = [(-1e3, vdd), (enable * 1e9 - half, vdd), (enable * 1e9 + half, 0.0), (1e3, 0.0)]
+    return reference, enable_points
 
 
-def locked_deck(corner, p, levels, trim, edges, delay):
+def pwl_function(argument, points):
+    return f"pwl({argument}, " + ", ".join(f"{x:.9g}, {y:.6g}" for x, y in points) + ")"
+
+
+def capture_lines(vdd):
+    open_at = PROBE[1] - GATE_RAMP
+    return "\n".join([
+        f"Vcapture_gate capture_gate 0 PWL(0 0 {GATE_RAMP:.3g} 1)",
+        f"Vprobe_gate probe_gate 0 PWL(0 0 {open_at:.6g} 0 {PROBE[1]:.6g} 1)",
+        "Cfirst_fb first_fb 0 1p",
+        "Rfirst_fb first_fb 0 1e12",
+        f"Bfirst_fb 0 first_fb I = 1e-3 * v(capture_gate) * (1 - v(fb) / {vdd}) * (1 - v(fb_seen))",
+        "Cfb_seen fb_seen 0 1p",
+        "Rfb_seen fb_seen 0 1e12",
+        f"Bfb_seen 0 fb_seen I = 2e-2 * v(capture_gate) * (v(fb) > {0.9 * vdd:.4g} ? 1 : 0) * (1 - v(fb_seen))",
+        "Cdriver_delay driver_delay 0 1p",
+        "Rdriver_delay driver_delay 0 1e12",
+        f"Bdriver_delay 0 driver_delay I = 1e-3 * v(probe_gate) * (1 - v(ref) / {vdd}) * (1 - v(ref_seen))",
+        "Cref_seen ref_seen 0 1p",
+        "Rref_seen ref_seen 0 1e12",
+        f"Bref_seen 0 ref_seen I = 2e-2 * v(probe_gate) * (v(ref) > {0.9 * vdd:.4g} ? 1 : 0) * (1 - v(ref_seen))",
+    ])
+
+
+def reference_source(vdd, edges):
+    """Reference through a kit inverter, high from the start, with one probe pulse
+    while the PFD is disabled, and then rising edges at the given times after the
+    first fb edge, less the driver's delay."""
+    reference, _ = train_points(vdd, edges, 0.0)
+    probe = [(0.0, 0.0), (PROBE[0] - RAMP / 2, 0.0), (PROBE[0] + RAMP / 2, vdd),
+             (PROBE[1] - RAMP / 2, vdd), (PROBE[1] + RAMP / 2, 0.0)]
+    after = f"(time * 1e9 - v(first_fb) - {GATE_RAMP / 2 * 1e9:.6g} + v(driver_delay))"
+    return "\n".join([
+        "Vprobe ref_probe 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in probe) + ")",
+        f"Btrain ref_src ref_probe V = {pwl_function(after, reference)}",
+        decks.kit_inverter("refdrv", "ref_src", "ref"),
+    ])
+
+
+def enable_source(vdd):
+    _, enable = train_points(vdd, [], ENABLE_AT * TREF)
+    after = f"(time * 1e9 - v(first_fb) - {GATE_RAMP / 2 * 1e9:.6g})"
+    return "\n".join([
+        f"Bpump_en pump_en_src 0 V = {pwl_function(after, enable)}",
+        decks.kit_inverter("drv_pump_en", "pump_en_src", "pump_en"),
+    ])
+
+
+def locked_deck(corner, p, levels, trim, edges):
     vdd = corner.vdd
     roles = decks.band_roles(p)
-    lines = [decks.supplies(vdd), f'.include "{LOOP}"',
-             reference_source(vdd, edges, delay)]
+    lines = [decks.supplies(vdd), f"Vdd_loop vdd_loop 0 {vdd}", f'.include "{LOOP}"',
+             capture_lines(vdd), reference_source(vdd, edges), enable_source(vdd)]
 
     # CONTROLLER OUTPUTS
     # In lock the controller's outputs are static, so they are driven here as
     # levels. The pointer logic itself runs in the loop bench's settling run.
-    for name in ("pump_en", "int_en"):
-        lines.append(static_level(name, name, True, vdd))
+    lines.append(static_level("int_en", "int_en", True, vdd))
     for name in ("guard", "force_up", "force_dn"):
         lines.append(static_level(name, name, False, vdd))
     for bit in range(5):
@@ -109,8 +165,10 @@ def locked_deck(corner, p, levels, trim, edges, delay):
                                    f"0 0 {RESTART_RELEASE:.6g} 0 {end:.6g} {vdd}"))
 
     # LOOP
+    # The loop with its phase buffers has its own supply, whose current gives
+    # their power.
     group = lambda stem: " ".join(f"{stem}{k}" for k in range(1, decks.CELLS + 1))
-    lines.append("Xloop vdd vss ref pump_en int_en restart guard force_up force_dn "
+    lines.append("Xloop vdd_loop vss ref pump_en int_en restart guard force_up force_dn "
                  "trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
                  f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} {group('cell_bdn')} preset "
                  f"{group('cmp_hi')} {group('cmp_lo')} wide miss fb "
@@ -134,42 +192,53 @@ def locked_deck(corner, p, levels, trim, edges, delay):
     return "\n".join(lines)
 
 
-def run_first(corner, name, body, stop, attempts, log):
-    """Each attempt in turn until one passes; the number of the one that passed and its data."""
-    failures = []
-    for number, (options, hints, step) in enumerate(attempts):
-        before = cpu_seconds()
-        try:
-            data = run(corner, f"{name}_{number}", body, VECTORS, stop, step, options=options)
-        except SimulationError as error:
-            log(f"{name} with a {step} step failed: {error}")
-            failures.append(str(error))
-            continue
-        spent = cpu_seconds() - before
-        log(f"{name}: {stop * 1e9:.1f} ns with a {step} step in {spent:.0f} s of CPU, "
-            f"{spent / (stop * 1e9):.1f} s a ns")
-        return number, data
-    raise SimulationError("; ".join(failures))
-
-
 def rising(data, name, level, after=0.0):
     return [t for t in measure.crossings(data["time"], data[name], level) if t > after]
 
 
-def align(corner, p, levels, trim, log):
-    """First fb edge after restart, and the delay of the reference driver.
+def reference_edges():
+    """Reference edges after the first fb edge: whole periods, with the phase step."""
+    edges = []
+    for k in range(WARMUP + CYCLES + 1):
+        cycle = k - WARMUP
+        shift = PHASE_STEP if LATE_FROM <= cycle < EARLY_FROM else 0.0
+        edges.append((k + 1) * TREF + shift)
+    return edges
 
-    The run holds the reference still after its probe pulse, so up to the first
-    fb edge it is the locked run itself.
-    """
-    stop = RESTART_RELEASE + (N + 3) / loop.F_TARGET + 0.5e-9
-    body = locked_deck(corner, p, levels, trim, [], 0.0)
-    number, data = run_first(corner, "locked_align", body, stop, ATTEMPTS, log)
-    level = corner.vdd / 2
+
+def held_time(data, name, at):
+    """A captured time (held in ns as volts) at the given instant, in s."""
+    index = next((i for i, t in enumerate(data["time"]) if t >= at), None)
+    if index is None:
+        raise measure.MeasureError(f"no sample of {name} after {at:.4g} s")
+    return data[name][index] * 1e-9
+
+
+def check_alignment(data, vdd, log):
+    """The first fb edge and the driver's delay as the run held them, against the
+    same edges measured from its waveforms, and the ring's frequency before the
+    first comparison."""
+    level = vdd / 2
     fb = rising(data, "v(fb)", level, RESTART_RELEASE)
-    ref = rising(data, "v(ref)", level)
     if not fb:
         raise measure.MeasureError("no fb edge after restart")
+    if not FIRST_FB[0] < fb[0] < FIRST_FB[1]:
+        raise measure.MeasureError(f"the first fb edge at {fb[0] * 1e9:.4f} ns lies outside "
+                                   f"{FIRST_FB[0] * 1e9:.2f} to {FIRST_FB[1] * 1e9:.2f} ns")
+    held = held_time(data, "v(first_fb)", fb[0] + TREF / 2) + GATE_RAMP / 2
+    ref = [t for t in rising(data, "v(ref)", level) if t < fb[0]]
+    falls = measure.crossings(data["time"], data["v(ref_src)"], level, rising=False)
+    falls = [t for t in falls if t < fb[0]]
+    if len(ref) != 1 or len(falls) != 1:
+        raise measure.MeasureError(f"{len(ref)} reference edges and {len(falls)} source edges "
+                                   "in the probe, expected 1 each")
+    delay = ref[0] - falls[0]
+    held_delay = held_time(data, "v(driver_delay)", fb[0])
+    log(f"first fb edge at {fb[0] * 1e9:.4f} ns (held {held * 1e9:.4f}), reference driver "
+        f"delay {delay * 1e12:.2f} ps (held {held_delay * 1e12:.2f})")
+    if abs(held - fb[0]) > CAPTURE_TOLERANCE or abs(held_delay - delay) > CAPTURE_TOLERANCE:
+        raise measure.MeasureError("the held first fb edge or driver delay is off by more than "
+                                   f"{CAPTURE_TOLERANCE * 1e12:.1f} ps")
     vco = rising(data, "v(xloop.ph0)", level, RING_SETTLED)
     ring = measure.frequency([t for t in vco if t < fb[0]], N - 2)
     log(f"ring in the loop at {ring / 1e9:.4f} GHz")
@@ -177,32 +246,48 @@ def align(corner, p, levels, trim, log):
         raise measure.MeasureError(f"the ring runs at {ring / 1e9:.4f} GHz in the loop at the lock "
                                    f"levels, not within {RING_TOLERANCE:.2%} of "
                                    f"{loop.F_TARGET / 1e9:.1f} GHz")
-    if len(ref) != 1:
-        raise measure.MeasureError(f"{len(ref)} reference edges in the probe, expected 1")
-    falls = measure.crossings(data["time"], data["v(ref_src)"], level, rising=False)
-    if len(falls) != 1:
-        raise measure.MeasureError(f"{len(falls)} falling edges of the probe, expected 1")
-    delay = ref[0] - falls[0]
-    log(f"first fb edge at {fb[0] * 1e9:.4f} ns, reference driver delay {delay * 1e12:.2f} ps")
-    return number, fb[0], delay
+    return fb[0]
 
 
-def reference_edges(first):
-    edges = []
-    for k in range(WARMUP + CYCLES + 1):
-        cycle = k - WARMUP
-        shift = PHASE_STEP if LATE_FROM <= cycle < EARLY_FROM else 0.0
-        edges.append(first + k * TREF + shift)
-    return edges
+def run_log_figures(path):
+    """Analysis and load time in s from a run's log, beside the counts."""
+    text = path.read_text()
+    found = {}
+    for key, label in (("analysis_s", "Transient analysis time"), ("load_s", "Transient load time")):
+        match = re.findall(rf"^{label} = (\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"{path.name}: no '{label}' line")
+        found[key] = float(match[-1])
+    return found
 
 
-def locked_run(corner, p, levels, trim, log):
-    number, first, delay = align(corner, p, levels, trim, log)
-    edges = reference_edges(first)
-    stop = edges[-1] + TREF / 8
-    body = locked_deck(corner, p, levels, trim, edges, delay)
-    _, data = run_first(corner, "locked", body, stop, ATTEMPTS[number:], log)
+def locked_run(corner, p, levels, trim, log, settings=SETTINGS):
+    options, step, limit = settings
+    edges = reference_edges()
+    stop = FIRST_FB[1] + edges[-1] + TREF / 8
+    body = locked_deck(corner, p, levels, trim, edges)
+    before = cpu_seconds()
+    data = run(corner, "locked", body, VECTORS, stop, step, options=options, limit=limit)
+    spent = cpu_seconds() - before
+    cost = spice.COSTS[-1]
+    cost.update(run_log_figures(corner.rundir / "locked.log"))
+    log(f"locked run: {stop * 1e9:.1f} ns in {spent:.0f} s of CPU ({spent / (stop * 1e9):.1f} s a ns), "
+        f"{cost['accepted']} accepted and {cost['rejected']} rejected points, "
+        f"{cost['iterations'] / cost['points']:.2f} iterations a point, "
+        f"{cost['load_s']:.0f} of {cost['analysis_s']:.0f} s in device loads "
+        f"({options}, step {step}, limit {limit or step})")
+    check_alignment(data, corner.vdd, log)
     return data
+
+
+def supply_power_mw(times, current, vdd, edges):
+    """Mean power in mW drawn from a supply over the cycles between the first and
+    the last of the given edges, from its source's current (negative when it
+    delivers)."""
+    if len(edges) < 2:
+        raise measure.MeasureError("need two edges for a whole cycle")
+    means = measure.cycle_means(times, current, [edges[0], edges[-1]])
+    return -means[0] * vdd * 1e3
 
 
 def figures(data, vdd, log):
@@ -240,19 +325,29 @@ def figures(data, vdd, log):
     return count_error, sign_ok, spur
 
 
+def loop_power(data, vdd):
+    """Power of the loop and its phase buffers over the measured cycles, in mW."""
+    ref = rising(data, "v(ref)", vdd / 2, PROBE[1] + TREF / 4)
+    return supply_power_mw(data["time"], data["i(vdd_loop)"], vdd, ref[WARMUP:])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
     parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
+    parser.add_argument("--reference", action="store_true",
+                        help="run with the fine reference settings the bench's own were checked against")
     args = parser.parse_args(argv)
     log = lambda text: print(f"# {text}", flush=True)
+    settings = REFERENCE if args.reference else SETTINGS
     try:
         corner = Corner(args.corner, args.rundir)
         p, levels, _, kp = loop.lock_state(corner, log)
         trim = loop.trim_code(corner, kp, log)
         log(f"band {p}, trim code {trim}")
-        data = locked_run(corner, p, levels, trim, log)
+        data = locked_run(corner, p, levels, trim, log, settings)
         count_error, sign_ok, spur = figures(data, corner.vdd, log)
+        power = loop_power(data, corner.vdd) if corner.process == "tt" else None
     except (SimulationError, measure.MeasureError) as error:
         print(f"locked: {error}", file=sys.stderr)
         return 1
@@ -260,6 +355,8 @@ def main(argv=None):
     print(f"count_error = {count_error}")
     print(f"sign_ok = {int(sign_ok)}")
     print(f"spur_dbc = {spur:.2f}")
+    if power is not None:
+        print(f"power_loop_buffers_mw = {power:.4f}")
     return 0
 
 

@@ -1,9 +1,15 @@
 import math
+from pathlib import Path
 
 import pytest
 
+from locked import (CYCLES, EARLY_FROM, LATE_FROM, PHASE_STEP, TREF, reference_edges,
+                    supply_power_mw, train_points)
 from measure import (MeasureError, correction_ok, count_error, cycle_counts, cycle_means,
                      cycle_periods, reference_spur)
+from spice import SimulationError, read_data
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 T_VCO = 250e-12
 N = 16
@@ -181,3 +187,61 @@ def test_spur_of_a_perfect_clock_or_part_cycles_fails():
     edges[10], edges[11] = edges[11], edges[10]
     with pytest.raises(MeasureError):
         reference_spur(edges, N)
+
+
+# REFERENCE AND ENABLE
+
+def test_reference_moves_late_then_back():
+    edges = reference_edges()
+    assert len(edges) == CYCLES + 1
+    assert edges[0] == pytest.approx(TREF, abs=1e-15)
+    gaps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    for index, gap in enumerate(gaps, start=1):
+        wanted = TREF + PHASE_STEP if index == LATE_FROM else \
+            TREF - PHASE_STEP if index == EARLY_FROM else TREF
+        assert gap == pytest.approx(wanted, abs=1e-15)
+
+
+def test_train_falls_half_a_period_before_each_edge_and_enables_once():
+    reference, enable = train_points(0.7, [4e-9, 8.03e-9], 3e-9)
+    inside = reference[1:-1]
+    assert [x for x, _ in inside] == pytest.approx([1.99, 2.01, 3.99, 4.01, 6.02, 6.04, 8.02, 8.04])
+    assert [y for _, y in inside] == [0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
+    assert reference[0][1] == reference[-1][1] == 0.0
+    assert [x for x, _ in enable] == pytest.approx([-1e3, 2.99, 3.01, 1e3])
+    assert [y for _, y in enable] == [0.7, 0.7, 0.0, 0.0]
+
+
+# SUPPLY POWER
+# The record draws 1 mA for the first ns of every 4 ns cycle and 0.2 mA for the
+# rest, 0.4 mA on average, so 0.28 mW at 0.7 V.
+
+def supply(name):
+    data = read_data(CASES / name)
+    return data["time"], data["i(vdd_loop)"]
+
+
+def test_power_of_a_known_supply_record():
+    times, current = supply("locked_supply.data")
+    power = supply_power_mw(times, current, 0.7, [0.0, 4e-9, 8e-9, 12e-9, 16e-9])
+    assert power == pytest.approx(0.28, rel=1e-9)
+    assert supply_power_mw(times, current, 0.7, [2e-9, 6e-9, 10e-9]) == pytest.approx(0.28, rel=1e-9)
+
+
+def test_power_is_taken_over_the_window_alone():
+    times, current = supply("locked_supply.data")
+    assert supply_power_mw(times, current, 0.7, [0.0, 1e-9]) == pytest.approx(0.7, rel=1e-9)
+    assert supply_power_mw(times, current, 0.7, [1e-9, 4e-9]) == pytest.approx(0.14, rel=1e-9)
+    assert supply_power_mw(times, current, 0.665, [0.0, 8e-9]) == pytest.approx(0.266, rel=1e-9)
+
+
+def test_power_needs_a_whole_record():
+    times, current = supply("locked_supply_cut.data")
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current, 0.7, [0.0, 4e-9, 8e-9, 12e-9])
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current, 0.7, [4e-9])
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current[:-1], 0.7, [0.0, 4e-9])
+    with pytest.raises(SimulationError):
+        read_data(CASES / "locked_supply_garbled.data")
