@@ -77,12 +77,14 @@ test: unit signoff
 lock: all
 	$(PYTHON) bench/loop.py --corner tt
 
-# The locked bench takes about 90 minutes a corner, so it runs outside CI:
-# make locked LOCKED_CORNER=ss. CORNER itself is taken by the header rules above,
-# and a CORNER on the command line would overwrite their values.
+# One corner of the locked bench: make locked LOCKED_CORNER=ss. CORNER itself is
+# taken by the header rules above, and a CORNER on the command line would
+# overwrite their values. LOCKED_FLAGS=--reference runs the fine settings that the
+# bench's own were checked against.
 LOCKED_CORNER ?= tt
+LOCKED_FLAGS ?=
 locked: all
-	$(PYTHON) bench/locked.py --corner $(LOCKED_CORNER)
+	$(PYTHON) bench/locked.py --corner $(LOCKED_CORNER) $(LOCKED_FLAGS)
 
 clean:
 	rm -rf $(BUILD)/netlist $(BUILD)/corners $(BUILD)/cosim $(BUILD)/work

@@ -59,10 +59,15 @@ GATE_RAMP = 1e-12
 CAPTURE_TOLERANCE = 1e-12
 
 # SOLVER SETTINGS
-# REFERENCE is the fine run against which the settings were chosen; SETTINGS are
-# the bench's own (doc/datasheet.rst, Locked bench).
+# REFERENCE is the fine run against which SETTINGS were chosen (the datasheet,
+# Locked bench). Every step limit above 1.5 ps stopped with a time step too
+# small within the first nanosecond, at the ring's start, the probe or the
+# restart's release, under either method, with xmu down to 0.3 and with 1.5 ps
+# breakpoints over the start. The trapezoidal rule runs at its limit there and
+# leaves a fifth of Gear's points rejected. A run that fails tries 1 ps.
 REFERENCE = ("method=gear klu chgtol=1e-16 itl6=1000", "1.5p", None)
-SETTINGS = REFERENCE
+SETTINGS = ("method=trap klu itl6=1000", "1.5p", None)
+FALLBACKS = ((SETTINGS[0], True, "1p"), (REFERENCE[0], True, "1p"))
 VECTORS = ["v(ref_src)", "v(ref)", "v(fb)", "v(xloop.ph0)", "v(xloop.vprop)", "v(xloop.vcm)",
            "v(first_fb)", "v(driver_delay)", "i(vdd_loop)"]
 
@@ -267,15 +272,20 @@ def locked_run(corner, p, levels, trim, log, settings=SETTINGS):
     stop = FIRST_FB[1] + edges[-1] + TREF / 8
     body = locked_deck(corner, p, levels, trim, edges)
     before = cpu_seconds()
-    data = run(corner, "locked", body, VECTORS, stop, step, options=options, limit=limit)
+    fallbacks = FALLBACKS if settings == SETTINGS else ()
+    data = run(corner, "locked", body, VECTORS, stop, step, options=options, limit=limit,
+               fallbacks=fallbacks)
     spent = cpu_seconds() - before
     cost = spice.COSTS[-1]
-    cost.update(run_log_figures(corner.rundir / "locked.log"))
-    log(f"locked run: {stop * 1e9:.1f} ns in {spent:.0f} s of CPU ({spent / (stop * 1e9):.1f} s a ns), "
+    suffix = "" if cost["attempt"] == 0 else f".{cost['attempt']}"
+    cost.update(run_log_figures(corner.rundir / f"locked.log{suffix}"))
+    if cost["attempt"]:
+        options, _, step, _ = fallbacks[cost["attempt"] - 1]
+    log(f"locked run: {stop * 1e9:.2f} ns in {spent:.0f} s of CPU ({spent / (stop * 1e9):.1f} s a ns), "
         f"{cost['accepted']} accepted and {cost['rejected']} rejected points, "
         f"{cost['iterations'] / cost['points']:.2f} iterations a point, "
-        f"{cost['load_s']:.0f} of {cost['analysis_s']:.0f} s in device loads "
-        f"({options}, step {step}, limit {limit or step})")
+        f"{cost['load_s']:.0f} of {cost['analysis_s']:.0f} s in device loads, "
+        f"attempt {cost['attempt']} ({options}, step {step})")
     check_alignment(data, corner.vdd, log)
     return data
 
