@@ -2,6 +2,7 @@
 """Locked bench: the whole loop on transistors for ten reference cycles, started in lock."""
 
 import argparse
+import math
 import re
 import sys
 
@@ -213,9 +214,13 @@ def reference_edges():
 
 def held_time(data, name, at):
     """A captured time (held in ns as volts) at the given instant, in s."""
+    if len(data[name]) != len(data["time"]):
+        raise measure.MeasureError(f"{name} and time differ in length")
     index = next((i for i, t in enumerate(data["time"]) if t >= at), None)
     if index is None:
         raise measure.MeasureError(f"no sample of {name} after {at:.4g} s")
+    if not math.isfinite(data[name][index]):
+        raise measure.MeasureError(f"{name} is not finite at {at:.4g} s")
     return data[name][index] * 1e-9
 
 
@@ -244,8 +249,10 @@ def check_alignment(data, vdd, log):
     if abs(held - fb[0]) > CAPTURE_TOLERANCE or abs(held_delay - delay) > CAPTURE_TOLERANCE:
         raise measure.MeasureError("the held first fb edge or driver delay is off by more than "
                                    f"{CAPTURE_TOLERANCE * 1e12:.1f} ps")
-    vco = rising(data, "v(xloop.ph0)", level, RING_SETTLED)
-    ring = measure.frequency([t for t in vco if t < fb[0]], N - 2)
+    vco = [t for t in rising(data, "v(xloop.ph0)", level, RING_SETTLED) if t < fb[0]]
+    if len(vco) < N // 2:
+        raise measure.MeasureError(f"{len(vco)} ring edges before the first fb edge")
+    ring = measure.frequency(vco, len(vco) - 1)
     log(f"ring in the loop at {ring / 1e9:.4f} GHz")
     if abs(ring / loop.F_TARGET - 1) > RING_TOLERANCE:
         raise measure.MeasureError(f"the ring runs at {ring / 1e9:.4f} GHz in the loop at the lock "

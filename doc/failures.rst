@@ -587,6 +587,18 @@ Locked run
 - tb_cell_balance found no operating point at ss, with KLU or the sparse
   solver (time step too small at the reference node), where tt and ff run. Not
   fixed yet; its ss figure is missing from the datasheet.
+- With the alignment folded into the long run, every step limit above 1.5 ps
+  stopped with a time step too small within the first nanosecond at tt: at the
+  ring's start (0.38 to 0.43 ns) with Gear at 3 and 5 ps and the trapezoidal
+  rule at 2.5 and 3 ps (xmu 0.4 and 0.3), just after the probe's reference edge
+  (0.72 and 0.78 ns) with 1.5 ps breakpoints over the start and a 4 ps limit
+  under either method, and after the restart's release (0.91 ns) with the
+  trapezoidal rule at 2 ps. The named node was the first free node of the deck
+  in each case, so it tells nothing. The bench stays at 1.5 ps.
+- A run that stops itself at the first fb edge (``stop when``, ``alter`` of the
+  reference and ``resume``) works in ngspice, but it prints "simulation
+  interrupted", which the shared run function takes as a failure. The bench
+  holds the edge's time in the deck instead.
 
 Controller and co-simulation
 ----------------------------
