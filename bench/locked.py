@@ -53,22 +53,24 @@ RING_SETTLED = 1.1e-9
 # runs while fb is low and stops at the first fb edge after the restart, the
 # other runs from the probe's release of the reference until the reference
 # rises, which gives the delay of the reference driver. Each integrand falls
-# with its signal across the edge, so each holds the edge's mid-point to well
-# under a time step. A latch charged while the signal is high keeps each held
+# with its signal across the edge, so each holds the time at which the edge has
+# swept half its area, within a picosecond of its mid-point. A latch charged while the signal is high keeps each held
 # afterwards. The gate ramp of 1 ps delays the first integrator by 0.5 ps.
 GATE_RAMP = 1e-12
 CAPTURE_TOLERANCE = 1e-12
 
 # SOLVER SETTINGS
-# REFERENCE is the fine run against which SETTINGS were chosen (the datasheet,
-# Locked bench). Every step limit above 1.5 ps stopped with a time step too
-# small within the first nanosecond, at the ring's start, the probe or the
-# restart's release, under either method, with xmu down to 0.3 and with 1.5 ps
-# breakpoints over the start. The trapezoidal rule runs at its limit there and
-# leaves a fifth of Gear's points rejected. A run that fails tries 1 ps.
-REFERENCE = ("method=gear klu chgtol=1e-16 itl6=1000", "1.5p", None)
+# Every step limit above 1.5 ps stopped with a time step too small within the
+# first nanosecond, at the ring's start, the probe or the restart's release,
+# under either method, with xmu down to 0.3 and with 1.5 ps breakpoints over the
+# start. The trapezoidal rule runs at its limit there and leaves a fifth of
+# Gear's points rejected. Gear also damps the ring: at 1.5 ps it ran 0.045% slow
+# in the loop, against the oscillator runs' trapezoidal 1 ps. A run that fails
+# tries 1 ps. REFERENCE halves the step for the check of SETTINGS (the
+# datasheet, Locked bench).
 SETTINGS = ("method=trap klu itl6=1000", "1.5p", None)
-FALLBACKS = ((SETTINGS[0], True, "1p"), (REFERENCE[0], True, "1p"))
+REFERENCE = ("method=trap klu itl6=1000", "0.75p", None)
+FALLBACKS = ((SETTINGS[0], True, "1p"), ("method=gear klu chgtol=1e-16 itl6=1000", True, "1p"))
 VECTORS = ["v(ref_src)", "v(ref)", "v(fb)", "v(xloop.ph0)", "v(xloop.vprop)", "v(xloop.vcm)",
            "v(first_fb)", "v(driver_delay)", "i(vdd_loop)"]
 
@@ -225,9 +227,9 @@ def held_time(data, name, at):
 
 
 def check_alignment(data, vdd, log):
-    """The first fb edge and the driver's delay as the run held them, against the
-    same edges measured from its waveforms, and the ring's frequency before the
-    first comparison."""
+    """The first fb edge as the run held it, and the first reference edge, against
+    the first fb edge and one period after it as measured from the waveforms, and
+    the ring's frequency before the first comparison."""
     level = vdd / 2
     fb = rising(data, "v(fb)", level, RESTART_RELEASE)
     if not fb:
@@ -236,19 +238,20 @@ def check_alignment(data, vdd, log):
         raise measure.MeasureError(f"the first fb edge at {fb[0] * 1e9:.4f} ns lies outside "
                                    f"{FIRST_FB[0] * 1e9:.2f} to {FIRST_FB[1] * 1e9:.2f} ns")
     held = held_time(data, "v(first_fb)", fb[0] + TREF / 2) + GATE_RAMP / 2
-    ref = [t for t in rising(data, "v(ref)", level) if t < fb[0]]
+    ref = [t for t in rising(data, "v(ref)", level) if t < fb[0] + 1.5 * TREF]
     falls = measure.crossings(data["time"], data["v(ref_src)"], level, rising=False)
     falls = [t for t in falls if t < fb[0]]
-    if len(ref) != 1 or len(falls) != 1:
+    if len(ref) != 2 or len(falls) != 1:
         raise measure.MeasureError(f"{len(ref)} reference edges and {len(falls)} source edges "
-                                   "in the probe, expected 1 each")
-    delay = ref[0] - falls[0]
+                                   "up to the first comparison, expected 2 and 1")
     held_delay = held_time(data, "v(driver_delay)", fb[0])
+    offset = ref[1] - fb[0] - TREF
     log(f"first fb edge at {fb[0] * 1e9:.4f} ns (held {held * 1e9:.4f}), reference driver "
-        f"delay {delay * 1e12:.2f} ps (held {held_delay * 1e12:.2f})")
-    if abs(held - fb[0]) > CAPTURE_TOLERANCE or abs(held_delay - delay) > CAPTURE_TOLERANCE:
-        raise measure.MeasureError("the held first fb edge or driver delay is off by more than "
-                                   f"{CAPTURE_TOLERANCE * 1e12:.1f} ps")
+        f"delay {(ref[0] - falls[0]) * 1e12:.2f} ps (held {held_delay * 1e12:.2f}), first "
+        f"reference edge {offset * 1e12:+.2f} ps from one period after the first fb edge")
+    if abs(held - fb[0]) > CAPTURE_TOLERANCE or abs(offset) > CAPTURE_TOLERANCE:
+        raise measure.MeasureError("the held first fb edge or the first reference edge is off by "
+                                   f"more than {CAPTURE_TOLERANCE * 1e12:.1f} ps")
     vco = [t for t in rising(data, "v(xloop.ph0)", level, RING_SETTLED) if t < fb[0]]
     if len(vco) < N // 2:
         raise measure.MeasureError(f"{len(vco)} ring edges before the first fb edge")

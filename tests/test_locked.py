@@ -249,7 +249,8 @@ def test_power_needs_a_whole_record():
 
 # ALIGNMENT CHECK
 # A run sampled every 1 ps: the ring at 4 GHz from its start, the probe pulse on
-# the reference with an 8 ps driver, and the first fb edge at 4.6 ns.
+# the reference with an 8 ps driver, the first fb edge at 4.6 ns and the
+# reference's first edge one period later.
 
 def square(times, rises, high, width):
     def level(t):
@@ -264,29 +265,32 @@ def square(times, rises, high, width):
     return [level(t) for t in times]
 
 
-def aligned_run(fb_held=4.6e-9, delay_held=8e-12, ring=4e9):
+def aligned_run(fb_held=4.6e-9, first_edge=8.6e-9, ring=4e9):
     vdd = 0.7
-    times = [k * 1e-12 for k in range(7001)]
-    ph0 = [0.3e-9 + k / ring for k in range(int(6.6e-9 * ring))]
-    source_rise, source_fall = 0.5e-9, 0.7e-9
-    ref = [vdd - value for value in square(times, [source_rise + 8e-12], vdd, 0.2e-9)]
+    times = [k * 1e-12 for k in range(9001)]
+    ph0 = [0.3e-9 + k / ring for k in range(int(8.6e-9 * ring))]
+    probe = square(times, [0.508e-9], vdd, 0.2e-9)
+    train = square(times, [first_edge - 2e-9], vdd, 2e-9)
     return {
         "time": times,
         "v(xloop.ph0)": square(times, ph0, vdd, 0.5 / ring),
         "v(fb)": square(times, [4.6e-9], vdd, 2e-9),
-        "v(ref)": ref,
-        "v(ref_src)": square(times, [source_rise], vdd, source_fall - source_rise),
+        "v(ref)": [vdd - a - b for a, b in zip(probe, train)],
+        "v(ref_src)": square(times, [0.5e-9, first_edge - 2.008e-9], vdd, 0.2e-9),
         "v(first_fb)": [min(t, fb_held - 0.5e-12) * 1e9 for t in times],
-        "v(driver_delay)": [max(0.0, min(t - 0.7e-9, delay_held)) * 1e9 for t in times],
+        "v(driver_delay)": [max(0.0, min(t - 0.7e-9, 8e-12)) * 1e9 for t in times],
     }
 
 
 def test_alignment_of_a_good_run():
     assert check_alignment(aligned_run(), 0.7, lambda text: None) == pytest.approx(4.6e-9, abs=1e-14)
+    assert check_alignment(aligned_run(first_edge=8.6008e-9), 0.7, lambda text: None) == \
+        pytest.approx(4.6e-9, abs=1e-14)
 
 
-def test_alignment_refuses_a_held_time_or_ring_that_is_off():
-    for run in (aligned_run(fb_held=4.602e-9), aligned_run(delay_held=10e-12),
+def test_alignment_refuses_a_held_time_edge_or_ring_that_is_off():
+    for run in (aligned_run(fb_held=4.602e-9), aligned_run(fb_held=4.598e-9),
+                aligned_run(first_edge=8.602e-9), aligned_run(first_edge=8.598e-9),
                 aligned_run(ring=4.02e9), aligned_run(ring=3.98e9)):
         with pytest.raises(MeasureError):
             check_alignment(run, 0.7, lambda text: None)
@@ -299,5 +303,9 @@ def test_alignment_needs_its_edges():
         check_alignment(run, 0.7, lambda text: None)
     run = aligned_run()
     run["v(first_fb)"] = run["v(first_fb)"][:-1]
+    with pytest.raises(MeasureError):
+        check_alignment(run, 0.7, lambda text: None)
+    run = aligned_run()
+    run["v(ref)"] = [0.7] * len(run["time"])
     with pytest.raises(MeasureError):
         check_alignment(run, 0.7, lambda text: None)
