@@ -63,8 +63,8 @@ CAPTURE_TOLERANCE = 1e-12
 # Every step limit above 1.5 ps stopped with a time step too small within the
 # first nanosecond, at the ring's start, the probe or the restart's release,
 # under either method, with xmu down to 0.3 and with 1.5 ps breakpoints over the
-# start. The trapezoidal rule runs at its limit there and leaves a fifth of
-# Gear's points rejected. Gear also damps the ring: at 1.5 ps it ran 0.045% slow
+# start. The trapezoidal rule runs at its limit there, where a sixth of
+# Gear's points are rejected. Gear also damps the ring: at 1.5 ps it ran 0.045% slow
 # in the loop, against the oscillator runs' trapezoidal 1 ps. A run that fails
 # tries 1 ps. REFERENCE halves the step for the check of SETTINGS (the
 # datasheet, Locked bench).

@@ -276,6 +276,279 @@ mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
 for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
 phase spacing row is at risk until the spacing bench is built.
 
+Locked bench
+------------
+
+The locked bench (bench/locked.py) runs the whole design on transistors (the
+loop with its eight cells, ring, phase buffers and dividers, each phase output
+into the first spine tap) for ten reference cycles started in lock, and gives
+count_error, sign_ok and spur_dbc at every corner and power_loop_buffers_mw at
+tt. The cell levels and the trim come from the same oscillator and pump runs as
+the loop bench's settling run, made by the bench at its corner.
+
+It is one transient run. The ring is started at 0.3 ns, a probe pulse on the
+reference at 0.5 to 0.7 ns gives the reference driver's delay, and restart is
+released at 0.8 ns. The PFD is held disabled (en low) until three quarters of a
+period after the first fb edge. Two behavioural integrators in the deck hold
+the time of that edge and the driver's delay, and the reference source is a
+function of time less the held edge, so its rising edges fall at whole periods
+after the first fb edge. The first comparison is therefore the first measured
+edge, and no run is made to find the alignment. The reference moves 30 ps late
+from cycle 4 and back from cycle 7, and the spur is taken over cycles 0 to 3.
+The bench checks the held times against the same edges measured from the
+waveforms (within 1 ps) and the ring's frequency before the first comparison
+(within 0.25% of 4 GHz), and that the reference's first edge falls within 1 ps
+of one period after the first fb edge. Each integrator holds the time at which
+its edge has swept half its area, which at tt put the held fb edge 0.37 ps late
+and the held driver delay 0.77 ps long (6.91 ps), so the first reference edge
+came 0.41 ps early (0.56 ps at ss).
+
+The loop, with its phase buffers, the divider's buffer and the dummies, has its
+own supply in the deck, and power_loop_buffers_mw is its mean over the ten
+measured cycles. The spine's own power is not in it, so the specification's
+power row, which includes the spine, stays open.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+The settings were chosen from runs of the locked deck at tt from 0 to 3 ns
+(restart at 1.1 ns for C to O, at 0.8 ns for P to S, as in commit ce33dd2), each
+priced from ``rusage all``. Points and iterations include the operating point
+(about 600 iterations). KLU throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method and options
+     - Step limit
+     - Points (rejected)
+     - Points a ns, 2 to 3 ns
+     - Iterations a point
+     - Load time, s
+     - Result
+   * - J
+     - Gear, chgtol 1e-16 (the bench's earlier settings)
+     - 1.5 ps
+     - 2,871 (469)
+     - 801
+     - 3.90
+     - 247
+     - reached 3 ns
+   * - L
+     - Gear, chgtol 1e-16, reltol 2e-3
+     - 1.5 ps
+     - 2,381 (228)
+     - 705
+     - 3.87
+     - 202
+     - reached 3 ns
+   * - K
+     - trapezoidal, chgtol 1e-16
+     - 1.5 ps
+     - 2,244 (137)
+     - 690
+     - 3.94
+     - 185
+     - reached 3 ns
+   * - O
+     - trapezoidal, chgtol 1e-16, vntol 1e-5
+     - 1.5 ps
+     - 2,251 (141)
+     - 691
+     - 3.93
+     - 225
+     - reached 3 ns
+   * - M
+     - trapezoidal, chgtol 1e-16, vntol 1e-4
+     - 1.5 ps
+     - 2,249 (139)
+     - 690
+     - 3.81
+     - 215
+     - reached 3 ns
+   * - N
+     - trapezoidal, chgtol 1e-16, reltol 2e-3
+     - 1.5 ps
+     - 2,055 (2)
+     - 673
+     - 3.99
+     - 224
+     - reached 3 ns
+   * - S
+     - trapezoidal, default chgtol
+     - 1.5 ps
+     - 2,053 (4)
+     - 666
+     - 4.01
+     - 220
+     - reached 3 ns, chosen
+   * - P
+     - trapezoidal, chgtol 1e-16, reltol 2e-3
+     - 2 ps
+     - 553 (38)
+     -
+     - 4.47
+     - 85
+     - time step too small at 0.91 ns
+   * - Q
+     - trapezoidal, chgtol 1e-16, reltol 2e-3, xmu 0.4
+     - 2.5 ps
+     - 193 (14)
+     -
+     - 12.6
+     - 77
+     - time step too small at 0.40 ns
+   * - R
+     - trapezoidal, chgtol 1e-16, reltol 2e-3, xmu 0.3
+     - 3 ps
+     - 167 (14)
+     -
+     - 6.2
+     - 20
+     - time step too small at 0.40 ns
+   * - E
+     - Gear, chgtol 1e-14
+     - 3 ps
+     - 160 (14)
+     -
+     - 6.2
+     - 19
+     - time step too small at 0.38 ns
+   * - C
+     - Gear, chgtol 1e-14, the integrators replaced by fixed sources
+     - 5 ps
+     - 110 (14)
+     -
+     - 9.9
+     - 17
+     - time step too small at 0.40 ns
+   * - G
+     - Gear, chgtol 1e-14, 1.5 ps breakpoints over 0.28 to 0.65 ns and 1.08 to 1.3 ns
+     - 4 ps
+     - 1,254 (21)
+     -
+     - 3.51
+     - 177
+     - time step too small at 0.72 ns
+   * - H
+     - trapezoidal, chgtol 1e-14, the same breakpoints
+     - 4 ps
+     - 1,255 (18)
+     -
+     - 3.45
+     - 169
+     - time step too small at 0.78 ns
+
+Every limit above 1.5 ps stopped within the first nanosecond, so the step stays
+at 1.5 ps and the settings can only cut rejected points and iterations. The
+trapezoidal rule runs at its limit after the restart (1.500 ps mean steps in
+S), where Gear's truncation error holds it at 1.25 ps and rejects a sixth of its
+points. A looser charge tolerance or reltol removes the trapezoidal rule's
+rejected points, and neither vntol nor reltol moves the iterations a point,
+which stay near 3.7 in the transient (7,630 in S's 2,053 points). C shows that
+the integrators are not what stops the larger steps. The load time a point differs by up to
+20% between runs of equal iterations because other jobs shared the machine.
+The sparse solver was not tried, because the solver's factor and solve times
+are 4% of the analysis (S: 7.7 s and 1.9 s of 241 s). The bench runs S's
+settings, and a run that stops tries 1 ps with the same settings and then with
+Gear.
+
+Results
+~~~~~~~
+
+One bench run at each corner on commit d38964f (``bench/locked.py --corner C``,
+each in its own run folder, two runs side by side with other jobs on the
+machine). CPU is ngspice's, as the bench prints it. The load time is ngspice's
+own clock, which ran ahead of the CPU time under this load, so it is given as a
+share of the analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - count_error, cycles
+     - at most 0
+     - 0
+     - 0
+     - not run
+   * - sign_ok
+     - at least 1
+     - 1
+     - 1
+     - not run
+   * - spur_dbc, dBc
+     - at most −32
+     - −85.03
+     - −86.51
+     - not run
+   * - power_loop_buffers_mw, mW
+     -
+     - 1.452
+     -
+     -
+   * - locked run, ns
+     -
+     - 49.75
+     - 49.75
+     -
+   * - locked run, CPU s (s a ns)
+     -
+     - 2,830 (56.9)
+     - 2,528 (50.8)
+     -
+   * - accepted (rejected) points
+     -
+     - 33,278 (33)
+     - 33,214 (1)
+     -
+   * - iterations a point
+     -
+     - 4.07
+     - 3.71
+     -
+   * - device loads, share of the analysis
+     -
+     - 90%
+     - 90%
+     -
+   * - whole bench, CPU minutes
+     -
+     - 49.8
+     - 45.1
+     -
+
+The counts are 16 in every cycle at both corners. The phase errors at tt run
+from +0.58 ps at the first comparison to +2.37 ps before the step, −27.31 ps
+at the late edge and +27.10 ps at the edge that moves back. The power is the
+loop with its phase buffers, over the ten measured cycles at tt, 1.45 mW.
+
+The earlier bench took 94.5 CPU minutes at tt (alignment run and a 49.3 ns
+long run, on the design of 95e1341). One run without the alignment run, the
+trapezoidal rule and the shorter start cut it to 49.8 minutes at tt, still
+above the 30 minutes that the plan allows. The step cannot grow, so what is
+left is devices: the eight cells are about 1,340 of the 1,900.
+
+Check against a fine run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run with the earlier Gear setting (chgtol 1e-16, 1.5 ps) on the same deck to
+13.1 ns (run Wref, 10,492 accepted and 2,253 rejected points, 3.88 iterations a
+point, 1,016 s of CPU) put the ring at 3.9980 GHz in the loop against 3.9998 GHz
+in the bench run at tt, and its first two phase errors 1.78 and 2.91 ps above
+the bench run's. The oscillator runs that set the lock point use the
+trapezoidal rule at 1 ps and gave 3.9998 GHz, and in the oscillator bench's
+trials Gear at 1 ps read 0.14% low against the trapezoidal rule at 0.2 ps, so
+Gear at 1.5 ps is no fine reference. The reference is now the trapezoidal rule at half the step
+(``--reference``, 0.75 ps). It has not been run over the whole bench, so the
+check of same count, phase errors within 0.1 ps and spur within 1 dB is still
+open.
+
+
 Crossings
 ---------
 

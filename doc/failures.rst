@@ -599,6 +599,15 @@ Locked run
   reference and ``resume``) works in ngspice, but it prints "simulation
   interrupted", which the shared run function takes as a failure. The bench
   holds the edge's time in the deck instead.
+- The bench's earlier Gear setting at 1.5 ps, taken first as the fine
+  reference, ran the ring 0.045% slow in the loop (3.9980 against 3.9998 GHz
+  at tt), so its phase errors drifted 1.8 to 2.9 ps from the trapezoidal run's
+  within two cycles. The reference is now the trapezoidal rule at half the step.
+- The alignment check first compared the held driver delay with the measured
+  one within 1 ps. The integrator holds the time at which the edge has swept
+  half its area, 0.77 ps past the mid-point at tt and 0.91 ps at ss, so the
+  check sat at its edge while the reference was within 0.6 ps. It now checks
+  the reference's first edge against the first fb edge plus one period.
 
 Controller and co-simulation
 ----------------------------
