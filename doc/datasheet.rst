@@ -543,11 +543,20 @@ in the bench run at tt, and its first two phase errors 1.78 and 2.91 ps above
 the bench run's. The oscillator runs that set the lock point use the
 trapezoidal rule at 1 ps and gave 3.9998 GHz, and in the oscillator bench's
 trials Gear at 1 ps read 0.14% low against the trapezoidal rule at 0.2 ps, so
-Gear at 1.5 ps is no fine reference. The reference is now the trapezoidal rule at half the step
-(``--reference``, 0.75 ps). It has not been run over the whole bench, so the
-check of same count, phase errors within 0.1 ps and spur within 1 dB is still
-open.
+Gear at 1.5 ps is no fine reference.
 
+The same deck with the bench's own settings at a 1 ps limit (run X100 to
+13.1 ns, 13,143 accepted and 4 rejected points, 3.50 iterations a point, 945 s
+of CPU) put the ring at 4.0000 GHz, the first fb edge 0.43 ps earlier and the
+first two phase errors at +0.27 and +0.77 ps, 0.31 and 0.40 ps below the bench
+run's (+0.58 and +1.17 ps), with the power within 0.01%. The 1.5 ps setting
+therefore misses the check's 0.1 ps on the phase errors against the finer step,
+and the difference grows by about 0.1 ps a cycle. The count and the sign of the
+correction are far from their margins (16 edges a cycle, a 30 ps step), and the
+spur is 53 dB inside its limit, but the phase errors of a 1.5 ps run carry
+about half a picosecond. The reference (``--reference``) is the trapezoidal
+rule at 0.75 ps. It has not been run over the whole bench, so the check of
+count, phase errors and spur over all ten cycles is still open.
 
 Crossings
 ---------

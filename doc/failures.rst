@@ -603,6 +603,9 @@ Locked run
   reference, ran the ring 0.045% slow in the loop (3.9980 against 3.9998 GHz
   at tt), so its phase errors drifted 1.8 to 2.9 ps from the trapezoidal run's
   within two cycles. The reference is now the trapezoidal rule at half the step.
+  Against the trapezoidal rule at 1 ps over the same two cycles, the bench's
+  1.5 ps run is 0.31 and 0.40 ps off, above the 0.1 ps that its check allows,
+  and a 1 ps bench would cost about half as much again.
 - The alignment check first compared the held driver delay with the measured
   one within 1 ps. The integrator holds the time at which the edge has swept
   half its area, 0.77 ps past the mid-point at tt and 0.91 ps at ss, so the
