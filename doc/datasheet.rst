@@ -554,7 +554,11 @@ therefore misses the check's 0.1 ps on the phase errors against the finer step,
 and the difference grows by about 0.1 ps a cycle. The count and the sign of the
 correction are far from their margins (16 edges a cycle, a 30 ps step), and the
 spur is 53 dB inside its limit, but the phase errors of a 1.5 ps run carry
-about half a picosecond. The reference (``--reference``) is the trapezoidal
+about half a picosecond. At 0.75 ps (run X075, 17,510 accepted and 1 rejected
+points, 3.26 iterations a point, 1,168 s of CPU) the first two phase errors
+were +0.18 and +0.62 ps, 0.10 and 0.15 ps below the 1 ps run's and 0.40 and
+0.55 ps below the bench run's, so they converge with the square of the step,
+and only a step near 0.75 ps meets 0.1 ps against a finer one. The reference (``--reference``) is the trapezoidal
 rule at 0.75 ps. It has not been run over the whole bench, so the check of
 count, phase errors and spur over all ten cycles is still open.
 
