@@ -1,9 +1,15 @@
 import math
+from pathlib import Path
 
 import pytest
 
+from locked import (CYCLES, EARLY_FROM, LATE_FROM, PHASE_STEP, TREF, check_alignment, reference_edges,
+                    supply_power_mw, train_points)
 from measure import (MeasureError, correction_ok, count_error, cycle_counts, cycle_means,
                      cycle_periods, reference_spur)
+from spice import SimulationError, read_data
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 T_VCO = 250e-12
 N = 16
@@ -181,3 +187,125 @@ def test_spur_of_a_perfect_clock_or_part_cycles_fails():
     edges[10], edges[11] = edges[11], edges[10]
     with pytest.raises(MeasureError):
         reference_spur(edges, N)
+
+
+# REFERENCE AND ENABLE
+
+def test_reference_moves_late_then_back():
+    edges = reference_edges()
+    assert len(edges) == CYCLES + 1
+    assert edges[0] == pytest.approx(TREF, abs=1e-15)
+    gaps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    for index, gap in enumerate(gaps, start=1):
+        wanted = TREF + PHASE_STEP if index == LATE_FROM else \
+            TREF - PHASE_STEP if index == EARLY_FROM else TREF
+        assert gap == pytest.approx(wanted, abs=1e-15)
+
+
+def test_train_falls_half_a_period_before_each_edge_and_enables_once():
+    reference, enable = train_points(0.7, [4e-9, 8.03e-9], 3e-9)
+    inside = reference[1:-1]
+    assert [x for x, _ in inside] == pytest.approx([1.99, 2.01, 3.99, 4.01, 6.02, 6.04, 8.02, 8.04])
+    assert [y for _, y in inside] == [0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
+    assert reference[0][1] == reference[-1][1] == 0.0
+    assert [x for x, _ in enable] == pytest.approx([-1e3, 2.99, 3.01, 1e3])
+    assert [y for _, y in enable] == [0.7, 0.7, 0.0, 0.0]
+
+
+# SUPPLY POWER
+# The record draws 1 mA for the first ns of every 4 ns cycle and 0.2 mA for the
+# rest, 0.4 mA on average, so 0.28 mW at 0.7 V.
+
+def supply(name):
+    data = read_data(CASES / name)
+    return data["time"], data["i(vdd_loop)"]
+
+
+def test_power_of_a_known_supply_record():
+    times, current = supply("locked_supply.data")
+    power = supply_power_mw(times, current, 0.7, [0.0, 4e-9, 8e-9, 12e-9, 16e-9])
+    assert power == pytest.approx(0.28, rel=1e-9)
+    assert supply_power_mw(times, current, 0.7, [2e-9, 6e-9, 10e-9]) == pytest.approx(0.28, rel=1e-9)
+
+
+def test_power_is_taken_over_the_window_alone():
+    times, current = supply("locked_supply.data")
+    assert supply_power_mw(times, current, 0.7, [0.0, 1e-9]) == pytest.approx(0.7, rel=1e-9)
+    assert supply_power_mw(times, current, 0.7, [1e-9, 4e-9]) == pytest.approx(0.14, rel=1e-9)
+    assert supply_power_mw(times, current, 0.665, [0.0, 8e-9]) == pytest.approx(0.266, rel=1e-9)
+
+
+def test_power_needs_a_whole_record():
+    times, current = supply("locked_supply_cut.data")
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current, 0.7, [0.0, 4e-9, 8e-9, 12e-9])
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current, 0.7, [4e-9])
+    with pytest.raises(MeasureError):
+        supply_power_mw(times, current[:-1], 0.7, [0.0, 4e-9])
+    with pytest.raises(SimulationError):
+        read_data(CASES / "locked_supply_garbled.data")
+
+
+# ALIGNMENT CHECK
+# A run sampled every 1 ps: the ring at 4 GHz from its start, the probe pulse on
+# the reference with an 8 ps driver, the first fb edge at 4.6 ns and the
+# reference's first edge one period later.
+
+def square(times, rises, high, width):
+    def level(t):
+        for rise in rises:
+            if rise - 5e-12 <= t < rise + 5e-12:
+                return high * (t - rise + 5e-12) / 10e-12
+            if rise + 5e-12 <= t < rise + width - 5e-12:
+                return high
+            if rise + width - 5e-12 <= t < rise + width + 5e-12:
+                return high * (rise + width + 5e-12 - t) / 10e-12
+        return 0.0
+    return [level(t) for t in times]
+
+
+def aligned_run(fb_held=4.6e-9, first_edge=8.6e-9, ring=4e9):
+    vdd = 0.7
+    times = [k * 1e-12 for k in range(9001)]
+    ph0 = [0.3e-9 + k / ring for k in range(int(8.6e-9 * ring))]
+    probe = square(times, [0.508e-9], vdd, 0.2e-9)
+    train = square(times, [first_edge - 2e-9], vdd, 2e-9)
+    return {
+        "time": times,
+        "v(xloop.ph0)": square(times, ph0, vdd, 0.5 / ring),
+        "v(fb)": square(times, [4.6e-9], vdd, 2e-9),
+        "v(ref)": [vdd - a - b for a, b in zip(probe, train)],
+        "v(ref_src)": square(times, [0.5e-9, first_edge - 2.008e-9], vdd, 0.2e-9),
+        "v(first_fb)": [min(t, fb_held - 0.5e-12) * 1e9 for t in times],
+        "v(driver_delay)": [max(0.0, min(t - 0.7e-9, 8e-12)) * 1e9 for t in times],
+    }
+
+
+def test_alignment_of_a_good_run():
+    assert check_alignment(aligned_run(), 0.7, lambda text: None) == pytest.approx(4.6e-9, abs=1e-14)
+    assert check_alignment(aligned_run(first_edge=8.6008e-9), 0.7, lambda text: None) == \
+        pytest.approx(4.6e-9, abs=1e-14)
+
+
+def test_alignment_refuses_a_held_time_edge_or_ring_that_is_off():
+    for run in (aligned_run(fb_held=4.602e-9), aligned_run(fb_held=4.598e-9),
+                aligned_run(first_edge=8.602e-9), aligned_run(first_edge=8.598e-9),
+                aligned_run(ring=4.02e9), aligned_run(ring=3.98e9)):
+        with pytest.raises(MeasureError):
+            check_alignment(run, 0.7, lambda text: None)
+
+
+def test_alignment_needs_its_edges():
+    run = aligned_run()
+    run["v(fb)"] = [0.0] * len(run["time"])
+    with pytest.raises(MeasureError):
+        check_alignment(run, 0.7, lambda text: None)
+    run = aligned_run()
+    run["v(first_fb)"] = run["v(first_fb)"][:-1]
+    with pytest.raises(MeasureError):
+        check_alignment(run, 0.7, lambda text: None)
+    run = aligned_run()
+    run["v(ref)"] = [0.7] * len(run["time"])
+    with pytest.raises(MeasureError):
+        check_alignment(run, 0.7, lambda text: None)
