@@ -1,5 +1,4 @@
 import math
-from types import SimpleNamespace
 
 import pytest
 
@@ -16,46 +15,59 @@ T_VCO = 250e-12
 MODULUS = 16
 
 # THE LOCKED RUN
-# Reference edge 0 closes the warm-up cycle and edges 1 to 11 bound the ten
-# measured cycles. The reference is 30 ps late at edges 5, 6 and 7 (measured
-# cycles 4 to 6) and back on time from edge 8.
-REF_FIRST = 3.0e-9
-LATE_EDGES = (5, 6, 7)
+# The first fb edge comes at 4.9 ns. Reference edges 0 to 10 follow it a period
+# apart from one period after it and bound the ten measured cycles. The reference
+# is 30 ps late at edges 4, 5 and 6 (cycles 4 to 6) and back on time from edge 7.
+FIRST_FB = 4.9e-9
+LATE_EDGES = (4, 5, 6)
 STEP = 30e-12
-EDGES = 12
+EDGES = 11
+DRIVER = 12e-12
+STRAY_FB = 0.6e-9
 
 # vprop - vcm and the VCO period's change of each measured cycle. A late
 # reference lowers vprop and lengthens the period in its own cycle (4), and the
-# return raises and shortens them in cycle 7.
-LEVELS = [0.0, 10e-6, 0.0, 10e-6, -500e-6, -400e-6, -300e-6, 300e-6, 200e-6, 100e-6]
-PERIOD_CHANGES = [0.0, 0.0, 0.0, 0.0, 50 * FS, 40 * FS, 30 * FS, -30 * FS, -20 * FS, -10 * FS]
+# return raises and shortens them in cycle 7. Cycle 6 holds the levels of cycle 5,
+# so that a return taken a cycle early is not seen as one.
+LEVELS = [0.0, 10e-6, 0.0, 10e-6, -500e-6, -400e-6, -400e-6, 300e-6, 200e-6, 100e-6]
+PERIOD_CHANGES = [0.0, 0.0, 0.0, 0.0, 50 * FS, 40 * FS, 40 * FS, -30 * FS, -20 * FS, -10 * FS]
 
 # Peak of the periodic deviation of the VCO edges in each measured cycle. The
-# spur is taken over cycles 0 to 3, whose mean peak is 1.25 ps; the warm-up and
-# the later cycles deviate by 3 ps. The deviation is even about the middle of a
-# cycle, so that it leaves the first-to-last period of every cycle alone.
+# spur is taken over cycles 0 to 3, whose mean peak is 1.25 ps; the cycle before
+# the first reference edge and the later cycles deviate by 3 ps. The deviation
+# is even about the middle of a cycle, so that it leaves the first-to-last period
+# of every cycle alone. Before the first fb edge the ring runs clean.
 PEAKS = [1.0 * PS, 1.0 * PS, 1.0 * PS, 2.0 * PS] + [3.0 * PS] * 6
 OTHER_PEAK = 3.0 * PS
 SPUR = 20 * math.log10(math.pi / T_VCO * 1.25 * PS)
 
-# fb follows the VCO edge that starts each cycle by 110 ps. The fb edge that
-# opens the first measured cycle comes one VCO period late, so that cycle counts
-# 15, and the warm-up's fb edge two early, so that the warm-up would count 19.
+# fb edge m follows the VCO edge that starts cycle m - 1 by 110 ps, so fb edge 0
+# is the first one and fb edge m + 1 meets reference edge m. fb edge 1 comes one
+# VCO period late, so the first measured cycle counts 15, and fb edge 0 two
+# early, so that a count from the first fb edge would give 19.
 FB_LEAD = 110e-12
 FB_SHIFTS = {0: -2 * T_VCO, 1: T_VCO}
 COUNT_ERROR = 1
 
+# Supply current of the loop in each measured cycle, with 1 mA drawn before and
+# after them. Cycle 3 is 30 ps long and cycle 6 30 ps short.
+CURRENTS = [0.30e-3 + k * 0.01e-3 for k in range(10)]
+POWER_MW = VDD * (sum(CURRENTS) * TREF + STEP * (CURRENTS[3] - CURRENTS[6])) / (10 * TREF) * 1e3
+
 
 def reference():
-    return [REF_FIRST + k * TREF + (STEP if k in LATE_EDGES else 0.0) for k in range(EDGES)]
+    return [FIRST_FB + (k + 1) * TREF + (STEP if k in LATE_EDGES else 0.0) for k in range(EDGES)]
 
 
-def vco_edges(stop, peaks, changes):
-    """VCO edges with slot 0 of cycle m FB_LEAD after reference edge m's nominal time."""
-    edges, time, index = [], REF_FIRST + FB_LEAD - 8 * T_VCO, -8
+def vco_edges(stop, peaks, other_peak, changes, ring):
+    """VCO edges with slot 0 of cycle m FB_LEAD after fb edge m + 1's nominal time,
+    and a clean ring at the given frequency before cycle -1."""
+    anchor = FIRST_FB + FB_LEAD
+    edges = [anchor - k / ring for k in range(int((anchor - 0.35e-9) * ring), 0, -1)]
+    time, index = anchor, 0
     while time < stop:
         cycle = index // MODULUS - 1
-        peak = peaks[cycle] if 0 <= cycle < len(peaks) else OTHER_PEAK
+        peak = peaks[cycle] if 0 <= cycle < len(peaks) else other_peak
         slot = index % MODULUS
         edges.append(time + peak * math.cos(2 * math.pi * (slot - 7.5) / MODULUS))
         change = changes[cycle] if 0 <= cycle < len(changes) else 0.0
@@ -64,31 +76,50 @@ def vco_edges(stop, peaks, changes):
     return edges
 
 
-def run_data(levels=LEVELS, peaks=PEAKS, ref=None, fb_shifts=FB_SHIFTS, changes=PERIOD_CHANGES):
+def run_data(levels=LEVELS, peaks=PEAKS, ref=None, fb_shifts=FB_SHIFTS, changes=PERIOD_CHANGES,
+             other_peak=OTHER_PEAK, ring=1 / T_VCO, probes=1):
     ref = reference() if ref is None else ref
     stop = ref[-1] + TREF / 8
-    vco = vco_edges(stop + T_VCO, peaks, changes)
-    starts = vco[8::MODULUS]
-    fb = [start - FB_LEAD + fb_shifts.get(m, 0.0) for m, start in enumerate(starts)
-          if start - FB_LEAD < stop]
+    vco = vco_edges(stop + T_VCO, peaks, other_peak, changes, ring)
+    starts = [t for t in vco if t >= FIRST_FB + FB_LEAD - T_VCO / 2][::MODULUS]
+    fb = [STRAY_FB] + [start - FB_LEAD + fb_shifts.get(m, 0.0) for m, start in enumerate(starts)
+                       if start - FB_LEAD < stop]
 
     def offset(t):
         for c in range(len(levels) - 1, -1, -1):
-            if c + 1 < len(ref) and t >= ref[c + 1] + 100e-12:
+            if c < len(ref) and t >= ref[c] + 100e-12:
                 return VCM + levels[c]
         return VCM
 
-    # The probe's pulse reaches ref well before the run's first edge.
-    probe = [(0.0, 0.0), (0.59e-9, 0.0), (0.61e-9, VDD), (0.79e-9, VDD), (0.81e-9, 0.0)]
-    ref_points = probe + clock_points(ref, TREF / 2, VDD)[1:]
-    corners = sorted({c + d for c in ref[1:] for d in (99e-12, 101e-12)})
-    return sample({"v(ref)": ref_points,
-                   "v(ref_src)": [(t, VDD - v) for t, v in ref_points],
+    def current(t):
+        for c in range(len(ref) - 1, -1, -1):
+            if t >= ref[c]:
+                return -CURRENTS[c] if c < len(CURRENTS) else -1e-3
+        return -1e-3
+
+    # The source is high for each probe pulse and for half a period before each
+    # edge, and the driver inverts it DRIVER later.
+    rises = [0.5e-9 + k * 0.4e-9 for k in range(probes)] + [t - TREF / 2 - DRIVER for t in ref]
+    highs = [0.2e-9] * probes + [TREF / 2] * len(ref)
+    source = [(0.0, 0.0)]
+    for rise, high in zip(rises, highs):
+        source += [(rise - 10e-12, 0.0), (rise + 10e-12, VDD), (rise + high - 10e-12, VDD),
+                   (rise + high + 10e-12, 0.0)]
+    held_fb = FIRST_FB - locked.GATE_RAMP / 2
+    delay_from = locked.PROBE[1]
+    corners = sorted({c + d for c in ref for d in (99e-12, 101e-12)})
+    steps = sorted({c + d for c in ref for d in (-0.5e-15, 0.5e-15)})
+    return sample({"v(ref_src)": source,
+                   "v(ref)": [(t + DRIVER, VDD - v) for t, v in source],
                    "v(fb)": clock_points(fb, TREF / 4, VDD),
                    "v(xloop.ph0)": clock_points([t for t in vco if t > 0], T_VCO / 2, VDD,
                                                 ramp=10e-12),
                    "v(xloop.vprop)": [(t, offset(t)) for t in [0.0] + corners + [stop]],
-                   "v(xloop.vcm)": [(0.0, VCM), (stop, VCM)]}, stop)
+                   "v(xloop.vcm)": [(0.0, VCM), (stop, VCM)],
+                   "v(first_fb)": [(0.0, 0.0), (held_fb, held_fb * 1e9), (stop, held_fb * 1e9)],
+                   "v(driver_delay)": [(0.0, 0.0), (delay_from, 0.0), (delay_from + DRIVER, DRIVER * 1e9),
+                                       (stop, DRIVER * 1e9)],
+                   "i(vdd_loop)": [(t, current(t)) for t in [0.0] + steps + [stop]]}, stop)
 
 
 def quiet(text):
@@ -96,7 +127,7 @@ def quiet(text):
 
 
 def test_the_schedule_matches_the_bench():
-    edges = locked.reference_edges(REF_FIRST)
+    edges = [FIRST_FB + t for t in locked.reference_edges()]
     assert edges == pytest.approx(reference(), abs=1e-18)
 
 
@@ -184,62 +215,45 @@ def test_a_garbled_run_fails(kind):
         locked.figures(data, VDD, quiet)
 
 
+# LOOP POWER
+
+def test_the_loop_power_is_taken_over_the_measured_cycles():
+    assert locked.loop_power(run_data(), VDD) == pytest.approx(POWER_MW, abs=1e-6)
+    assert POWER_MW == pytest.approx(0.2414843, abs=1e-6)
+
+
+def test_a_run_without_the_loop_current_fails():
+    data = run_data()
+    del data["i(vdd_loop)"]
+    with pytest.raises(KeyError):
+        locked.loop_power(data, VDD)
+    data = run_data()
+    data["i(vdd_loop)"] = data["i(vdd_loop)"][:-1]
+    with pytest.raises(MeasureError):
+        locked.loop_power(data, VDD)
+
+
 # ALIGNMENT
-# The ring starts at 3.8 GHz and runs at its own frequency from 1.4 ns; the
-# first fb edge comes 16 of its periods after restart's release at 1.1 ns, and a
-# stray one at 0.9 ns, before the release, must be ignored. The probe's falling
-# edge at 0.7 ns reaches ref 12 ps later.
+# The run as above with fb on time and no deviation of the VCO edge that gives
+# the first fb edge, so that this edge is exactly where the reference was placed
+# from. A stray fb edge at 0.6 ns, before restart's release,
+# must be ignored.
 
-DRIVER = 12e-12
-
-
-def alignment_run(frequency, probes=1):
-    def fake(corner, name, body, vectors, stop, step, options="", fallbacks=()):
-        vco, t = [], 0.35e-9
-        while t < stop:
-            vco.append(t)
-            t += 1 / (3.8e9 if t < 1.2e-9 else frequency)
-        fb = [0.9e-9, locked.RESTART_RELEASE + 16 / frequency + 20e-12]
-        source = [(0.0, 0.0)]
-        for k in range(probes):
-            start = 0.5e-9 + k * 0.4e-9
-            source += [(start - 10e-12, 0.0), (start + 10e-12, VDD), (start + 0.19e-9, VDD),
-                       (start + 0.21e-9, 0.0)]
-        return sample({"v(ref_src)": source,
-                       "v(ref)": [(t + DRIVER, VDD - v) for t, v in source],
-                       "v(fb)": clock_points(fb, TREF / 4, VDD),
-                       "v(xloop.ph0)": clock_points(vco, 0.5 / frequency, VDD, ramp=10e-12)}, stop)
-
-    return fake
+def aligned(**changes):
+    return locked.check_alignment(run_data(fb_shifts={}, other_peak=0.0, **changes), VDD, quiet)
 
 
-@pytest.fixture
-def aligned(monkeypatch):
-    import osc
-
-    monkeypatch.setattr(locked, "cpu_seconds", lambda: 0.0)
-    levels = osc.band_levels(4, 0.3, 0.0, VDD)
-
-    def arrange(frequency, probes=1):
-        monkeypatch.setattr(locked, "run", alignment_run(frequency, probes))
-        return locked.align(SimpleNamespace(vdd=VDD), 4, levels, 11, quiet)
-
-    return arrange
-
-
-def test_alignment_gives_the_first_fb_edge_and_the_driver_delay(aligned):
-    number, first, delay = aligned(4.008e9)
-    assert number == 0
-    assert first == pytest.approx(locked.RESTART_RELEASE + 16 / 4.008e9 + 20e-12, abs=1e-15)
-    assert delay == pytest.approx(DRIVER, abs=1e-16)
+@pytest.mark.parametrize("frequency", [4.008e9, 3.992e9], ids=["fast", "slow"])
+def test_the_alignment_gives_the_first_fb_edge_after_the_release(frequency):
+    assert aligned(ring=frequency) == pytest.approx(FIRST_FB, abs=1e-16)
 
 
 @pytest.mark.parametrize("frequency", [4.012e9, 3.988e9], ids=["fast", "slow"])
-def test_a_ring_off_the_target_by_three_tenths_of_a_percent_fails(aligned, frequency):
+def test_a_ring_off_the_target_by_three_tenths_of_a_percent_fails(frequency):
     with pytest.raises(MeasureError, match="ring runs at"):
-        aligned(frequency)
+        aligned(ring=frequency)
 
 
-def test_alignment_with_a_second_probe_edge_fails(aligned):
-    with pytest.raises(MeasureError, match="probe"):
-        aligned(4.0e9, probes=2)
+def test_alignment_with_a_second_probe_edge_fails():
+    with pytest.raises(MeasureError, match="3 reference edges and 2 source edges"):
+        aligned(probes=2)
