@@ -108,8 +108,9 @@ raises the cell voltage, ``vprop`` and the frequency.
 Proportional pump
 -----------------
 
-``tsp_cpprop`` switches a PMOS source and an NMOS sink of 32 trim codes (about
-41 to 163 µA at tt) into ``vprop``, where R (1.5 kΩ·kres) and Cr (2 pF·kcap)
+``tsp_cpprop`` switches a PMOS source and an NMOS sink of 32 trim codes (21 to
+137 µA at tt, a 2-bit exponent on the source diode times a 3-bit mantissa, with
+steps of at most 7.7%) into ``vprop``, where R (1.5 kΩ·kres) and Cr (2 pF·kcap)
 return to ``vcm``. While both pulses are low the idle currents go to a dump node
 that a follower holds at vprop, so their noise does not reach ``vcm`` (an
 8 kΩ node with 5 pF, whose noise moves ``vprop`` at full gain). During a pulse

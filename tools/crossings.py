@@ -64,9 +64,14 @@ RULES = [
     Rule("tsp_bias", "tb_bias_startup.sp", "start-up, ns", r"^startup_ns = (\S+)$", 1,
          None, 200.0, "starts within 200 ns at every corner and crossing "
          "(architecture, Blocks and ports)"),
+    Rule("tsp_cpprop", "tb_cpprop_dc.sp", "up and down at code 0, uA",
+         r"^cpprop\.trim_code0_(?:up|dn)_ua = (\S+)$", 2, None, 26.0,
+         "Icp_p at code 0 at most 0.8 of the least need, 32.7 uA at ff with N = 12 "
+         "(datasheet, Proportional pump)"),
     Rule("tsp_cpprop", "tb_cpprop_dc.sp", "up and down at code 31, uA",
-         r"^cpprop\.trim_code31_(?:up|dn)_ua = (\S+)$", 2, 160.0, None,
-         "Icp_p 40 to 160 uA in 32 codes (architecture, Loop parameters)"),
+         r"^cpprop\.trim_code31_(?:up|dn)_ua = (\S+)$", 2, 120.0, None,
+         "Icp_p at code 31 at least 1.2 of the largest need, 99.8 uA at ss_cold with N = 18 "
+         "(datasheet, Proportional pump)"),
     Rule("tsp_cell", "tb_cell_gm.sp", "iout at vc = VDD, A", r"^iout_vdd = (\S+)$", 1,
          5.6e-6, 10.4e-6, "full current 8.0 uA at tt, within 30% (design notes, Storage cell)"),
     # The flat ends step by a few tenths of a pA either way, which is the sweep's
