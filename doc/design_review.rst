@@ -219,3 +219,54 @@ First transistor loop
      - Settling run from the locked state; locked bench step control checked
        against a fine run.
      - settling run starts from the locked state; locked bench pending
+
+Review of the integrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1. signoff starts every bench as ``python3``, which on a fresh
+       machine has no scipy, so the model bench stopped at import and the loop
+       bench after its settling runs.
+     - blocks CI
+     - One environment, build/venv, that make builds first for every target
+       that runs Python and puts first on PATH, signoff's benches included.
+     - .ci/run checks the imports with the python3 that the benches find; the
+       whole ``bash .ci/run`` in a fresh clone with an empty HOME on a machine
+       whose python3 has no scipy
+   * - RV-2. Trim code 0 gave 46.6 µA at ff where N = 12 needs 36.5 µA, so
+       calibration ended in cal_fail, and Kp was taken at N = 16 alone.
+     - blocks a row
+     - The trim is a 2-bit exponent on the source diode times a 3-bit
+       mantissa (21 to 137 µA at tt); Kp at each N's lock point; a failed
+       calibration is a failed figure.
+     - cal_failures row (model bench, every corner); known-answer test that
+       plants a cal_fail in the model's inputs; the planted fault
+       prop_top_leg_on (trim bit 4 stuck) fails bandwidth
+   * - RV-3. The model took the proportional path as one line, while the ring
+       moves a third as much past 80 mV.
+     - degrades calibration, cold lock and relock
+     - F(vprop) measured at N = 12, 16 and 18 on a 7-point grid over
+       vcm ± 0.16 V and interpolated by the model in the proportional path,
+       the calibration count, cold lock and relock.
+     - model bench's staircase ring runs; tests/test_model_prop.py. The loop
+       bench's agreement case past ±80 mV is not built, because a locked
+       loop's vprop cannot leave vcm ± Icp_p·R (about 85, 130 and 59 mV at
+       tt, ss and ff at N = 16)
+   * - RV-4. The keepers were 35 MΩ resistors, whose currents differ wherever
+       vL + vU is not VDD.
+     - blocks move_hit, area
+     - Equal currents from one reference, enabled from flags at the knees.
+     - not merged: the attempt is recorded in the failure notes (Loop model,
+       move_hit, fourth attempt); move_hit stays pending
+   * - RV-5. The locked bench cost about 95 CPU minutes a corner.
+     - blocks lock_count, lock_sign, reference_spur and power in CI
+     - One self-aligned run of 49.75 ns, trapezoidal at a 1.5 ps limit.
+     - datasheet (Locked bench) with its solver trials; about 50 CPU minutes
+       a corner, so it stays outside CI and its rows stay pending
