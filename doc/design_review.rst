@@ -247,7 +247,8 @@ Review of the integrated loop
        mantissa (21 to 137 µA at tt); Kp at each N's lock point; a failed
        calibration is a failed figure.
      - cal_failures row (model bench, every corner); known-answer test that
-       plants a cal_fail in the model's inputs; the planted fault
+       plants a cal_fail in the model's inputs (tests/test_model_figures.py);
+       the planted fault
        prop_top_leg_on (trim bit 4 stuck) fails bandwidth
    * - RV-3. The model took the proportional path as one line, while the ring
        moves a third as much past 80 mV.
@@ -255,7 +256,8 @@ Review of the integrated loop
      - F(vprop) measured at N = 12, 16 and 18 on a 7-point grid over
        vcm ± 0.16 V and interpolated by the model in the proportional path,
        the calibration count, cold lock and relock.
-     - model bench's staircase ring runs; tests/test_model_prop.py. The loop
+     - model bench's staircase ring runs; tests/test_model_prop.py and
+       tests/test_model_bench.py. The loop
        bench's agreement case past ±80 mV is not built, because a locked
        loop's vprop cannot leave vcm ± Icp_p·R (about 85, 130 and 59 mV at
        tt, ss and ff at N = 16)
