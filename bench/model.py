@@ -41,6 +41,11 @@ SWEEP_STEP = 5e-3
 # is taken as flat below it.
 SWEEP_START = 0.02
 SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
+
+# With the keeper flags in every cell, KLU spent 16 CPU minutes at tt without
+# finding the sweep's first operating point, which the sparse solver found in
+# about one. The sweep therefore takes the sparse solver alone.
+SWEEP_OPTIONS = SWEEP_FALLBACK
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}
 MID_SHARE = 0.5
@@ -149,7 +154,7 @@ class Runs:
         point (seen at ff)."""
         before = cpu_seconds()
         failures = []
-        for attempt in (options, SWEEP_FALLBACK):
+        for attempt in dict.fromkeys((options, SWEEP_FALLBACK)):
             try:
                 data = run_dc(self.corner, name, body, vectors, source, start, stop, step, attempt)
                 return self._book(name, before, data, "sweep points")
@@ -608,7 +613,7 @@ class ModelBench:
         vdd = self.corner.vdd
         data = self.runs.sweep("model_cell_sweep", cell_sweep_deck(self.corner),
                                cell_sweep_vectors(), "Vlevel", SWEEP_START, vdd, SWEEP_STEP,
-                               options=osc.OPTIONS)
+                               options=SWEEP_OPTIONS)
         figures = cell_parameters(self.corner, data)
         self.log(f"cell at {MID_SHARE * vdd:.3f} V: up {figures['icp_up'] * 1e6:.3f} uA, down "
                  f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keepers "
