@@ -792,6 +792,40 @@ Loop model
   - The jitter bench's pump deck measured the parked cell of the pair, whose
     balance amplifier rails; it now takes the pair's tuning cell.
 
+- move_hit, fourth attempt: keepers of equal currents from one reference in
+  tsp_bias (a long nbias copy into a kp diode of six keeper sources, and a kn
+  diode fed by one keeper source), about 11 nA a cell, with a keeper source
+  and sink of 1 µm behind one switch each. The logic sets bup for L and bdn for
+  U whenever the pumps run, outside presets, writes and the holdoff after a
+  move, and each cell decides from flags on its own transconductor: a knee flag
+  (a pu copy against a gb copy at the top, a pm copy against a gk copy at the
+  bottom) raises a pair line kf shared by the eight cells, and a park flag
+  deeper in the flat zone keeps a parked cell's own keeper. Both keepers run
+  while kf is low, and once one cell is past its knee only a parked cell keeps
+  its keeper. RESULT_PLACEHOLDER
+
+  Design failures met on the way:
+
+  - The first flags drove the keeper switches straight from the comparison
+    nodes. 10 nA passes a switch at 0.1 V of overdrive, so the top park keeper
+    came on at 0.465 V at ss, which is 0.7 of VDD, where the cell bench's
+    tuning L sits. An inverter after the comparison fixed it (0.525 V).
+  - With the bup switch in series with the top knee comparison's gb copy, the
+    switch degenerated the copy and the flag moved from the 0.485 V aimed at
+    to 0.585 V at tt. A pull-up on bup outside L replaced the series switch.
+  - Series switches between a keeper source and vc left nodes between two off
+    devices, with pA of leak at 0 °C. The cell bench at ff found no operating
+    point with any solver, at tt the release run took four attempts, and the
+    model bench's sweep found none at tt. Each keeper now has one switch on vc,
+    set by an AOI gate of bup or bdn and the flags, with its source at the
+    rail, which holds the node between them.
+  - Parallel lvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
+    and took its charge at 0.3 of VDD to 20.04 aC. The one switch on vc is rvt
+    at 200 nm (about 0.03 nA at ss); 19.2 aC.
+  - KLU spent 16 CPU minutes on the model bench's sweep at tt without an
+    operating point at 20 mV, which the sparse solver finds, so the sweep takes
+    the sparse solver alone.
+
 Crossings
 ---------
 
