@@ -794,15 +794,24 @@ Loop model
 
 - move_hit, fourth attempt: keepers of equal currents from one reference in
   tsp_bias (a long nbias copy into a kp diode of six keeper sources, and a kn
-  diode fed by one keeper source), about 11 nA a cell, with a keeper source
-  and sink of 1 µm behind one switch each. The logic sets bup for L and bdn for
+  diode fed by one keeper source), 11.2 nA up and 11.8 nA down at ss and 13.5
+  and 14.4 nA at ff, with a keeper source and sink of 1 µm behind one switch
+  each. The logic sets bup for L and bdn for
   U whenever the pumps run, outside presets, writes and the holdoff after a
   move, and each cell decides from flags on its own transconductor: a knee flag
   (a pu copy against a gb copy at the top, a pm copy against a gk copy at the
   bottom) raises a pair line kf shared by the eight cells, and a park flag
   deeper in the flat zone keeps a parked cell's own keeper. Both keepers run
   while kf is low, and once one cell is past its knee only a parked cell keeps
-  its keeper. RESULT_PLACEHOLDER
+  its keeper. The model bench on the schematics of af66001 gave move_hit 0.69
+  and 0.05 ps at ss and ff (52.0 and 0.05 ps in the sign-off of f02acf2), with
+  the split held in every seed, and relock 308 and 268 ns, 200 ns at ff with
+  N = 16 and both cells tuning, which the resistive keepers never relocked.
+  Bandwidth, peaking, cold lock (still missed) and the jitter estimate at ss
+  moved by under 1%, and relock at ss from 288 to 308 ns. The cell bench kept its rows at every corner (19.2 aC at
+  ss the largest charge). The model bench at tt had not finished its cell
+  sweep by the deadline of this attempt, so move_hit at tt is still to be
+  run.
 
   Design failures met on the way:
 
