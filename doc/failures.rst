@@ -796,22 +796,21 @@ Loop model
   tsp_bias (a long nbias copy into a kp diode of six keeper sources, and a kn
   diode fed by one keeper source), 11.2 nA up and 11.8 nA down at ss and 13.5
   and 14.4 nA at ff, with a keeper source and sink of 1 µm behind one switch
-  each. The logic sets bup for L and bdn for
-  U whenever the pumps run, outside presets, writes and the holdoff after a
-  move, and each cell decides from flags on its own transconductor: a knee flag
-  (a pu copy against a gb copy at the top, a pm copy against a gk copy at the
-  bottom) raises a pair line kf shared by the eight cells, and a park flag
-  deeper in the flat zone keeps a parked cell's own keeper. Both keepers run
-  while kf is low, and once one cell is past its knee only a parked cell keeps
-  its keeper. The model bench on the schematics of af66001 gave move_hit 0.69
-  and 0.05 ps at ss and ff (52.0 and 0.05 ps in the sign-off of f02acf2), with
-  the split held in every seed, and relock 308 and 268 ns, 200 ns at ff with
-  N = 16 and both cells tuning, which the resistive keepers never relocked.
-  Bandwidth, peaking, cold lock (still missed) and the jitter estimate at ss
-  moved by under 1%, and relock at ss from 288 to 308 ns. The cell bench kept its rows at every corner (19.2 aC at
-  ss the largest charge). The model bench at tt had not finished its cell
-  sweep by the deadline of this attempt, so move_hit at tt is still to be
-  run.
+  each. The logic sets bup for L and bdn for U whenever the pumps run, outside
+  presets, writes and the holdoff after a move, and each cell decides from
+  flags on its own transconductor: a knee flag (a pu copy against a gb copy at
+  the top, a pm copy against a gk copy at the bottom) raises a pair line kf
+  shared by the eight cells, and a park flag deeper in the flat zone keeps a
+  parked cell's own keeper. Both keepers run while kf is low, and once one
+  cell is past its knee only a parked cell keeps its keeper. The model bench
+  on the schematics of af66001 gave move_hit 0.69 and 0.05 ps at ss and ff
+  (52.0 and 0.05 ps in the sign-off of f02acf2), and relock 308 and 268 ns,
+  200 ns at ff with N = 16 and both cells tuning, which the resistive keepers
+  never relocked. Bandwidth, peaking, cold lock (still missed) and the jitter
+  estimate at ss moved by under 1%, and relock at ss from 288 to 308 ns. The
+  cell bench kept its rows at every corner (19.2 aC at ss the largest charge).
+  The model bench at tt had not finished its cell sweep after 20 CPU minutes
+  when this note was written, so move_hit at tt has no figure yet.
 
   Design failures met on the way:
 
@@ -828,12 +827,16 @@ Loop model
     model bench's sweep found none at tt. Each keeper now has one switch on vc,
     set by an AOI gate of bup or bdn and the flags, with its source at the
     rail, which holds the node between them.
-  - Parallel lvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
+  - Parallel rvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
     and took its charge at 0.3 of VDD to 20.04 aC. The one switch on vc is rvt
     at 200 nm (about 0.03 nA at ss); 19.2 aC.
   - KLU spent 16 CPU minutes on the model bench's sweep at tt without an
     operating point at 20 mV, which the sparse solver finds, so the sweep takes
     the sparse solver alone.
+  - The model bench's cell sweep now costs 594 and 674 CPU s at ss and ff,
+    with about 100 Newton iterations a point and gmin stepping at several
+    points, and at tt it ran past 20 CPU minutes. The flags' comparison nodes
+    are the likely cause. Not fixed.
 
 Crossings
 ---------
