@@ -809,8 +809,11 @@ Loop model
   never relocked. Bandwidth, peaking, cold lock (still missed) and the jitter
   estimate at ss moved by under 1%, and relock at ss from 288 to 308 ns. The
   cell bench kept its rows at every corner (19.2 aC at ss the largest charge).
-  The model bench at tt had not finished its cell sweep after 20 CPU minutes
-  when this note was written, so move_hit at tt has no figure yet.
+  The model bench at tt failed: its cell sweep found no operating point at
+  0.54 V, where the top park flags of the five cells forced to the swept level
+  switch together, after about 20 CPU minutes, so move_hit at tt has no
+  figure. A sweep that crosses the flags, or flags that a sweep can cross, is
+  the next step.
 
   Design failures met on the way:
 
@@ -835,8 +838,8 @@ Loop model
     the sparse solver alone.
   - The model bench's cell sweep now costs 594 and 674 CPU s at ss and ff,
     with about 100 Newton iterations a point and gmin stepping at several
-    points, and at tt it ran past 20 CPU minutes. The flags' comparison nodes
-    are the likely cause. Not fixed.
+    points, and at tt it failed at 0.54 V after about 20. The flags' sharp
+    transitions are the likely cause. Not fixed.
 
 Crossings
 ---------
