@@ -841,16 +841,17 @@ Loop model
     points, and at tt it failed at 0.54 V after about 20. The flags' sharp
     transitions are the likely cause.
   - With vc forced, every flag is fed forward from the level, so the sweep
-    deck has one operating point at each level and no node of the cell rests
-    on leakage there. At 0.54 V at tt the top park comparison sits at
-    mid-rail in all five forced cells at once (0.33 V), and an operating point
-    found there afresh converged after one gmin step (1045 iterations). Runs
-    of the sweep down from 0.58 V and from VDD crossed 0.54 V with one gmin
-    step each, and so did a run up from 0.52 V. The failure lies in the Newton path of
-    the long run up from 20 mV, in which the bias dropped out. The sweep now
-    runs in two halves that meet at mid-swing, up from 20 mV and down from
-    VDD, each from its own operating point. Each point still takes about 90
-    iterations, so the cost is not reduced.
+    deck has one operating point at each level. At 0.54 V at tt the top park
+    comparison sits at mid-rail in all five forced cells at once (0.33 V),
+    and an operating point found there afresh converged after one round of
+    gmin stepping (1045 iterations), with the flags, gates and keeper sources
+    of cells 4, 9, 12 and 13 at defined levels. Runs of the sweep down from
+    0.58 V and from VDD crossed 0.54 V with one round each, and so did a run
+    up from 0.52 V. The failure lies in the Newton path of the long run up
+    from 20 mV, in which the bias dropped out. The sweep now runs in two
+    halves that meet at mid-swing, up from 20 mV and down from VDD, each from
+    its own operating point. Each point still takes about 90 iterations, so
+    the cost is not reduced.
 
 Crossings
 ---------
