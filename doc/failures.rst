@@ -802,10 +802,12 @@ Loop model
   at tt or ff, and at ss only with errors near half a period. The bend is
   reached in calibration and in acquisition with cycle slips, which only the
   model runs.
-- The model bench's cell sweep at ff spends 11 to 14 CPU minutes, most of it
+- The model bench's cell sweep at ff spent 11 to 14 CPU minutes, most of it
   in KLU's failing operating point before the sparse solver, so the bench
-  costs about 21 CPU minutes at ff. The loop bench already starts that sweep
-  on the sparse solver.
+  cost about 21 CPU minutes at ff. The sweep now takes the sparse solver
+  alone, as the loop bench's sweep already did. It costs 66 and 67 s at tt
+  and ss against 11 and 12 s under KLU, with the same cell figures to the
+  printed digit (model bench runs on 2783327 and 4ff49b4).
 
 - Attempts built on a branch and not merged (commit 53e4b25 and its
   sign-off run, with every bench at every corner). They are recorded here
@@ -870,6 +872,71 @@ Loop model
     loop started, because preset lasts only 64 ns; it follows ``restart``.
   - The jitter bench's pump deck measured the parked cell of the pair, whose
     balance amplifier rails; it now takes the pair's tuning cell.
+
+- move_hit, fourth attempt, not merged: keepers of equal currents from one
+  reference in tsp_bias (a long nbias copy into a kp diode of six keeper
+  sources, and a kn diode fed by one keeper source), 11.2 nA up and 11.8 nA
+  down at ss and 13.5 and 14.4 nA at ff, with a keeper source and sink of 1 µm
+  behind one switch each. The logic sets bup for L and bdn for U whenever the
+  pumps run, outside presets, writes and the holdoff after a move, and each
+  cell decides from flags on its own transconductor: a knee flag (a pu copy
+  against a gb copy at the top, a pm copy against a gk copy at the bottom)
+  raises a pair line kf shared by the eight cells, and a park flag deeper in
+  the flat zone keeps a parked cell's own keeper. Both keepers run while kf
+  is low, and once one cell is past its knee only a parked cell keeps its
+  keeper. The cell grows from 168 to 187 transistors, four more sit in the
+  bias, and the sixteen 35 MΩ resistors (about 0.011 mm²) are gone.
+
+  Figures (schematics of af66001, transistors for the parameters, model for
+  the loop figures):
+
+  - Model bench: move_hit 0.69 and 0.05 ps at ss and ff (52.0 and 0.05 ps in
+    the sign-off of f02acf2), relock 308 and 268 ns, and 200 ns at ff with
+    N = 16 and both cells tuning, which the resistive keepers of the second
+    attempt never relocked. At tt, with the sweep in two halves (below),
+    relock 232 to 264 ns, bandwidth 10.4 to 11.8 MHz and peaking 1.11 dB;
+    the run stopped during its long lock, so move_hit at tt has no figure.
+  - Cell bench: every row met at every corner (charge 19.2 aC at ss the
+    largest, release 101.0 to 101.9%, pump 11.12 µA at ss, park 0.082 MHz at
+    ss).
+  - Loop bench, outside signoff: at ff lock error 1.53 ps, spread 0.015 ps and
+    agreement 9.75% on this cell; at ss 3.89 ps, 0.283 ps and 10.7% on an
+    earlier version of it (01518cc, series keeper switches). Not run at tt.
+
+  It is not merged because its cell sweep, which both the model bench and the
+  loop bench run, costs 534 to 628 CPU s a corner against 66 s, with about 90
+  Newton iterations a point, and because the loop bench has not run on the
+  final cell at tt and ss. The attempt's commits are the second parent of
+  merge 0d9f048 (``git diff 0d9f048^1 0d9f048^2``).
+
+  Design failures met on the way:
+
+  - The first flags drove the keeper switches straight from the comparison
+    nodes. 10 nA passes a switch at 0.1 V of overdrive, so the top park keeper
+    came on at 0.465 V at ss, which is 0.7 of VDD, where the cell bench's
+    tuning L sits. An inverter after the comparison fixed it (0.525 V).
+  - With the bup switch in series with the top knee comparison's gb copy, the
+    switch degenerated the copy and the flag moved from the 0.485 V aimed at
+    to 0.585 V at tt. A pull-up on bup outside L replaced the series switch.
+  - Series switches between a keeper source and vc left nodes between two off
+    devices, with pA of leak at 0 °C. The cell bench at ff and the loop bench's
+    ring fit at ff found no operating point. Each keeper now has one switch
+    on vc, set by an AOI gate of bup or bdn and the flags, with its source at
+    the rail, which holds the node between them.
+  - Parallel rvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
+    and took its charge at 0.3 of VDD to 20.04 aC. The one switch on vc is rvt
+    at 200 nm (about 0.03 nA at ss), 19.2 aC.
+  - The model bench's cell sweep found no operating point at 0.54 V at tt,
+    where the top park comparisons of the five cells forced to the swept
+    level sit at mid-rail together, after about 20 CPU minutes. An operating
+    point found there afresh converged after one round of gmin stepping, and
+    sweeps down from VDD or up from 0.52 V crossed the level, so the failure
+    lies in the Newton path of the long sweep up from 20 mV, in which the
+    bias dropped out. The sweep was split into two halves that meet at
+    mid-swing, each from its own operating point, which mends the failure but
+    not the cost of about 90 iterations a point. The flags' sharp transitions
+    are the likely cause, so flags with a defined gain through their switching
+    point are the next step.
 
 Crossings
 ---------
