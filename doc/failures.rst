@@ -901,7 +901,8 @@ Loop model
     ss).
   - Loop bench, outside signoff: at ff lock error 1.53 ps, spread 0.015 ps and
     agreement 9.75% on this cell; at ss 3.89 ps, 0.283 ps and 10.7% on an
-    earlier version of it (01518cc, series keeper switches). Not run at tt.
+    earlier version of it (ff5f7b4, before the one switch on vc). Not run at
+    tt.
 
   It is not merged because its cell sweep, which both the model bench and the
   loop bench run, costs 534 to 628 CPU s a corner against 66 s, with about 90
@@ -920,7 +921,8 @@ Loop model
     to 0.585 V at tt. A pull-up on bup outside L replaced the series switch.
   - Series switches between a keeper source and vc left nodes between two off
     devices, with pA of leak at 0 °C. The cell bench at ff and the loop bench's
-    ring fit at ff found no operating point. Each keeper now has one switch
+    ring fit at ff (ff5f7b4) found no operating point. Each keeper now has one
+    switch
     on vc, set by an AOI gate of bup or bdn and the flags, with its source at
     the rail, which holds the node between them.
   - Parallel rvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
