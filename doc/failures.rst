@@ -922,8 +922,7 @@ Loop model
   - Series switches between a keeper source and vc left nodes between two off
     devices, with pA of leak at 0 °C. The cell bench at ff and the loop bench's
     ring fit at ff (ff5f7b4) found no operating point. Each keeper now has one
-    switch
-    on vc, set by an AOI gate of bup or bdn and the flags, with its source at
+    switch on vc, set by an AOI gate of bup or bdn and the flags, with its source at
     the rail, which holds the node between them.
   - Parallel rvt switches of 40 nm leaked 0.23 nA into a lone tuning L at ss
     and took its charge at 0.3 of VDD to 20.04 aC. The one switch on vc is rvt
