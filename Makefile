@@ -79,8 +79,8 @@ lock: all
 
 # One corner of the locked bench: make locked LOCKED_CORNER=ss. CORNER itself is
 # taken by the header rules above, and a CORNER on the command line would
-# overwrite their values. LOCKED_FLAGS=--reference runs the fine settings that the
-# bench's own were checked against.
+# overwrite their values. LOCKED_FLAGS=--reference runs the finer settings that the
+# bench's 1.5 ps step is compared with.
 LOCKED_CORNER ?= tt
 LOCKED_FLAGS ?=
 locked: all

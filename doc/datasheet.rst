@@ -202,7 +202,13 @@ the codes above, through F(vprop) where it was measured.
      - 15
      - 18
 
-Every case lands inside codes 4 to 25. At ss, N = 18 the count through
+With each N's own Kp and the measured F(vprop) in the model, the sign-off of
+d9e6947 (model bench, model on transistor parameters) calibrated to codes 9, 16
+and 18 at tt, 16, 22 and 26 at ss, and 4, 11 and 14 at ff for N = 12, 16 and 18,
+with counts of 48 to 51 and no cal_fail.
+
+Every estimated case lands inside codes 4 to 25, and the sign-off's inside 4 to
+26. At ss, N = 18 the count through
 F(vprop) never falls from one code to the next, and the top code counts 61,
 20% above cal_target (66 at ss_cold). With these codes the model bench gives a
 bandwidth of 10.21 to 11.43 MHz at tt, 10.28 to 11.16 MHz at ss and 9.80 to
