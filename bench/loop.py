@@ -666,6 +666,333 @@ def agreement(corner, p, levels, kp, record, points, log):
     return share
 
 
+# FORCED CASE
+# Calibration forces the proportional pump up for the reference's high half of
+# every cycle over one window and down over the next, so vprop swings far past
+# the 80 mV where the ring's slope bends, which a locked loop never does. The
+# case runs the pump on transistors into the oscillator fits' ring, mirror and
+# bias at the lock level, with the cells replaced by the current that they sink
+# there, and compares the ring's added cycles a reference cycle with the model's
+# prop_segment on a table and pump currents measured here.
+#
+# A cycle is counted from the middle of one low half to the middle of the next,
+# where vprop only relaxes and the ring's phase between edges is smooth. From
+# vcm each forced cycle leaves exp(-Tref/tau) of the distance to the forced
+# state, 0.16 at ff to 0.37 at ss, so a run from vcm needs four cycles up and
+# five down to come within 2% of it. Instead vprop is set to the model's forced
+# state at each direction's first cycle (the R || Cr response with the pump's
+# compliance, which the table does not enter), so the first cycle starts within
+# a few percent of the transistors' own state and the third repeats the second
+# within FORCED_REPEAT. The model runs the same sequence from the same settings.
+FORCED_UP = 3
+FORCED_DOWN = 3
+FORCED_START = 2.0e-9
+FORCED_SETTING = 0.15e-9
+FORCED_TAIL = 0.8e-9
+FORCED_BASE = (osc.SETTLED, 1.95e-9)
+FORCED_TOP = 31
+FORCED_RAMP = 20e-12
+FORCED_CONDUCTANCE = 0.3
+FORCED_STEADY = 64
+
+# A 1.5 ps step limit read every cycle within 0.05% of a 1 ps run at tt at code
+# 31 in 27% less CPU time, and 2 ps stopped with a time step too small.
+FORCED_STEP = "1.5p"
+
+# The last cycle of a direction must repeat the one before it within this share,
+# or the run has not reached its forced state.
+FORCED_REPEAT = 0.02
+BIAS_NODES = osc.BIAS_NODES
+
+
+def lock_current(corner, levels):
+    """Current that the cells sink at the lock levels, and the bias levels there,
+    from the oscillator fits' operating point."""
+    state = run(corner, "loop_forced_op", osc.cells_deck(corner, levels),
+                ["i(vcells)"] + [f"v({node})" for node in BIAS_NODES], 1e-14, "1e-14",
+                options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+    bias = {node: state[f"v({node})"][0] for node in BIAS_NODES}
+    return state["i(vcells)"][0], bias
+
+
+def forced_schedule(up=FORCED_UP, down=FORCED_DOWN):
+    """Start of the first up and first down cycle, the down setting's start and the stop."""
+    up_first = FORCED_START + FORCED_SETTING
+    down_setting = up_first + up * TREF
+    down_first = down_setting + FORCED_SETTING
+    return {"up_first": up_first, "down_setting": down_setting, "down_first": down_first,
+            "stop": down_first + down * TREF + FORCED_TAIL}
+
+
+def pulse_points(spans, vdd, high):
+    """PWL of a level that is `high` over each (start, end) span and the other
+    level elsewhere."""
+    low = vdd - high
+    points = [f"0 {low:g}"]
+    for start, end in spans:
+        for edge, before, after in ((start, low, high), (end, high, low)):
+            points.append(f"{edge - FORCED_RAMP / 2:.6g} {before:g} "
+                          f"{edge + FORCED_RAMP / 2:.6g} {after:g}")
+    return " ".join(points)
+
+
+def forced_deck(corner, current, bias, trim, settings, up=FORCED_UP, down=FORCED_DOWN):
+    """The proportional pump at a trim code into the ring at the lock level, forced
+    up for `up` reference cycles and then down for `down`, with vprop set to
+    vcm plus settings[0] before the first and settings[1] before the second."""
+    vdd = corner.vdd
+    times = forced_schedule(up, down)
+    lines = [decks.supplies(vdd), decks.bias(div_sel=2), decks.bias_nodeset(vdd),
+             f"Icells isum vss {current:.9g}",
+             decks.oscillator(), osc.start_input(vdd), decks.phase_loads()]
+
+    # FORCING
+    # Each control reaches the pump through a kit inverter, as from the PFD's
+    # output stage, so the sources carry the inverted levels.
+    def pulses(first, count):
+        return [(first + TREF / 4 + k * TREF, first + 3 * TREF / 4 + k * TREF)
+                for k in range(count)]
+
+    ups, downs = pulses(times["up_first"], up), pulses(times["down_first"], down)
+    for node, spans, level in (("up", ups, 0.0), ("upb", ups, vdd), ("dn", downs, 0.0),
+                               ("dnb", downs, vdd)):
+        lines.append(decks.logic_input(node, node, pulse_points(spans, vdd, level)))
+
+    # SETTING
+    # A conductance pulls vprop to its setting with a time constant of about 7 ps
+    # and carries nothing outside the two settings, which end a ramp before the
+    # cycles on either side. The offset changes while it is off.
+    middle = times["up_first"] + up * TREF / 2
+    spans = [(FORCED_START, times["up_first"] - FORCED_RAMP),
+             (times["down_setting"] + FORCED_RAMP, times["down_first"] - FORCED_RAMP)]
+    lines.append(f"Vset_on set_on 0 PWL({pulse_points(spans, 1.0, 1.0)})")
+    lines.append(f"Vset_offset set_offset 0 PWL(0 {settings[0]:.6g} {middle:.6g} {settings[0]:.6g} "
+                 f"{middle + FORCED_RAMP:.6g} {settings[1]:.6g})")
+    lines.append(f"Bset 0 vprop I = v(set_on) * {FORCED_CONDUCTANCE:g} * "
+                 "(v(vcm) + v(set_offset) - v(vprop))")
+
+    # PUMP
+    trims = " ".join("vdd" if trim >> bit & 1 else "vss" for bit in range(4, -1, -1))
+    lines.append(f"Xcp vdd vss up upb dn dnb {trims} nbias vcm vprop tsp_cpprop")
+    lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in bias.items()))
+    return "\n".join(lines)
+
+
+def ring_phase(edges, time):
+    """Ring cycles at a time, counted from the first edge, by a cubic through the
+    four edges around it.
+
+    vprop relaxes by up to 30 mV a ns in the low half, and a straight line between
+    two edges would misread the phase by up to 0.1% of the added cycles.
+    """
+    k = bisect.bisect_right(edges, time) - 1
+    if k < 1 or k + 2 >= len(edges):
+        raise measure.MeasureError(f"too few ring edges about {time * 1e9:.3f} ns")
+    total = 0.0
+    for i in range(k - 1, k + 3):
+        weight = 1.0
+        for j in range(k - 1, k + 3):
+            if j != i:
+                weight *= (time - edges[j]) / (edges[i] - edges[j])
+        total += i * weight
+    return total
+
+
+def added_cycles(edges, first, period, count, base):
+    """Ring cycles beyond base * period in each of count periods from first."""
+    if not base > 0 or not math.isfinite(base):
+        raise measure.MeasureError(f"the ring's base frequency must be positive ({base!r})")
+    for earlier, later in zip(edges, edges[1:]):
+        if not later > earlier:
+            raise measure.MeasureError("ring edges are not ascending")
+    return [ring_phase(edges, first + (k + 1) * period) - ring_phase(edges, first + k * period)
+            - base * period for k in range(count)]
+
+
+def forced_state(added, up, down, repeat=FORCED_REPEAT):
+    """Added cycles of the last forced-up and the last forced-down cycle.
+
+    The up cycles must add cycles and the down cycles remove them, and each last
+    cycle must repeat the one before it within `repeat` of its size.
+    """
+    if up < 2 or down < 2 or len(added) != up + down:
+        raise measure.MeasureError(f"{len(added)} forced cycles for {up} up and {down} down, "
+                                   "at least two each")
+    state = []
+    for name, cycles, sign in (("up", added[:up], 1), ("down", added[up:], -1)):
+        last, before = cycles[-1], cycles[-2]
+        if not sign * last > 0:
+            raise measure.MeasureError(f"the last forced-{name} cycle added {last:+.4f} cycles")
+        if abs(last - before) > repeat * abs(last):
+            raise measure.MeasureError(f"forced {name}: {before:+.4f} then {last:+.4f} cycles, "
+                                       f"no forced state yet")
+        state.append(last)
+    return tuple(state)
+
+
+def forced_model(loop, trim, up, down, settings=(None, None), n=N):
+    """The model's added cycles in each forced cycle, and vprop's offset from vcm
+    at the start of each, by prop_segment as the calibration count takes them:
+    the pump on for the high half and off for the low half, each cycle counted
+    from the middle of a low half. vprop starts at vcm, or at vcm plus a
+    direction's setting where one is given."""
+    from model.loop import prop_segment
+    current = loop.icp_prop[trim]
+    vprop, added, starts = loop.vcm, [], []
+    for sign, count, setting in ((1, up, settings[0]), (-1, down, settings[1])):
+        if setting is not None:
+            vprop = loop.vcm + setting
+        for _ in range(count):
+            starts.append(vprop - loop.vcm)
+            cycles = 0.0
+            for pump, span in ((0.0, 0.25 * loop.tref), (sign * current, 0.5 * loop.tref),
+                               (0.0, 0.25 * loop.tref)):
+                vprop, moved = prop_segment(vprop, pump, span, loop, n)
+                cycles += moved
+            added.append(cycles)
+    return added, starts
+
+
+def forced_settings(loop, trim, cycles=FORCED_STEADY):
+    """vprop's offset at the start of a cycle in the model's forced state, up and down."""
+    _, starts = forced_model(loop, trim, cycles, cycles)
+    return starts[cycles - 1], starts[-1]
+
+
+def forced_share(model, transistor):
+    """Largest difference of the model's forced state from the transistors', up
+    and down, as a percentage of the transistors' value."""
+    if len(model) != len(transistor) or not transistor:
+        raise measure.MeasureError("the forced states differ in length or are empty")
+    worst = 0.0
+    for a, b in zip(model, transistor):
+        for value in (a, b):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise measure.MeasureError(f"a forced state is no finite number ({value!r})")
+        if b == 0:
+            raise measure.MeasureError("the transistors' forced state added no cycles")
+        worst = max(worst, 100.0 * abs(a - b) / abs(b))
+    return worst
+
+
+def worse_agreement(step, forced):
+    """The worse of the phase-step and forced-case agreements."""
+    for value in (step, forced):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise measure.MeasureError(f"an agreement is no percentage ({value!r})")
+    return max(step, forced)
+
+
+def forced_loop(corner, table, currents, prop):
+    """The model's proportional path from this bench's measurements, as the model
+    bench would write them."""
+    from model.params import Loop, ModelError
+    from model.prop import PropPath
+    try:
+        return Loop(frequency=None, cells=(), kp=None, r=prop["r"], cr=prop["cr"],
+                    icp_prop=tuple(currents[code] for code in range(TRIM_CODES)),
+                    prop={N: PropPath(table)}, vdd=corner.vdd, vcm=corner.vdd / 2,
+                    prop_swing=prop["prop_swing"], tref=TREF, reference_n=N)
+    except (ModelError, ValueError) as error:
+        raise measure.MeasureError(f"the forced case's model: {error}") from error
+
+
+def forced_prop(corner, module, log):
+    """R, the pump's compliance and Cr, from the model bench's pump sweep."""
+    body = module.prop_deck(corner) + "\nVkcap kcap_probe 0 {kcap}\nVkwire kwire_probe 0 {kwire}"
+    data = run_dc(corner, "loop_prop_sweep", body,
+                  ["i(vfup)", "i(vfdown)", "i(vfidle)", "v(kcap_probe)", "v(kwire_probe)"],
+                  "Voffset", -module.PROP_SPAN, module.PROP_SPAN, module.PROP_STEP, osc.OPTIONS)
+    figures = module.prop_figures(data)
+    params = {"kcap": data["v(kcap_probe)"][0], "kwire": data["v(kwire_probe)"][0],
+              "kres": corner.kres}
+    figures["cr"] = module.netlist_capacitance(corner, "tsp_cpprop", "vprop", params)
+    log(f"proportional path: R {figures['r']:.1f} ohm, Cr {figures['cr'] * 1e12:.4g} pF, "
+        f"compliance {-figures['swing_low']:+.3f} to {figures['swing_high']:+.3f} V")
+    return figures
+
+
+def forced_table(corner, module, current, log):
+    """F(vprop) at the lock level, from the model bench's staircase run."""
+    windows = module.grid_windows()
+    data = run(corner, f"loop_prop_{N}", module.ring_deck(corner, current, steps=module.GRID_STEPS),
+               ["v(ph0)"], windows[-1][2], osc.RING_STEP, osc.RING_OPTIONS, module.RING_FALLBACKS)
+    table = module.prop_table(module.plateau_frequencies(data["time"], data["v(ph0)"],
+                                                         corner.vdd / 2, windows))
+    log(f"F(vprop) at {current * 1e6:.2f} uA: " + ", ".join(
+        f"{x * 1e3:+.0f} mV {f / 1e9:.4f}" for x, f in table) + " GHz")
+    return table
+
+
+def forced_figures(data, vdd, up=FORCED_UP, down=FORCED_DOWN):
+    """Added cycles of every forced cycle, the ring's base frequency before the
+    forcing and vprop's lowest and highest offset from vcm while forced."""
+    missing = [name for name in ("time", "v(ph0)", "v(vprop)", "v(vcm)") if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the forced run lacks {', '.join(missing)}")
+    times = forced_schedule(up, down)
+    edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2)
+    low, high = FORCED_BASE
+    inside = [t for t in edges if low <= t <= high]
+    base = measure.frequency(inside, len(inside) - 1)
+    added = (added_cycles(edges, times["up_first"], TREF, up, base)
+             + added_cycles(edges, times["down_first"], TREF, down, base))
+    if len(data["v(vprop)"]) != len(data["time"]) or len(data["v(vcm)"]) != len(data["time"]):
+        raise measure.MeasureError("vprop, vcm and time columns differ in length")
+    offsets = [a - b for t, a, b in zip(data["time"], data["v(vprop)"], data["v(vcm)"])
+               if t >= times["up_first"]]
+    if not offsets or not all(math.isfinite(value) for value in offsets):
+        raise measure.MeasureError("no finite vprop samples in the forced cycles")
+    return added, base, (min(offsets), max(offsets))
+
+
+def forced_run(corner, current, bias, trim, settings):
+    data = run(corner, f"loop_forced_{trim}", forced_deck(corner, current, bias, trim, settings),
+               ["v(ph0)", "v(vprop)", "v(vcm)"], forced_schedule()["stop"], FORCED_STEP,
+               osc.RING_OPTIONS, osc.RING_FALLBACKS)
+    return forced_figures(data, corner.vdd)
+
+
+def forced_case(corner, levels, log, currents=None):
+    """The forced case at the calibrated trim code and at FORCED_TOP: the worst
+    difference of the model, and vprop's lowest and highest offset."""
+    from model.figures import calibrate
+
+    module = model_bench_module()
+    if currents is None:
+        currents = pump_currents(corner, log)
+    current, bias = lock_current(corner, levels)
+    prop = forced_prop(corner, module, log)
+    table = forced_table(corner, module, current, log)
+    loop_model = forced_loop(corner, table, currents, prop)
+    calibrated, count, _ = calibrate(loop_model, N, F_TARGET)
+    log(f"forced case: the model calibrates to trim {calibrated} (count {count}) at N = {N}")
+
+    worst, low, high = 0.0, 0.0, 0.0
+    for trim in sorted({calibrated, FORCED_TOP}):
+        settings = forced_settings(loop_model, trim)
+        added, base, (down_peak, up_peak) = forced_run(corner, current, bias, trim, settings)
+        model, _ = forced_model(loop_model, trim, FORCED_UP, FORCED_DOWN, settings)
+        steady, _ = forced_model(loop_model, trim, FORCED_STEADY, FORCED_STEADY)
+        measured = forced_state(added, FORCED_UP, FORCED_DOWN)
+        predicted = (model[FORCED_UP - 1], model[-1])
+        share = forced_share(predicted, measured)
+        log(f"forced trim {trim} ({currents[trim] * 1e6:.1f} uA): ring {base / 1e9:.4f} GHz at "
+            f"vcm, vprop {down_peak * 1e3:+.1f} to {up_peak * 1e3:+.1f} mV about vcm, set to "
+            f"{settings[0] * 1e3:+.1f} and {settings[1] * 1e3:+.1f} mV")
+        log(f"forced trim {trim}: cycles added a reference cycle, transistors "
+            + " ".join(f"{a:+.4f}" for a in added) + ", model "
+            + " ".join(f"{a:+.4f}" for a in model)
+            + f", the model's forced state {steady[FORCED_STEADY - 1]:+.4f} {steady[-1]:+.4f}")
+        log(f"forced trim {trim}: up {measured[0]:+.4f} against {predicted[0]:+.4f}, down "
+            f"{measured[1]:+.4f} against {predicted[1]:+.4f} cycles, {share:.2f}%")
+        worst = max(worst, share)
+        low, high = min(low, down_peak), max(high, up_peak)
+    return worst, low, high
+
+
 def price(log):
     """CPU seconds and steps of every ngspice run this bench made, and their total."""
     total = 0.0
@@ -683,6 +1010,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
     parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--forced-only", action="store_true",
+                        help="development only: the lock state and the forced case, no settling run")
     args = parser.parse_args(argv)
     log = lambda text: print(f"# {text}", flush=True)
     try:
@@ -691,23 +1020,47 @@ def main(argv=None):
         price(log)
 
 
+def print_forced(forced):
+    share, low, high = forced
+    print(f"agreement_forced_pct = {share:.2f}")
+    print(f"forced_vprop_low_mv = {low * 1e3:.1f}")
+    print(f"forced_vprop_high_mv = {high * 1e3:.1f}")
+
+
 def measured(args, log):
     try:
         corner = Corner(args.corner, args.rundir)
         points, record = [], {}
         p, levels, table, kp = lock_state(corner, log, points)
-        error, spread = settle(corner, p, levels, table, kp, args.cycles, log, record)
+        if args.forced_only:
+            log("development run: the forced case alone, without the settling run")
+            forced = forced_case(corner, levels, log)
+        else:
+            error, spread = settle(corner, p, levels, table, kp, args.cycles, log, record)
     except (SimulationError, measure.MeasureError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
+    if args.forced_only:
+        print_forced(forced)
+        return 0
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"settle_spread_ps = {spread * 1e12:.3f}")
+    failed, step, forced = False, None, None
     try:
-        share = agreement(corner, p, levels, kp, record, points, log)
+        step = agreement(corner, p, levels, kp, record, points, log)
+        print(f"agreement_step_pct = {step:.2f}")
     except (SimulationError, measure.MeasureError, ValueError) as failure:
-        print(f"loop: model agreement: {failure}", file=sys.stderr)
+        print(f"loop: model agreement on the phase step: {failure}", file=sys.stderr)
+        failed = True
+    try:
+        forced = forced_case(corner, levels, log, record["currents"])
+        print_forced(forced)
+    except (SimulationError, measure.MeasureError, ValueError) as failure:
+        print(f"loop: model agreement in the forced case: {failure}", file=sys.stderr)
+        failed = True
+    if failed:
         return 1
-    print(f"agreement_pct = {share:.2f}")
+    print(f"agreement_pct = {worse_agreement(step, forced[0]):.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 import loop
@@ -185,8 +186,15 @@ def bench(monkeypatch, measured, tmp_path):
     monkeypatch.setattr(loop, "Corner", lambda name, rundir: measured)
     monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, levels, table, 6.4e9))
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
+    forced = []
 
-    def arrange(case=None, failure=None):
+    def fake_forced(corner, levels, log, currents=None):
+        forced.append(currents)
+        return (6.25, -0.1375, 0.1425)
+
+    monkeypatch.setattr(loop, "forced_case", fake_forced)
+
+    def arrange(case=None, failure=None, options=()):
         def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
             assert name == "loop_settle" and "Btrim" not in body
             if failure:
@@ -194,8 +202,9 @@ def bench(monkeypatch, measured, tmp_path):
             return read_data(CASES / case)
 
         monkeypatch.setattr(loop, "run", fake_run)
-        return loop.main(["--rundir", str(tmp_path)])
+        return loop.main(["--rundir", str(tmp_path)] + list(options))
 
+    arrange.forced = forced
     return arrange
 
 
@@ -207,6 +216,8 @@ def test_unsettled_run_prints_both_figures_and_passes(bench, capsys):
     assert bench("settle_moving.data") == 0
     out = capsys.readouterr().out
     assert figures(out) == {"lock_error_ps": "4.000", "settle_spread_ps": "6.000",
+                            "agreement_step_pct": "12.50", "agreement_forced_pct": "6.25",
+                            "forced_vprop_low_mv": "-137.5", "forced_vprop_high_mv": "142.5",
                             "agreement_pct": "12.50"}
     assert f"# not settled after {loop.SETTLE_CYCLES} cycles" in out
     assert "# trim code 11: up current 83.90 uA measured" in out
@@ -217,8 +228,43 @@ def test_settled_run_prints_both_figures(bench, capsys):
     assert bench("settle_fb_late_7ps.data") == 0
     out = capsys.readouterr().out
     assert figures(out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000",
+                            "agreement_step_pct": "12.50", "agreement_forced_pct": "6.25",
+                            "forced_vprop_low_mv": "-137.5", "forced_vprop_high_mv": "142.5",
                             "agreement_pct": "12.50"}
     assert "not settled" not in out
+
+
+def test_the_forced_case_takes_the_settling_run_pump_currents(bench):
+    assert bench("settle_fb_late_7ps.data") == 0
+    assert bench.forced == [TABLE]
+
+
+def test_a_worse_forced_case_sets_the_agreement(bench, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "forced_case", lambda *args: (21.5, -0.1375, 0.1425))
+    assert bench("settle_fb_late_7ps.data") == 0
+    found = figures(capsys.readouterr().out)
+    assert found["agreement_step_pct"] == "12.50" and found["agreement_pct"] == "21.50"
+
+
+def test_failed_forced_case_keeps_the_other_figures_and_fails(bench, monkeypatch, capsys):
+    def broken(*args):
+        raise MeasureError("forced down: -1.2000 then -1.4000 cycles, no forced state yet")
+
+    monkeypatch.setattr(loop, "forced_case", broken)
+    assert bench("settle_fb_late_7ps.data") == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000",
+                                     "agreement_step_pct": "12.50"}
+    assert "no forced state" in captured.err
+
+
+def test_development_run_makes_the_forced_case_alone(bench, capsys):
+    assert bench("settle_fb_late_7ps.data", options=["--forced-only"]) == 0
+    out = capsys.readouterr().out
+    assert figures(out) == {"agreement_forced_pct": "6.25", "forced_vprop_low_mv": "-137.5",
+                            "forced_vprop_high_mv": "142.5"}
+    assert "development run" in out
+    assert bench.forced == [None]
 
 
 def test_failed_agreement_keeps_the_lock_figures_and_fails(bench, monkeypatch, capsys):
@@ -228,7 +274,10 @@ def test_failed_agreement_keeps_the_lock_figures_and_fails(bench, monkeypatch, c
     monkeypatch.setattr(loop, "agreement", broken)
     assert bench("settle_fb_late_7ps.data") == 1
     captured = capsys.readouterr()
-    assert figures(captured.out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000"}
+    assert figures(captured.out) == {"lock_error_ps": "7.000", "settle_spread_ps": "0.000",
+                                     "agreement_forced_pct": "6.25",
+                                     "forced_vprop_low_mv": "-137.5",
+                                     "forced_vprop_high_mv": "142.5"}
     assert "never closed" in captured.err
 
 
@@ -477,3 +526,80 @@ def test_settling_run_takes_the_long_limit_and_falls_back_to_the_short_one(measu
     assert calls["fallbacks"][0] == (loop.SPARSE, True, None)
     assert calls["body"] == "cycles 15"
     assert calls["stop"] == pytest.approx(19 * 4e-9)
+
+
+# FORCED DECK
+def pwl_of(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+    values = [float(field) for field in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return values[0::2], values[1::2]
+
+
+def level_at(points, time):
+    times, levels = points
+    return float(numpy.interp(time, times, levels))
+
+
+def high_spans(points, threshold):
+    """(start, end) of each span where a PWL lies above threshold, at the crossings."""
+    times, levels = points
+    spans, start = [], None
+    for (t0, v0), (t1, v1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if (v0 > threshold) != (v1 > threshold):
+            crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+            if v1 > threshold:
+                start = crossing
+            else:
+                spans.append((start, crossing))
+    return spans
+
+
+@pytest.fixture
+def forced_deck_text():
+    corner = SimpleNamespace(vdd=0.7, kres=1.0)
+    return loop.forced_deck(corner, 40 * UA, {"vcm": 0.35, "vbn": 0.33}, 22, (0.061, -0.072))
+
+
+def test_forced_deck_pulses_the_pump_up_then_down_for_the_high_halves(forced_deck_text):
+    times = loop.forced_schedule()
+    period = loop.TREF
+    # The sources are inverted by the kit inverters, so up is high where Vup is low.
+    def inverted(name):
+        times, levels = pwl_of(forced_deck_text, name)
+        return times, [0.7 - v for v in levels]
+
+    up, down = high_spans(inverted("Vup"), 0.35), high_spans(inverted("Vdn"), 0.35)
+    assert len(up) == loop.FORCED_UP and len(down) == loop.FORCED_DOWN
+    for spans, first in ((up, times["up_first"]), (down, times["down_first"])):
+        for k, (start, end) in enumerate(spans):
+            assert start == pytest.approx(first + period / 4 + k * period, abs=1e-15)
+            assert end - start == pytest.approx(period / 2, abs=1e-15)
+    assert high_spans(pwl_of(forced_deck_text, "Vupb"), 0.35) == up
+    assert high_spans(pwl_of(forced_deck_text, "Vdnb"), 0.35) == down
+    assert down[0][0] > up[-1][1] + period / 2
+
+
+def test_forced_deck_sets_vprop_only_outside_the_counted_cycles(forced_deck_text):
+    times = loop.forced_schedule()
+    period = loop.TREF
+    on = pwl_of(forced_deck_text, "Vset_on")
+    offset = pwl_of(forced_deck_text, "Vset_offset")
+    spans = high_spans(on, 0.0)
+    assert len(spans) == 2
+    counted = [(times["up_first"], times["up_first"] + loop.FORCED_UP * period),
+               (times["down_first"], times["down_first"] + loop.FORCED_DOWN * period)]
+    for start, end in counted:
+        assert all(end <= a or b <= start for a, b in spans)
+    assert spans[0][1] <= times["up_first"] and spans[1][0] >= counted[0][1]
+    for (a, b), setting in zip(spans, (0.061, -0.072)):
+        for time in (a, (a + b) / 2, b):
+            assert level_at(offset, time) == pytest.approx(setting)
+    assert "Bset 0 vprop I = v(set_on) * 0.3 * (v(vcm) + v(set_offset) - v(vprop))" in forced_deck_text
+
+
+def test_forced_deck_ties_the_trim_bits_of_its_code(forced_deck_text):
+    pump = [line for line in forced_deck_text.splitlines() if line.startswith("Xcp ")]
+    # 22 = 10110
+    assert pump == ["Xcp vdd vss up upb dn dnb vdd vss vdd vdd vss nbias vcm vprop tsp_cpprop"]
+    assert "Icells isum vss 4e-05" in forced_deck_text
+    assert ".ic v(vcm)=0.35 v(vbn)=0.33" in forced_deck_text
