@@ -688,7 +688,7 @@ FORCED_UP = 3
 FORCED_DOWN = 3
 FORCED_START = 2.0e-9
 FORCED_SETTING = 0.15e-9
-FORCED_TAIL = 0.8e-9
+FORCED_GAP = 1.0e-9
 FORCED_BASE = (osc.SETTLED, 1.95e-9)
 FORCED_TOP = 31
 FORCED_RAMP = 20e-12
@@ -716,12 +716,17 @@ def lock_current(corner, levels):
 
 
 def forced_schedule(up=FORCED_UP, down=FORCED_DOWN):
-    """Start of the first up and first down cycle, the down setting's start and the stop."""
+    """Start of the first up and first down cycle, the down setting's start and the stop.
+
+    The phase at a cycle's end is read from the ring edges up to three after it,
+    which must come before vprop is set again, so FORCED_GAP follows the last
+    cycle of each direction.
+    """
     up_first = FORCED_START + FORCED_SETTING
-    down_setting = up_first + up * TREF
+    down_setting = up_first + up * TREF + FORCED_GAP
     down_first = down_setting + FORCED_SETTING
     return {"up_first": up_first, "down_setting": down_setting, "down_first": down_first,
-            "stop": down_first + down * TREF + FORCED_TAIL}
+            "stop": down_first + down * TREF + FORCED_GAP}
 
 
 def pulse_points(spans, vdd, high):
@@ -739,10 +744,18 @@ def pulse_points(spans, vdd, high):
 def forced_deck(corner, current, bias, trim, settings, up=FORCED_UP, down=FORCED_DOWN):
     """The proportional pump at a trim code into the ring at the lock level, forced
     up for `up` reference cycles and then down for `down`, with vprop set to
-    vcm plus settings[0] before the first and settings[1] before the second."""
+    vcm plus settings[0] before the first and settings[1] before the second.
+
+    vcm is held at the bias's level by a source. The bias makes it with a divider
+    of 8 kohm and 5 pF (40 ns), into which the pump returns its idle current
+    during a lone pulse, so the pumps' mismatch moves it by a few mV over the
+    forced cycles. That shift is the same in both windows of the calibration,
+    whose count is their difference, and a run of a few cycles cannot settle it.
+    """
     vdd = corner.vdd
     times = forced_schedule(up, down)
-    lines = [decks.supplies(vdd), decks.bias(div_sel=2), decks.bias_nodeset(vdd),
+    lines = [decks.supplies(vdd), decks.bias(div_sel=2).replace(" vcm ", " vcm_divider "),
+             decks.bias_nodeset(vdd), f"Vcm vcm 0 {bias['vcm']:.9g}",
              f"Icells isum vss {current:.9g}",
              decks.oscillator(), osc.start_input(vdd), decks.phase_loads()]
 
@@ -768,13 +781,14 @@ def forced_deck(corner, current, bias, trim, settings, up=FORCED_UP, down=FORCED
     lines.append(f"Vset_on set_on 0 PWL({pulse_points(spans, 1.0, 1.0)})")
     lines.append(f"Vset_offset set_offset 0 PWL(0 {settings[0]:.6g} {middle:.6g} {settings[0]:.6g} "
                  f"{middle + FORCED_RAMP:.6g} {settings[1]:.6g})")
-    lines.append(f"Bset 0 vprop I = v(set_on) * {FORCED_CONDUCTANCE:g} * "
+    lines.append(f"Bset vcm vprop I = v(set_on) * {FORCED_CONDUCTANCE:g} * "
                  "(v(vcm) + v(set_offset) - v(vprop))")
 
     # PUMP
     trims = " ".join("vdd" if trim >> bit & 1 else "vss" for bit in range(4, -1, -1))
     lines.append(f"Xcp vdd vss up upb dn dnb {trims} nbias vcm vprop tsp_cpprop")
-    lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in bias.items()))
+    lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in bias.items()
+                                   if node != "vcm"))
     return "\n".join(lines)
 
 

@@ -594,7 +594,7 @@ def test_forced_deck_sets_vprop_only_outside_the_counted_cycles(forced_deck_text
     for (a, b), setting in zip(spans, (0.061, -0.072)):
         for time in (a, (a + b) / 2, b):
             assert level_at(offset, time) == pytest.approx(setting)
-    assert "Bset 0 vprop I = v(set_on) * 0.3 * (v(vcm) + v(set_offset) - v(vprop))" in forced_deck_text
+    assert "Bset vcm vprop I = v(set_on) * 0.3 * (v(vcm) + v(set_offset) - v(vprop))" in forced_deck_text
 
 
 def test_forced_deck_ties_the_trim_bits_of_its_code(forced_deck_text):
@@ -602,4 +602,11 @@ def test_forced_deck_ties_the_trim_bits_of_its_code(forced_deck_text):
     # 22 = 10110
     assert pump == ["Xcp vdd vss up upb dn dnb vdd vss vdd vdd vss nbias vcm vprop tsp_cpprop"]
     assert "Icells isum vss 4e-05" in forced_deck_text
-    assert ".ic v(vcm)=0.35 v(vbn)=0.33" in forced_deck_text
+    assert ".ic v(vbn)=0.33" in forced_deck_text
+
+
+def test_forced_deck_holds_vcm_at_the_bias_level_by_a_source(forced_deck_text):
+    lines = forced_deck_text.splitlines()
+    assert "Vcm vcm 0 0.35" in lines
+    assert "Xbias vdd vss vdd vss nbias pbias nint vcm_divider vu vd tsp_bias" in lines
+    assert sum(" vcm " in f" {line} " for line in lines if line.startswith("Xbias")) == 0
