@@ -748,9 +748,9 @@ def forced_deck(corner, current, bias, trim, settings, up=FORCED_UP, down=FORCED
 
     vcm is held at the bias's level by a source. The bias makes it with a divider
     of 8 kohm and 5 pF (40 ns), into which the pump returns its idle current
-    during a lone pulse, so the pumps' mismatch moves it by a few mV over the
-    forced cycles. That shift is the same in both windows of the calibration,
-    whose count is their difference, and a run of a few cycles cannot settle it.
+    during a lone pulse, so the forced pulses move it by several mV over tens of
+    ns. That drift belongs to the bias, not to the proportional path that the
+    case checks, and a run of a few cycles cannot settle it.
     """
     vdd = corner.vdd
     times = forced_schedule(up, down)

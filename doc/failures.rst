@@ -232,6 +232,19 @@ Proportional pump
   above up at code 0 once exponent 0 ran the fins at 0.08 µA (tb_cpprop_dc at
   tt, ss and ff). Fixed with 33 into 35 fins (−2.2 to +1.0% over codes 0, 10,
   16 and 31).
+- The calibration's forced pulses move vcm. In the loop bench's forced deck
+  with the bias's own vcm, started at vcm, vcm rose by 0.4 mV over five
+  forced-up cycles and 0.5 mV more over six forced-down cycles at code 16 at
+  tt, and by 1.6 and 5.2 mV at code 31 (1 ps development runs of the first
+  forced deck, which had no settings and left vcm to the bias). During a lone
+  pulse the pump returns its other side's current into vcm, and the up and
+  down currents differ by their mismatch and by the compliance at the far
+  vprop, so the divider (8 kΩ and 5 pF, 40 ns) integrates the difference,
+  faster in the down window. Not fixed. Over 256 cycles vcm settles at a level
+  of its own in each window, which the count does not cancel and the model
+  does not hold. Extrapolated from the rates of the last cycles (not run), the
+  two windows settle about 1.6 mV apart at code 16 at tt, about one count of
+  51.
 
 Phase buffer and spine tap
 --------------------------
@@ -560,6 +573,18 @@ Loop decks
        - 117
        - 1.529 ps, 0.015 ps, 12.74%
        - 1.527 ps, 0.017 ps, not read
+
+- The forced case first set vprop to its forced state by a conductance from
+  ground. Cr's charge then came through vcm, which jumped by 16 mV at the
+  up setting and fell by 32 mV at the down setting and took tens of ns to
+  return, and the cycles read up to 30% high (1.91 against 1.47 at code 16 at
+  tt). Fixed by a conductance between vcm and vprop, with vcm held by a source
+  in that deck.
+- The phase at the end of the last forced-up cycle was read from edges after
+  vprop had been set down, which read that cycle 1% low. Fixed with a 1 ns gap
+  after the last cycle of each direction.
+- The forced run stopped at 1.3 ns with a time step too small at nbias with a
+  2 ps step limit. It runs at 1.5 ps.
 
 Locked run
 ----------
