@@ -455,6 +455,175 @@ mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
 for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
 phase spacing row is at risk until the spacing bench is built.
 
+Loop bench
+----------
+
+The loop bench (bench/loop.py) gives lock_error_ps and settle_spread_ps from
+its settling run (the README's table of results) and agreement_pct for the
+model_agreement row. agreement_pct is the worse of two comparisons of the loop
+model with transistors, each printed as its own figure:
+
+- agreement_step_pct: the settling run's 50 ps phase step, as the largest
+  difference of the two phase-error trajectories over the step. The step moves
+  vprop by a few mV, so it checks the proportional path only near vcm.
+- agreement_forced_pct: the forced case below, which takes vprop past ±80 mV,
+  where the ring's slope against vprop falls to a third.
+
+The bench also prints forced_vprop_low_mv and forced_vprop_high_mv, the
+largest excursions of vprop about vcm in the forced case.
+
+Forced case
+~~~~~~~~~~~
+
+Calibration forces the proportional pump up for the reference's high half of
+every cycle over 256 cycles and then down over 256 more, and the count
+difference decides the trim and so K_P. In the forced state vprop swings
+between Icp_p·R·a/(1 + a) and Icp_p·R/(1 + a) on one side of vcm, with
+a = e^(−Tref/2τ), which a locked loop never reaches. The forced case runs this
+state on transistors and compares the ring's added cycles a reference cycle,
+up and down, with the model's.
+
+The deck is the oscillator fits' ring, mirror, bias and phase loads, with the
+cells replaced by the current that they sink at the lock level of the settling
+run (the same operating point as the fits), and tsp_cpprop at a fixed trim code
+with its own R and Cr, so the vprop node carries Cr and the ring's gates as in
+the loop. up, upb, dn and dnb come from sources through kit inverters, as from
+the PFD's output stage. The PFD itself is not in the deck. Each run is:
+
+- the ring started at 0.3 ns and its base frequency counted from 0.8 to
+  1.95 ns with vprop at vcm,
+- vprop set at 2.0 ns to the model's forced-up state (its offset at the start
+  of a cycle), by a conductance that is off outside the 0.15 ns setting,
+- three forced-up cycles, each counted from the middle of one low half to the
+  middle of the next, where vprop only relaxes,
+- a 1 ns gap, vprop set to the model's forced-down state, three forced-down
+  cycles and a 1 ns gap.
+
+A cycle's added cycles are the ring's phase over the cycle, read at each end
+from a cubic through the four ph0 edges around it, less the base frequency
+times Tref. The figure of each direction is its last cycle, which must repeat
+the one before within 2%, and the case fails otherwise. From vcm without the
+settings, each cycle leaves e^(−Tref/τ) of the distance to the forced state
+(0.16 at ff to 0.37 at ss), so the run would need four cycles up and five down
+to come within 2% of it. The settings depend only on the R ∥ Cr response with
+the pump's measured current and compliance, not on the table that the case
+checks, and the third cycle of each direction repeats the second within 0.4%
+in every run below.
+
+vcm is held at the bias's own level by a source in this deck. The bias makes
+vcm with a divider of 8 kΩ and 5 pF, into which the pump returns its idle
+current during a lone pulse, and the forced pulses move it by several mV over
+tens of ns (Design failures, Proportional pump). That drift belongs to the
+bias, and a run of a few cycles cannot settle it.
+
+The model side is exactly what calibration_count uses: model/loop.py's
+prop_segment with the pump on for the high half and off for the low half, on
+a loop built from this bench's own runs at the corner, the way the model bench
+writes its parameters:
+
+- F(vprop) at the lock level (loop_prop_16), the model bench's staircase run
+  at the same summed current,
+- Icp_p of every code (loop_trim, shared with the settling run),
+- R and the pump's compliance (loop_prop_sweep, the model bench's pump sweep)
+  and Cr from the netlist at the corner's kcap and kwire.
+
+The model runs the same sequence from the same settings. The cases are the
+code that the model's calibration search reaches at N = 16 on these runs and
+code 31, the top, which takes vprop past ±80 mV at every corner. The figure is
+the largest difference of the model's last cycle from the transistors', over
+both codes and both directions, as a percentage of the transistors'.
+
+``bench/loop.py --forced-only`` runs the lock state and the forced case alone,
+without the settling run. It is a development option and signoff never uses
+it.
+
+The forced runs take a 1.5 ps step limit. In development runs of the forced
+deck at tt, code 31, it read every cycle within 0.05% (0.001 cycles) of a 1 ps
+run in 27% less CPU time, and 2 ps stopped with a time step too small.
+
+Results of the forced case
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``bench/loop.py --corner C --forced-only`` at each corner on the code
+of commit ccf96c5 (the ss run on 45e3030, which differs only in comments), on
+schematic transistors, each in its own run folder with other jobs on the
+machine. The whole bench repeats the same runs after its settling run. Added
+cycles are a reference cycle's, transistors against the model, and the
+percentage is the model's difference as a share of the transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - calibrated code at N = 16, Icp_p
+     - 16, 55.5 µA
+     - 22, 75.6 µA
+     - 11, 48.0 µA
+   * - vprop about vcm, mV
+     - −54.0 to +54.5
+     - −79.5 to +80.0
+     - −43.9 to +43.3
+   * - up: transistors, model
+     - +1.4725, +1.4552
+     - +1.3966, +1.3908
+     - +1.4435, +1.4112
+   * - down: transistors, model
+     - −1.7296, −1.7408
+     - −1.7081, −1.7155
+     - −1.7294, −1.7356
+   * - worse of the two
+     - 1.17%
+     - 0.44%
+     - 2.24%
+   * - code 31, Icp_p
+     - 137.3 µA
+     - 127.0 µA
+     - 156.1 µA
+   * - vprop about vcm, mV
+     - −130.2 to +132.6
+     - −131.1 to +132.0
+     - −136.4 to +138.7
+   * - up: transistors, model
+     - +2.7966, +2.7585
+     - +1.9582, +1.9456
+     - +3.4317, +3.3840
+   * - down: transistors, model
+     - −3.6300, −3.5391
+     - −2.4825, −2.4162
+     - −5.0163, −4.9082
+   * - worse of the two
+     - 2.50%
+     - 2.67%
+     - 2.15%
+   * - agreement_forced_pct
+     - 2.50
+     - 2.67
+     - 2.24
+   * - third cycle against the second, largest change
+     - 0.16%
+     - 0.29%
+     - 0.23%
+   * - forced runs: points (rejected), iterations a point
+     - 19,023 (13) and 19,036 (17), 4.0
+     - 18,979 (1) and 18,980 (1), 3.7
+     - 19,133 (45) and 19,129 (41), 4.4 and 4.3
+   * - forced case, CPU s (op, pump sweep, staircase, two forced runs)
+     - 233 (6, 1, 27, 103, 96)
+     - 344 (7, 1, 50, 150, 135)
+     - 337 (9, 3, 38, 145, 143)
+
+The model is within 3% of the transistors in every case, past ±130 mV at code
+31, so the table and its linear interpolation carry the bend. The model reads
+the far down swing 2.2 to 2.7% short at code 31, because between −80 and
+−160 mV the ring's curve lies below the straight line between its grid
+points. The case took 3.9 to 5.7 CPU minutes a corner, about a tenth of the
+settling run. Its CPU time varies with the machine's load more than its
+counts do: the forced runs at tt took 167 s each in development runs on the
+same points and iterations.
+
 Locked bench
 ------------
 

@@ -26,7 +26,7 @@ so the ring's phase is integrated in closed form:
   extended along its end slopes. Each N in use has its own table, and a loop
   given by one slope (kp) takes a straight line at every N. The loop bench
   checks this path on transistors past ±80 mV with the calibration's forced
-  pulses (datasheet, Loop bench).
+  pulses (Tempspine datasheet, Loop bench).
 - The proportional voltage follows the exact response of R ∥ Cr (R to vcm) to
   Icp_p for as long as UP or DN is high, and stops at the pump's compliance
   (vcm ± prop_swing). Along that exponential vprop crosses the table's points
@@ -433,8 +433,8 @@ Limits of the model
 - The pumps stop hard at their compliance, where the transistors lose current
   gradually.
 - vcm is fixed. The bias makes it with a divider of 8 kΩ and 5 pF, which the
-  calibration's forced pulses move by several mV (failure notes, Proportional
-  pump).
+  calibration's forced pulses move by several mV (Design failures,
+  Proportional pump).
 - F(vprop) is measured over ±0.16 V and extended along its end slopes up to
   the pump's compliance (±0.23 to ±0.30 V). It is measured with the ring at
   N's lock point and taken as the same shift at any other ring frequency of
