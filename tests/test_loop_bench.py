@@ -610,3 +610,59 @@ def test_forced_deck_holds_vcm_at_the_bias_level_by_a_source(forced_deck_text):
     assert "Vcm vcm 0 0.35" in lines
     assert "Xbias vdd vss vdd vss nbias pbias nint vcm_divider vu vd tsp_bias" in lines
     assert sum(" vcm " in f" {line} " for line in lines if line.startswith("Xbias")) == 0
+
+
+# FORCED CASE
+@pytest.fixture
+def forced_parts(monkeypatch):
+    """forced_case with its runs replaced: a straight proportional path at
+    10 GHz/V, and transistor runs that read each code's model cycles scaled by
+    the given factors, up and down."""
+    runs = []
+    monkeypatch.setattr(loop, "model_bench_module", lambda: None)
+    monkeypatch.setattr(loop, "lock_current", lambda corner, levels: (40 * UA, {"vcm": 0.35}))
+    monkeypatch.setattr(loop, "forced_prop", lambda corner, module, log: {
+        "r": 1.5e3, "cr": 2e-12, "prop_swing": 0.3})
+    monkeypatch.setattr(loop, "forced_table", lambda corner, module, current, log: [
+        [-0.1, 3e9], [0.0, 4e9], [0.1, 5e9]])
+
+    def arrange(up_scale, down_scale, peaks):
+        def fake_run(corner, current, bias, trim, settings):
+            runs.append((trim, settings))
+            model = loop.forced_loop(corner, [[-0.1, 3e9], [0.0, 4e9], [0.1, 5e9]], TABLE,
+                                     {"r": 1.5e3, "cr": 2e-12, "prop_swing": 0.3})
+            added, _ = loop.forced_model(model, trim, loop.FORCED_UP, loop.FORCED_DOWN, settings)
+            scaled = ([a * up_scale for a in added[:loop.FORCED_UP]]
+                      + [a * down_scale for a in added[loop.FORCED_UP:]])
+            return scaled, 4e9, peaks[trim]
+
+        monkeypatch.setattr(loop, "forced_run", fake_run)
+        corner = SimpleNamespace(vdd=0.7, kres=1.0)
+        return loop.forced_case(corner, {}, quiet, TABLE)
+
+    arrange.runs = runs
+    return arrange
+
+
+def test_forced_case_runs_the_calibrated_code_and_the_top(forced_parts):
+    peaks = {code: (-0.001 * code, 0.0011 * code) for code in range(32)}
+    share, low, high = forced_parts(1.05, 1.0, peaks)
+    codes = [trim for trim, _ in forced_parts.runs]
+    assert len(codes) == 2 and codes[-1] == loop.FORCED_TOP and codes[0] < loop.FORCED_TOP
+    # the model reads 1/1.05 of the transistors' up cycles
+    assert share == pytest.approx(100 * 0.05 / 1.05, rel=1e-6)
+    assert (low, high) == pytest.approx((-0.031, 0.0341))
+    for trim, settings in forced_parts.runs:
+        assert settings[0] > 0 > settings[1]
+
+
+def test_forced_case_takes_the_worse_direction(forced_parts):
+    peaks = {code: (-0.1, 0.1) for code in range(32)}
+    share, _, _ = forced_parts(1.0, 0.9, peaks)
+    assert share == pytest.approx(100 * 0.1 / 0.9, rel=1e-6)
+
+
+def test_forced_case_fails_where_a_run_adds_the_wrong_way(forced_parts):
+    peaks = {code: (-0.1, 0.1) for code in range(32)}
+    with pytest.raises(MeasureError):
+        forced_parts(-1.0, 1.0, peaks)
