@@ -4,7 +4,10 @@
 The settling run uses the transistor PFD, pumps, cells, mirror and bias with the
 co-simulated logic, and a behavioural ring and divider fitted to oscillator runs
 made here at the same corner. Its trim is the code whose proportional pump current,
-measured here at the same corner, is nearest the current that sets K_P.
+measured here at the same corner, is nearest the current that sets K_P. The forced
+case drives the transistor proportional pump as calibration does into the
+transistor ring at the lock level, and compares the ring's added cycles with the
+model's.
 """
 
 import argparse
@@ -667,23 +670,16 @@ def agreement(corner, p, levels, kp, record, points, log):
 
 
 # FORCED CASE
-# Calibration forces the proportional pump up for the reference's high half of
-# every cycle over one window and down over the next, so vprop swings far past
-# the 80 mV where the ring's slope bends, which a locked loop never does. The
-# case runs the pump on transistors into the oscillator fits' ring, mirror and
-# bias at the lock level, with the cells replaced by the current that they sink
-# there, and compares the ring's added cycles a reference cycle with the model's
-# prop_segment on a table and pump currents measured here.
+# Calibration's forced pulses take vprop far past the 80 mV where the ring's
+# slope bends, which a locked loop never does.
 #
 # A cycle is counted from the middle of one low half to the middle of the next,
-# where vprop only relaxes and the ring's phase between edges is smooth. From
-# vcm each forced cycle leaves exp(-Tref/tau) of the distance to the forced
-# state, 0.16 at ff to 0.37 at ss, so a run from vcm needs four cycles up and
-# five down to come within 2% of it. Instead vprop is set to the model's forced
-# state at each direction's first cycle (the R || Cr response with the pump's
-# compliance, which the table does not enter), so the first cycle starts within
-# a few percent of the transistors' own state and the third repeats the second
-# within FORCED_REPEAT. The model runs the same sequence from the same settings.
+# where vprop only relaxes. From vcm each forced cycle leaves exp(-Tref/tau) of
+# the distance to the forced state, 0.16 at ff to 0.37 at ss, so a run from vcm
+# needs four cycles up and five down to come within 2% of it. vprop is therefore
+# set to the model's forced state before each direction (the R || Cr response
+# with the pump's compliance, which the table does not enter), and the third
+# cycle must repeat the second within FORCED_REPEAT.
 FORCED_UP = 3
 FORCED_DOWN = 3
 FORCED_START = 2.0e-9
@@ -982,6 +978,8 @@ def forced_case(corner, levels, log, currents=None):
     table = forced_table(corner, module, current, log)
     loop_model = forced_loop(corner, table, currents, prop)
     calibrated, count, _ = calibrate(loop_model, N, F_TARGET)
+    log("forced case on transistors: proportional pump, ring, mirror, bias and phase loads, "
+        "with the cells as the current they sink and the PFD as sources")
     log(f"forced case: the model calibrates to trim {calibrated} (count {count}) at N = {N}")
 
     worst, low, high = 0.0, 0.0, 0.0
