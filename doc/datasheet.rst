@@ -624,6 +624,37 @@ settling run. Its CPU time varies with the machine's load more than its
 counts do: the forced runs at tt took 167 s each in development runs on the
 same points and iterations.
 
+The whole bench at tt on commit 45e3030 (``bench/loop.py --corner tt``, its
+own run folder, other jobs on the machine) printed the figures together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - lock_error_ps
+     - 2.633
+   * - settle_spread_ps
+     - 0.436
+   * - agreement_step_pct
+     - 13.68
+   * - agreement_forced_pct
+     - 2.50
+   * - forced_vprop_low_mv, forced_vprop_high_mv
+     - −130.2, +132.6
+   * - agreement_pct
+     - 13.68
+   * - ngspice CPU s, whole bench
+     - 2,126
+   * - settling run, CPU s, points (rejected)
+     - 1,704, 43,181 (7,958)
+   * - forced case, CPU s
+     - 216
+
+The settling run and the phase step read as in the sign-off of d9e6947, and
+the forced case read as its own run above, so agreement_pct is still set by
+the phase step at tt.
+
 Locked bench
 ------------
 
