@@ -698,16 +698,15 @@ FORCED_STEP = "1.5p"
 # The last cycle of a direction must repeat the one before it within this share,
 # or the run has not reached its forced state.
 FORCED_REPEAT = 0.02
-BIAS_NODES = osc.BIAS_NODES
 
 
 def lock_current(corner, levels):
     """Current that the cells sink at the lock levels, and the bias levels there,
     from the oscillator fits' operating point."""
     state = run(corner, "loop_forced_op", osc.cells_deck(corner, levels),
-                ["i(vcells)"] + [f"v({node})" for node in BIAS_NODES], 1e-14, "1e-14",
+                ["i(vcells)"] + [f"v({node})" for node in osc.BIAS_NODES], 1e-14, "1e-14",
                 options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
-    bias = {node: state[f"v({node})"][0] for node in BIAS_NODES}
+    bias = {node: state[f"v({node})"][0] for node in osc.BIAS_NODES}
     return state["i(vcells)"][0], bias
 
 
