@@ -617,9 +617,9 @@ percentage is the model's difference as a share of the transistors'.
 
 The model is within 3% of the transistors in every case, past ±130 mV at code
 31, so the table and its linear interpolation carry the bend. The difference
-of the two directions, which the calibration count takes, agrees within 0.2,
-0.05 and 0.8% at the calibrated codes at tt, ss and ff, and within 2.0, 1.8
-and 1.9% at code 31. At code 31 the transistors swing further than the model
+of the two directions, which the calibration count takes, agrees within 0.19,
+0.05 and 0.82% at the calibrated codes at tt, ss and ff, and within 2.0, 1.8
+and 1.8% at code 31. At code 31 the transistors swing further than the model
 in both directions, most in the down swing (2.2 to 2.7%). The grid's straight
 segments between ±80 and ±160 mV and the ring's gate load on vprop, which the
 model's Cr leaves out, may both add to it, and neither was isolated. The case
