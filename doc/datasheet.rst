@@ -547,7 +547,8 @@ Results of the forced case
 Runs of ``bench/loop.py --corner C --forced-only`` at each corner on the code
 of commit ccf96c5 (the ss run on 45e3030, which differs only in comments), on
 schematic transistors, each in its own run folder with other jobs on the
-machine. The whole bench repeats the same runs after its settling run. Added
+machine. A forced-only run at tt on b377855 read every figure again to the
+last digit. The whole bench repeats the same runs after its settling run. Added
 cycles are a reference cycle's, transistors against the model, and the
 percentage is the model's difference as a share of the transistors'.
 
