@@ -257,10 +257,12 @@ Review of the integrated loop
        vcm ± 0.16 V and interpolated by the model in the proportional path,
        the calibration count, cold lock and relock.
      - model bench's staircase ring runs; tests/test_model_prop.py and
-       tests/test_model_bench.py. The loop
-       bench's agreement case past ±80 mV is not built, because a locked
-       loop's vprop cannot leave vcm ± Icp_p·R (about 85, 130 and 59 mV at
-       tt, ss and ff at N = 16)
+       tests/test_model_bench.py; the loop bench's forced case (the
+       transistor proportional pump forced up, then down, into the ring at
+       the lock level, at the calibrated code and at code 31, which takes
+       vprop past ±130 mV at every corner), against the model's
+       proportional segment, so that loop.agreement_pct is the worse of it
+       and the phase step; tests/test_loop_known.py
    * - RV-4. The keepers were 35 MΩ resistors, whose currents differ wherever
        vL + vU is not VDD.
      - blocks move_hit, area
