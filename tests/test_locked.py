@@ -1,10 +1,11 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from locked import (CYCLES, EARLY_FROM, LATE_FROM, PHASE_STEP, TREF, check_alignment, reference_edges,
-                    supply_power_mw, train_points)
+from locked import (CYCLES, EARLY_FROM, LATE_FROM, PHASE_STEP, TREF, check_alignment, locked_deck,
+                    reference_edges, static_level, supply_power_mw, train_points)
 from measure import (MeasureError, correction_ok, count_error, cycle_counts, cycle_means,
                      cycle_periods, reference_spur)
 from spice import SimulationError, read_data
@@ -309,3 +310,36 @@ def test_alignment_needs_its_edges():
     run["v(ref)"] = [0.7] * len(run["time"])
     with pytest.raises(MeasureError):
         check_alignment(run, 0.7, lambda text: None)
+
+
+# STATIC INPUTS
+
+def static_inputs(trim, vdd=0.7):
+    levels = {k: (0.5, "hi") for k in range(1, 9)}
+    deck = locked_deck(SimpleNamespace(vdd=vdd), 5, levels, trim, reference_edges())
+    found = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if line.startswith("V") and len(fields) == 4 and fields[2] == "0":
+            found[fields[1]] = float(fields[3])
+    return deck, found
+
+
+def test_static_levels_are_sources_at_the_rails():
+    assert static_level("guard", "guard", False, 0.7) == "Vguard guard 0 0.0"
+    assert static_level("int_en", "int_en", True, 0.665) == "Vint_en int_en 0 0.665"
+    assert static_level("trim1", "trim1", 22 >> 1 & 1, 0.7).endswith(" 0.7")
+    assert static_level("trim0", "trim0", 22 & 1, 0.7).endswith(" 0.0")
+
+
+def test_the_deck_drives_the_trim_code_and_the_roles_it_is_given():
+    for trim in (22, 9):
+        deck, found = static_inputs(trim)
+        code = sum(1 << bit for bit in range(5) if found[f"trim{bit}"] == 0.7)
+        assert code == trim
+        assert "drv_trim" not in deck
+    _, found = static_inputs(22, vdd=0.735)
+    assert [found[f"cell_hi{k}"] for k in range(1, 9)] == [0.735] * 4 + [0.0] * 4
+    assert [found[f"cell_lo{k}"] for k in range(1, 9)] == [0.0] * 6 + [0.735] * 2
+    assert found["int_en"] == 0.735 and found["guard"] == 0.0
+    assert found["div_sel1"] == 0.735 and found["div_sel0"] == 0.0
