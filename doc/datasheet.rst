@@ -633,113 +633,469 @@ are 4% of the analysis (S: 7.7 s and 1.9 s of 241 s). The bench runs S's
 settings, and a run that stops tries 1 ps with the same settings and then with
 Gear.
 
+The step check's runs take the bench's deck at tt on eed651e from 0 to
+13.1 ns, which holds the first two comparisons, with KLU and itl6 1000
+throughout (Check against a fine run). The last column gives the first two
+phase errors less those of the fine run R075. CPU time a load varied between
+10 and 20 ms a Newton iteration from run to run with the machine's load, so
+the iterations are the measure of cost, and the CPU is given as measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method and options
+     - Step limit
+     - Points (rejected)
+     - Iterations a point
+     - Load time, s
+     - CPU, s
+     - Off the fine run, ps
+   * - R075
+     - trapezoidal (``--reference``)
+     - 0.75 ps
+     - 17,511 (1)
+     - 3.28
+     - 1,100
+     - 1,230
+     - the fine run
+   * - R050
+     - trapezoidal
+     - 0.5 ps
+     - 26,241 (0)
+     - 3.12
+     - 755
+     - 850
+     - −0.07, −0.10
+   * - T090
+     - trapezoidal
+     - 0.9 ps
+     - 14,597 (1)
+     - 3.43
+     - 485
+     - 553
+     - +0.04, +0.09
+   * - T100
+     - trapezoidal
+     - 1 ps
+     - 13,147 (4)
+     - 3.53
+     - 810
+     - 906
+     - +0.10, +0.16
+   * - B150
+     - trapezoidal (the bench's)
+     - 1.5 ps
+     - 8,821 (15)
+     - 4.16
+     - 738
+     - 826
+     - +0.40, +0.55
+   * - STATIC
+     - trapezoidal, static inputs from ideal sources (the bench from 53d3912)
+     - 1.5 ps
+     - 8,821 (15)
+     - 4.12
+     - 362
+     - 407
+     - +0.40, +0.55
+   * - TR1
+     - trapezoidal, trtol 1
+     - 1.5 ps
+     - 8,833 (19)
+     - 4.12
+     - 661
+     - 752
+     - +0.36, +0.58
+   * - RT4
+     - trapezoidal, reltol 1e-4
+     - 1.5 ps
+     - 8,827 (17)
+     - 5.05
+     - 671
+     - 786
+     - +0.40, +0.60
+   * - G3
+     - Gear, maxord 3, chgtol 1e-16
+     - 1.5 ps
+     - 12,746 (2,257)
+     - 3.91
+     - 911
+     - 1,016
+     - +2.18, +3.45
+   * - PACE
+     - trapezoidal, a breakpoint every 0.25 ps from 20 ps before to 60 ps after the first fb edge and the first two reference edges
+     - 1.5 ps
+     - 3,105 (16)
+     - 4.54
+     - 508
+     - 304
+     - time step too small at 4.539 ns
+   * - RT4L
+     - trapezoidal, reltol 1e-4
+     - 3 ps
+     - 160 (14)
+     - 16.7
+     - 9
+     - 46
+     - time step too small at 0.379 ns
+
 Results
 ~~~~~~~
 
-One bench run at each corner on commit d38964f (``bench/locked.py --corner C``,
-each in its own run folder, two runs side by side with other jobs on the
-machine). CPU is ngspice's, as the bench prints it. The load time is ngspice's
-own clock, which ran ahead of the CPU time under this load, so it is given as a
-share of the analysis.
+Bench runs (``bench/locked.py --corner C``), each in its own run folder, with
+other jobs on the machine: tt and ss on commit d38964f, ff and a second tt on
+eed651e, whose proportional pump has the exponent trim (trim code 16 at tt
+where d38964f took 3, 11 at ff). CPU is ngspice's, as the bench prints it. The
+load time is ngspice's own clock, which ran ahead of the CPU time under this
+load, so it is given as a share of the analysis.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - tt
-     - ss
-     - ff
+     - tt, d38964f
+     - ss, d38964f
+     - ff, eed651e
+     - tt, eed651e
    * - count_error, cycles
      - at most 0
      - 0
      - 0
-     - not run
+     - 0
+     - 0
    * - sign_ok
      - at least 1
      - 1
      - 1
-     - not run
+     - 1
+     - 1
    * - spur_dbc, dBc
      - at most −32
      - −85.03
      - −86.51
-     - not run
+     - −73.97
+     - −90.84
    * - power_loop_buffers_mw, mW
      -
      - 1.452
      -
      -
+     - 1.455
    * - locked run, ns
      -
      - 49.75
      - 49.75
-     -
+     - 49.75
+     - 49.75
    * - locked run, CPU s (s a ns)
      -
      - 2,830 (56.9)
      - 2,528 (50.8)
-     -
+     - 3,135 (63.0)
+     - 1,643 (33.0)
    * - accepted (rejected) points
      -
      - 33,278 (33)
      - 33,214 (1)
-     -
+     - 33,403 (90)
+     - 33,297 (42)
    * - iterations a point
      -
      - 4.07
      - 3.71
-     -
+     - 4.55
+     - 4.11
    * - device loads, share of the analysis
      -
      - 90%
      - 90%
-     -
+     - 92%
+     - 91%
    * - whole bench, CPU minutes
      -
      - 49.8
      - 45.1
-     -
+     - 55.1
+     - 29.7
 
-The counts are 16 in every cycle at both corners. The phase errors at tt run
-from +0.58 ps at the first comparison to +2.37 ps before the step, −27.31 ps
-at the late edge and +27.10 ps at the edge that moves back. The power is the
-loop with its phase buffers, over the ten measured cycles at tt, 1.45 mW.
+The counts are 16 in every cycle at every corner. The phase errors at tt on
+d38964f run from +0.58 ps at the first comparison to +2.37 ps before the step,
+−27.31 ps at the late edge and +27.10 ps at the edge that moves back, and at ff
+from +0.19 ps to +1.95 ps, −27.69 ps and +25.51 ps. At tt on eed651e they
+run from +0.58 ps to +2.16 ps, −27.54 ps and +27.35 ps. At ff the ring ran at
+4.0002 GHz in the loop, the first fb edge came at 4.544 ns and the first
+reference edge 0.44 ps early. The power is the loop with its phase buffers,
+over the ten measured cycles at tt.
 
 The earlier bench took 94.5 CPU minutes at tt (alignment run and a 49.3 ns
 long run, on the design of 95e1341). One run without the alignment run, the
-trapezoidal rule and the shorter start cut it to 49.8 minutes at tt, still
-above the 30 minutes that the plan allows. The step cannot grow, so what is
-left is devices: the eight cells are about 1,340 of the 1,900.
+trapezoidal rule and the shorter start cut it to 45 to 55 minutes a corner,
+still above the 30 minutes that the plan allows on a loaded machine. The
+same work costs very different CPU time with the machine's load. The run at tt
+on eed651e took 136,941 Newton iterations in 1,643 s (12.0 ms an iteration),
+and the one on d38964f 135,542 in 2,830 s (20.9 ms), as did ff (152,484 in
+3,135 s). The bench's cost is therefore 29.7 to 49.8 CPU minutes at tt for the
+same run, and iterations are the measure that carries from run to run.
 
 Check against a fine run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A run with the earlier Gear setting (chgtol 1e-16, 1.5 ps) on the same deck to
-13.1 ns (run Wref, 10,492 accepted and 2,253 rejected points, 3.88 iterations a
-point, 1,016 s of CPU) put the ring at 3.9980 GHz in the loop against 3.9998 GHz
-in the bench run at tt, and its first two phase errors 1.78 and 2.91 ps above
-the bench run's. The oscillator runs that set the lock point use the
-trapezoidal rule at 1 ps and gave 3.9998 GHz, and in the oscillator bench's
-trials Gear at 1 ps read 0.14% low against the trapezoidal rule at 0.2 ps, so
-Gear at 1.5 ps is no fine reference.
+The check compares the bench's settings with one fine run at tt (the
+trapezoidal rule at 0.75 ps, ``--reference``): the same count, phase errors
+within 0.1 ps and the spur within 1 dB. The short runs below take the bench's
+deck at tt on eed651e to 13.1 ns, which holds the first two comparisons, each
+with one setting changed (the Step check table under Solver settings).
 
-The same deck with the bench's own settings at a 1 ps limit (run X100 to
-13.1 ns, 13,143 accepted and 4 rejected points, 3.50 iterations a point, 945 s
-of CPU) put the ring at 4.0000 GHz, the first fb edge 0.43 ps earlier and the
-first two phase errors at +0.27 and +0.77 ps, 0.31 and 0.40 ps below the bench
-run's (+0.58 and +1.17 ps), with the power within 0.01%. The 1.5 ps setting
-therefore misses the check's 0.1 ps on the phase errors against the finer step,
-and the difference grows by about 0.1 ps a cycle. The count and the sign of the
-correction are far from their margins (16 edges a cycle, a 30 ps step), and the
-spur is 53 dB inside its limit, but the phase errors of a 1.5 ps run carry
-about half a picosecond. At 0.75 ps (run X075, 17,510 accepted and 1 rejected
-points, 3.26 iterations a point, 1,168 s of CPU) the first two phase errors
-were +0.18 and +0.62 ps, 0.10 and 0.15 ps below the 1 ps run's and 0.40 and
-0.55 ps below the bench run's, so they converge with the square of the step,
-and only a step near 0.75 ps meets 0.1 ps against a finer one. The reference (``--reference``) is the trapezoidal
-rule at 0.75 ps. It has not been run over the whole bench, so the check of
-count, phase errors and spur over all ten cycles is still open.
+The bench's 1.5 ps run (B150) is 0.40 and 0.55 ps off the fine run (R075) at
+the first two comparisons. We split the difference into its parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, B150 less R075
+     - First comparison, ps
+     - Second comparison, ps
+   * - fb edge less the first fb edge less whole periods (the ring's drift)
+     - +0.361
+     - +0.509
+   * - reference edge less the first fb edge less whole periods (the held edges)
+     - −0.041
+     - −0.044
+   * - phase error
+     - +0.401
+     - +0.553
+   * - phase error with cubic instead of linear interpolation at the crossings
+     - +0.395
+     - +0.543
+
+Nearly all of it is a drift that grows cycle by cycle. The ring runs 79 ppm
+slow at 1.5 ps (250.0145 against 249.9948 ps a period over the first cycle),
+which is 0.36 ps over the sixteen periods before the first comparison, while
+the PFD is still disabled. It is the trapezoidal rule's truncation error on the
+ring's own edges, and it goes with the square of the step. At 1 ps (T100) the
+drift is 0.078 and 0.137 ps, about a quarter of the 1.5 ps figures, where h² −
+0.75² gives a ratio of 3.9. The held edges (the integrators' half-area rule and
+the reference source that follows them) differ by a steady 0.04 ps, and the
+interpolation at the crossings moves the errors by 0.01 ps at most. A ring 79
+ppm slow is 0.32 MHz off, which would hold about 1.6 ps of phase error (5 ps a
+MHz) until the integral path takes it out. The level search that sets the cells
+stops within 0.25 MHz of 4.0 GHz, so the run starts in lock only to that.
+
+Because the error is the ring's truncation error and the limit cannot grow,
+only a smaller step removes it. A tighter reltol or trtol did not change the
+steps or the drift, because the trapezoidal rule's truncation estimate still
+allows more than 1.5 ps, and reltol 1e-4 added 22% iterations. Gear with maxord
+3 ran exactly as Gear of order 2, because ngspice raises the order from 1 to 2
+only, and Gear's damping slows the ring by 0.05%. Breakpoints every 0.25 ps
+around the first fb edge and the reference edges stopped with a time step too
+small at the third of them, and could not reach the drift, which builds up
+between the edges. Static inputs from ideal sources change neither the steps
+nor the errors (STATIC, 36,348 iterations against B150's 36,654).
+
+Taking the difference as c·(h² − 0.75²), c is 0.24 and 0.33 ps/ps² at the two
+comparisons, so a step meets 0.1 ps against the fine run only below about 0.93
+ps. T090 at 0.9 ps is 0.04 and 0.09 ps off, inside the check over these two
+comparisons, for 37% more iterations than the bench's 1.5 ps. R050 at 0.5 ps
+lies 0.07 and 0.10 ps below the fine run, as the fit predicts (0.074 and 0.102
+ps), so the fine run is itself at the edge of the check against a finer one,
+and against R050 T090 is 0.11 and 0.19 ps off. The fit puts the fine run 0.13
+and 0.18 ps from the limit of a vanishing step.
+
+Over the whole run the difference grows to 1.8 times its value at the second
+comparison (below), so c reaches about 0.59 ps/ps² by the last edge. Within 0.1
+ps of the 0.75 ps run over all ten cycles would then take about 0.85 ps, and
+within 0.1 ps of a converged run about 0.4 ps, about 1.5 and 2.7 times the
+iterations of the bench's 1.5 ps. These are extrapolations from the h² fit,
+which held at the first two comparisons for 0.5 to 1.5 ps. Neither step was run
+over the whole bench.
+
+The whole bench with the fine settings at tt on eed651e (``--reference``,
+66,378 points with 1 rejected, 3.25 iterations a point, 215,634 iterations,
+2,841 s of CPU for the locked run) against the bench's own run on the same
+commit gave the same count in every cycle, the same sign of the correction
+and the power within 0.02%. The phase errors of the 1.5 ps run are 0.40 to
+1.00 ps off, growing over the ten cycles as the slow ring predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference edge
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - 1.5 ps less 0.75 ps, ps
+     - +0.40
+     - +0.55
+     - +0.63
+     - +0.57
+     - +0.52
+     - +0.52
+     - +0.62
+     - +0.59
+     - +0.68
+     - +0.83
+     - +1.00
+
+The spur was −90.84 dBc at 1.5 ps and −76.93 dBc at 0.75 ps, so it misses
+its 1 dB as well. Both are periodic deviations of the VCO edges of 2 and
+11 fs, against the 0.4 ps or more that the step itself moves the edges by.
+At this level a 1 dB comparison tests the integration rather than the loop.
+Both are more than 44 dB inside the −32 dBc limit.
+
+Cost and devices
+~~~~~~~~~~~~~~~~
+
+The run's cost is points times iterations times devices. About 90% of the
+analysis is BSIM-CMG loads (92% at ff), every transistor is evaluated at every
+iteration, and a load of the whole deck took about 28 ms at tt on d38964f
+(3,751 s over 135,400 iterations), about 12 µs a transistor. The deck holds
+2,240 transistors on eed651e, counted from the netlists that it includes, and
+2,154 from 53d3912, whose static inputs come from ideal sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Transistors
+   * - Storage cells, held
+     - 6
+     - 1,008
+   * - Storage cells, active pair
+     - 2
+     - 336
+   * - Ring
+     - 1
+     - 106
+   * - Phase buffers (eight outputs, the divider's buffer, seven dummies)
+     - 16
+     - 64
+   * - Dummy loads and the cells' clock inverter
+     - 8
+     - 16
+   * - Dividers (tsp_div2 19, tsp_divm 114)
+     - 2
+     - 133
+   * - Proportional pump (the integral pumps are inside the cells)
+     - 1
+     - 104
+   * - PFD
+     - 1
+     - 166
+   * - Bias
+     - 1
+     - 14
+   * - Mirror
+     - 1
+     - 7
+   * - First spine taps, the outputs' load
+     - 8
+     - 192
+   * - Deck drivers (kit inverters for the reference, enable, restart, preset and 43 static inputs)
+     - 47
+     - 94
+   * - Total
+     -
+     - 2,240
+
+The cells are 60% of the deck and the six held cells 45%. A held cell in lock
+only has to hold its level and give its share of the ring's current. The rest
+of it is there so that it can be released, or it decides every cycle for a
+controller that does not read it. The 168 transistors of a cell by function:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Transistors
+     - In a held cell in lock
+   * - Two clocked comparators (vc against vu and vd), each with its latch, set-reset latch and buffer, and their clock inverter
+     - 54
+     - decide every cycle, and the controller reads them only at the active pair (cmp_hi and cmp_lo at pointer and pointer − 1)
+   * - Balance loop with its mode switches
+     - 26
+     - balances the pump at the hold level, so that a released cell starts there
+   * - Transconductor with its knee replicas
+     - 18
+     - gives the cell's current, needed
+   * - Up and down gating
+     - 18
+     - holds the pump off
+   * - Strong set to either rail
+     - 16
+     - off
+   * - Keepers and their switches
+     - 16
+     - off
+   * - Weak holds to vh and vl
+     - 10
+     - one of them holds vc, needed
+   * - Integral pump (source, sink and their switches)
+     - 10
+     - off
+
+We estimate what leaner arrangements would save from the load share, with the
+load time taken as proportional to the transistor count. Each 100 transistors
+are 4.5% of the deck, so about 1.9 CPU minutes a corner at tt on a loaded
+machine (the 47.2 minutes of the locked run on d38964f, 90% loads, 20.9 ms an
+iteration). On a quiet machine every figure is about 0.57 of these. These are estimates from the counts,
+not runs of a changed cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Transistors saved
+     - Locked run at tt, CPU minutes
+     - Whole bench at tt, CPU minutes
+   * - As built (run on d38964f)
+     - 0
+     - 47.2
+     - 49.8
+   * - Static inputs from ideal sources, as the bench has them from 53d3912 (STATIC)
+     - 86
+     - 45.6
+     - 48.2
+   * - Shared comparators: two comparator pairs on an odd and an even bus, each cell switched on by one transmission gate from its own active signal
+     - about 300 (432 less 108, less about 24 for the gates)
+     - 41.5
+     - 44.1
+   * - Shared comparators and one balance loop for the pair
+     - about 450
+     - 38.7
+     - 41.3
+   * - Held cells cut to their transconductor and holds (28 each), a bound for any leaner held cell
+     - 840
+     - 31.3
+     - 33.9
+   * - No held cells at all (a lower bound)
+     - 1,008
+     - 28.1
+     - 30.7
+
+The active pair is always one odd and one even cell, which is why two buses
+serve it. The shared comparators would put a transmission gate's leakage and
+charge injection on every vc and the comparators' kickback on the bus. Those
+are design questions for the cell, and no such cell was built or run.
+
+Even a bench without any held cell would cost about 31 CPU minutes a corner at
+a 1.5 ps step on a loaded machine. The step check needs about 0.85 ps over ten
+cycles against the fine run (Check against a fine run), about 1.5 times the
+iterations of 1.5 ps, or about 200,000 at tt, 40 CPU minutes on a quiet machine
+and 70 on a loaded one. Devices therefore cannot bring the bench to 30 minutes
+by themselves. The remaining levers are the run's 49.75 ns (4.6 ns of start and
+alignment, ten cycles, 0.7 ns of margin on the first fb edge) and the
+iterations a point, which fall from 4.2 at 1.5 ps to 3.1 at 0.5 ps.
 
 Crossings
 ---------

@@ -624,6 +624,47 @@ Locked run
   half its area, 0.77 ps past the mid-point at tt and 0.91 ps at ss, so the
   check sat at its edge while the reference was within 0.6 ps. It now checks
   the reference's first edge against the first fb edge plus one period.
+- The bench's 1.5 ps run missed the check against the 0.75 ps run by 0.40 and
+  0.55 ps at the first two comparisons (runs B150 and R075 at tt on eed651e,
+  to 13.1 ns). 0.36 and 0.51 ps of it is the ring's drift. The trapezoidal
+  rule's truncation error runs the ring 79 ppm slow at 1.5 ps, which builds up
+  over the sixteen periods before the first comparison, while the PFD is still
+  disabled. The held edges give a steady 0.04 ps and the interpolation at the
+  crossings 0.01 ps. The drift goes with the square of the step (0.08 and
+  0.14 ps at 1 ps, run T100), so only a smaller step removes it.
+- trtol 1 (TR1) and reltol 1e-4 (RT4) at 1.5 ps gave the same steps and the
+  same drift, because the truncation estimate still allows more than 1.5 ps.
+  reltol 1e-4 cost 22% more iterations.
+- Gear with maxord 3 (G3) ran exactly as Gear of order 2, because ngspice raises
+  the order from 1 to 2 only. It rejected 2,257 of 12,746 points and ran the
+  ring 0.05% slow, 2.2 and 3.5 ps off the fine run.
+- Breakpoints every 0.25 ps around the first fb edge and the reference edges
+  (PACE) stopped with a time step too small at 4.539 ns, the third breakpoint,
+  because ngspice restarts at first order after each breakpoint with a step cut
+  to a fraction of the gap. Pacing could not have helped anyway, because the
+  drift builds up between the edges.
+- reltol 1e-4 with a 3 ps limit (RT4L) stopped with a time step too small at
+  0.379 ns, at the ring's start, like every limit above 1.5 ps before it.
+- The CPU time of runs with equal points and iterations differed by a factor
+  of two (B150 826 s, STATIC 407 s, factor and solve times halved as well),
+  because the machine's load changed. Costs are compared by iterations.
+- The deck drove 43 static inputs (controller outputs, trim, roles,
+  div_sel) through kit inverters, 86 transistors. From ideal sources (STATIC)
+  the steps and phase errors were the same. The bench takes ideal sources from
+  53d3912, about 3.5% fewer loads by count. It has not been run over the whole
+  bench since.
+- At 0.9 ps (T090) the first two phase errors came within 0.04 and 0.09 ps of
+  the 0.75 ps run, for 37% more iterations than 1.5 ps. The 0.75 ps run is
+  itself 0.07 and 0.10 ps off a 0.5 ps run (R050), as the square of the step
+  predicts, and T090 is 0.11 and 0.19 ps off R050. Neither was run over the
+  whole bench.
+- Over the whole bench at tt on eed651e, the 1.5 ps run and the 0.75 ps run
+  (``--reference``) gave the same counts, sign and power (within 0.02%), but
+  phase errors 0.40 to 1.00 ps apart, growing over the ten cycles, and spurs
+  of −90.84 and −76.93 dBc. Those spurs are 2 and 11 fs of periodic deviation
+  on the VCO edges, the integration's own noise, so the spur's 1 dB comparison
+  cannot tell the settings apart at this level. Not fixed. The check stands
+  as the plan gives it, and the bench's rows stay pending.
 
 Controller and co-simulation
 ----------------------------
