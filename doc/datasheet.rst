@@ -636,9 +636,9 @@ Gear.
 The step check's runs take the bench's deck at tt on eed651e from 0 to
 13.1 ns, which holds the first two comparisons, with KLU and itl6 1000
 throughout (Check against a fine run). The last column gives the first two
-phase errors less those of the fine run R075. CPU time a load varied between
-10 and 20 ms a Newton iteration from run to run with the machine's load, so
-the iterations are the measure of cost, and the CPU is given as measured.
+phase errors less those of the fine run R075. The CPU time of a Newton
+iteration varied between 11 and 23 ms from run to run with the machine's load,
+so the iterations are the measure of cost, and the CPU is given as measured.
 
 .. list-table::
    :header-rows: 1
@@ -957,8 +957,9 @@ Cost and devices
 
 The run's cost is points times iterations times devices. About 90% of the
 analysis is BSIM-CMG loads (92% at ff), every transistor is evaluated at every
-iteration, and a load of the whole deck took about 28 ms at tt on d38964f
-(3,751 s over 135,400 iterations), about 12 µs a transistor. The deck holds
+iteration. A load of the whole deck took 10.8 ms on a quiet machine (tt on
+eed651e, 1,480 s over 136,941 iterations), about 4.8 µs a transistor, and
+about twice that on a loaded one. The deck holds
 2,240 transistors on eed651e, counted from the netlists that it includes, and
 2,154 from 53d3912, whose static inputs come from ideal sources.
 
