@@ -744,87 +744,113 @@ Results
 ~~~~~~~
 
 Bench runs (``bench/locked.py --corner C``), each in its own run folder, with
-other jobs on the machine: tt and ss on commit d38964f, ff and a second tt on
-eed651e, whose proportional pump has the exponent trim (trim code 16 at tt
-where d38964f took 3, 11 at ff). CPU is ngspice's, as the bench prints it. The
-load time is ngspice's own clock, which ran ahead of the CPU time under this
-load, so it is given as a share of the analysis.
+other jobs on the machine, of 49.75 ns each. The bench on eed651e has the
+proportional pump with the exponent trim (trim code 16 at tt, 21 at ss and 11
+at ff, where d38964f took 3 at tt), and 53d3912 drives the static inputs from
+ideal sources. CPU is ngspice's, as the bench prints it, and the points count
+the rejected ones. The load time is ngspice's own clock, which ran ahead of
+the CPU time under load, so it is given as a share of the analysis.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt, d38964f
-     - ss, d38964f
-     - ff, eed651e
-     - tt, eed651e
-   * - count_error, cycles
+   * - Corner, commit
+     - count_error
+     - sign_ok
+     - spur_dbc, dBc
+     - power_loop_buffers_mw, mW
+     - Locked run, CPU s (s a ns)
+     - Points (rejected)
+     - Iterations a point
+     - Device loads, share of the analysis
+     - Whole bench, CPU minutes
+   * - Limit
      - at most 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - sign_ok
      - at least 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - spur_dbc, dBc
      - at most −32
+     -
+     -
+     -
+     -
+     -
+     -
+   * - tt, d38964f
+     - 0
+     - 1
      - −85.03
-     - −86.51
-     - −73.97
-     - −90.84
-   * - power_loop_buffers_mw, mW
-     -
      - 1.452
-     -
-     -
-     - 1.455
-   * - locked run, ns
-     -
-     - 49.75
-     - 49.75
-     - 49.75
-     - 49.75
-   * - locked run, CPU s (s a ns)
-     -
      - 2,830 (56.9)
-     - 2,528 (50.8)
-     - 3,135 (63.0)
-     - 1,643 (33.0)
-   * - accepted (rejected) points
-     -
-     - 33,278 (33)
-     - 33,214 (1)
-     - 33,403 (90)
-     - 33,297 (42)
-   * - iterations a point
-     -
+     - 33,311 (33)
      - 4.07
-     - 3.71
-     - 4.55
-     - 4.11
-   * - device loads, share of the analysis
-     -
      - 90%
-     - 90%
-     - 92%
-     - 91%
-   * - whole bench, CPU minutes
-     -
      - 49.8
+   * - ss, d38964f
+     - 0
+     - 1
+     - −86.51
+     -
+     - 2,528 (50.8)
+     - 33,215 (1)
+     - 3.71
+     - 90%
      - 45.1
-     - 55.1
+   * - tt, eed651e
+     - 0
+     - 1
+     - −90.84
+     - 1.455
+     - 1,643 (33.0)
+     - 33,339 (42)
+     - 4.11
+     - 91%
      - 29.7
+   * - ff, eed651e
+     - 0
+     - 1
+     - −73.97
+     -
+     - 3,135 (63.0)
+     - 33,493 (90)
+     - 4.55
+     - 92%
+     - 55.1
+   * - tt, 53d3912
+     - 0
+     - 1
+     - −90.52
+     - 1.455
+     - 1,498 (30.1)
+     - 33,345 (44)
+     - 4.10
+     - 91%
+     - 26.4
+   * - ss, 53d3912
+     - 0
+     - 1
+     - −97.25
+     -
+     - 1,385 (27.8)
+     - 33,215 (1)
+     - 3.71
+     - 91%
+     - 24.9
+   * - ff, 53d3912
+     - 0
+     - 1
+     - −74.69
+     -
+     - 1,636 (32.9)
+     - 33,421 (67)
+     - 4.46
+     - 91%
+     - 28.9
 
 The counts are 16 in every cycle at every corner. The phase errors at tt on
 d38964f run from +0.58 ps at the first comparison to +2.37 ps before the step,
 −27.31 ps at the late edge and +27.10 ps at the edge that moves back, and at ff
 from +0.19 ps to +1.95 ps, −27.69 ps and +25.51 ps. At tt on eed651e they
-run from +0.58 ps to +2.16 ps, −27.54 ps and +27.35 ps. At ff the ring ran at
+run from +0.58 ps to +2.16 ps, −27.54 ps and +27.35 ps, and at ss on 53d3912
+from +0.78 ps to +3.47 ps, −25.72 ps and +29.37 ps. At ff the ring ran at
 4.0002 GHz in the loop, the first fb edge came at 4.544 ns and the first
 reference edge 0.44 ps early. The power is the loop with its phase buffers,
 over the ten measured cycles at tt.
@@ -836,8 +862,14 @@ still above the 30 minutes that the plan allows on a loaded machine. The
 same work costs very different CPU time with the machine's load. The run at tt
 on eed651e took 136,941 Newton iterations in 1,643 s (12.0 ms an iteration),
 and the one on d38964f 135,542 in 2,830 s (20.9 ms), as did ff (152,484 in
-3,135 s). The bench's cost is therefore 29.7 to 49.8 CPU minutes at tt for the
-same run, and iterations are the measure that carries from run to run.
+3,135 s). The bench's cost is therefore 25 to 55 CPU minutes a corner for the
+same work, and iterations are the measure that carries from run to run. The
+ideal static sources of 53d3912 left the iterations at tt unchanged (136,790)
+and moved the phase errors by at most 0.05 ps and the spur by 0.3 dB. At ff
+they moved the phase errors by up to 0.23 ps in both directions (149,089
+iterations against 152,484), with the ring's period over the first cycle
+unchanged (249.990 ps), so the 1.5 ps run's phase errors scatter by about
+0.2 ps when its time points move.
 
 Check against a fine run
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -651,8 +651,10 @@ Locked run
 - The deck drove 43 static inputs (controller outputs, trim, roles,
   div_sel) through kit inverters, 86 transistors. From ideal sources (STATIC)
   the steps and phase errors were the same. The bench takes ideal sources from
-  53d3912, about 3.5% fewer loads by count. It has not been run over the whole
-  bench since.
+  53d3912, about 3.5% fewer loads by count. Over the whole bench on 53d3912
+  the figures held at tt, ss and ff, and the phase errors moved by at most
+  0.05 ps at tt but up to 0.23 ps at ff, in both directions, with the ring's
+  period unchanged, which is the 1.5 ps run's own scatter.
 - At 0.9 ps (T090) the first two phase errors came within 0.04 and 0.09 ps of
   the 0.75 ps run, for 37% more iterations than 1.5 ps. The 0.75 ps run is
   itself 0.07 and 0.10 ps off a 0.5 ps run (R050), as the square of the step
