@@ -272,5 +272,8 @@ Review of the integrated loop
    * - RV-5. The locked bench cost about 95 CPU minutes a corner.
      - blocks lock_count, lock_sign, reference_spur and power in CI
      - One self-aligned run of 49.75 ns, trapezoidal at a 1.5 ps limit.
-     - datasheet (Locked bench) with its solver trials; about 50 CPU minutes
-       a corner, so it stays outside CI and its rows stay pending
+     - datasheet (Locked bench) with its solver trials and device counts;
+       count 0 and sign 1 at tt, ss and ff outside CI, 25 to 55 CPU minutes a
+       corner, and its 1.5 ps step runs the ring 79 ppm slow, 0.4 to 1.0 ps
+       off a 0.75 ps run over ten cycles, so it stays outside CI and its rows
+       stay pending
