@@ -203,10 +203,11 @@ def cell_group(vdd, cells, pumped=True):
     and the initial levels.
 
     cells maps an index to (vc, hold, release): hold is 'hi', 'lo' or None, and
-    release the time at which the hold is dropped (None for never). The
-    controller runs the differential keeper only while both cells of the pair
-    tune, so with one of them parked every keeper is off.
+    release the time at which the hold is dropped (None for never). As the
+    controller does while the pumps run, bup is set for L and bdn for U, and
+    the cells' own flags decide which keeper runs.
     """
+    keepers = {LOWER: "bup", UPPER: "bdn"} if pumped else {}
     lines, ics = [], []
     for index, (vc, hold, release) in cells.items():
         for side in ("hi", "lo"):
@@ -216,7 +217,8 @@ def cell_group(vdd, cells, pumped=True):
             else:
                 lines.append(level(node, node, hold == side, vdd))
         for keeper in ("bup", "bdn"):
-            lines.append(level(f"{keeper}{index}", f"{keeper}{index}", False, vdd))
+            lines.append(level(f"{keeper}{index}", f"{keeper}{index}",
+                               keepers.get(index) == keeper, vdd))
         pulses = dict(upi="upi", dni="dni", clk="cell_clk") if pumped else \
             dict(upi="vss", dni="vss", clk="vss")
         lines.append(decks.cell(index, hi=f"hi{index}", lo=f"lo{index}", bup=f"bup{index}",
@@ -253,7 +255,7 @@ def loop_deck(corner, cells, offsets):
         lines.append(level(f"div_sel{bit}", f"div_sel{bit}", DIV_SEL >> bit & 1, vdd))
 
     # BLOCKS
-    lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias")
+    lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias")
     lines.append(decks.bias_nodeset(vdd))
     lines.append("Xpfd vdd vss ref fb pump_en int_en restart guard force_up force_dn "
                  "up upb dn dnb upi dni wide miss tsp_pfd")

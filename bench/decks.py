@@ -25,7 +25,7 @@ def logic_input(name, node, pwl_inverted):
 
 def bias(div_sel):
     bits = [("vdd" if div_sel >> shift & 1 else "vss") for shift in (1, 0)]
-    return f"Xbias vdd vss {bits[0]} {bits[1]} nbias pbias nint vcm vu vd tsp_bias"
+    return f"Xbias vdd vss {bits[0]} {bits[1]} nbias pbias nint vcm vu vd kn kp tsp_bias"
 
 
 def bias_nodeset(vdd):
@@ -34,9 +34,10 @@ def bias_nodeset(vdd):
             "v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35")
 
 
-def cell(index, upi, dni, hi, lo, bup, strong, clk, bdn="vss"):
+def cell(index, upi, dni, hi, lo, bup, strong, clk, bdn="vss", kf="kf"):
+    """A storage cell on the shared summing node, keeper bias and pair line kf."""
     return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} {bdn} {strong} {clk} vu vd nint "
-            f"cmp_hi{index} cmp_lo{index} isum tsp_cell")
+            f"cmp_hi{index} cmp_lo{index} isum kn kp {kf} tsp_cell")
 
 
 def controller():

@@ -306,7 +306,7 @@ def settling_deck(corner, p, levels, table, kp, trim, cycles=SETTLE_CYCLES):
     lines.append(decks.controller())
 
     # LOOP
-    lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias")
+    lines.append("Xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias")
     lines.append(decks.bias_nodeset(vdd))
     lines.append("Xpfd vdd vss ref fb pump_en int_en restart guard force_up force_dn "
                  "up upb dn dnb upi dni wide miss tsp_pfd")

@@ -47,8 +47,16 @@ SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 # takes the sparse solver alone.
 SWEEP_OPTIONS = SWEEP_FALLBACK
 SWEPT = 4
-PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keeper": 12}
+PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}
 MID_SHARE = 0.5
+
+# KEEPERS
+# The keeper cells play L (bup) and U (bdn), each on a pair line of its own
+# that carries the other seven cells' loads as one sink of seven keeper copies.
+# Their keeper current falls to nothing past the knee flag and comes back past
+# the park flag, each read where it crosses this share of its value at mid-swing.
+KEEPER_SHARE = 0.5
+LINE_LOAD = 7
 
 # A pump's compliance is the level at which its current has fallen to this share
 # of its value at mid-swing.
@@ -185,9 +193,10 @@ class Runs:
 
 # CELL SWEEP
 
-def cell_line(index, upi="vss", dni="vss", hi="vss", lo="vss", bup="vss", iout="isum"):
-    return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} vss vss vss vu vd nint "
-            f"cmp_hi{index} cmp_lo{index} {iout} tsp_cell")
+def cell_line(index, upi="vss", dni="vss", hi="vss", lo="vss", bup="vss", bdn="vss", iout="isum",
+              kf="kf"):
+    return (f"Xcell{index} vdd vss {upi} {dni} {hi} {lo} {bup} {bdn} vss vss vu vd nint "
+            f"cmp_hi{index} cmp_lo{index} {iout} kn kp {kf} tsp_cell")
 
 
 def cell_sweep_deck(corner):
@@ -216,11 +225,13 @@ def cell_sweep_deck(corner):
     # PUMP STATES
     lines.append("Ecopy isum_copy 0 isum 0 1")
     states = {"up": dict(upi="vdd"), "down": dict(dni="vdd"), "hold": dict(hi="vdd"),
-              "keeper": dict(bup="vdd")}
+              "keep_up": dict(bup="vdd", kf="kf_up"), "keep_down": dict(bdn="vdd", kf="kf_down")}
     for state, index in PUMP_CELLS.items():
         lines.append(cell_line(index, iout="isum_copy", **states[state]))
         lines.append(f"Vforce{index} xcell{index}.vc level 0")
         hints.append(decks.cell_latch_ics(index, vdd))
+    for line in ("kf_up", "kf_down"):
+        lines.append(f"N{line}_load {line} kn vss vss nmos_lvt l=1u nfin={LINE_LOAD}")
     lines.append(".nodeset " + " ".join(hints))
     return "\n".join(lines)
 
@@ -294,6 +305,37 @@ def hold_resistance(levels, currents, low, high):
     return -1.0 / slope
 
 
+def keeper_flags(levels, current, mid, share, upward):
+    """Knee and park flags of a keeper from its current against the level.
+
+    Going up from mid (upward) or down from it, the knee flag is where the
+    current first falls below share of its value at mid, and the park flag is
+    where it next comes back above that share, each interpolated between sweep
+    points. A keeper with no current at mid, or a flag that never comes, fails.
+    """
+    reference = abs(at_level(levels, current, mid))
+    if not reference > 0:
+        raise measure.MeasureError(f"no keeper current at {mid:.3f} V")
+    limit = share * reference
+    order = [k for k in range(len(levels)) if (levels[k] >= mid if upward else levels[k] <= mid)]
+    if not upward:
+        order.reverse()
+    found, previous, running = [], None, True
+    for k in order:
+        on = abs(current[k]) >= limit
+        if previous is not None and on != running:
+            v0, i0 = levels[previous], abs(current[previous])
+            v1, i1 = levels[k], abs(current[k])
+            found.append(v0 + (limit - i0) * (v1 - v0) / (i1 - i0))
+            running = on
+            if len(found) == 2:
+                return found[0], found[1]
+        previous = k
+    side = "above" if upward else "below"
+    raise measure.MeasureError(f"the keeper's {'knee' if not found else 'park'} flag never "
+                               f"stands {side} {mid:.3f} V")
+
+
 def pulse_up(static_up, down):
     """Up current of a short pulse at each level.
 
@@ -323,7 +365,8 @@ def cell_figures(data, vdd):
     idle = data[f"i(vforce{SWEPT})"]
     down = [b - a for a, b in zip(data[f"i(vforce{PUMP_CELLS['down']})"], idle)]
     up = pulse_up([a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['up']})"], idle)], down)
-    keeper = [a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['keeper']})"], idle)]
+    keep_up = [a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['keep_up']})"], idle)]
+    keep_down = [a - b for a, b in zip(data[f"i(vforce{PUMP_CELLS['keep_down']})"], idle)]
     hold = data[f"i(vforce{PUMP_CELLS['hold']})"]
     transfer = [-i for i in data["i(vmeter)"]]
     mid = MID_SHARE * vdd
@@ -334,7 +377,8 @@ def cell_figures(data, vdd):
         "icp_up": at_level(levels, up, mid),
         "icp_down": at_level(levels, down, mid),
         "leak": at_level(levels, idle, mid),
-        "keeper": at_level(levels, keeper, mid),
+        "keeper_up": at_level(levels, keep_up, mid),
+        "keeper_down": -at_level(levels, keep_down, mid),
         "compliance_high": compliance(levels, up, mid, COMPLIANCE_SHARE, True),
         "compliance_low": compliance(levels, down, mid, COMPLIANCE_SHARE, False),
         "hold_resistance": hold_resistance(levels, hold, HOLD_FIT[0] * vdd, HOLD_FIT[1] * vdd),
@@ -346,6 +390,15 @@ def cell_figures(data, vdd):
     }
     if figures["icp_down"] <= 0:
         raise measure.MeasureError(f"down current {figures['icp_down']:.4g} A is not positive")
+    for name in ("keeper_up", "keeper_down"):
+        if not figures[name] > 0:
+            raise measure.MeasureError(f"{name.replace('_', ' ')} {figures[name]:.4g} A does not "
+                                       f"run toward its rail")
+    figures["keeper"] = 0.5 * (figures["keeper_up"] + figures["keeper_down"])
+    figures["knee_high"], figures["park_high"] = keeper_flags(levels, keep_up, mid, KEEPER_SHARE,
+                                                              True)
+    figures["knee_low"], figures["park_low"] = keeper_flags(levels, keep_down, mid, KEEPER_SHARE,
+                                                            False)
     figures["transfer"] = [[round(v, 6), i] for v, i in zip(levels, transfer)]
     return figures
 
@@ -427,7 +480,7 @@ def comparator_deck(corner, vu, vd, isum):
     ics = []
     for index, (first, last) in ramps.items():
         lines.append(f"Xcell{index} vdd vss vss vss vss vss vss vss vss clk vu vd nint "
-                     f"cmp_hi{index} cmp_lo{index} isum tsp_cell")
+                     f"cmp_hi{index} cmp_lo{index} isum kn kp kf tsp_cell")
         lines.append(f"Vramp{index} xcell{index}.vc 0 PWL(0 {first:.6g} {CMP_START:.6g} {first:.6g} "
                      f"{stop:.6g} {last:.6g})")
         for side in ("hi", "lo"):
@@ -626,11 +679,14 @@ class ModelBench:
                                options=SWEEP_OPTIONS)
         figures = cell_parameters(self.corner, data)
         self.log(f"cell at {MID_SHARE * vdd:.3f} V: up {figures['icp_up'] * 1e6:.3f} uA, down "
-                 f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keeper "
-                 f"{figures['keeper'] * 1e9:+.3f} nA; compliance {figures['compliance_low']:.3f} to "
+                 f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keepers "
+                 f"{figures['keeper_up'] * 1e9:.3f} nA up and {figures['keeper_down'] * 1e9:.3f} nA "
+                 f"down; compliance {figures['compliance_low']:.3f} to "
                  f"{figures['compliance_high']:.3f} V; hold {figures['hold_resistance'] / 1e6:.3f} "
                  f"Mohm; Cs {figures['cs'] * 1e12:.4g} pF, Cr {figures['cr'] * 1e12:.4g} pF; "
                  f"vu {figures['vu']:.4f} V, vd {figures['vd']:.4f} V")
+        self.log(f"keeper flags: knee {figures['knee_low']:.4f} and {figures['knee_high']:.4f} V, "
+                 f"park {figures['park_low']:.4f} and {figures['park_high']:.4f} V")
         transfer = figures["transfer"]
         self.log("cell transfer: " + ", ".join(
             f"{v:.3f} V {i * 1e6:.2f} uA" for v, i in transfer[::max(1, len(transfer) // 10)]))
@@ -742,7 +798,9 @@ class ModelBench:
             "oscillator": {"ring": [[i, f] for i, f in ring], "base_current": 0.0,
                            "transfer": cells["transfer"]},
             "reset_pulse": pfd["reset_pulse"], "guard_clip": pfd["guard_clip"],
-            "hold_resistance": cells["hold_resistance"], "keeper": max(cells["keeper"], 0.0),
+            "hold_resistance": cells["hold_resistance"], "keeper": cells["keeper"],
+            "knee_high": cells["knee_high"], "knee_low": cells["knee_low"],
+            "park_high": cells["park_high"], "park_low": cells["park_low"],
             "hold_high": hold_high, "hold_low": hold_low,
             "runs": {
                 "corner": self.corner.name,
@@ -750,8 +808,8 @@ class ModelBench:
                 "prop": "model_prop_12, model_prop_16, model_prop_18",
                 "r, prop_swing": "model_prop_sweep",
                 "icp_prop": "loop_trim",
-                "icp_up, icp_down, leak, keeper, compliance, hold_resistance, transfer":
-                    "model_cell_sweep",
+                "icp_up, icp_down, leak, keeper, knee and park flags, compliance, "
+                "hold_resistance, transfer": "model_cell_sweep",
                 "hold_high, hold_low": "loop_hold",
                 "cs, cr": "netlists, with kcap and kwire from model_cell_sweep",
                 "trip_high, trip_low": "model_cmp",

@@ -120,6 +120,16 @@ class Pll:
             value += self.offset(self.time)
         return value
 
+    def keepers(self):
+        """Whether L's keeper toward VDD and U's toward ground run, from the cells'
+        own flags. Both run while neither cell is past its knee, and once one is,
+        only a cell past its park flag keeps its keeper."""
+        loop = self.loop
+        lower, upper = self.levels[self.pointer - 1], self.levels[self.pointer]
+        past_knee = lower >= loop.knee_high or upper <= loop.knee_low
+        return (lower >= loop.park_high or not past_knee,
+                upper <= loop.park_low or not past_knee)
+
     def integral_on(self):
         return self.enabled and self.int_hold == 0
 
@@ -171,13 +181,15 @@ class Pll:
 
         upi, dni = self.upi(), self.dni()
         pumps_running = self.integral_on()
+        keepers = self.keepers() if self.keeper_on and pumps_running else (False, False)
         for k, cell in enumerate(loop.cells):
             level = self.levels[k]
             if self.active(k):
                 current = cell.leak
-                if self.keeper_on and pumps_running:
-                    keeper = loop.keeper * cell.keeper_gain
-                    current += keeper if k == self.pointer - 1 else -keeper
+                if k == self.pointer - 1 and keepers[0]:
+                    current += loop.keeper * cell.keeper_gain
+                elif k == self.pointer and keepers[1]:
+                    current -= loop.keeper * cell.keeper_gain
                 level += current * span / cell.cs
                 if upi and not dni:
                     rise = self.currents[k][0] * span / cell.cs
@@ -284,8 +296,7 @@ class Pll:
                                                             cmp_high, cmp_low)
         if move:
             self.moves.append((self.time, move, self.locked))
-        self.keeper_on = (loop.keeper > 0 and not move and self.holdoff == 0
-                          and not cmp_high[self.pointer - 1] and not cmp_low[self.pointer])
+        self.keeper_on = loop.keeper > 0 and not move and self.holdoff == 0
 
         # PFD
         if self.enabled:

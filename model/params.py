@@ -46,7 +46,11 @@ class Loop:
     hold_resistance: float = 1.2e6
     hold_high: float = None        # V where a cell held high comes to rest, VDD if None
     hold_low: float = 0.0          # V where a cell held low comes to rest
-    keeper: float = 0.0            # A, differential keeper while both cells tune
+    keeper: float = 0.0            # A, each keeper's current toward its rail
+    knee_high: float = None        # V, L's knee flag at or above, VDD if None
+    knee_low: float = 0.0          # V, U's knee flag at or below
+    park_high: float = None        # V, L's own keeper at or above, VDD if None
+    park_low: float = 0.0          # V, U's own keeper at or below
     cal_target: int = 51
     trim_reset: int = 16
     bias_wait: float = 256e-9
@@ -55,8 +59,9 @@ class Loop:
     validate_edges: int = 8
 
     def __post_init__(self):
-        if self.hold_high is None:
-            object.__setattr__(self, "hold_high", self.vdd)
+        for key in ("hold_high", "knee_high", "park_high"):
+            if getattr(self, key) is None:
+                object.__setattr__(self, key, self.vdd)
 
         # A loop given by tables takes its Kp from them, so a changed kp beside
         # them would be silently lost and is refused instead.
@@ -180,7 +185,8 @@ def loop_from(table):
     # runs names the simulation behind each measured value and is not read further.
     known = set(LOOP_NUMBERS) | set(LOOP_COUNTS) | {"oscillator", "cells", "cell", "icp_prop",
                                                     "scenario", "runs", "hold_high", "hold_low",
-                                                    "prop"}
+                                                    "prop", "knee_high", "knee_low", "park_high",
+                                                    "park_low"}
     unknown = set(table) - known
     if unknown:
         raise ModelError(f"parameters: unknown keys {sorted(unknown)}")
@@ -210,6 +216,16 @@ def loop_from(table):
     values["hold_low"] = _number(table, "hold_low", "parameters", default=0.0)
     if not 0.0 <= values["hold_low"] < values["vdd"] / 2 < values["hold_high"] <= values["vdd"]:
         raise ModelError("parameters: needs 0 <= hold_low < VDD/2 < hold_high <= VDD")
+
+    # keeper flags, which never stand unless measured
+    flags = {"knee_high": values["vdd"], "knee_low": 0.0, "park_high": values["vdd"],
+             "park_low": 0.0}
+    for key, default in flags.items():
+        values[key] = _number(table, key, "parameters", default=default)
+    if not (0.0 <= values["park_low"] <= values["knee_low"] < values["vdd"] / 2
+            < values["knee_high"] <= values["park_high"] <= values["vdd"]):
+        raise ModelError("parameters: needs 0 <= park_low <= knee_low < VDD/2 < knee_high "
+                         "<= park_high <= VDD")
 
     # pump codes
     codes = table.get("icp_prop")

@@ -587,11 +587,11 @@ module tsp_ctrl (
   logic       keep_next;
   logic [7:0] hi_held, lo_held, keep_up, keep_down;
 
-  // The differential keeper (L toward VDD, U toward ground) runs only while
-  // both cells of the pair tune, so it never lands on a lone tuning cell. It
-  // is off through presets, writes and the holdoff after a move.
+  // bup marks L and bdn marks U. Each cell's own knee and park flags decide
+  // which of its keepers runs, so a lone tuning cell gets none. Both are off
+  // through presets, writes and the holdoff after a move.
   assign keep_next = !write_pointer && preset_next == 5'd0 && pointer_next == pointer
-                     && holdoff == 2'd0 && !cmp_hi[pointer - 3'd1] && !cmp_lo[pointer];
+                     && holdoff == 2'd0;
 
   always_comb
     for (int k = 0; k < 8; k++) begin

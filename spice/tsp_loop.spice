@@ -10,7 +10,7 @@
 + wide miss fb out0 out1 out2 out3 out4 out5 out6 out7
 
 * BIAS
-xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias
+xbias vdd vss div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias
 
 * PHASE DETECTOR AND PROPORTIONAL PATH
 xpfd vdd vss ref fb pump_en int_en restart guard force_up force_dn up upb dn dnb upi dni wide miss tsp_pfd
@@ -19,14 +19,14 @@ xcp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias vcm vprop tsp_cppr
 * SEMI-DIGITAL STORAGE
 * The comparators decide on the reference's falling edge, away from the pump pulses.
 xcellclk vss vdd ref cell_clk INVx1_ASAP7_75t_L
-xcell1 vdd vss upi dni cell_hi1 cell_lo1 cell_bup1 cell_bdn1 preset cell_clk vu vd nint cmp_hi1 cmp_lo1 isum tsp_cell
-xcell2 vdd vss upi dni cell_hi2 cell_lo2 cell_bup2 cell_bdn2 preset cell_clk vu vd nint cmp_hi2 cmp_lo2 isum tsp_cell
-xcell3 vdd vss upi dni cell_hi3 cell_lo3 cell_bup3 cell_bdn3 preset cell_clk vu vd nint cmp_hi3 cmp_lo3 isum tsp_cell
-xcell4 vdd vss upi dni cell_hi4 cell_lo4 cell_bup4 cell_bdn4 preset cell_clk vu vd nint cmp_hi4 cmp_lo4 isum tsp_cell
-xcell5 vdd vss upi dni cell_hi5 cell_lo5 cell_bup5 cell_bdn5 preset cell_clk vu vd nint cmp_hi5 cmp_lo5 isum tsp_cell
-xcell6 vdd vss upi dni cell_hi6 cell_lo6 cell_bup6 cell_bdn6 preset cell_clk vu vd nint cmp_hi6 cmp_lo6 isum tsp_cell
-xcell7 vdd vss upi dni cell_hi7 cell_lo7 cell_bup7 cell_bdn7 preset cell_clk vu vd nint cmp_hi7 cmp_lo7 isum tsp_cell
-xcell8 vdd vss upi dni cell_hi8 cell_lo8 cell_bup8 cell_bdn8 preset cell_clk vu vd nint cmp_hi8 cmp_lo8 isum tsp_cell
+xcell1 vdd vss upi dni cell_hi1 cell_lo1 cell_bup1 cell_bdn1 preset cell_clk vu vd nint cmp_hi1 cmp_lo1 isum kn kp kf tsp_cell
+xcell2 vdd vss upi dni cell_hi2 cell_lo2 cell_bup2 cell_bdn2 preset cell_clk vu vd nint cmp_hi2 cmp_lo2 isum kn kp kf tsp_cell
+xcell3 vdd vss upi dni cell_hi3 cell_lo3 cell_bup3 cell_bdn3 preset cell_clk vu vd nint cmp_hi3 cmp_lo3 isum kn kp kf tsp_cell
+xcell4 vdd vss upi dni cell_hi4 cell_lo4 cell_bup4 cell_bdn4 preset cell_clk vu vd nint cmp_hi4 cmp_lo4 isum kn kp kf tsp_cell
+xcell5 vdd vss upi dni cell_hi5 cell_lo5 cell_bup5 cell_bdn5 preset cell_clk vu vd nint cmp_hi5 cmp_lo5 isum kn kp kf tsp_cell
+xcell6 vdd vss upi dni cell_hi6 cell_lo6 cell_bup6 cell_bdn6 preset cell_clk vu vd nint cmp_hi6 cmp_lo6 isum kn kp kf tsp_cell
+xcell7 vdd vss upi dni cell_hi7 cell_lo7 cell_bup7 cell_bdn7 preset cell_clk vu vd nint cmp_hi7 cmp_lo7 isum kn kp kf tsp_cell
+xcell8 vdd vss upi dni cell_hi8 cell_lo8 cell_bup8 cell_bdn8 preset cell_clk vu vd nint cmp_hi8 cmp_lo8 isum kn kp kf tsp_cell
 
 * OSCILLATOR
 xmirror vdd vss isum nbias vbp vbn tsp_mirror

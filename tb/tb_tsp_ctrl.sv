@@ -43,7 +43,7 @@ module tb_tsp_ctrl;
       model_sync = model_sync + 1;
     end else begin
       int lower, upper, old_p;
-      bit up, down, idle, wrote, both_tune, run, moved;
+      bit up, down, idle, wrote, run, moved;
       model_started = 1;
       lower = model_p - 1;
       upper = model_p;
@@ -54,7 +54,6 @@ module tb_tsp_ctrl;
       run = int_en;
       moved = 0;
       old_p = model_p;
-      both_tune = !cmp_hi[lower] && !cmp_lo[upper];
       wrote = reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0;
       if (model_holdoff > 0) model_holdoff = model_holdoff - 1;
       if (reg_we && reg_addr == 5 && reg_wdata[6:3] == 0 && reg_wdata[2:0] != 0) begin
@@ -83,7 +82,7 @@ module tb_tsp_ctrl;
         model_ramp_time = model_ramp_time - 1;
         if (model_ramp_time == 0) model_ramp = 0;
       end
-      model_keep = !wrote && model_preset == 0 && model_p == old_p && idle && both_tune;
+      model_keep = !wrote && model_preset == 0 && model_p == old_p && idle;
       if (model_keep) keeps++;
     end
   end

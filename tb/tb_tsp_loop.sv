@@ -35,7 +35,8 @@ module tb_tsp_loop;
   localparam real ICP_INT  = 11e-6;      // at N = 16
   localparam real RAMP     = 1.2e4;      // weak hold switch, V/s
   localparam real STRONG   = 1e9;        // strong hold switch, V/s
-  localparam real KEEPER   = 2.9e3;      // differential keeper, V/s
+  localparam real KEEPER   = 2.9e3;      // each keeper, V/s
+  localparam real PARK     = 0.08;       // park flags, from each rail
   localparam int  WINDOW   = 100;        // lock window of the PFD, ps
   localparam int  GUARD    = 500;        // ps
 
@@ -102,6 +103,7 @@ module tb_tsp_loop;
     longint now;
     bit     ref_next, ref_rise, ref_fall, fb_rise, up_active, dn_active;
     real    current, upi_rate, effective;
+    bit     past_knee;
     int     n;
     now = 0;
     model_reset();
@@ -179,6 +181,10 @@ module tb_tsp_loop;
 
       // cells
       upi_rate = ICP_INT * real'(n) / 16.0 / CS * DT;
+      past_knee = 1'b0;
+      for (int k = 0; k < 8; k++)
+        if ((cell_bup[k] && level[k] >= VDD - FLAT) || (cell_bdn[k] && level[k] <= FLAT))
+          past_knee = 1'b1;
       for (int k = 0; k < 8; k++) begin
         real v, dv;
         v = level[k];
@@ -195,8 +201,8 @@ module tb_tsp_loop;
           if (dv > 0.0 && v < VDD - REACH) v = v + dv > VDD - REACH ? VDD - REACH : v + dv;
           if (dv < 0.0 && v > REACH)       v = v + dv < REACH ? REACH : v + dv;
         end
-        if (cell_bup[k]) v += KEEPER * DT;
-        if (cell_bdn[k]) v -= KEEPER * DT;
+        if (cell_bup[k] && (!past_knee || level[k] >= VDD - PARK)) v += KEEPER * DT;
+        if (cell_bdn[k] && (!past_knee || level[k] <= PARK)) v -= KEEPER * DT;
         if (v > VDD) v = VDD;
         if (v < 0.0) v = 0.0;
         level[k] = v;

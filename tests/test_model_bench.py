@@ -95,9 +95,52 @@ def test_pulse_up_is_the_sink_until_the_source_runs_out():
         bench.pulse_up([1.0], [1.0, 2.0])
 
 
+# KEEPER FLAGS
+
+def keeper_profile(current, knee, park, upward):
+    """A keeper's current that ramps off over 10 mV centred on knee and back on
+    over 10 mV centred on park, going away from mid-swing."""
+    def share(v):
+        x = v if upward else -v
+        k, p = (knee, park) if upward else (-knee, -park)
+        if x <= k - 0.005:
+            return 1.0
+        if x <= k + 0.005:
+            return (k + 0.005 - x) / 0.01
+        if x <= p - 0.005:
+            return 0.0
+        if x <= p + 0.005:
+            return (x - p + 0.005) / 0.01
+        return 1.0
+    return [current * share(v) for v in LEVELS]
+
+
+def test_keeper_flags_are_where_the_current_halves():
+    up = keeper_profile(5e-9, 0.482, 0.541, True)
+    assert bench.keeper_flags(LEVELS, up, 0.35, 0.5, True) == pytest.approx((0.482, 0.541), abs=1e-9)
+    down = keeper_profile(-12e-9, 0.183, 0.152, False)
+    assert bench.keeper_flags(LEVELS, down, 0.35, 0.5, False) == pytest.approx((0.183, 0.152),
+                                                                                abs=1e-9)
+    # a share of 0.9 reads each ramp nearer its on side, between the sweep's points
+    grid = keeper_profile(5e-9, 0.48, 0.54, True)
+    assert bench.keeper_flags(LEVELS, grid, 0.35, 0.9, True) == pytest.approx((0.476, 0.544),
+                                                                              abs=1e-9)
+
+
+def test_keeper_that_never_stops_or_never_returns_fails():
+    with pytest.raises(MeasureError, match="knee flag never"):
+        bench.keeper_flags(LEVELS, [5e-9] * len(LEVELS), 0.35, 0.5, True)
+    off = [5e-9 if v < 0.5 else 0.0 for v in LEVELS]
+    with pytest.raises(MeasureError, match="park flag never"):
+        bench.keeper_flags(LEVELS, off, 0.35, 0.5, True)
+    with pytest.raises(MeasureError, match="no keeper current"):
+        bench.keeper_flags(LEVELS, [0.0] * len(LEVELS), 0.35, 0.5, False)
+
+
 # CELL SWEEP
 
-def cell_sweep(up=10 * UA, down=9 * UA, leak=-0.2e-9, keeper=5e-9, meter_sign=-1):
+def cell_sweep(up=10 * UA, down=9 * UA, leak=-0.2e-9, keeper=5e-9, keeper_down=None,
+               meter_sign=-1):
     """Sweep columns of a cell whose currents are known, in ngspice's signs:
     current into a forced node flows into its source's positive terminal."""
     idle = [leak] * len(LEVELS)
@@ -112,7 +155,11 @@ def cell_sweep(up=10 * UA, down=9 * UA, leak=-0.2e-9, keeper=5e-9, meter_sign=-1
         f"i(vforce{bench.PUMP_CELLS['down']})": [i - down * s / (10 * UA)
                                                 for i, s in zip(idle, falling_pump(0.8, 0.2))],
         f"i(vforce{bench.PUMP_CELLS['hold']})": [(VDD - v) / 1.2e6 for v in LEVELS],
-        f"i(vforce{bench.PUMP_CELLS['keeper']})": [i + keeper for i in idle],
+        f"i(vforce{bench.PUMP_CELLS['keep_up']})": [
+            i + k for i, k in zip(idle, keeper_profile(keeper, 0.482, 0.541, True))],
+        f"i(vforce{bench.PUMP_CELLS['keep_down']})": [
+            i - k for i, k in zip(idle, keeper_profile(keeper if keeper_down is None else keeper_down,
+                                                       0.183, 0.152, False))],
         "v(vu)": [0.525] * len(LEVELS),
         "v(vd)": [0.175] * len(LEVELS),
         "v(isum)": [0.37] * len(LEVELS),
@@ -128,6 +175,10 @@ def test_cell_figures_of_a_known_cell():
     assert figures["icp_up"] == pytest.approx(9 * UA)
     assert figures["leak"] == pytest.approx(-0.2e-9)
     assert figures["keeper"] == pytest.approx(5e-9)
+    assert figures["knee_high"] == pytest.approx(0.482, abs=1e-9)
+    assert figures["park_high"] == pytest.approx(0.541, abs=1e-9)
+    assert figures["knee_low"] == pytest.approx(0.183, abs=1e-9)
+    assert figures["park_low"] == pytest.approx(0.152, abs=1e-9)
     assert figures["hold_resistance"] == pytest.approx(1.2e6, rel=1e-9)
     assert figures["compliance_low"] == pytest.approx(0.15, abs=1e-9)
     # The source's 30 uA falls to zero over 0.6 to 0.7 V and meets half the sink's 9 uA
@@ -136,6 +187,21 @@ def test_cell_figures_of_a_known_cell():
     transfer = dict((round(v, 3), i) for v, i in figures["transfer"])
     assert transfer[0.35] == pytest.approx(10 * UA)
     assert figures["kcap"] == 1.15
+
+
+def test_keeper_is_the_mean_of_unequal_keepers_in_either_order():
+    figures = bench.cell_figures(cell_sweep(keeper=5e-9, keeper_down=7e-9), VDD)
+    assert (figures["keeper_up"], figures["keeper_down"]) == pytest.approx((5e-9, 7e-9))
+    assert figures["keeper"] == pytest.approx(6e-9)
+    figures = bench.cell_figures(cell_sweep(keeper=7e-9, keeper_down=5e-9), VDD)
+    assert (figures["keeper_up"], figures["keeper_down"]) == pytest.approx((7e-9, 5e-9))
+
+
+def test_keeper_against_its_rail_fails():
+    with pytest.raises(MeasureError, match="keeper down .* does not run toward its rail"):
+        bench.cell_figures(cell_sweep(keeper_down=-5e-9), VDD)
+    with pytest.raises(MeasureError, match="keeper up .* does not run toward its rail"):
+        bench.cell_figures(cell_sweep(keeper=-5e-9, keeper_down=5e-9), VDD)
 
 
 def test_cell_figures_of_a_weak_source_take_its_current():
@@ -150,7 +216,7 @@ def test_cell_transfer_with_the_wrong_sign_fails():
 
 def test_cell_sweep_without_a_column_fails():
     data = cell_sweep()
-    data.pop(f"i(vforce{bench.PUMP_CELLS['keeper']})")
+    data.pop(f"i(vforce{bench.PUMP_CELLS['keep_down']})")
     with pytest.raises(MeasureError, match="lacks"):
         bench.cell_figures(data, VDD)
 

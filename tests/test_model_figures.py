@@ -111,8 +111,9 @@ def test_move_hit_grows_with_a_sloped_cell_end():
     loop, scenario = load(SHORT)
     flat, moves = move_hit(loop, scenario, 16, 10, 1)
     assert moves > 0 and flat < 0.5e-12
+    # Without keepers the latched cell stays where the drift left it, inside the slope.
     oscillator = loop.frequency
-    sloped = replace(loop, frequency=type(oscillator)(
+    sloped = replace(loop, keeper=0.0, frequency=type(oscillator)(
         list(zip(oscillator.currents, oscillator.frequencies)), oscillator.base_current,
         oscillator.cell_current, oscillator.knee_low, 0.66, loop.vdd))
     hit, moves = move_hit(sloped, scenario, 16, 10, 1)

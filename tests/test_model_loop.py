@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from model.figures import cold_lock, settled
+from model.loop import Pll
 from model.params import load
 
 CASE = Path(__file__).parent / "cases" / "model_loop.json"
@@ -164,3 +165,41 @@ def test_held_cells_ramp_to_their_measured_hold_levels(high, low):
 def test_hold_levels_default_to_the_rails():
     loop, _ = load(CASE)
     assert loop.hold_high == loop.vdd and loop.hold_low == 0.0
+
+
+# KEEPERS
+
+@pytest.mark.parametrize("lower, upper, want", [
+    (0.40, 0.30, (True, True)),     # both inside their linear spans
+    (0.61, 0.30, (False, False)),   # L past its knee, short of its park flag
+    (0.63, 0.30, (True, False)),    # L parked, U tunes alone
+    (0.40, 0.09, (False, False)),   # U past its knee
+    (0.40, 0.07, (False, True)),    # U parked, L tunes alone
+    (0.63, 0.07, (True, True)),     # both parked
+])
+def test_keepers_follow_the_knee_and_park_flags(lower, upper, want):
+    loop, _ = load(CASE)
+    pll = Pll(loop, N, TRIM)
+    pll.levels[pll.pointer - 1], pll.levels[pll.pointer] = lower, upper
+    assert pll.keepers() == want
+
+
+def test_keepers_move_the_pair_apart_with_equal_currents():
+    # 5 nA on 1.8 pF over 1 us is 2.78 mV, L up and U down, with no pulses.
+    loop, _ = load(CASE)
+    pll = Pll(loop, N, TRIM)
+    pll.levels[pll.pointer - 1], pll.levels[pll.pointer] = 0.40, 0.30
+    pll.keeper_on = True
+    pll.up = pll.down = False
+    pll.next_ref = math.inf
+    pll.n = 10 ** 9
+    before = list(pll.levels)
+    pll.run_until(1e-6)
+    step = 5e-9 * 1e-6 / 1.8e-12
+    assert pll.levels[pll.pointer - 1] - before[pll.pointer - 1] == pytest.approx(step, rel=1e-6)
+    assert before[pll.pointer] - pll.levels[pll.pointer] == pytest.approx(step, rel=1e-6)
+    # and nothing once the pumps stop
+    pll.int_hold = 5
+    before = list(pll.levels)
+    pll.run_until(2e-6)
+    assert pll.levels[pll.pointer - 1] == before[pll.pointer - 1]

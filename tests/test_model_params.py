@@ -57,6 +57,9 @@ def test_garbled_file_fails(tmp_path):
     (lambda t: t["scenario"].update(dividers=[16, 17]), "even"),
     (lambda t: t["scenario"].update(seeds="1"), "whole numbers"),
     (lambda t: t.update(cells=[t["cell"]] * 7), "8 cells"),
+    (lambda t: t.update(knee_high=0.65, park_high=0.6), "knee_high <= park_high"),
+    (lambda t: t.update(knee_low=0.05, park_low=0.08), "park_low <= knee_low"),
+    (lambda t: t.update(knee_high="0.6"), "knee_high is not a finite number"),
 ])
 def test_garbled_parameters_fail(tmp_path, change, message):
     table = case()
@@ -146,3 +149,13 @@ def test_command_prints_what_it_made_and_fails_on_the_rest(tmp_path, capsys):
     assert "move_hit_ps" not in printed
     assert float(printed["relock_ns"]) > 0 and float(printed["peaking_db"]) > 0
     assert "no pointer move" in err and "no cold lock" not in err
+
+
+def test_keeper_flags_load_and_default_to_never(tmp_path):
+    loop, _ = load(CASES / "model_loop.json")
+    assert (loop.knee_low, loop.park_low, loop.knee_high, loop.park_high) == (0.1, 0.08, 0.6, 0.62)
+    table = case()
+    for key in ("knee_high", "knee_low", "park_high", "park_low"):
+        table.pop(key)
+    loop, _ = load(written(tmp_path, table))
+    assert (loop.knee_low, loop.park_low, loop.knee_high, loop.park_high) == (0.0, 0.0, 0.7, 0.7)

@@ -14,10 +14,13 @@ C {devices/opin.sym} -900 -220 0 0 {name=p7 lab=nint}
 C {devices/opin.sym} -900 -190 0 0 {name=p8 lab=vcm}
 C {devices/opin.sym} -900 -160 0 0 {name=p9 lab=vu}
 C {devices/opin.sym} -900 -130 0 0 {name=p10 lab=vd}
+C {devices/opin.sym} -900 -100 0 0 {name=p11 lab=kn}
+C {devices/opin.sym} -900 -70 0 0 {name=p12 lab=kp}
 T {BETA MULTIPLIER} -480 -560 0 0 0.15 0.15 {}
 T {START-UP} 480 -560 0 0 0.15 0.15 {}
 T {NINT MIRROR} 1440 -560 0 0 0.15 0.15 {}
 T {VCM DIVIDER AND VU VD LADDER} 2720 -560 0 0 0.15 0.15 {}
+T {KEEPER REFERENCE} 4640 -560 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} -480 -400 0 0 {name=MP3 model=pmos_lvt l=40n nfin=2}
 C {devices/lab_pin.sym} -460 -430 0 1 {name=l11 lab=nbias}
 C {devices/lab_pin.sym} -500 -400 0 0 {name=l12 lab=pbias}
@@ -158,3 +161,27 @@ C {asap7/cap.sym} 4160 -200 0 0 {name=C7 value=1p}
 C {devices/lab_pin.sym} 4160 -230 0 1 {name=l93 lab=vd}
 C {devices/lab_pin.sym} 4160 -170 0 1 {name=l94 lab=vss}
 T {absorbs comparator kickback} 4210 -240 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 4640 -400 0 0 {name=MN20 model=nmos_lvt l=4u nfin=1}
+C {devices/lab_pin.sym} 4660 -430 0 1 {name=l95 lab=kp}
+C {devices/lab_pin.sym} 4620 -400 0 0 {name=l96 lab=nbias}
+C {devices/lab_pin.sym} 4660 -370 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 4660 -400 0 1 {name=l98 lab=vss}
+T {long nbias copy, about 65 nA at tt} 4710 -440 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 5120 -400 0 0 {name=MP20 model=pmos_lvt l=1u nfin=6}
+C {devices/lab_pin.sym} 5140 -430 0 1 {name=l99 lab=kp}
+C {devices/lab_pin.sym} 5100 -400 0 0 {name=l100 lab=kp}
+C {devices/lab_pin.sym} 5140 -370 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 5140 -400 0 1 {name=l102 lab=vdd}
+T {kp diode, six times each cell's keeper source, so a keeper carries about 10 nA} 5190 -440 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 4640 -200 0 0 {name=MP21 model=pmos_lvt l=1u nfin=1}
+C {devices/lab_pin.sym} 4660 -230 0 1 {name=l103 lab=kn}
+C {devices/lab_pin.sym} 4620 -200 0 0 {name=l104 lab=kp}
+C {devices/lab_pin.sym} 4660 -170 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 4660 -200 0 1 {name=l106 lab=vdd}
+T {a keeper source's copy, so the sinks carry the sources' current} 4710 -240 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 5120 -200 0 0 {name=MN21 model=nmos_lvt l=1u nfin=1}
+C {devices/lab_pin.sym} 5140 -230 0 1 {name=l107 lab=kn}
+C {devices/lab_pin.sym} 5100 -200 0 0 {name=l108 lab=kn}
+C {devices/lab_pin.sym} 5140 -170 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 5140 -200 0 1 {name=l110 lab=vss}
+T {kn diode, the size of each cell's keeper sink and kf load} 5190 -240 0 0 0.15 0.15 {}

@@ -22,6 +22,9 @@ B 5 -122.5 77.5 -117.5 82.5 {name=nint dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=cmp_hi dir=out}
 B 5 117.5 -22.5 122.5 -17.5 {name=cmp_lo dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=iout dir=inout}
+B 5 -122.5 97.5 -117.5 102.5 {name=kn dir=in}
+B 5 -122.5 117.5 -117.5 122.5 {name=kp dir=in}
+B 5 117.5 57.5 122.5 62.5 {name=kf dir=inout}
 P 4 5 -100 -140 100 -140 100 140 -100 140 -100 -140 {}
 L 4 0 -160 0 -140 {}
 T {vdd} 5 -138 0 0 0.15 0.15 {}
@@ -55,5 +58,11 @@ L 4 100 -20 120 -20 {}
 T {cmp_lo} 95 -26 0 1 0.15 0.15 {}
 L 4 100 20 120 20 {}
 T {iout} 95 14 0 1 0.15 0.15 {}
+L 4 -120 100 -100 100 {}
+T {kn} -95 94 0 0 0.15 0.15 {}
+L 4 -120 120 -100 120 {}
+T {kp} -95 114 0 0 0.15 0.15 {}
+L 4 100 60 120 60 {}
+T {kf} 95 54 0 1 0.15 0.15 {}
 T {@symname} -40 -10 0 0 0.2 0.2 {}
 T {@name} -40 10 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ Vsel0b sel0b 0 0
 Xinv1 0 vdig sel1b div_sel1 INVx1_ASAP7_75t_L
 Xinv0 0 vdig sel0b div_sel0 INVx1_ASAP7_75t_L
 
-Xbias vdd 0 div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias
+Xbias vdd 0 div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias
 
 * REFERENCE LOADS
 * One measured copy each, the rest lumped by fins into one device with the same gate area.

@@ -13,7 +13,7 @@ Vmid mid 0 pwl(0 0 50n {vdd/2})
 Xinv1 0 vdd 0 div_sel1 INVx1_ASAP7_75t_L
 Xinv0 0 vdd vdd div_sel0 INVx1_ASAP7_75t_L
 
-Xbias vdd 0 div_sel1 div_sel0 nbias pbias nint vcm vu vd tsp_bias
+Xbias vdd 0 div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias
 
 * REFERENCE LOADS
 Vin in_n mid 0

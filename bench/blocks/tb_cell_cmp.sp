@@ -29,7 +29,7 @@ xiclk vss vdd ref clk INVx1_ASAP7_75t_L
 vzero zero_b 0 {vdd}
 xizero vss vdd zero_b zero INVx1_ASAP7_75t_L
 
-xcell vdd vss zero zero zero zero zero zero zero clk vu vd nint cmp_hi cmp_lo isum tsp_cell
+xcell vdd vss zero zero zero zero zero zero zero clk vu vd nint cmp_hi cmp_lo isum vss vdd kf tsp_cell
 
 * outputs load a kit inverter each, as a flop input would
 xlh vss vdd cmp_hi cmp_hi_b INVx1_ASAP7_75t_L

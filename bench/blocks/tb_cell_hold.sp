@@ -25,12 +25,12 @@ xi2 vss vdd strong_b strong INVx1_ASAP7_75t_L
 xi3 vss vdd zero_b zero INVx1_ASAP7_75t_L
 
 * WEAK HOLD FROM 60 MV SHORT OF EACH RAIL
-xwu vdd vss zero zero one zero zero zero zero zero vu vd nint wuh wul isum tsp_cell
-xwd vdd vss zero zero zero one zero zero zero zero vu vd nint wdh wdl isum tsp_cell
+xwu vdd vss zero zero one zero zero zero zero zero vu vd nint wuh wul isum vss vdd kf tsp_cell
+xwd vdd vss zero zero zero one zero zero zero zero vu vd nint wdh wdl isum vss vdd kf tsp_cell
 
 * STRONG HOLD FROM THE OPPOSITE RAIL
-xsu vdd vss zero zero one zero zero zero strong zero vu vd nint suh sul isum tsp_cell
-xsd vdd vss zero zero zero one zero zero strong zero vu vd nint sdh sdl isum tsp_cell
+xsu vdd vss zero zero one zero zero zero strong zero vu vd nint suh sul isum vss vdd kf tsp_cell
+xsd vdd vss zero zero zero one zero zero strong zero vu vd nint sdh sdl isum vss vdd kf tsp_cell
 
 cl1 wuh 0 0.5f
 cl2 wul 0 0.5f

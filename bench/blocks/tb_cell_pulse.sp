@@ -9,7 +9,7 @@ tsp_cell net charge of equal up and down pulses, one active cell with fixed puls
 .param level=0.35 width=35p
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Xbias vdd vss vdd vss nbias pbias nint vcm vu vd tsp_bias
+Xbias vdd vss vdd vss nbias pbias nint vcm vu vd kn kp tsp_bias
 Xmirror vdd vss isum nbias vbp vbn tsp_mirror
 
 * PULSES THROUGH KIT INVERTERS
@@ -23,7 +23,7 @@ Xclk vss vdd clk_src clk INVx1_ASAP7_75t_L
 
 * CELL
 * Active, keepers off, no strong hold.
-Xcell vdd vss upi dni vss vss vss vss vss clk vu vd nint cmp_hi cmp_lo isum tsp_cell
+Xcell vdd vss upi dni vss vss vss vss vss clk vu vd nint cmp_hi cmp_lo isum kn kp kf tsp_cell
 .ic v(xcell.vc)={level} v(xcell.hq)=0 v(xcell.hqb)={vdd} v(xcell.kq)=0 v(xcell.kqb)={vdd}
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.4} v(nint)=0.36 v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35
 .options method=gear klu chgtol=1e-16 itl1=1000 itl6=1000

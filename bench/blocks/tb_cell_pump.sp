@@ -26,7 +26,7 @@ vstrong strong 0 0
 * leave the metastable point, where their gates draw crowbar current
 vclk clk 0 {vdd}
 
-xcell vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi cmp_lo isum tsp_cell
+xcell vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi cmp_lo isum vss vdd kf tsp_cell
 cl1 cmp_hi 0 0.5f
 cl2 cmp_lo 0 0.5f
 
@@ -41,7 +41,7 @@ vpu pu_b 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 6n 0 6.02n {vdd} 25n {vdd} 25.02n 0 25.0
 vpd pd_b 0 pwl(0 {vdd} 15n {vdd} 15.02n 0 16n 0 16.02n {vdd} 35n {vdd} 35.02n 0 35.05n 0 35.07n {vdd})
 xipu vss vdd pu_b pu INVx1_ASAP7_75t_L
 xipd vss vdd pd_b pd INVx1_ASAP7_75t_L
-xpulse vdd vss pu pd hi lo bup bdn strong clk vu vd nint ph pl isum tsp_cell
+xpulse vdd vss pu pd hi lo bup bdn strong clk vu vd nint ph pl isum vss vdd kf tsp_cell
 cl3 ph 0 0.5f
 cl4 pl 0 0.5f
 .ic v(xpulse.vc)=0.35
