@@ -31,7 +31,7 @@ def bias(div_sel):
 def bias_nodeset(vdd):
     """Hints for the bias core and mirror, whose operating point at ff is not found from zero."""
     return (f".nodeset v(nbias)=0.36 v(pbias)={vdd - 0.4:.3f} v(nint)=0.36 "
-            "v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35")
+            f"v(isum)=0.35 v(vbp)=0.35 v(vbn)=0.35 v(kp)={vdd - 0.22:.3f} v(kn)=0.22")
 
 
 def cell(index, upi, dni, hi, lo, bup, strong, clk, bdn="vss", kf="kf"):
