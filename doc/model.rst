@@ -40,8 +40,8 @@ so the ring's phase is integrated in closed form:
 The logic is modelled as tsp_ctrl is specified: a tri-state PFD
 with its reset pulse, the guard that clips upi and dni at 0.5 ns while
 locked, the pointer rules of the semi-digital storage with each cell's own
-trip points and no move for two cycles after a move, the differential keeper
-while both cells tune, the weak hold switch (R_hold·Cs toward the rail), lock
+trip points and no move for two cycles after a move, the keepers as each
+cell's knee and park flags set them, the weak hold switch (R_hold·Cs toward the rail), lock
 after 64 cycles inside the lock window, and hold on a miss in lock or on three
 divider edges without a reference edge. Hold stops the pumps, the keepers,
 the hold ramps and the pointer. After eight good reference edges the next one
@@ -141,7 +141,8 @@ on 3.75 GHz at mid-scale.
        either a measured cell transfer (level and current pairs, flat past
        its ends) or cell_current, knee_low and knee_high
    * - vdd, vcm, prop_swing, tref, reset_pulse, guard_clip, lock_window,
-       hold_resistance, keeper, cal_target, trim_reset, bias_wait,
+       hold_resistance, keeper, knee_high, knee_low, park_high, park_low,
+       cal_target, trim_reset, bias_wait,
        preset_cycles, restart_hold_cycles, validate_edges
      - optional, with the plan's values as defaults
    * - scenario
@@ -209,10 +210,12 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
      - Parameters
    * - model_cell_sweep
      - DC sweep of the level of cell 4 (L of band 4, the other cells in their
-       band-4 roles into the mirror) and of four cells forced to the same level,
-       one in each pump state, whose outputs see a copy of the summing node
+       band-4 roles into the mirror) and of five cells forced to the same level,
+       one in each pump state and two as L and U on pair lines of their own,
+       whose outputs see a copy of the summing node
      - Icp_i up and down at mid-swing, compliance (half the mid-swing current),
-       leak, keeper, hold resistance, the transfer iout(vc), vu and vd
+       leak, keeper current, knee and park flags (where each keeper's current
+       halves and returns), hold resistance, the transfer iout(vc), vu and vd
    * - model_prop_sweep, loop_trim
      - DC sweeps of tsp_cpprop at the top code against vprop, and of its up
        current against the trim code with vprop at vcm
