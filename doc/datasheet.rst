@@ -45,6 +45,13 @@ The current moves about 1% for each 1% of VDD and rises 26% from 0 to 100 °C.
 At the ff_hot crossing (0.665 V, 100 °C, kres 1.15) nint was 5 to 8% below its
 aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 
+The keeper reference is a 4 µm nbias copy into a kp diode of six keeper
+sources, and a kn diode fed by one keeper source, so that every cell's keeper
+source and sink carry the same current. kp sits 0.235 V below VDD at tt and
+0.195 V at ss, and kn at 0.234 and 0.215 V (operating points of the bias with
+five cells, outside the testbenches). tb_bias_dc and tb_bias_startup were not
+run again with it, so the figures above are those of the bias without it.
+
 Proportional pump (tsp_cpprop)
 ------------------------------
 
@@ -304,12 +311,13 @@ corner.
 Storage cell (tsp_cell)
 -----------------------
 
-The cell figures below are from the sign-off of f02acf2: the cell bench
-(bench/cell.py, PFD, pumps, bias, mirror and four cells, ref and fb edges
-coincident) and the model bench's DC sweep of the cell and its runs of the
-held cells and comparators (bench/model.py). The block testbenches'
-figures of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold,
-tb_cell_cmp) were not run again on this cell and are left out.
+The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
+bias, mirror and four cells, ref and fb edges coincident) and the model
+bench's DC sweep of the cell and its runs of the held cells and comparators
+(bench/model.py), run at each corner on the cell with keepers of equal
+currents (commit af66001). The block testbenches' figures of the earlier cell
+(tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp) were not run again
+and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -320,14 +328,14 @@ tb_cell_cmp) were not run again on this cell and are left out.
      - ff
    * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
        0.5 / 0.7 of VDD, aC (cell)
-     - 13.9 / −8.2 / −2.7
-     - 19.1 / −17.9 / −15.9
-     - 8.3 / −5.1 / −0.6
+     - 13.93 / −8.19 / −2.67
+     - 19.20 / −17.81 / −15.77
+     - 8.25 / −5.13 / −0.62
    * - first pulse after release against a settled cell, lesser of up and
        down, % (cell)
-     - 100.3
-     - 99.96
-     - 100.8
+     - 101.3
+     - 101.0
+     - 101.9
    * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell)
      - 12.83
      - 11.12
@@ -336,33 +344,41 @@ tb_cell_cmp) were not run again on this cell and are left out.
        the rail, MHz (cell)
      - 0.0070
      - 0.082
-     - 0.0028
+     - 0.0027
    * - pump current at mid-swing, up / down, µA (model)
-     - 12.85 / 12.85
+     - TT_PUMP
      - 11.26 / 11.26
      - 14.79 / 14.79
    * - pump compliance, low to high, V (model)
-     - 0.090 to 0.645
+     - TT_COMPLIANCE
      - 0.104 to 0.590
      - 0.084 to 0.689
-   * - keeper current at mid-swing, nA (model)
-     - 10.0
-     - 8.3
-     - 12.3
+   * - keeper current at mid-swing, up / down, nA (model)
+     - TT_KEEPER
+     - 11.19 / 11.82
+     - 13.48 / 14.43
+   * - knee flags, low / high, V (model)
+     - TT_KNEE
+     - 0.163 / 0.467
+     - 0.193 / 0.527
+   * - park flags, low / high, V (model)
+     - TT_PARK
+     - 0.137 / 0.523
+     - 0.172 / 0.563
    * - idle leak at mid-swing, nA (model)
-     - −0.007
-     - +0.025
+     - TT_LEAK
+     - +0.047
      - −0.011
    * - weak hold resistance, MΩ (model)
-     - 0.48
+     - TT_HOLD
      - 0.56
      - 0.40
    * - resting level of a held cell, high / low, V (model, loop_hold)
-     - 0.567 / 0.133
+     - TT_REST
      - 0.538 / 0.127
      - 0.595 / 0.140
    * - comparator trips, cmp_hi / cmp_lo, V (model)
-     - 0.400 / 0.300
+     - TT_TRIPS
      - 0.380 / 0.285
      - 0.420 / 0.315
    * - Cs with kcap and its wire load, pF
@@ -370,10 +386,30 @@ tb_cell_cmp) were not run again on this cell and are left out.
      - 5.41
      - 4.00
 
-The cell's current at tt rises from 0.84 µA to 8.02 µA between about 0.2 V and
-0.48 V (model bench sweep at tt) and is flat outside. The comparator trips are
-those of the schematic without mismatch; the model draws their offsets by seed
-at 10 mV σ a device. The net charge at ss is 0.9 aC inside its limit.
+The cell's current at tt rises from about 0.83 µA to 7.94 µA between about
+0.18 V and 0.47 V and is flat outside. The comparator trips are those of the
+schematic without mismatch; the model draws their offsets by seed at 10 mV σ a
+device.
+
+The logic sets bup for L and bdn for U whenever the pumps run, and each cell
+chooses its keeper from its own flags. A knee flag, a comparison of the
+transconductor's replica currents at either end of its linear span, raises
+the pair line kf, which the eight cells share. While kf is low, both L's keeper
+toward VDD and U's toward ground run. Once a cell is past its knee, a cell
+past its park flag, deeper in the flat zone, keeps its own keeper, and the
+other cell tunes with none. At each corner the top park flag lies between
+0.7 of VDD and the resting level of a cell held high, and the bottom one
+between the resting level of a cell held low and the bottom knee flag, so a
+cell released by a move is parked at once. The park flag's crossing is sharpened by an
+inverter, because 10 nA passes a switch at 0.1 V of overdrive.
+
+The cell has 187 transistors and 14 passives, against 168 and 16 with the
+35 MΩ keepers. The sixteen resistors were 560 MΩ, about 0.011 mm² at 1 kΩ a
+square and 0.1 µm width. The new keepers use three 1 µm devices and two 200 nm
+switches a cell, with 30 small devices for the flags and
+enables, and four devices in the bias (one of 4 µm). At 27 nm fin pitch and
+54 nm gate pitch that is about 0.5 µm² a cell, about 5 µm² in all, an estimate
+of device area without wiring.
 
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------
