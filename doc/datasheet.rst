@@ -315,7 +315,9 @@ The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
 bias, mirror and four cells, ref and fb edges coincident) and the model
 bench's DC sweep of the cell and its runs of the held cells and comparators
 (bench/model.py), run at each corner on the cell with keepers of equal
-currents (commit af66001). The block testbenches' figures of the earlier cell
+currents (commit af66001). The model bench's sweep at tt found no operating
+point at 0.54 V, so its tt column is empty. The block testbenches' figures of
+the earlier cell
 (tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp) were not run again
 and are left out.
 
@@ -346,39 +348,39 @@ and are left out.
      - 0.082
      - 0.0027
    * - pump current at mid-swing, up / down, µA (model)
-     - TT_PUMP
+     - —
      - 11.26 / 11.26
      - 14.79 / 14.79
    * - pump compliance, low to high, V (model)
-     - TT_COMPLIANCE
+     - —
      - 0.104 to 0.590
      - 0.084 to 0.689
    * - keeper current at mid-swing, up / down, nA (model)
-     - TT_KEEPER
+     - —
      - 11.19 / 11.82
      - 13.48 / 14.43
    * - knee flags, low / high, V (model)
-     - TT_KNEE
+     - —
      - 0.163 / 0.467
      - 0.193 / 0.527
    * - park flags, low / high, V (model)
-     - TT_PARK
+     - —
      - 0.137 / 0.523
      - 0.172 / 0.563
    * - idle leak at mid-swing, nA (model)
-     - TT_LEAK
+     - —
      - +0.047
      - −0.011
    * - weak hold resistance, MΩ (model)
-     - TT_HOLD
+     - —
      - 0.56
      - 0.40
    * - resting level of a held cell, high / low, V (model, loop_hold)
-     - TT_REST
+     - —
      - 0.538 / 0.127
      - 0.595 / 0.140
    * - comparator trips, cmp_hi / cmp_lo, V (model)
-     - TT_TRIPS
+     - —
      - 0.380 / 0.285
      - 0.420 / 0.315
    * - Cs with kcap and its wire load, pF
@@ -387,7 +389,8 @@ and are left out.
      - 4.00
 
 The cell's current at tt rises from about 0.83 µA to 7.94 µA between about
-0.18 V and 0.47 V and is flat outside. The comparator trips are those of the
+0.18 V and 0.47 V and is flat outside (DC sweep of one cell at tt, outside the
+benches). The comparator trips are those of the
 schematic without mismatch; the model draws their offsets by seed at 10 mV σ a
 device.
 
