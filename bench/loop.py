@@ -595,9 +595,13 @@ def cell_figures(corner, log):
     """
     module = model_bench_module()
     before = cpu_seconds()
-    data = run_dc(corner, "model_cell_sweep", module.cell_sweep_deck(corner),
-                  module.cell_sweep_vectors(), "Vlevel", module.SWEEP_START, corner.vdd,
-                  module.SWEEP_STEP, SPARSE)
+    deck, vectors = module.cell_sweep_deck(corner), module.cell_sweep_vectors()
+    meeting = module.sweep_meeting(corner.vdd)
+    low = run_dc(corner, "model_cell_sweep", deck, vectors, "Vlevel", module.SWEEP_START, meeting,
+                 module.SWEEP_STEP, SPARSE)
+    high = run_dc(corner, "model_cell_sweep_down", deck, vectors, "Vlevel", corner.vdd, meeting,
+                  -module.SWEEP_STEP, SPARSE)
+    data = module.join_halves(low, high, meeting)
     log(f"cell sweep: {cpu_seconds() - before:.1f} s of CPU")
     return module.cell_parameters(corner, data)
 

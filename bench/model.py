@@ -46,6 +46,12 @@ SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 # operating point, which the sparse solver finds in about one, so the sweep
 # takes the sparse solver alone.
 SWEEP_OPTIONS = SWEEP_FALLBACK
+
+# The sweep runs in two halves that meet at mid-swing, up from SWEEP_START and
+# down from VDD, each from its own operating point. Run upward through the top
+# flags at tt, Newton lost the bias at the park flags (0.54 V) and no stepping
+# recovered it, while the run down from VDD crosses them with one gmin step.
+SWEEP_MEET = 0.5
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}
 MID_SHARE = 0.5
@@ -234,6 +240,29 @@ def cell_sweep_deck(corner):
         lines.append(f"N{line}_load {line} kn vss vss nmos_lvt l=1u nfin={LINE_LOAD}")
     lines.append(".nodeset " + " ".join(hints))
     return "\n".join(lines)
+
+
+def sweep_meeting(vdd):
+    """The sweep level nearest SWEEP_MEET of VDD, on the sweep's grid."""
+    return SWEEP_START + round((SWEEP_MEET * vdd - SWEEP_START) / SWEEP_STEP) * SWEEP_STEP
+
+
+def join_halves(low, high, meeting):
+    """One rising sweep from a half run up to the meeting level and a half run down to it.
+
+    Each half must end at the meeting level, and the point they share is taken once.
+    """
+    for half, name in ((low, "lower"), (high, "upper")):
+        levels = half.get("sweep", [])
+        if len(levels) < 2 or abs(levels[-1] - meeting) > 1e-3 * SWEEP_STEP:
+            raise measure.MeasureError(f"the {name} half of the cell sweep does not end at "
+                                       f"{meeting:.4g} V")
+    if not low["sweep"][0] < meeting < high["sweep"][0]:
+        raise measure.MeasureError("the cell sweep's halves do not run toward each other")
+    missing = set(low) ^ set(high)
+    if missing:
+        raise measure.MeasureError(f"the cell sweep's halves differ in columns: {sorted(missing)}")
+    return {name: low[name] + high[name][-2::-1] for name in low}
 
 
 def cell_sweep_vectors():
@@ -674,9 +703,12 @@ class ModelBench:
 
     def cells(self):
         vdd = self.corner.vdd
-        data = self.runs.sweep("model_cell_sweep", cell_sweep_deck(self.corner),
-                               cell_sweep_vectors(), "Vlevel", SWEEP_START, vdd, SWEEP_STEP,
-                               options=SWEEP_OPTIONS)
+        deck, vectors, meeting = cell_sweep_deck(self.corner), cell_sweep_vectors(), sweep_meeting(vdd)
+        low = self.runs.sweep("model_cell_sweep", deck, vectors, "Vlevel", SWEEP_START, meeting,
+                              SWEEP_STEP, options=SWEEP_OPTIONS)
+        high = self.runs.sweep("model_cell_sweep_down", deck, vectors, "Vlevel", vdd, meeting,
+                               -SWEEP_STEP, options=SWEEP_OPTIONS)
+        data = join_halves(low, high, meeting)
         figures = cell_parameters(self.corner, data)
         self.log(f"cell at {MID_SHARE * vdd:.3f} V: up {figures['icp_up'] * 1e6:.3f} uA, down "
                  f"{figures['icp_down'] * 1e6:.3f} uA, leak {figures['leak'] * 1e9:+.3f} nA, keepers "

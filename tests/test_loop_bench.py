@@ -375,22 +375,26 @@ def sweep_module(monkeypatch):
     calls = []
     module = SimpleNamespace(
         cell_sweep_deck=lambda corner: "sweep deck", cell_sweep_vectors=lambda: ["i(vforce4)"],
-        SWEEP_START=0.02, SWEEP_STEP=5e-3,
+        SWEEP_START=0.02, SWEEP_STEP=5e-3, sweep_meeting=lambda vdd: 0.35,
+        join_halves=lambda low, high, meeting: {"sweep": low["sweep"] + high["sweep"][-2::-1],
+                                                "up": low["up"] + high["up"][-2::-1]},
         cell_parameters=lambda corner, data: {"icp_up": data["up"][0], "corner": corner})
     monkeypatch.setattr(loop, "model_bench_module", lambda: module)
 
     def fake_run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
         calls.append((name, body, source, start, stop, step, options))
-        return {"sweep": [0.02, 0.7], "up": [12.8 * UA, 12.8 * UA]}
+        return {"sweep": [start, stop], "up": [12.8 * UA, 12.8 * UA]}
 
     monkeypatch.setattr(loop, "run_dc", fake_run_dc)
     return calls
 
 
-def test_cell_sweep_runs_once_on_the_sparse_solver(sweep_module):
+def test_cell_sweep_runs_both_halves_on_the_sparse_solver(sweep_module):
     corner = SimpleNamespace(vdd=0.7, kres=1.0)
     figures = loop.cell_figures(corner, quiet)
-    assert sweep_module == [("model_cell_sweep", "sweep deck", "Vlevel", 0.02, 0.7, 5e-3, loop.SPARSE)]
+    assert sweep_module == [("model_cell_sweep", "sweep deck", "Vlevel", 0.02, 0.35, 5e-3, loop.SPARSE),
+                            ("model_cell_sweep_down", "sweep deck", "Vlevel", 0.7, 0.35, -5e-3,
+                             loop.SPARSE)]
     assert "klu" not in loop.SPARSE
     assert figures["icp_up"] == pytest.approx(12.8 * UA)
     assert figures["corner"] is corner

@@ -214,6 +214,31 @@ def test_cell_transfer_with_the_wrong_sign_fails():
         bench.cell_figures(cell_sweep(meter_sign=1), VDD)
 
 
+def test_sweep_halves_meet_at_mid_swing_on_the_grid():
+    assert bench.sweep_meeting(0.7) == pytest.approx(0.35)
+    assert bench.sweep_meeting(0.665) == pytest.approx(0.33)
+    assert bench.sweep_meeting(0.735) == pytest.approx(0.37)
+
+
+def test_sweep_halves_join_rising_with_the_meeting_point_once():
+    low = {"sweep": [0.02, 0.025, 0.03], "i": [1.0, 2.0, 3.0]}
+    high = {"sweep": [0.04, 0.035, 0.03], "i": [6.0, 5.0, 4.0]}
+    joined = bench.join_halves(low, high, 0.03)
+    assert joined == {"sweep": [0.02, 0.025, 0.03, 0.035, 0.04], "i": [1.0, 2.0, 3.0, 5.0, 6.0]}
+
+
+@pytest.mark.parametrize("low, high", [
+    ({"sweep": [0.02, 0.025], "i": [1.0, 2.0]}, {"sweep": [0.04, 0.035, 0.03], "i": [6.0, 5.0, 4.0]}),
+    ({"sweep": [0.02, 0.025, 0.03], "i": [1.0, 2.0, 3.0]}, {"sweep": [0.04, 0.035], "i": [6.0, 5.0]}),
+    ({"sweep": [0.04, 0.035, 0.03], "i": [6.0, 5.0, 4.0]}, {"sweep": [0.02, 0.025, 0.03], "i": [1.0, 2.0, 3.0]}),
+    ({"sweep": [0.02, 0.025, 0.03], "i": [1.0, 2.0, 3.0]}, {"sweep": [0.04, 0.035, 0.03], "j": [6.0, 5.0, 4.0]}),
+    ({"sweep": [0.03]}, {"sweep": [0.04, 0.035, 0.03]}),
+])
+def test_sweep_halves_short_reversed_or_unlike_fail(low, high):
+    with pytest.raises(MeasureError):
+        bench.join_halves(low, high, 0.03)
+
+
 def test_cell_sweep_without_a_column_fails():
     data = cell_sweep()
     data.pop(f"i(vforce{bench.PUMP_CELLS['keep_down']})")
