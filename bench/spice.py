@@ -138,12 +138,14 @@ def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
     cleanly and the sweep reaches its stop value.
     """
     analysis = f"dc {source} {start:.12g} {stop:.12g} {step:.12g}"
-    columns = _run_once(corner, name, body, vectors, analysis, stop, options, True, 0)
+    columns = _run_once(corner, name, body, vectors, analysis, stop, options, True, 0,
+                        falling=step < 0)
     columns["sweep"] = columns.pop("time")
     return columns
 
 
-def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number):
+def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number,
+              falling=False):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
@@ -181,12 +183,12 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
             raise SimulationError(f"{name}: {line.strip()}")
     if not data_file.exists():
         raise SimulationError(f"{name}: no data written")
-    columns = read_data(data_file)
+    columns = read_data(data_file, falling)
     for vector in vectors:
         if vector.lower() not in columns:
             raise SimulationError(f"{name}: no column {vector} in the data")
     end = columns["time"][-1]
-    if end < stop - 1e-6 * abs(stop):
+    if (end > stop + 1e-6 * abs(stop)) if falling else (end < stop - 1e-6 * abs(stop)):
         raise SimulationError(f"{name}: stopped at {end:.4g} of {stop:.4g}")
     try:
         cost.update(run_counts(result.stdout))
@@ -195,10 +197,11 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
     return columns
 
 
-def read_data(path):
+def read_data(path, falling=False):
     """Columns of an ngspice wrdata file written with one scale and vector names.
 
-    The scale (time, or the swept source of a DC run) is returned as "time".
+    The scale (time, or the swept source of a DC run) is returned as "time". It must
+    rise, or fall for a DC sweep run downward (falling).
     """
     lines = Path(path).read_text().splitlines()
     if not lines:
@@ -223,7 +226,8 @@ def read_data(path):
         raise SimulationError(f"{path}: fewer than two points")
     scale = columns[names[0]]
     for earlier, later in zip(scale, scale[1:]):
-        if later < earlier:
-            raise SimulationError(f"{path}: {names[0]} is not ascending")
+        if (later > earlier) if falling else (later < earlier):
+            raise SimulationError(f"{path}: {names[0]} is not "
+                                  + ("descending" if falling else "ascending"))
     columns["time"] = columns.pop(names[0])
     return columns

@@ -231,3 +231,14 @@ def test_read_data_refuses_time_running_back(tmp_path):
     path.write_text(" time v(out)\n 0 0.3\n 2e-12 0.31\n 1e-12 0.32\n")
     with pytest.raises(SimulationError, match="not ascending"):
         read_data(path)
+
+
+def test_read_data_of_a_falling_sweep_must_fall(tmp_path):
+    path = tmp_path / "down.data"
+    path.write_text(" v-sweep i(vforce4)\n 0.7 1e-9\n 0.695 2e-9\n 0.69 3e-9\n")
+    assert read_data(path, falling=True)["time"] == [0.7, 0.695, 0.69]
+    with pytest.raises(SimulationError, match="not ascending"):
+        read_data(path)
+    path.write_text(" v-sweep i(vforce4)\n 0.7 1e-9\n 0.69 2e-9\n 0.695 3e-9\n")
+    with pytest.raises(SimulationError, match="not descending"):
+        read_data(path, falling=True)
