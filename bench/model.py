@@ -48,9 +48,10 @@ SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 SWEEP_OPTIONS = SWEEP_FALLBACK
 
 # The sweep runs in two halves that meet at mid-swing, up from SWEEP_START and
-# down from VDD, each from its own operating point. Run upward through the top
-# flags at tt, Newton lost the bias at the park flags (0.54 V) and no stepping
-# recovered it, while the run down from VDD crosses them with one gmin step.
+# down from VDD, each from its own operating point. Run up from SWEEP_START at tt,
+# the sweep lost the bias at the top park flags (0.54 V) and no stepping found
+# the point again, while runs down from 0.58 V and from VDD crossed them with one
+# gmin step each.
 SWEEP_MEET = 0.5
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}

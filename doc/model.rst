@@ -208,11 +208,12 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
    * - Run
      - Deck
      - Parameters
-   * - model_cell_sweep
+   * - model_cell_sweep, model_cell_sweep_down
      - DC sweep of the level of cell 4 (L of band 4, the other cells in their
        band-4 roles into the mirror) and of five cells forced to the same level,
        one in each pump state and two as L and U on pair lines of their own,
-       whose outputs see a copy of the summing node
+       whose outputs see a copy of the summing node, run up from 20 mV and down
+       from VDD to mid-swing
      - Icp_i up and down at mid-swing, compliance (half the mid-swing current),
        leak, keeper current, knee and park flags (where each keeper's current
        halves and returns), hold resistance, the transfer iout(vc), vu and vd
