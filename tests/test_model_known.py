@@ -121,11 +121,23 @@ def hold_current(v):
     return (VDD - v) / 1.2e6
 
 
+def keeper(v, current, knee, park):
+    """A keeper's current, off between knee and park with ramps of 10 mV at both
+    ends; near mid-swing it changes by current over 0.35 V, and from 0.1 V away on
+    it stays at current, so that the flags lie exactly at knee and park."""
+    distance = abs(v - 0.35)
+    outer = 1 - ramp(distance, abs(knee - 0.35) - 0.005, abs(knee - 0.35) + 0.005)
+    back = ramp(distance, abs(park - 0.35) - 0.005, abs(park - 0.35) + 0.005)
+    slope = (v - 0.35) / 0.35 * (1 - ramp(distance, 0.05, 0.1))
+    return current * (1 + slope) * max(outer, back)
+
+
 def sweep_data():
     """Columns in ngspice's signs: current into a forced node flows into its source."""
     down = [9 * UA * ramp(v, 0.05, 0.15) for v in LEVELS]
     source = [30 * UA * (1 - ramp(v, 0.6, 0.7)) for v in LEVELS]
-    keeper = [5 * NA * (1 + (v - 0.35) / 0.35) for v in LEVELS]
+    keep_up = [keeper(v, 5 * NA, 0.482, 0.541) for v in LEVELS]
+    keep_down = [keeper(v, 7 * NA, 0.183, 0.152) for v in LEVELS]
     idle = [leak(v) for v in LEVELS]
     return {
         "sweep": list(LEVELS),
@@ -134,7 +146,8 @@ def sweep_data():
         f"i(vforce{bench.PUMP_CELLS['up']})": [i + s for i, s in zip(idle, source)],
         f"i(vforce{bench.PUMP_CELLS['down']})": [i - d for i, d in zip(idle, down)],
         f"i(vforce{bench.PUMP_CELLS['hold']})": [hold_current(v) for v in LEVELS],
-        f"i(vforce{bench.PUMP_CELLS['keeper']})": [i + k for i, k in zip(idle, keeper)],
+        f"i(vforce{bench.PUMP_CELLS['keep_up']})": [i + k for i, k in zip(idle, keep_up)],
+        f"i(vforce{bench.PUMP_CELLS['keep_down']})": [i - k for i, k in zip(idle, keep_down)],
         "v(vu)": [0.4] * len(LEVELS),
         "v(vd)": [0.3] * len(LEVELS),
         "v(isum)": [0.3 + 0.1 * v for v in LEVELS],
@@ -150,20 +163,34 @@ def model_bench(monkeypatch):
     return bench.ModelBench(CORNER, quiet)
 
 
+def half_of(data, start, stop):
+    """The points of a sweep from start to stop, in the order the run takes them."""
+    low, high = min(start, stop), max(start, stop)
+    keep = [k for k, v in enumerate(data["sweep"]) if low - 1e-9 <= v <= high + 1e-9]
+    if start > stop:
+        keep.reverse()
+    return {name: [values[k] for k in keep] for name, values in data.items()}
+
+
 def test_cell_figures_of_a_known_sweep(model_bench, monkeypatch):
     calls = []
 
     def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
         calls.append((name, source, start, stop, step))
-        return sweep_data()
+        return half_of(sweep_data(), start, stop)
 
     monkeypatch.setattr(bench, "run_dc", run_dc)
     figures = model_bench.cells()
-    assert calls == [("model_cell_sweep", "Vlevel", 0.02, VDD, 5e-3)]
+    assert calls == [("model_cell_sweep", "Vlevel", 0.02, pytest.approx(0.35), 5e-3),
+                     ("model_cell_sweep_down", "Vlevel", VDD, pytest.approx(0.35), -5e-3)]
     assert figures["icp_down"] == pytest.approx(9 * UA)
     assert figures["icp_up"] == pytest.approx(9 * UA)
     assert figures["leak"] == pytest.approx(-0.2 * NA)
-    assert figures["keeper"] == pytest.approx(5 * NA)
+    # 5 nA up and 7 nA down at mid-swing
+    assert (figures["keeper_up"], figures["keeper_down"]) == pytest.approx((5 * NA, 7 * NA))
+    assert figures["keeper"] == pytest.approx(6 * NA)
+    assert (figures["knee_high"], figures["park_high"]) == pytest.approx((0.482, 0.541), abs=1e-9)
+    assert (figures["knee_low"], figures["park_low"]) == pytest.approx((0.183, 0.152), abs=1e-9)
     assert figures["isum"] == pytest.approx(0.335)
     assert figures["hold_resistance"] == pytest.approx(1.2e6, rel=1e-9)
     # the sink falls from 9 uA at 0.15 V to nothing at 0.05 V and is half at 0.1 V
@@ -180,7 +207,7 @@ def test_cell_figures_of_a_known_sweep(model_bench, monkeypatch):
 
 def test_a_sweep_that_stops_short_fails(model_bench, monkeypatch):
     def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
-        data = sweep_data()
+        data = half_of(sweep_data(), start, stop)
         return {name: values[:40] for name, values in data.items()}
 
     monkeypatch.setattr(bench, "run_dc", run_dc)
