@@ -59,7 +59,7 @@ MID_SHARE = 0.5
 
 # KEEPERS
 # The keeper cells play L (bup) and U (bdn), each on a pair line of its own
-# that carries the other seven cells' loads as one sink of seven keeper copies.
+# that carries the other seven cells' loads: seven line diodes and their bleeds.
 # Their keeper current falls to nothing past the knee flag and comes back past
 # the park flag, each read where it crosses this share of its value at mid-swing.
 KEEPER_SHARE = 0.5
@@ -238,7 +238,8 @@ def cell_sweep_deck(corner):
         lines.append(f"Vforce{index} xcell{index}.vc level 0")
         hints.append(decks.cell_latch_ics(index, vdd))
     for line in ("kf_up", "kf_down"):
-        lines.append(f"N{line}_load {line} kn vss vss nmos_lvt l=1u nfin={LINE_LOAD}")
+        lines.append(f"N{line}_load {line} {line} vss vss nmos_lvt l=1u nfin={LINE_LOAD}")
+        lines.append(f"N{line}_bleed {line} kn vss vss nmos_lvt l=4u nfin={LINE_LOAD}")
     lines.append(".nodeset " + " ".join(hints))
     return "\n".join(lines)
 
