@@ -44,14 +44,15 @@ SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
 # At ff KLU spent about 11 CPU minutes without finding the sweep's first
 # operating point, which the sparse solver finds in about one, so the sweep
-# takes the sparse solver alone.
-SWEEP_OPTIONS = SWEEP_FALLBACK
+# takes the sparse solver alone. Its first Newton run from the hints never
+# converges, so the default limit of 100 iterations, not 1000, leads to gmin
+# stepping; that saved about 900 iterations at each half's operating point.
+SWEEP_OPTIONS = "method=gear chgtol=1e-16 itl6=1000"
 
 # The sweep runs in two halves that meet at mid-swing, up from SWEEP_START and
-# down from VDD, each from its own operating point. Run up from SWEEP_START at tt,
-# the sweep lost the bias at the top park flags (0.54 V) and no stepping found
-# the point again, while runs down from 0.58 V and from VDD crossed them with one
-# gmin step each.
+# down from VDD, each from its own operating point, as the loop bench's sweep
+# does. One sweep up from SWEEP_START costs one operating point less, but at ff
+# it spent over five CPU minutes above mid-swing, where the halves take two.
 SWEEP_MEET = 0.5
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}
