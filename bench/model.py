@@ -52,7 +52,7 @@ SWEEP_OPTIONS = "method=gear chgtol=1e-16 itl6=1000"
 # The sweep runs in two halves that meet at mid-swing, up from SWEEP_START and
 # down from VDD, each from its own operating point, as the loop bench's sweep
 # does. One sweep up from SWEEP_START costs one operating point less, but at ff
-# it spent over five CPU minutes above mid-swing, where the halves take two.
+# it had not ended after 5.3 CPU minutes, where the two halves took 3.5.
 SWEEP_MEET = 0.5
 SWEPT = 4
 PUMP_CELLS = {"up": 9, "down": 10, "hold": 11, "keep_up": 12, "keep_down": 13}
