@@ -172,16 +172,16 @@ C {devices/lab_pin.sym} 5140 -430 0 1 {name=l99 lab=kp}
 C {devices/lab_pin.sym} 5100 -400 0 0 {name=l100 lab=kp}
 C {devices/lab_pin.sym} 5140 -370 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 5140 -400 0 1 {name=l102 lab=vdd}
-T {kp diode, six times each cell's keeper source, so a keeper carries about 10 nA} 5190 -440 0 0 0.15 0.15 {}
+T {kp diode of six 1 um fins, so that a 1 um fin copy carries about 10 nA} 5190 -440 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 4640 -200 0 0 {name=MP21 model=pmos_lvt l=1u nfin=1}
 C {devices/lab_pin.sym} 4660 -230 0 1 {name=l103 lab=kn}
 C {devices/lab_pin.sym} 4620 -200 0 0 {name=l104 lab=kp}
 C {devices/lab_pin.sym} 4660 -170 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 4660 -200 0 1 {name=l106 lab=vdd}
-T {a keeper source's copy, so the sinks carry the sources' current} 4710 -240 0 0 0.15 0.15 {}
+T {one kp fin's copy into kn, so that the cells' kn copies carry the kp copies' current} 4710 -240 0 0 0.15 0.15 {}
 C {asap7/nmos_lvt.sym} 5120 -200 0 0 {name=MN21 model=nmos_lvt l=1u nfin=1}
 C {devices/lab_pin.sym} 5140 -230 0 1 {name=l107 lab=kn}
 C {devices/lab_pin.sym} 5100 -200 0 0 {name=l108 lab=kn}
 C {devices/lab_pin.sym} 5140 -170 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 5140 -200 0 1 {name=l110 lab=vss}
-T {kn diode, the size of each cell's keeper sink and kf load} 5190 -240 0 0 0.15 0.15 {}
+T {kn diode, the unit of the cells' keeper tails, line bleeds and down keeper bleed} 5190 -240 0 0 0.15 0.15 {}
