@@ -45,12 +45,15 @@ The current moves about 1% for each 1% of VDD and rises 26% from 0 to 100 °C.
 At the ff_hot crossing (0.665 V, 100 °C, kres 1.15) nint was 5 to 8% below its
 aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 
-The keeper reference is a 4 µm nbias copy into a kp diode of six keeper
-sources, and a kn diode fed by one keeper source, so that every cell's keeper
-source and sink carry the same current. kp sits 0.235 V below VDD at tt and
-0.195 V at ss, and kn at 0.234 and 0.215 V (operating points of the bias with
-five cells, outside the testbenches). tb_bias_dc and tb_bias_startup were not
-run again with it, so the figures above are those of the bias without it.
+The keeper reference is a 4 µm nbias copy into a kp diode of six 1 µm fins,
+and a kn diode fed by one kp fin's copy, so that every 1 µm fin copy in the
+cells carries the same current, about 10 nA. The cells' keeper tails, the
+bleeds of their diodes and of the pair line are such copies, and the keepers
+themselves are mirrors of the cells' own diodes (Storage cell). kp sits
+0.235 V below VDD at tt and 0.195 V at ss, and kn at 0.234 and 0.215 V
+(operating points of the bias with five cells, outside the testbenches).
+tb_bias_dc and tb_bias_startup were not run again with it, so the figures
+above are those of the bias without it.
 
 Proportional pump (tsp_cpprop)
 ------------------------------
