@@ -317,12 +317,10 @@ Storage cell (tsp_cell)
 The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
 bias, mirror and four cells, ref and fb edges coincident) and the model
 bench's DC sweep of the cell and its runs of the held cells and comparators
-(bench/model.py), run at each corner on the cell with keepers of equal
-currents (commit af66001). The model bench's sweep at tt found no operating
-point at 0.54 V, so its tt column is empty. The block testbenches' figures of
-the earlier cell
-(tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp) were not run again
-and are left out.
+(bench/model.py), run at each corner on the schematics of 67db51d (cell bench
+as of that commit, model bench as of fbb61f3). The block testbenches' figures
+of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp)
+were not run again and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -333,57 +331,57 @@ and are left out.
      - ff
    * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
        0.5 / 0.7 of VDD, aC (cell)
-     - 13.93 / −8.19 / −2.67
-     - 19.20 / −17.81 / −15.77
-     - 8.25 / −5.13 / −0.62
+     - 14.17 / −7.97 / −2.84
+     - 19.36 / −18.16 / −15.79
+     - 8.23 / −5.28 / −0.57
    * - first pulse after release against a settled cell, lesser of up and
        down, % (cell)
-     - 101.3
-     - 101.0
-     - 101.9
+     - 101.1
+     - 100.6
+     - 101.6
    * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell)
      - 12.83
-     - 11.12
+     - 11.11
      - 14.79
    * - frequency moved by a parked cell between 125 mV inside its rail and
        the rail, MHz (cell)
-     - 0.0070
+     - 0.0071
      - 0.082
-     - 0.0027
+     - 0.0028
    * - pump current at mid-swing, up / down, µA (model)
-     - —
+     - 12.85 / 12.85
      - 11.26 / 11.26
      - 14.79 / 14.79
    * - pump compliance, low to high, V (model)
-     - —
+     - 0.090 to 0.645
      - 0.104 to 0.590
      - 0.084 to 0.689
    * - keeper current at mid-swing, up / down, nA (model)
-     - —
-     - 11.19 / 11.82
-     - 13.48 / 14.43
+     - 8.87 / 9.42
+     - 7.53 / 8.01
+     - 10.49 / 11.26
    * - knee flags, low / high, V (model)
-     - —
-     - 0.163 / 0.467
-     - 0.193 / 0.527
+     - 0.180 / 0.504
+     - 0.166 / 0.458
+     - 0.192 / 0.530
    * - park flags, low / high, V (model)
-     - —
-     - 0.137 / 0.523
-     - 0.172 / 0.563
+     - 0.157 / 0.544
+     - 0.134 / 0.531
+     - 0.168 / 0.568
    * - idle leak at mid-swing, nA (model)
-     - —
-     - +0.047
+     - −0.007
+     - +0.050
      - −0.011
    * - weak hold resistance, MΩ (model)
-     - —
+     - 0.48
      - 0.56
      - 0.40
    * - resting level of a held cell, high / low, V (model, loop_hold)
-     - —
+     - 0.567 / 0.133
      - 0.538 / 0.127
      - 0.595 / 0.140
    * - comparator trips, cmp_hi / cmp_lo, V (model)
-     - —
+     - 0.400 / 0.300
      - 0.380 / 0.285
      - 0.420 / 0.315
    * - Cs with kcap and its wire load, pF
@@ -393,29 +391,38 @@ and are left out.
 
 The cell's current at tt rises from about 0.83 µA to 7.94 µA between about
 0.18 V and 0.47 V and is flat outside (DC sweep of one cell at tt, outside the
-benches). The comparator trips are those of the
-schematic without mismatch; the model draws their offsets by seed at 10 mV σ a
-device.
+benches). The comparator trips are those of the schematic without mismatch;
+the model draws their offsets by seed at 10 mV σ a device.
 
 The logic sets bup for L and bdn for U whenever the pumps run, and each cell
 chooses its keeper from its own flags. A knee flag, a comparison of the
-transconductor's replica currents at either end of its linear span, raises
-the pair line kf, which the eight cells share. While kf is low, both L's keeper
-toward VDD and U's toward ground run. Once a cell is past its knee, a cell
-past its park flag, deeper in the flat zone, keeps its own keeper, and the
-other cell tunes with none. At each corner the top park flag lies between
-0.7 of VDD and the resting level of a cell held high, and the bottom one
-between the resting level of a cell held low and the bottom knee flag, so a
-cell released by a move is parked at once. The park flag's crossing is sharpened by an
-inverter, because 10 nA passes a switch at 0.1 V of overdrive.
+transconductor's replica currents at either end of its linear span, feeds the
+pair line kf, which the eight cells share and each loads with a diode. While
+kf is low, both L's keeper toward VDD and U's toward ground run. Once a cell is
+past its knee, a cell past its park flag, deeper in the flat zone, keeps its
+own keeper, and the other cell tunes with none. At each corner the top park
+flag lies between 0.7 of VDD and the resting level of a cell held high, and
+the bottom one between the resting level of a cell held low and the bottom
+knee flag, so a cell released by a move is parked at once.
 
-The cell has 187 transistors and 14 passives, against 168 and 16 with the
-35 MΩ keepers. The sixteen resistors were 560 MΩ, about 0.011 mm² at 1 kΩ a
-square and 0.1 µm width. The new keepers use three 1 µm devices and two 200 nm
-switches a cell, with 30 small devices for the flags and
-enables, and four devices in the bias (one of 4 µm). At 27 nm fin pitch and
-54 nm gate pitch that is about 0.5 µm² a cell, about 5 µm² in all, an estimate
-of device area without wiring.
+Each keeper is a 1 µm source (L) or sink (U) that mirrors half the current of
+a diode. Two tails of two kn units feed the diode: the pair tail while kf is
+below vd, the park tail once the park flag (npt or npb) falls below vd (L) or
+vu (U). A tail that is not steered into the diode goes to VDD, and bup or bdn
+low pulls the diode to VDD, so a keeper stops whenever the pumps stop. A
+bleed on every diode and on kf gives each node a level when nothing feeds it.
+No gate or switch stands between a flag and a keeper, so every node of the
+cell moves smoothly through the flags' switching points. The model bench's DC
+sweep passes them without gmin stepping at tt and ss, and with one round in
+its lower half at ff.
+
+The cell has 190 transistors and 14 passives, against 168 and 16 with the
+35 MΩ keepers, whose sixteen resistors were 560 MΩ, about 0.011 mm² at 1 kΩ a
+square and 0.1 µm width. The keepers and flags use 38 devices a cell: twelve
+of 1 µm (20 fins), four of 4 µm (5 fins), eight of 200 nm (24 fins) and
+fourteen short ones. At 27 nm fin pitch and 54 nm gate pitch that is about
+1.4 µm² a cell, about 11 µm² in all, an estimate of device area without
+wiring.
 
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------

@@ -939,6 +939,91 @@ Loop model
     are the likely cause, so flags with a defined gain through their switching
     point are the next step.
 
+- move_hit, fifth attempt: the fourth attempt's keepers of equal currents
+  and flags, with every node of the keepers given a defined level and gain at
+  DC. The fourth attempt's sweep was priced first (schematics of af66001,
+  model bench sweep alone, sparse solver, 1000 Newton iterations before gmin
+  stepping). At tt the half up from 20 mV took 311 s of CPU and 6,518
+  iterations for 67 points and the half down from VDD 275 s and 6,169; at ff
+  the lower half took 415 s and 9,975 iterations, and the upper half stopped
+  after 22 points with an error, 47,809 iterations and 1,601 s in. A point
+  away from a flag takes about 4 iterations, each half's operating point
+  about 1,950, and every flag that switched within one 5 mV step a round of
+  gmin stepping of 1,000 to 2,000 more. One-cell sweeps at tt (one cell with
+  the bias, its pair line loaded as in the bench, outside the benches) showed
+  where: 4,883 iterations with the keeper L against 1,880 for main's cell,
+  and 1,907 once the pair line's flag switches were tied off. The pair line was a wired OR
+  of the knee flags against 10 nA sinks, so it went from rail to rail within
+  a millivolt of its flag, and the inverter and AOI gate after it switched
+  within one step as well.
+
+  The keepers are now steered in current. Each keeper is a 1 µm mirror of a
+  diode of two fins, fed by two tails of two kn units. The pair tail is
+  steered between the diode (gate vd) and VDD (gate kf, eight fins), the park
+  tail between the diode (vd for L, vu for U, two fins) and VDD (npt or npb),
+  and bup or bdn low pulls the diode to VDD. U's diode feeds an nmos diode
+  through a pmos copy. The pair line kf is a 1 µm diode in every cell,
+  so that kf follows the log of the flag current, with a 4 µm bleed to
+  ground. Each diode has a 4 µm bleed toward its rail, so that it has a level
+  when no tail feeds it (two fins on L's, one on each of U's two, which keeps
+  the two keepers within 7% of each other). The knee and park comparisons are
+  those of the fourth attempt, except that npb, with 10 and 2 fins, has a
+  1 µm load diode. No logic gate or switch is left between a flag and a
+  keeper. The cell has 190 transistors (187 in the fourth attempt, 168 with
+  the 35 MΩ keepers).
+
+  Figures (schematics of 67db51d; model bench as of fbb61f3, cell and
+  loop benches as of 67db51d; transistors for the parameters and the loop
+  bench, model for the loop figures):
+
+  - Model bench's cell sweep, two halves on the sparse solver: 64.9, 136.7
+    and 171.9 s of CPU at tt, ss and ff, with 2,131, 3,985 and 5,976
+    iterations for 137, 130 and 144 points (16, 31 and 42 a point), against
+    586 s and 12,687 iterations at tt before. Each half's operating point
+    takes 500 to 2,100 of them, and gmin stepping runs there and nowhere
+    else, except once in the lower half at ff. The loop
+    bench's own sweep, on the same options, took 52.6, 108.6 and 147.6 s.
+  - Model bench: move_hit 0.058, 1.37 and 0.052 ps at tt, ss and ff; relock
+    264, 296 and 260 ns, and 196 ns at ff with N = 16 and both cells tuning;
+    bandwidth 10.56 to 11.78, 11.15 to 12.94 and 9.77 to 11.83 MHz; peaking
+    1.11, 0.77 and 1.55 dB; cal_failures 0 at every corner; cold lock 3052,
+    4924 and 10,320 ns and jitter 14.42 ps at ss, as before. The bench took
+    318 + 89, 351 + 90 (with the jitter runs on top) and 423 + 87 s of CPU
+    (ngspice + model).
+  - Cell bench: every row met at every corner (charge 14.17, 19.36 and
+    8.23 aC, release 101.1, 100.6 and 101.6%, pump 12.83, 11.11 and
+    14.79 µA, park 0.0071, 0.082 and 0.0028 MHz), in 253, 419 and 292 s of
+    CPU.
+  - Loop bench, outside signoff: lock error 2.64, 3.69 and 1.71 ps, spread
+    0.436, 0.269 and 0.011 ps, agreement 13.70, 9.94 and 9.64% at tt, ss and
+    ff, in 1,821, 1,687 and 1,834 s of ngspice CPU.
+
+  Design failures met on the way, from one-cell sweeps outside the benches
+  unless a bench is named:
+
+  - A pair line of diodes without the gates after it still switched: the
+    inverter after kf and the AOI's stacked nodes turned over within one step
+    and took gmin stepping at 0.525 V at tt (7,222 iterations). Steering the
+    tails in current with kf itself removed them.
+  - The park tail first shared the pair tail's steering pair with kf, which
+    also rises past the knee, so the up keeper never went off between its
+    flags. Each keeper has a tail for each flag.
+  - The diodes had no bleed at first. At ff (0 °C) a diode without current
+    leaves its node with no path but leakage, and the sweep stopped at 0.435
+    to 0.48 V after 39,000 to 42,000 iterations. 10 MΩ test resistors on the
+    diodes mended it, and the bleeds replaced them.
+  - With the bleeds, the bare bottom park comparison switched its tail within
+    one step, so U's two diodes jumped to their rails and took gmin stepping
+    at 0.160 and 0.165 V at tt. A long load diode on npb spreads the switching
+    over about 15 mV, and U's park tail is steered against vu, because npb now
+    stays above about 0.18 V.
+  - With one bleed on each diode, U's keeper (two diodes in its path) was 23%
+    weaker than L's (6.7 against 8.7 nA at tt); L's bleed has two fins.
+  - The model bench's sweep first left the first Newton run after the default
+    100 iterations, which saved about 900 iterations a half at ss, but at ff
+    the operating point was then not found after 742 s of gmin and source
+    stepping. The sweep keeps 1000, as the loop bench's does.
+
 Crossings
 ---------
 
