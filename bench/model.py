@@ -44,10 +44,11 @@ SWEEP_FALLBACK = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 
 # At ff KLU spent about 11 CPU minutes without finding the sweep's first
 # operating point, which the sparse solver finds in about one, so the sweep
-# takes the sparse solver alone. The first Newton run keeps its 1000 iterations:
-# with the default 100 the operating point at ff was not found after 742 s of
-# gmin and source stepping, while at ss it saved about 900 iterations a half.
-SWEEP_OPTIONS = SWEEP_FALLBACK
+# takes the sparse solver alone. Its first Newton run stops after 300
+# iterations: with the default 100 the operating point at ff was not found
+# after 742 s of gmin and source stepping, and with 1000 each half at ss and ff
+# spent about 700 iterations more for the same figures.
+SWEEP_OPTIONS = "method=gear chgtol=1e-16 itl1=300 itl6=1000"
 
 # The sweep runs in two halves that meet at mid-swing, up from SWEEP_START and
 # down from VDD, each from its own operating point, as the loop bench's sweep
