@@ -318,7 +318,7 @@ The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
 bias, mirror and four cells, ref and fb edges coincident) and the model
 bench's DC sweep of the cell and its runs of the held cells and comparators
 (bench/model.py), run at each corner on the schematics of 67db51d (cell bench
-as of that commit, model bench as of fbb61f3). The block testbenches' figures
+as of that commit, model bench as of 07cf24f). The block testbenches' figures
 of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp)
 were not run again and are left out.
 

@@ -972,23 +972,25 @@ Loop model
   keeper. The cell has 190 transistors (187 in the fourth attempt, 168 with
   the 35 MΩ keepers).
 
-  Figures (schematics of 67db51d; model bench as of fbb61f3, cell and
+  Figures (schematics of 67db51d; model bench as of 07cf24f, cell and
   loop benches as of 67db51d; transistors for the parameters and the loop
   bench, model for the loop figures):
 
-  - Model bench's cell sweep, two halves on the sparse solver: 64.9, 136.7
-    and 171.9 s of CPU at tt, ss and ff, with 2,131, 3,985 and 5,976
-    iterations for 137, 130 and 144 points (16, 31 and 42 a point), against
-    586 s and 12,687 iterations at tt before. Each half's operating point
-    takes 500 to 2,100 of them, and gmin stepping runs there and nowhere
-    else, except once in the lower half at ff. The loop
-    bench's own sweep, on the same options, took 52.6, 108.6 and 147.6 s.
+  - Model bench's cell sweep, two halves on the sparse solver: 2,131, 2,585
+    and 4,576 iterations for 137, 130 and 144 points at tt, ss and ff (16,
+    20 and 32 a point), against 12,687 at tt before, and 87, 109 and 139 s
+    of CPU on a machine busier than at the earlier 586 s; the sweep alone
+    took 56, 72 and 99 s for the same iterations. Each half's operating
+    point takes 500 to 1,400 of them, and gmin stepping runs there and
+    nowhere else, except once in the lower half at ff. The loop bench's own
+    sweep, which keeps 1000 iterations for its first Newton run, took 52.6,
+    108.6 and 147.6 s.
   - Model bench: move_hit 0.058, 1.37 and 0.052 ps at tt, ss and ff; relock
     264, 296 and 260 ns, and 196 ns at ff with N = 16 and both cells tuning;
     bandwidth 10.56 to 11.78, 11.15 to 12.94 and 9.77 to 11.83 MHz; peaking
     1.11, 0.77 and 1.55 dB; cal_failures 0 at every corner; cold lock 3052,
     4924 and 10,320 ns and jitter 14.42 ps at ss, as before. The bench took
-    318 + 89, 351 + 90 (with the jitter runs on top) and 423 + 87 s of CPU
+    291 + 86, 284 + 85 (with the jitter runs on top) and 337 + 86 s of CPU
     (ngspice + model).
   - Cell bench: every row met at every corner (charge 14.17, 19.36 and
     8.23 aC, release 101.1, 100.6 and 101.6%, pump 12.83, 11.11 and
@@ -1022,7 +1024,9 @@ Loop model
   - The model bench's sweep first left the first Newton run after the default
     100 iterations, which saved about 900 iterations a half at ss, but at ff
     the operating point was then not found after 742 s of gmin and source
-    stepping. The sweep keeps 1000, as the loop bench's does.
+    stepping. It now stops that run after 300, which found the operating point
+    at every corner with about 700 fewer iterations a half at ss and ff than
+    the 1000 that the loop bench's sweep keeps, and gave the same figures.
 
 Crossings
 ---------
