@@ -952,10 +952,10 @@ Loop model
   gmin stepping of 1,000 to 2,000 more. One-cell sweeps at tt (one cell with
   the bias, its pair line loaded as in the bench, outside the benches) showed
   where: 4,883 iterations with the keeper L against 1,880 for main's cell,
-  and 1,907 once the pair line's flag switches were tied off. The pair line was a wired OR
-  of the knee flags against 10 nA sinks, so it went from rail to rail within
-  a millivolt of its flag, and the inverter and AOI gate after it switched
-  within one step as well.
+  and 1,907 once the pair line's flag switches were tied off. The pair line
+  was a wired OR of the knee flags against 10 nA sinks, so it went from rail
+  to rail within a millivolt of its flag, and the inverter and AOI gate after
+  it switched within one step as well.
 
   The keepers are now steered in current. Each keeper is a 1 µm mirror of a
   diode of two fins, fed by two tails of two kn units. The pair tail is
@@ -1003,10 +1003,10 @@ Loop model
   Design failures met on the way, from one-cell sweeps outside the benches
   unless a bench is named:
 
-  - A pair line of diodes without the gates after it still switched: the
-    inverter after kf and the AOI's stacked nodes turned over within one step
-    and took gmin stepping at 0.525 V at tt (7,222 iterations). Steering the
-    tails in current with kf itself removed them.
+  - A pair line of diodes alone did not help: the inverter after kf and the
+    AOI's stacked nodes still turned over within one step and took gmin
+    stepping at 0.525 V at tt (7,222 iterations). Steering the tails in
+    current with kf itself removed them.
   - The park tail first shared the pair tail's steering pair with kf, which
     also rises past the knee, so the up keeper never went off between its
     flags. Each keeper has a tail for each flag.
