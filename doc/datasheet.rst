@@ -45,6 +45,16 @@ The current moves about 1% for each 1% of VDD and rises 26% from 0 to 100 °C.
 At the ff_hot crossing (0.665 V, 100 °C, kres 1.15) nint was 5 to 8% below its
 aim over the div_sel codes (``make crossings`` on commit 9c20a4e).
 
+The keeper reference is a 4 µm nbias copy into a kp diode of six 1 µm fins,
+and a kn diode fed by one kp fin's copy, so that every 1 µm fin copy in the
+cells carries the same current, about 10 nA. The cells' keeper tails, the
+bleeds of their diodes and of the pair line are such copies, and the keepers
+themselves are mirrors of the cells' own diodes (Storage cell). kp sits
+0.235 V below VDD at tt and 0.195 V at ss, and kn at 0.234 and 0.215 V
+(operating points of the bias with five cells, outside the testbenches).
+tb_bias_dc and tb_bias_startup were not run again with it, so the figures
+above are those of the bias without it.
+
 Proportional pump (tsp_cpprop)
 ------------------------------
 
@@ -304,12 +314,13 @@ corner.
 Storage cell (tsp_cell)
 -----------------------
 
-The cell figures below are from the sign-off of f02acf2: the cell bench
-(bench/cell.py, PFD, pumps, bias, mirror and four cells, ref and fb edges
-coincident) and the model bench's DC sweep of the cell and its runs of the
-held cells and comparators (bench/model.py). The block testbenches'
-figures of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold,
-tb_cell_cmp) were not run again on this cell and are left out.
+The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
+bias, mirror and four cells, ref and fb edges coincident) and the model
+bench's DC sweep of the cell and its runs of the held cells and comparators
+(bench/model.py), run at each corner on the schematics of 67db51d (cell bench
+as of that commit, model bench as of 07cf24f). The block testbenches' figures
+of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp)
+were not run again and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -320,21 +331,21 @@ tb_cell_cmp) were not run again on this cell and are left out.
      - ff
    * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
        0.5 / 0.7 of VDD, aC (cell)
-     - 13.9 / −8.2 / −2.7
-     - 19.1 / −17.9 / −15.9
-     - 8.3 / −5.1 / −0.6
+     - 14.17 / −7.97 / −2.84
+     - 19.36 / −18.16 / −15.79
+     - 8.23 / −5.28 / −0.57
    * - first pulse after release against a settled cell, lesser of up and
        down, % (cell)
-     - 100.3
-     - 99.96
-     - 100.8
+     - 101.1
+     - 100.6
+     - 101.6
    * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell)
      - 12.83
-     - 11.12
+     - 11.11
      - 14.79
    * - frequency moved by a parked cell between 125 mV inside its rail and
        the rail, MHz (cell)
-     - 0.0070
+     - 0.0071
      - 0.082
      - 0.0028
    * - pump current at mid-swing, up / down, µA (model)
@@ -345,13 +356,21 @@ tb_cell_cmp) were not run again on this cell and are left out.
      - 0.090 to 0.645
      - 0.104 to 0.590
      - 0.084 to 0.689
-   * - keeper current at mid-swing, nA (model)
-     - 10.0
-     - 8.3
-     - 12.3
+   * - keeper current at mid-swing, up / down, nA (model)
+     - 8.87 / 9.42
+     - 7.53 / 8.01
+     - 10.49 / 11.26
+   * - knee flags, low / high, V (model)
+     - 0.180 / 0.504
+     - 0.166 / 0.458
+     - 0.192 / 0.530
+   * - park flags, low / high, V (model)
+     - 0.157 / 0.544
+     - 0.134 / 0.531
+     - 0.168 / 0.568
    * - idle leak at mid-swing, nA (model)
      - −0.007
-     - +0.025
+     - +0.050
      - −0.011
    * - weak hold resistance, MΩ (model)
      - 0.48
@@ -370,10 +389,40 @@ tb_cell_cmp) were not run again on this cell and are left out.
      - 5.41
      - 4.00
 
-The cell's current at tt rises from 0.84 µA to 8.02 µA between about 0.2 V and
-0.48 V (model bench sweep at tt) and is flat outside. The comparator trips are
-those of the schematic without mismatch; the model draws their offsets by seed
-at 10 mV σ a device. The net charge at ss is 0.9 aC inside its limit.
+The cell's current at tt rises from about 0.83 µA to 7.94 µA between about
+0.18 V and 0.47 V and is flat outside (DC sweep of one cell at tt, outside the
+benches). The comparator trips are those of the schematic without mismatch;
+the model draws their offsets by seed at 10 mV σ a device.
+
+The logic sets bup for L and bdn for U whenever the pumps run, and each cell
+chooses its keeper from its own flags. A knee flag, a comparison of the
+transconductor's replica currents at either end of its linear span, feeds the
+pair line kf, which the eight cells share and each loads with a diode. While
+kf is low, both L's keeper toward VDD and U's toward ground run. Once a cell is
+past its knee, a cell past its park flag, deeper in the flat zone, keeps its
+own keeper, and the other cell tunes with none. At each corner the top park
+flag lies between 0.7 of VDD and the resting level of a cell held high, and
+the bottom one between the resting level of a cell held low and the bottom
+knee flag, so a cell released by a move is parked at once.
+
+Each keeper is a 1 µm source (L) or sink (U) that mirrors half the current of
+a diode. Two tails of two kn units feed the diode: the pair tail while kf is
+below vd, the park tail once the park flag (npt or npb) falls below vd (L) or
+vu (U). A tail that is not steered into the diode goes to VDD, and bup or bdn
+low pulls the diode to VDD, so a keeper stops whenever the pumps stop. A
+bleed on every diode and on kf gives each node a level when nothing feeds it.
+No gate or switch stands between a flag and a keeper, so every node of the
+cell moves smoothly through the flags' switching points. The model bench's DC
+sweep passes them without gmin stepping at tt and ss, and with one round in
+its lower half at ff.
+
+The cell has 190 transistors and 14 passives, against 168 and 16 with the
+35 MΩ keepers, whose sixteen resistors were 560 MΩ, about 0.011 mm² at 1 kΩ a
+square and 0.1 µm width. The keepers and flags use 38 devices a cell: twelve
+of 1 µm (20 fins), four of 4 µm (5 fins), eight of 200 nm (24 fins) and
+fourteen short ones. At 27 nm fin pitch and 54 nm gate pitch that is about
+1.4 µm² a cell, about 11 µm² in all, an estimate of device area without
+wiring.
 
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------
