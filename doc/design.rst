@@ -84,12 +84,17 @@ its current no longer depends on its level.
 
 A cell is active when neither ``hi`` nor ``lo`` is set. A held cell is pulled
 to its hold level by a weak switch through 300 kΩ·kres, or to the rail by the
-strong switch while ``strong`` is set. The keepers are 35 MΩ·kres toward VDD
-(``bup``) and ground (``bdn``), and act only on an active cell. The logic sets
-``bup`` on L and ``bdn`` on U only while L is below Vu and U above Vd, so that
-the pair's split is held while both cells tune and a lone tuning cell carries
-no keeper. The comparators have 16-fin input pairs, which keep 3σ of their
-offsets inside the span between the knees and Vu or Vd.
+strong switch while ``strong`` is set. The keepers are equal currents of
+about 8 to 11 nA, mirrored in every cell from one reference in the bias, toward
+VDD on L and toward ground on U. The logic sets ``bup`` on L and ``bdn`` on U
+whenever the pumps run, outside presets, writes and the holdoff after a move,
+and each cell steers its keeper current from flags on its own transconductor.
+While both cells of the pair are inside their knees, the pair line is low and
+the differential keeper holds their split. Once one cell is past its knee, only
+a cell parked deeper in its flat zone keeps its own keeper toward its hold
+level. Every keeper stops when the pumps stop. The comparators have 16-fin
+input pairs, which keep 3σ of their offsets inside the span between the knees
+and Vu or Vd.
 
 Oscillator path
 ---------------

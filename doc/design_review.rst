@@ -266,9 +266,12 @@ Review of the integrated loop
    * - RV-4. The keepers were 35 MΩ resistors, whose currents differ wherever
        vL + vU is not VDD.
      - blocks move_hit, area
-     - Equal currents from one reference, enabled from flags at the knees.
-     - not merged: the attempt is recorded in the failure notes (Loop model,
-       move_hit, fourth attempt); move_hit stays pending
+     - Equal currents from one reference in the bias, steered in each cell
+       from knee and park flags on its transconductor.
+     - move_hit row (model bench, every corner: 0.058, 1.37 and 0.052 ps at
+       tt, ss and ff on 07cf24f); relock at ff with N = 16 and both cells
+       tuning 196 ns; the cell bench's rows; the failure notes (Loop model,
+       move_hit, fourth and fifth attempts)
    * - RV-5. The locked bench cost about 95 CPU minutes a corner.
      - blocks lock_count, lock_sign, reference_spur and power in CI
      - One self-aligned run of 49.75 ns, trapezoidal at a 1.5 ps limit.
