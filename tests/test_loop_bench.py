@@ -612,7 +612,7 @@ def test_forced_deck_ties_the_trim_bits_of_its_code(forced_deck_text):
 def test_forced_deck_holds_vcm_at_the_bias_level_by_a_source(forced_deck_text):
     lines = forced_deck_text.splitlines()
     assert "Vcm vcm 0 0.35" in lines
-    assert "Xbias vdd vss vdd vss nbias pbias nint vcm_divider vu vd tsp_bias" in lines
+    assert "Xbias vdd vss vdd vss nbias pbias nint vcm_divider vu vd kn kp tsp_bias" in lines
     assert sum(" vcm " in f" {line} " for line in lines if line.startswith("Xbias")) == 0
 
 
