@@ -487,20 +487,20 @@ def pace_times(line):
     return values[0::2], values[1::2]
 
 
-def test_pacing_puts_a_breakpoint_every_10ps_about_each_fb_edge():
+def test_pacing_puts_a_breakpoint_every_20ps_about_each_fb_edge():
     source, resistor = loop.pacing_source(2.6e-9, 3).splitlines()
     assert resistor == "Rpace pace 0 1meg"
     times, levels = pace_times(source)
     assert times[0] == 0.0
     windows = [2.6e-9 + k * 4e-9 + shift for k in range(3) for shift in (0.0, 1e-9)]
     rest = times[1:]
-    assert len(rest) == 6 * 19
+    assert len(rest) == 6 * 10
     for index, centre in enumerate(windows):
-        block = rest[19 * index:19 * (index + 1)]
+        block = rest[10 * index:10 * (index + 1)]
         assert block[0] == pytest.approx(centre - 120e-12, abs=1e-16)
         assert block[-1] == pytest.approx(centre + 60e-12, abs=1e-16)
         steps = [b - a for a, b in zip(block, block[1:])]
-        assert all(step == pytest.approx(10e-12, abs=1e-16) for step in steps)
+        assert all(step == pytest.approx(20e-12, abs=1e-16) for step in steps)
     assert all(b > a for a, b in zip(times, times[1:]))
     assert set(levels) == {0.0, 1e-3}
 
