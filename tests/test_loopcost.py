@@ -13,9 +13,9 @@ def restore(monkeypatch):
         monkeypatch.setattr(loop, name, getattr(loop, name))
 
 
-def test_todays_setting_keeps_the_bench_values(restore):
+def test_bench_setting_keeps_the_bench_values(restore):
     limit, pace, window = loop.STEP_LIMIT, loop.PACE, loop.PACE_WINDOW
-    loopcost.apply("today")
+    loopcost.apply("bench")
     assert loop.SPARSE == loopcost.BASE
     assert loop.OPTIONS == "method=gear klu chgtol=1e-16 itl1=1000 itl6=1000"
     assert (loop.STEP_LIMIT, loop.PACE, loop.PACE_WINDOW) == (limit, pace, window)
@@ -26,6 +26,12 @@ def test_fine_setting_tightens_both_orders(restore):
     assert loop.SPARSE.endswith("reltol=3e-4") and "klu" not in loop.SPARSE
     assert loop.OPTIONS.endswith("reltol=3e-4") and "klu" in loop.OPTIONS
     assert (loop.STEP_LIMIT, loop.PACE) == ("50p", 5e-12)
+
+
+def test_pacing_setting_sets_pace_and_window(restore):
+    loopcost.apply("pace25narrow")
+    assert (loop.PACE, loop.PACE_WINDOW) == (25e-12, (-75e-12, 50e-12))
+    assert loop.STEP_LIMIT == "100p"
 
 
 def test_counts_of_a_settling_log():

@@ -24,14 +24,11 @@ BASE = "method=gear chgtol=1e-16 itl1=1000 itl6=1000"
 # Each entry gives extra options for both solver orders, the step limit, PACE and
 # the pacing window. None keeps the bench's own value.
 SETTINGS = {
-    "today": ("", None, None, None),
+    "bench": ("", None, None, None),
     "fine": ("reltol=3e-4", "50p", 5e-12, None),
-    "itl4": ("itl4=40", None, None, None),
-    "trtol2": ("xtrtol=2", None, None, None),
-    "limit200": ("", "200p", None, None),
-    "maxord3": ("maxord=3", None, None, None),
+    "pace10": ("", None, 10e-12, None),
     "pace20": ("", None, 20e-12, None),
-    "pace20narrow": ("", None, 20e-12, (-80e-12, 40e-12)),
+    "pace25narrow": ("", None, 25e-12, (-75e-12, 50e-12)),
 }
 
 LOG_LINES = {
