@@ -77,17 +77,31 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--rundir", required=True)
     parser.add_argument("--setting", choices=sorted(SETTINGS), required=True)
+    parser.add_argument("--settled", help="the data of a settling run made before under the "
+                        "same setting, which is then not run again")
     args = parser.parse_args(argv)
     log = lambda text: print(f"# {text}", flush=True)
+    sweep_options = loop.SPARSE
     apply(args.setting)
     log(f"setting {args.setting}: {loop.SPARSE}, limit {loop.STEP_LIMIT}, pace {loop.PACE:g}")
     corner = Corner(args.corner, args.rundir)
     points, record = [], {}
     try:
         p, levels, table, kp = loop.lock_state(corner, log, points)
-        error, spread = loop.settle(corner, p, levels, table, kp, loop.SETTLE_CYCLES, log, record)
+        if args.settled:
+            currents = loop.pump_currents(corner, log)
+            data = spice.read_data(Path(args.settled))
+            _, error, spread = loop.settling_figures(data, corner.vdd, log)
+            record.update(data=data, trim=loop.trim_code(corner, kp, log, currents),
+                          currents=currents)
+        else:
+            error, spread = loop.settle(corner, p, levels, table, kp, loop.SETTLE_CYCLES, log,
+                                        record)
         print(f"lock_error_ps = {error * 1e12:.3f}")
         print(f"settle_spread_ps = {spread * 1e12:.3f}")
+
+        # The cell sweep keeps the bench's own options.
+        loop.SPARSE = sweep_options
         step = loop.agreement(corner, p, levels, kp, record, points, log)
         print(f"agreement_step_pct = {step:.2f}")
     except (SimulationError, measure.MeasureError, ValueError) as failure:
@@ -95,6 +109,8 @@ def main(argv=None):
         return 1
     finally:
         loop.price(log)
+    if args.settled:
+        return 0
     counts = settle_counts(corner.rundir)
     for key in ("points", "rejected", "iterations", "transient_iterations", "load_s",
                 "analysis_s"):
