@@ -45,11 +45,12 @@ STEP = "10p"
 # small (at 20 ps and more). A dummy source therefore puts a breakpoint every
 # PACE over a window around every place an fb edge can fall (the reference edge
 # for its rise, a quarter period later for its fall), and the step limit
-# STEP_LIMIT applies only between the windows. ngspice restarts each breakpoint
-# at a tenth of PACE and doubles from there, so a stride reaches at most 0.4
-# PACE (8 ps) and every PACE costs about four points. ngspice's trtol stays at the 1
-# that it takes for a deck with XSPICE devices, because xtrtol 3 and above gave
-# the static phase error an offset of 0.1 ps and more.
+# STEP_LIMIT applies only between the windows. ngspice starts the step after
+# each breakpoint at a tenth of PACE and doubles it from there, so a stride
+# reaches at most 0.4 PACE (8 ps) and every PACE costs about four points.
+# ngspice's trtol stays at the 1 that it takes for a deck with XSPICE devices,
+# because xtrtol 3 and above gave the static phase error an offset of 0.1 ps
+# and more.
 STEP_LIMIT = "100p"
 PACE = 20e-12
 PACE_WINDOW = (-120e-12, 60e-12)

@@ -660,6 +660,123 @@ The settling run and the phase step read as in the sign-off of d9e6947, and
 the forced case read as its own run above, so agreement_pct is still set by
 the phase step at tt.
 
+Solver settings of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run integrates with Gear and chgtol 1e-16 on the sparse solver,
+with a 100 ps step limit between the pacing windows and a breakpoint every
+20 ps inside them. Its cost is time points times Newton iterations times about
+1,430 devices, and the points gather at a few places in each cycle. In the run
+at tt with the earlier 10 ps pacing, the 476 accepted points a cycle fell as
+follows:
+
+- 180 in the 200 ps after the rising reference edge (the PFD, the pumps and
+  the cells' comparators), at a median step of 0.7 ps,
+- 89 around the falling reference edge, which clocks the cells,
+- 110 in the pacing window about fb's falling edge and 60 in the part of the
+  window before the reference edge,
+- 37 in the rest of the cycle, mostly at the 100 ps limit.
+
+ngspice takes the first step after a breakpoint at order one and at a tenth of
+the interval to the next breakpoint, and then doubles it, so a window paced
+every 10 ps costs about four points every 10 ps whatever the circuit does.
+Pacing every 20 ps halves that and still keeps every stride across an fb edge
+under 8 ps, below the 10 ps limit with which the run has always passed. The
+rejected points are truncation-error rejections: with itl4 at 40 instead of
+10, the first 60 ns of the run gave the same counts to the point, so no step
+ran out of Newton iterations.
+
+Each setting was run at tt in its own run folder on 2d57443 (schematics of
+cca2222), with the lock state, trim and cell sweep of the bench
+itself and without the forced case (``tools/loopcost.py``, a development
+script that signoff never runs). The reference is a fine run with reltol 3e-4
+(against ngspice's 1e-3), a 50 ps step limit and a breakpoint every 5 ps. Its
+agreement was taken from its saved run with the bench's own cell sweep,
+because the sweep under reltol 3e-4 failed to converge after 506 s. The 10 ps row is
+the settling run of the whole bench at tt on 2a1c982, whose deck is the same to
+the character apart from its include paths, and its figures are those printed
+by the whole bench on 45e3030 with the same counts. CPU times moved by up to
+30% with the machine's load (10.9 ms of load time an iteration in the 10 ps
+run against 8.3 to 8.6 ms in the others), so the counts are the figures to
+compare. Iterations include the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points (rejected)
+     - Iterations, a point
+     - Load time, s
+     - CPU s
+     - lock_error_ps, settle_spread_ps, agreement_step_pct
+     - Against the fine run
+   * - fine: reltol 3e-4, 50 ps limit, 5 ps pacing
+     - 70,174 (11,021)
+     - 198,847, 2.83
+     - 1,645
+     - 1,996
+     - 2.700, 0.443, 13.35
+     -
+   * - 10 ps pacing (the earlier setting)
+     - 43,181 (7,958)
+     - 129,491, 3.00
+     - 1,395
+     - 1,704
+     - 2.633, 0.436, 13.68
+     - −0.067, −0.007, +0.33; within
+   * - 20 ps pacing (adopted)
+     - 38,887 (8,374)
+     - 120,792, 3.11
+     - 1,020
+     - 1,245
+     - 2.632, 0.435, 13.66
+     - −0.068, −0.008, +0.31; within
+
+The check allows 0.1 ps on the lock error and the spread and 1 point on
+agreement_step_pct. Both rows pass, but the bench's tolerances already put the
+lock error 0.067 ps below the fine run, in the same direction as the offsets
+that xtrtol 3 and reltol 2e-3 gave (Design failures, Loop decks). A looser
+truncation or charge tolerance therefore has about 0.03 ps left, and none was
+run to its end here. The largest change of any one cycle's phase error against
+the fine run was 0.095 ps with 10 ps pacing and 0.079 ps with 20 ps.
+
+Short runs of the first 60 ns (about a fifth of the run, with the large early
+errors) priced the settings below without figures. They are not checked
+against the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, first 60 ns
+     - Points (rejected)
+     - Iterations
+     - Load time, s
+   * - 20 ps pacing
+     - 7,497 (1,578)
+     - 24,372
+     - 186
+   * - 20 ps pacing, itl4 40
+     - 7,497 (1,578)
+     - 24,372
+     - 190
+   * - 25 ps pacing over −75 to +50 ps
+     - 7,108 (1,633)
+     - 23,628
+     - 167
+   * - 20 ps pacing, chgtol 1e-15
+     - stopped at 0.63 ns
+     -
+     -
+
+A window of −75 to +50 ps still holds every fb edge of the run at tt (−46 to
++6 ps from the reference edge), and with 25 ps pacing it took another 5% of
+the points and 3% of the iterations out of the first 60 ns. That is too little
+to be worth the narrower margin at ss and ff without runs there, so it was not
+adopted. chgtol 1e-15 stopped with a time step too small just after the first
+falling reference edge. maxord was not tried. In the ngspice source read here (not checked against
+version 45 itself), the transient loop only ever raises the order from one to
+two.
+
 Locked bench
 ------------
 

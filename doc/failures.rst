@@ -585,6 +585,22 @@ Loop decks
   after the last cycle of each direction.
 - The forced run stopped at 1.3 ns with a time step too small at nbias with a
   2 ps step limit. It runs at 1.5 ps.
+- The settling run still costs far more than the loop bench's 20 CPU minutes
+  a corner allow. Most of its points are set by truncation error where the PFD,
+  the pumps and the cells switch at the reference edges, and about a fifth of
+  them are rejected by the truncation-error check, none for want of Newton
+  iterations. Every breakpoint of the pacing windows restarts the step at a
+  tenth of the interval, and with 10 ps pacing the windows held about 170 of
+  the 476 accepted points a cycle. Pacing every 20 ps took 10% of the points and 7% of the iterations out
+  at tt with the figures unchanged within 0.002 ps. A fine run at tt (reltol
+  3e-4) put the lock error 0.067 ps above the bench's own, so looser
+  truncation or charge tolerances, which move it the same way, have little of
+  the 0.1 ps check left. The remaining levers are fewer devices at rest in the
+  held cells and a step control in the windows that does not restart at every
+  breakpoint (Loop bench, Solver settings of the settling run).
+- With chgtol 1e-15 the settling run stopped at 0.63 ns with a time step too
+  small, just after the first falling reference edge, where a looser
+  truncation tolerance had stopped it before. It keeps chgtol 1e-16.
 
 Locked run
 ----------
