@@ -767,15 +767,59 @@ against the reference.
      - stopped at 0.63 ns
      -
      -
+   * - 20 ps pacing, xtrtol 2
+     - 6,137 (1,149)
+     - 20,725
+     - 147
 
 A window of −75 to +50 ps still holds every fb edge of the run at tt (−46 to
 +6 ps from the reference edge), and with 25 ps pacing it took another 5% of
 the points and 3% of the iterations out of the first 60 ns. That is too little
 to be worth the narrower margin at ss and ff without runs there, so it was not
 adopted. chgtol 1e-15 stopped with a time step too small just after the first
-falling reference edge. maxord was not tried. In the ngspice source read here (not checked against
+falling reference edge. xtrtol 2 took 15% of the iterations out, but it
+loosens the truncation check that already sets the lock error's offset, and it
+was not run to its end. maxord was not tried. In the ngspice source read here (not checked against
 version 45 itself), the transient loop only ever raises the order from one to
 two.
+
+The whole bench ran once at ss with 20 ps pacing (``bench/loop.py --corner
+ss`` on c6a9d6a, its own run folder, other jobs on the machine). Its figures
+hold against the sign-off of d9e6947, whose settling deck at ss is the same
+apart from the pacing and the include paths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss
+     - 20 ps pacing, c6a9d6a
+     - 10 ps pacing, sign-off of d9e6947
+   * - lock_error_ps, settle_spread_ps
+     - 3.320, 0.233
+     - 3.31, 0.23
+   * - agreement_step_pct
+     - 9.87
+     - 9.9
+   * - settling run: points (rejected)
+     - 35,716 (7,332)
+     - 40,110 (6,897)
+   * - settling run: iterations, load time
+     - 110,980, 856 s
+     - 119,992, 1,779 s
+   * - settling run, CPU s
+     - 1,039
+     - not read
+   * - whole bench, ngspice CPU
+     - 1,378 s (23.0 minutes)
+     - 41.2 minutes
+
+The pacing took 11% of the settling run's points and 7.5% of its iterations
+out at ss, and agreement_forced_pct read 2.67 as in the forced case's own run.
+Most of the drop in CPU time is the machine's load: the forced runs
+took 84 s each here on the same counts that took 135 to 150 s in the forced
+case's own runs, and the sign-off's load time was 15.0 ms an iteration
+against 7.8 ms here. At equal load the bench would be about 6% cheaper, still
+about twice its 20 CPU minutes a corner.
 
 Locked bench
 ------------
