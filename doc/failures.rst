@@ -591,9 +591,10 @@ Loop decks
   them are rejected by the truncation-error check, none for want of Newton
   iterations. Every breakpoint of the pacing windows restarts the step at a
   tenth of the interval, and with 10 ps pacing the windows held about 170 of
-  the 476 accepted points a cycle. Pacing every 20 ps took 10% of the points and 7% of the iterations out
-  at tt with the figures unchanged within 0.002 ps. A fine run at tt (reltol
-  3e-4) put the lock error 0.067 ps above the bench's own, so looser
+  the 476 accepted points a cycle. Pacing every 20 ps took 10% of the points
+  and 7% of the iterations out at tt, with the figures within 0.002 ps and
+  0.02 points of the earlier ones, and 11% and 7.5% at ss. A fine run at tt
+  (reltol 3e-4) put the lock error 0.067 ps above the bench's own, so looser
   truncation or charge tolerances, which move it the same way, have little of
   the 0.1 ps check left. The remaining levers are fewer devices at rest in the
   held cells and a step control in the windows that does not restart at every
