@@ -14,11 +14,11 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit d9e6947 (the proportional pump's exponent trim, the model's proportional tables at each N, and the cell sweep on the sparse solver), which ended SIGNOFF OPEN (19 of 30 spec items met, every other one on the pending list) after 69 minutes on 8 cores, with both planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit dc0d2ed (the storage cell's equal-current keepers, the loop bench's forced case and its 20 ps pacing), which ended SIGNOFF OPEN (20 of 30 spec items met, every other one on the pending list) after 45 minutes on 8 cores, with both planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 4 to 26 (tt 9, 16 and 18, ss 16, 22 and 26, ff 4, 11 and 14 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step.
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.50, 2.67 and 2.25%).
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
@@ -30,19 +30,19 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 | range_high, highest band top | at least 4.5 GHz | 4.93 | 4.70 | 5.30 | transistors | osc |
 | band_overlap, least adjacent overlap | at least 25% | 30.4 | 29.9 | 30.3 | transistors | osc |
 | divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
-| lock_typical, phase error after settling | at most 5 ps | 2.63 | | | transistors with behavioural ring and dividers | loop, settling run |
-| lock_every_corner | at most 5 ps | 2.63 | 3.31 | 1.46 | transistors with behavioural ring and dividers | loop, settling run |
-| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.44 | 0.23 | 0.01 | transistors with behavioural ring and dividers | loop, settling run |
-| model_agreement, model against the settling run | at most 20% | 13.7 | 9.9 | 10.8 | model and transistors | loop |
-| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3052 (missed) | 4908 (missed) | ≥ 10320 (missed) | model | model |
-| relock after a 5 µs loss in hold | at most 400 ns | 264 | 300 | 260 | model | model |
+| lock_typical, phase error after settling | at most 5 ps | 2.64 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 2.64 | 3.71 | 1.72 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.44 | 0.27 | 0.01 | transistors with behavioural ring and dividers | loop, settling run |
+| model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 13.7 | 9.9 | 9.6 | model and transistors | loop |
+| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3052 (missed) | 4924 (missed) | ≥ 10320 (missed) | model | model |
+| relock after a 5 µs loss in hold | at most 400 ns | 264 | 296 | 260 | model | model |
 | bandwidth, worst of N and cell states | 8 to 16 MHz | 10.56 to 11.78 | 11.15 to 12.94 | 9.77 to 11.83 | model | model |
 | peaking, worst of N and cell states | at most 2 dB | 1.11 | 0.77 | 1.55 | model | model |
-| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 7.50 | 48.8 (missed) | 0.05 | model | model |
+| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.058 | 1.35 | 0.052 | model | model |
 | jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 14.4 (missed) | | model from .noise and the ring's ISF | model |
-| cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 14.2 | 19.3 | 8.2 | transistors | cell |
-| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 100.3 | 99.96 | 100.8 | transistors | cell |
-| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0070 | 0.082 | 0.0028 | transistors | cell |
+| cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 14.2 | 19.4 | 8.2 | transistors | cell |
+| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 101.1 | 100.6 | 101.6 | transistors | cell |
+| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0071 | 0.082 | 0.0028 | transistors | cell |
 | cell_pump, settled pump current (project's own) | at least 11 µA | 12.8 | 11.1 | 14.8 | transistors | cell |
 | cal_failures, calibrations that end in cal_fail over N and cell states (project's own) | none | 0 | 0 | 0 | model | model |
 | logic_bench, failed cases around the loop model | none | 0 | | | RTL | logic (Verilator) |
@@ -51,23 +51,23 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 
 The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, and the planted circuit fault (tests/faults/prop_top_leg_on.patch, the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row.
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is now one self-aligned run of 49.75 ns. Outside CI on d38964f it gave a count error of 0, a correction of the right sign and a spur of −85.0 and −86.5 dBc at tt and ss, and 1.45 mW for the loop and its phase buffers at tt, in about 50 and 45 CPU minutes. That cost would take CI past 90 minutes, and its 1.5 ps step is 0.3 to 0.55 ps off finer runs against the 0.1 ps check, so it runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
-CPU minutes of each bench at each corner from the run of d9e6947, as the benches print them (ngspice's CPU time for osc, cell and loop, ngspice plus the model's Python for model, and at ss the jitter runs' elapsed time on top).
+CPU minutes of each bench at each corner from the run of dc0d2ed, as the benches print them (ngspice's CPU time for osc, cell and loop, ngspice plus the model's Python for model). The same run's CPU time moves by up to a factor of two with the machine's load (12 to 21 ms a Newton iteration were seen on the locked deck), so iterations and points, which the benches also print, are the steadier measure.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 8.1 | 7.3 | 7.8 | 23.2 |
-| cell | 8.2 | 6.9 | 9.4 | 24.5 |
-| loop | 41.9 | 41.2 | 45.4 | 128.5 |
-| model (at ss with the jitter runs) | 10.2 | 14.9 | 11.2 | 36.3 |
+| osc | 5.3 | 3.9 | 3.9 | 13.1 |
+| cell | 4.0 | 3.5 | 4.5 | 12.0 |
+| loop, with the forced case (about 1.6 a corner) | 26.1 | 25.1 | 31.5 | 82.7 |
+| model (at ss without the jitter runs, which took about 2 minutes more of wall time) | 6.1 | 6.0 | 6.8 | 18.9 |
 | logic and reset, once | | | | under 1 |
-| planted faults (the model bench again at every corner, the logic bench) | | | | about 32 |
-| all, CPU minutes | | | | about 245 |
+| planted faults (the model bench again at every corner, the logic bench) | | | | about 20 (508 s of wall time) |
+| all, CPU minutes | | | | about 150 |
 
-The whole `bash .ci/run` took 69 minutes of wall time on 8 cores and 253 CPU minutes of user time, with the build and the unit tests. The spec benches took 53 minutes (the loop bench at ff the longest) and the planted faults 15 minutes after them. The total is about 22% over the budget of about 200 CPU minutes, and the loop bench's settling runs are half of it; on a machine with two cores, where signoff runs two benches at a time, CI would take about 125 minutes, over its limit of 120. It has not been run on one. The model bench's cell sweep now runs on the sparse solver alone, which cut the model bench at ff from about 21 to 11 CPU minutes (the same cell figures as KLU at tt and ss, at 66 s against 11 s there).
+The whole `bash .ci/run` took 45 minutes of wall time on 8 cores and 152 CPU minutes of user time, with the build and the unit tests. The spec benches took 35 minutes (the loop bench at ff, which started four minutes after the others, the longest) and the planted faults 8.5 minutes after them. On a machine with two cores, where signoff runs two benches at a time, the spec benches alone would take about 65 minutes by their CPU time; it has not been run on one. The loop bench's settling run remains the largest cost: the 20 ps pacing of its fb windows took about 7% of its iterations away (doc/datasheet.rst, Loop bench), and the rest of its steps are set where the PFD, pumps and cells switch, with 62% of its devices in the six held cells.
 
 ## Use
 
@@ -80,7 +80,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 `build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes).
 
-`make lock` takes about 40 minutes and ends with the settling run's figures, and `make test` about an hour on 8 cores. `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 30 minutes and ends with the loop bench's figures, and `make test` about 45 minutes on 8 cores. `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
