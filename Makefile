@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot
 
-.PHONY: all venv netlist corners test unit lock locked signoff clean block crossings \
+.PHONY: all venv netlist corners test unit lock locked signoff clean block crossings area \
   $(CROSSINGS:%=crossing_%)
 
 all: venv netlist corners cosim
@@ -85,6 +85,11 @@ LOCKED_CORNER ?= tt
 LOCKED_FLAGS ?=
 locked: all
 	$(PYTHON) bench/locked.py --corner $(LOCKED_CORNER) $(LOCKED_FLAGS)
+
+# AREA
+# The datasheet's Area section, estimated from the leaf netlists.
+area: netlist
+	$(PYTHON) tools/area.py --datasheet doc/datasheet.rst
 
 clean:
 	rm -rf $(BUILD)/netlist $(BUILD)/corners $(BUILD)/cosim $(BUILD)/work
