@@ -8,6 +8,7 @@ NMM0 Y A VSS VSS nmos_lvt l=20n nfin=3
 NMM1 Y A VDD VDD pmos_lvt l=20n nfin=3
 .ends
 """
+TINY = ".subckt tsp_tiny vdd vss a\nNM1 a a vss vss nmos_lvt l=20n nfin=2\n.ends\n"
 
 
 def block(body, name="tsp_tiny"):
@@ -82,7 +83,7 @@ def test_instance_counts_and_spine():
 
 
 def test_block_left_out_of_the_design_fails():
-    blocks = parse_blocks(KIT + ".subckt tsp_tiny vdd vss a\nNM1 a a vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    blocks = parse_blocks(KIT + TINY)
     with pytest.raises(AreaError, match="not placed"):
         design(blocks, {"INVx1_ASAP7_75t_L": 1})
     with pytest.raises(AreaError, match="no netlist"):
@@ -97,6 +98,7 @@ def test_block_left_out_of_the_design_fails():
     "NM1 y a vss vss nokit l=20n nfin=2\n",
     "NM1 y a vss vss nmos_lvt l=2x nfin=2\n",
     "NM1 y a vss vss nmos_lvt l=20n nfin=0\n",
+    "NM1 y a vss vss nmos_lvt l=10n nfin=2\n",
     "R1 a y {10k *kres\n",
     "R1 a y {10k *kwhat}\n",
     "R1 a y\n",
@@ -123,8 +125,7 @@ def test_missing_netlists_fail(tmp_path, capsys):
     assert area.main(["--netlists", str(tmp_path / "none"), "--loop", str(loop)]) == 1
     folder = tmp_path / "netlist"
     folder.mkdir()
-    (folder / "tsp_tiny.spice").write_text(".subckt tsp_tiny vdd vss a\n"
-                                           "NM1 a a vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    (folder / "tsp_tiny.spice").write_text(TINY)
     assert area.main(["--netlists", str(folder), "--loop", str(loop)]) == 1
     (folder / "kit_cells.spice").write_text(KIT)
     assert area.main(["--netlists", str(folder), "--loop", str(tmp_path / "none.spice")]) == 1
@@ -135,7 +136,8 @@ def test_missing_netlists_fail(tmp_path, capsys):
 
 def test_whole_run_prints_the_total(tmp_path, capsys):
     loop = tmp_path / "loop.spice"
-    loop.write_text(".subckt tsp_loop vdd vss\nxa vdd vss a tsp_tiny\nxb vdd vss a tsp_tiny\n.ends\n")
+    loop.write_text(".subckt tsp_loop vdd vss\nxa vdd vss a tsp_tiny\n"
+                    "xb vdd vss a tsp_tiny\n.ends\n")
     folder = tmp_path / "netlist"
     folder.mkdir()
     (folder / "kit_cells.spice").write_text(KIT)

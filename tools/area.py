@@ -109,9 +109,10 @@ def transistor_area(nfin, length):
     """
     if nfin < 1:
         raise AreaError(f"nfin {nfin} below 1")
-    series = math.ceil(round(length / (GATE_LENGTH * 1e-6), 6))
-    if series < 1:
-        raise AreaError(f"length {length} below one gate")
+    gates_long = round(length / (GATE_LENGTH * 1e-6), 6)
+    if gates_long < 1:
+        raise AreaError(f"length {length} below the kit's gate")
+    series = math.ceil(gates_long)
     fingers = math.ceil(nfin / FINS_PER_FINGER)
     rows = min(nfin, FINS_PER_FINGER) + EDGE_FINS
     gates = fingers * series + BREAK_GATES
