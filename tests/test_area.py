@@ -159,3 +159,13 @@ def test_section_is_replaced_in_place_or_added():
     assert result.endswith("Omega\n-----\n\nend\n")
     added = replace_section("Title\n=====\n\ntext\n", "Area\n----\n\nnew\n")
     assert added == "Title\n=====\n\ntext\n\nArea\n----\n\nnew\n"
+
+
+def test_section_with_tables_is_replaced_whole():
+    document = "Title\n=====\n\ntext\n"
+    rows, total = design(parse_blocks(KIT + TINY), {"tsp_tiny": 1})
+    once = replace_section(document, area.rst_section(rows, total, "abc1234"))
+    twice = replace_section(once, area.rst_section(rows, total, "abc1234"))
+    assert twice == once
+    assert once.count("Area\n----\n") == 1
+    assert "commit abc1234" in once

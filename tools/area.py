@@ -389,22 +389,26 @@ def rst_section(rows, total, commit):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+def is_heading(title, underline):
+    title = title.rstrip("\n")
+    underline = underline.rstrip("\n")
+    return (bool(title) and not title[0].isspace() and set(title) != {"-"}
+            and set(underline) == {"-"} and len(underline) >= len(title))
+
+
 def replace_section(document, section):
     """Put the section in place of the document's own, or at its end."""
     lines = document.splitlines(keepends=True)
-    title = DATASHEET_TITLE
     start = None
     for index in range(len(lines) - 1):
-        if lines[index].rstrip("\n") == title and set(lines[index + 1].strip()) == {"-"}:
+        if lines[index].rstrip("\n") == DATASHEET_TITLE and is_heading(*lines[index:index + 2]):
             start = index
             break
     if start is None:
         return document.rstrip("\n") + "\n\n" + section
     end = len(lines)
     for index in range(start + 2, len(lines) - 1):
-        underline = lines[index + 1].strip()
-        if lines[index].strip() and underline and set(underline) == {"-"} \
-                and len(underline) >= len(lines[index].strip()):
+        if is_heading(*lines[index:index + 2]):
             end = index
             break
     tail = "".join(lines[end:])
