@@ -66,7 +66,7 @@ $(BUILD)/corners/%.inc: Makefile
 	} > $@
 
 # CHECKS
-unit: ctrl_tb $(VENV_READY)
+unit: ctrl_tb netlist $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
