@@ -504,6 +504,93 @@ mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
 for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
 phase spacing row is at risk until the spacing bench is built.
 
+Spine (tsp_spine, tsp_top)
+--------------------------
+
+The spine carries each of the eight phases through four tsp_tap instances in
+series, one at each lane, so it holds 32 taps. Each tap is a 150 µm segment
+(300 Ω·kres and 30 fF·kcap·kwire as a three-section π ladder) followed by the
+repeater that drives the next segment and its lane. The fourth tap of a phase
+drives no segment. The phase interpolators that the lanes feed are not designed
+yet, so every lane is loaded with 10 fF, the load that the tap's lane driver
+was sized for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdd, vss
+     - supply
+     - the spine's own supply, apart from the loop's in tsp_top
+   * - in0 to in7
+     - in
+     - phase buffer outputs out0 to out7 of tsp_loop
+   * - laneJ_K (J = 0 to 3, K = 0 to 7)
+     - out
+     - phase K at lane J, lane 0 nearest the loop, lanes first by lane and then by phase
+
+tsp_top holds tsp_loop, the co-simulated controller (tsp_ctrl_cosim, wired as
+in the loop bench's settling deck) and tsp_spine. Its ports are vdd, a separate
+vdd_spine, vss, ref, rst_n, the register port (reg_we, reg_addr2 to 0,
+reg_wdata7 to 0), the status outputs range_edge, locked and p2 to p0, and the
+32 lane outputs. A deck that uses it includes the corner header, the leaf
+netlists, build/cosim/tsp_ctrl_cosim.spice, spice/tsp_loop.spice and
+spice/tsp_spine.spice. tests/test_netlist.py checks that every subcircuit call
+in the three levels matches its subcircuit's port count, that each phase runs
+through four taps to its own lanes, and that out0 to out7 reach in0 to in7 in
+order. A deck of tsp_top at tt was flattened by ngspice 45 with no error
+except that it held no analysis, and it has not been simulated.
+
+The figures below are from tb_spine_lanes at tt on commit 74e1a60, run with
+``make block TB=tb_spine_lanes.sp``. Eight trapezoids at 4 GHz, 31.25 ps apart,
+drive the phase buffers through 1 kΩ with 30 ps edges, and each phase also
+drives a dummy buffer into a kit inverter, as in the loop. Delays are from the
+buffer output (the spine input) to the lane at VDD/2, and power is the mean
+over four cycles (1.25 to 2.25 ns). They are schematic figures on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tb_spine_lanes, tt)
+     - kwire 1
+     - kwire 2
+   * - delay to lane 0, rise / fall, ps
+     - 25.4 / 25.7
+     - 33.8 / 33.8
+   * - delay to lane 1, rise / fall, ps
+     - 46.9 / 48.1
+     - 67.4 / 68.7
+   * - delay to lane 2, rise / fall, ps
+     - 68.5 / 70.4
+     - 101.0 / 103.7
+   * - delay to lane 3, rise / fall, ps
+     - 91.2 / 93.7
+     - 136.0 / 140.0
+   * - spine power, mW
+     - 2.94
+     - 4.47
+   * - eight phase buffers into the spine, mW
+     - 0.63
+     - 1.11
+
+Every phase gave the same delays to the printed 0.001 ps, and the spacing of
+adjacent phases at lane 3 was 31.25 ps to within 0.001 ps. This deck has no
+mismatch and an ideal supply, so it says nothing about the phase spacing row,
+which needs the spacing bench's seeds at ss. The fall delay grows about 0.7 ps
+a tap more than the rise (1.4 ps at kwire 2), so the high time at lane 3 is
+about 2.2 ps (4.1 ps) longer than at lane 0, out of 125 ps. The spine's power is the 2.9
+and 4.5 mW estimated from single taps, within the plan's 5.0 and 8.0 mW. With
+the 1.45 mW of the loop and its buffers from the locked bench, the design draws
+about 4.4 mW at tt, against the specification's 30 mW, but the two figures come
+from separate decks and the power row needs them from one run.
+
+The run took 122 s of CPU for both transients. Each was 5,443 accepted and no
+rejected points at a 0.5 ps step limit with 3.07 Newton iterations a point, and
+took 57 s (kwire 1) and 64 s (kwire 2), of which 51 and 58 s were device loads
+over about 850 devices.
+
 Loop bench
 ----------
 
