@@ -51,7 +51,7 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 
 The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, and the planted circuit fault (tests/faults/prop_top_leg_on.patch, the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row.
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The spine (spice/tsp_spine.spice, eight phases through four taps each to four lanes 150 µm apart) ran in its lane testbench at tt outside CI: lane 3 is 91 to 94 ps behind its input and the spine takes 2.94 mW (4.47 mW with doubled wire loads). The top level (spice/tsp_top.spice) is written but has not been simulated. `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
@@ -91,11 +91,11 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
-| spice/ | levels above the leaves (tsp_loop) and the co-simulation subcircuit |
+| spice/ | levels above the leaves (tsp_loop, tsp_spine, tsp_top) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
 | bench/ | the command benches (osc, cell, loop, model with jitter, logic, locked) and block testbenches in bench/blocks |
 | model/ | the z-domain loop model (Python) |
-| tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner and the plots |
+| tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner, the area estimate, the loop bench's pricing script and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, datasheet, design review and failure notes |
 | tests/ | unit tests of the netlister, the measurements and the bench code, with their inputs in tests/cases |
