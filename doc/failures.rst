@@ -709,6 +709,12 @@ Locked run
   on the VCO edges, the integration's own noise, so the spur's 1 dB comparison
   cannot tell the settings apart at this level. Not fixed. The check stands
   as the plan gives it, and the bench's rows stay pending.
+- A whole bench at 0.9 ps at tt on the design of 3a9c3cb (the equal-current
+  keepers), with only the step of SETTINGS changed in a scratch copy, ran while
+  a CI run shared the machine: count error 0, sign 1, spur −78.88 dBc and
+  1.484 mW, 55,321 points with 2 rejected, 3.99 iterations a point and 2,644
+  CPU s for the locked run (45.5 CPU minutes for the bench). No 0.75 ps run of
+  this design exists, so its phase errors are not compared yet.
 
 Controller and co-simulation
 ----------------------------
