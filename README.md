@@ -14,7 +14,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit dc0d2ed (the storage cell's equal-current keepers, the loop bench's forced case and its 20 ps pacing), which ended SIGNOFF OPEN (20 of 30 spec items met, every other one on the pending list) after 45 minutes on 8 cores, with both planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit dc0d2ed (the storage cell's equal-current keepers, the loop bench's forced case and its 20 ps pacing), which ended SIGNOFF OPEN (20 of 30 spec items met, every other one on the pending list) after 45 minutes on 8 cores, with both planted faults caught. The run of 3a9c3cb (with the spine, top level and area estimate added) gave the same figures in every row after 49 minutes, with one outside run sharing the machine. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 4 to 26 (tt 9, 16 and 18, ss 16, 22 and 26, ff 4, 11 and 14 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
