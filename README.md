@@ -51,7 +51,7 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 
 The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, and the planted circuit fault (tests/faults/prop_top_leg_on.patch, the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row.
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The spine (spice/tsp_spine.spice, eight phases through four taps each to four lanes 150 µm apart) ran in its lane testbench at tt outside CI: lane 3 is 91 to 94 ps behind its input and the spine takes 2.94 mW (4.47 mW with doubled wire loads). The top level (spice/tsp_top.spice) is written but has not been simulated. `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The spine (spice/tsp_spine.spice, eight phases through four taps each to four lanes 150 µm apart) ran on transistors in its lane testbench at tt outside CI (bench/blocks/tb_spine_lanes.sp, commit 74e1a60): lane 3 is 91 to 94 ps behind its input and the spine takes 2.94 mW (4.47 mW with doubled wire loads). The top level (spice/tsp_top.spice) is written but has not been simulated. `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design from the schematics of 7dfae60, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
