@@ -14,9 +14,11 @@ CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot
+WIRE2 := $(CORNERS:%=%_w2)
+WIRE2_RUNS := $(foreach bench,loop model osc cell,$(CORNERS:%=wire2_$(bench)_%))
 
 .PHONY: all venv netlist corners test unit lock locked signoff clean block crossings area \
-  $(CROSSINGS:%=crossing_%)
+  $(CROSSINGS:%=crossing_%) wire2 $(WIRE2_RUNS)
 
 all: venv netlist corners cosim
 
@@ -44,7 +46,8 @@ $(BUILD)/netlist/kit_cells.spice: tools/kitcells.py | $(VENV_READY)
 
 # DESIGN CORNERS
 # Headers for designing outside signoff; signoff writes its own.
-corners: $(CORNERS:%=$(BUILD)/corners/%.inc) $(CROSSINGS:%=$(BUILD)/corners/%.inc)
+corners: $(CORNERS:%=$(BUILD)/corners/%.inc) $(CROSSINGS:%=$(BUILD)/corners/%.inc) \
+  $(WIRE2:%=$(BUILD)/corners/%.inc)
 
 $(BUILD)/corners/tt.inc: CORNER = TT 0.70 25 1.0
 $(BUILD)/corners/ss.inc: CORNER = SS 0.665 100 1.15
@@ -55,6 +58,12 @@ $(BUILD)/corners/ff.inc: CORNER = FF 0.735 0 0.85
 # each at the low supply with the passives from the opposite end.
 $(BUILD)/corners/ss_cold.inc: CORNER = SS 0.665 0 0.85
 $(BUILD)/corners/ff_hot.inc: CORNER = FF 0.665 100 1.15
+
+# Doubled wire loads stand in for layout, which nothing analog has on ASAP7. The
+# fifth field is kwire, 1.0 where it is left out.
+$(BUILD)/corners/tt_w2.inc: CORNER = TT 0.70 25 1.0 2.0
+$(BUILD)/corners/ss_w2.inc: CORNER = SS 0.665 100 1.15 2.0
+$(BUILD)/corners/ff_w2.inc: CORNER = FF 0.735 0 0.85 2.0
 $(BUILD)/corners/%.inc: Makefile
 	@test -f "$(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm" || { echo "PDK_ROOT must name the folder that holds asap7"; exit 1; }
 	@mkdir -p $(@D)
@@ -62,7 +71,7 @@ $(BUILD)/corners/%.inc: Makefile
 	  echo "* corner $*, written by make"; \
 	  echo ".include $(PDK_ROOT)/asap7/models/ngspice/7nm_$$1.pm"; \
 	  echo ".temp $$3"; \
-	  echo ".param vdd=$$2 kres=$$4 kcap=$$4 kwire=1.0"; \
+	  echo ".param vdd=$$2 kres=$$4 kcap=$$4 kwire=$${5:-1.0}"; \
 	} > $@
 
 # CHECKS
@@ -109,3 +118,14 @@ block: all
 	@mkdir -p $(BUILD)/work/blocks
 	@printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(BUILD)/work/blocks/.spiceinit
 	cd bench/blocks && SPICE_USERINIT_DIR=$(abspath $(BUILD)/work/blocks) ngspice -b $(TB)
+
+# DOUBLED WIRE LOADS
+# The loop, model, oscillator and cell benches at every design corner with
+# kwire = 2, into build/work/wire2, then doc/wire2.csv from their output. A bench
+# that fails is recorded with its exit and message. Outside CI. The loop runs are
+# listed first because they are the longest: make -j3 wire2.
+wire2: $(WIRE2_RUNS)
+	$(PYTHON) tools/wire2.py collect
+
+$(WIRE2_RUNS): wire2_%: all
+	$(PYTHON) tools/wire2.py run $*

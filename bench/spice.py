@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN_CORNERS = {"tt": ("tt", 0.70, 25, 1.0), "ss": ("ss", 0.665, 100, 1.15),
                   "ff": ("ff", 0.735, 0, 0.85)}
 CROSSINGS = {"ss_cold": ("ss", 0.665, 0, 0.85), "ff_hot": ("ff", 0.665, 100, 1.15)}
+
+# Each design corner with kwire = 2 in its header (build/corners/tt_w2.inc)
+WIRE2 = {f"{name}_w2": values for name, values in DESIGN_CORNERS.items()}
 OSDI = Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 
 # ngspice can exit 0 after a failed run, so its log is searched for these and for
@@ -71,7 +74,7 @@ def osdi_path():
 
 class Corner:
     """The corner a bench runs at, from signoff's environment or the name of a design
-    corner or a crossing."""
+    corner, a crossing or a design corner with doubled wire loads."""
 
     def __init__(self, name=None, rundir=None):
         if os.environ.get("SIGNOFF_HEADER"):
@@ -85,7 +88,7 @@ class Corner:
             self.signoff = True
         else:
             key = name or "tt"
-            corners = {**DESIGN_CORNERS, **CROSSINGS}
+            corners = {**DESIGN_CORNERS, **CROSSINGS, **WIRE2}
             if key not in corners:
                 raise SimulationError(f"unknown corner {key}")
             osdi = osdi_path()
