@@ -18,7 +18,7 @@ WIRE2 := $(CORNERS:%=%_w2)
 WIRE2_RUNS := $(foreach bench,loop model osc cell,$(CORNERS:%=wire2_$(bench)_%))
 
 .PHONY: all venv netlist corners test unit lock locked signoff clean block crossings area \
-  $(CROSSINGS:%=crossing_%) wire2 $(WIRE2_RUNS)
+  $(CROSSINGS:%=crossing_%) wire2 $(WIRE2_RUNS) margins
 
 all: venv netlist corners cosim
 
@@ -129,3 +129,8 @@ wire2: $(WIRE2_RUNS)
 
 $(WIRE2_RUNS): wire2_%: all
 	$(PYTHON) tools/wire2.py run $*
+
+# The datasheet's table of margins at kwire = 1 and 2, from doc/wire1.csv and
+# doc/wire2.csv.
+margins: $(VENV_READY)
+	$(PYTHON) tools/margins.py --datasheet doc/datasheet.rst
