@@ -90,7 +90,8 @@ def results(overrides=None):
     found = {}
     for bench, values in figures.items():
         for corner in CORNERS:
-            found[(bench, corner)] = run(exit=0.0, **{**values, **(overrides or {}).get((bench, corner), {})})
+            given = {"exit": 0.0, "cpu_minutes": 1.5, **values}
+            found[(bench, corner)] = run(**{**given, **(overrides or {}).get((bench, corner), {})})
     return found
 
 
@@ -112,7 +113,7 @@ def test_outside_rows_are_not_run_at_kwire_2():
 
 def test_failed_runs_are_listed_under_the_table():
     wire2 = results()
-    wire2[("loop", "ss")] = run(exit=1.0)
+    wire2[("loop", "ss")] = run(exit=1.0, cpu_minutes=1.4)
     wire2[("loop", "ss")].notes["exit"] = "loop: no band holds 4.00 GHz"
     text = rst(results(), wire2)
     assert "* loop at ss exited 1: loop: no band holds 4.00 GHz" in text
@@ -133,3 +134,13 @@ def test_every_row_has_a_limit():
     for entry in ROWS:
         assert entry.low is not None or entry.high is not None
     assert Row("x", "osc", "x", "ns", high=0).limit() == "at most 0 ns"
+
+
+def test_cost_table_sums_every_run():
+    header, body, total = margins.costs(results({("loop", "ff"): dict(cpu_minutes=30.0)}))
+    assert header == ["Bench", "tt", "ss", "ff"]
+    assert body[2] == ["loop", "1.5", "1.5", "30.0"] and total == pytest.approx(46.5)
+    missing = results()
+    del missing[("cell", "ss")].figures["cpu_minutes"]
+    with pytest.raises(MarginError, match="no CPU minutes of cell at ss"):
+        margins.costs(missing)
