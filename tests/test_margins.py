@@ -144,3 +144,15 @@ def test_cost_table_sums_every_run():
     del missing[("cell", "ss")].figures["cpu_minutes"]
     with pytest.raises(MarginError, match="no CPU minutes of cell at ss"):
         margins.costs(missing)
+
+
+def test_margin_keeps_three_digits_where_the_figure_has_four():
+    assert cell(row("cell_release"), run(release_pct=101.1)) == "101.1 (2.10)"
+    assert cell(row("cell_release"), run(release_pct=98.52)) == "98.52 (\u22120.480, missed)"
+
+
+def test_spine_power_at_kwire_2_is_named():
+    _, body = table(results(), results())
+    power = next(line for line in body if line[0].startswith("power"))
+    assert power[2] == "about 4.4 (25.6)" and power[3].startswith("not run at kwire 2")
+    assert power[4:] == ["", "", "", ""]

@@ -63,15 +63,15 @@ ROWS = [
     Row("cell_pump (project's own)", "cell", "pump_ua", "µA", low=11),
 ]
 
-# Rows whose benches are not run here: their kwire = 1 figures, with the runs
-# that the datasheet names for them.
+# Rows whose benches are not run here: their figures as the datasheet gives them,
+# with their runs.
 OUTSIDE = [
-    ("reference_spur", "at most −32 dBc",
-     {"tt": "−90.5 (58.5)", "ss": "−97.3 (65.3)", "ff": "−74.7 (42.7)"},
-     "locked bench outside CI, 53d3912"),
-    ("phase_spacing", "at most 3 ps", {"ss": "no bench yet"}, "the spacing bench is not built"),
-    ("power", "at most 30 mW", {"tt": "about 4.4 (25.6)"},
-     "locked bench (53d3912) and tb_spine_lanes (74e1a60), separate decks"),
+    ("reference_spur (locked bench outside CI, 53d3912)", "at most −32 dBc",
+     {"tt": "−90.5 (58.5)", "ss": "−97.3 (65.3)", "ff": "−74.7 (42.7)"}, {}),
+    ("phase_spacing (no spacing bench yet)", "at most 3 ps", {"ss": "no figure"}, {}),
+    ("power (loop and buffers from the locked bench, 53d3912, spine from tb_spine_lanes, "
+     "74e1a60)", "at most 30 mW", {"tt": "about 4.4 (25.6)"},
+     {"tt": "not run at kwire 2 (spine alone 4.47)"}),
 ]
 
 
@@ -135,7 +135,7 @@ def cell(row, run):
         text += " (≥ " if row.low is not None else " (≤ "
     else:
         text += " ("
-    text += number(found, row.digits)
+    text += number(found, row.digits and min(row.digits, 3))
     return text + (", missed)" if found < 0 else ")")
 
 
@@ -157,10 +157,11 @@ def table(wire1, wire2):
                 except MarginError as error:
                     raise MarginError(f"{row.label} at {corner}, kwire {kwire}: {error}") from None
         body.append(line)
-    for label, limit, figures, run in OUTSIDE:
-        line = [f"{label} ({run})", limit]
+    for label, limit, figures, doubled in OUTSIDE:
+        line = [label, limit]
         for corner in CORNERS:
-            line += [figures.get(corner, ""), "not run at kwire 2" if corner in figures else ""]
+            line += [figures.get(corner, ""),
+                     doubled.get(corner, "not run at kwire 2" if corner in figures else "")]
         body.append(line)
     return header, body
 
