@@ -1154,6 +1154,52 @@ cell_park 0.16 MHz there). The crossing runner's rules for the cell's current
 still read the first cell's 20 µA and a strict rise, and were brought to the
 flat-ended cell (8.0 µA at tt within 30%, no fall over 1 pA).
 
+Doubled wire loads
+------------------
+
+One ``make -j3 wire2`` on the design of 4e08ef2 (the oscillator, cell, loop and
+model benches at each design corner with kwire = 2) found these. The margins
+are in the datasheet (Margins with doubled wire loads).
+
+- range_high misses at every corner: the top band ends at 4.01 GHz at tt,
+  3.73 at ss and 4.43 at ff. Doubling the wire load slows the ring by 17 to
+  21% at the same cell current (0.81 at tt, 0.79 to 0.80 at ss, 0.83 at ff).
+  From that slowdown the devices on each of the ring's nets load it with only
+  about three times the 0.15 fF estimated for the wire, and the bands were
+  centred at kwire 1 with the top band only 4 to 15% above 4.5 GHz (0.20 GHz
+  at ss). The same slowdown leaves the loop bench with no band that holds
+  4.0 GHz at ss (band 7 spans 3.49 to 3.73 GHz), and stops the model bench at
+  every corner, because the ring with every cell high and vprop at vcm does
+  not reach N = 18's 4.5 GHz (4.07 GHz at tt, 4.49 at ff) or, at ss, N = 16's
+  4.0 GHz (3.78), so no model row has a figure at kwire 2.
+- Moving the bands cannot cover both cases as the ring stands. At ss the bands
+  span 1.66 to 1, and covering 3.0 GHz at kwire 1 with 4.5 GHz at kwire 2 needs
+  1.89 to 1 there. The design would need a ring that depends less on its wire
+  load. Scaling the ring's delay, latch and proportional-leg devices and the
+  mirror's starving copies up together, about three times, would leave the
+  wire about a tenth of each net's load and kwire 2 near 0.92 of kwire 1
+  (scaled from the measured 0.81, not run). At the same frequency it takes
+  about three times the ring's 0.14 mW, within the plan's 1.5 mW, and it
+  lowers the ring's share of the jitter estimate. The bands would then be
+  centred so that the bottom band holds 3.0 GHz at ss with kwire 1 and the top
+  band 4.5 GHz at ss with kwire 2, with Kt, Cs and the trim range derived again
+  from the new gains. Larger phase buffers, which the phase spacing row may
+  need, load the ring more and belong in the same centring. Not built.
+- cell_charge misses at tt and ss: 20.2 and 28.7 aC against the project's own
+  20 aC. The net charge of the tuning cell at zero phase error grew 1.4 to 1.6
+  times at every level (at ss 19.4, −18.2 and −15.8 aC became 28.7, −25.1 and
+  −16.3 aC), and the lock error at tt rose from 2.64 to 3.19 ps with it. The
+  cause was not isolated. The cell bench holds the PFD, pumps, bias, mirror
+  and cells together, so charge shared between Cs and the pump's switched
+  nodes and up and down pulses that part as their gating slows were not
+  separated. That the charge grows nearly as the wire does points at nodes
+  whose load is mostly wire. The fix needs a run that separates the two (the
+  PFD and gating at kwire 1 with the cells at kwire 2, and the reverse), then
+  equal loads on the up and down paths or switched nodes held at vc, sized for
+  20 aC at ss with kwire 2. Not built.
+- cell_pump at ss is 11.04 µA with kwire 2 against 11, a margin of 0.04 µA
+  (0.11 at kwire 1). It still meets the row.
+
 Sign-off and CI
 ---------------
 
