@@ -2235,11 +2235,12 @@ ends fall:
   point moved from band 4 to band 6. These are the loop bench's figures, and
   the model's rows were not computed from them.
 
-The tuning cell's net charge (cell_charge) grows 1.4 to 1.6 times at every
-level with doubled wire loads (20.2, −12.8 and −1.1 aC at tt, 28.7, −25.1 and
-−16.3 aC at ss) and misses the project's own 20 aC at tt and ss. The lock error
-at tt rises with it, from 2.64 to 3.19 ps. The causes and the changes that the
-design would need are in the design failure notes (Doubled wire loads).
+The tuning cell's net charge (cell_charge) grows 1.4 to 1.6 times with L at
+0.3 and 0.5 of VDD and moves by less than 2 aC at 0.7 (20.2, −12.8 and −1.1 aC
+at tt, 28.7, −25.1 and −16.3 aC at ss), and misses the project's own 20 aC at
+tt and ss. The lock error at tt rises from 2.64 to 3.19 ps, with L at 0.652 V,
+above the levels that the cell bench measures. The causes and the changes that
+the design would need are in the design failure notes (Doubled wire loads).
 
 Area
 ----

@@ -1187,9 +1187,9 @@ are in the datasheet (Margins with doubled wire loads).
   need, load the ring more and belong in the same centring. Not built.
 - cell_charge misses at tt and ss: 20.2 and 28.7 aC against the project's own
   20 aC. The net charge of the tuning cell at zero phase error grew 1.4 to 1.6
-  times at every level (at ss 19.4, −18.2 and −15.8 aC became 28.7, −25.1 and
-  −16.3 aC), and the lock error at tt rose from 2.64 to 3.19 ps with it. The
-  cause was not isolated. The cell bench holds the PFD, pumps, bias, mirror
+  times with L at 0.3 and 0.5 of VDD and moved by less than 2 aC at 0.7 (at ss
+  19.4, −18.2 and −15.8 aC became 28.7, −25.1 and −16.3 aC). The cause was not
+  isolated. The cell bench holds the PFD, pumps, bias, mirror
   and cells together, so charge shared between Cs and the pump's switched
   nodes and up and down pulses that part as their gating slows were not
   separated. That the charge grows nearly as the wire does points at nodes
