@@ -2209,7 +2209,7 @@ CPU minutes at kwire 2 (99 in all):
 
 .. End of the generated table.
 
-Doubled wire loads slow the ring by 17 to 21% at the same cell current. The
+Doubled wire loads slow the ring by 16 to 21% at the same cell current. The
 model bench's ring runs at the cells' lowest and highest current (vprop at vcm)
 gave 0.815 and 0.813 of the kwire 1 frequency at tt, 0.800 and 0.793 at ss and
 0.834 and 0.835 at ff. At tt this puts the wire at about 0.3 of the devices'

@@ -1166,7 +1166,7 @@ are in the datasheet (Margins with doubled wire loads).
   21% at the same cell current (0.81 at tt, 0.79 to 0.80 at ss, 0.83 at ff).
   From that slowdown the devices on each of the ring's nets load it with only
   about three times the 0.15 fF estimated for the wire, and the bands were
-  centred at kwire 1 with the top band only 4 to 15% above 4.5 GHz (0.20 GHz
+  centred at kwire 1 with the top band only 4 to 18% above 4.5 GHz (0.20 GHz
   at ss). The same slowdown leaves the loop bench with no band that holds
   4.0 GHz at ss (band 7 spans 3.49 to 3.73 GHz), and stops the model bench at
   every corner, because the ring with every cell high and vprop at vcm does
