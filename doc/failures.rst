@@ -1162,7 +1162,7 @@ model benches at each design corner with kwire = 2) found these. The margins
 are in the datasheet (Margins with doubled wire loads).
 
 - range_high misses at every corner: the top band ends at 4.01 GHz at tt,
-  3.73 at ss and 4.43 at ff. Doubling the wire load slows the ring by 17 to
+  3.73 at ss and 4.43 at ff. Doubling the wire load slows the ring by 16 to
   21% at the same cell current (0.81 at tt, 0.79 to 0.80 at ss, 0.83 at ff).
   From that slowdown the devices on each of the ring's nets load it with only
   about three times the 0.15 fF estimated for the wire, and the bands were
