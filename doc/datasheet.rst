@@ -2209,6 +2209,16 @@ CPU minutes at kwire 2 (99 in all):
 
 .. End of the generated table.
 
+The runs took 99 CPU minutes, less than a sign-off's 150 because the loop
+bench at ss and the model bench at every corner stopped early. The loop's
+settling run at kwire 2 cost about what it costs at kwire 1 (``rusage all``):
+40,284 points with 8,632 rejected, 120,987 iterations and 1,223 s of CPU at tt,
+and 43,593 points with 9,763 rejected, 133,420 iterations and 1,348 s at ff,
+against 38,898 (8,368) points and 1,467 s at tt and 41,806 (9,037) points and
+1,529 s at ff in the sign-off of 3a9c3cb, with other jobs on the machine in
+both runs. Device loads took 82% of the settling run's analysis time at tt
+and at ff (1,010 of 1,226 s and 1,111 of 1,350 s).
+
 Doubled wire loads slow the ring by 16 to 21% at the same cell current. The
 model bench's ring runs at the cells' lowest and highest current (vprop at vcm)
 gave 0.815 and 0.813 of the kwire 1 frequency at tt, 0.800 and 0.793 at ss and
