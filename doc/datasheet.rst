@@ -2209,8 +2209,9 @@ CPU minutes at kwire 2 (99 in all):
 
 .. End of the generated table.
 
-The runs took 99 CPU minutes, less than a sign-off's 150 because the loop
-bench at ss and the model bench at every corner stopped early. The loop's
+The runs took 99 CPU minutes, against 127 for the same benches in the
+sign-off of dc0d2ed (the README's cost table), because the loop bench at ss
+and the model bench at every corner stopped early. The loop's
 settling run at kwire 2 cost about what it costs at kwire 1 (``rusage all``):
 40,284 points with 8,632 rejected, 120,987 iterations and 1,223 s of CPU at tt,
 and 43,593 points with 9,763 rejected, 133,420 iterations and 1,348 s at ff,
