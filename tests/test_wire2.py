@@ -179,3 +179,28 @@ def test_baseline_with_a_missing_log_fails(tmp_path):
     signoff_logs(tmp_path / "spec", skip=("loop", "ff"))
     with pytest.raises(Wire2Error, match="0 logs of loop at ff"):
         wire2.baseline(tmp_path / "spec", "3a9c3cb", tmp_path / "wire1.csv")
+
+
+def test_failed_bench_is_kept_as_a_result(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "osc.py").write_text(
+        "import sys\nprint('fmin_ghz = 2.15')\nprint('osc: top band below 4.5 GHz', file=sys.stderr)\n"
+        "open(sys.argv[4] + '.args', 'w').write(' '.join(sys.argv[1:3]))\nsys.exit(1)\n")
+    (tmp_path / "build" / "corners").mkdir(parents=True)
+    (tmp_path / "build" / "corners" / "ss_w2.inc").write_text("")
+    monkeypatch.setattr(wire2, "ROOT", tmp_path)
+    monkeypatch.setattr(wire2, "WORK", tmp_path / "work")
+    monkeypatch.setattr(wire2, "commit", lambda: "abc1234")
+    wire2.run("osc", "ss")
+    status = json.loads((tmp_path / "work" / "osc_ss.json").read_text())
+    assert status["exit"] == 1 and status["note"] == "osc: top band below 4.5 GHz"
+    assert (tmp_path / "work" / "osc_ss.out").read_text() == "fmin_ghz = 2.15\n"
+    assert (tmp_path / "work" / "osc_ss.args").read_text() == "--corner ss_w2"
+    rows = wire2.rows("osc", "ss", tmp_path / "work")
+    assert [row["figure"] for row in rows] == ["fmin_ghz", "exit", "cpu_minutes"]
+
+
+def test_run_without_its_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire2, "ROOT", tmp_path)
+    with pytest.raises(Wire2Error, match="no header"):
+        wire2.run("osc", "tt")
