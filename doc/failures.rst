@@ -1188,15 +1188,21 @@ are in the datasheet (Margins with doubled wire loads).
 - cell_charge misses at tt and ss: 20.2 and 28.7 aC against the project's own
   20 aC. The net charge of the tuning cell at zero phase error grew 1.4 to 1.6
   times with L at 0.3 and 0.5 of VDD and moved by less than 2 aC at 0.7 (at ss
-  19.4, −18.2 and −15.8 aC became 28.7, −25.1 and −16.3 aC). The cause was not
-  isolated. The cell bench holds the PFD, pumps, bias, mirror
-  and cells together, so charge shared between Cs and the pump's switched
-  nodes and up and down pulses that part as their gating slows were not
-  separated. That the charge grows nearly as the wire does points at nodes
-  whose load is mostly wire. The fix needs a run that separates the two (the
-  PFD and gating at kwire 1 with the cells at kwire 2, and the reverse), then
-  equal loads on the up and down paths or switched nodes held at vc, sized for
-  20 aC at ss with kwire 2. Not built.
+  19.4, −18.2 and −15.8 aC became 28.7, −25.1 and −16.3 aC). Two more runs of
+  the cell bench at ss with kwire = 2 separated the blocks, each on a copy of
+  the netlists with one block's wire loads written at kwire 1 (outside the
+  project's flow, 3.5 CPU minutes each). With the cells' wire loads alone
+  doubled the charge moved by +14.4, +4.2 and +11.1 aC at the three levels,
+  and with the PFD's alone by −3.6, −8.5 and −8.8 aC. The two add to within
+  3 aC of the run with both doubled. The cells' own wire loads therefore give
+  the miss at the low level. The PFD's act as if its up and down pulses parted
+  by 0.3 to 0.8 ps (3.6 to 8.8 aC at 11 µA), which offsets part of the miss
+  there and adds to the charge's size at the other two levels. Which of the
+  cells' nodes carry the effect was not isolated. The
+  design would need a cell whose shared charge does not grow with the load on
+  its switched nodes (those nodes held at vc, or matched up and down so that
+  their charge cancels), and a PFD whose up and down paths carry equal loads
+  so that they slow alike, sized for 20 aC at ss with kwire 2. Not built.
 - cell_pump at ss is 11.04 µA with kwire 2 against 11, a margin of 0.04 µA
   (0.11 at kwire 1). It still meets the row.
 
