@@ -2226,8 +2226,9 @@ gave 0.815 and 0.813 of the kwire 1 frequency at tt, 0.800 and 0.793 at ss and
 0.834 and 0.835 at ff. At tt this puts the wire at about 0.3 of the devices'
 own load on the ring's nets at kwire 1, so kwire 2 runs the ring at about 0.62
 of a ring without wire load, within the 0.45 to 0.8 at which an extracted ring
-runs. Every band edge moves by the same factor, so the overlap holds and both
-ends fall:
+runs. Most of the fall comes from the phase buffers' wire on the phase nets
+(design failure notes, Doubled wire loads). Every band edge moves by the same
+factor, so the overlap holds and both ends fall:
 
 - The highest band top falls below 4.5 GHz at every corner (4.01, 3.73 and
   4.43 GHz), and range_high misses.

@@ -1164,27 +1164,35 @@ are in the datasheet (Margins with doubled wire loads).
 - range_high misses at every corner: the top band ends at 4.01 GHz at tt,
   3.73 at ss and 4.43 at ff. Doubling the wire load slows the ring by 16 to
   21% at the same cell current (0.81 at tt, 0.79 to 0.80 at ss, 0.83 at ff).
-  From that slowdown the devices on each of the ring's nets load it with only
-  about three times the 0.15 fF estimated for the wire, and the bands were
-  centred at kwire 1 with the top band only 4 to 18% above 4.5 GHz (0.20 GHz
-  at ss). The same slowdown leaves the loop bench with no band that holds
-  4.0 GHz at ss (band 7 spans 3.49 to 3.73 GHz), and stops the model bench at
-  every corner, because the ring with every cell high and vprop at vcm does
-  not reach N = 18's 4.5 GHz (4.07 GHz at tt, 4.49 at ff) or, at ss, N = 16's
+  Three more runs of the oscillator bench at tt with kwire = 2, each on a copy
+  of the netlists with one block's wire loads written at kwire 1 (outside the
+  project's flow, about 5.5 CPU minutes each), split the fall of the top band
+  from 4.93 to 4.01 GHz. The phase buffers' wire loads give 70% of it (4.66 GHz
+  with theirs at kwire 1), the ring's own 22% (4.22 GHz) and the mirror's none
+  (4.01 GHz). Each phase net carries the wire of the ring's port and of the
+  inputs of its two phase buffers, so two thirds of its estimated wire comes
+  from the buffers. The bands were centred at kwire 1 with the top band only
+  4 to 18% above 4.5 GHz (0.20 GHz at ss).
+- The same slowdown leaves the loop bench with no band that holds 4.0 GHz at
+  ss (band 7 spans 3.49 to 3.73 GHz), and stops the model bench at every
+  corner, because the ring with every cell high and vprop at vcm does not
+  reach N = 18's 4.5 GHz (4.07 GHz at tt, 4.49 at ff) or, at ss, N = 16's
   4.0 GHz (3.78), so no model row has a figure at kwire 2.
 - Moving the bands cannot cover both cases as the ring stands. At ss the bands
   span 1.66 to 1, and covering 3.0 GHz at kwire 1 with 4.5 GHz at kwire 2 needs
-  1.89 to 1 there. The design would need a ring that depends less on its wire
-  load. Scaling the ring's delay, latch and proportional-leg devices and the
-  mirror's starving copies up together, about three times, would leave the
-  wire about a tenth of each net's load and kwire 2 near 0.92 of kwire 1
-  (scaled from the measured 0.81, not run). At the same frequency it takes
-  about three times the ring's 0.14 mW, within the plan's 1.5 mW, and it
+  1.89 to 1 there. The design would need phase nets that depend less on their
+  wire. Scaling the ring's delay, latch and proportional-leg devices and the
+  mirror's starving copies up together, about three times, would cut the
+  wire's share of each net to about a third and bring kwire 2 to about 0.92 of
+  kwire 1 (scaled from the measured 0.81, not run). At the same frequency it
+  takes about three times the ring's 0.14 mW, within the plan's 1.5 mW, and it
   lowers the ring's share of the jitter estimate. The bands would then be
   centred so that the bottom band holds 3.0 GHz at ss with kwire 1 and the top
   band 4.5 GHz at ss with kwire 2, with Kt, Cs and the trim range derived again
   from the new gains. Larger phase buffers, which the phase spacing row may
-  need, load the ring more and belong in the same centring. Not built.
+  need, add device load to the same phase nets, which lowers the frequency
+  further and the wire's share with it, so they belong in the same centring.
+  Not built.
 - cell_charge misses at tt and ss: 20.2 and 28.7 aC against the project's own
   20 aC. The net charge of the tuning cell at zero phase error grew 1.4 to 1.6
   times with L at 0.3 and 0.5 of VDD and moved by less than 2 aC at 0.7 (at ss
