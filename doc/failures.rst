@@ -1154,6 +1154,66 @@ cell_park 0.16 MHz there). The crossing runner's rules for the cell's current
 still read the first cell's 20 µA and a strict rise, and were brought to the
 flat-ended cell (8.0 µA at tt within 30%, no fall over 1 pA).
 
+Doubled wire loads
+------------------
+
+One ``make -j3 wire2`` on the design of 4e08ef2 (the oscillator, cell, loop and
+model benches at each design corner with kwire = 2) found these. The margins
+are in the datasheet (Margins with doubled wire loads).
+
+- range_high misses at every corner: the top band ends at 4.01 GHz at tt,
+  3.73 at ss and 4.43 at ff. Doubling the wire load slows the ring by 16 to
+  21% at the same cell current (0.81 at tt, 0.79 to 0.80 at ss, 0.83 at ff).
+  Three more runs of the oscillator bench at tt with kwire = 2, each on a copy
+  of the netlists with one block's wire loads written at kwire 1 (outside the
+  project's flow, about 5.5 CPU minutes each), split the fall of the top band
+  from 4.93 to 4.01 GHz. The phase buffers' wire loads give 70% of it (4.66 GHz
+  with theirs at kwire 1), the ring's own 22% (4.22 GHz) and the mirror's none
+  (4.01 GHz). Each phase net carries the wire of the ring's port and of the
+  inputs of its two phase buffers, so two thirds of its estimated wire comes
+  from the buffers. The bands were centred at kwire 1 with the top band only
+  4 to 18% above 4.5 GHz (0.20 GHz at ss).
+- The same slowdown leaves the loop bench with no band that holds 4.0 GHz at
+  ss (band 7 spans 3.49 to 3.73 GHz), and stops the model bench at every
+  corner, because the ring with every cell high and vprop at vcm does not
+  reach N = 18's 4.5 GHz (4.07 GHz at tt, 4.49 at ff) or, at ss, N = 16's
+  4.0 GHz (3.78), so no model row has a figure at kwire 2.
+- Moving the bands cannot cover both cases as the ring stands. At ss the bands
+  span 1.66 to 1, and covering 3.0 GHz at kwire 1 with 4.5 GHz at kwire 2 needs
+  1.89 to 1 there. The design would need phase nets that depend less on their
+  wire. Scaling the ring's delay, latch and proportional-leg devices and the
+  mirror's starving copies up together, about three times, would cut the
+  wire's share of each net to about a third and bring kwire 2 to about 0.92 of
+  kwire 1 (scaled from the measured 0.81, not run). At the same frequency it
+  takes about three times the ring's 0.14 mW, within the plan's 1.5 mW, and it
+  lowers the ring's share of the jitter estimate. The bands would then be
+  centred so that the bottom band holds 3.0 GHz at ss with kwire 1 and the top
+  band 4.5 GHz at ss with kwire 2, with Kt, Cs and the trim range derived again
+  from the new gains. Larger phase buffers, which the phase spacing row may
+  need, add device load to the same phase nets, which lowers the frequency
+  further and the wire's share with it, so they belong in the same centring.
+  Not built.
+- cell_charge misses at tt and ss: 20.2 and 28.7 aC against the project's own
+  20 aC. The net charge of the tuning cell at zero phase error grew 1.4 to 1.6
+  times with L at 0.3 and 0.5 of VDD and moved by less than 2 aC at 0.7 (at ss
+  19.4, −18.2 and −15.8 aC became 28.7, −25.1 and −16.3 aC). Two more runs of
+  the cell bench at ss with kwire = 2 separated the blocks, each on a copy of
+  the netlists with one block's wire loads written at kwire 1 (outside the
+  project's flow, 3.5 CPU minutes each). With the cells' wire loads alone
+  doubled the charge moved by +14.4, +4.2 and +11.1 aC at the three levels,
+  and with the PFD's alone by −3.6, −8.5 and −8.8 aC. The two add to within
+  3 aC of the run with both doubled. The cells' own wire loads therefore give
+  the miss at the low level. The PFD's act as if its up and down pulses parted
+  by 0.3 to 0.8 ps (3.6 to 8.8 aC at 11 µA), which offsets part of the miss
+  there and adds to the charge's size at the other two levels. Which of the
+  cells' nodes carry the effect was not isolated. The
+  design would need a cell whose shared charge does not grow with the load on
+  its switched nodes (those nodes held at vc, or matched up and down so that
+  their charge cancels), and a PFD whose up and down paths carry equal loads
+  so that they slow alike, sized for 20 aC at ss with kwire 2. Not built.
+- cell_pump at ss is 11.04 µA with kwire 2 against 11, a margin of 0.04 µA
+  (0.11 at kwire 1). It still meets the row.
+
 Sign-off and CI
 ---------------
 
