@@ -443,3 +443,93 @@ def divider_bracket(results, ring_max):
     passed = [freq for freq, correct in results if correct and (fail is None or freq < fail)]
     margin = 100.0 * (max(passed) / ring_max - 1.0) if passed else None
     return margin, fail
+
+
+# PHASE SPACING
+
+def _edge_list(edges, what):
+    edges = list(edges)
+    for value in edges:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{what} holds an edge that is not a finite number")
+    _ascending(edges, what)
+    return edges
+
+
+def phase_spacings(edges, start, cycles):
+    """Mean spacing from each phase to the next and the mean period, over cycles.
+
+    edges lists the rising edges of each phase in ring order. Each of the first
+    cycles edges of phase k at or after start is paired with the first edge of
+    phase k + 1 after it, and the last phase with phase 0, so that a phase that
+    arrives out of order gives a spacing near zero or near a period rather than
+    an error. The period is taken from phase 0 over the same cycles.
+    """
+    if cycles < 1:
+        raise MeasureError("need at least one cycle")
+    if len(edges) < 2:
+        raise MeasureError(f"need at least two phases, found {len(edges)}")
+    phases = [_edge_list(times, f"phase {k}") for k, times in enumerate(edges)]
+    spacings = []
+    for k, times in enumerate(phases):
+        following = phases[(k + 1) % len(phases)]
+        used = [t for t in times if t >= start][:cycles]
+        if len(used) < cycles:
+            raise MeasureError(f"phase {k} has {len(used)} edges after {start:.4g} s, "
+                               f"need {cycles}")
+        gaps = []
+        for time in used:
+            later = [t for t in following if t > time]
+            if not later:
+                raise MeasureError(f"no edge of phase {(k + 1) % len(phases)} after "
+                                   f"{time:.4g} s")
+            gaps.append(later[0] - time)
+        spacings.append(sum(gaps) / cycles)
+    first = [t for t in phases[0] if t >= start]
+    if len(first) < cycles + 1:
+        raise MeasureError(f"phase 0 has {len(first)} edges after {start:.4g} s, "
+                           f"need {cycles + 1} for the period")
+    period = (first[cycles] - first[0]) / cycles
+    return spacings, period
+
+
+def spacing_deviations(spacings, period):
+    """Each spacing minus its share of the period."""
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError("period must be a positive number")
+    if not spacings:
+        raise MeasureError("no spacings")
+    return [spacing - period / len(spacings) for spacing in spacings]
+
+
+def worst_deviation(spacings, period):
+    return max(abs(value) for value in spacing_deviations(spacings, period))
+
+
+def worst_case(figures):
+    """The key and value of the largest figure in {key: value}."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    for key, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"figure of {key} is not a finite number")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
+def pooled_sigma(deviations):
+    """Standard deviation over seeds of each spacing, pooled over the spacings.
+
+    deviations holds one list of spacing deviations a seed.
+    """
+    rows = [list(row) for row in deviations]
+    if len(rows) < 2:
+        raise MeasureError("need at least two seeds for a spread")
+    width = len(rows[0])
+    if width == 0 or any(len(row) != width for row in rows):
+        raise MeasureError("every seed needs the same number of spacings")
+    variances = []
+    for column in zip(*rows):
+        mean = sum(column) / len(column)
+        variances.append(sum((value - mean) ** 2 for value in column) / (len(column) - 1))
+    return math.sqrt(sum(variances) / width)

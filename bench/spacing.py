@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Phase spacing bench: ring, phase buffers, divider load and spine with fixed-seed mismatch."""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+import decks
+import measure
+import osc
+import spice
+from spice import ROOT, Corner, SimulationError, run
+
+SPINE = ROOT / "spice" / "tsp_spine.spice"
+F_TARGET = 4.0e9
+TUNE_TOLERANCE = 0.01
+TUNE_STEPS = 4
+LANE = 3
+LANES = 4
+
+# MISMATCH
+# ASAP7 has no mismatch models. Every transistor of ring, buffers and spine gets
+# its own threshold shift through BSIM-CMG's delvtrand, drawn from its seed.
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+SIGMA_VT = 0.010
+MISMATCHED = ("xring", "xbuf", "xspine")
+JUDGED = "ss"
+
+# RUN TIMING
+# The ring is released at 0.3 ns and settled by 0.8 ns (oscillator bench). The
+# spine's far lane is about 0.15 ns behind the ring at ss, so lane edges are
+# taken from 1.0 ns, over two periods, with one more period for the last
+# spacing and the period itself.
+SETTLED = 1.0e-9
+CYCLES = 2
+STOP = 1.8e-9
+STEP = "1p"
+OPTIONS = osc.RING_OPTIONS
+FALLBACKS = osc.RING_FALLBACKS
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+# TUNING
+def line_levels(share, p, vdd):
+    """Cell levels at share along band p from its bottom (L at vd, U at 0) to its top
+    (L at VDD, U at vu), the line the oscillator bench takes the band ends on."""
+    vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
+    return osc.band_levels(p, vd + share * (vdd - vd), share * vu, vdd)
+
+
+def tune(corner):
+    """Band and share along it that run the loaded ring within TUNE_TOLERANCE of
+    F_TARGET, from oscillator runs with the cells on transistors at DC."""
+    vdd = corner.vdd
+    ends = {}
+
+    def at(p, share):
+        freq, _ = osc.ring_frequency(corner, f"tune_p{p}_{share:.4f}", line_levels(share, p, vdd))
+        log(f"band {p} at {share:.4f} of its line: {freq / 1e9:.4f} GHz")
+        return freq
+
+    p = 4
+    for _ in range(7):
+        if p not in ends:
+            ends[p] = (at(p, 0.0), at(p, 1.0))
+        bottom, top = ends[p]
+        if F_TARGET < bottom and p > 1:
+            p -= 1
+        elif F_TARGET > top and p < 7:
+            p += 1
+        else:
+            break
+    bottom, top = ends[p]
+    if not bottom <= F_TARGET <= top:
+        raise measure.MeasureError(f"no band holds {F_TARGET / 1e9:.2f} GHz")
+    x0, e0, x1, e1 = 0.0, bottom - F_TARGET, 1.0, top - F_TARGET
+    best = min(((x0, e0), (x1, e1)), key=lambda pair: abs(pair[1]))
+    for _ in range(TUNE_STEPS):
+        if abs(best[1]) <= TUNE_TOLERANCE * F_TARGET:
+            break
+        guess = x1 - e1 * (x1 - x0) / (e1 - e0)
+        error = at(p, guess) - F_TARGET
+        if abs(error) < abs(best[1]):
+            best = (guess, error)
+        if (error < 0) == (e0 < 0):
+            x0, e0 = guess, error
+        else:
+            x1, e1 = guess, error
+    if abs(best[1]) > TUNE_TOLERANCE * F_TARGET:
+        raise measure.MeasureError(f"no level within {100 * TUNE_TOLERANCE:.0f}% of "
+                                   f"{F_TARGET / 1e9:.2f} GHz after {TUNE_STEPS} steps")
+    return p, best[0]
+
+
+# DECK
+def lane_nodes():
+    return [f"lane{lane}_{k}" for lane in range(LANES) for k in range(decks.PHASES)]
+
+
+def spacing_deck(corner, cells_current, bias):
+    vdd = corner.vdd
+    phases = " ".join(f"in{k}" for k in range(decks.PHASES))
+    lines = [
+        f'.include "{SPINE}"',
+        decks.supplies(vdd),
+        decks.bias(div_sel=2),
+        f"Icells isum vss {cells_current:.9g}",
+        decks.oscillator(),
+        "Vprop vprop vcm 0",
+        osc.start_input(vdd),
+    ]
+
+    # BUFFERS AND DIVIDER LOAD
+    for k in range(decks.PHASES):
+        second = "ckdiv" if k == 0 else f"dummy{k}"
+        lines += [
+            f"Xbuf{k} vdd vss ph{k} in{k} tsp_phbuf",
+            f"Xbuf{k}d vdd vss ph{k} {second} tsp_phbuf",
+            decks.kit_inverter(f"dload{k}", second, f"{second}_load"),
+        ]
+
+    # SPINE
+    lines.append(f"Xspine vdd vss {phases} {' '.join(lane_nodes())} tsp_spine")
+    held = " ".join(f"v({node})={level:.9g}" for node, level in {**bias, **spine_levels(vdd)}.items())
+    lines.append(f".ic {held}")
+    return "\n".join(lines)
+
+
+def spine_levels(vdd):
+    """Levels of the spine's nodes at the ring's held state, for the operating point.
+
+    With start asserted the ring holds ph0 to ph3 high and ph4 to ph7 low, but
+    ph0 only near 0.5 V at ss, and the operating point of the deck with the
+    spine was not found from that state, even with these levels as node-set
+    hints. They are therefore held as initial conditions, which the transient
+    releases at its start, long before the ring starts.
+    """
+    levels = {}
+    for k in range(decks.PHASES):
+        level = vdd if k < decks.PHASES // 2 else 0.0
+        second = "ckdiv" if k == 0 else f"dummy{k}"
+        nodes = [second, f"in{k}", f"xspine.end{k}"] + [f"xspine.seg{i}_{k}" for i in range(1, LANES)]
+        nodes += [f"lane{lane}_{k}" for lane in range(LANES)]
+        levels.update({node: level for node in nodes})
+    return levels
+
+
+# DEVICES
+def subcircuits(paths):
+    """Devices (N lines) and instances (X lines with their subcircuit) of every
+    subcircuit in the given netlist files, by lower-case name."""
+    found = {}
+    for path in paths:
+        name = None
+        lines = []
+        for raw in Path(path).read_text().splitlines():
+            line = raw.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1].lower()
+                found[name] = {"devices": [], "instances": []}
+            elif head == ".ends":
+                name = None
+            elif name is None:
+                continue
+            elif head.startswith("n"):
+                found[name]["devices"].append(head)
+            elif head.startswith("x"):
+                cell = [word for word in words[1:] if "=" not in word][-1].lower()
+                found[name]["instances"].append((head, cell))
+    return found
+
+
+def device_paths(deck, library):
+    """ngspice paths of the transistors under each mismatched instance of the deck,
+    such as n.xspine.xtap3_0.nmpa0."""
+    paths = []
+
+    def expand(prefix, cell):
+        if cell not in library:
+            raise SimulationError(f"no subcircuit {cell} in the netlists")
+        for device in library[cell]["devices"]:
+            paths.append(f"n.{prefix}.{device}")
+        for instance, child in library[cell]["instances"]:
+            if child in library:
+                expand(f"{prefix}.{instance}", child)
+
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith(MISMATCHED):
+            continue
+        expand(words[0].lower(), words[-1].lower())
+    return paths
+
+
+def mismatch_control(paths, seed):
+    """A control block that gives each device its threshold shift for seed."""
+    draw = random.Random(seed)
+    lines = [".control"]
+    lines += [f"alter @{path}[delvtrand] = {draw.gauss(0.0, SIGMA_VT):.6g}" for path in paths]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+# RUNS
+def lane_edges(data, vdd, lane=LANE):
+    return [measure.crossings(data["time"], data[f"v(lane{lane}_{k})"], vdd / 2)
+            for k in range(decks.PHASES)]
+
+
+def spacing_run(corner, name, deck, step=STEP):
+    vectors = [f"v(lane{LANE}_{k})" for k in range(decks.PHASES)]
+    data = run(corner, name, deck, vectors, STOP, step, options=OPTIONS, fallbacks=FALLBACKS)
+    return measure.phase_spacings(lane_edges(data, corner.vdd), SETTLED, CYCLES)
+
+
+def report_cost(costs):
+    """CPU seconds and counts of each run, and their sum."""
+    total = 0.0
+    for cost in costs:
+        total += cost["cpu_s"]
+        counts = ", ".join(f"{key} {cost[key]}" for key in spice.COUNTS if key in cost)
+        log(f"{cost['run']} (attempt {cost['attempt']}): {cost['cpu_s']:.1f} s CPU, {counts}")
+    return total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
+    parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), choices=range(2, len(SEEDS) + 1),
+                        help="run only the first of the fixed seeds (design use only)")
+    parser.add_argument("--step", default=STEP, help="step limit (design use only)")
+    args = parser.parse_args(argv)
+    corner = Corner(args.corner, args.rundir)
+    with_mismatch = corner.process == JUDGED
+    try:
+        p, share = tune(corner)
+        state = run(corner, "spacing_op", osc.cells_deck(corner, line_levels(share, p, corner.vdd)),
+                    ["i(vcells)"] + [f"v({node})" for node in osc.BIAS_NODES], 1e-14, "1e-14",
+                    options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+        bias = {node: state[f"v({node})"][0] for node in osc.BIAS_NODES}
+        deck = spacing_deck(corner, state["i(vcells)"][0], bias)
+        tuned = len(spice.COSTS)
+
+        nominal, period = spacing_run(corner, "spacing_nominal", deck, args.step)
+        nominal_deviations = measure.spacing_deviations(nominal, period)
+        log(f"nominal: period {period * 1e12:.3f} ps, spacing deviations (ps) "
+            + " ".join(f"{value * 1e12:+.3f}" for value in nominal_deviations))
+        worst = {}
+        rows = []
+        if with_mismatch:
+            paths = device_paths(deck, subcircuits(corner.includes + [str(SPINE)]))
+            seeds = SEEDS[:args.seeds]
+            log(f"mismatch: delvtrand of each of {len(paths)} transistors (ring, buffers, spine) "
+                f"drawn with sigma {SIGMA_VT * 1e3:.0f} mV, Python's random.Random(seed).gauss, "
+                f"seeds {', '.join(str(seed) for seed in seeds)}")
+            for seed in seeds:
+                body = deck + "\n" + mismatch_control(paths, seed)
+                spacings, seed_period = spacing_run(corner, f"spacing_seed{seed}", body, args.step)
+                deviations = measure.spacing_deviations(spacings, seed_period)
+                rows.append(deviations)
+                worst[seed] = max(abs(value) for value in deviations)
+                log(f"seed {seed}: period {seed_period * 1e12:.3f} ps, deviations (ps) "
+                    + " ".join(f"{value * 1e12:+.3f}" for value in deviations))
+            worst_seed, worst_value = measure.worst_case(worst)
+            sigma = measure.pooled_sigma(rows)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"spacing: {error}", file=sys.stderr)
+        return 1
+
+    log(f"band {p} at {share:.4f} of its line, lane {LANE}, {CYCLES} periods from "
+        f"{SETTLED * 1e9:.1f} ns, step limit {args.step}")
+    tuning = report_cost(spice.COSTS[:tuned])
+    log(f"tuning and operating point: {tuning:.1f} s CPU")
+    simulation = report_cost(spice.COSTS[tuned:])
+    log(f"spacing runs: {simulation:.1f} s CPU")
+    print(f"freq_ghz = {1e-9 / period:.4f}")
+    print(f"nominal_error_ps = {max(abs(value) for value in nominal_deviations) * 1e12:.4f}")
+    if with_mismatch:
+        log(f"worst spacing at seed {worst_seed}")
+        # A run over fewer seeds is for design only and names its figures apart.
+        suffix = "" if len(rows) == len(SEEDS) else f"_{len(rows)}_seeds"
+        print(f"spacing_error{suffix}_ps = {worst_value * 1e12:.3f}")
+        print(f"spacing_sigma{suffix}_ps = {sigma * 1e12:.3f}")
+    else:
+        log(f"no mismatch runs at {corner.name}: the row is judged at the slow corner only, "
+            "so this corner runs the nominal design and prints its systematic spacing error")
+    print(f"cpu_min = {spice.cpu_seconds() / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
