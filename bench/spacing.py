@@ -3,6 +3,7 @@
 
 import argparse
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from spice import ROOT, Corner, SimulationError, run
 
 SPINE = ROOT / "spice" / "tsp_spine.spice"
 F_TARGET = 4.0e9
+START_BAND = 5  # holds 4 GHz at tt and ss
 TUNE_TOLERANCE = 0.01
 TUNE_STEPS = 4
 LANE = 3
@@ -29,13 +31,17 @@ JUDGED = "ss"
 
 # RUN TIMING
 # The ring is released at 0.3 ns and settled by 0.8 ns (oscillator bench). The
-# spine's far lane is about 0.15 ns behind the ring at ss, so lane edges are
-# taken from 1.0 ns, over two periods, with one more period for the last
-# spacing and the period itself.
+# far lane is about 0.17 ns behind the ring at ss, so lane edges are taken from
+# 1.0 ns, over two periods, with one more period for the last spacing and the
+# period itself.
 SETTLED = 1.0e-9
 CYCLES = 2
 STOP = 1.8e-9
-STEP = "1p"
+
+# Against a 0.5 ps step limit at ss, seeds 1 and 2, every spacing read within
+# 0.006 ps at 1.5 ps and 1 ps, and within 0.031 ps at 2 ps. 1.5 ps takes a
+# third fewer points than 1 ps.
+STEP = "1.5p"
 OPTIONS = osc.RING_OPTIONS
 FALLBACKS = osc.RING_FALLBACKS
 
@@ -63,7 +69,7 @@ def tune(corner):
         log(f"band {p} at {share:.4f} of its line: {freq / 1e9:.4f} GHz")
         return freq
 
-    p = 4
+    p = START_BAND
     for _ in range(7):
         if p not in ends:
             ends[p] = (at(p, 0.0), at(p, 1.0))
@@ -135,9 +141,9 @@ def spine_levels(vdd):
 
     With start asserted the ring holds ph0 to ph3 high and ph4 to ph7 low, but
     ph0 only near 0.5 V at ss, and the operating point of the deck with the
-    spine was not found from that state, even with these levels as node-set
-    hints. They are therefore held as initial conditions, which the transient
-    releases at its start, long before the ring starts.
+    spine was not found from that state, even with node-set hints at these
+    levels. They are therefore held as initial conditions, which the transient
+    releases at its start, 0.3 ns before the ring starts.
     """
     levels = {}
     for k in range(decks.PHASES):
@@ -224,12 +230,23 @@ def spacing_run(corner, name, deck, step=STEP):
     return measure.phase_spacings(lane_edges(data, corner.vdd), SETTLED, CYCLES)
 
 
-def report_cost(costs):
-    """CPU seconds and counts of each run, and their sum."""
+def load_seconds(corner, cost):
+    """Device load time of one attempt from its log's rusage lines, or None."""
+    suffix = "" if cost["attempt"] == 0 else f".{cost['attempt']}"
+    path = corner.rundir / f"{cost['run']}.log{suffix}"
+    found = re.findall(r"^Matrix load time = (\S+)", path.read_text(), re.MULTILINE) if path.exists() else []
+    return float(found[-1]) if found else None
+
+
+def report_cost(corner, costs):
+    """CPU seconds, counts and load time of each run, and their CPU sum."""
     total = 0.0
     for cost in costs:
         total += cost["cpu_s"]
         counts = ", ".join(f"{key} {cost[key]}" for key in spice.COUNTS if key in cost)
+        load = load_seconds(corner, cost)
+        if load is not None:
+            counts += f", load {load:.1f} s"
         log(f"{cost['run']} (attempt {cost['attempt']}): {cost['cpu_s']:.1f} s CPU, {counts}")
     return total
 
@@ -281,9 +298,9 @@ def main(argv=None):
 
     log(f"band {p} at {share:.4f} of its line, lane {LANE}, {CYCLES} periods from "
         f"{SETTLED * 1e9:.1f} ns, step limit {args.step}")
-    tuning = report_cost(spice.COSTS[:tuned])
+    tuning = report_cost(corner, spice.COSTS[:tuned])
     log(f"tuning and operating point: {tuning:.1f} s CPU")
-    simulation = report_cost(spice.COSTS[tuned:])
+    simulation = report_cost(corner, spice.COSTS[tuned:])
     log(f"spacing runs: {simulation:.1f} s CPU")
     print(f"freq_ghz = {1e-9 / period:.4f}")
     print(f"nominal_error_ps = {max(abs(value) for value in nominal_deviations) * 1e12:.4f}")

@@ -474,6 +474,10 @@ tb_div_divm_fmax). After a restart the first fb edge comes on ring edge N − 1
 Phase buffer and spine (tsp_phbuf, tsp_tap)
 -------------------------------------------
 
+The table is from the first cut's two-stage buffer and four-copy tap, whose
+testbenches have not been run again on the sizes of Phase spacing. The lane
+delays of the present sizes are under Spine.
+
 .. list-table::
    :header-rows: 1
 
@@ -499,10 +503,9 @@ Phase buffer and spine (tsp_phbuf, tsp_tap)
      - 0.113 / 0.173
 
 With doubled wire loads a tap's delay grows about 55% and its power about 58%.
-Spine power at tt is 2.9 mW (kwire 1) and 4.5 mW (kwire 2). A fixed-seed
-mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
-for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
-phase spacing row is at risk until the spacing bench is built.
+A fixed-seed mismatch run of the first cut at ss (tb_tap_mismatch, 8 seeds,
+10 mV σ a device) gave 1.10 ps σ for a buffer and 0.46 ps for a tap, about four
+and three times the plan's budget. Phase spacing gives the present figures.
 
 Spine (tsp_spine, tsp_top)
 --------------------------
@@ -543,7 +546,8 @@ through four taps to its own lanes, and that out0 to out7 reach in0 to in7 in
 order. A deck of tsp_top at tt was flattened by ngspice 45 with no error
 except that it held no analysis, and it has not been simulated.
 
-The figures below are from tb_spine_lanes at tt on commit 74e1a60, run with
+The figures below are from tb_spine_lanes at tt on commit b2d351b (the
+four-stage phase buffer and the eight-copy tap of Phase spacing), run with
 ``make block TB=tb_spine_lanes.sp``. Eight trapezoids at 4 GHz, 31.25 ps apart,
 drive the phase buffers through 1 kΩ with 30 ps edges, and each phase also
 drives a dummy buffer into a kit inverter, as in the loop. Delays are from the
@@ -557,39 +561,42 @@ over four cycles (1.25 to 2.25 ns). They are schematic figures on transistors.
      - kwire 1
      - kwire 2
    * - delay to lane 0, rise / fall, ps
-     - 25.4 / 25.7
-     - 33.8 / 33.8
+     - 25.7 / 26.0
+     - 35.1 / 35.3
    * - delay to lane 1, rise / fall, ps
-     - 46.9 / 48.1
-     - 67.4 / 68.7
+     - 48.0 / 49.2
+     - 70.3 / 72.1
    * - delay to lane 2, rise / fall, ps
-     - 68.5 / 70.4
-     - 101.0 / 103.7
+     - 70.3 / 72.4
+     - 105.5 / 108.9
    * - delay to lane 3, rise / fall, ps
-     - 91.2 / 93.7
-     - 136.0 / 140.0
+     - 93.6 / 96.6
+     - 142.0 / 146.9
    * - spine power, mW
-     - 2.94
-     - 4.47
+     - 2.99
+     - 4.56
    * - eight phase buffers into the spine, mW
-     - 0.63
-     - 1.11
+     - 0.72
+     - 1.21
 
 Every phase gave the same delays to the printed 0.001 ps, and the spacing of
 adjacent phases at lane 3 was 31.25 ps to within 0.001 ps. This deck has no
 mismatch and an ideal supply, so it says nothing about the phase spacing row,
-which needs the spacing bench's seeds at ss. The fall delay grows about 0.7 ps
-a tap more than the rise (1.4 ps at kwire 2), so the high time at lane 3 is
-about 2.2 ps (4.1 ps) longer than at lane 0, out of 125 ps. The spine's power is the 2.9
-and 4.5 mW estimated from single taps, within the plan's 5.0 and 8.0 mW. With
-the 1.45 mW of the loop and its buffers from the locked bench, the design draws
-about 4.4 mW at tt, against the specification's 30 mW, but the two figures come
-from separate decks and the power row needs them from one run.
+which needs the spacing bench's seeds at ss (Phase spacing). The fall delay
+grows about 1 ps a tap more than the rise (1.6 ps at kwire 2), so the high time
+at lane 3 is about 2.7 ps (4.8 ps) longer than at lane 0, out of 125 ps. The
+spine's power is within the plan's 5.0 and 8.0 mW. With the 1.45 mW of the loop
+and its two-stage buffers from the locked bench, the design draws about 4.4 mW
+at tt, against the specification's 30 mW, but the figures come from separate
+decks and the power row needs them from one run.
 
-The run took 122 s of CPU for both transients. Each was 5,443 accepted and no
-rejected points at a 0.5 ps step limit with 3.07 Newton iterations a point, and
-took 57 s (kwire 1) and 64 s (kwire 2), of which 51 and 58 s were device loads
-over about 850 devices.
+The first cut (commit 74e1a60, two-stage buffer and four-copy tap) gave 91.2 /
+93.7 ps to lane 3 at kwire 1 and 136.0 / 140.0 ps at kwire 2, 2.94 and 4.47 mW
+for the spine, and 0.63 and 1.11 mW for the eight buffers.
+
+The run took 321 s of CPU for both transients. Each was 5,443 accepted and no
+rejected points at a 0.5 ps step limit with 3.26 Newton iterations a point, and
+took about 160 s, of which 142 s were device loads over about 1,950 devices.
 
 Loop bench
 ----------

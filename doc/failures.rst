@@ -260,6 +260,44 @@ Phase buffer and spine tap
 - A buffer output stage of p40/n32 gave +1.9% duty, because the kit-sized first
   stage rises slowly into it. Fixed at p36/n40.
 
+Phase spacing
+-------------
+
+- The spacing bench's operating point was not found at ss. With start
+  asserted the ring holds ph0 near 0.5 V, and gmin and source stepping failed
+  on the buffers and spine behind it, with KLU and the sparse solver
+  alike. Node-set hints at the logic levels of the buffer outputs and
+  lanes did not help. Fixed by holding the buffer outputs, the spine's segment
+  nodes and the lanes at those levels as initial conditions, which the
+  transient releases at its start, 0.3 ns before the ring starts.
+- The first cut's spacing at ss was 6.57 ps over two seeds (3.5 ps σ). Runs
+  with mismatch on one part at a time (4 seeds each) gave a spacing σ of
+  2.77 ps from the ring, 1.59 ps from the sixteen buffers and 1.03 ps from the
+  32 taps, against the plan's 0.5, 0.35 and 0.42 ps. One device at a time
+  (10 mV, ss) moved a buffer's delay 0.76 ps through its 3-fin input NMOS and
+  0.57 ps through its output PMOS, and a tap's 0.14 and 0.11 ps through one
+  copy's input NMOS and output PMOS. The buffer was rebuilt as four stages of
+  fanout about 3, each split into devices that draw their own offsets (1.10 to
+  0.36 ps σ, tb_tap_mismatch), and the tap as eight copies with the four-copy
+  total of fins (0.46 to 0.29 ps). The input stage still sets most of the
+  buffer's spread, because the ring's slow edge makes its switching point
+  matter, and its 3 fins allow no more than three devices a side without
+  loading the ring further.
+- Six tap copies (p3 n3, p9 n7, p3 n2) put the fall 12.6 ps behind the rise
+  over four taps at ss, because the input stage's ratio moved from 1.25 to 1.
+  Not used. Eight copies that alternate p3 n2 and p2 n2 keep the four-copy
+  totals and gave 1.96 ps over four taps, about the four-copy tap's figure.
+- The four-stage buffer loads the ring more than the two-stage one with the
+  same input fins, because its first stage now switches a light load and the
+  input's Miller charge grows. The ring's top fell from 4.70 to 4.55 GHz at ss
+  (4.93 to 4.81 at tt, 5.30 to 5.18 at ff), still above the 4.5 GHz limit.
+- Not fixed: the ring's own mismatch. With the new buffers and taps the
+  spacing error at ss is 6.74 ps (2.48 ps σ) against 3 ps, and the ring's
+  mismatch alone gave 5.99 ps over four seeds. Its period moves from 240.6 to
+  262.5 ps over the eight seeds, which suggests the starving sources that set
+  its delay, but no device-by-device run of the ring was made. The ring's
+  spacing σ must fall about 5.5 times to its budget.
+
 Loop decks
 ----------
 

@@ -35,12 +35,12 @@ let sum = 0 * vector(6)
 let square = 0 * vector(6)
 let count = 0
 foreach seed 1 2 3 4 5 6 7 8
-  foreach dev nmp1 nmn1 nmp2 nmn2
+  foreach dev nmp1a nmn1a nmp1b nmn1b nmp1c nmn1c nmp2a nmn2a nmp2b nmn2b nmp2c nmn2c nmp3a nmn3a nmp3b nmn3b nmp4a nmn4a nmp4b nmn4b nmp4c nmn4c nmp4d nmn4d
     let shift = 0.01 * sgauss(0)
     alter @n.xbuf.{$dev}[delvtrand] = $&shift
   end
   foreach tap xtap1 xtap2 xtap3 xtap4
-    foreach dev nmpa0 nmna0 nmpo0 nmno0 nmpl0 nmnl0 nmpa1 nmna1 nmpo1 nmno1 nmpl1 nmnl1 nmpa2 nmna2 nmpo2 nmno2 nmpl2 nmnl2 nmpa3 nmna3 nmpo3 nmno3 nmpl3 nmnl3
+    foreach dev nmpa0 nmna0 nmpo0 nmno0 nmpl0 nmnl0 nmpa1 nmna1 nmpo1 nmno1 nmpl1 nmnl1 nmpa2 nmna2 nmpo2 nmno2 nmpl2 nmnl2 nmpa3 nmna3 nmpo3 nmno3 nmpl3 nmnl3 nmpa4 nmna4 nmpo4 nmno4 nmpl4 nmnl4 nmpa5 nmna5 nmpo5 nmno5 nmpl5 nmnl5 nmpa6 nmna6 nmpo6 nmno6 nmpl6 nmnl6 nmpa7 nmna7 nmpo7 nmno7 nmpl7 nmnl7
       let shift = 0.01 * sgauss(0)
       alter @n.{$tap}.{$dev}[delvtrand] = $&shift
     end
