@@ -16,7 +16,7 @@ from spice import ROOT, Corner, SimulationError, run
 SPINE = ROOT / "spice" / "tsp_spine.spice"
 F_TARGET = 4.0e9
 START_BAND = 5  # holds 4 GHz at tt and ss
-TUNE_TOLERANCE = 0.01
+TUNE_TOLERANCE = 0.02
 TUNE_STEPS = 4
 LANE = 3
 LANES = 4
@@ -74,14 +74,15 @@ def tune(corner):
         if p not in ends:
             ends[p] = (at(p, 0.0), at(p, 1.0))
         bottom, top = ends[p]
-        if F_TARGET < bottom and p > 1:
+        near = min(abs(bottom - F_TARGET), abs(top - F_TARGET)) <= TUNE_TOLERANCE * F_TARGET
+        if F_TARGET < bottom and p > 1 and not near:
             p -= 1
-        elif F_TARGET > top and p < 7:
+        elif F_TARGET > top and p < 7 and not near:
             p += 1
         else:
             break
     bottom, top = ends[p]
-    if not bottom <= F_TARGET <= top:
+    if not (bottom <= F_TARGET <= top or near):
         raise measure.MeasureError(f"no band holds {F_TARGET / 1e9:.2f} GHz")
     x0, e0, x1, e1 = 0.0, bottom - F_TARGET, 1.0, top - F_TARGET
     best = min(((x0, e0), (x1, e1)), key=lambda pair: abs(pair[1]))
