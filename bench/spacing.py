@@ -159,12 +159,21 @@ def spine_levels(vdd):
 # DEVICES
 def subcircuits(paths):
     """Devices (N lines) and instances (X lines with their subcircuit) of every
-    subcircuit in the given netlist files, by lower-case name."""
+    subcircuit in the given netlist files and the files they include, by
+    lower-case name."""
     found = {}
-    for path in paths:
+    queue = [Path(path) for path in paths]
+    seen = set()
+    while queue:
+        path = queue.pop(0)
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        if not path.is_file():
+            raise SimulationError(f"no netlist {path}")
         name = None
         lines = []
-        for raw in Path(path).read_text().splitlines():
+        for raw in path.read_text().splitlines():
             line = raw.strip()
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
@@ -173,7 +182,9 @@ def subcircuits(paths):
         for line in lines:
             words = line.split()
             head = words[0].lower()
-            if head == ".subckt":
+            if head in (".include", ".inc") and len(words) > 1:
+                queue.append(path.parent / words[1].strip("'\""))
+            elif head == ".subckt":
                 name = words[1].lower()
                 found[name] = {"devices": [], "instances": []}
             elif head == ".ends":
@@ -271,6 +282,9 @@ def main(argv=None):
         deck = spacing_deck(corner, state["i(vcells)"][0], bias)
         tuned = len(spice.COSTS)
 
+        # The first include is the corner's header with its model files.
+        paths = device_paths(deck, subcircuits(corner.includes[1:] + [str(SPINE)]))
+
         nominal, period = spacing_run(corner, "spacing_nominal", deck, args.step)
         nominal_deviations = measure.spacing_deviations(nominal, period)
         log(f"nominal: period {period * 1e12:.3f} ps, spacing deviations (ps) "
@@ -278,7 +292,6 @@ def main(argv=None):
         worst = {}
         rows = []
         if with_mismatch:
-            paths = device_paths(deck, subcircuits(corner.includes + [str(SPINE)]))
             seeds = SEEDS[:args.seeds]
             log(f"mismatch: delvtrand of each of {len(paths)} transistors (ring, buffers, spine) "
                 f"drawn with sigma {SIGMA_VT * 1e3:.0f} mV, Python's random.Random(seed).gauss, "

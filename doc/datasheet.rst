@@ -608,7 +608,8 @@ sink at DC, the nine phase buffers (eight into the spine, the divider's into a
 kit INVx1) and the seven dummies, and the whole spine (spice/tsp_spine.spice)
 with its 10 fF lane loads. The cells' levels are found first by false position
 along the oscillator bench's band line, from band 5, until the loaded ring runs
-within 1% of 4.0 GHz. The ring is released at 0.3 ns. The rising edges of the
+within 2% of 4.0 GHz, and a band end that is already within 2% is taken as it
+is. The ring is released at 0.3 ns. The rising edges of the
 eight phases at lane 3 are taken over two periods from 1.0 ns, each spacing is
 the time from a phase's edge to the next edge of the phase after it (phase 7 to
 phase 0 of the next period), and T is the mean period of phase 0 over the same
@@ -640,7 +641,46 @@ The row is judged at ss only, so at tt and ff the bench runs the design
 without mismatch and prints its systematic spacing (nominal_error_ps) and
 frequency, and says so in its output.
 
-FIGURES
+The figures below are schematic transistors from ``bench/spacing.py --corner
+CORNER`` on commit 088fb08 (ss and tt; ff on 36ee7d6, whose band search takes
+a band end within 2% of 4 GHz). The schematics are those of b2d351b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (spacing)
+     - tt
+     - ss
+     - ff
+     - limit
+   * - spacing_error_ps, worst of 8 spacings and 8 seeds
+     -
+     - 6.75 (missed)
+     -
+     - at most 3, ss only
+   * - spacing_sigma_ps
+     -
+     - 2.48
+     -
+     -
+   * - nominal_error_ps, without mismatch
+     - 0.006
+     - 0.001
+     - 0.019
+     -
+   * - freq_ghz, without mismatch
+     - 4.026
+     - 3.987
+     - 4.042
+     -
+
+The worst spacing of each seed at ss was 4.46, 4.98, 6.75, 3.36, 3.43, 2.79,
+3.50 and 5.05 ps for seeds 1 to 8, and the period moved from 240.6 to 262.5 ps
+with the seed (250.8 ps without mismatch). The row is missed. Runs of the first
+cut with mismatch on one part at a time (4 seeds at ss, doc/failures.rst under
+Phase spacing) put most of the spread in the ring: a spacing σ of 2.77 ps from
+its 106 devices alone, against 1.59 and 1.03 ps from the first cut's buffers
+and taps and the plan's 0.5 ps for the ring.
 
 Sizes
 ~~~~~
@@ -690,7 +730,8 @@ drawing its own offset, and the buffer has shorter stages.
 The buffer has 24 devices (4 before) and the tap 48 (24 before). The spacing
 deck holds 106 ring devices, 384 in buffers and 1,536 in taps. The loop deck
 and the locked bench's whole-design deck hold the sixteen buffers, 320 devices
-more than before, and the 32 taps will add 1,536 where they add 768 today.
+more than before, and the 32 taps will add 1,536 devices to the locked bench
+when it holds them, where the four-copy tap would have added 768.
 tb_tap_mismatch at ss (8 seeds, commit 088fb08's schematics, the same as
 b2d351b's) gave 0.36 ps σ a buffer (1.10 before) and 0.29 ps a tap (0.46
 before), against the plan's 0.25 and 0.15 ps. The buffer's input stage still
@@ -736,7 +777,53 @@ at ss and 0.12 at ff. The ss top is 1.2% above its limit. The runs took 497,
 Cost
 ~~~~
 
-COST
+The cost is from the same runs, as the bench prints it: ngspice's CPU time
+and the counts of ``rusage all`` for every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tuning and operating point, s
+     - Spacing runs
+     - Points a run (rejected)
+     - Iterations a run
+     - Load time a run, s
+     - CPU minutes
+   * - ss
+     - 56 (three ring runs)
+     - nominal and 8 seeds, 419 s
+     - 1,219 to 1,233 (2 to 14)
+     - 4,559 to 4,755
+     - 40 to 50
+     - 7.92
+   * - tt
+     - 67 (three ring runs)
+     - nominal, 58 s
+     - 1,430 (139)
+     - 5,616
+     - 54
+     - 2.08
+   * - ff
+     - 46 (two ring runs)
+     - nominal, 72 s
+     - 1,783 (321)
+     - 7,267
+     - 67
+     - 1.97
+
+A spacing run at ss takes about 47 s: 1,220 points at the 1.5 ps step limit,
+3.8 Newton iterations a point, and about 90% of the time in the loads of some
+2,150 devices. The bench takes about 12 CPU minutes over the three corners, of
+which 7.9 at ss against the plan's 8, and the planted fault reruns it at ss
+for about 8 more. The runs use the trapezoidal rule with KLU and a charge
+tolerance of 1e-16, as the oscillator bench's ring runs do. Against a 0.5 ps
+step limit at ss, every spacing read within 0.006 ps at 1.5 ps and at 1 ps
+(seeds 1 and 2 and the design without mismatch), and within 0.031 ps at 2 ps
+(seed 1 and the design without mismatch). The 1 ps step took 1,814 points and about 6,200 iterations a run, 60 s
+at ss on b2d351b. The ring is started from rest in every run. Starting it from
+the running state of the run without mismatch, which would save about a third
+of each run, has not been tried.
 
 Loop bench
 ----------

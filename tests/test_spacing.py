@@ -160,6 +160,16 @@ def test_an_instance_continued_on_a_second_line_is_followed():
     assert paths[0] == "n.xring.xonly.xfirst.nmp1"
 
 
+def test_subcircuits_are_read_through_includes():
+    library = spacing.subcircuits([CASES / "spacing_include.spice"])
+    assert set(library) == {"leaf", "pair", "chain"}
+
+
+def test_an_include_of_a_missing_file_fails():
+    with pytest.raises(spacing.SimulationError):
+        spacing.subcircuits([CASES / "spacing_include_missing.spice"])
+
+
 def test_a_mismatched_instance_of_an_unknown_cell_fails():
     library = spacing.subcircuits([CASES / "spacing_cells.spice"])
     with pytest.raises(spacing.SimulationError):

@@ -1,0 +1,2 @@
+* the spacing bench follows includes
+.include "spacing_cells.spice"

@@ -1,0 +1,2 @@
+* an include of a missing file
+.include "nokit_cells.spice"
