@@ -38,6 +38,14 @@ SETTLED = 1.0e-9
 CYCLES = 2
 STOP = 1.8e-9
 
+# A seed's run starts the ring from the running state of the run without
+# mismatch at 1.0 ns, with start released, and takes lane edges from 0.45 ns.
+# At ss, seeds 1 and 2, every spacing read within 0.008 ps of a run from rest
+# (0.010 ps with edges from 0.3 ns), in about a fifth fewer iterations.
+RESTART = 1.0e-9
+RESTART_SETTLED = 0.45e-9
+RESTART_STOP = 1.25e-9
+
 # Against a 0.5 ps step limit at ss, seeds 1 and 2, every spacing read within
 # 0.006 ps at 1.5 ps and 1 ps, and within 0.031 ps at 2 ps. 1.5 ps takes a
 # third fewer points than 1 ps.
@@ -108,9 +116,12 @@ def lane_nodes():
     return [f"lane{lane}_{k}" for lane in range(LANES) for k in range(decks.PHASES)]
 
 
-def spacing_deck(corner, cells_current, bias):
+def spacing_deck(corner, cells_current, bias, running=None):
+    """The deck from rest, or from the ring's running state (node: level) with
+    start released from the first instant."""
     vdd = corner.vdd
     phases = " ".join(f"in{k}" for k in range(decks.PHASES))
+    start = osc.start_input(vdd) if running is None else decks.logic_input("start", "start", f"0 {vdd}")
     lines = [
         f'.include "{SPINE}"',
         decks.supplies(vdd),
@@ -118,7 +129,7 @@ def spacing_deck(corner, cells_current, bias):
         f"Icells isum vss {cells_current:.9g}",
         decks.oscillator(),
         "Vprop vprop vcm 0",
-        osc.start_input(vdd),
+        start,
     ]
 
     # BUFFERS AND DIVIDER LOAD
@@ -132,7 +143,8 @@ def spacing_deck(corner, cells_current, bias):
 
     # SPINE
     lines.append(f"Xspine vdd vss {phases} {' '.join(lane_nodes())} tsp_spine")
-    held = " ".join(f"v({node})={level:.9g}" for node, level in {**bias, **spine_levels(vdd)}.items())
+    held = {**bias, **spine_levels(vdd), **(running or {})}
+    held = " ".join(f"v({node})={level:.9g}" for node, level in held.items())
     lines.append(f".ic {held}")
     return "\n".join(lines)
 
@@ -177,7 +189,7 @@ def subcircuits(paths):
             line = raw.strip()
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
+            elif line and (not line.startswith("*") or line.lower().startswith("*.pininfo")):
                 lines.append(line)
         for line in lines:
             words = line.split()
@@ -186,13 +198,18 @@ def subcircuits(paths):
                 queue.append(path.parent / words[1].strip("'\""))
             elif head == ".subckt":
                 name = words[1].lower()
-                found[name] = {"devices": [], "instances": []}
+                found[name] = {"devices": [], "instances": [], "ports": [w.lower() for w in words[2:]],
+                               "nets": set(), "outputs": set()}
+            elif head == "*.pininfo" and name is not None:
+                found[name]["outputs"] = {pin.lower().rsplit(":", 1)[0] for pin in words[1:]
+                                          if pin.lower().endswith(":o")}
             elif head == ".ends":
                 name = None
             elif name is None:
                 continue
             elif head.startswith("n"):
                 found[name]["devices"].append(head)
+                found[name]["nets"].update(word.lower() for word in words[1:5])
             elif head.startswith("x"):
                 cell = [word for word in words[1:] if "=" not in word][-1].lower()
                 found[name]["instances"].append((head, cell))
@@ -221,6 +238,34 @@ def device_paths(deck, library):
     return paths
 
 
+def ring_nodes(deck, library):
+    """The ring's own nodes as the deck names them: its internal nets under its
+    instance, and the nets on its output pins."""
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xring":
+            cell = library.get(words[-1].lower())
+            if cell is None:
+                raise SimulationError(f"no subcircuit {words[-1]} in the netlists")
+            nets = dict(zip(cell["ports"], (word.lower() for word in words[1:-1])))
+            inner = sorted(f"xring.{net}" for net in cell["nets"] - set(cell["ports"]))
+            outer = [nets[port] for port in cell["ports"] if port in cell["outputs"]]
+            if not outer:
+                raise SimulationError("the ring's netlist names no output pin")
+            return outer + inner
+    raise SimulationError("no ring in the deck")
+
+
+def level_at(data, name, time):
+    """A vector's level at time, linearly interpolated."""
+    times, values = data["time"], data[name]
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise measure.MeasureError(f"{name} ends before {time:.4g} s")
+
+
 def mismatch_control(paths, seed):
     """A control block that gives each device its threshold shift for seed."""
     draw = random.Random(seed)
@@ -236,10 +281,10 @@ def lane_edges(data, vdd, lane=LANE):
             for k in range(decks.PHASES)]
 
 
-def spacing_run(corner, name, deck, step=STEP):
-    vectors = [f"v(lane{LANE}_{k})" for k in range(decks.PHASES)]
-    data = run(corner, name, deck, vectors, STOP, step, options=OPTIONS, fallbacks=FALLBACKS)
-    return measure.phase_spacings(lane_edges(data, corner.vdd), SETTLED, CYCLES)
+def spacing_run(corner, name, deck, step=STEP, settled=SETTLED, stop=STOP, extra=()):
+    vectors = [f"v(lane{LANE}_{k})" for k in range(decks.PHASES)] + list(extra)
+    data = run(corner, name, deck, vectors, stop, step, options=OPTIONS, fallbacks=FALLBACKS)
+    return measure.phase_spacings(lane_edges(data, corner.vdd), settled, CYCLES), data
 
 
 def load_seconds(corner, cost):
@@ -283,9 +328,12 @@ def main(argv=None):
         tuned = len(spice.COSTS)
 
         # The first include is the corner's header with its model files.
-        paths = device_paths(deck, subcircuits(corner.includes[1:] + [str(SPINE)]))
+        library = subcircuits(corner.includes[1:] + [str(SPINE)])
+        paths = device_paths(deck, library)
+        ring = ring_nodes(deck, library)
 
-        nominal, period = spacing_run(corner, "spacing_nominal", deck, args.step)
+        (nominal, period), data = spacing_run(corner, "spacing_nominal", deck, args.step,
+                                              extra=[f"v({node})" for node in ring])
         nominal_deviations = measure.spacing_deviations(nominal, period)
         log(f"nominal: period {period * 1e12:.3f} ps, spacing deviations (ps) "
             + " ".join(f"{value * 1e12:+.3f}" for value in nominal_deviations))
@@ -296,9 +344,14 @@ def main(argv=None):
             log(f"mismatch: delvtrand of each of {len(paths)} transistors (ring, buffers, spine) "
                 f"drawn with sigma {SIGMA_VT * 1e3:.0f} mV, Python's random.Random(seed).gauss, "
                 f"seeds {', '.join(str(seed) for seed in seeds)}")
+            running = {node: level_at(data, f"v({node})", RESTART) for node in ring}
+            restart = spacing_deck(corner, state["i(vcells)"][0], bias, running)
+            log(f"seeds start from the running state at {RESTART * 1e9:.2f} ns of "
+                f"{len(ring)} ring nodes, lane edges from {RESTART_SETTLED * 1e9:.2f} ns")
             for seed in seeds:
-                body = deck + "\n" + mismatch_control(paths, seed)
-                spacings, seed_period = spacing_run(corner, f"spacing_seed{seed}", body, args.step)
+                body = restart + "\n" + mismatch_control(paths, seed)
+                (spacings, seed_period), _ = spacing_run(corner, f"spacing_seed{seed}", body, args.step,
+                                                         RESTART_SETTLED, RESTART_STOP)
                 deviations = measure.spacing_deviations(spacings, seed_period)
                 rows.append(deviations)
                 worst[seed] = max(abs(value) for value in deviations)

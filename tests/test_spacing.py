@@ -142,6 +142,28 @@ def test_a_spread_without_two_equal_seeds_fails(rows):
         measure.pooled_sigma(rows)
 
 
+# RUNNING STATE
+
+def test_the_ring_state_holds_its_outputs_and_inner_nets():
+    library = spacing.subcircuits([CASES / "spacing_cells.spice"])
+    nodes = spacing.ring_nodes("Xring vdd vss go a b loop2", library)
+    assert nodes == ["a", "b", "xring.hi"]
+
+
+def test_a_deck_without_the_ring_fails():
+    library = spacing.subcircuits([CASES / "spacing_cells.spice"])
+    with pytest.raises(spacing.SimulationError):
+        spacing.ring_nodes("Xother vdd vss go a b loop2", library)
+
+
+def test_levels_are_interpolated_at_the_restart():
+    data = {"time": [0.0, 1e-9, 2e-9], "v(a)": [0.0, 0.4, 0.2]}
+    assert spacing.level_at(data, "v(a)", 0.5e-9) == pytest.approx(0.2)
+    assert spacing.level_at(data, "v(a)", 1.5e-9) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        spacing.level_at(data, "v(a)", 3e-9)
+
+
 # MISMATCH DRAW
 
 def test_every_device_under_a_mismatched_instance_is_listed():
@@ -162,7 +184,7 @@ def test_an_instance_continued_on_a_second_line_is_followed():
 
 def test_subcircuits_are_read_through_includes():
     library = spacing.subcircuits([CASES / "spacing_include.spice"])
-    assert set(library) == {"leaf", "pair", "chain"}
+    assert set(library) == {"leaf", "pair", "chain", "loop2"}
 
 
 def test_an_include_of_a_missing_file_fails():

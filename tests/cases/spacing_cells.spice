@@ -15,3 +15,10 @@ R1 mid vss 1meg
 xonly vdd vss a
 + y pair
 .ends
+.subckt loop2 vdd vss start p0 p1
+*.PININFO vdd:B vss:B start:I p0:O p1:O
+NMP1 p1 p0 hi vdd pmos_lvt l=20n nfin=1
+NMN1 p1 p0 vss vss nmos_lvt l=20n nfin=1
+NMP2 hi start vdd vdd pmos_lvt l=20n nfin=1
+NMP3 p0 p1 vdd vdd pmos_lvt l=20n nfin=1
+.ends
