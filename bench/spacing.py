@@ -40,8 +40,8 @@ STOP = 1.8e-9
 
 # A seed's run starts the ring from the running state of the run without
 # mismatch at 1.0 ns, with start released, and takes lane edges from 0.45 ns.
-# At ss, seeds 1 and 2, every spacing read within 0.008 ps of a run from rest
-# (0.010 ps with edges from 0.3 ns), in about a fifth fewer iterations.
+# At ss every spacing of the eight seeds read within 0.017 ps of runs from
+# rest, in a fifth fewer iterations.
 RESTART = 1.0e-9
 RESTART_SETTLED = 0.45e-9
 RESTART_STOP = 1.25e-9
