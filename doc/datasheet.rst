@@ -613,7 +613,11 @@ is. The ring is released at 0.3 ns. The rising edges of the
 eight phases at lane 3 are taken over two periods from 1.0 ns, each spacing is
 the time from a phase's edge to the next edge of the phase after it (phase 7 to
 phase 0 of the next period), and T is the mean period of phase 0 over the same
-two periods.
+two periods. Each seed's run starts the ring from the running state of the run
+without mismatch at 1.0 ns (its 25 nodes held as initial conditions, start
+released) and takes the lane edges from 0.45 ns, which saves a fifth of the
+iterations. At ss every spacing of the eight seeds read within 0.017 ps of
+runs from rest.
 
 At ss the bench runs the design without mismatch and then eight seeds. In each
 seed every transistor of the ring, the sixteen buffers and the 32 taps (2,026
@@ -642,8 +646,10 @@ without mismatch and prints its systematic spacing (nominal_error_ps) and
 frequency, and says so in its output.
 
 The figures below are schematic transistors from ``bench/spacing.py --corner
-CORNER`` on commit 088fb08 (ss and tt; ff on 36ee7d6, whose band search takes
-a band end within 2% of 4 GHz). The schematics are those of b2d351b.
+CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
+for a comment), and ``signoff sim signoff/temspine.toml spacing --corner
+ss_0p665v_100c`` on 6bf3be6 gave the same ss figures. The schematics are those
+of b2d351b.
 
 .. list-table::
    :header-rows: 1
@@ -791,12 +797,12 @@ and the counts of ``rusage all`` for every run.
      - Load time a run, s
      - CPU minutes
    * - ss
-     - 56 (three ring runs)
-     - nominal and 8 seeds, 419 s
-     - 1,219 to 1,233 (2 to 14)
-     - 4,559 to 4,755
-     - 40 to 50
-     - 7.92
+     - 54 (three ring runs)
+     - nominal 43 s, 8 seeds 320 s
+     - 1,221 (3) nominal, 847 to 862 (2 to 14) a seed
+     - 4,608 nominal, 3,491 to 3,839 a seed
+     - 40 nominal, 34 to 40 a seed
+     - 6.96
    * - tt
      - 67 (three ring runs)
      - nominal, 58 s
@@ -812,18 +818,18 @@ and the counts of ``rusage all`` for every run.
      - 67
      - 1.97
 
-A spacing run at ss takes about 47 s: 1,220 points at the 1.5 ps step limit,
-3.8 Newton iterations a point, and about 90% of the time in the loads of some
-2,150 devices. The bench takes about 12 CPU minutes over the three corners, of
-which 7.9 at ss against the plan's 8, and the planted fault reruns it at ss
-for about 8 more. The runs use the trapezoidal rule with KLU and a charge
+A seed's run at ss takes about 40 s: 850 points at the 1.5 ps step limit,
+4.4 Newton iterations a point, and about 90% of the time in the loads of some
+2,150 devices. The bench takes about 11 CPU minutes over the three corners, of
+which 7.0 at ss against the plan's 8, and the planted fault reruns it at ss
+for about 7 more. The runs use the trapezoidal rule with KLU and a charge
 tolerance of 1e-16, as the oscillator bench's ring runs do. Against a 0.5 ps
 step limit at ss, every spacing read within 0.006 ps at 1.5 ps and at 1 ps
 (seeds 1 and 2 and the design without mismatch), and within 0.031 ps at 2 ps
 (seed 1 and the design without mismatch). The 1 ps step took 1,814 points and about 6,200 iterations a run, 60 s
-at ss on b2d351b. The ring is started from rest in every run. Starting it from
-the running state of the run without mismatch, which would save about a third
-of each run, has not been tried.
+at ss on b2d351b, and seeds run from rest at 1.5 ps took 1,219 to 1,233 points
+and 4,559 to 4,755 iterations (7.92 CPU minutes for the bench at ss on
+088fb08).
 
 Loop bench
 ----------

@@ -292,7 +292,7 @@ Phase spacing
   input's Miller charge grows. The ring's top fell from 4.70 to 4.55 GHz at ss
   (4.93 to 4.81 at tt, 5.30 to 5.18 at ff), still above the 4.5 GHz limit.
 - Not fixed: the ring's own mismatch. With the new buffers and taps the
-  spacing error at ss is 6.74 ps (2.48 ps σ) against 3 ps, and the ring's
+  spacing error at ss is 6.75 ps (2.48 ps σ) against 3 ps, and the ring's
   mismatch alone gave 5.99 ps over four seeds. Its period moves from 240.6 to
   262.5 ps over the eight seeds, which suggests the starving sources that set
   its delay, but no device-by-device run of the ring was made. The ring's
