@@ -643,7 +643,11 @@ them, and the bench says so in its output. It prints:
 
 The row is judged at ss only, so at tt and ff the bench runs the design
 without mismatch and prints its systematic spacing (nominal_error_ps) and
-frequency, and says so in its output.
+frequency, and says so in its output. The project's own row spacing_systematic
+holds nominal_error_ps to the plan's 0.3 ps of systematic spacing at every
+corner. It is met while phase_spacing is not, so a crash of the bench fails the
+sign-off, and the planted fault (tests/faults/spine_crossed_phase.patch, the
+second tap of phase 3 fed from phase 2's first segment) is aimed at it.
 
 The figures below are schematic transistors from ``bench/spacing.py --corner
 CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
@@ -804,25 +808,25 @@ and the counts of ``rusage all`` for every run.
      - 40 nominal, 34 to 40 a seed
      - 6.96
    * - tt
-     - 67 (three ring runs)
-     - nominal, 58 s
+     - 70 (three ring runs)
+     - nominal, 61 s
      - 1,430 (139)
      - 5,616
-     - 54
-     - 2.08
+     - 57
+     - 2.18
    * - ff
-     - 46 (two ring runs)
-     - nominal, 72 s
+     - 50 (two ring runs)
+     - nominal, 79 s
      - 1,783 (321)
      - 7,267
-     - 67
-     - 1.97
+     - 74
+     - 2.15
 
 A seed's run at ss takes about 40 s: 850 points at the 1.5 ps step limit,
 4.4 Newton iterations a point, and about 90% of the time in the loads of some
 2,150 devices. The bench takes about 11 CPU minutes over the three corners, of
-which 7.0 at ss against the plan's 8, and the planted fault reruns it at ss
-for about 7 more. The runs use the trapezoidal rule with KLU and a charge
+which 7.0 at ss against the plan's 8, and the planted fault reruns it at
+every corner for about 11 more. The runs use the trapezoidal rule with KLU and a charge
 tolerance of 1e-16, as the oscillator bench's ring runs do. Against a 0.5 ps
 step limit at ss, every spacing read within 0.006 ps at 1.5 ps and at 1 ps
 (seeds 1 and 2 and the design without mismatch), and within 0.031 ps at 2 ps
