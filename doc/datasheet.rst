@@ -647,12 +647,16 @@ frequency, and says so in its output. The project's own row spacing_systematic
 holds nominal_error_ps to the plan's 0.3 ps of systematic spacing at every
 corner. It is met while phase_spacing is not, so a crash of the bench fails the
 sign-off, and the planted fault (tests/faults/spine_crossed_phase.patch, the
-second tap of phase 3 fed from phase 2's first segment) is aimed at it.
+second tap of phase 3 fed from phase 2's first segment) is aimed at it. On a
+patched copy of 125458e the bench gave nominal_error_ps of 217.3, 219.5 and
+216.5 ps at tt, ss and ff, and spacing_error_ps of 218.1 ps at ss, and
+``signoff sim`` at tt on 49f857f judged spacing_systematic met at 0.0059 ps.
 
 The figures below are schematic transistors from ``bench/spacing.py --corner
 CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
 for a comment), and ``signoff sim signoff/temspine.toml spacing --corner
-ss_0p665v_100c`` on 6bf3be6 gave the same ss figures. The schematics are those
+ss_0p665v_100c`` on 6bf3be6 gave the same ss figures (nominal_error_ps 0.0014,
+7.71 CPU minutes). The schematics are those
 of b2d351b.
 
 .. list-table::

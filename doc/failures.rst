@@ -270,6 +270,10 @@ Phase spacing
   lanes did not help. Fixed by holding the buffer outputs, the spine's segment
   nodes and the lanes at those levels as initial conditions, which the
   transient releases at its start, 0.3 ns before the ring starts.
+- Under signoff the bench stopped after its first spacing run with no
+  subcircuit tsp_ring, because signoff passes the netlists as one file of
+  .include lines and the device list read only the files it was given. Fixed
+  by following includes, and the list is now read before the first run.
 - The first cut's spacing at ss was 6.57 ps over two seeds (3.5 ps σ). Runs
   with mismatch on one part at a time (4 seeds each) gave a spacing σ of
   2.77 ps from the ring, 1.59 ps from the sixteen buffers and 1.03 ps from the
