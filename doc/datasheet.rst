@@ -609,21 +609,21 @@ kit INVx1) and the seven dummies, and the whole spine (spice/tsp_spine.spice)
 with its 10 fF lane loads. The cells' levels are found first by false position
 along the oscillator bench's band line, from band 5, until the loaded ring runs
 within 2% of 4.0 GHz, and a band end that is already within 2% is taken as it
-is. The ring is released at 0.3 ns. The rising edges of the
-eight phases at lane 3 are taken over two periods from 1.0 ns, each spacing is
+is. The ring is released at 0.3 ns. The rising edges of the eight phases at
+lane 3 are taken over two periods from 1.0 ns, each spacing is
 the time from a phase's edge to the next edge of the phase after it (phase 7 to
 phase 0 of the next period), and T is the mean period of phase 0 over the same
-two periods. Each seed's run starts the ring from the running state of the run
-without mismatch at 1.0 ns (its 25 nodes held as initial conditions, start
-released) and takes the lane edges from 0.45 ns, which saves a fifth of the
-iterations. At ss every spacing of the eight seeds read within 0.017 ps of
-runs from rest.
+two periods.
 
 At ss the bench runs the design without mismatch and then eight seeds. In each
 seed every transistor of the ring, the sixteen buffers and the 32 taps (2,026
 devices) gets its own delvtrand from Python's ``random.Random(seed).gauss`` with
 10 mV σ, seeds 1 to 8. ASAP7 has no mismatch models, so this draw stands in for
-them, and the bench says so in its output. It prints:
+them, and the bench says so in its output. Each seed's run starts the ring
+from the running state of the run without mismatch at 1.0 ns (its 25 nodes held
+as initial conditions, start released) and takes the lane edges from 0.45 ns,
+which saves a fifth of the iterations. At ss every spacing of the eight seeds
+read within 0.017 ps of runs from rest. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -656,8 +656,7 @@ The figures below are schematic transistors from ``bench/spacing.py --corner
 CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
 for a comment), and ``signoff sim signoff/temspine.toml spacing --corner
 ss_0p665v_100c`` on 6bf3be6 gave the same ss figures (nominal_error_ps 0.0014,
-7.71 CPU minutes). The schematics are those
-of b2d351b.
+7.71 CPU minutes). The schematics are those of b2d351b.
 
 .. list-table::
    :header-rows: 1
