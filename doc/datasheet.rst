@@ -656,7 +656,8 @@ The figures below are schematic transistors from ``bench/spacing.py --corner
 CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
 for a comment), and ``signoff sim signoff/temspine.toml spacing --corner
 ss_0p665v_100c`` on 6bf3be6 gave the same ss figures (nominal_error_ps 0.0014,
-7.71 CPU minutes). The schematics are those of b2d351b.
+7.71 CPU minutes), and on 355b3bf it judged phase_spacing missed at 6.752 ps
+and spacing_systematic met at 0.0014 ps (6.78 CPU minutes). The schematics are those of b2d351b.
 
 .. list-table::
    :header-rows: 1
