@@ -690,11 +690,44 @@ and spacing_systematic met at 0.0014 ps (6.78 CPU minutes). The schematics are t
 
 The worst spacing of each seed at ss was 4.46, 4.98, 6.75, 3.36, 3.43, 2.79,
 3.50 and 5.05 ps for seeds 1 to 8, and the period moved from 240.6 to 262.5 ps
-with the seed (250.8 ps without mismatch). The row is missed. Runs of the first
-cut with mismatch on one part at a time (4 seeds at ss, doc/failures.rst under
-Phase spacing) put most of the spread in the ring: a spacing σ of 2.77 ps from
-its 106 devices alone, against 1.59 and 1.03 ps from the first cut's buffers
-and taps and the plan's 0.5 ps for the ring.
+with the seed (250.8 ps without mismatch). The row is missed. Runs with
+mismatch on one group of devices at a time (4 seeds at ss, the bench of
+9a429f2) put most of the spread in the ring's starving sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Devices
+     - Spacing σ, ps
+     - Worst spacing, ps
+   * - ring starving sources (l=40n on vbp and vbn)
+     - 32
+     - 2.46
+     - 6.86
+   * - ring inverters
+     - 32
+     - 0.41
+     - 0.82
+   * - ring latches
+     - 16
+     - 0.39
+     - 1.02
+   * - ring proportional legs
+     - 8
+     - 0.39
+     - 0.84
+   * - phase buffers
+     - 384
+     - 0.55
+     - 1.62
+   * - spine
+     - 1,536
+     - 0.57
+     - 1.44
+
+All groups but the sources add up to about 1.05 ps σ. The plan allows 0.5 ps
+for the ring and 0.35 and 0.42 ps for the buffers and the spine.
 
 Sizes
 ~~~~~

@@ -296,11 +296,15 @@ Phase spacing
   input's Miller charge grows. The ring's top fell from 4.70 to 4.55 GHz at ss
   (4.93 to 4.81 at tt, 5.30 to 5.18 at ff), still above the 4.5 GHz limit.
 - Not fixed: the ring's own mismatch. With the new buffers and taps the
-  spacing error at ss is 6.75 ps (2.48 ps σ) against 3 ps, and the ring's
-  mismatch alone gave 5.99 ps over four seeds. Its period moves from 240.6 to
-  262.5 ps over the eight seeds, which suggests the starving sources that set
-  its delay, but no device-by-device run of the ring was made. The ring's
-  spacing σ must fall about 5.5 times to its budget.
+  spacing error at ss is 6.75 ps (2.48 ps σ) against 3 ps. Runs with mismatch
+  on one group at a time (4 seeds at ss, commit 9a429f2's bench) gave a
+  spacing σ of 2.46 ps (6.86 ps worst) from the ring's 32 starving sources
+  alone (the l=40n devices on vbp and vbn), against 0.41 ps from its 32
+  inverter devices, 0.39 ps from its 16 latch devices, 0.39 ps from its 8
+  proportional legs, 0.55 ps from the sixteen buffers and 0.57 ps from the
+  spine. The sources also move the period from 240.6 to 262.5 ps over the
+  eight seeds. Everything but the sources adds up to about 1.05 ps σ, so the
+  sources' share must fall about eight times before the row can be met.
 
 Loop decks
 ----------
