@@ -303,8 +303,10 @@ Phase spacing
   inverter devices, 0.39 ps from its 16 latch devices, 0.39 ps from its 8
   proportional legs, 0.55 ps from the sixteen buffers and 0.57 ps from the
   spine. The sources also move the period from 240.6 to 262.5 ps over the
-  eight seeds. Everything but the sources adds up to about 1.05 ps σ, so the
-  sources' share must fall about eight times before the row can be met.
+  eight seeds. Everything but the sources adds up to about 1.05 ps σ, which
+  at the present ratio of worst to σ (2.7) gives about 2.9 ps, so the sources'
+  share must fall to about 0.3 ps, eight times less, and the rest leaves
+  little margin.
 
 Loop decks
 ----------
