@@ -474,6 +474,10 @@ tb_div_divm_fmax). After a restart the first fb edge comes on ring edge N − 1
 Phase buffer and spine (tsp_phbuf, tsp_tap)
 -------------------------------------------
 
+The table is from the first cut's two-stage buffer and four-copy tap, whose
+testbenches have not been run again on the sizes of Phase spacing. The lane
+delays of the present sizes are under Spine.
+
 .. list-table::
    :header-rows: 1
 
@@ -499,10 +503,9 @@ Phase buffer and spine (tsp_phbuf, tsp_tap)
      - 0.113 / 0.173
 
 With doubled wire loads a tap's delay grows about 55% and its power about 58%.
-Spine power at tt is 2.9 mW (kwire 1) and 4.5 mW (kwire 2). A fixed-seed
-mismatch run at ss (tb_tap_mismatch, 8 seeds, 10 mV σ a device) gave 1.10 ps σ
-for a buffer and 0.46 ps for a tap, about four times the plan's budget, so the
-phase spacing row is at risk until the spacing bench is built.
+A fixed-seed mismatch run of the first cut at ss (tb_tap_mismatch, 8 seeds,
+10 mV σ a device) gave 1.10 ps σ for a buffer and 0.46 ps for a tap, about four
+and three times the plan's budget. Phase spacing gives the present figures.
 
 Spine (tsp_spine, tsp_top)
 --------------------------
@@ -543,7 +546,8 @@ through four taps to its own lanes, and that out0 to out7 reach in0 to in7 in
 order. A deck of tsp_top at tt was flattened by ngspice 45 with no error
 except that it held no analysis, and it has not been simulated.
 
-The figures below are from tb_spine_lanes at tt on commit 74e1a60, run with
+The figures below are from tb_spine_lanes at tt on commit b2d351b (the
+four-stage phase buffer and the eight-copy tap of Phase spacing), run with
 ``make block TB=tb_spine_lanes.sp``. Eight trapezoids at 4 GHz, 31.25 ps apart,
 drive the phase buffers through 1 kΩ with 30 ps edges, and each phase also
 drives a dummy buffer into a kit inverter, as in the loop. Delays are from the
@@ -557,39 +561,316 @@ over four cycles (1.25 to 2.25 ns). They are schematic figures on transistors.
      - kwire 1
      - kwire 2
    * - delay to lane 0, rise / fall, ps
-     - 25.4 / 25.7
-     - 33.8 / 33.8
+     - 25.7 / 26.0
+     - 35.1 / 35.3
    * - delay to lane 1, rise / fall, ps
-     - 46.9 / 48.1
-     - 67.4 / 68.7
+     - 48.0 / 49.2
+     - 70.3 / 72.1
    * - delay to lane 2, rise / fall, ps
-     - 68.5 / 70.4
-     - 101.0 / 103.7
+     - 70.3 / 72.4
+     - 105.5 / 108.9
    * - delay to lane 3, rise / fall, ps
-     - 91.2 / 93.7
-     - 136.0 / 140.0
+     - 93.6 / 96.6
+     - 142.0 / 146.9
    * - spine power, mW
-     - 2.94
-     - 4.47
+     - 2.99
+     - 4.56
    * - eight phase buffers into the spine, mW
-     - 0.63
-     - 1.11
+     - 0.72
+     - 1.21
 
 Every phase gave the same delays to the printed 0.001 ps, and the spacing of
 adjacent phases at lane 3 was 31.25 ps to within 0.001 ps. This deck has no
 mismatch and an ideal supply, so it says nothing about the phase spacing row,
-which needs the spacing bench's seeds at ss. The fall delay grows about 0.7 ps
-a tap more than the rise (1.4 ps at kwire 2), so the high time at lane 3 is
-about 2.2 ps (4.1 ps) longer than at lane 0, out of 125 ps. The spine's power is the 2.9
-and 4.5 mW estimated from single taps, within the plan's 5.0 and 8.0 mW. With
-the 1.45 mW of the loop and its buffers from the locked bench, the design draws
-about 4.4 mW at tt, against the specification's 30 mW, but the two figures come
-from separate decks and the power row needs them from one run.
+which needs the spacing bench's seeds at ss (Phase spacing). The fall delay
+grows about 1 ps a tap more than the rise (1.6 ps at kwire 2), so the high time
+at lane 3 is about 2.7 ps (4.8 ps) longer than at lane 0, out of 125 ps. The
+spine's power is within the plan's 5.0 and 8.0 mW. With the 1.45 mW of the loop
+and its two-stage buffers from the locked bench, the design draws about 4.4 mW
+at tt, against the specification's 30 mW, but the figures come from separate
+decks and the power row needs them from one run.
 
-The run took 122 s of CPU for both transients. Each was 5,443 accepted and no
-rejected points at a 0.5 ps step limit with 3.07 Newton iterations a point, and
-took 57 s (kwire 1) and 64 s (kwire 2), of which 51 and 58 s were device loads
-over about 850 devices.
+The first cut (commit 74e1a60, two-stage buffer and four-copy tap) gave 91.2 /
+93.7 ps to lane 3 at kwire 1 and 136.0 / 140.0 ps at kwire 2, 2.94 and 4.47 mW
+for the spine, and 0.63 and 1.11 mW for the eight buffers.
+
+The run took 321 s of CPU for both transients. Each was 5,443 accepted and no
+rejected points at a 0.5 ps step limit with 3.26 Newton iterations a point, and
+took about 160 s, of which 142 s were device loads over about 1,950 devices.
+
+Phase spacing
+-------------
+
+The spacing bench (bench/spacing.py, a command bench of the sign-off) gives the
+phase_spacing row. Its deck holds the bias, the mirror and the ring as the
+oscillator bench runs them, with the eight cells replaced by the current they
+sink at DC, the nine phase buffers (eight into the spine, the divider's into a
+kit INVx1) and the seven dummies, and the whole spine (spice/tsp_spine.spice)
+with its 10 fF lane loads. The cells' levels are found first by false position
+along the oscillator bench's band line, from band 5, until the loaded ring runs
+within 2% of 4.0 GHz, and a band end that is already within 2% is taken as it
+is. The ring is released at 0.3 ns. The rising edges of the eight phases at
+lane 3 are taken over two periods from 1.0 ns, each spacing is
+the time from a phase's edge to the next edge of the phase after it (phase 7 to
+phase 0 of the next period), and T is the mean period of phase 0 over the same
+two periods.
+
+At ss the bench runs the design without mismatch and then eight seeds. In each
+seed every transistor of the ring, the sixteen buffers and the 32 taps (2,026
+devices) gets its own delvtrand from Python's ``random.Random(seed).gauss`` with
+10 mV σ, seeds 1 to 8. ASAP7 has no mismatch models, so this draw stands in for
+them, and the bench says so in its output. Each seed's run starts the ring
+from the running state of the run without mismatch at 1.0 ns (its 25 nodes held
+as initial conditions, start released) and takes the lane edges from 0.45 ns,
+which saves a fifth of the iterations. At ss every spacing of the eight seeds
+read within 0.017 ps of runs from rest. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - spacing_error_ps
+     - largest deviation of a spacing from T/8 over the eight spacings and eight seeds (ss only)
+   * - spacing_sigma_ps
+     - standard deviation of each spacing over the seeds, pooled over the eight (ss only)
+   * - nominal_error_ps
+     - largest deviation of a spacing from T/8 without mismatch
+   * - freq_ghz
+     - 1/T without mismatch
+   * - cpu_min
+     - ngspice CPU time of the bench
+
+The row is judged at ss only, so at tt and ff the bench runs the design
+without mismatch and prints its systematic spacing (nominal_error_ps) and
+frequency, and says so in its output. The project's own row spacing_systematic
+holds nominal_error_ps to the plan's 0.3 ps of systematic spacing at every
+corner. It is met while phase_spacing is not, so a crash of the bench fails the
+sign-off, and the planted fault (tests/faults/spine_crossed_phase.patch, the
+second tap of phase 3 fed from phase 2's first segment) is aimed at it. On a
+patched copy of 125458e the bench gave nominal_error_ps of 217.3, 219.5 and
+216.5 ps at tt, ss and ff, and spacing_error_ps of 218.1 ps at ss, and
+``signoff sim`` at tt on 49f857f judged spacing_systematic met at 0.0059 ps.
+
+The figures below are schematic transistors from ``bench/spacing.py --corner
+CORNER`` on commit 6bf3be6 at tt and ff and 7b7d13a at ss (the same bench but
+for a comment), and ``signoff sim signoff/temspine.toml spacing --corner
+ss_0p665v_100c`` on 6bf3be6 gave the same ss figures (nominal_error_ps 0.0014,
+7.71 CPU minutes), and on 355b3bf it judged phase_spacing missed at 6.752 ps
+and spacing_systematic met at 0.0014 ps (6.78 CPU minutes). The schematics are those of b2d351b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (spacing)
+     - tt
+     - ss
+     - ff
+     - limit
+   * - spacing_error_ps, worst of 8 spacings and 8 seeds
+     -
+     - 6.75 (missed)
+     -
+     - at most 3, ss only
+   * - spacing_sigma_ps
+     -
+     - 2.48
+     -
+     -
+   * - nominal_error_ps, without mismatch
+     - 0.006
+     - 0.001
+     - 0.019
+     -
+   * - freq_ghz, without mismatch
+     - 4.026
+     - 3.987
+     - 4.042
+     -
+
+The worst spacing of each seed at ss was 4.46, 4.98, 6.75, 3.36, 3.43, 2.79,
+3.50 and 5.05 ps for seeds 1 to 8, and the period moved from 240.6 to 262.5 ps
+with the seed (250.8 ps without mismatch). The row is missed. Runs with
+mismatch on one group of devices at a time (4 seeds at ss, the bench of
+9a429f2) put most of the spread in the ring's starving sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Devices
+     - Spacing σ, ps
+     - Worst spacing, ps
+   * - ring starving sources (l=40n on vbp and vbn)
+     - 32
+     - 2.46
+     - 6.86
+   * - ring inverters
+     - 32
+     - 0.41
+     - 0.82
+   * - ring latches
+     - 16
+     - 0.39
+     - 1.02
+   * - ring proportional legs
+     - 8
+     - 0.39
+     - 0.84
+   * - phase buffers
+     - 384
+     - 0.55
+     - 1.62
+   * - spine
+     - 1,536
+     - 0.57
+     - 1.44
+
+All groups but the sources add up to about 1.05 ps σ. The plan allows 0.5 ps
+for the ring and 0.35 and 0.42 ps for the buffers and the spine.
+
+Sizes
+~~~~~
+
+The first cut's two-stage buffer (3 fins into 76) and four-copy tap were about
+four and three times the plan's mismatch budget. One device at a time, 10 mV
+at ss moved the buffer's delay 0.76 ps through its input NMOS and 0.57 ps
+through its output PMOS. Both blocks now use more devices in parallel, each
+drawing its own offset, and the buffer has shorter stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Stage
+     - Devices a side
+     - Fins each, p / n
+   * - tsp_phbuf
+     - input (the ring's load, unchanged at 3 fins a side)
+     - 3
+     - 1 / 1
+   * - tsp_phbuf
+     - second, fanout 3
+     - 3
+     - 3 / 3
+   * - tsp_phbuf
+     - third
+     - 2
+     - 12 / 12
+   * - tsp_phbuf
+     - output, into one segment
+     - 4
+     - 10 / 10
+   * - tsp_tap
+     - input, eight copies
+     - 8
+     - 3 / 2 and 2 / 2 alternately (20 / 16 in all)
+   * - tsp_tap
+     - segment driver
+     - 8
+     - 7 / 5 and 6 / 5 (52 / 40)
+   * - tsp_tap
+     - lane driver
+     - 8
+     - 2 / 2 and 2 / 1 (16 / 12)
+
+The buffer has 24 devices (4 before) and the tap 48 (24 before). The spacing
+deck holds 106 ring devices, 384 in buffers and 1,536 in taps. The loop deck
+and the locked bench's whole-design deck hold the sixteen buffers, 320 devices
+more than before, and the 32 taps will add 1,536 devices to the locked bench
+when it holds them, where the four-copy tap would have added 768.
+tb_tap_mismatch at ss (8 seeds, commit 088fb08's schematics, the same as
+b2d351b's) gave 0.36 ps σ a buffer (1.10 before) and 0.29 ps a tap (0.46
+before), against the plan's 0.25 and 0.15 ps. The buffer's input stage still
+sets most of its spread, because the ring's slow edge makes its switching
+point matter, and 3 fins allow no more than three devices a side.
+
+The four-stage buffer loads the ring a little more. The oscillator bench on
+b2d351b's schematics gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (osc)
+     - tt
+     - ss
+     - ff
+     - limit
+   * - fmin_ghz
+     - 2.573
+     - 2.760
+     - 2.619
+     - at most 3.0
+   * - fmax_ghz
+     - 4.813
+     - 4.553
+     - 5.184
+     - at least 4.5
+   * - overlap_pct
+     - 30.45
+     - 29.93
+     - 30.27
+     - at least 25
+   * - divider_margin_pct
+     - ≥ 100
+     - ≥ 100
+     - ≥ 100
+     - at least 10
+
+Against the README's run of dc0d2ed, the ring's top fell 0.12 GHz at tt, 0.15
+at ss and 0.12 at ff. The ss top is 1.2% above its limit. The runs took 497,
+440 and 464 s of ngspice CPU time.
+
+Cost
+~~~~
+
+The cost is from the same runs, as the bench prints it: ngspice's CPU time
+and the counts of ``rusage all`` for every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tuning and operating point, s
+     - Spacing runs
+     - Points a run (rejected)
+     - Iterations a run
+     - Load time a run, s
+     - CPU minutes
+   * - ss
+     - 54 (three ring runs)
+     - nominal 43 s, 8 seeds 320 s
+     - 1,221 (3) nominal, 847 to 862 (2 to 14) a seed
+     - 4,608 nominal, 3,491 to 3,839 a seed
+     - 40 nominal, 34 to 40 a seed
+     - 6.96
+   * - tt
+     - 70 (three ring runs)
+     - nominal, 61 s
+     - 1,430 (139)
+     - 5,616
+     - 57
+     - 2.18
+   * - ff
+     - 50 (two ring runs)
+     - nominal, 79 s
+     - 1,783 (321)
+     - 7,267
+     - 74
+     - 2.15
+
+A seed's run at ss takes about 40 s: 850 points at the 1.5 ps step limit,
+4.4 Newton iterations a point, and about 90% of the time in the loads of some
+2,150 devices. The bench takes about 11 CPU minutes over the three corners, of
+which 7.0 at ss against the plan's 8, and the planted fault reruns it at
+every corner for about 11 more. The runs use the trapezoidal rule with KLU and a charge
+tolerance of 1e-16, as the oscillator bench's ring runs do. Against a 0.5 ps
+step limit at ss, every spacing read within 0.006 ps at 1.5 ps and at 1 ps
+(seeds 1 and 2 and the design without mismatch), and within 0.031 ps at 2 ps
+(seed 1 and the design without mismatch). The 1 ps step took 1,814 points and about 6,200 iterations a run, 60 s
+at ss on b2d351b, and seeds run from rest at 1.5 ps took 1,219 to 1,233 points
+and 4,559 to 4,755 iterations (7.92 CPU minutes for the bench at ss on
+088fb08).
 
 Loop bench
 ----------
@@ -2286,7 +2567,7 @@ the spine's routing over its 150 µm segments is not counted. The synthesised
 logic (tsp_ctrl) is not included.
 
 The tables are generated by tools/area.py (``make area``) from the netlists of
-the schematics of commit 7dfae60. Areas are in µm², and each block includes the
+the schematics of commit b2d351b. Areas are in µm², and each block includes the
 kit cells that it calls.
 
 .. list-table::
@@ -2356,12 +2637,12 @@ kit cells that it calls.
      - 2.50
      - 16.37
    * - tsp_phbuf
-     - 4
-     - 82
-     - 0.50
+     - 24
+     - 152
+     - 1.82
      - 0.00
      - 0.00
-     - 0.50
+     - 1.82
    * - tsp_ring
      - 106
      - 330
@@ -2370,12 +2651,12 @@ kit cells that it calls.
      - 0.00
      - 5.63
    * - tsp_tap
-     - 24
+     - 48
      - 156
-     - 1.77
+     - 2.20
      - 0.00
      - 0.00
-     - 1.77
+     - 2.20
 
 The design places each block as often as the loop deck (tsp_loop) instantiates
 it, which gives eight storage cells, sixteen phase buffers (eight phases, the
@@ -2424,19 +2705,19 @@ carry.
      - 16.4
    * - tsp_phbuf
      - 16
-     - 0.50
-     - 7.9
+     - 1.82
+     - 29.1
    * - tsp_ring
      - 1
      - 5.63
      - 5.6
    * - tsp_tap
      - 32
-     - 1.77
-     - 56.7
+     - 2.20
+     - 70.5
    * - design
      -
      -
-     - 28578.0
+     - 28613.0
 
-The whole design is 28578 µm² (0.0286 mm²).
+The whole design is 28613 µm² (0.0286 mm²).
