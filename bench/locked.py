@@ -15,11 +15,13 @@ from spice import ROOT, Corner, SimulationError, cpu_seconds, run
 TREF = loop.TREF
 N = loop.N
 DIV_SEL = 2
-LOOP = ROOT / "spice" / "tsp_loop.spice"
+LEVELS = [ROOT / "spice" / name for name in ("tsp_loop.spice", "tsp_spine.spice", "tsp_top.spice")]
+LANES = 4
 
 START_RELEASE = 0.3e-9
 RESTART_RELEASE = 0.8e-9
 PROBE = (0.5e-9, 0.7e-9)
+SPINE_RISE = (20e-12, 60e-12)
 RAMP = 20e-12
 
 # The PFD stays disabled (en low) until the first fb edge after the restart has
@@ -71,8 +73,21 @@ CAPTURE_TOLERANCE = 1e-12
 SETTINGS = ("method=trap klu itl6=1000", "1.5p", None)
 REFERENCE = ("method=trap klu itl6=1000", "0.75p", None)
 FALLBACKS = ((SETTINGS[0], True, "1p"), ("method=gear klu chgtol=1e-16 itl6=1000", True, "1p"))
-VECTORS = ["v(ref_src)", "v(ref)", "v(fb)", "v(xloop.ph0)", "v(xloop.vprop)", "v(xloop.vcm)",
-           "v(first_fb)", "v(driver_delay)", "i(vdd_loop)"]
+
+# PROBES
+# The deck runs tsp_top, so the loop's nets sit under xtop.xloop and the held
+# controller's capture nodes under xtop.xctrl.
+FB = "v(xtop.fb)"
+PH0 = "v(xtop.xloop.ph0)"
+VPROP = "v(xtop.xloop.vprop)"
+VCM = "v(xtop.xloop.vcm)"
+HELD_FB = "v(xtop.xctrl.first_fb)"
+HELD_DELAY = "v(xtop.xctrl.driver_delay)"
+LOOP_SUPPLY = "i(vdd_loop)"
+SPINE_SUPPLY = "i(vdd_spine)"
+FAR_LANE = [f"v(lane{LANES - 1}_{k})" for k in range(8)]
+VECTORS = ["v(ref_src)", "v(ref)", FB, PH0, VPROP, VCM, HELD_FB, HELD_DELAY, LOOP_SUPPLY,
+           SPINE_SUPPLY] + FAR_LANE
 
 
 # Inputs that stay put for the whole run come from ideal sources. Through kit
@@ -127,7 +142,7 @@ def reference_source(vdd, edges):
     reference, _ = train_points(vdd, edges, 0.0)
     probe = [(0.0, 0.0), (PROBE[0] - RAMP / 2, 0.0), (PROBE[0] + RAMP / 2, vdd),
              (PROBE[1] - RAMP / 2, vdd), (PROBE[1] + RAMP / 2, 0.0)]
-    after = f"(time * 1e9 - v(first_fb) - {GATE_RAMP / 2 * 1e9:.6g} + v(driver_delay))"
+    after = f"(time * 1e9 - {HELD_FB} - {GATE_RAMP / 2 * 1e9:.6g} + {HELD_DELAY})"
     return "\n".join([
         "Vprobe ref_probe 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in probe) + ")",
         f"Btrain ref_src ref_probe V = {pwl_function(after, reference)}",
@@ -144,18 +159,33 @@ def enable_source(vdd):
     ])
 
 
-def locked_deck(corner, p, levels, trim, edges):
-    vdd = corner.vdd
-    roles = decks.band_roles(p)
-    lines = [decks.supplies(vdd), f"Vdd_loop vdd_loop 0 {vdd}", f'.include "{LOOP}"',
-             capture_lines(vdd), reference_source(vdd, edges), enable_source(vdd)]
+def held_controller(vdd, p, trim):
+    """The controller's subcircuit with its outputs held at their lock levels.
 
-    # CONTROLLER OUTPUTS
-    # In lock the controller's outputs are static, so they are driven here as
-    # levels. The pointer logic itself runs in the loop bench's settling run.
+    In lock the controller's outputs are static, so this deck defines
+    tsp_ctrl_cosim itself in place of the co-simulated RTL, with the same ports
+    as tsp_top calls it. The pointer logic runs in the loop bench's settling run.
+    The PFD enable, preset and restart are driven through kit inverters from the
+    controller's own supply, as the synthesised logic would drive them.
+    """
+    group = lambda stem: " ".join(f"{stem}{k}" for k in range(1, decks.CELLS + 1))
+    roles = decks.band_roles(p)
+    lines = [".subckt tsp_ctrl_cosim vdd vss ref fb rst_n "
+             f"{group('cmp_hi')} {group('cmp_lo')} wide miss "
+             "reg_we reg_addr2 reg_addr1 reg_addr0 "
+             + " ".join(f"reg_wdata{bit}" for bit in range(7, -1, -1)) + " "
+             f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} {group('cell_bdn')} "
+             "pump_en int_en guard force_up force_dn trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
+             "restart preset range_edge locked p2 p1 p0",
+             capture_lines(vdd), enable_source(vdd)]
+
+    # HELD OUTPUTS
     lines.append(static_level("int_en", "int_en", True, vdd))
-    for name in ("guard", "force_up", "force_dn"):
+    for name in ("guard", "force_up", "force_dn", "range_edge"):
         lines.append(static_level(name, name, False, vdd))
+    lines.append(static_level("locked", "locked", True, vdd))
+    for bit in range(3):
+        lines.append(static_level(f"p{bit}", f"p{bit}", p >> bit & 1, vdd))
     for bit in range(5):
         lines.append(static_level(f"trim{bit}", f"trim{bit}", trim >> bit & 1, vdd))
     lines.append(static_level("div_sel1", "div_sel1", DIV_SEL >> 1 & 1, vdd))
@@ -174,31 +204,39 @@ def locked_deck(corner, p, levels, trim, edges):
     end = RESTART_RELEASE + RAMP
     lines.append(decks.logic_input("restart", "restart",
                                    f"0 0 {RESTART_RELEASE:.6g} 0 {end:.6g} {vdd}"))
+    lines.append(".ends tsp_ctrl_cosim")
+    return "\n".join(lines)
 
-    # LOOP
-    # The loop with its phase buffers has its own supply, whose current gives
-    # their power.
-    group = lambda stem: " ".join(f"{stem}{k}" for k in range(1, decks.CELLS + 1))
-    lines.append("Xloop vdd_loop vss ref pump_en int_en restart guard force_up force_dn "
-                 "trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
-                 f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} {group('cell_bdn')} preset "
-                 f"{group('cmp_hi')} {group('cmp_lo')} wide miss fb "
-                 + " ".join(f"out{k}" for k in range(decks.PHASES)) + " tsp_loop")
 
-    # SPINE LOAD
-    # Every phase output drives the first tap of the spine, with its own tap output
-    # and lane loaded. With the outputs left open, the 40-fin drivers on their wire
-    # loads alone stopped the run at the ring's start with a time step too small.
-    for k in range(decks.PHASES):
-        lines.append(f"Xtap{k} vdd vss out{k} tap{k} lane{k} tsp_tap")
-        lines.append(f"Ctap{k} tap{k} vss 10f")
-        lines.append(f"Clane{k} lane{k} vss 10f")
+def locked_deck(corner, p, levels, trim, edges):
+    vdd = corner.vdd
+    # The spine's supply rises after the operating point, well before the ring's
+    # release. With it up from the start, the operating point of the whole top
+    # level failed under gmin and source stepping, node-set hints for every
+    # repeater at the preset's levels notwithstanding.
+    spine_supply = f"PWL(0 0 {SPINE_RISE[0]:.3g} 0 {SPINE_RISE[1]:.3g} {vdd})"
+    lines = [decks.supplies(vdd), f"Vdd_loop vdd_loop 0 {vdd}", f"Vdd_spine vdd_spine 0 {spine_supply}"]
+    lines += [f'.include "{path}"' for path in LEVELS]
+    lines += [held_controller(vdd, p, trim), reference_source(vdd, edges)]
 
-    lines.append(decks.bias_nodeset(vdd).replace("v(", "v(xloop."))
+    # TOP LEVEL
+    # The loop with its phase buffers and the controller share one supply and
+    # the spine has its own, so their powers are read apart. The register port
+    # is idle and reset is released.
+    lines.append(static_level("rst_n", "rst_n", True, vdd))
+    registers = ["reg_we", "reg_addr2", "reg_addr1", "reg_addr0"]
+    registers += [f"reg_wdata{bit}" for bit in range(7, -1, -1)]
+    for name in registers:
+        lines.append(static_level(name, name, False, vdd))
+    lanes = " ".join(f"lane{lane}_{k}" for lane in range(LANES) for k in range(decks.PHASES))
+    lines.append(f"Xtop vdd_loop vdd_spine vss ref rst_n {' '.join(registers)} "
+                 f"range_edge locked p2 p1 p0 {lanes} tsp_top")
+
+    lines.append(decks.bias_nodeset(vdd).replace("v(", "v(xtop.xloop."))
     ics = []
     for k in range(1, decks.CELLS + 1):
-        latches = decks.cell_latch_ics(k, vdd).replace("v(xcell", "v(xloop.xcell")
-        ics.append(f"v(xloop.xcell{k}.vc)={levels[k][0]:.6g} {latches}")
+        latches = decks.cell_latch_ics(k, vdd).replace("v(xcell", "v(xtop.xloop.xcell")
+        ics.append(f"v(xtop.xloop.xcell{k}.vc)={levels[k][0]:.6g} {latches}")
     lines.append(".ic " + " ".join(ics))
     return "\n".join(lines)
 
@@ -234,20 +272,20 @@ def check_alignment(data, vdd, log):
     the first fb edge and one period after it as measured from the waveforms, and
     the ring's frequency before the first comparison."""
     level = vdd / 2
-    fb = rising(data, "v(fb)", level, RESTART_RELEASE)
+    fb = rising(data, FB, level, RESTART_RELEASE)
     if not fb:
         raise measure.MeasureError("no fb edge after restart")
     if not FIRST_FB[0] < fb[0] < FIRST_FB[1]:
         raise measure.MeasureError(f"the first fb edge at {fb[0] * 1e9:.4f} ns lies outside "
                                    f"{FIRST_FB[0] * 1e9:.2f} to {FIRST_FB[1] * 1e9:.2f} ns")
-    held = held_time(data, "v(first_fb)", fb[0] + TREF / 2) + GATE_RAMP / 2
+    held = held_time(data, HELD_FB, fb[0] + TREF / 2) + GATE_RAMP / 2
     ref = [t for t in rising(data, "v(ref)", level) if t < fb[0] + 1.5 * TREF]
     falls = measure.crossings(data["time"], data["v(ref_src)"], level, rising=False)
     falls = [t for t in falls if t < fb[0]]
     if len(ref) != 2 or len(falls) != 1:
         raise measure.MeasureError(f"{len(ref)} reference edges and {len(falls)} source edges "
                                    "up to the first comparison, expected 2 and 1")
-    held_delay = held_time(data, "v(driver_delay)", fb[0])
+    held_delay = held_time(data, HELD_DELAY, fb[0])
     offset = ref[1] - fb[0] - TREF
     log(f"first fb edge at {fb[0] * 1e9:.4f} ns (held {held * 1e9:.4f}), reference driver "
         f"delay {(ref[0] - falls[0]) * 1e12:.2f} ps (held {held_delay * 1e12:.2f}), first "
@@ -255,7 +293,7 @@ def check_alignment(data, vdd, log):
     if abs(held - fb[0]) > CAPTURE_TOLERANCE or abs(offset) > CAPTURE_TOLERANCE:
         raise measure.MeasureError("the held first fb edge or the first reference edge is off by "
                                    f"more than {CAPTURE_TOLERANCE * 1e12:.1f} ps")
-    vco = [t for t in rising(data, "v(xloop.ph0)", level, RING_SETTLED) if t < fb[0]]
+    vco = [t for t in rising(data, PH0, level, RING_SETTLED) if t < fb[0]]
     if len(vco) < N // 2:
         raise measure.MeasureError(f"{len(vco)} ring edges before the first fb edge")
     ring = measure.frequency(vco, len(vco) - 1)
@@ -319,10 +357,10 @@ def figures(data, vdd, log):
     if len(ref) != WARMUP + CYCLES + 1:
         raise measure.MeasureError(f"{len(ref)} reference edges, expected {WARMUP + CYCLES + 1}")
     window = ref[WARMUP:]
-    fb_all = rising(data, "v(fb)", level, RESTART_RELEASE)
+    fb_all = rising(data, FB, level, RESTART_RELEASE)
     errors = measure.phase_errors(window, fb_all, TREF)
     fb = [edge + error for edge, error in zip(window, errors)]
-    vco = rising(data, "v(xloop.ph0)", level)
+    vco = rising(data, PH0, level)
     for index, error in enumerate(errors):
         log(f"reference edge {WARMUP + index}: phase error {error * 1e12:+.2f} ps")
 
@@ -332,7 +370,7 @@ def figures(data, vdd, log):
     count_error = measure.count_error(counts, N)
 
     # SIGN
-    offset = [a - b for a, b in zip(data["v(xloop.vprop)"], data["v(xloop.vcm)"])]
+    offset = [a - b for a, b in zip(data[VPROP], data[VCM])]
     vprop = measure.cycle_means(data["time"], offset, window)
     periods = measure.cycle_periods(vco, window)
     for index, (value, period) in enumerate(zip(vprop, periods)):
@@ -348,10 +386,42 @@ def figures(data, vdd, log):
     return count_error, sign_ok, spur
 
 
-def loop_power(data, vdd):
-    """Power of the loop and its phase buffers over the measured cycles, in mW."""
+def powers(data, vdd):
+    """Power of the loop with its phase buffers and of the spine over the measured
+    cycles, in mW."""
     ref = rising(data, "v(ref)", vdd / 2, PROBE[1] + TREF / 4)
-    return supply_power_mw(data["time"], data["i(vdd_loop)"], vdd, ref[WARMUP:])
+    return tuple(supply_power_mw(data["time"], data[name], vdd, ref[WARMUP:])
+                 for name in (LOOP_SUPPLY, SPINE_SUPPLY))
+
+
+def lane_counts(lanes, start, stop):
+    """Rising edges of each lane in [start, stop)."""
+    if stop <= start:
+        raise measure.MeasureError("the count window is empty")
+    counts = []
+    for edges in lanes:
+        measure._ascending(edges, "lane")
+        counts.append(sum(1 for t in edges if start <= t < stop))
+    return counts
+
+
+def far_lane_ok(counts, expected):
+    """Every phase reaches the far lane: each count within one edge of the ring's,
+    because an edge near either end of the window may fall on either side."""
+    if len(counts) != 8:
+        raise measure.MeasureError(f"{len(counts)} far-lane phases, expected 8")
+    return all(abs(count - expected) <= 1 for count in counts)
+
+
+def far_lane(data, vdd, log):
+    """Far-lane edges over the measured cycles against the ring's own."""
+    ref = rising(data, "v(ref)", vdd / 2, PROBE[1] + TREF / 4)
+    start, stop = ref[WARMUP], ref[-1]
+    vco = lane_counts([rising(data, PH0, vdd / 2)], start, stop)[0]
+    counts = lane_counts([rising(data, name, vdd / 2) for name in FAR_LANE], start, stop)
+    log(f"far lane edges over the measured cycles: {' '.join(map(str, counts))} (ring {vco})")
+    if not far_lane_ok(counts, vco):
+        raise measure.MeasureError("a phase does not reach the far lane edge for edge")
 
 
 def main(argv=None):
@@ -370,7 +440,8 @@ def main(argv=None):
         log(f"band {p}, trim code {trim}")
         data = locked_run(corner, p, levels, trim, log, settings)
         count_error, sign_ok, spur = figures(data, corner.vdd, log)
-        power = loop_power(data, corner.vdd) if corner.process == "tt" else None
+        far_lane(data, corner.vdd, log)
+        loop_mw, spine_mw = powers(data, corner.vdd)
     except (SimulationError, measure.MeasureError) as error:
         print(f"locked: {error}", file=sys.stderr)
         return 1
@@ -378,8 +449,9 @@ def main(argv=None):
     print(f"count_error = {count_error}")
     print(f"sign_ok = {int(sign_ok)}")
     print(f"spur_dbc = {spur:.2f}")
-    if power is not None:
-        print(f"power_loop_buffers_mw = {power:.4f}")
+    print(f"power_loop_buffers_mw = {loop_mw:.4f}")
+    print(f"power_spine_mw = {spine_mw:.4f}")
+    print(f"power_mw = {loop_mw + spine_mw:.4f}")
     return 0
 
 

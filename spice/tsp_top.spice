@@ -9,8 +9,8 @@
 + lane3_0 lane3_1 lane3_2 lane3_3 lane3_4 lane3_5 lane3_6 lane3_7
 
 * CONTROLLER
-* The co-simulated controller's own subcircuit (tsp_ctrl_cosim, built by make)
-* must be included by the deck beside this file.
+* The deck beside this file defines tsp_ctrl_cosim: the co-simulated RTL built by
+* make, or the locked bench's controller with its outputs held at their lock levels.
 xctrl vdd vss ref fb rst_n
 + cmp_hi1 cmp_hi2 cmp_hi3 cmp_hi4 cmp_hi5 cmp_hi6 cmp_hi7 cmp_hi8
 + cmp_lo1 cmp_lo2 cmp_lo3 cmp_lo4 cmp_lo5 cmp_lo6 cmp_lo7 cmp_lo8 wide miss

@@ -274,12 +274,12 @@ def aligned_run(fb_held=4.6e-9, first_edge=8.6e-9, ring=4e9):
     train = square(times, [first_edge - 2e-9], vdd, 2e-9)
     return {
         "time": times,
-        "v(xloop.ph0)": square(times, ph0, vdd, 0.5 / ring),
-        "v(fb)": square(times, [4.6e-9], vdd, 2e-9),
+        "v(xtop.xloop.ph0)": square(times, ph0, vdd, 0.5 / ring),
+        "v(xtop.fb)": square(times, [4.6e-9], vdd, 2e-9),
         "v(ref)": [vdd - a - b for a, b in zip(probe, train)],
         "v(ref_src)": square(times, [0.5e-9, first_edge - 2.008e-9], vdd, 0.2e-9),
-        "v(first_fb)": [min(t, fb_held - 0.5e-12) * 1e9 for t in times],
-        "v(driver_delay)": [max(0.0, min(t - 0.7e-9, 8e-12)) * 1e9 for t in times],
+        "v(xtop.xctrl.first_fb)": [min(t, fb_held - 0.5e-12) * 1e9 for t in times],
+        "v(xtop.xctrl.driver_delay)": [max(0.0, min(t - 0.7e-9, 8e-12)) * 1e9 for t in times],
     }
 
 
@@ -299,11 +299,11 @@ def test_alignment_refuses_a_held_time_edge_or_ring_that_is_off():
 
 def test_alignment_needs_its_edges():
     run = aligned_run()
-    run["v(fb)"] = [0.0] * len(run["time"])
+    run["v(xtop.fb)"] = [0.0] * len(run["time"])
     with pytest.raises(MeasureError):
         check_alignment(run, 0.7, lambda text: None)
     run = aligned_run()
-    run["v(first_fb)"] = run["v(first_fb)"][:-1]
+    run["v(xtop.xctrl.first_fb)"] = run["v(xtop.xctrl.first_fb)"][:-1]
     with pytest.raises(MeasureError):
         check_alignment(run, 0.7, lambda text: None)
     run = aligned_run()

@@ -111,15 +111,16 @@ def run_data(levels=LEVELS, peaks=PEAKS, ref=None, fb_shifts=FB_SHIFTS, changes=
     steps = sorted({c + d for c in ref for d in (-0.5e-15, 0.5e-15)})
     return sample({"v(ref_src)": source,
                    "v(ref)": [(t + DRIVER, VDD - v) for t, v in source],
-                   "v(fb)": clock_points(fb, TREF / 4, VDD),
-                   "v(xloop.ph0)": clock_points([t for t in vco if t > 0], T_VCO / 2, VDD,
+                   "v(xtop.fb)": clock_points(fb, TREF / 4, VDD),
+                   "v(xtop.xloop.ph0)": clock_points([t for t in vco if t > 0], T_VCO / 2, VDD,
                                                 ramp=10e-12),
-                   "v(xloop.vprop)": [(t, offset(t)) for t in [0.0] + corners + [stop]],
-                   "v(xloop.vcm)": [(0.0, VCM), (stop, VCM)],
-                   "v(first_fb)": [(0.0, 0.0), (held_fb, held_fb * 1e9), (stop, held_fb * 1e9)],
-                   "v(driver_delay)": [(0.0, 0.0), (delay_from, 0.0), (delay_from + DRIVER, DRIVER * 1e9),
+                   "v(xtop.xloop.vprop)": [(t, offset(t)) for t in [0.0] + corners + [stop]],
+                   "v(xtop.xloop.vcm)": [(0.0, VCM), (stop, VCM)],
+                   "v(xtop.xctrl.first_fb)": [(0.0, 0.0), (held_fb, held_fb * 1e9), (stop, held_fb * 1e9)],
+                   "v(xtop.xctrl.driver_delay)": [(0.0, 0.0), (delay_from, 0.0), (delay_from + DRIVER, DRIVER * 1e9),
                                        (stop, DRIVER * 1e9)],
-                   "i(vdd_loop)": [(t, current(t)) for t in [0.0] + steps + [stop]]}, stop)
+                   "i(vdd_loop)": [(t, current(t)) for t in [0.0] + steps + [stop]],
+                   "i(vdd_spine)": [(0.0, -SPINE_A), (stop, -SPINE_A)]}, stop)
 
 
 def quiet(text):
@@ -203,34 +204,68 @@ def test_a_run_with_an_extra_reference_edge_fails():
 def test_a_garbled_run_fails(kind):
     data = run_data()
     if kind == "nan":
-        data["v(xloop.vprop)"][len(data["time"]) // 3] = math.nan
+        data["v(xtop.xloop.vprop)"][len(data["time"]) // 3] = math.nan
     elif kind == "stopped vco":
-        data["v(xloop.ph0)"] = [v if t < 20e-9 else 0.0 for t, v in zip(data["time"],
-                                                                      data["v(xloop.ph0)"])]
+        data["v(xtop.xloop.ph0)"] = [v if t < 20e-9 else 0.0 for t, v in zip(data["time"],
+                                                                      data["v(xtop.xloop.ph0)"])]
     elif kind == "slipped fb":
         data = run_data(fb_shifts={6: TREF / 2 + 100e-12})
     elif kind == "no vprop":
-        del data["v(xloop.vprop)"]
+        del data["v(xtop.xloop.vprop)"]
     with pytest.raises((MeasureError, KeyError)):
         locked.figures(data, VDD, quiet)
 
 
-# LOOP POWER
+# POWER
+# The spine draws a steady 4 mA, 2.8 mW at 0.7 V, unlike the loop's stepped
+# current, so a swap of the two supplies shows.
+SPINE_A = 4e-3
 
-def test_the_loop_power_is_taken_over_the_measured_cycles():
-    assert locked.loop_power(run_data(), VDD) == pytest.approx(POWER_MW, abs=1e-6)
+
+def test_the_loop_and_spine_powers_are_taken_over_the_measured_cycles():
+    loop_mw, spine_mw = locked.powers(run_data(), VDD)
+    assert loop_mw == pytest.approx(POWER_MW, abs=1e-6)
     assert POWER_MW == pytest.approx(0.2414843, abs=1e-6)
+    assert spine_mw == pytest.approx(2.8, abs=1e-6)
 
 
-def test_a_run_without_the_loop_current_fails():
-    data = run_data()
-    del data["i(vdd_loop)"]
-    with pytest.raises(KeyError):
-        locked.loop_power(data, VDD)
-    data = run_data()
-    data["i(vdd_loop)"] = data["i(vdd_loop)"][:-1]
+def test_a_run_without_either_supply_current_fails():
+    for name in ("i(vdd_loop)", "i(vdd_spine)"):
+        data = run_data()
+        del data[name]
+        with pytest.raises(KeyError):
+            locked.powers(data, VDD)
+        data = run_data()
+        data[name] = data[name][:-1]
+        with pytest.raises(MeasureError):
+            locked.powers(data, VDD)
+
+
+# FAR LANE
+
+def test_lane_counts_in_a_window():
+    lanes = [[k * 0.25e-9 + phase * 31.25e-12 for k in range(40)] for phase in range(8)]
+    assert locked.lane_counts(lanes, 1e-9, 5e-9) == [16] * 8
+    assert locked.lane_counts([lanes[0][::2]], 1e-9, 5e-9) == [8]
+
+
+def test_lane_counts_refuse_an_empty_window_or_garbled_edges():
     with pytest.raises(MeasureError):
-        locked.loop_power(data, VDD)
+        locked.lane_counts([[1e-9, 2e-9]], 5e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        locked.lane_counts([[2e-9, 1e-9]], 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        locked.lane_counts([[1e-9, math.nan]], 0.0, 5e-9)
+
+
+def test_every_phase_must_reach_the_far_lane():
+    assert locked.far_lane_ok([160, 161, 159, 160, 160, 160, 160, 160], 160)
+    assert not locked.far_lane_ok([160] * 7 + [158], 160)
+    assert not locked.far_lane_ok([158] + [160] * 7, 160)
+    assert not locked.far_lane_ok([160] * 7 + [0], 160)
+    assert not locked.far_lane_ok([160] * 8, 80)
+    with pytest.raises(MeasureError):
+        locked.far_lane_ok([160] * 7, 160)
 
 
 # ALIGNMENT
