@@ -162,3 +162,28 @@ def test_call_checks_fail_on_wrong_counts_and_garbled_text():
         subckt_calls(".subckt top vdd vss a\nx1 vdd vss a b inv\n")
     with pytest.raises(NetlistError):
         subckt_calls(".subckt top vdd vss a\nx1\n.ends\n")
+
+
+def test_top_wires_the_controller_as_the_loop_bench_does():
+    import decks
+    import locked
+
+    defined, calls = subckt_calls(design_text())
+    top = {called: nets for parent, _, nets, called in calls if parent == "tsp_top"}
+    _, bench_calls = subckt_calls(".subckt bench\n" + decks.controller() + "\n.ends\n")
+    assert top["tsp_ctrl_cosim"] == bench_calls[0][2]
+
+    # Every controller port that the loop also has meets it on one net.
+    loop = dict(zip(defined["tsp_loop"], top["tsp_loop"]))
+    shared = 0
+    for port, net in zip(defined["tsp_ctrl_cosim"], top["tsp_ctrl_cosim"]):
+        name = {"clk_ref": "ref", "clk_fb": "fb"}.get(port, port)
+        if name in loop and name not in ("vdd", "vss"):
+            assert loop[name] == net, port
+            shared += 1
+    assert shared == 66
+
+    # The locked bench's held controller stands in port for port.
+    held, _ = subckt_calls(locked.held_controller(0.7, 5, 16))
+    renamed = [{"clk_ref": "ref", "clk_fb": "fb"}.get(port, port) for port in defined["tsp_ctrl_cosim"]]
+    assert held["tsp_ctrl_cosim"] == renamed
