@@ -21,7 +21,6 @@ LANES = 4
 START_RELEASE = 0.3e-9
 RESTART_RELEASE = 0.8e-9
 PROBE = (0.5e-9, 0.7e-9)
-SPINE_RISE = (20e-12, 60e-12)
 RAMP = 20e-12
 
 # The PFD stays disabled (en low) until the first fb edge after the restart has
@@ -208,14 +207,31 @@ def held_controller(vdd, p, trim):
     return "\n".join(lines)
 
 
+def spine_levels(vdd):
+    """Levels of the phase buffers' outputs (the divider's buffer and the dummies
+    too) and the spine's nodes at the preset's state, which holds phases 0 to 3
+    high and 4 to 7 low.
+
+    The operating point of the whole top level was not found without them: with
+    the spine's supply up, gmin and source stepping failed, and with it rising
+    after the operating point, the operating point left the PFD in a state from
+    which the first step failed. They are held as initial conditions, which the
+    transient releases at its start, 0.3 ns before the ring starts.
+    """
+    found = {}
+    for k in range(decks.PHASES):
+        level = vdd if k < decks.PHASES // 2 else 0.0
+        second = "ckdiv" if k == 0 else f"dummy{k}"
+        nodes = [f"xtop.out{k}", f"xtop.xloop.{second}", f"xtop.xspine.end{k}"]
+        nodes += [f"xtop.xspine.seg{lane}_{k}" for lane in range(1, LANES)]
+        nodes += [f"lane{lane}_{k}" for lane in range(LANES)]
+        found.update({node: level for node in nodes})
+    return found
+
+
 def locked_deck(corner, p, levels, trim, edges):
     vdd = corner.vdd
-    # The spine's supply rises after the operating point, well before the ring's
-    # release. With it up from the start, the operating point of the whole top
-    # level failed under gmin and source stepping, node-set hints for every
-    # repeater at the preset's levels notwithstanding.
-    spine_supply = f"PWL(0 0 {SPINE_RISE[0]:.3g} 0 {SPINE_RISE[1]:.3g} {vdd})"
-    lines = [decks.supplies(vdd), f"Vdd_loop vdd_loop 0 {vdd}", f"Vdd_spine vdd_spine 0 {spine_supply}"]
+    lines = [decks.supplies(vdd), f"Vdd_loop vdd_loop 0 {vdd}", f"Vdd_spine vdd_spine 0 {vdd}"]
     lines += [f'.include "{path}"' for path in LEVELS]
     lines += [held_controller(vdd, p, trim), reference_source(vdd, edges)]
 
@@ -237,6 +253,7 @@ def locked_deck(corner, p, levels, trim, edges):
     for k in range(1, decks.CELLS + 1):
         latches = decks.cell_latch_ics(k, vdd).replace("v(xcell", "v(xtop.xloop.xcell")
         ics.append(f"v(xtop.xloop.xcell{k}.vc)={levels[k][0]:.6g} {latches}")
+    ics += [f"v({node})={level:.6g}" for node, level in spine_levels(vdd).items()]
     lines.append(".ic " + " ".join(ics))
     return "\n".join(lines)
 

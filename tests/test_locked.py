@@ -343,3 +343,14 @@ def test_the_deck_drives_the_trim_code_and_the_roles_it_is_given():
     assert [found[f"cell_lo{k}"] for k in range(1, 9)] == [0.0] * 6 + [0.735] * 2
     assert found["int_en"] == 0.735 and found["guard"] == 0.0
     assert found["div_sel1"] == 0.735 and found["div_sel0"] == 0.0
+
+
+def test_the_spine_is_held_at_the_presets_levels():
+    from locked import spine_levels
+    held = spine_levels(0.665)
+    assert len(held) == 8 * 10
+    assert held["xtop.xloop.ckdiv"] == held["xtop.xloop.dummy3"] == 0.665 and held["xtop.xloop.dummy4"] == 0.0
+    assert held["xtop.out0"] == held["xtop.xspine.seg2_3"] == held["lane3_3"] == 0.665
+    assert held["xtop.out4"] == held["xtop.xspine.end7"] == held["lane0_4"] == 0.0
+    deck, _ = static_inputs(16)
+    assert "v(lane3_0)=0.7" in deck and "v(xtop.xspine.seg1_7)=0" in deck
