@@ -539,12 +539,15 @@ in the loop bench's settling deck) and tsp_spine. Its ports are vdd, a separate
 vdd_spine, vss, ref, rst_n, the register port (reg_we, reg_addr2 to 0,
 reg_wdata7 to 0), the status outputs range_edge, locked and p2 to p0, and the
 32 lane outputs. A deck that uses it includes the corner header, the leaf
-netlists, build/cosim/tsp_ctrl_cosim.spice, spice/tsp_loop.spice and
-spice/tsp_spine.spice. tests/test_netlist.py checks that every subcircuit call
-in the three levels matches its subcircuit's port count, that each phase runs
-through four taps to its own lanes, and that out0 to out7 reach in0 to in7 in
-order. A deck of tsp_top at tt was flattened by ngspice 45 with no error
-except that it held no analysis, and it has not been simulated.
+netlists, spice/tsp_loop.spice, spice/tsp_spine.spice and a controller: the
+co-simulated RTL (build/cosim/tsp_ctrl_cosim.spice), or, in the locked bench,
+a subcircuit of the same name and ports with the outputs held at their lock
+levels. tests/test_netlist.py checks that every subcircuit call in the three
+levels matches its subcircuit's port count, that each phase runs through four
+taps to its own lanes, that out0 to out7 reach in0 to in7 in order, and that
+the controller meets the loop on the same nets as in the loop bench's
+co-simulated deck. The locked bench simulates tsp_top on transistors (Locked
+bench).
 
 The figures below are from tb_spine_lanes at tt on commit b2d351b (the
 four-stage phase buffer and the eight-copy tap of Phase spacing), run with
@@ -1241,12 +1244,22 @@ about twice its 20 CPU minutes a corner.
 Locked bench
 ------------
 
-The locked bench (bench/locked.py) runs the whole design on transistors (the
-loop with its eight cells, ring, phase buffers and dividers, each phase output
-into the first spine tap) for ten reference cycles started in lock, and gives
-count_error, sign_ok and spur_dbc at every corner and power_loop_buffers_mw at
-tt. The cell levels and the trim come from the same oscillator and pump runs as
-the loop bench's settling run, made by the bench at its corner.
+The locked bench (bench/locked.py) runs the whole top level on transistors
+(tsp_top: the loop with its eight cells, ring, phase buffers and dividers, and
+the spine with its 32 taps and lane loads) for ten reference cycles started in
+lock. It gives count_error, sign_ok, spur_dbc, power_loop_buffers_mw,
+power_spine_mw and power_mw at every corner, and the power row judges power_mw
+at tt. The cell levels and the trim come from the same oscillator and pump runs
+as the loop bench's settling run, made by the bench at its corner.
+
+The controller's outputs are static in lock, so the deck defines
+tsp_ctrl_cosim itself, port for port as tsp_top calls it, with every output
+held at its lock level: the pointer and the cell roles of the band, the trim
+code, int_en high, guard and the forced pulses low, locked high. The PFD enable,
+preset and restart come through kit inverters from the controller's supply, as
+the synthesised logic would drive them. The co-simulated controller itself runs
+in the loop bench's settling run, wired as in tsp_top (tests/test_netlist.py
+checks both wirings against each other).
 
 It is one transient run. The ring is started at 0.3 ns, a probe pulse on the
 reference at 0.5 to 0.7 ns gives the reference driver's delay, and restart is
@@ -1265,10 +1278,18 @@ its edge has swept half its area, which at tt put the held fb edge 0.37 ps late
 and the held driver delay 0.77 ps long (6.91 ps), so the first reference edge
 came 0.41 ps early (0.56 ps at ss).
 
-The loop, with its phase buffers, the divider's buffer and the dummies, has its
-own supply in the deck, and power_loop_buffers_mw is its mean over the ten
-measured cycles. The spine's own power is not in it, so the specification's
-power row, which includes the spine, stays open.
+The loop with its phase buffers, the divider's buffer, the dummies and the held
+controller's three drivers has its own supply (tsp_top's vdd), and the spine has
+vdd_spine. power_mw is the sum of their means over the ten measured cycles. The
+bench also counts the rising edges of each phase at the far lane over those
+cycles, which must match the ring's within one, so a phase that does not reach
+lane 3 fails the run.
+
+The operating point of the whole top level was not found from the preset's
+state alone. The phase buffers' outputs, the divider's buffer, the dummies and
+every node of the spine are therefore held at the preset's levels (phases 0 to
+3 high, 4 to 7 low) as initial conditions, which the transient releases at its
+start, 0.3 ns before the ring starts.
 
 Solver settings
 ~~~~~~~~~~~~~~~
