@@ -1551,7 +1551,11 @@ Bench runs (``bench/locked.py --corner C``), each in its own run folder, with
 other jobs on the machine, of 49.75 ns each. The bench on eed651e has the
 proportional pump with the exponent trim (trim code 16 at tt, 21 at ss and 11
 at ff, where d38964f took 3 at tt), and 53d3912 drives the static inputs from
-ideal sources. CPU is ngspice's, as the bench prints it, and the points count
+ideal sources. 98e192a runs the whole top level with the spine and the held
+controller, with the phase buffers and taps as they were before their resizing
+for the phase spacing row, and the spine's supply rising after the operating
+point. Its power column gives the loop with its buffers and, in brackets,
+power_mw with the spine. CPU is ngspice's, as the bench prints it, and the points count
 the rejected ones. The load time is ngspice's own clock, which ran ahead of
 the CPU time under load, so it is given as a share of the analysis.
 
@@ -1648,6 +1652,26 @@ the CPU time under load, so it is given as a share of the analysis.
      - 4.46
      - 91%
      - 28.9
+   * - tt, 98e192a
+     - 0
+     - 1
+     - −88.34
+     - 1.484 (4.424 with the spine)
+     - 6,344 (127.5)
+     - 34,137 (297)
+     - 13.44
+     - 94%
+     - 107.2
+   * - ss, 98e192a
+     - 0
+     - 1
+     - −85.09
+     - 1.375 (4.188 with the spine)
+     - 2,888 (58.0)
+     - 33,256 (14)
+     - 6.39
+     - 93%
+     - 49.5
 
 The counts are 16 in every cycle at every corner. The phase errors at tt on
 d38964f run from +0.58 ps at the first comparison to +2.37 ps before the step,

@@ -763,6 +763,26 @@ Locked run
   1.484 mW, 55,321 points with 2 rejected, 3.99 iterations a point and 2,644
   CPU s for the locked run (45.5 CPU minutes for the bench). No 0.75 ps run of
   this design exists, so its phase errors are not compared yet.
+- With the whole top level in the deck (tsp_top, its 32 taps in place of the
+  eight first taps), the operating point failed under gmin and source
+  stepping, node-set hints at the preset's levels for every repeater
+  notwithstanding, because each repeater chain sat at its switching point.
+  A spine supply that rose after the operating point (20 to 60 ps) let the
+  runs of 98e192a through. With the resized phase buffers and eight-copy taps
+  the operating point then left the PFD in a state from which the first step
+  failed (at 10 fs, on the up path's arming node). Fixed by holding the phase
+  buffers' outputs, the divider's buffer, the dummies and every node of the
+  spine at the preset's levels as initial conditions, which the transient
+  releases at its start, as the spacing bench does. The supply is up from the
+  start again.
+- The spine raised the Newton iterations a point of the 1.5 ps run from
+  about 3.7 to 6.39 at ss and from about 4.1 to 13.44 at tt (98e192a, with
+  the spine's supply rising after the operating point), so the locked run
+  took 2,888 CPU s at ss and 6,344 at tt, against 1,385 and 1,498 s on
+  53d3912. Why tt needs twice the iterations of ss was not found. The
+  figures held: count 0 and sign 1 at both, spur −88.3 dBc at tt and −85.1 at
+  ss, and 4.42 mW at tt for loop, buffers and spine together. The bench stays
+  outside CI.
 
 Controller and co-simulation
 ----------------------------
