@@ -209,14 +209,6 @@ def test_missing_header_fails_before_any_run(offline, monkeypatch):
 
 
 # CORNERS
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    model = tmp_path / "pdk" / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    model.parent.mkdir(parents=True)
-    model.write_bytes(b"")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-
 
 def test_crossings_are_corners(kit, tmp_path):
     cold = Corner("ss_cold", tmp_path / "cold")

@@ -11,18 +11,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 STOP = 1e-9
 
 
-# PDK
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    root = tmp_path / "pdk"
-    model = root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    model.parent.mkdir(parents=True)
-    model.write_bytes(b"")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    return root
-
 
 def test_osdi_comes_from_pdk_root(kit, tmp_path):
     corner = Corner("tt", tmp_path / "run")

@@ -9,14 +9,6 @@ from spice import CROSSINGS, DESIGN_CORNERS, WIRE2, Corner, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    model = tmp_path / "pdk" / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    model.parent.mkdir(parents=True)
-    model.write_bytes(b"")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-
 
 # CORNER NAMES
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
