@@ -1290,6 +1290,9 @@ state alone. The phase buffers' outputs, the divider's buffer, the dummies and
 every node of the spine are therefore held at the preset's levels (phases 0 to
 3 high, 4 to 7 low) as initial conditions, which the transient releases at its
 start, 0.3 ns before the ring starts.
+On the resized phase buffers and eight-copy taps the run then stops at
+0.353 ns, at the ring's first edges (doc/failures.rst, Locked run), so the
+bench's figures below are from 98e192a, before that resizing.
 
 Solver settings
 ~~~~~~~~~~~~~~~

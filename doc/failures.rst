@@ -775,6 +775,15 @@ Locked run
   spine at the preset's levels as initial conditions, which the transient
   releases at its start, as the spacing bench does. The supply is up from the
   start again.
+- With those levels held the operating point is found, but the run at tt
+  stops at 0.353 ns, at the ring's first edges after the preset's release,
+  with a time step too small (on ref, the PFD's clear and fb, under the
+  trapezoidal rule at 1.5 ps and 1 ps and under Gear at 1 ps alike). Holding
+  only the loop's buffer outputs, with the spine's supply up from the start
+  or rising after the operating point, stopped the first step on fb. The
+  spacing bench runs the same buffers and spine without the PFD and
+  dividers. The locked bench has no run of the resized buffers and taps yet.
+  Not fixed.
 - The spine raised the Newton iterations a point of the 1.5 ps run from
   about 3.7 to 6.39 at ss and from about 4.1 to 13.44 at tt (98e192a, with
   the spine's supply rising after the operating point), so the locked run
