@@ -14,11 +14,11 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit dc0d2ed (the storage cell's equal-current keepers, the loop bench's forced case and its 20 ps pacing), which ended SIGNOFF OPEN (20 of 30 spec items met, every other one on the pending list) after 45 minutes on 8 cores, with both planted faults caught. The run of 3a9c3cb (with the spine, top level and area estimate added) gave the same figures in every row after 49 minutes, with one outside run sharing the machine. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit 83ad6e8 (the phase buffers rebuilt as four stages and the taps as eight copies for the phase spacing row, the spacing bench, the locked bench on the whole top level), which ended SIGNOFF OPEN (21 of 31 spec items met, every other one on the pending list) after 73 minutes on 8 cores, with all three planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
-The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 4 to 26 (tt 9, 16 and 18, ss 16, 22 and 26, ff 4, 11 and 14 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
+The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 5 to 28 (tt 10, 16 and 19, ss 16, 24 and 28, ff 5, 12 and 16 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.50, 2.67 and 2.25%).
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.53, 2.69 and 2.21%).
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
@@ -26,48 +26,57 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
-| range_low, lowest band bottom | at most 3.0 GHz | 2.64 | 2.84 | 2.69 | transistors | osc |
-| range_high, highest band top | at least 4.5 GHz | 4.93 | 4.70 | 5.30 | transistors | osc |
-| band_overlap, least adjacent overlap | at least 25% | 30.4 | 29.9 | 30.3 | transistors | osc |
+| range_low, lowest band bottom | at most 3.0 GHz | 2.57 | 2.76 | 2.62 | transistors | osc |
+| range_high, highest band top | at least 4.5 GHz | 4.81 | 4.55 | 5.18 | transistors | osc |
+| band_overlap, least adjacent overlap | at least 25% | 30.5 | 29.9 | 30.3 | transistors | osc |
 | divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
-| lock_typical, phase error after settling | at most 5 ps | 2.64 | | | transistors with behavioural ring and dividers | loop, settling run |
-| lock_every_corner | at most 5 ps | 2.64 | 3.71 | 1.72 | transistors with behavioural ring and dividers | loop, settling run |
-| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.44 | 0.27 | 0.01 | transistors with behavioural ring and dividers | loop, settling run |
-| model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 13.7 | 9.9 | 9.6 | model and transistors | loop |
-| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3052 (missed) | 4924 (missed) | ≥ 10320 (missed) | model | model |
-| relock after a 5 µs loss in hold | at most 400 ns | 264 | 296 | 260 | model | model |
-| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.56 to 11.78 | 11.15 to 12.94 | 9.77 to 11.83 | model | model |
-| peaking, worst of N and cell states | at most 2 dB | 1.11 | 0.77 | 1.55 | model | model |
-| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.058 | 1.35 | 0.052 | model | model |
-| jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 14.4 (missed) | | model from .noise and the ring's ISF | model |
+| lock_typical, phase error after settling | at most 5 ps | 3.25 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 3.25 | 0.55 | 2.28 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.53 | 0.13 | 0.55 | transistors with behavioural ring and dividers | loop, settling run |
+| model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 14.7 | 5.3 | 5.3 | model and transistors | loop |
+| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3208 (missed) | 3292 (missed) | 2716 (missed) | model | model |
+| relock after a 5 µs loss in hold | at most 400 ns | 264 | 280 | 256 | model | model |
+| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.18 to 11.74 | 10.43 to 13.58 | 10.34 to 11.96 | model | model |
+| peaking, worst of N and cell states | at most 2 dB | 1.08 | 0.83 | 1.52 | model | model |
+| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.060 | 0.40 | 0.051 | model | model |
+| jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 13.3 (missed) | | model from .noise and the ring's ISF | model |
 | cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 14.2 | 19.4 | 8.2 | transistors | cell |
 | cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 101.1 | 100.6 | 101.6 | transistors | cell |
-| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0071 | 0.082 | 0.0028 | transistors | cell |
+| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0070 | 0.080 | 0.0027 | transistors | cell |
 | cell_pump, settled pump current (project's own) | at least 11 µA | 12.8 | 11.1 | 14.8 | transistors | cell |
 | cal_failures, calibrations that end in cal_fail over N and cell states (project's own) | none | 0 | 0 | 0 | model | model |
 | logic_bench, failed cases around the loop model | none | 0 | | | RTL | logic (Verilator) |
 | logic_cases, cases run | at least 7 | 18 | | | RTL | logic (Verilator) |
 | reset_known, unknown output bits after reset | none | 0 | | | RTL | reset (Icarus) |
+| phase_spacing, worst adjacent spacing from 31.25 ps at lane 3, 8 seeds of 10 mV σ | at most 3 ps | | 6.75 (missed) | | transistors | spacing |
+| spacing_systematic, the same without mismatch (project's own) | at most 0.3 ps | 0.0059 | 0.0014 | 0.0193 | transistors | spacing |
 
-The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, and the planted circuit fault (tests/faults/prop_top_leg_on.patch, the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row.
+The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, the planted circuit fault tests/faults/prop_top_leg_on.patch (the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row, and tests/faults/spine_crossed_phase.patch (the second tap of phase 3 fed from phase 2's first segment) by the spacing bench's systematic row.
 
-Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above. The second run of the specification's pair, ten reference cycles of the whole design on transistors started in lock (bench/locked.py), is one self-aligned run of 49.75 ns. Outside CI (53d3912) it gave a count error of 0 and a correction of the right sign at tt, ss and ff, spurs of −90.5, −97.3 and −74.7 dBc, and 1.455 mW for the loop and its phase buffers at tt, in 25 to 55 CPU minutes a corner depending on the machine's load. Its 1.5 ps step runs the ring 79 ppm slow under the trapezoidal rule, so its phase errors drift 0.4 to 1.0 ps off a 0.75 ps run over the ten cycles against the 0.1 ps check, and a step that passes (about 0.85 ps) costs about 1.5 times the iterations. It therefore runs as `make locked` and its rows stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run). The spine (spice/tsp_spine.spice, eight phases through four taps each to four lanes 150 µm apart) ran on transistors in its lane testbench at tt outside CI (bench/blocks/tb_spine_lanes.sp, commit 74e1a60): lane 3 is 91 to 94 ps behind its input and the spine takes 2.94 mW (4.47 mW with doubled wire loads). The top level (spice/tsp_top.spice) is written but has not been simulated. `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design from the schematics of 7dfae60, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
+Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above.
+
+The spacing bench (bench/spacing.py) runs the ring near 4 GHz with its bias and mirror, the nine phase buffers with the divider's load and the seven dummies, and the whole spine with its lane loads. At ss it runs the design without mismatch and then 8 fixed seeds, each giving all 2,026 transistors of ring, buffers and spine a delvtrand drawn at 10 mV σ; at tt and ff it runs the design without mismatch only. The phase spacing row misses at 6.75 ps (2.48 ps σ), mostly from the ring's 32 starving sources (2.46 ps σ alone, against about 1.05 ps from everything else), although the buffers and taps now meet most of their share (0.36 and 0.29 ps σ, from 1.10 and 0.46). doc/failures.rst (Phase spacing) records the attempts.
+
+The second run of the specification's pair, ten reference cycles of the whole top level on transistors started in lock (bench/locked.py, spice/tsp_top.spice with its spine and the controller held at its lock levels), is one self-aligned run of 49.75 ns. On 98e192a, before the buffers and taps were resized, it gave a count error of 0 and a correction of the right sign at tt and ss, spurs of −88.3 and −85.1 dBc, and 4.42 mW at tt for the loop, buffers and spine (1.48 and 2.94 mW) from one run, outside CI. The spine raised its Newton iterations a point to 13.4 at tt and 6.4 at ss, so its locked run took 6,344 and 2,888 CPU s, and on the resized buffers and taps its run stops at 0.353 ns, at the ring's first edges, which is not fixed yet. It therefore runs as `make locked`, and its rows, power among them, stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run).
+
+`make wire2` runs the oscillator, cell, loop and model benches at each design corner with doubled wire loads (kwire = 2) outside CI, and `make margins` writes the datasheet's table of margins at kwire 1 and 2 (doc/datasheet.rst, Margins with doubled wire loads) from doc/wire1.csv and doc/wire2.csv. On the design of 4e08ef2 the ring ran 16 to 21% slower with doubled wire loads, 70% of it from the phase buffers' wire on the phase nets, so range_high missed at every corner (4.01, 3.73 and 4.43 GHz), the loop bench found no band for 4.0 GHz at ss, the model bench stopped at every corner, and cell_charge reached 20.2 and 28.7 aC at tt and ss. These stand in signoff/pending as wire2_margins, with the fixes the design would need in doc/failures.rst (Doubled wire loads). `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design from the schematics of b2d351b, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
-CPU minutes of each bench at each corner from the run of dc0d2ed, as the benches print them (ngspice's CPU time for osc, cell and loop, ngspice plus the model's Python for model). The same run's CPU time moves by up to a factor of two with the machine's load (12 to 21 ms a Newton iteration were seen on the locked deck), so iterations and points, which the benches also print, are the steadier measure.
+CPU minutes of each bench at each corner from the run of 83ad6e8, as the benches print them (ngspice's CPU time for osc, cell, loop and spacing, ngspice plus the model's Python for model). The machine also ran one locked run and short development runs beside it, and the same work's CPU time moves by up to a factor of two with the machine's load (12 to 21 ms a Newton iteration were seen on the locked deck), so iterations and points, which the benches also print, are the steadier measure.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 5.3 | 3.9 | 3.9 | 13.1 |
-| cell | 4.0 | 3.5 | 4.5 | 12.0 |
-| loop, with the forced case (about 1.6 a corner) | 26.1 | 25.1 | 31.5 | 82.7 |
-| model (at ss without the jitter runs, which took about 2 minutes more of wall time) | 6.1 | 6.0 | 6.8 | 18.9 |
+| osc | 8.4 | 7.4 | 7.7 | 23.5 |
+| cell | 4.2 | 3.8 | 5.0 | 13.0 |
+| loop, with the forced case | 33.8 | 30.5 | 41.1 | 105.4 |
+| model (at ss without the jitter runs) | 10.4 | 10.2 | 11.6 | 32.2 |
+| spacing (8 seeds at ss, the design without mismatch at tt and ff) | 2.0 | 6.8 | 2.0 | 10.8 |
 | logic and reset, once | | | | under 1 |
-| planted faults (the model bench again at every corner, the logic bench) | | | | about 20 (508 s of wall time) |
-| all, CPU minutes | | | | about 150 |
+| planted faults (the model bench again at every corner, the spacing bench again at every corner, the logic bench) | | | | about 43 (1,271 s of wall time) |
+| all, CPU minutes | | | | about 230 |
 
-The whole `bash .ci/run` took 45 minutes of wall time on 8 cores and 152 CPU minutes of user time, with the build and the unit tests. The spec benches took 35 minutes (the loop bench at ff, which started four minutes after the others, the longest) and the planted faults 8.5 minutes after them. On a machine with two cores, where signoff runs two benches at a time, the spec benches alone would take about 65 minutes by their CPU time; it has not been run on one. The loop bench's settling run remains the largest cost: the 20 ps pacing of its fb windows took about 7% of its iterations away (doc/datasheet.rst, Loop bench), and the rest of its steps are set where the PFD, pumps and cells switch, with 62% of its devices in the six held cells.
+The whole `bash .ci/run` took 73 minutes of wall time on 8 cores and 240 CPU minutes of user time, with the build and the unit tests. The spec benches took 51 minutes and the planted faults 21 minutes after them. The resized phase buffers (24 transistors each, from 4) made the oscillator bench about 1.6 times as costly, and the loop bench's settling run remains the largest cost. The whole sign-off is now above the plan's 200 CPU minutes, so on a machine with two cores, where signoff runs two benches at a time, it would take about 115 minutes by its CPU time; it has not been run on one.
 
 ## Use
 
@@ -78,7 +87,7 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
-`build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes).
+`build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes). `make locked LOCKED_CORNER=tt` runs the locked bench at one corner, `make -j3 wire2` the four block-fed benches at every corner with doubled wire loads (about 100 CPU minutes), and `make margins` writes the datasheet's margins table from their results.
 
 `make lock` takes about 30 minutes and ends with the loop bench's figures, and `make test` about 45 minutes on 8 cores. `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
@@ -93,9 +102,9 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
 | spice/ | levels above the leaves (tsp_loop, tsp_spine, tsp_top) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
-| bench/ | the command benches (osc, cell, loop, model with jitter, logic, locked) and block testbenches in bench/blocks |
+| bench/ | the command benches (osc, cell, loop, model with jitter, spacing, logic, locked) and block testbenches in bench/blocks |
 | model/ | the z-domain loop model (Python) |
-| tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner, the area estimate, the loop bench's pricing script and the plots |
+| tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner, the doubled-wire runner and margins table, the area estimate, the loop bench's pricing script and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, datasheet, design review and failure notes |
 | tests/ | unit tests of the netlister, the measurements and the bench code, with their inputs in tests/cases |
