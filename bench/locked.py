@@ -68,10 +68,16 @@ CAPTURE_TOLERANCE = 1e-12
 # Gear's points are rejected. Gear also damps the ring: at 1.5 ps it ran 0.045% slow
 # in the loop, against the oscillator runs' trapezoidal 1 ps. A run that fails
 # tries 1 ps. REFERENCE halves the step for the check of SETTINGS (the
-# datasheet, Locked bench).
-SETTINGS = ("method=trap klu itl6=1000", "1.5p", None)
-REFERENCE = ("method=trap klu itl6=1000", "0.75p", None)
-FALLBACKS = ((SETTINGS[0], True, "1p"), ("method=gear klu chgtol=1e-16 itl6=1000", True, "1p"))
+# datasheet, Locked bench). Those limits were found under KLU.
+#
+# The runs use the sparse solver. Under KLU the whole top level, with the
+# phase buffers' outputs and the spine held as initial conditions, took some
+# 70 Newton iterations a point from the start and stopped with a time step too
+# small at the ring's first edges, or at the first step, where the sparse
+# solver converges in about two.
+SETTINGS = ("method=trap itl6=1000", "1.5p", None)
+REFERENCE = ("method=trap itl6=1000", "0.75p", None)
+FALLBACKS = ((SETTINGS[0], True, "1p"), ("method=gear chgtol=1e-16 itl6=1000", True, "1p"))
 
 # PROBES
 # The deck runs tsp_top, so the loop's nets sit under xtop.xloop and the held
