@@ -780,10 +780,20 @@ Locked run
   with a time step too small (on ref, the PFD's clear and fb, under the
   trapezoidal rule at 1.5 ps and 1 ps and under Gear at 1 ps alike). Holding
   only the loop's buffer outputs, with the spine's supply up from the start
-  or rising after the operating point, stopped the first step on fb. The
-  spacing bench runs the same buffers and spine without the PFD and
-  dividers. The locked bench has no run of the resized buffers and taps yet.
-  Not fixed.
+  or rising after the operating point, stopped the first step on fb.
+- The cause was KLU, not the circuit. We ran the bench's deck of 4b7cb2c at
+  tt directly in ngspice. Under KLU it took 70 Newton iterations a point
+  from its start, well before the ring ran, and stopped at 0.354 ns (693
+  points with 150 rejected, 48,362 iterations, 874 s of analysis). A 40 ps
+  run with a 0.8 ps limit stopped at its first step (4 fs, on ref). The same
+  40 ps ran through under KLU with the pump enable's behavioural source made
+  a constant (68 points, 7.4 iterations a point), and under the sparse solver
+  with the deck unchanged (62 points, none rejected, 2.0 iterations a point).
+  Why KLU loses convergence on this matrix was not found. The locked bench
+  now runs the sparse solver in every attempt. The deck then ran to 2 ns at
+  tt with the ring at 4 GHz and every lane toggling (1,387 points with 4
+  rejected, 3.74 iterations a point, 112 s of analysis, 95 s of it in device
+  loads).
 - The spine raised the Newton iterations a point of the 1.5 ps run from
   about 3.7 to 6.39 at ss and from about 4.1 to 13.44 at tt (98e192a, with
   the spine's supply rising after the operating point), so the locked run

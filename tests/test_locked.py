@@ -354,3 +354,13 @@ def test_the_spine_is_held_at_the_presets_levels():
     assert held["xtop.out4"] == held["xtop.xspine.end7"] == held["lane0_4"] == 0.0
     deck, _ = static_inputs(16)
     assert "v(lane3_0)=0.7" in deck and "v(xtop.xspine.seg1_7)=0" in deck
+
+
+# SOLVER
+
+def test_every_locked_run_takes_the_sparse_solver():
+    from locked import FALLBACKS, REFERENCE, SETTINGS
+    options = [SETTINGS[0], REFERENCE[0]] + [fallback[0] for fallback in FALLBACKS]
+    assert all("method=" in option for option in options)
+    assert not any("klu" in option.lower().split() for option in options)
+    assert SETTINGS[1] == "1.5p" and REFERENCE[1] == "0.75p"
