@@ -68,7 +68,8 @@ CAPTURE_TOLERANCE = 1e-12
 # Gear's points are rejected. Gear also damps the ring: at 1.5 ps it ran 0.045% slow
 # in the loop, against the oscillator runs' trapezoidal 1 ps. A run that fails
 # tries 1 ps. REFERENCE halves the step for the check of SETTINGS (the
-# datasheet, Locked bench). Those limits were found under KLU.
+# datasheet, Locked bench). Those limits were found under KLU, and a 3 ps run
+# on the sparse solver stopped at the probe's first edge as well.
 #
 # The runs use the sparse solver. Under KLU the whole top level, with the
 # phase buffers' outputs and the spine held as initial conditions, took some

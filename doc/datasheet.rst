@@ -1289,10 +1289,9 @@ The operating point of the whole top level was not found from the preset's
 state alone. The phase buffers' outputs, the divider's buffer, the dummies and
 every node of the spine are therefore held at the preset's levels (phases 0 to
 3 high, 4 to 7 low) as initial conditions, which the transient releases at its
-start, 0.3 ns before the ring starts.
-On the resized phase buffers and eight-copy taps the run then stops at
-0.353 ns, at the ring's first edges (doc/failures.rst, Locked run), so the
-bench's figures below are from 98e192a, before that resizing.
+start, 0.3 ns before the ring starts. The run uses the sparse solver, because
+KLU stopped this deck at the ring's first edges on the resized phase buffers
+and eight-copy taps (Design failures, Locked run).
 
 Solver settings
 ~~~~~~~~~~~~~~~
@@ -1438,7 +1437,10 @@ the integrators are not what stops the larger steps. The load time a point diffe
 The sparse solver was not tried, because the solver's factor and solve times
 are 4% of the analysis (S: 7.7 s and 1.9 s of 241 s). The bench runs S's
 settings, and a run that stops tries 1 ps with the same settings and then with
-Gear.
+Gear. From cc6ccaa every attempt runs on the sparse solver. The limits above
+were found under KLU. On the sparse solver one 3 ps run of the deck of
+4b7cb2c at tt stopped at 0.52 ns with a time step too small (215 points with
+14 rejected, 20.6 iterations a point), so the step stays at 1.5 ps.
 
 The step check's runs take the bench's deck at tt on eed651e from 0 to
 13.1 ns, which holds the first two comparisons, with KLU and itl6 1000
