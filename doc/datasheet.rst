@@ -1559,8 +1559,10 @@ at ff, where d38964f took 3 at tt), and 53d3912 drives the static inputs from
 ideal sources. 98e192a runs the whole top level with the spine and the held
 controller, with the phase buffers and taps as they were before their resizing
 for the phase spacing row, and the spine's supply rising after the operating
-point. Its power column gives the loop with its buffers and, in brackets,
-power_mw with the spine. CPU is ngspice's, as the bench prints it, and the points count
+point. cc6ccaa runs the resized phase buffers and eight-copy taps, with the
+buffers' outputs and the spine held at the preset's levels for the operating
+point, on the sparse solver. The power column of these two gives the loop with
+its buffers and, in brackets, power_mw with the spine. CPU is ngspice's, as the bench prints it, and the points count
 the rejected ones. The load time is ngspice's own clock, which ran ahead of
 the CPU time under load, so it is given as a share of the analysis.
 
@@ -1677,6 +1679,16 @@ the CPU time under load, so it is given as a share of the analysis.
      - 6.39
      - 93%
      - 49.5
+   * - tt, cc6ccaa
+     - 0
+     - 1
+     - −90.90
+     - 1.604 (4.592 with the spine)
+     - 3,089 (62.1)
+     - 33,220 (4)
+     - 4.16
+     - 85%
+     - 54.7
 
 The counts are 16 in every cycle at every corner. The phase errors at tt on
 d38964f run from +0.58 ps at the first comparison to +2.37 ps before the step,
@@ -1687,6 +1699,14 @@ from +0.78 ps to +3.47 ps, −25.72 ps and +29.37 ps. At ff the ring ran at
 4.0002 GHz in the loop, the first fb edge came at 4.544 ns and the first
 reference edge 0.44 ps early. The power is the loop with its phase buffers,
 over the ten measured cycles at tt.
+
+At tt on cc6ccaa the phase errors run from +0.29 ps to +1.95 ps, −27.75 ps at
+the late edge and +26.12 ps at the edge that moves back. The ring ran at
+3.9999 GHz in the loop, the first fb edge came at 4.553 ns and the first
+reference edge 0.39 ps early. The spine drew 2.988 mW. Every phase reached the
+far lane with 160 edges over the measured cycles (159 for phase 6, an edge at
+the window's end), as the ring did. On the sparse solver the run took 4.16
+Newton iterations a point, against 13.44 under KLU on 98e192a.
 
 The earlier bench took 94.5 CPU minutes at tt (alignment run and a 49.3 ns
 long run, on the design of 95e1341). One run without the alignment run, the
