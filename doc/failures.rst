@@ -796,8 +796,9 @@ Locked run
   loads).
 - The whole bench at tt on cc6ccaa then passed: count 0, sign 1, spur
   −90.90 dBc and 4.592 mW, its locked run 33,220 points (4 rejected) at 4.16
-  iterations a point in 3,089 CPU s. The 13.44 iterations a point of 98e192a
-  at tt were most likely KLU's as well, but that design was not rerun.
+  iterations a point in 3,089 CPU s. Whether the 13.44 iterations a point of
+  98e192a at tt came from KLU as well is not known, because that design was
+  not rerun.
 - The spine raised the Newton iterations a point of the 1.5 ps run from
   about 3.7 to 6.39 at ss and from about 4.1 to 13.44 at tt (98e192a, with
   the spine's supply rising after the operating point), so the locked run
