@@ -1561,7 +1561,8 @@ controller, with the phase buffers and taps as they were before their resizing
 for the phase spacing row, and the spine's supply rising after the operating
 point. cc6ccaa runs the resized phase buffers and eight-copy taps, with the
 buffers' outputs and the spine held at the preset's levels for the operating
-point, on the sparse solver. The power column of these two gives the loop with
+point, on the sparse solver (3762fc2 differs from it in comments only). The
+power columns of these runs give the loop with
 its buffers and, in brackets, power_mw with the spine. CPU is ngspice's, as the bench prints it, and the points count
 the rejected ones. The load time is ngspice's own clock, which ran ahead of
 the CPU time under load, so it is given as a share of the analysis.
@@ -1689,6 +1690,16 @@ the CPU time under load, so it is given as a share of the analysis.
      - 4.16
      - 85%
      - 54.7
+   * - ss, 3762fc2
+     - 0
+     - 1
+     - −80.66
+     - 1.463 (4.318 with the spine)
+     - 2,919 (58.7)
+     - 33,218 (2)
+     - 3.95
+     - 85%
+     - 51.6
 
 The counts are 16 in every cycle at every corner. The phase errors at tt on
 d38964f run from +0.58 ps at the first comparison to +2.37 ps before the step,
@@ -1706,7 +1717,9 @@ the late edge and +26.12 ps at the edge that moves back. The ring ran at
 reference edge 0.39 ps early. The spine drew 2.988 mW. Every phase reached the
 far lane with 160 edges over the measured cycles (159 for phase 6, an edge at
 the window's end), as the ring did. On the sparse solver the run took 4.16
-Newton iterations a point, against 13.44 under KLU on 98e192a.
+Newton iterations a point, against 13.44 under KLU on 98e192a. At ss on
+3762fc2 the ring ran at 3.9999 GHz, the first reference edge came 0.55 ps
+early, and phase 5 showed 159 far-lane edges against the ring's 160.
 
 The earlier bench took 94.5 CPU minutes at tt (alignment run and a 49.3 ns
 long run, on the design of 95e1341). One run without the alignment run, the
