@@ -1562,9 +1562,9 @@ for the phase spacing row, and the spine's supply rising after the operating
 point. cc6ccaa runs the resized phase buffers and eight-copy taps, with the
 buffers' outputs and the spine held at the preset's levels for the operating
 point, on the sparse solver (3762fc2 differs from it in comments only). The
-power columns of these runs give the loop with
-its buffers and, in brackets, power_mw with the spine. CPU is ngspice's, as the bench prints it, and the points count
-the rejected ones. The load time is ngspice's own clock, which ran ahead of
+power columns of these runs give the loop with its buffers and, in brackets,
+power_mw with the spine. CPU is ngspice's, as the bench prints it, and the
+points count the rejected ones. The load time is ngspice's own clock, which ran ahead of
 the CPU time under load, so it is given as a share of the analysis.
 
 .. list-table::
