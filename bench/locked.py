@@ -174,15 +174,11 @@ def held_controller(vdd, p, trim):
     The PFD enable, preset and restart are driven through kit inverters from the
     controller's own supply, as the synthesised logic would drive them.
     """
-    group = lambda stem: " ".join(f"{stem}{k}" for k in range(1, decks.CELLS + 1))
+    # The ports are the nets of the loop bench's co-simulated controller, which
+    # carry the same names inside tsp_top.
+    ports = decks.controller().split()[1:-1]
     roles = decks.band_roles(p)
-    lines = [".subckt tsp_ctrl_cosim vdd vss ref fb rst_n "
-             f"{group('cmp_hi')} {group('cmp_lo')} wide miss "
-             "reg_we reg_addr2 reg_addr1 reg_addr0 "
-             + " ".join(f"reg_wdata{bit}" for bit in range(7, -1, -1)) + " "
-             f"{group('cell_hi')} {group('cell_lo')} {group('cell_bup')} {group('cell_bdn')} "
-             "pump_en int_en guard force_up force_dn trim4 trim3 trim2 trim1 trim0 div_sel1 div_sel0 "
-             "restart preset range_edge locked p2 p1 p0",
+    lines = [".subckt tsp_ctrl_cosim " + " ".join(ports),
              capture_lines(vdd), enable_source(vdd)]
 
     # HELD OUTPUTS

@@ -55,7 +55,7 @@ The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters
 
 Rows not listed here are open and stand in [signoff/pending](signoff/pending) with their reasons, and so do the missed rows above.
 
-The spacing bench (bench/spacing.py) runs the ring near 4 GHz with its bias and mirror, the nine phase buffers with the divider's load and the seven dummies, and the whole spine with its lane loads. At ss it runs the design without mismatch and then 8 fixed seeds, each giving all 2,026 transistors of ring, buffers and spine a delvtrand drawn at 10 mV σ; at tt and ff it runs the design without mismatch only. The phase spacing row misses at 6.75 ps (2.48 ps σ), mostly from the ring's 32 starving sources (2.46 ps σ alone, against about 1.05 ps from everything else), although the buffers and taps now meet most of their share (0.36 and 0.29 ps σ, from 1.10 and 0.46). doc/failures.rst (Phase spacing) records the attempts.
+The spacing bench (bench/spacing.py) runs the ring near 4 GHz with its bias and mirror, the nine phase buffers with the divider's load and the seven dummies, and the whole spine with its lane loads. At ss it runs the design without mismatch and then 8 fixed seeds, each giving all 2,026 transistors of ring, buffers and spine a delvtrand drawn at 10 mV σ; at tt and ff it runs the design without mismatch only. The phase spacing row misses at 6.75 ps (2.48 ps σ), mostly from the ring's 32 starving sources (2.46 ps σ alone, against about 1.05 ps from everything else), although the buffers and taps now meet most of their share (0.36 and 0.29 ps σ a block, from 1.10 and 0.46, transistors in tb_tap_mismatch over 8 seeds at ss on the schematics of b2d351b). doc/failures.rst (Phase spacing) records the attempts.
 
 The second run of the specification's pair, ten reference cycles of the whole top level on transistors started in lock (bench/locked.py, spice/tsp_top.spice with its spine and the controller held at its lock levels), is one self-aligned run of 49.75 ns on ngspice's sparse solver, under which KLU's stop at the ring's first edges does not occur. At tt on cc6ccaa (the resized buffers and taps), outside CI, it gave a count error of 0, a correction of the right sign, a spur of −90.9 dBc and 4.59 mW for the loop, buffers and spine (1.60 and 2.99 mW) from one run, in 3,089 CPU s for the locked run (33,220 points, 4.16 Newton iterations a point) and 54.7 CPU minutes for the bench, and at ss on 3762fc2 (the same design) count 0, sign 1, −80.7 dBc and 51.6 CPU minutes; ff was not run. On 98e192a, before the resizing and under KLU, it gave count 0 and sign 1 at tt and ss. At 30 to 55 CPU minutes a corner it is no CI bench yet, so it runs as `make locked` and its rows, power among them, stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run).
 
