@@ -68,6 +68,9 @@ class Pll:
         self.prop = loop.prop_at(n)
         self.currents = [loop.icp_integral(k, n) for k in range(8)]
         self.offset = offset                   # ring offset in Hz against time, or None
+        self._rests = [(loop.hold_high + cell.leak * loop.hold_resistance,
+                        loop.hold_low + cell.leak * loop.hold_resistance) for cell in loop.cells]
+        self._hold_taus = [loop.hold_resistance * cell.cs for cell in loop.cells]
 
         self.time = 0.0
         self.ref_origin = 0.0
@@ -170,9 +173,11 @@ class Pll:
         loop = self.loop
         return base * span + self.prop.cycles(v0 - loop.vcm, target - loop.vcm, span, loop.tau)
 
-    def _advance(self, span, base, v0, target):
+    def _advance(self, span, base, v0, target, cycles=None):
+        """Integrate over span. cycles, where given, is _cycles over the same span."""
         loop = self.loop
-        cycles = self._cycles(base, v0, target, span)
+        if cycles is None:
+            cycles = self._cycles(base, v0, target, span)
         self.vco_cycles += cycles
         self.divider_phase += cycles
         self.vprop = prop_response(v0, (target - loop.vcm) / loop.r, loop.r, loop.cr, loop.vcm, span)
@@ -182,53 +187,71 @@ class Pll:
         upi, dni = self.upi(), self.dni()
         pumps_running = self.integral_on()
         keepers = self.keepers() if self.keeper_on and pumps_running else (False, False)
+        levels, currents, vdd = self.levels, self.currents, loop.vdd
+        lower, upper = self.pointer - 1, self.pointer
+        rests, hold_taus = self._rests, self._hold_taus
+        hold_tau = decay = None
         for k, cell in enumerate(loop.cells):
-            level = self.levels[k]
-            if self.active(k):
+            level = levels[k]
+            if k == lower or k == upper:
                 current = cell.leak
-                if k == self.pointer - 1 and keepers[0]:
+                if k == lower and keepers[0]:
                     current += loop.keeper * cell.keeper_gain
-                elif k == self.pointer and keepers[1]:
+                elif k == upper and keepers[1]:
                     current -= loop.keeper * cell.keeper_gain
                 level += current * span / cell.cs
                 if upi and not dni:
-                    rise = self.currents[k][0] * span / cell.cs
+                    rise = currents[k][0] * span / cell.cs
                     level = min(level + rise, max(level, cell.compliance_high))
                 elif dni and not upi:
-                    fall = self.currents[k][1] * span / cell.cs
+                    fall = currents[k][1] * span / cell.cs
                     level = max(level - fall, min(level, cell.compliance_low))
             elif pumps_running:
                 # Keepers and the weak hold switch run only while the integral pumps do.
-                rail = loop.hold_high if k < self.pointer - 1 else loop.hold_low
-                rest = rail + cell.leak * loop.hold_resistance
-                level = rest + (level - rest) * math.exp(-span / (loop.hold_resistance * cell.cs))
+                # A cell already at rest stays there.
+                rest = rests[k][0] if k < lower else rests[k][1]
+                if level == rest:
+                    continue
+                if hold_taus[k] != hold_tau:
+                    hold_tau = hold_taus[k]
+                    decay = math.exp(-span / hold_tau)
+                level = rest + (level - rest) * decay
             else:
                 level += cell.leak * span / cell.cs
-            self.levels[k] = min(max(level, 0.0), loop.vdd)
+            if level < 0.0:
+                level = 0.0
+            elif level > vdd:
+                level = vdd
+            levels[k] = level
         self.time += span
 
     def _divider_span(self, base, v0, target, limit):
-        """Time to the next divider edge if it comes within `limit`, else None."""
+        """(time to the next divider edge, _cycles up to it) if the edge comes within
+        `limit`, else (None, _cycles over limit)."""
         needed = self.n - self.divider_phase
         if needed <= 0:
-            return 0.0
-        if self._cycles(base, v0, target, limit) < needed:
-            return None
-        low, high = 0.0, limit
+            return 0.0, None
         vcm, tau = self.loop.vcm, self.loop.tau
-        span = min(limit, needed / max(base + self.prop.deviation(v0 - vcm), 1.0))
+        start, end, cycles = v0 - vcm, target - vcm, self.prop.cycles
+        whole = base * limit + cycles(start, end, limit, tau)
+        if whole < needed:
+            return None, whole
+        low, high = 0.0, limit
+        deviation = self.prop.deviation
+        span = min(limit, needed / max(base + deviation(start), 1.0))
         for _ in range(100):
-            value = self._cycles(base, v0, target, span) - needed
+            added = base * span + cycles(start, end, span, tau)
+            value = added - needed
             if value > 0:
                 high = span
             else:
                 low = span
             if abs(value) < 1e-10:
-                break
-            slope = base + self.prop.deviation(target - vcm + (v0 - target) * math.exp(-span / tau))
+                return span, added
+            slope = base + deviation(target - vcm + (v0 - target) * math.exp(-span / tau))
             step = span - value / slope if slope > 0 else 0.5 * (low + high)
             span = step if low < step < high else 0.5 * (low + high)
-        return span
+        return span, None
 
     # EVENTS
 
@@ -250,12 +273,12 @@ class Pll:
             if upi != dni:
                 candidates.append(self.MAX_PUMP_STEP)
             span = max(min(candidates), 0.0)
-            divider = self._divider_span(base, v0, target, span)
+            divider, cycles = self._divider_span(base, v0, target, span)
             if divider is not None and divider <= span:
-                self._advance(divider, base, v0, target)
+                self._advance(divider, base, v0, target, cycles)
                 self._divider_edge()
                 continue
-            self._advance(span, base, v0, target)
+            self._advance(span, base, v0, target, cycles if divider is None else None)
             if self.reset_at is not None and self.time >= self.reset_at - 1e-18:
                 self.up = self.down = False
                 self.reset_at = None

@@ -62,6 +62,8 @@ class SummedCurrent:
         self.base_current = float(base_current)
         self.vdd = vdd
         self.transfer = None
+        self._levels = []                      # last level and current of each position
+        self._currents = []
         if transfer is not None:
             pairs = [(float(v), float(i)) for v, i in transfer]
             if len(pairs) < 2 or any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
@@ -69,6 +71,9 @@ class SummedCurrent:
             if not all(math.isfinite(v) and math.isfinite(i) for v, i in pairs):
                 raise ValueError("the cell transfer holds a value that is not finite")
             self.transfer = ([v for v, _ in pairs], [i for _, i in pairs])
+            levels, currents = self.transfer
+            self._ends = (_interpolate(levels, currents, levels[0]),
+                          _interpolate(levels, currents, levels[-1]))
             return
         if None in (cell_current, knee_low, knee_high):
             raise ValueError("the cell needs a transfer table or cell_current and two knees")
@@ -81,7 +86,10 @@ class SummedCurrent:
     def cell(self, level):
         if self.transfer is not None:
             levels, currents = self.transfer
-            level = min(max(level, levels[0]), levels[-1])
+            if level <= levels[0]:
+                return self._ends[0]
+            if level >= levels[-1]:
+                return self._ends[1]
             return _interpolate(levels, currents, level)
         share = (level - self.knee_low) / (self.knee_high - self.knee_low)
         return self.cell_current * min(max(share, 0.0), 1.0)
@@ -95,7 +103,17 @@ class SummedCurrent:
         return self.ring(total)
 
     def of_levels(self, p, levels):
-        return self.ring(self.base_current + sum(self.cell(v) for v in levels))
+        # Most cells keep their level from one call to the next, so each position's
+        # current is kept and taken again while its level is unchanged.
+        seen, currents = self._levels, self._currents
+        if len(seen) != len(levels):
+            seen[:] = [None] * len(levels)
+            currents[:] = [0.0] * len(levels)
+        for k, level in enumerate(levels):
+            if level != seen[k]:
+                currents[k] = self.cell(level)
+                seen[k] = level
+        return self.ring(self.base_current + sum(currents))
 
 
 class Wrapped:

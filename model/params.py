@@ -313,7 +313,9 @@ def with_mismatch(loop, seed, trip_sigma=0.0, pump_sigma=0.0, leak_sigma=0.0, ch
     keepers = np.random.default_rng([seed, 1])
     cells = []
     for cell in loop.cells:
-        draw = list(generator.standard_normal(6)) + [keepers.standard_normal()]
+        # Plain floats hold the same values as numpy's and are much faster to add.
+        draw = [float(value) for value in generator.standard_normal(6)]
+        draw.append(float(keepers.standard_normal()))
         cells.append(replace(
             cell,
             trip_high=cell.trip_high + trip_sigma * draw[0],
