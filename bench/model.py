@@ -120,9 +120,26 @@ PFD_FALLBACKS = (("method=gear klu chgtol=1e-17 itl1=1000 itl6=1000", True, "5p"
 DEAD_ZONE_GAIN = 0.5
 
 # RING
-# One transient a ninth of the cells' span, then F(vprop) at each N's lock point,
+# Nine points over the cells' span, then F(vprop) at each N's lock point,
 # and the top with vprop at the pump's compliance.
 RING_POINTS = 9
+
+# The nine ring points and the top run as one staircase of the cells' current,
+# which starts the ring and finds its operating point once. The first point is
+# read as a single run is, from edges over osc.SETTLED to osc.STOP, and every
+# later step is held RING_HOLD and read after RING_SETTLE. At tt and a 1 ps step
+# limit the staircase read every point within 0.003% of its own 1.8 ns run, in
+# 119 s of CPU against 238 s for the ten runs.
+RING_HOLD = 1.3e-9
+RING_SETTLE = 0.3e-9
+
+# Both staircases take a 1.5 ps step limit. At tt the ring's staircase read its
+# nine points and the top within 0.01% of single runs at 1 ps, in 9,655 time
+# points (887 rejected) against 13,590 at 1 ps. The proportional staircases read
+# every level within 0.01%, each step from the centre within 0.3 MHz and Kp at
+# vcm within 0.03% of their runs at 1 ps, in 6,500 to 6,700 time points against
+# 9,360. A failed run falls back to 1 ps.
+STAIRCASE_STEP = "1.5p"
 
 # Where the ring's operating point fails under KLU (a time step too small at the
 # bias's kick node), the sparse solver finds it, so it is tried first at the same
@@ -638,6 +655,35 @@ def ring_deck(corner, current, offset=0.0, steps=()):
     ])
 
 
+def ring_windows(points=RING_POINTS):
+    """(start, end) of each level of the ring's staircase, the top last."""
+    windows = [(osc.SETTLED, osc.STOP)]
+    for k in range(points):
+        start = osc.STOP + k * RING_HOLD
+        windows.append((start + RING_SETTLE, start + RING_HOLD))
+    return windows
+
+
+def ring_staircase_deck(corner, currents, top_offset):
+    """Bias, mirror, ring and phase loads with the cells as a sink stepping through
+    currents, then vprop stepping to vcm + top_offset at the last current."""
+    vdd = corner.vdd
+    windows = ring_windows(len(currents))
+    steps = ["0", f"{currents[0]:.9g}"]
+    for (start, _), before, after in zip(windows[1:], currents, currents[1:]):
+        start -= RING_SETTLE
+        steps += [f"{start:.6g} {before:.9g}", f"{start + GRID_RAMP:.6g} {after:.9g}"]
+    top = windows[-1][0] - RING_SETTLE
+    return "\n".join([
+        decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+        f"Icells isum vss PWL({' '.join(steps)})",
+        f"Vprop vprop vcm PWL(0 0 {top:.6g} 0 {top + GRID_RAMP:.6g} {top_offset:.6g})",
+        osc.start_input(vdd),
+        decks.oscillator(),
+        decks.phase_loads(),
+    ])
+
+
 def ring_currents(transfer, points=RING_POINTS):
     """Summed cell currents from all eight cells at their lowest to all at their highest."""
     currents = [i for _, i in transfer]
@@ -694,16 +740,6 @@ class ModelBench:
         self.log = log
         self.runs = Runs(corner, log)
         self.sources = {}
-
-    def ring(self, name, current, offset=0.0):
-        data = self.runs.transient(name, ring_deck(self.corner, current, offset), ["v(ph0)"],
-                                   osc.STOP, osc.RING_STEP, osc.RING_OPTIONS, RING_FALLBACKS)
-        edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], self.corner.vdd / 2)
-                 if t > osc.SETTLED]
-        freq = measure.frequency(edges, len(edges) - 1)
-        self.log(f"{name}: {freq / 1e9:.4f} GHz with the cells sinking {current * 1e6:.2f} uA, "
-                 f"vprop at vcm {offset:+.3f} V")
-        return freq
 
     def cells(self):
         vdd = self.corner.vdd
@@ -793,7 +829,7 @@ class ModelBench:
             current = interpolate_current(ring, n / TREF)
             name = f"model_prop_{n}"
             data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_STEPS),
-                                       ["v(ph0)"], grid_windows()[-1][2], osc.RING_STEP,
+                                       ["v(ph0)"], grid_windows()[-1][2], STAIRCASE_STEP,
                                        osc.RING_OPTIONS, RING_FALLBACKS)
             table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
                                                    self.corner.vdd / 2, grid_windows()))
@@ -803,12 +839,27 @@ class ModelBench:
                          f"{x * 1e3:+.0f} mV {f / 1e9:.4f}" for x, f in table) + " GHz")
         return tables
 
-    def oscillator(self, transfer, prop_swing):
+    def ring_table(self, currents, prop_swing):
+        """(current, frequency) of each ring point, and the top's frequency."""
+        windows = ring_windows(len(currents))
+        data = self.runs.transient("model_ring", ring_staircase_deck(self.corner, currents, prop_swing),
+                                   ["v(ph0)"], windows[-1][1], STAIRCASE_STEP, osc.RING_OPTIONS,
+                                   RING_FALLBACKS)
+        found = plateau_frequencies(data["time"], data["v(ph0)"], self.corner.vdd / 2,
+                                    [(0.0, start, end) for start, end in windows])
         ring = []
-        for k, current in enumerate(ring_currents(transfer)):
-            ring.append((current, self.ring(f"model_ring_{k}", current)))
+        for k, (current, (_, freq)) in enumerate(zip(currents, found)):
+            ring.append((current, freq))
+            self.log(f"model_ring_{k}: {freq / 1e9:.4f} GHz with the cells sinking "
+                     f"{current * 1e6:.2f} uA, vprop at vcm +0.000 V")
+        top = found[-1][1]
+        self.log(f"model_top: {top / 1e9:.4f} GHz with the cells sinking {currents[-1] * 1e6:.2f} uA, "
+                 f"vprop at vcm {prop_swing:+.3f} V")
+        return ring, top
+
+    def oscillator(self, transfer, prop_swing):
+        ring, top = self.ring_table(ring_currents(transfer), prop_swing)
         tables = self.prop_paths(ring)
-        top = self.ring("model_top", ring[-1][0], prop_swing)
         self.log(f"highest ring frequency {top / 1e9:.4f} GHz")
         return ring, tables, top
 
@@ -840,7 +891,7 @@ class ModelBench:
             "hold_high": hold_high, "hold_low": hold_low,
             "runs": {
                 "corner": self.corner.name,
-                "ring, highest frequency": "model_ring_*, model_top",
+                "ring, highest frequency": "model_ring",
                 "prop": "model_prop_12, model_prop_16, model_prop_18",
                 "r, prop_swing": "model_prop_sweep",
                 "icp_prop": "loop_trim",

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 import model.figures as model_figures
@@ -364,3 +365,87 @@ def test_kt_and_k_int_from_the_transfer_slope():
     kt, k_int = bench.summary(loop, quiet)
     assert kt == pytest.approx(540e6, rel=1e-6)
     assert k_int == pytest.approx(540e6 * 11e-6 / 1.8e-12, rel=1e-6)
+
+
+# RING STAIRCASE
+# The ring runs at 2 GHz plus 45 MHz/uA of the cells' current plus 3 GHz/V of
+# vprop above vcm, and follows both sources at once. Each of the nine points and
+# the top must come back at its own level's frequency.
+
+def pwl_of(deck, source):
+    fields = re.search(rf"^{source} .*PWL\(([^)]*)\)", deck, re.M).group(1).split()
+    values = [float(field) for field in fields]
+    points = list(zip(values[::2], values[1::2]))
+    return lambda t: float(numpy.interp(t, [p[0] for p in points], [p[1] for p in points]))
+
+
+def ring_law(current, vprop):
+    return 2e9 + 4.5e13 * current + 3e9 * vprop
+
+
+def staircase_run(law=ring_law, stall=None):
+    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+        current, vprop = pwl_of(body, "Icells"), pwl_of(body, "Vprop")
+        times = numpy.arange(0.0, stop + 0.5 * PS, 0.5 * PS)
+        rates = numpy.array([law(current(t), vprop(t)) for t in times])
+        if stall:
+            rates[(times > stall[0]) & (times < stall[1])] = 0.0
+        phase = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (rates[1:] + rates[:-1]) * 0.5 * PS)])
+        return {"time": times.tolist(), "v(ph0)": (VDD / 2 * (1 - numpy.cos(2 * numpy.pi * phase))).tolist()}
+
+    return transient
+
+
+CURRENTS = [10 * UA + 7 * UA * k for k in range(bench.RING_POINTS)]
+
+
+def test_ring_table_of_a_known_staircase(model_bench, monkeypatch):
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run())
+    ring, top = model_bench.ring_table(CURRENTS, 0.2)
+    assert [i for i, _ in ring] == CURRENTS
+    for current, frequency in ring:
+        assert frequency == pytest.approx(ring_law(current, 0.0), rel=2e-4)
+    assert top == pytest.approx(ring_law(CURRENTS[-1], 0.2), rel=2e-4)
+
+
+def test_ring_table_reads_each_level_after_its_own_step(model_bench, monkeypatch):
+    # The same ring with its sources late by most of a hold reads the level before.
+    late = bench.RING_HOLD - 0.5 * bench.RING_SETTLE
+    shifted = staircase_run()
+
+    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+        pattern = r"(\d[\d.e+-]*) (-?[\d.e+-]+)"
+        delayed = []
+        for line in body.splitlines():
+            if line.startswith(("Icells", "Vprop")):
+                head, points = line.split("PWL(")
+                pairs = re.findall(pattern, points)
+                line = head + "PWL(" + " ".join(
+                    f"{float(t) + late if float(t) > 0 else 0.0:.6g} {v}" for t, v in pairs) + ")"
+            delayed.append(line)
+        return shifted(name, "\n".join(delayed), vectors, stop, step, options)
+
+    monkeypatch.setattr(model_bench.runs, "transient", transient)
+    ring, top = model_bench.ring_table(CURRENTS, 0.2)
+    assert ring[1][1] != pytest.approx(ring_law(CURRENTS[1], 0.0), rel=1e-2)
+    assert top != pytest.approx(ring_law(CURRENTS[-1], 0.2), rel=1e-2)
+
+
+def test_a_ring_that_stalls_in_one_level_fails(model_bench, monkeypatch):
+    start, end = bench.ring_windows()[4]
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run(stall=(start - 0.1e-9, end)))
+    with pytest.raises(MeasureError, match="rising edge"):
+        model_bench.ring_table(CURRENTS, 0.2)
+
+
+def test_ring_windows_follow_the_staircase():
+    windows = bench.ring_windows()
+    assert len(windows) == bench.RING_POINTS + 1
+    assert windows[0] == (bench.osc.SETTLED, bench.osc.STOP)
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        assert start - bench.RING_SETTLE == pytest.approx(max(end, bench.osc.STOP))
+    deck = bench.ring_staircase_deck(CORNER, CURRENTS, 0.2)
+    current, vprop = pwl_of(deck, "Icells"), pwl_of(deck, "Vprop")
+    for (start, end), expected in zip(windows, CURRENTS + [CURRENTS[-1]]):
+        assert current(start) == pytest.approx(expected) and current(end) == pytest.approx(expected)
+    assert [vprop(start) for start, _ in windows] == [0.0] * bench.RING_POINTS + [pytest.approx(0.2)]
