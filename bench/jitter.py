@@ -48,6 +48,13 @@ KICKS_PER_NODE = 16
 KICK_SETTLE = 1.0
 KICK_FIRST = 1.5e-9
 KICK_NODES = ("ph0", "xring.hph0", "xring.fph0")
+
+# Kicks 1.5 periods apart leave half a period of settled edges after each one.
+# At ss against kicks 2.5 periods apart they read the ring term 5.319 against
+# 5.307 ps and the PFD term 0.435 against 0.434 ps, with the total at 13.29 ps in
+# both, and every ISF peak within 0.4%. The fit's rms residual rose from 0.9 to
+# 1.8 fs, and the run fell from 32,556 time points to 20,806.
+KICK_SPACING = 1.5
 STAGE_NODES = {"ph0": "ph0", "hph0": "xring.hph0", "fph0": "xring.fph0"}
 STAGES = 8
 DELAYS_PER_PERIOD = 8
@@ -224,10 +231,10 @@ def ring_frequency(corner, name, state, current, log, body=None):
 def kick_schedule(period):
     """(time, node) of each kick, the nodes in turn.
 
-    The kicks are 2.5 periods and a share apart, the share chosen so that each
-    node's kicks fall on its own grid of equally spaced instants of the cycle.
+    The kicks are KICK_SPACING periods and a share apart, the share chosen so that
+    each node's kicks fall on its own grid of equally spaced instants of the cycle.
     """
-    spacing = 2.5 + 1 / (len(KICK_NODES) * KICKS_PER_NODE)
+    spacing = KICK_SPACING + 1 / (len(KICK_NODES) * KICKS_PER_NODE)
     return [(KICK_FIRST + k * spacing * period, KICK_NODES[k % len(KICK_NODES)])
             for k in range(KICKS_PER_NODE * len(KICK_NODES))]
 
