@@ -74,6 +74,8 @@ class SummedCurrent:
             levels, currents = self.transfer
             self._ends = (_interpolate(levels, currents, levels[0]),
                           _interpolate(levels, currents, levels[-1]))
+            self._pieces = [(x0, y0, y1 - y0, x1 - x0) for x0, x1, y0, y1
+                            in zip(levels, levels[1:], currents, currents[1:])]
             return
         if None in (cell_current, knee_low, knee_high):
             raise ValueError("the cell needs a transfer table or cell_current and two knees")
@@ -90,7 +92,8 @@ class SummedCurrent:
                 return self._ends[0]
             if level >= levels[-1]:
                 return self._ends[1]
-            return _interpolate(levels, currents, level)
+            x0, y0, rise, run = self._pieces[bisect.bisect_right(levels, level) - 1]
+            return y0 + rise * (level - x0) / run
         share = (level - self.knee_low) / (self.knee_high - self.knee_low)
         return self.cell_current * min(max(share, 0.0), 1.0)
 
