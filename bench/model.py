@@ -92,6 +92,10 @@ CMP_START = 2e-9
 # Gear with the sparse solver at a 10 ps step limit read the same trips as a
 # 2 ps run at ff, where KLU at 5 ps stopped at nbias with a time step too small.
 CMP_STEP = "10p"
+
+# The run ends once both comparators have decided, because the rest of the ramp
+# is not read. At tt it ended at 12.6 of 22 ns, in 2,424 time points against
+# 4,203, and read both trips within 0.1 uV of the whole ramp's.
 CMP_OPTIONS = "method=gear chgtol=1e-17 itl1=1000 itl6=1000"
 
 # A comparator's input pair carries two devices of 10 mV sigma each, so its
@@ -188,11 +192,11 @@ class Runs:
         self.log(f"{name}: {spent:.1f} s of CPU, {points} {what}")
         return data
 
-    def transient(self, name, body, vectors, stop, step, options, fallbacks=()):
+    def transient(self, name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         before = cpu_seconds()
         data = run(self.corner, name, body, vectors, stop, step, options=options,
-                   fallbacks=fallbacks)
-        return self._book(name, before, data, f"time points over {stop * 1e9:.2f} ns")
+                   fallbacks=fallbacks, halt=halt)
+        return self._book(name, before, data, f"time points over {data['time'][-1] * 1e9:.2f} ns")
 
     def sweep(self, name, body, vectors, source, start, stop, step, options=""):
         """A DC sweep, tried again with the sparse solver where KLU finds no operating
@@ -538,6 +542,7 @@ def comparator_deck(corner, vu, vd, isum):
                                             f"cmp_{side}{index}_b"))
         ics.append(decks.cell_latch_ics(index, vdd))
     lines.append(".ic " + " ".join(ics))
+    lines.append(f"Bdecided decided 0 V = time > {CMP_START:.6g} ? min(v(cmp_hi1), v(cmp_lo2)) : 0")
     return "\n".join(lines), stop
 
 
@@ -792,7 +797,7 @@ class ModelBench:
         body, stop = comparator_deck(self.corner, vu, vd, isum)
         vectors = ["v(clk)", "v(cmp_hi1)", "v(cmp_lo2)"]
         data = self.runs.transient("model_cmp", body, vectors, stop, CMP_STEP, CMP_OPTIONS,
-                                   osc.FALLBACKS)
+                                   osc.FALLBACKS, halt=f"v(decided) > {vdd / 2:.6g}")
 
         def ramp(first, last):
             return lambda t: first + (last - first) * (t - CMP_START) / (stop - CMP_START)

@@ -110,17 +110,19 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None, halt=None):
     """Run one transient deck and return its vectors as lists, keyed by name.
 
     The run fails unless ngspice exits cleanly and the data reach the stop time.
     Where it fails, each fallback (other options, whether node-set hints stay, a
     step or None for the same, and optionally a step limit) is tried once in turn,
     and the log keeps every attempt. Without a limit the step is also the step
-    limit.
+    limit. With halt, an ngspice condition such as "v(done) > 0.5", the run also
+    ends at the first time point where the condition holds.
     """
     attempts = [(options, True, step, limit)]
     attempts += [tuple(fallback) + (None,) * (4 - len(fallback)) for fallback in fallbacks]
+    halting = {} if halt is None else {"halt": halt}
     failures = []
     for number, (attempt_options, keep_hints, attempt_step, attempt_limit) in enumerate(attempts):
         analysis = f"tran {attempt_step or step} {stop}"
@@ -128,7 +130,7 @@ def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit
             analysis += f" 0 {attempt_limit}"
         try:
             return _run_once(corner, name, body, vectors, analysis, stop, attempt_options,
-                             keep_hints, number)
+                             keep_hints, number, **halting)
         except SimulationError as error:
             failures.append(str(error))
     raise SimulationError("; ".join(failures))
@@ -148,7 +150,7 @@ def run_dc(corner, name, body, vectors, source, start, stop, step, options=""):
 
 
 def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, number,
-              falling=False):
+              falling=False, halt=None):
     data_file = corner.rundir / f"{name}.data"
     if data_file.exists():
         data_file.unlink()
@@ -160,6 +162,7 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
         body,
         f".options {options}" if options else "",
         ".control",
+        *([] if halt is None else [f"stop when {halt}"]),
         analysis,
         "rusage all",
         "set wr_singlescale",
@@ -180,8 +183,14 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
     (corner.rundir / f"{name}.log{suffix}").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+
+    # A run stopped by its halt condition reports itself interrupted, which is
+    # taken as its end only where ngspice also names the condition as met.
+    halted = halt is not None and "condition met: stop" in (result.stdout + result.stderr).lower()
     for line in (result.stdout + result.stderr).splitlines():
         low = line.strip().lower()
+        if halted and low == "tran simulation interrupted":
+            continue
         if low.startswith("error") or any(mark in low for mark in FAILURE_MARKS):
             raise SimulationError(f"{name}: {line.strip()}")
     if not data_file.exists():
@@ -191,7 +200,8 @@ def _run_once(corner, name, body, vectors, analysis, stop, options, keep_hints, 
         if vector.lower() not in columns:
             raise SimulationError(f"{name}: no column {vector} in the data")
     end = columns["time"][-1]
-    if (end > stop + 1e-6 * abs(stop)) if falling else (end < stop - 1e-6 * abs(stop)):
+    if not halted and ((end > stop + 1e-6 * abs(stop)) if falling
+                       else (end < stop - 1e-6 * abs(stop))):
         raise SimulationError(f"{name}: stopped at {end:.4g} of {stop:.4g}")
     try:
         cost.update(run_counts(result.stdout))

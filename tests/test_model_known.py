@@ -242,15 +242,26 @@ def ramp_of(deck, index):
     return level
 
 
-def comparator_run(trip_high, trip_low):
-    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+def comparator_run(trip_high, trip_low, halts=None):
+    """Comparators that decide at the first clock edge past their trips. The run
+    ends at its halt, the first point where both outputs stand above it, and
+    halts records each halt condition."""
+    def transient(name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         clock = [t for t in pulse_rises(body) if t < stop]
         high, low = ramp_of(body, 1), ramp_of(body, 2)
         decide_high = next(t for t in clock if high(t) > trip_high)
         decide_low = next(t for t in clock if low(t) < trip_low)
-        return sample({"v(clk)": clock_points(clock, 0.5e-9, VDD),
+        data = sample({"v(clk)": clock_points(clock, 0.5e-9, VDD),
                        "v(cmp_hi1)": clock_points([decide_high + 30e-12], stop, VDD),
-                       "v(cmp_lo2)": clock_points([decide_low + 30e-12], stop, VDD)}, stop)
+                       "v(cmp_lo2)": clock_points([decide_low + 30e-12], stop, VDD)}, stop, 1e-12)
+        if halts is not None:
+            halts.append(halt)
+        if halt:
+            level = float(re.fullmatch(r"v\(decided\) > (\S+)", halt).group(1))
+            end = next(k for k, t in enumerate(data["time"])
+                       if t > bench.CMP_START and min(data["v(cmp_hi1)"][k], data["v(cmp_lo2)"][k]) > level)
+            data = {column: values[:end + 1] for column, values in data.items()}
+        return data
 
     return transient
 
@@ -263,6 +274,18 @@ def test_trips_are_read_within_one_step_on_the_right_side(model_bench, monkeypat
     high, low = model_bench.comparators(vu, vd, 20 * UA)
     assert 0.0 <= high - trip_high < 2 * MV + 1e-9
     assert 0.0 <= trip_low - low < 2 * MV + 1e-9
+
+
+def test_comparator_run_halts_once_both_have_decided(model_bench, monkeypatch):
+    halts = []
+    monkeypatch.setattr(model_bench.runs, "transient", comparator_run(0.4 + 5 * MV, 0.3 - 7 * MV, halts))
+    high, low = model_bench.comparators(0.4, 0.3, 20 * UA)
+    assert 0.0 <= high - (0.4 + 5 * MV) < 2 * MV + 1e-9
+    assert 0.0 <= (0.3 - 7 * MV) - low < 2 * MV + 1e-9
+    assert halts == [f"v(decided) > {VDD / 2:.6g}"]
+    body, _ = bench.comparator_deck(CORNER, 0.4, 0.3, 20 * UA)
+    line = next(text for text in body.splitlines() if text.startswith("Bdecided"))
+    assert "min(v(cmp_hi1), v(cmp_lo2))" in line and f"time > {bench.CMP_START:.6g}" in line
 
 
 def test_a_comparator_that_never_decides_fails(model_bench, monkeypatch):
@@ -294,7 +317,7 @@ OFFSETS = {1: 0.5 * PS, 2: 1.5 * PS}
 
 def pfd_run(ignore=0):
     """ignore: the sign of the small errors that this PFD does not follow (0 for none)."""
-    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+    def transient(name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         def falls(source):
             fields = re.search(rf"^{source} \S+ 0 PWL\(([^)]*)\)", body, re.M).group(1).split()
             values = [float(field) for field in fields]

@@ -230,3 +230,38 @@ def test_read_data_of_a_falling_sweep_must_fall(tmp_path):
     path.write_text(" v-sweep i(vforce4)\n 0.7 1e-9\n 0.69 2e-9\n 0.695 3e-9\n")
     with pytest.raises(SimulationError, match="not descending"):
         read_data(path, falling=True)
+
+
+# HALT CONDITION
+HALTED = "1 : condition met: stop  when v(out) > 0.3\ndoAnalyses: pause requested\ntran simulation interrupted"
+
+
+def halted(corner, halt="v(out) > 0.3"):
+    return run(corner, "case", "R1 out 0 1k", ["v(out)"], STOP, "1p", halt=halt)
+
+
+def test_run_halted_by_its_condition_returns_its_columns(fake, tmp_path):
+    data = halted(fake("run_short.data", say=HALTED))
+    assert data["time"][-1] < STOP
+    deck = (tmp_path / "run" / "case.sp").read_text().splitlines()
+    assert deck.index("stop when v(out) > 0.3") == deck.index("tran 1p 1e-09") - 1
+    assert spice.COSTS[-1]["points"] == 25309
+
+
+def test_run_with_a_halt_that_never_comes_must_reach_its_stop(fake):
+    assert halted(fake("run_good.data"))["time"][-1] == pytest.approx(STOP)
+    with pytest.raises(SimulationError, match="stopped at"):
+        halted(fake("run_short.data"))
+
+
+def test_interrupted_run_without_its_condition_fails(fake):
+    with pytest.raises(SimulationError, match="interrupted"):
+        transient(fake("run_short.data", say=HALTED))
+    with pytest.raises(SimulationError, match="interrupted"):
+        halted(fake("run_short.data", say="tran simulation interrupted"))
+
+
+def test_halted_run_with_an_error_fails(fake):
+    say = HALTED + "\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        halted(fake("run_short.data", say=say))
