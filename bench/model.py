@@ -142,7 +142,8 @@ RING_SETTLE = 0.3e-9
 # points (887 rejected) against 13,590 at 1 ps. The proportional staircases read
 # every level within 0.01%, each step from the centre within 0.3 MHz and Kp at
 # vcm within 0.03% of their runs at 1 ps, in 6,500 to 6,700 time points against
-# 9,360. A failed run falls back to 1 ps.
+# 9,360. A run whose operating point KLU misses (the ring's staircase at ss)
+# is tried on the sparse solver at the same step before it falls back to 1 ps.
 STAIRCASE_STEP = "1.5p"
 
 # Where the ring's operating point fails under KLU (a time step too small at the
@@ -152,6 +153,7 @@ STAIRCASE_STEP = "1.5p"
 RING_SPARSE = "method=trap chgtol=1e-16 itl1=1000 itl6=1000"
 RING_FALLBACKS = ((RING_SPARSE, True, osc.RING_STEP),) + osc.RING_FALLBACKS + (
     (osc.SPARSE, False, "1p"),)
+STAIRCASE_FALLBACKS = ((RING_SPARSE, True, STAIRCASE_STEP),) + RING_FALLBACKS
 
 # PROPORTIONAL PATH
 # One ring run for each N at the summed current that puts the ring on N's target.
@@ -835,7 +837,7 @@ class ModelBench:
             name = f"model_prop_{n}"
             data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_STEPS),
                                        ["v(ph0)"], grid_windows()[-1][2], STAIRCASE_STEP,
-                                       osc.RING_OPTIONS, RING_FALLBACKS)
+                                       osc.RING_OPTIONS, STAIRCASE_FALLBACKS)
             table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
                                                    self.corner.vdd / 2, grid_windows()))
             tables[n] = table
@@ -849,7 +851,7 @@ class ModelBench:
         windows = ring_windows(len(currents))
         data = self.runs.transient("model_ring", ring_staircase_deck(self.corner, currents, prop_swing),
                                    ["v(ph0)"], windows[-1][1], STAIRCASE_STEP, osc.RING_OPTIONS,
-                                   RING_FALLBACKS)
+                                   STAIRCASE_FALLBACKS)
         found = plateau_frequencies(data["time"], data["v(ph0)"], self.corner.vdd / 2,
                                     [(0.0, start, end) for start, end in windows])
         ring = []
