@@ -168,6 +168,11 @@ GRID_STEPS = ((0.04, 1.0e-9), (0.08, 1.0e-9), (0.16, 1.0e-9), (-0.04, 1.0e-9), (
 GRID_SETTLE = 0.2e-9
 GRID_RAMP = 20e-12
 
+# The three staircases follow one another in one run, each later one from a step
+# of the cells' current as in the ring's staircase. At tt at 1.5 ps this read
+# every level within 0.011% and Kp within 0.022% of the single runs at 1 ps, in
+# 80,725 Newton iterations against 86,621 for three single runs at 1.5 ps.
+
 # MISMATCH OF THE LONG LOCK
 # Pump and keeper spreads are the cell's budget (2%) and ten times it, because no
 # mismatch run of the cell exists yet. The leak and net charge spread by their
@@ -715,6 +720,47 @@ def grid_windows(steps=GRID_STEPS):
     return windows
 
 
+def prop_windows(count, steps=GRID_STEPS):
+    """grid_windows for each of count staircases run one after another. Every later
+    staircase begins with the step of the cells' current, and its centre is held
+    RING_HOLD and read after RING_SETTLE."""
+    runs = [grid_windows(steps)]
+    for _ in range(count - 1):
+        begin = runs[-1][-1][2]
+        windows, start = [(0.0, begin + RING_SETTLE, begin + RING_HOLD)], begin + RING_HOLD
+        for step, hold in steps:
+            windows.append((step, start + GRID_SETTLE, start + hold))
+            start += hold
+        runs.append(windows)
+    return runs
+
+
+def prop_staircase_deck(corner, currents, steps=GRID_STEPS):
+    """The ring deck with the cells sinking each current in turn and vprop stepping
+    through steps at each, as prop_windows lays them out."""
+    vdd = corner.vdd
+    sink, offset, before = [f"0 {currents[0]:.9g}"], ["0 0"], 0.0
+    for index, windows in enumerate(prop_windows(len(currents), steps)):
+        if index:
+            begin = windows[0][1] - RING_SETTLE
+            sink.append(f"{begin:.6g} {currents[index - 1]:.9g} {begin + GRID_RAMP:.6g} "
+                        f"{currents[index]:.9g}")
+            offset.append(f"{begin:.6g} {before:.6g} {begin + GRID_RAMP:.6g} 0")
+            before = 0.0
+        for step, start, _ in windows[1:]:
+            start -= GRID_SETTLE
+            offset.append(f"{start:.6g} {before:.6g} {start + GRID_RAMP:.6g} {step:.6g}")
+            before = step
+    return "\n".join([
+        decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+        f"Icells isum vss PWL({' '.join(sink)})",
+        f"Vprop vprop vcm PWL({' '.join(offset)})",
+        osc.start_input(vdd),
+        decks.oscillator(),
+        decks.phase_loads(),
+    ])
+
+
 def plateau_frequencies(times, values, level, windows):
     """(offset, frequency) of each window, from the rising edges inside it."""
     edges = measure.crossings(times, values, level)
@@ -831,17 +877,17 @@ class ModelBench:
 
     def prop_paths(self, ring):
         """F(vprop) at each N's lock point, keyed by N."""
+        currents = [interpolate_current(ring, n / TREF) for n in GRID_DIVIDERS]
+        runs = prop_windows(len(currents))
+        data = self.runs.transient("model_prop", prop_staircase_deck(self.corner, currents),
+                                   ["v(ph0)"], runs[-1][-1][2], STAIRCASE_STEP, osc.RING_OPTIONS,
+                                   STAIRCASE_FALLBACKS)
         tables = {}
-        for n in GRID_DIVIDERS:
-            current = interpolate_current(ring, n / TREF)
-            name = f"model_prop_{n}"
-            data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_STEPS),
-                                       ["v(ph0)"], grid_windows()[-1][2], STAIRCASE_STEP,
-                                       osc.RING_OPTIONS, STAIRCASE_FALLBACKS)
+        for n, current, windows in zip(GRID_DIVIDERS, currents, runs):
             table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
-                                                   self.corner.vdd / 2, grid_windows()))
+                                                   self.corner.vdd / 2, windows))
             tables[n] = table
-            self.log(f"{name}: N = {n} at {current * 1e6:.2f} uA, Kp "
+            self.log(f"model_prop_{n}: N = {n} at {current * 1e6:.2f} uA, Kp "
                      f"{PropPath(table).slope() / 1e9:.3f} GHz/V at vcm; " + ", ".join(
                          f"{x * 1e3:+.0f} mV {f / 1e9:.4f}" for x, f in table) + " GHz")
         return tables
@@ -899,7 +945,7 @@ class ModelBench:
             "runs": {
                 "corner": self.corner.name,
                 "ring, highest frequency": "model_ring",
-                "prop": "model_prop_12, model_prop_16, model_prop_18",
+                "prop": "model_prop",
                 "r, prop_swing": "model_prop_sweep",
                 "icp_prop": "loop_trim",
                 "icp_up, icp_down, leak, keeper, knee and park flags, compliance, "

@@ -472,3 +472,45 @@ def test_ring_windows_follow_the_staircase():
     for (start, end), expected in zip(windows, CURRENTS + [CURRENTS[-1]]):
         assert current(start) == pytest.approx(expected) and current(end) == pytest.approx(expected)
     assert [vprop(start) for start, _ in windows] == [0.0] * bench.RING_POINTS + [pytest.approx(0.2)]
+
+
+# PROPORTIONAL STAIRCASES
+# The same ring, run through each N's staircase in one run: every level of every
+# N must come back at its own current and offset.
+
+def test_prop_tables_of_a_known_staircase(model_bench, monkeypatch):
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run())
+    ring = [(current, ring_law(current, 0.0)) for current in CURRENTS]
+    tables = model_bench.prop_paths(ring)
+    assert sorted(tables) == list(bench.GRID_DIVIDERS)
+    for n, table in tables.items():
+        current = (n / bench.TREF - 2e9) / 4.5e13
+        assert [x for x, _ in table] == sorted([0.0] + [x for x, _ in bench.GRID_STEPS])
+        for offset, frequency in table:
+            assert frequency == pytest.approx(ring_law(current, offset), rel=2e-4)
+
+
+def test_a_ring_that_stalls_in_one_staircase_fails(model_bench, monkeypatch):
+    _, start, end = bench.prop_windows(len(bench.GRID_DIVIDERS))[1][3]
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run(stall=(start - 0.1e-9, end)))
+    ring = [(current, ring_law(current, 0.0)) for current in CURRENTS]
+    with pytest.raises(MeasureError, match="rising edge"):
+        model_bench.prop_paths(ring)
+
+
+def test_prop_windows_follow_the_staircase():
+    runs = bench.prop_windows(3)
+    assert runs[0] == bench.grid_windows()
+    for earlier, later in zip(runs, runs[1:]):
+        assert later[0][1] - bench.RING_SETTLE == pytest.approx(earlier[-1][2])
+        assert later[0][2] - later[0][1] == pytest.approx(bench.RING_HOLD - bench.RING_SETTLE)
+        assert [x for x, _, _ in later[1:]] == [x for x, _, _ in earlier[1:]]
+        assert [b - a for _, a, b in later[1:]] == pytest.approx([b - a for _, a, b in earlier[1:]])
+    currents = [20 * UA, 30 * UA, 40 * UA]
+    deck = bench.prop_staircase_deck(CORNER, currents)
+    current, vprop = pwl_of(deck, "Icells"), pwl_of(deck, "Vprop")
+    for expected, windows in zip(currents, runs):
+        for offset, start, end in windows:
+            for time in (start, end):
+                assert current(time) == pytest.approx(expected)
+                assert vprop(time) == pytest.approx(offset, abs=1e-12)
