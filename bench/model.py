@@ -92,10 +92,6 @@ CMP_START = 2e-9
 # Gear with the sparse solver at a 10 ps step limit read the same trips as a
 # 2 ps run at ff, where KLU at 5 ps stopped at nbias with a time step too small.
 CMP_STEP = "10p"
-
-# The run ends once both comparators have decided, because the rest of the ramp
-# is not read. At tt it ended at 12.6 of 22 ns, in 2,424 time points against
-# 4,203, and read both trips within 0.1 uV of the whole ramp's.
 CMP_OPTIONS = "method=gear chgtol=1e-17 itl1=1000 itl6=1000"
 
 # A comparator's input pair carries two devices of 10 mV sigma each, so its
@@ -156,22 +152,22 @@ RING_FALLBACKS = ((RING_SPARSE, True, osc.RING_STEP),) + osc.RING_FALLBACKS + (
 STAIRCASE_FALLBACKS = ((RING_SPARSE, True, STAIRCASE_STEP),) + RING_FALLBACKS
 
 # PROPORTIONAL PATH
-# One ring run for each N at the summed current that puts the ring on N's target.
-# vprop sits at vcm over the ring's usual start and measurement, which gives the
-# centre, and then steps through the offsets, each held for its own time and read
-# after GRID_SETTLE. The proportional legs' gates follow vprop within a cycle.
-# The lowest offsets are held longest, because at ff N = 12 the ring slows to
-# under 2 GHz at -80 mV and a 0.8 ns count saw one edge.
+# One staircase for each N at the summed current that puts the ring on N's
+# target. vprop sits at vcm over the ring's usual start and measurement, which
+# gives the centre, and then steps through the offsets, each held for its own
+# time and read after GRID_SETTLE. The proportional legs' gates follow vprop
+# within a cycle. The lowest offsets are held longest, because at ff N = 12 the
+# ring slows to under 2 GHz at -80 mV and a 0.8 ns count saw one edge.
+#
+# The three staircases follow one another in one run, each later one from a step
+# of the cells' current as in the ring's staircase. At tt at 1.5 ps this read
+# every level within 0.011% and Kp within 0.022% of the single runs at 1 ps, in
+# 80,725 Newton iterations against 86,621 for three single runs at 1.5 ps.
 GRID_DIVIDERS = (12, 16, 18)
 GRID_STEPS = ((0.04, 1.0e-9), (0.08, 1.0e-9), (0.16, 1.0e-9), (-0.04, 1.0e-9), (-0.08, 1.5e-9),
               (-0.16, 2.0e-9))
 GRID_SETTLE = 0.2e-9
 GRID_RAMP = 20e-12
-
-# The three staircases follow one another in one run, each later one from a step
-# of the cells' current as in the ring's staircase. At tt at 1.5 ps this read
-# every level within 0.011% and Kp within 0.022% of the single runs at 1 ps, in
-# 80,725 Newton iterations against 86,621 for three single runs at 1.5 ps.
 
 # MISMATCH OF THE LONG LOCK
 # Pump and keeper spreads are the cell's budget (2%) and ten times it, because no
@@ -549,6 +545,10 @@ def comparator_deck(corner, vu, vd, isum):
                                             f"cmp_{side}{index}_b"))
         ics.append(decks.cell_latch_ics(index, vdd))
     lines.append(".ic " + " ".join(ics))
+
+    # The run ends once both comparators have decided, because the rest of the
+    # ramp is not read. At tt it ended at 12.6 of 22 ns, in 2,424 time points
+    # against 4,203, and read both trips within 0.1 uV of the whole ramp's.
     lines.append(f"Bdecided decided 0 V = time > {CMP_START:.6g} ? min(v(cmp_hi1), v(cmp_lo2)) : 0")
     return "\n".join(lines), stop
 
