@@ -34,6 +34,16 @@ TUNING = 1
 CURRENT_STEP = 1e-6
 BIAS_STEP = 2e-3
 
+# Only differences of the ring runs are read, so they take a 1.5 ps step limit.
+# At ss against 1 ps they read the slope of the summed current 39.822 against
+# 39.834 GHz/mA and those of vbp and vbn within 0.05%, every term of the
+# estimate within 0.4% and the total 13.28 against 13.29 ps, in 1,216 time
+# points a run against 1,814. A run whose operating point KLU misses keeps its
+# step on the sparse solver.
+RING_STEP = "1.5p"
+RING_FALLBACKS = (("method=trap chgtol=1e-16 itl1=1000 itl6=1000", True, RING_STEP),) + \
+    osc.RING_FALLBACKS
+
 # CHARGE KICKS
 # At ss a 20 aC kick moves the edges by up to 0.6 ps and reads within 3% of half
 # the shift of a 40 aC kick, and the edge fit of a run without kicks reads within
@@ -216,8 +226,8 @@ def offset_body(corner, state, current, node, offset):
 def ring_frequency(corner, name, state, current, log, body=None):
     body = body or ring_body(corner, state, current)
     before = cpu_seconds()
-    data = run(corner, name, body, ["v(ph0)"], osc.STOP, osc.RING_STEP,
-               options=osc.RING_OPTIONS, fallbacks=osc.RING_FALLBACKS)
+    data = run(corner, name, body, ["v(ph0)"], osc.STOP, RING_STEP,
+               options=osc.RING_OPTIONS, fallbacks=RING_FALLBACKS)
     edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
              if t > osc.SETTLED]
     freq = measure.frequency(edges, len(edges) - 1)
