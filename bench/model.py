@@ -120,9 +120,27 @@ PFD_FALLBACKS = (("method=gear klu chgtol=1e-17 itl1=1000 itl6=1000", True, "5p"
 DEAD_ZONE_GAIN = 0.5
 
 # RING
-# One transient a ninth of the cells' span, then F(vprop) at each N's lock point,
+# Nine points over the cells' span, then F(vprop) at each N's lock point,
 # and the top with vprop at the pump's compliance.
 RING_POINTS = 9
+
+# The nine ring points and the top run as one staircase of the cells' current,
+# which starts the ring and finds its operating point once. The first point is
+# read as a single run is, from edges over osc.SETTLED to osc.STOP, and every
+# later step is held RING_HOLD and read after RING_SETTLE. At tt and a 1 ps step
+# limit the staircase read every point within 0.003% of its own 1.8 ns run, in
+# 119 s of CPU against 238 s for the ten runs.
+RING_HOLD = 1.3e-9
+RING_SETTLE = 0.3e-9
+
+# Both staircases take a 1.5 ps step limit. At tt the ring's staircase read its
+# nine points and the top within 0.01% of single runs at 1 ps, in 9,655 time
+# points (887 rejected) against 13,590 at 1 ps. The proportional staircases read
+# every level within 0.01%, each step from the centre within 0.3 MHz and Kp at
+# vcm within 0.03% of their runs at 1 ps, in 6,500 to 6,700 time points against
+# 9,360. A run whose operating point KLU misses (the ring's staircase at ss)
+# is tried on the sparse solver at the same step before it falls back to 1 ps.
+STAIRCASE_STEP = "1.5p"
 
 # Where the ring's operating point fails under KLU (a time step too small at the
 # bias's kick node), the sparse solver finds it, so it is tried first at the same
@@ -131,14 +149,20 @@ RING_POINTS = 9
 RING_SPARSE = "method=trap chgtol=1e-16 itl1=1000 itl6=1000"
 RING_FALLBACKS = ((RING_SPARSE, True, osc.RING_STEP),) + osc.RING_FALLBACKS + (
     (osc.SPARSE, False, "1p"),)
+STAIRCASE_FALLBACKS = ((RING_SPARSE, True, STAIRCASE_STEP),) + RING_FALLBACKS
 
 # PROPORTIONAL PATH
-# One ring run for each N at the summed current that puts the ring on N's target.
-# vprop sits at vcm over the ring's usual start and measurement, which gives the
-# centre, and then steps through the offsets, each held for its own time and read
-# after GRID_SETTLE. The proportional legs' gates follow vprop within a cycle.
-# The lowest offsets are held longest, because at ff N = 12 the ring slows to
-# under 2 GHz at -80 mV and a 0.8 ns count saw one edge.
+# One staircase for each N at the summed current that puts the ring on N's
+# target. vprop sits at vcm over the ring's usual start and measurement, which
+# gives the centre, and then steps through the offsets, each held for its own
+# time and read after GRID_SETTLE. The proportional legs' gates follow vprop
+# within a cycle. The lowest offsets are held longest, because at ff N = 12 the
+# ring slows to under 2 GHz at -80 mV and a 0.8 ns count saw one edge.
+#
+# The three staircases follow one another in one run, each later one from a step
+# of the cells' current as in the ring's staircase. At tt at 1.5 ps this read
+# every level within 0.011% and Kp within 0.022% of the single runs at 1 ps, in
+# 80,725 Newton iterations against 86,621 for three single runs at 1.5 ps.
 GRID_DIVIDERS = (12, 16, 18)
 GRID_STEPS = ((0.04, 1.0e-9), (0.08, 1.0e-9), (0.16, 1.0e-9), (-0.04, 1.0e-9), (-0.08, 1.5e-9),
               (-0.16, 2.0e-9))
@@ -171,11 +195,11 @@ class Runs:
         self.log(f"{name}: {spent:.1f} s of CPU, {points} {what}")
         return data
 
-    def transient(self, name, body, vectors, stop, step, options, fallbacks=()):
+    def transient(self, name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         before = cpu_seconds()
         data = run(self.corner, name, body, vectors, stop, step, options=options,
-                   fallbacks=fallbacks)
-        return self._book(name, before, data, f"time points over {stop * 1e9:.2f} ns")
+                   fallbacks=fallbacks, halt=halt)
+        return self._book(name, before, data, f"time points over {data['time'][-1] * 1e9:.2f} ns")
 
     def sweep(self, name, body, vectors, source, start, stop, step, options=""):
         """A DC sweep, tried again with the sparse solver where KLU finds no operating
@@ -521,6 +545,11 @@ def comparator_deck(corner, vu, vd, isum):
                                             f"cmp_{side}{index}_b"))
         ics.append(decks.cell_latch_ics(index, vdd))
     lines.append(".ic " + " ".join(ics))
+
+    # The run ends once both comparators have decided, because the rest of the
+    # ramp is not read. At tt it ended at 12.6 of 22 ns, in 2,424 time points
+    # against 4,203, and read both trips within 0.1 uV of the whole ramp's.
+    lines.append(f"Bdecided decided 0 V = time > {CMP_START:.6g} ? min(v(cmp_hi1), v(cmp_lo2)) : 0")
     return "\n".join(lines), stop
 
 
@@ -638,6 +667,35 @@ def ring_deck(corner, current, offset=0.0, steps=()):
     ])
 
 
+def ring_windows(points=RING_POINTS):
+    """(start, end) of each level of the ring's staircase, the top last."""
+    windows = [(osc.SETTLED, osc.STOP)]
+    for k in range(points):
+        start = osc.STOP + k * RING_HOLD
+        windows.append((start + RING_SETTLE, start + RING_HOLD))
+    return windows
+
+
+def ring_staircase_deck(corner, currents, top_offset):
+    """Bias, mirror, ring and phase loads with the cells as a sink stepping through
+    currents, then vprop stepping to vcm + top_offset at the last current."""
+    vdd = corner.vdd
+    windows = ring_windows(len(currents))
+    steps = ["0", f"{currents[0]:.9g}"]
+    for (start, _), before, after in zip(windows[1:], currents, currents[1:]):
+        start -= RING_SETTLE
+        steps += [f"{start:.6g} {before:.9g}", f"{start + GRID_RAMP:.6g} {after:.9g}"]
+    top = windows[-1][0] - RING_SETTLE
+    return "\n".join([
+        decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+        f"Icells isum vss PWL({' '.join(steps)})",
+        f"Vprop vprop vcm PWL(0 0 {top:.6g} 0 {top + GRID_RAMP:.6g} {top_offset:.6g})",
+        osc.start_input(vdd),
+        decks.oscillator(),
+        decks.phase_loads(),
+    ])
+
+
 def ring_currents(transfer, points=RING_POINTS):
     """Summed cell currents from all eight cells at their lowest to all at their highest."""
     currents = [i for _, i in transfer]
@@ -660,6 +718,47 @@ def grid_windows(steps=GRID_STEPS):
         windows.append((step, start + GRID_SETTLE, start + hold))
         start += hold
     return windows
+
+
+def prop_windows(count, steps=GRID_STEPS):
+    """grid_windows for each of count staircases run one after another. Every later
+    staircase begins with the step of the cells' current, and its centre is held
+    RING_HOLD and read after RING_SETTLE."""
+    runs = [grid_windows(steps)]
+    for _ in range(count - 1):
+        begin = runs[-1][-1][2]
+        windows, start = [(0.0, begin + RING_SETTLE, begin + RING_HOLD)], begin + RING_HOLD
+        for step, hold in steps:
+            windows.append((step, start + GRID_SETTLE, start + hold))
+            start += hold
+        runs.append(windows)
+    return runs
+
+
+def prop_staircase_deck(corner, currents, steps=GRID_STEPS):
+    """The ring deck with the cells sinking each current in turn and vprop stepping
+    through steps at each, as prop_windows lays them out."""
+    vdd = corner.vdd
+    sink, offset, before = [f"0 {currents[0]:.9g}"], ["0 0"], 0.0
+    for index, windows in enumerate(prop_windows(len(currents), steps)):
+        if index:
+            begin = windows[0][1] - RING_SETTLE
+            sink.append(f"{begin:.6g} {currents[index - 1]:.9g} {begin + GRID_RAMP:.6g} "
+                        f"{currents[index]:.9g}")
+            offset.append(f"{begin:.6g} {before:.6g} {begin + GRID_RAMP:.6g} 0")
+            before = 0.0
+        for step, start, _ in windows[1:]:
+            start -= GRID_SETTLE
+            offset.append(f"{start:.6g} {before:.6g} {start + GRID_RAMP:.6g} {step:.6g}")
+            before = step
+    return "\n".join([
+        decks.supplies(vdd), decks.bias(DIV_SEL), decks.bias_nodeset(vdd),
+        f"Icells isum vss PWL({' '.join(sink)})",
+        f"Vprop vprop vcm PWL({' '.join(offset)})",
+        osc.start_input(vdd),
+        decks.oscillator(),
+        decks.phase_loads(),
+    ])
 
 
 def plateau_frequencies(times, values, level, windows):
@@ -694,16 +793,6 @@ class ModelBench:
         self.log = log
         self.runs = Runs(corner, log)
         self.sources = {}
-
-    def ring(self, name, current, offset=0.0):
-        data = self.runs.transient(name, ring_deck(self.corner, current, offset), ["v(ph0)"],
-                                   osc.STOP, osc.RING_STEP, osc.RING_OPTIONS, RING_FALLBACKS)
-        edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], self.corner.vdd / 2)
-                 if t > osc.SETTLED]
-        freq = measure.frequency(edges, len(edges) - 1)
-        self.log(f"{name}: {freq / 1e9:.4f} GHz with the cells sinking {current * 1e6:.2f} uA, "
-                 f"vprop at vcm {offset:+.3f} V")
-        return freq
 
     def cells(self):
         vdd = self.corner.vdd
@@ -756,7 +845,7 @@ class ModelBench:
         body, stop = comparator_deck(self.corner, vu, vd, isum)
         vectors = ["v(clk)", "v(cmp_hi1)", "v(cmp_lo2)"]
         data = self.runs.transient("model_cmp", body, vectors, stop, CMP_STEP, CMP_OPTIONS,
-                                   osc.FALLBACKS)
+                                   osc.FALLBACKS, halt=f"v(decided) > {vdd / 2:.6g}")
 
         def ramp(first, last):
             return lambda t: first + (last - first) * (t - CMP_START) / (stop - CMP_START)
@@ -788,27 +877,42 @@ class ModelBench:
 
     def prop_paths(self, ring):
         """F(vprop) at each N's lock point, keyed by N."""
+        currents = [interpolate_current(ring, n / TREF) for n in GRID_DIVIDERS]
+        runs = prop_windows(len(currents))
+        data = self.runs.transient("model_prop", prop_staircase_deck(self.corner, currents),
+                                   ["v(ph0)"], runs[-1][-1][2], STAIRCASE_STEP, osc.RING_OPTIONS,
+                                   STAIRCASE_FALLBACKS)
         tables = {}
-        for n in GRID_DIVIDERS:
-            current = interpolate_current(ring, n / TREF)
-            name = f"model_prop_{n}"
-            data = self.runs.transient(name, ring_deck(self.corner, current, steps=GRID_STEPS),
-                                       ["v(ph0)"], grid_windows()[-1][2], osc.RING_STEP,
-                                       osc.RING_OPTIONS, RING_FALLBACKS)
+        for n, current, windows in zip(GRID_DIVIDERS, currents, runs):
             table = prop_table(plateau_frequencies(data["time"], data["v(ph0)"],
-                                                   self.corner.vdd / 2, grid_windows()))
+                                                   self.corner.vdd / 2, windows))
             tables[n] = table
-            self.log(f"{name}: N = {n} at {current * 1e6:.2f} uA, Kp "
+            self.log(f"model_prop_{n}: N = {n} at {current * 1e6:.2f} uA, Kp "
                      f"{PropPath(table).slope() / 1e9:.3f} GHz/V at vcm; " + ", ".join(
                          f"{x * 1e3:+.0f} mV {f / 1e9:.4f}" for x, f in table) + " GHz")
         return tables
 
-    def oscillator(self, transfer, prop_swing):
+    def ring_table(self, currents, prop_swing):
+        """(current, frequency) of each ring point, and the top's frequency."""
+        windows = ring_windows(len(currents))
+        data = self.runs.transient("model_ring", ring_staircase_deck(self.corner, currents, prop_swing),
+                                   ["v(ph0)"], windows[-1][1], STAIRCASE_STEP, osc.RING_OPTIONS,
+                                   STAIRCASE_FALLBACKS)
+        found = plateau_frequencies(data["time"], data["v(ph0)"], self.corner.vdd / 2,
+                                    [(0.0, start, end) for start, end in windows])
         ring = []
-        for k, current in enumerate(ring_currents(transfer)):
-            ring.append((current, self.ring(f"model_ring_{k}", current)))
+        for k, (current, (_, freq)) in enumerate(zip(currents, found)):
+            ring.append((current, freq))
+            self.log(f"model_ring_{k}: {freq / 1e9:.4f} GHz with the cells sinking "
+                     f"{current * 1e6:.2f} uA, vprop at vcm +0.000 V")
+        top = found[-1][1]
+        self.log(f"model_top: {top / 1e9:.4f} GHz with the cells sinking {currents[-1] * 1e6:.2f} uA, "
+                 f"vprop at vcm {prop_swing:+.3f} V")
+        return ring, top
+
+    def oscillator(self, transfer, prop_swing):
+        ring, top = self.ring_table(ring_currents(transfer), prop_swing)
         tables = self.prop_paths(ring)
-        top = self.ring("model_top", ring[-1][0], prop_swing)
         self.log(f"highest ring frequency {top / 1e9:.4f} GHz")
         return ring, tables, top
 
@@ -840,8 +944,8 @@ class ModelBench:
             "hold_high": hold_high, "hold_low": hold_low,
             "runs": {
                 "corner": self.corner.name,
-                "ring, highest frequency": "model_ring_*, model_top",
-                "prop": "model_prop_12, model_prop_16, model_prop_18",
+                "ring, highest frequency": "model_ring",
+                "prop": "model_prop",
                 "r, prop_swing": "model_prop_sweep",
                 "icp_prop": "loop_trim",
                 "icp_up, icp_down, leak, keeper, knee and park flags, compliance, "

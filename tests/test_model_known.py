@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 import model.figures as model_figures
@@ -241,15 +242,26 @@ def ramp_of(deck, index):
     return level
 
 
-def comparator_run(trip_high, trip_low):
-    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+def comparator_run(trip_high, trip_low, halts=None):
+    """Comparators that decide at the first clock edge past their trips. The run
+    ends at its halt, the first point where both outputs stand above it, and
+    halts records each halt condition."""
+    def transient(name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         clock = [t for t in pulse_rises(body) if t < stop]
         high, low = ramp_of(body, 1), ramp_of(body, 2)
         decide_high = next(t for t in clock if high(t) > trip_high)
         decide_low = next(t for t in clock if low(t) < trip_low)
-        return sample({"v(clk)": clock_points(clock, 0.5e-9, VDD),
+        data = sample({"v(clk)": clock_points(clock, 0.5e-9, VDD),
                        "v(cmp_hi1)": clock_points([decide_high + 30e-12], stop, VDD),
-                       "v(cmp_lo2)": clock_points([decide_low + 30e-12], stop, VDD)}, stop)
+                       "v(cmp_lo2)": clock_points([decide_low + 30e-12], stop, VDD)}, stop, 1e-12)
+        if halts is not None:
+            halts.append(halt)
+        if halt:
+            level = float(re.fullmatch(r"v\(decided\) > (\S+)", halt).group(1))
+            end = next(k for k, t in enumerate(data["time"])
+                       if t > bench.CMP_START and min(data["v(cmp_hi1)"][k], data["v(cmp_lo2)"][k]) > level)
+            data = {column: values[:end + 1] for column, values in data.items()}
+        return data
 
     return transient
 
@@ -262,6 +274,18 @@ def test_trips_are_read_within_one_step_on_the_right_side(model_bench, monkeypat
     high, low = model_bench.comparators(vu, vd, 20 * UA)
     assert 0.0 <= high - trip_high < 2 * MV + 1e-9
     assert 0.0 <= trip_low - low < 2 * MV + 1e-9
+
+
+def test_comparator_run_halts_once_both_have_decided(model_bench, monkeypatch):
+    halts = []
+    monkeypatch.setattr(model_bench.runs, "transient", comparator_run(0.4 + 5 * MV, 0.3 - 7 * MV, halts))
+    high, low = model_bench.comparators(0.4, 0.3, 20 * UA)
+    assert 0.0 <= high - (0.4 + 5 * MV) < 2 * MV + 1e-9
+    assert 0.0 <= (0.3 - 7 * MV) - low < 2 * MV + 1e-9
+    assert halts == [f"v(decided) > {VDD / 2:.6g}"]
+    body, _ = bench.comparator_deck(CORNER, 0.4, 0.3, 20 * UA)
+    line = next(text for text in body.splitlines() if text.startswith("Bdecided"))
+    assert "min(v(cmp_hi1), v(cmp_lo2))" in line and f"time > {bench.CMP_START:.6g}" in line
 
 
 def test_a_comparator_that_never_decides_fails(model_bench, monkeypatch):
@@ -293,7 +317,7 @@ OFFSETS = {1: 0.5 * PS, 2: 1.5 * PS}
 
 def pfd_run(ignore=0):
     """ignore: the sign of the small errors that this PFD does not follow (0 for none)."""
-    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+    def transient(name, body, vectors, stop, step, options, fallbacks=(), halt=None):
         def falls(source):
             fields = re.search(rf"^{source} \S+ 0 PWL\(([^)]*)\)", body, re.M).group(1).split()
             values = [float(field) for field in fields]
@@ -364,3 +388,129 @@ def test_kt_and_k_int_from_the_transfer_slope():
     kt, k_int = bench.summary(loop, quiet)
     assert kt == pytest.approx(540e6, rel=1e-6)
     assert k_int == pytest.approx(540e6 * 11e-6 / 1.8e-12, rel=1e-6)
+
+
+# RING STAIRCASE
+# The ring runs at 2 GHz plus 45 MHz/uA of the cells' current plus 3 GHz/V of
+# vprop above vcm, and follows both sources at once. Each of the nine points and
+# the top must come back at its own level's frequency.
+
+def pwl_of(deck, source):
+    fields = re.search(rf"^{source} .*PWL\(([^)]*)\)", deck, re.M).group(1).split()
+    values = [float(field) for field in fields]
+    points = list(zip(values[::2], values[1::2]))
+    return lambda t: float(numpy.interp(t, [p[0] for p in points], [p[1] for p in points]))
+
+
+def ring_law(current, vprop):
+    return 2e9 + 4.5e13 * current + 3e9 * vprop
+
+
+def staircase_run(law=ring_law, stall=None):
+    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+        current, vprop = pwl_of(body, "Icells"), pwl_of(body, "Vprop")
+        times = numpy.arange(0.0, stop + 0.5 * PS, 0.5 * PS)
+        rates = numpy.array([law(current(t), vprop(t)) for t in times])
+        if stall:
+            rates[(times > stall[0]) & (times < stall[1])] = 0.0
+        phase = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (rates[1:] + rates[:-1]) * 0.5 * PS)])
+        return {"time": times.tolist(), "v(ph0)": (VDD / 2 * (1 - numpy.cos(2 * numpy.pi * phase))).tolist()}
+
+    return transient
+
+
+CURRENTS = [10 * UA + 7 * UA * k for k in range(bench.RING_POINTS)]
+
+
+def test_ring_table_of_a_known_staircase(model_bench, monkeypatch):
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run())
+    ring, top = model_bench.ring_table(CURRENTS, 0.2)
+    assert [i for i, _ in ring] == CURRENTS
+    for current, frequency in ring:
+        assert frequency == pytest.approx(ring_law(current, 0.0), rel=2e-4)
+    assert top == pytest.approx(ring_law(CURRENTS[-1], 0.2), rel=2e-4)
+
+
+def test_ring_table_reads_each_level_after_its_own_step(model_bench, monkeypatch):
+    # The same ring with its sources late by most of a hold reads the level before.
+    late = bench.RING_HOLD - 0.5 * bench.RING_SETTLE
+    shifted = staircase_run()
+
+    def transient(name, body, vectors, stop, step, options, fallbacks=()):
+        pattern = r"(\d[\d.e+-]*) (-?[\d.e+-]+)"
+        delayed = []
+        for line in body.splitlines():
+            if line.startswith(("Icells", "Vprop")):
+                head, points = line.split("PWL(")
+                pairs = re.findall(pattern, points)
+                line = head + "PWL(" + " ".join(
+                    f"{float(t) + late if float(t) > 0 else 0.0:.6g} {v}" for t, v in pairs) + ")"
+            delayed.append(line)
+        return shifted(name, "\n".join(delayed), vectors, stop, step, options)
+
+    monkeypatch.setattr(model_bench.runs, "transient", transient)
+    ring, top = model_bench.ring_table(CURRENTS, 0.2)
+    assert ring[1][1] != pytest.approx(ring_law(CURRENTS[1], 0.0), rel=1e-2)
+    assert top != pytest.approx(ring_law(CURRENTS[-1], 0.2), rel=1e-2)
+
+
+def test_a_ring_that_stalls_in_one_level_fails(model_bench, monkeypatch):
+    start, end = bench.ring_windows()[4]
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run(stall=(start - 0.1e-9, end)))
+    with pytest.raises(MeasureError, match="rising edge"):
+        model_bench.ring_table(CURRENTS, 0.2)
+
+
+def test_ring_windows_follow_the_staircase():
+    windows = bench.ring_windows()
+    assert len(windows) == bench.RING_POINTS + 1
+    assert windows[0] == (bench.osc.SETTLED, bench.osc.STOP)
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        assert start - bench.RING_SETTLE == pytest.approx(max(end, bench.osc.STOP))
+    deck = bench.ring_staircase_deck(CORNER, CURRENTS, 0.2)
+    current, vprop = pwl_of(deck, "Icells"), pwl_of(deck, "Vprop")
+    for (start, end), expected in zip(windows, CURRENTS + [CURRENTS[-1]]):
+        assert current(start) == pytest.approx(expected) and current(end) == pytest.approx(expected)
+    assert [vprop(start) for start, _ in windows] == [0.0] * bench.RING_POINTS + [pytest.approx(0.2)]
+
+
+# PROPORTIONAL STAIRCASES
+# The same ring, run through each N's staircase in one run: every level of every
+# N must come back at its own current and offset.
+
+def test_prop_tables_of_a_known_staircase(model_bench, monkeypatch):
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run())
+    ring = [(current, ring_law(current, 0.0)) for current in CURRENTS]
+    tables = model_bench.prop_paths(ring)
+    assert sorted(tables) == list(bench.GRID_DIVIDERS)
+    for n, table in tables.items():
+        current = (n / bench.TREF - 2e9) / 4.5e13
+        assert [x for x, _ in table] == sorted([0.0] + [x for x, _ in bench.GRID_STEPS])
+        for offset, frequency in table:
+            assert frequency == pytest.approx(ring_law(current, offset), rel=2e-4)
+
+
+def test_a_ring_that_stalls_in_one_staircase_fails(model_bench, monkeypatch):
+    _, start, end = bench.prop_windows(len(bench.GRID_DIVIDERS))[1][3]
+    monkeypatch.setattr(model_bench.runs, "transient", staircase_run(stall=(start - 0.1e-9, end)))
+    ring = [(current, ring_law(current, 0.0)) for current in CURRENTS]
+    with pytest.raises(MeasureError, match="rising edge"):
+        model_bench.prop_paths(ring)
+
+
+def test_prop_windows_follow_the_staircase():
+    runs = bench.prop_windows(3)
+    assert runs[0] == bench.grid_windows()
+    for earlier, later in zip(runs, runs[1:]):
+        assert later[0][1] - bench.RING_SETTLE == pytest.approx(earlier[-1][2])
+        assert later[0][2] - later[0][1] == pytest.approx(bench.RING_HOLD - bench.RING_SETTLE)
+        assert [x for x, _, _ in later[1:]] == [x for x, _, _ in earlier[1:]]
+        assert [b - a for _, a, b in later[1:]] == pytest.approx([b - a for _, a, b in earlier[1:]])
+    currents = [20 * UA, 30 * UA, 40 * UA]
+    deck = bench.prop_staircase_deck(CORNER, currents)
+    current, vprop = pwl_of(deck, "Icells"), pwl_of(deck, "Vprop")
+    for expected, windows in zip(currents, runs):
+        for offset, start, end in windows:
+            for time in (start, end):
+                assert current(time) == pytest.approx(expected)
+                assert vprop(time) == pytest.approx(offset, abs=1e-12)
