@@ -226,7 +226,8 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
        codes
    * - model_cmp
      - two cells whose levels are ramped by 2 mV a cycle through vu and vd,
-       clocked at 1 GHz through a kit inverter
+       clocked at 1 GHz through a kit inverter, until both comparators have
+       decided
      - trip points
    * - model_pfd
      - tsp_pfd with lumped pump and cell loads, ref and fb through kit
@@ -235,16 +236,20 @@ its real bias from tsp_bias at div_sel = 2 (N = 16).
    * - cell_charge_mid
      - the cell bench's charge run at mid-swing
      - net charge a cycle at zero phase error
-   * - model_ring_0 to 8, model_top
-     - ring, mirror and loaded phase buffers with the cells replaced by a sink,
-       at nine summed currents from all cells at their lowest to all at their
-       highest, and the highest current with vprop at the pump's compliance
+   * - model_ring
+     - ring, mirror and loaded phase buffers with the cells replaced by a sink
+       that steps through nine summed currents, from all cells at their lowest
+       to all at their highest, and then vprop stepped to the pump's
+       compliance at the highest current, as one staircase at a 1.5 ps step
+       limit (the first level counted over 0.8 to 1.8 ns, each later one held
+       1.3 ns and counted after 0.3 ns)
      - F through the summed current and the transfer, highest frequency
-   * - model_prop_12, 16 and 18
-     - the same deck at the summed current that the nine points put on N's
-       target, vprop at vcm for the ring's usual start and count (0.8 to
-       1.8 ns), then at +40, +80, +160, −40, −80 and −160 mV for 1 ns each,
-       counted after 0.2 ns
+   * - model_prop
+     - the same deck at the summed current that the nine points put on each
+       N's target in turn, vprop at vcm for the ring's usual start and count
+       (0.8 to 1.8 ns, and 1.3 ns counted after 0.3 ns for the later N), then
+       at +40, +80 and +160 mV for 1 ns each, −40 mV for 1 ns, −80 mV for
+       1.5 ns and −160 mV for 2 ns, each counted after 0.2 ns
      - the table of F(vprop) at N's lock point, Kp_N
 
 Cs and Cr are read from the netlists with the corner's kcap and kwire. The
