@@ -91,8 +91,39 @@ def mean_after(data, name, start):
     return sum(values) / len(values)
 
 
-def fit_point(corner, name, levels, vprop_offset=0.0):
-    freq, data = osc.ring_frequency(corner, name, levels, vprop_offset, extra=["v(vbn)", "v(vbp)"])
+def level_key(levels):
+    return tuple(sorted((index, f"{level:.6g}", role) for index, (level, role) in levels.items()))
+
+
+def cells_state(corner, name, levels, states=None):
+    """Operating point of bias, mirror and cells at the levels, as the oscillator
+    fits take it. Where states is a dict, a state found there for the same levels
+    is taken instead of a new run, and a new one is added to it."""
+    key = level_key(levels)
+    if states is not None and key in states:
+        return states[key]
+    state = run(corner, f"{name}_op", osc.cells_deck(corner, levels),
+                ["i(vcells)"] + [f"v({node})" for node in osc.BIAS_NODES], 1e-14, "1e-14",
+                options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+    if states is not None:
+        states[key] = state
+    return state
+
+
+def fit_point(corner, name, levels, vprop_offset=0.0, states=None):
+    """Ring frequency and mean vbn at the levels, as osc.ring_frequency takes them.
+
+    The Kp points and the forced case share the operating point of the lock
+    level's own point, because the cells' deck does not depend on vprop.
+    """
+    state = cells_state(corner, name, levels, states)
+    levels_ic = " ".join(f"v({node})={state[f'v({node})'][0]:.9g}" for node in osc.BIAS_NODES)
+    body = osc.ring_deck(corner, state["i(vcells)"][0], vprop_offset) + f"\n.ic {levels_ic}"
+    data = run(corner, name, body, ["v(ph0)", "v(vbn)", "v(vbp)"], osc.STOP, osc.RING_STEP,
+               options=osc.RING_OPTIONS, fallbacks=osc.RING_FALLBACKS)
+    edges = [t for t in measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2)
+             if t > osc.SETTLED]
+    freq = measure.frequency(edges, len(edges) - 1)
     return freq, mean_after(data, "v(vbn)", osc.SETTLED)
 
 
@@ -364,7 +395,7 @@ def held_at(levels, high, low):
     return {index: (rest.get(role, level), role) for index, (level, role) in levels.items()}
 
 
-def lock_state(corner, log, points=None):
+def lock_state(corner, log, points=None, states=None):
     """Band, cell levels, frequency table and Kp at the target, from oscillator runs.
 
     Both cells of the active pair take the same pulses, so in lock they keep the
@@ -373,8 +404,10 @@ def lock_state(corner, log, points=None):
     level after a down move. The search walks from the mid-scale band to a band
     that holds the target on that line, then finds L's level by false position.
     Where points is a list, every oscillator point at vcm is added to it as
-    (name, levels, frequency).
+    (name, levels, frequency). Where states is a dict, the cells' operating
+    points go into it, keyed by level_key.
     """
+    states = {} if states is None else states
     vdd = corner.vdd
     vu, vd = osc.VU_SHARE * vdd, osc.VD_SHARE * vdd
     table = []
@@ -387,7 +420,7 @@ def lock_state(corner, log, points=None):
         return held_at(osc.band_levels(p, v_low, max(v_low - split, 0.0), vdd), high, low)
 
     def at(name, levels, offset=0.0):
-        freq, vbn = fit_point(corner, name, levels, offset)
+        freq, vbn = fit_point(corner, name, levels, offset, states=states)
         if offset == 0.0:
             table.append((vbn, freq))
             if points is not None:
@@ -707,12 +740,11 @@ FORCED_STEP = "1.5p"
 FORCED_REPEAT = 0.02
 
 
-def lock_current(corner, levels):
+def lock_current(corner, levels, states=None):
     """Current that the cells sink at the lock levels, and the bias levels there,
-    from the oscillator fits' operating point."""
-    state = run(corner, "loop_forced_op", osc.cells_deck(corner, levels),
-                ["i(vcells)"] + [f"v({node})" for node in osc.BIAS_NODES], 1e-14, "1e-14",
-                options=osc.OPTIONS, fallbacks=osc.OPERATING_POINT_FALLBACKS)
+    from the oscillator fits' operating point, which is run again unless states
+    holds it."""
+    state = cells_state(corner, "loop_forced", levels, states)
     bias = {node: state[f"v({node})"][0] for node in osc.BIAS_NODES}
     return state["i(vcells)"][0], bias
 
@@ -971,15 +1003,16 @@ def forced_run(corner, current, bias, trim, settings):
     return forced_figures(data, corner.vdd)
 
 
-def forced_case(corner, levels, log, currents=None):
+def forced_case(corner, levels, log, currents=None, states=None):
     """The forced case at the calibrated trim code and at FORCED_TOP: the worst
-    difference of the model, and vprop's lowest and highest offset."""
+    difference of the model, and vprop's lowest and highest offset. The pump
+    currents and the lock level's operating point are measured here unless given."""
     from model.figures import calibrate
 
     module = model_bench_module()
     if currents is None:
         currents = pump_currents(corner, log)
-    current, bias = lock_current(corner, levels)
+    current, bias = lock_current(corner, levels, states)
     prop = forced_prop(corner, module, log)
     table = forced_table(corner, module, current, log)
     loop_model = forced_loop(corner, table, currents, prop)
@@ -1048,11 +1081,11 @@ def print_forced(forced):
 def measured(args, log):
     try:
         corner = Corner(args.corner, args.rundir)
-        points, record = [], {}
-        p, levels, table, kp = lock_state(corner, log, points)
+        points, record, states = [], {}, {}
+        p, levels, table, kp = lock_state(corner, log, points, states)
         if args.forced_only:
             log("development run: the forced case alone, without the settling run")
-            forced = forced_case(corner, levels, log)
+            forced = forced_case(corner, levels, log, states=states)
         else:
             error, spread = settle(corner, p, levels, table, kp, args.cycles, log, record)
     except (SimulationError, measure.MeasureError) as failure:
@@ -1071,7 +1104,7 @@ def measured(args, log):
         print(f"loop: model agreement on the phase step: {failure}", file=sys.stderr)
         failed = True
     try:
-        forced = forced_case(corner, levels, log, record["currents"])
+        forced = forced_case(corner, levels, log, record["currents"], states)
         print_forced(forced)
     except (SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"loop: model agreement in the forced case: {failure}", file=sys.stderr)

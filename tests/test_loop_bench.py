@@ -184,11 +184,12 @@ def bench(monkeypatch, measured, tmp_path):
     levels = osc.band_levels(4, 0.3, 0.0, 0.7)
     table = [(0.25, 3.8e9), (0.35, 4.2e9)]
     monkeypatch.setattr(loop, "Corner", lambda name, rundir: measured)
-    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, levels, table, 6.4e9))
+    monkeypatch.setattr(loop, "lock_state",
+                        lambda corner, log, points=None, states=None: (4, levels, table, 6.4e9))
     monkeypatch.setattr(loop, "agreement", lambda corner, p, levels, kp, record, points, log: 12.5)
     forced = []
 
-    def fake_forced(corner, levels, log, currents=None):
+    def fake_forced(corner, levels, log, currents=None, states=None):
         forced.append(currents)
         return (6.25, -0.1375, 0.1425)
 
@@ -291,7 +292,7 @@ def test_failed_run_prints_no_figure_and_fails(bench, capsys, failure):
 
 
 def test_trim_out_of_range_fails_the_bench(bench, monkeypatch, capsys):
-    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, {}, [], 30e9))
+    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None, states=None: (4, {}, [], 30e9))
     assert bench("settle_moving.data") == 1
     assert "outside the trim range" in capsys.readouterr().err
 
@@ -360,7 +361,7 @@ def ring_of_cells(levels, base=2.55e9, step=0.5e9, knee_low=0.19, knee_high=0.48
 def search(monkeypatch):
     runs = []
 
-    def fit_point(corner, name, levels, offset=0.0):
+    def fit_point(corner, name, levels, offset=0.0, states=None):
         runs.append(name)
         return ring_of_cells(levels) + 10e9 * offset, 0.3 + ring_of_cells(levels) / 1e11
 
@@ -624,7 +625,7 @@ def forced_parts(monkeypatch):
     the given factors, up and down."""
     runs = []
     monkeypatch.setattr(loop, "model_bench_module", lambda: None)
-    monkeypatch.setattr(loop, "lock_current", lambda corner, levels: (40 * UA, {"vcm": 0.35}))
+    monkeypatch.setattr(loop, "lock_current", lambda corner, levels, states=None: (40 * UA, {"vcm": 0.35}))
     monkeypatch.setattr(loop, "forced_prop", lambda corner, module, log: {
         "r": 1.5e3, "cr": 2e-12, "prop_swing": 0.3})
     monkeypatch.setattr(loop, "forced_table", lambda corner, module, current, log: [
@@ -670,3 +671,48 @@ def test_forced_case_fails_where_a_run_adds_the_wrong_way(forced_parts):
     peaks = {code: (-0.1, 0.1) for code in range(32)}
     with pytest.raises(MeasureError):
         forced_parts(-1.0, 1.0, peaks)
+
+
+# SHARED OPERATING POINTS
+@pytest.fixture
+def ring_runs(monkeypatch):
+    """spice.run replaced: every cells' operating point sinks 40 uA, and every ring
+    runs at 4.1 GHz."""
+    runs = []
+
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        runs.append((name, body))
+        if name.endswith("_op"):
+            state = {f"v({node})": [0.3, 0.3] for node in osc.BIAS_NODES}
+            return {"time": [0.0, 1e-14], "i(vcells)": [40 * UA, 40 * UA], **state}
+        time = numpy.linspace(0.0, stop, 20001)
+        wave = 0.35 + 0.35 * numpy.sin(2 * math.pi * 4.1e9 * time)
+        return {"time": list(time), "v(ph0)": list(wave), "v(vbn)": [0.33] * len(time),
+                "v(vbp)": [0.35] * len(time)}
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    return runs
+
+
+def test_kp_points_and_forced_case_share_the_lock_level_operating_point(ring_runs):
+    corner = SimpleNamespace(vdd=0.7)
+    levels, states = osc.band_levels(4, 0.42, 0.15, 0.7), {}
+    freq, vbn = loop.fit_point(corner, "loop_level_0.4200", levels, states=states)
+    assert freq == pytest.approx(4.1e9, rel=1e-4) and vbn == pytest.approx(0.33)
+    loop.fit_point(corner, "loop_kp_plus", levels, 0.04, states=states)
+    current, bias = loop.lock_current(corner, levels, states)
+    assert [name for name, _ in ring_runs] == ["loop_level_0.4200_op", "loop_level_0.4200",
+                                              "loop_kp_plus"]
+    assert current == pytest.approx(40 * UA) and bias["vcm"] == pytest.approx(0.3)
+    assert "Icells isum vss 4e-05" in ring_runs[-1][1]
+    assert "Vprop vprop vcm 0.04" in ring_runs[-1][1]
+
+
+def test_other_levels_take_their_own_operating_point(ring_runs):
+    corner, states = SimpleNamespace(vdd=0.7), {}
+    loop.fit_point(corner, "loop_level_0.4200", osc.band_levels(4, 0.42, 0.15, 0.7), states=states)
+    loop.fit_point(corner, "loop_level_0.4300", osc.band_levels(4, 0.43, 0.16, 0.7), states=states)
+    loop.lock_current(corner, osc.band_levels(4, 0.44, 0.17, 0.7))
+    assert [name for name, _ in ring_runs] == ["loop_level_0.4200_op", "loop_level_0.4200",
+                                              "loop_level_0.4300_op", "loop_level_0.4300",
+                                              "loop_forced_op"]

@@ -144,7 +144,8 @@ def bench(monkeypatch, tmp_path):
     run's data given."""
     corner = SimpleNamespace(vdd=VDD, kres=1.0)
     monkeypatch.setattr(loop, "Corner", lambda name, rundir: corner)
-    monkeypatch.setattr(loop, "lock_state", lambda corner, log, points=None: (4, {}, [], 6.4e9))
+    monkeypatch.setattr(loop, "lock_state",
+                        lambda corner, log, points=None, states=None: (4, {}, [], 6.4e9))
     monkeypatch.setattr(loop, "pump_currents", lambda corner, log: {c: (40 + 4 * c) * 1e-6
                                                                      for c in range(32)})
     monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
