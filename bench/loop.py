@@ -718,10 +718,13 @@ def agreement(corner, p, levels, kp, record, points, log):
 # the distance to the forced state, 0.16 at ff to 0.37 at ss, so a run from vcm
 # needs four cycles up and five down to come within 2% of it. vprop is therefore
 # set to the model's forced state before each direction (the R || Cr response
-# with the pump's compliance, which the table does not enter), and the third
-# cycle must repeat the second within FORCED_REPEAT.
-FORCED_UP = 3
-FORCED_DOWN = 3
+# with the pump's compliance, which the table does not enter), and the second
+# cycle must repeat the first within FORCED_REPEAT. Set there, the first cycle
+# already sits in the forced state: at tt on the code of 4922da0 the three
+# cycles of code 16 read +1.3802, +1.3819, +1.3829 up and -1.6491, -1.6507,
+# -1.6508 down, so two cycles a direction read the state within 0.07%.
+FORCED_UP = 2
+FORCED_DOWN = 2
 FORCED_START = 2.0e-9
 FORCED_SETTING = 0.15e-9
 FORCED_GAP = 1.0e-9

@@ -275,18 +275,18 @@ def test_swapped_up_and_down_fail():
 
 
 def test_a_state_that_has_not_settled_fails():
-    # 0.3**3 leaves 2.7% of the shift in the last cycle, 9% in the one before
+    # 0.3**2 leaves 9% of the shift in the last cycle, 30% in the one before
     added, _, _ = loop.forced_figures(forced_record(slow=0.3), VDD)
     with pytest.raises(MeasureError, match="no forced state"):
         loop.forced_state(added, loop.FORCED_UP, loop.FORCED_DOWN)
 
 
 def test_a_state_within_the_repeat_share_is_read():
-    # 0.1**3 leaves 0.1% of the shift in the last cycle, 1% in the one before
-    added, _, _ = loop.forced_figures(forced_record(slow=0.1), VDD)
+    # 0.01**2 leaves 0.01% of the shift in the last cycle, 1% in the one before
+    added, _, _ = loop.forced_figures(forced_record(slow=0.01), VDD)
     up, down = loop.forced_state(added, loop.FORCED_UP, loop.FORCED_DOWN)
-    assert up == pytest.approx(0.6 * (1 - 0.1 ** loop.FORCED_UP), abs=1e-6)
-    assert down == pytest.approx(-0.6 * (1 - 0.1 ** loop.FORCED_DOWN), abs=1e-6)
+    assert up == pytest.approx(0.6 * (1 - 0.01 ** loop.FORCED_UP), abs=1e-6)
+    assert down == pytest.approx(-0.6 * (1 - 0.01 ** loop.FORCED_DOWN), abs=1e-6)
 
 
 def forced_garbled(kind):
