@@ -738,6 +738,13 @@ FORCED_STEADY = 64
 # 31 in 27% less CPU time, and 2 ps stopped with a time step too small.
 FORCED_STEP = "1.5p"
 
+# At ff KLU found no operating point of the forced deck at code 31 (trouble at
+# xbias.degen), and the ring's fallbacks then ran it on the sparse solver at
+# 0.5 ps, 56,716 points and 577 s. The sparse solver at the same 1.5 ps step
+# comes first, because the failure is the operating point, not the step.
+FORCED_FALLBACKS = (("method=trap chgtol=1e-16 itl1=1000 itl6=1000", True, FORCED_STEP),
+                    ) + osc.RING_FALLBACKS
+
 # The last cycle of a direction must repeat the one before it within this share,
 # or the run has not reached its forced state.
 FORCED_REPEAT = 0.02
@@ -1002,7 +1009,7 @@ def forced_figures(data, vdd, up=FORCED_UP, down=FORCED_DOWN):
 def forced_run(corner, current, bias, trim, settings):
     data = run(corner, f"loop_forced_{trim}", forced_deck(corner, current, bias, trim, settings),
                ["v(ph0)", "v(vprop)", "v(vcm)"], forced_schedule()["stop"], FORCED_STEP,
-               osc.RING_OPTIONS, osc.RING_FALLBACKS)
+               osc.RING_OPTIONS, FORCED_FALLBACKS)
     return forced_figures(data, corner.vdd)
 
 

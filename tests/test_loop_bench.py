@@ -716,3 +716,22 @@ def test_other_levels_take_their_own_operating_point(ring_runs):
     assert [name for name, _ in ring_runs] == ["loop_level_0.4200_op", "loop_level_0.4200",
                                               "loop_level_0.4300_op", "loop_level_0.4300",
                                               "loop_forced_op"]
+
+
+def test_forced_run_falls_back_to_the_sparse_solver_at_its_own_step(monkeypatch):
+    calls = []
+
+    def fake_run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        calls.append((name, step, options, fallbacks))
+        raise SimulationError(f"{name}: stopped")
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    corner = SimpleNamespace(vdd=0.735, kres=0.85)
+    with pytest.raises(SimulationError):
+        loop.forced_run(corner, 40 * UA, {"vcm": 0.3675}, 31, (0.09, -0.09))
+    (name, step, options, fallbacks), = calls
+    assert name == "loop_forced_31" and step == loop.FORCED_STEP == "1.5p"
+    assert "klu" in options
+    first = fallbacks[0]
+    assert "klu" not in first[0] and "trap" in first[0] and first[2] == loop.FORCED_STEP
+    assert list(fallbacks[1:]) == list(osc.RING_FALLBACKS)
