@@ -114,7 +114,9 @@ def fit_point(corner, name, levels, vprop_offset=0.0, states=None):
     """Ring frequency and mean vbn at the levels, as osc.ring_frequency takes them.
 
     The Kp points and the forced case share the operating point of the lock
-    level's own point, because the cells' deck does not depend on vprop.
+    level's own point, because the cells' deck does not depend on vprop. At tt
+    this gave the lock state, trim, F(vprop) table and settling deck of
+    4922da0 to the character, without three of its operating points.
     """
     state = cells_state(corner, name, levels, states)
     levels_ic = " ".join(f"v({node})={state[f'v({node})'][0]:.9g}" for node in osc.BIAS_NODES)
@@ -720,9 +722,12 @@ def agreement(corner, p, levels, kp, record, points, log):
 # set to the model's forced state before each direction (the R || Cr response
 # with the pump's compliance, which the table does not enter), and the second
 # cycle must repeat the first within FORCED_REPEAT. Set there, the first cycle
-# already sits in the forced state: at tt on the code of 4922da0 the three
-# cycles of code 16 read +1.3802, +1.3819, +1.3829 up and -1.6491, -1.6507,
-# -1.6508 down, so two cycles a direction read the state within 0.07%.
+# already sits near the forced state, so two cycles a direction are run. Against
+# three at tt (4922da0 and 7883c08, the whole bench), code 16 read +1.3819 and
+# -1.6506 cycles for +1.3829 and -1.6508, code 31 +2.6048 and -3.4809 for
+# +2.6056 and -3.4758, and agreement_forced_pct 2.67 for 2.53, in 28% fewer
+# points. The first down cycle moves by up to 1% with the shorter up run,
+# because nbias still carries the forced pulses' kick.
 FORCED_UP = 2
 FORCED_DOWN = 2
 FORCED_START = 2.0e-9
