@@ -746,7 +746,10 @@ FORCED_STEP = "1.5p"
 # At ff KLU found no operating point of the forced deck at code 31 (trouble at
 # xbias.degen), and the ring's fallbacks then ran it on the sparse solver at
 # 0.5 ps, 56,716 points and 577 s. The sparse solver at the same 1.5 ps step
-# comes first, because the failure is the operating point, not the step.
+# comes first, because the failure is the operating point, not the step. At ff
+# (whole bench, two forced cycles) it read code 31 at +3.2038 and -4.7959
+# cycles against +3.2036 and -4.7996 from the 0.5 ps run, agreement_forced_pct
+# 2.26 for 2.33, in 18,913 points and 223 s against 40,692 and 405 s.
 FORCED_FALLBACKS = (("method=trap chgtol=1e-16 itl1=1000 itl6=1000", True, FORCED_STEP),
                     ) + osc.RING_FALLBACKS
 
