@@ -727,7 +727,9 @@ def agreement(corner, p, levels, kp, record, points, log):
 # -1.6506 cycles for +1.3829 and -1.6508, code 31 +2.6048 and -3.4809 for
 # +2.6056 and -3.4758, and agreement_forced_pct 2.67 for 2.53, in 28% fewer
 # points. The first down cycle moves by up to 1% with the shorter up run,
-# because nbias still carries the forced pulses' kick.
+# because nbias still carries the forced pulses' kick. At code 31 the second
+# down cycle repeated the first within 1.7% at ff and 1.8% at ss, close to
+# FORCED_REPEAT, and agreement_forced_pct read 2.26 at ff and 2.95 at ss.
 FORCED_UP = 2
 FORCED_DOWN = 2
 FORCED_START = 2.0e-9
