@@ -1319,3 +1319,39 @@ Sign-off and CI
   runs Python, and puts its bin folder first on PATH for every target,
   signoff's benches included. CI checks the imports with the python3 that the
   benches find.
+- The fresh-clone CI of 4922da0 on a slower host of the same kind took 2 h
+  46 min and 525 CPU minutes, past CI's 120 minutes, and the spec group ended
+  ERROR when the model bench at ss passed its 30 minutes in its jitter runs
+  and the loop bench at ff its 90. The sign-off cost about 230 CPU minutes on
+  the faster host against the plan's 200. Fixed in part. The model bench runs
+  its ring points and its three F(vprop) tables as two staircases at a 1.5 ps
+  step limit, stops its comparator ramp once both comparators have decided,
+  spaces the jitter estimate's kicks 1.5 periods apart and runs the long lock
+  on plain floats. The oscillator bench reads its band ends from one ring
+  staircase. The loop bench shares the lock level's operating point and runs
+  two forced cycles a direction. Every figure that a row reads stayed within
+  0.2% (bench/README.rst, Cost). The loop bench's settling run is unchanged
+  and keeps that bench above its 20-minute aim (next section).
+
+Settling run start state
+------------------------
+
+- The settling run does not start at its lock point, so its lock error reads
+  the tail of a frequency offset rather than a settled error, and the loop
+  sees about half the 50 ps phase step. Two causes were measured at tt and ff
+  on 4922da0 in open-loop copies of the settling deck. While the controller
+  sits in reset it holds cells 1 to 4 high and 5 to 8 low until the pointer
+  restore, so the active cells drift (L loses 1.38 mV at tt, about 1.7 MHz,
+  and U 0.9 mV at ff). The controller's outputs also start low before its
+  first evaluation, so the bias and mirror are kicked at 0.5 ns and the ring
+  runs up to 7.6 MHz slow at 3 ns, recovering over about 40 ns. By the first
+  compared edge the ring has lost 26 to 28 ps of the step, so the step seen is
+  −23.8 ps at tt and −22.0 ps at ff (−47 ps at ss), and the loop closes about
+  1.1 to 1.6 MHz off the target. Copies with the pair raised by its measured
+  drift left a tail of 0.5 to 1.1 ps, with lock errors of 0.53 and 1.13 ps
+  after 30 cycles and 0.55 and 0.35 ps after 70 at ff and tt, against 2.28 and
+  3.25 ps. Because agreement_step_pct divides by the nominal 50 ps, the step
+  agreement may read about half of what the step actually seen would give.
+  Not fixed yet. The fix is to start the pair, the bias and the feedback phase
+  so that the controller's preamble leaves them at the lock point, and then to
+  shorten the run. Listed as review_settling_start in signoff/pending.
