@@ -914,9 +914,9 @@ the PFD's output stage. The PFD itself is not in the deck. Each run is:
   1.95 ns with vprop at vcm,
 - vprop set at 2.0 ns to the model's forced-up state (its offset at the start
   of a cycle), by a conductance that is off outside the 0.15 ns setting,
-- three forced-up cycles, each counted from the middle of one low half to the
+- two forced-up cycles, each counted from the middle of one low half to the
   middle of the next, where vprop only relaxes,
-- a 1 ns gap, vprop set to the model's forced-down state, three forced-down
+- a 1 ns gap, vprop set to the model's forced-down state, two forced-down
   cycles and a 1 ns gap.
 
 A cycle's added cycles are the ring's phase over the cycle, read at each end
@@ -927,8 +927,11 @@ settings, each cycle leaves e^(−Tref/τ) of the distance to the forced state
 (0.16 at ff to 0.37 at ss), so the run would need four cycles up and five down
 to come within 2% of it. The settings depend only on the R ∥ Cr response with
 the pump's measured current and compliance, not on the table that the case
-checks, and the third cycle of each direction repeats the second within 0.4%
-in every run below.
+checks. With three cycles a direction (the runs below) the third repeated the
+second within 0.4%. With two, the second repeats the first within 1.8% at
+code 31 at ss and 1.7% at ff (whole bench on 97dd574), because nbias still
+carries the kick of the first forced pulses, so a change that slows that
+recovery will stop the case.
 
 vcm is held at the bias's own level by a source in this deck. The bias makes
 vcm with a divider of 8 kΩ and 5 pF, into which the pump returns its idle
@@ -964,8 +967,8 @@ run in 27% less CPU time, and 2 ps stopped with a time step too small.
 Results of the forced case
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Runs of ``bench/loop.py --corner C --forced-only`` at each corner on the code
-of commit ccf96c5 (the ss run on 45e3030, which differs only in comments), on
+Runs of ``bench/loop.py --corner C --forced-only`` with three forced cycles a
+direction at each corner on the code of commit ccf96c5 (the ss run on 45e3030, which differs only in comments), on
 schematic transistors, each in its own run folder with other jobs on the
 machine. A forced-only run at tt on b377855 read every figure again to the
 last digit. The whole bench repeats the same runs after its settling run. Added
