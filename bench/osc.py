@@ -55,10 +55,11 @@ OPERATING_POINT_FALLBACKS = (
 # trapezoidal rule at 1 ps read within 0.06% at tt, ss and ff. A 1.5 ps limit
 # read 0.1% low, and 2 ps stopped with a time step too small.
 RING_OPTIONS = "method=trap klu chgtol=1e-16 itl6=1000"
+RING_SPARSE = "method=trap chgtol=1e-16 itl1=1000 itl6=1000"
 RING_STEP = "1p"
 RING_FALLBACKS = (
     (RING_OPTIONS, True, "0.5p"),
-    ("method=trap chgtol=1e-16 itl1=1000 itl6=1000", True, "0.5p"),
+    (RING_SPARSE, True, "0.5p"),
 )
 
 # RING TIMING
@@ -70,6 +71,24 @@ SETTLED = 0.8e-9
 STOP = 1.8e-9
 
 BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
+
+# RING STAIRCASE
+# The band ends and the top run as one staircase of the cells' current, each level
+# from its own cells' operating point, in rising order with the top last. The
+# first level is read as a single run is, from edges over SETTLED to STOP, and
+# every later one is held STAIRCASE_HOLD and read after STAIRCASE_SETTLE.
+STAIRCASE_HOLD = 1.3e-9
+STAIRCASE_SETTLE = 0.3e-9
+STAIRCASE_RAMP = 20e-12
+STAIRCASE_STEP = "1.5p"
+STAIRCASE_FALLBACKS = ((RING_SPARSE, True, STAIRCASE_STEP), (RING_OPTIONS, True, RING_STEP)) + RING_FALLBACKS
+
+# The cells' state is the operating point, the first row of a transient to 1e-14 s.
+# With its step limit at the whole run, that transient ends in 16 time points
+# instead of 59, and the operating point comes out the same to every written
+# digit (all band ends at tt).
+STATE_STOP = "1e-14"
+STATE_FALLBACKS = tuple(fallback + (STATE_STOP,) for fallback in OPERATING_POINT_FALLBACKS)
 
 
 def cpu_seconds():
@@ -159,17 +178,94 @@ def ring_frequency(corner, name, levels, vprop_offset=0.0, extra=(), ring_ics=""
     return freq, data
 
 
+def cells_state(corner, name, levels):
+    """Summed current of the cells and the bias levels at their operating point."""
+    state = run(corner, name, cells_deck(corner, levels),
+                ["i(vcells)"] + [f"v({node})" for node in BIAS_NODES], float(STATE_STOP), STATE_STOP,
+                options=OPTIONS, fallbacks=STATE_FALLBACKS, limit=STATE_STOP)
+    return state["i(vcells)"][0], {node: state[f"v({node})"][0] for node in BIAS_NODES}
+
+
+def staircase_windows(count):
+    """(start, end) of the edges read at each of count levels of a staircase."""
+    windows = [(SETTLED, STOP)]
+    for k in range(count - 1):
+        begin = STOP + k * STAIRCASE_HOLD
+        windows.append((begin + STAIRCASE_SETTLE, begin + STAIRCASE_HOLD))
+    return windows
+
+
+def staircase_deck(corner, currents, offsets, levels):
+    """The ring deck with the cells sinking each current in turn and vprop at vcm plus
+    the matching offset, started at the bias levels given."""
+    vdd = corner.vdd
+    sink, prop = [f"0 {currents[0]:.9g}"], [f"0 {offsets[0]:.6g}"]
+    for k, (start, _) in enumerate(staircase_windows(len(currents))[1:], 1):
+        begin = start - STAIRCASE_SETTLE
+        sink.append(f"{begin:.6g} {currents[k - 1]:.9g} {begin + STAIRCASE_RAMP:.6g} {currents[k]:.9g}")
+        prop.append(f"{begin:.6g} {offsets[k - 1]:.6g} {begin + STAIRCASE_RAMP:.6g} {offsets[k]:.6g}")
+    return "\n".join([
+        decks.supplies(vdd),
+        decks.bias(div_sel=2),
+        f"Icells isum vss PWL({' '.join(sink)})",
+        decks.oscillator(),
+        f"Vprop vprop vcm PWL({' '.join(prop)})",
+        start_input(vdd),
+        decks.phase_loads(),
+        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in levels.items()),
+    ])
+
+
+def plateau_frequencies(times, values, level, windows):
+    """Frequency of the rising edges inside each (start, end) window."""
+    edges = measure.crossings(times, values, level)
+    found = []
+    for start, end in windows:
+        inside = [t for t in edges if start < t <= end]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"{len(inside)} rising edge(s) between "
+                                       f"{start * 1e9:.2f} and {end * 1e9:.2f} ns")
+        found.append(measure.frequency(inside, len(inside) - 1))
+    return found
+
+
+def staircase_frequencies(corner, name, cases):
+    """Frequency of ph0 at each (name, levels, vprop offset) of cases, in their order.
+
+    Every case takes its own operating point of bias, mirror and cells, and one
+    ring run then steps through their currents, lowest first and raised vprop last.
+    The run starts at the bias levels of its first level, and the mirror follows
+    every later step within STAIRCASE_SETTLE.
+    """
+    states = [cells_state(corner, f"{case}_op", levels) for case, levels, _ in cases]
+    order = sorted(range(len(cases)), key=lambda k: (cases[k][2], states[k][0]))
+    currents = [states[k][0] for k in order]
+    offsets = [cases[k][2] for k in order]
+    windows = staircase_windows(len(cases))
+    data = run(corner, name, staircase_deck(corner, currents, offsets, states[order[0]][1]),
+               ["v(ph0)"], windows[-1][1], STAIRCASE_STEP, options=RING_OPTIONS,
+               fallbacks=STAIRCASE_FALLBACKS)
+    found = plateau_frequencies(data["time"], data["v(ph0)"], corner.vdd / 2, windows)
+    frequencies = [None] * len(cases)
+    for k, freq in zip(order, found):
+        frequencies[k] = freq
+    return frequencies
+
+
 def band_points(corner, log):
+    """Frequency at both ends of every band, and the ring's top with vprop raised."""
     vdd = corner.vdd
     vu, vd = VU_SHARE * vdd, VD_SHARE * vdd
-    points = {}
-    for p in range(1, 8):
-        for v_low, v_up in ((vd, 0.0), (vdd, vu)):
-            freq, _ = ring_frequency(corner, f"osc_p{p}_{v_low:.3f}_{v_up:.3f}",
-                                     band_levels(p, v_low, v_up, vdd))
-            points[(p, v_low, v_up)] = freq
-            log(f"F({p}, {v_low:.3f}, {v_up:.3f}) = {freq / 1e9:.4f} GHz")
-    return points, vd, vu
+    ends = [(p, v_low, v_up) for p in range(1, 8) for v_low, v_up in ((vd, 0.0), (vdd, vu))]
+    cases = [(f"osc_p{p}_{v_low:.3f}_{v_up:.3f}", band_levels(p, v_low, v_up, vdd), 0.0)
+             for p, v_low, v_up in ends]
+    cases.append(("osc_top", band_levels(7, vdd, vdd, vdd), PROP_SWING))
+    *found, top = staircase_frequencies(corner, "osc_ring", cases)
+    points = dict(zip(ends, found))
+    for (p, v_low, v_up), freq in points.items():
+        log(f"F({p}, {v_low:.3f}, {v_up:.3f}) = {freq / 1e9:.4f} GHz")
+    log(f"ring top with vprop at vcm + {PROP_SWING} V: {top / 1e9:.4f} GHz")
+    return points, top, vd, vu
 
 
 def divider_deck(corner, freq, code):
@@ -255,7 +351,7 @@ def main(argv=None):
     corner = Corner(args.corner, args.rundir)
     log = lambda text: print(f"# {text}", flush=True)
     try:
-        points, vd, vu = band_points(corner, log)
+        points, ring_max, vd, vu = band_points(corner, log)
         bands = measure.band_limits(points, vd, vu, corner.vdd)
 
         # An even ring has a latched state with both outputs of a stage equal,
@@ -264,9 +360,6 @@ def main(argv=None):
         freq, _ = ring_frequency(corner, "osc_latched", band_levels(4, corner.vdd, 0.0, corner.vdd),
                                  ring_ics=latched)
         log(f"released from the latched state: {freq / 1e9:.4f} GHz")
-        ring_max, _ = ring_frequency(corner, "osc_top", band_levels(7, corner.vdd, corner.vdd, corner.vdd),
-                                     vprop_offset=PROP_SWING)
-        log(f"ring top with vprop at vcm + {PROP_SWING} V: {ring_max / 1e9:.4f} GHz")
         results = divider_results(corner, ring_max, log)
         margin, fail = measure.divider_bracket(results, ring_max)
         overlap = measure.band_overlap(bands)

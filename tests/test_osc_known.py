@@ -1,6 +1,7 @@
 import re
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 import osc
@@ -61,9 +62,11 @@ def bench(monkeypatch, tmp_path):
 
     def arrange(weights=FIRST_SET, fails=lambda multiple, code: False):
         def ring_frequency(corner, name, levels, vprop_offset=0.0, extra=(), ring_ics=""):
-            if name == "osc_top":
-                return RING_MAX, {}
             return ring(levels, weights) + KP * vprop_offset, {}
+
+        def staircase_frequencies(corner, name, cases):
+            return [RING_MAX if case == "osc_top" else ring(levels, weights) + KP * offset
+                    for case, levels, offset in cases]
 
         def divides(corner, freq, code, log):
             multiple = round(freq / RING_MAX, 3)
@@ -71,6 +74,7 @@ def bench(monkeypatch, tmp_path):
             return not fails(multiple, code)
 
         monkeypatch.setattr(osc, "ring_frequency", ring_frequency)
+        monkeypatch.setattr(osc, "staircase_frequencies", staircase_frequencies)
         monkeypatch.setattr(osc, "divides", divides)
         return osc.main(["--rundir", str(tmp_path)])
 
@@ -213,8 +217,8 @@ def test_a_missing_band_fails_the_bench(bench, monkeypatch, capsys):
     real = osc.band_points
 
     def short(corner, log):
-        points, vd, vu = real(corner, log)
-        return {key: value for key, value in points.items() if key[0] != 5}, vd, vu
+        points, top, vd, vu = real(corner, log)
+        return {key: value for key, value in points.items() if key[0] != 5}, top, vd, vu
 
     monkeypatch.setattr(osc, "band_points", short)
     assert bench(FIRST_SET) == 1
@@ -274,3 +278,140 @@ def test_a_ring_that_stops_fails(monkeypatch):
     monkeypatch.setattr(osc, "run", stopped)
     with pytest.raises(MeasureError):
         osc.ring_frequency(SimpleNamespace(vdd=VDD), "osc_case", osc.band_levels(3, 0.4, 0.1, VDD))
+
+
+# RING STAIRCASE
+# The same ring and cells, with every band end and the top read from one run of
+# the cells' current. The ring follows the sink and vprop at once, and its first
+# edges come 10% slower. Each operating point gives bias levels of its own, so
+# the run's starting levels show which point it started from.
+
+PS = 1e-12
+
+
+def pwl_of(body, source):
+    fields = re.search(rf"^{source} .*PWL\(([^)]*)\)", body, re.M).group(1).split()
+    values = [float(field) for field in fields]
+    return values[::2], values[1::2]
+
+
+def ring_law(current, offset):
+    return 3e9 + 3e13 * current + KP * offset
+
+
+def staircase_runs(calls, delay=0.0, stall=None):
+    def fake(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None):
+        calls.append((name, body))
+        if name.endswith("_op"):
+            levels = [float(v) for v in re.findall(r"v\(xcell\d\.vc\)=(\S+)", body)]
+            current = sum(map(cell_current, levels))
+            data = {"time": [0.0, 1e-14], "i(vcells)": [current] * 2}
+            data.update({f"v({node})": [0.3 + 1e3 * current] * 2 for node in osc.BIAS_NODES})
+            return data
+        times = numpy.arange(0.0, stop + 0.25 * PS, 0.5 * PS)
+        sink, prop = pwl_of(body, "Icells"), pwl_of(body, "Vprop")
+        late = [t + delay if t > 0 else 0.0 for t in sink[0]]
+        rates = ring_law(numpy.interp(times, late, sink[1]), numpy.interp(times, late, prop[1]))
+        rates[times < 0.7e-9] /= 1.1
+        if stall:
+            rates[(times > stall[0]) & (times < stall[1])] = 0.0
+        phase = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (rates[1:] + rates[:-1]) * 0.5 * PS)])
+        return {"time": times.tolist(), "v(ph0)": (VDD / 2 * (1 - numpy.cos(2 * numpy.pi * phase))).tolist()}
+
+    return fake
+
+
+def expected_points():
+    vu, vd = osc.VU_SHARE * VDD, osc.VD_SHARE * VDD
+    points = {}
+    for p in range(1, 8):
+        for v_low, v_up in ((vd, 0.0), (VDD, vu)):
+            levels = osc.band_levels(p, v_low, v_up, VDD)
+            points[(p, v_low, v_up)] = sum(cell_current(level) for level, _ in levels.values())
+    return points
+
+
+def test_band_ends_and_top_of_a_known_staircase(monkeypatch):
+    calls = []
+    monkeypatch.setattr(osc, "run", staircase_runs(calls))
+    points, top, _, _ = osc.band_points(SimpleNamespace(vdd=VDD), lambda text: None)
+    currents = expected_points()
+    assert points.keys() == currents.keys()
+    for key, current in currents.items():
+        assert points[key] == pytest.approx(ring_law(current, 0.0), rel=2e-4)
+    # the top has every cell at VDD
+    assert top == pytest.approx(ring_law(8 * cell_current(VDD), osc.PROP_SWING), rel=2e-4)
+    names = [name for name, _ in calls]
+    assert len(names) == 16 and names[-1] == "osc_ring"
+    assert all(name.endswith("_op") for name in names[:-1])
+
+    # the run starts at the bias levels of the lowest current, the bottom of band 1
+    lowest = min(currents.values())
+    assert f"v(isum)={0.3 + 1e3 * lowest:.9g}" in calls[-1][1]
+
+
+def test_cases_in_either_order_keep_their_own_frequencies(monkeypatch):
+    monkeypatch.setattr(osc, "run", staircase_runs([]))
+    cases = [(f"osc_case{k}", osc.band_levels(p, level, 0.1, VDD), offset)
+             for k, (p, level, offset) in enumerate([(6, 0.5, 0.0), (2, 0.2, 0.0), (4, 0.6, 0.1)])]
+    for ordered in (cases, cases[::-1]):
+        found = osc.staircase_frequencies(SimpleNamespace(vdd=VDD), "osc_ring", ordered)
+        for (_, levels, offset), frequency in zip(ordered, found):
+            current = sum(cell_current(level) for level, _ in levels.values())
+            assert frequency == pytest.approx(ring_law(current, offset), rel=2e-4)
+
+
+def test_staircase_windows_follow_the_deck():
+    windows = osc.staircase_windows(5)
+    assert windows[0] == (osc.SETTLED, osc.STOP)
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        assert start - osc.STAIRCASE_SETTLE == pytest.approx(end)
+    currents = [10e-6, 20e-6, 35e-6, 50e-6, 60e-6]
+    offsets = [0.0, 0.0, 0.0, 0.0, 0.16]
+    deck = osc.staircase_deck(SimpleNamespace(vdd=VDD), currents, offsets, {"vcm": 0.35})
+    sink, prop = pwl_of(deck, "Icells"), pwl_of(deck, "Vprop")
+    for (start, end), current, offset in zip(windows, currents, offsets):
+        begin = start - osc.STAIRCASE_SETTLE + osc.STAIRCASE_RAMP
+        for t in (begin, end):
+            assert numpy.interp(t, *sink) == pytest.approx(current)
+            assert numpy.interp(t, *prop) == pytest.approx(offset)
+
+
+def test_a_staircase_read_late_misses_its_levels(monkeypatch):
+    # sources late by most of a hold put the level before in each window
+    late = osc.STAIRCASE_HOLD - 0.5 * osc.STAIRCASE_SETTLE
+    monkeypatch.setattr(osc, "run", staircase_runs([], delay=late))
+    points, top, _, _ = osc.band_points(SimpleNamespace(vdd=VDD), lambda text: None)
+    currents = expected_points()
+    lowest = min(currents, key=currents.get)
+    assert points[lowest] == pytest.approx(ring_law(currents[lowest], 0.0), rel=2e-4)
+    wrong = [key for key in currents if points[key] != pytest.approx(ring_law(currents[key], 0.0), rel=1e-3)]
+    assert len(wrong) == 13
+    assert top != pytest.approx(ring_law(8 * cell_current(VDD), osc.PROP_SWING), rel=1e-2)
+
+
+def test_a_ring_that_stalls_in_one_level_fails(monkeypatch):
+    start, end = osc.staircase_windows(15)[6]
+    monkeypatch.setattr(osc, "run", staircase_runs([], stall=(start - 0.1e-9, end)))
+    with pytest.raises(MeasureError, match="rising edge"):
+        osc.band_points(SimpleNamespace(vdd=VDD), lambda text: None)
+
+
+@pytest.mark.parametrize("damage", ["reversed", "nan", "short"])
+def test_a_garbled_staircase_fails(monkeypatch, damage):
+    real = staircase_runs([])
+
+    def garbled(*args, **kwargs):
+        data = real(*args, **kwargs)
+        if "v(ph0)" in data:
+            if damage == "reversed":
+                data["time"] = data["time"][::-1]
+            elif damage == "nan":
+                data["v(ph0)"][len(data["v(ph0)"]) // 2] = float("nan")
+            else:
+                data["v(ph0)"] = data["v(ph0)"][:-1]
+        return data
+
+    monkeypatch.setattr(osc, "run", garbled)
+    with pytest.raises(MeasureError):
+        osc.band_points(SimpleNamespace(vdd=VDD), lambda text: None)
