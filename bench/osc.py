@@ -77,11 +77,17 @@ BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
 # from its own cells' operating point, in rising order with the top last. The
 # first level is read as a single run is, from edges over SETTLED to STOP, and
 # every later one is held STAIRCASE_HOLD and read after STAIRCASE_SETTLE.
+#
+# The staircase keeps the single runs' 1 ps step limit. At tt and ss it read every
+# band end and the top within 0.004% of the single runs, and every printed figure
+# the same but fmax_ghz at tt, 0.1 MHz low, in 20,100 time points against 27,300
+# (168 s of CPU against 364 s at tt). At 1.5 ps it read up to 0.024% low at ff
+# and moved fmax_ghz at every corner. Where KLU misses the run's operating point,
+# the sparse solver is tried at the same step before the step is halved.
 STAIRCASE_HOLD = 1.3e-9
 STAIRCASE_SETTLE = 0.3e-9
 STAIRCASE_RAMP = 20e-12
-STAIRCASE_STEP = "1.5p"
-STAIRCASE_FALLBACKS = ((RING_SPARSE, True, STAIRCASE_STEP), (RING_OPTIONS, True, RING_STEP)) + RING_FALLBACKS
+STAIRCASE_FALLBACKS = ((RING_SPARSE, True, RING_STEP),) + RING_FALLBACKS
 
 # The cells' state is the operating point, the first row of a transient to 1e-14 s.
 # With its step limit at the whole run, that transient ends in 16 time points
@@ -243,7 +249,7 @@ def staircase_frequencies(corner, name, cases):
     offsets = [cases[k][2] for k in order]
     windows = staircase_windows(len(cases))
     data = run(corner, name, staircase_deck(corner, currents, offsets, states[order[0]][1]),
-               ["v(ph0)"], windows[-1][1], STAIRCASE_STEP, options=RING_OPTIONS,
+               ["v(ph0)"], windows[-1][1], RING_STEP, options=RING_OPTIONS,
                fallbacks=STAIRCASE_FALLBACKS)
     found = plateau_frequencies(data["time"], data["v(ph0)"], corner.vdd / 2, windows)
     frequencies = [None] * len(cases)
