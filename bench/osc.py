@@ -78,12 +78,13 @@ BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
 # first level is read as a single run is, from edges over SETTLED to STOP, and
 # every later one is held STAIRCASE_HOLD and read after STAIRCASE_SETTLE.
 #
-# The staircase keeps the single runs' 1 ps step limit. At tt and ss it read every
-# band end and the top within 0.004% of the single runs, and every printed figure
-# the same but fmax_ghz at tt, 0.1 MHz low, in 20,100 time points against 27,300
-# (168 s of CPU against 364 s at tt). At 1.5 ps it read up to 0.024% low at ff
-# and moved fmax_ghz at every corner. Where KLU misses the run's operating point,
-# the sparse solver is tried at the same step before the step is halved.
+# The staircase keeps the single runs' 1 ps step limit. At tt, ss and ff it read
+# every band end within 0.004% and the top within 0.005% of the single runs, and
+# every printed figure the same but fmax_ghz at tt and ff, 0.1 MHz low, in 20,100
+# to 22,200 time points against 27,200 to 29,500 (168 s of CPU against 364 s at
+# tt). At 1.5 ps it read up to 0.024% low at ff and moved fmax_ghz by up to
+# 1.2 MHz. Where KLU misses the run's operating point, the sparse solver is tried
+# at the same step before the step is halved.
 STAIRCASE_HOLD = 1.3e-9
 STAIRCASE_SETTLE = 0.3e-9
 STAIRCASE_RAMP = 20e-12
