@@ -80,8 +80,9 @@ BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
 #
 # The staircase keeps the single runs' 1 ps step limit. At tt, ss and ff it read
 # every band end within 0.004% and the top within 0.005% of the single runs, and
-# every printed figure the same but fmax_ghz at tt and ff, 0.1 MHz low, in 20,100
-# to 22,200 time points against 27,200 to 29,500 (168 s of CPU against 364 s at
+# every printed figure the same but fmax_ghz at tt and ff, 0.1 MHz low, and
+# overlap_pct at ff, 30.2648 against 30.2661 on either side of a rounding. It took
+# 20,100 to 22,200 time points against 27,200 to 29,500 (168 s of CPU against 364 s at
 # tt). At 1.5 ps it read up to 0.024% low at ff and moved fmax_ghz by up to
 # 1.2 MHz. Where KLU misses the run's operating point, the sparse solver is tried
 # at the same step before the step is halved.
