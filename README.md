@@ -14,11 +14,11 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit 83ad6e8 (the phase buffers rebuilt as four stages and the taps as eight copies for the phase spacing row, the spacing bench, the locked bench on the whole top level), which ended SIGNOFF OPEN (21 of 31 spec items met, every other one on the pending list) after 73 minutes on 8 cores, with all three planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit bc83298 (the model, oscillator and loop benches made cheaper with the same figures, bench/README.rst), which ended SIGNOFF OPEN (21 of 31 spec items met, every other one on the pending list) after 67 minutes on 8 cores, with all three planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 5 to 28 (tt 10, 16 and 19, ss 16, 24 and 28, ff 5, 12 and 16 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.53, 2.69 and 2.21%).
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.67, 2.95 and 2.26%). The settling run does not yet start exactly at its lock point, so its lock error reads the tail of a small frequency offset and the loop sees about half the nominal step (doc/failures.rst, Settling run start state, and review_settling_start in signoff/pending).
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
@@ -34,9 +34,9 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 | lock_every_corner | at most 5 ps | 3.25 | 0.55 | 2.28 | transistors with behavioural ring and dividers | loop, settling run |
 | settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.53 | 0.13 | 0.55 | transistors with behavioural ring and dividers | loop, settling run |
 | model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 14.7 | 5.3 | 5.3 | model and transistors | loop |
-| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3208 (missed) | 3292 (missed) | 2716 (missed) | model | model |
+| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3208 (missed) | 3288 (missed) | 2716 (missed) | model | model |
 | relock after a 5 µs loss in hold | at most 400 ns | 264 | 280 | 256 | model | model |
-| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.18 to 11.74 | 10.43 to 13.58 | 10.34 to 11.96 | model | model |
+| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.18 to 11.74 | 10.43 to 13.57 | 10.33 to 11.96 | model | model |
 | peaking, worst of N and cell states | at most 2 dB | 1.08 | 0.83 | 1.52 | model | model |
 | move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.060 | 0.40 | 0.051 | model | model |
 | jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 13.3 (missed) | | model from .noise and the ring's ISF | model |
@@ -63,20 +63,20 @@ The second run of the specification's pair, ten reference cycles of the whole to
 
 ## Cost of the sign-off
 
-CPU minutes of each bench at each corner from the run of 83ad6e8, as the benches print them (ngspice's CPU time for osc, cell, loop and spacing, ngspice plus the model's Python for model). The machine also ran one locked run and short development runs beside it, and the same work's CPU time moves by up to a factor of two with the machine's load (12 to 21 ms a Newton iteration were seen on the locked deck), so iterations and points, which the benches also print, are the steadier measure.
+CPU minutes of each bench at each corner from the run of bc83298, as the benches print them (ngspice's CPU time for osc, cell, loop and spacing, ngspice plus the model's Python for model, and the model bench at ss with its jitter estimate from its wall time). bench/README.rst gives where each bench's time goes and the check behind every setting that cut it.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 8.4 | 7.4 | 7.7 | 23.5 |
-| cell | 4.2 | 3.8 | 5.0 | 13.0 |
-| loop, with the forced case | 33.8 | 30.5 | 41.1 | 105.4 |
-| model (at ss without the jitter runs) | 10.4 | 10.2 | 11.6 | 32.2 |
-| spacing (8 seeds at ss, the design without mismatch at tt and ff) | 2.0 | 6.8 | 2.0 | 10.8 |
-| logic and reset, once | | | | under 1 |
-| planted faults (the model bench again at every corner, the spacing bench again at every corner, the logic bench) | | | | about 43 (1,271 s of wall time) |
-| all, CPU minutes | | | | about 230 |
+| osc | 7.9 | 6.7 | 7.1 | 21.7 |
+| cell | 5.1 | 4.4 | 6.2 | 15.7 |
+| loop, with the forced case | 36.4 | 33.4 | 42.0 | 111.8 |
+| model (at ss with the jitter estimate) | 8.3 | 12.9 | 9.9 | 31.0 |
+| spacing (8 seeds at ss, the design without mismatch at tt and ff) | 2.5 | 8.1 | 2.5 | 13.1 |
+| logic and reset, once | | | | 0.7 |
+| planted faults (the model bench again at every corner, the spacing bench again at every corner, the logic bench) | | | | 43.8 (17.7 minutes of wall time) |
+| all, CPU minutes | | | | about 238 |
 
-The whole `bash .ci/run` took 73 minutes of wall time on 8 cores and 240 CPU minutes of user time, with the build and the unit tests. The spec benches took 51 minutes and the planted faults 21 minutes after them. The resized phase buffers (24 transistors each, from 4) made the oscillator bench about 1.6 times as costly, and the loop bench's settling run remains the largest cost. The whole sign-off is now above the plan's 200 CPU minutes, so on a machine with two cores, where signoff runs two benches at a time, it would take about 115 minutes by its CPU time; it has not been run on one.
+The whole `bash .ci/run` took 67 minutes of wall time on 8 cores and 238 CPU minutes of user time, with the build and the unit tests. The spec benches took 49 minutes, set by the loop bench at ff, and the planted faults 18 minutes after them. The machine ran about a fifth slower than for the run of 83ad6e8 (the unchanged cell and spacing decks took 21% more CPU on the same time points), so the counts are the fairer measure: the model bench's Newton iterations fell by 26 to 33%, the oscillator bench's ring time points by 25 to 26% and the loop bench's forced runs by 28%. The loop bench's settling run, about 1,400 to 1,550 CPU seconds a corner, is unchanged, and it keeps the sign-off above the plan's 200 CPU minutes and CI above 60 minutes on 8 cores. Its 70 cycles are set by the tail of a frequency offset that the deck's own start leaves (doc/failures.rst, Settling run start state), and starting it at its lock point is the next cut. On a machine with two cores, where signoff runs two benches at a time, the sign-off would take about two hours by its CPU time; it has not been run on one.
 
 ## Use
 
@@ -89,7 +89,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 `build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes). `make locked LOCKED_CORNER=tt` runs the locked bench at one corner, `make -j3 wire2` the four block-fed benches at every corner with doubled wire loads (about 100 CPU minutes), and `make margins` writes the datasheet's margins table from their results.
 
-`make lock` takes about 30 minutes and ends with the loop bench's figures, and `make test` about 45 minutes on 8 cores. `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 35 minutes and ends with the loop bench's figures, and `make test` about 67 minutes on 8 cores (the run of bc83298). `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
@@ -102,7 +102,7 @@ tools/plots.py also needs matplotlib, which CI does not install because it draws
 | xschem/ | leaf schematics and symbols, and the project's ASAP7 device symbols |
 | spice/ | levels above the leaves (tsp_loop, tsp_spine, tsp_top) and the co-simulation subcircuit |
 | rtl/, tb/ | the controller and its self-checking bench |
-| bench/ | the command benches (osc, cell, loop, model with jitter, spacing, logic, locked) and block testbenches in bench/blocks |
+| bench/ | the command benches (osc, cell, loop, model with jitter, spacing, logic, locked), their costs and the checks of their settings in bench/README.rst, and block testbenches in bench/blocks |
 | model/ | the z-domain loop model (Python) |
 | tools/ | the netlister that adds wire loads, the kit-cell extraction, the crossing runner, the doubled-wire runner and margins table, the area estimate, the loop bench's pricing script and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
