@@ -276,6 +276,26 @@ def band_points(corner, log):
     return points, top, vd, vu
 
 
+def range_points(corner, log):
+    """Band 1's bottom and band 7's top, the lowest and highest band ends.
+
+    Every cell below the pointer is held high and every cell above it low, so the
+    bands rise with the pointer: band 1's bottom is the lowest band end and band
+    7's top the highest, as the whole set of band ends has read at every run of
+    the bench. Both come from the staircase of band_points, cut to these two levels.
+    """
+    vdd = corner.vdd
+    vu, vd = VU_SHARE * vdd, VD_SHARE * vdd
+    cases = [(f"osc_p1_{vd:.3f}_0.000", band_levels(1, vd, 0.0, vdd), 0.0),
+             (f"osc_p7_{vdd:.3f}_{vu:.3f}", band_levels(7, vdd, vu, vdd), 0.0)]
+    low, high = staircase_frequencies(corner, "osc_range", cases)
+    log(f"F(1, {vd:.3f}, 0.000) = {low / 1e9:.4f} GHz")
+    log(f"F(7, {vdd:.3f}, {vu:.3f}) = {high / 1e9:.4f} GHz")
+    if high <= low:
+        raise measure.MeasureError(f"band 7's top {high:.4g} is not above band 1's bottom {low:.4g}")
+    return low, high
+
+
 def divider_deck(corner, freq, code):
     """Both dividers at code, clocked through kit inverters and a phase buffer.
 
@@ -355,9 +375,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design corner tt, ss or ff outside signoff")
     parser.add_argument("--rundir", help="run folder outside signoff (default build/work/bench/CORNER)")
+    parser.add_argument("--temp", type=float, help="temperature outside signoff, the corner's own if left out")
+    parser.add_argument("--vdd", type=float, help="supply outside signoff, the corner's own if left out")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--range", action="store_true",
+                      help="only the lowest and highest band ends (fmin_ghz, fmax_ghz)")
+    mode.add_argument("--bands", action="store_true",
+                      help="only the band ends (fmin_ghz, fmax_ghz, overlap_pct)")
     args = parser.parse_args(argv)
-    corner = Corner(args.corner, args.rundir)
+    corner = Corner(args.corner, args.rundir, temp=args.temp, vdd=args.vdd)
     log = lambda text: print(f"# {text}", flush=True)
+    if args.range:
+        return range_main(corner, log)
+    if args.bands:
+        return bands_main(corner, log)
     try:
         points, ring_max, vd, vu = band_points(corner, log)
         bands = measure.band_limits(points, vd, vu, corner.vdd)
@@ -392,6 +423,37 @@ def main(argv=None):
             "so the margin is a lower bound")
     else:
         print(f"divider_fail_ghz = {fail / 1e9:.3f}")
+    return 0
+
+
+def range_main(corner, log):
+    """The range at a corner, from band 1's bottom and band 7's top alone."""
+    log(f"{corner.process} at {corner.vdd:g} V and {corner.temp:g} C, kres = kcap = {corner.kres:g}")
+    try:
+        low, high = range_points(corner, log)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    log(f"ngspice CPU time: {cpu_seconds():.0f} s")
+    print(f"fmin_ghz = {low / 1e9:.4f}")
+    print(f"fmax_ghz = {high / 1e9:.4f}")
+    return 0
+
+
+def bands_main(corner, log):
+    """Every band end at a corner, without the latched start and the dividers."""
+    log(f"{corner.process} at {corner.vdd:g} V and {corner.temp:g} C, kres = kcap = {corner.kres:g}")
+    try:
+        points, _, vd, vu = band_points(corner, log)
+        bands = measure.band_limits(points, vd, vu, corner.vdd)
+        overlap = measure.band_overlap(bands)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    log(f"ngspice CPU time: {cpu_seconds():.0f} s")
+    print(f"fmin_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
     return 0
 
 

@@ -74,10 +74,18 @@ def osdi_path():
 
 class Corner:
     """The corner a bench runs at, from signoff's environment or the name of a design
-    corner, a crossing or a design corner with doubled wire loads."""
+    corner, a crossing or a design corner with doubled wire loads.
 
-    def __init__(self, name=None, rundir=None):
+    Outside signoff, temp and vdd move a named corner to another temperature or
+    supply with its own process and passives, as signoff's at = {...} does for a
+    row; the header is then written into the run folder.
+    """
+
+    def __init__(self, name=None, rundir=None, temp=None, vdd=None):
         if os.environ.get("SIGNOFF_HEADER"):
+            if temp is not None or vdd is not None:
+                raise SimulationError("signoff sets the temperature and supply; "
+                                      "give them through the row's at = {...}")
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -101,6 +109,12 @@ class Corner:
             self.signoff = False
         self.kit_cells = str(ROOT / "build" / "netlist" / "kit_cells.spice")
         self.rundir.mkdir(parents=True, exist_ok=True)
+        if temp is not None or vdd is not None:
+            self.temp = self.temp if temp is None else float(temp)
+            self.vdd = self.vdd if vdd is None else float(vdd)
+            header = self.rundir / "corner.inc"
+            header.write_text(moved_header(self.includes[0], self.temp, self.vdd))
+            self.includes[0] = str(header)
         if not self.signoff:
             (self.rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
@@ -108,6 +122,22 @@ class Corner:
         lines = [f'.include "{path}"' for path in self.includes]
         lines.append(f'.include "{self.kit_cells}"')
         return "\n".join(lines)
+
+
+def moved_header(path, temp, vdd):
+    """A design corner's header with its temperature and supply replaced.
+
+    The header must hold exactly one .temp line and one .param line that sets vdd;
+    anything else fails, so that a moved corner never keeps the old values.
+    """
+    lines = Path(path).read_text().splitlines()
+    temps = [k for k, line in enumerate(lines) if line.startswith(".temp ")]
+    params = [k for k, line in enumerate(lines) if re.match(r"\.param .*\bvdd=\S+", line)]
+    if len(temps) != 1 or len(params) != 1:
+        raise SimulationError(f"{path}: expected one .temp line and one .param line with vdd")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[params[0]] = re.sub(r"\bvdd=\S+", f"vdd={vdd:g}", lines[params[0]])
+    return "\n".join([f"* moved to {temp:g} C and {vdd:g} V from {Path(path).name}"] + lines) + "\n"
 
 
 def run(corner, name, body, vectors, stop, step, options="", fallbacks=(), limit=None, halt=None):

@@ -1355,3 +1355,23 @@ Settling run start state
   Not fixed yet. The fix is to start the pair, the bias and the feedback phase
   so that the controller's preamble leaves them at the lock point, and then to
   shorten the run. Listed as review_settling_start in signoff/pending.
+
+Range at the temperature ends
+-----------------------------
+
+- The range missed 3.0 to 4.5 GHz at the temperature ends of every process
+  corner. The oscillator bench's range mode (band 1's bottom and band 7's
+  top, rows range_low_ends and range_high_ends, signoff sim on the schematics
+  of 473dc31) gave band 7's top at 3.933 GHz at ss, 0.665 V, 0 °C (4.333 at
+  tt, 0.665 V, 0 °C; 4.441 at ss, 0.735 V, 0 °C) and band 1's bottom at
+  3.644 GHz at ff, 0.735 V, 100 °C (3.385 at ff, 0.665 V; 3.371 and 3.091
+  at tt, 100 °C; 3.056 at ss, 0.735 V, 100 °C), each corner with its own
+  passives. The three sign-off corners pair slow transistors with 100 °C and
+  fast ones with 0 °C, where temperature partly cancels process, and the
+  crossings put the passives against the temperature, so no earlier run saw
+  it. Cause: the bands moved about 1.8:1 at the bottom and 1.55:1 at the top
+  across the twelve conditions, while eight cells spanned about 1.65:1 to
+  2:1. The mirror's base current, 40 µA from four copies of the beta
+  multiplier's nbias, rose 26 to 33% from 0 to 100 °C and fell with a larger
+  resistor; every parked cell also left a floor current of 0.55 to 1.7 µA
+  that rose about 70% from 0 to 100 °C.

@@ -209,3 +209,32 @@ def test_tap_equivalent_matches_the_tap_schematic():
     assert ladder_r == resistors == [100.0, 100.0, 100.0]
     assert ladder_c == capacitors == ["5", "10", "10", "5"]
 
+
+
+# RANGE MODE
+def test_range_points_are_band_one_bottom_and_band_seven_top(monkeypatch):
+    import osc
+    seen = []
+
+    def staircase(corner, name, cases):
+        seen.extend(cases)
+        return [2.5e9, 4.8e9]
+
+    monkeypatch.setattr(osc, "staircase_frequencies", staircase)
+    corner = type("C", (), {"vdd": 0.7})()
+    low, high = osc.range_points(corner, lambda text: None)
+    assert (low, high) == (2.5e9, 4.8e9)
+    (_, first, prop1), (_, second, prop2) = seen
+    assert prop1 == prop2 == 0.0
+    assert first[1] == (pytest.approx(0.43 * 0.7), "lower") and first[2] == (0.0, "upper")
+    assert all(first[k][1] == "lo" for k in range(3, 9))
+    assert second[7] == (0.7, "lower") and second[8] == (pytest.approx(0.57 * 0.7), "upper")
+    assert all(second[k] == (0.7, "hi") for k in range(1, 7))
+
+
+def test_range_points_with_the_ends_swapped_fail(monkeypatch):
+    import osc
+    monkeypatch.setattr(osc, "staircase_frequencies", lambda corner, name, cases: [4.8e9, 2.5e9])
+    corner = type("C", (), {"vdd": 0.7})()
+    with pytest.raises(MeasureError, match="not above band 1"):
+        osc.range_points(corner, lambda text: None)

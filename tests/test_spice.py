@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import spice
-from spice import Corner, SimulationError, read_data, run, run_counts, run_dc
+from spice import Corner, SimulationError, moved_header, read_data, run, run_counts, run_dc
 
 CASES = Path(__file__).resolve().parent / "cases"
 STOP = 1e-9
@@ -265,3 +265,39 @@ def test_halted_run_with_an_error_fails(fake):
     say = HALTED + "\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
     with pytest.raises(SimulationError, match="Timestep too small"):
         halted(fake("run_short.data", say=say))
+
+
+# CORNERS MOVED IN TEMPERATURE AND SUPPLY
+HEADER = """* corner ss, written by make
+.include /kit/7nm_SS.pm
+.temp 100
+.param vdd=0.665 kres=1.15 kcap=1.15 kwire=1.0
+"""
+
+
+def test_moved_header_takes_the_new_temperature_and_supply(tmp_path):
+    path = tmp_path / "ss.inc"
+    path.write_text(HEADER)
+    lines = moved_header(path, 0, 0.735).splitlines()
+    assert ".temp 0" in lines and ".temp 100" not in lines
+    assert ".param vdd=0.735 kres=1.15 kcap=1.15 kwire=1.0" in lines
+    assert ".include /kit/7nm_SS.pm" in lines
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".temp 100\n", ""),
+    HEADER + ".temp 25\n",
+    HEADER.replace("vdd=0.665 ", ""),
+    "",
+])
+def test_moved_header_without_one_temperature_and_supply_fails(tmp_path, header):
+    path = tmp_path / "bad.inc"
+    path.write_text(header)
+    with pytest.raises(SimulationError, match="expected one .temp line"):
+        moved_header(path, 0, 0.735)
+
+
+def test_moved_corner_under_signoff_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.inc"))
+    with pytest.raises(SimulationError, match="signoff sets the temperature"):
+        Corner("tt", tmp_path / "run", temp=0)
