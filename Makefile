@@ -17,8 +17,8 @@ CROSSINGS := ss_cold ff_hot
 WIRE2 := $(CORNERS:%=%_w2)
 WIRE2_RUNS := $(foreach bench,loop model osc cell,$(CORNERS:%=wire2_$(bench)_%))
 
-.PHONY: all venv netlist corners test unit lock locked signoff clean block crossings area \
-  $(CROSSINGS:%=crossing_%) wire2 $(WIRE2_RUNS) margins
+.PHONY: all venv netlist corners test unit lock locked signoff clean block crossings area range_ends \
+  $(CROSSINGS:%=crossing_%) wire2 $(WIRE2_RUNS) margins $(RANGE_ENDS)
 
 all: venv netlist corners cosim
 
@@ -111,6 +111,21 @@ crossings: $(CROSSINGS:%=crossing_%)
 
 $(CROSSINGS:%=crossing_%): crossing_%: all
 	$(PYTHON) tools/crossings.py $*
+
+# RANGE AT THE TEMPERATURE AND SUPPLY ENDS
+# Every band end and the least overlap at each design corner with its own
+# passives, at 0 and 100 C and at 0.665 and 0.735 V: the oscillator bench in its
+# bands mode, twelve runs into build/work/range_ends. Outside CI, where the
+# range rows take only the lowest and highest band ends. make -j8 range_ends.
+RANGE_ENDS := $(foreach c,$(CORNERS),$(foreach t,0 100,$(foreach v,0.665 0.735,range_$(c)_$(t)_$(v))))
+
+range_ends: $(RANGE_ENDS)
+	@cat $(RANGE_ENDS:%=$(BUILD)/work/range_ends/%.out) | grep -E "^# (tt|ss|ff) at|^(fmin|fmax|overlap)"
+
+$(RANGE_ENDS): range_%: all
+	@mkdir -p $(BUILD)/work/range_ends
+	@set -- $(subst _, ,$*); $(PYTHON) bench/osc.py --bands --corner $$1 --temp $$2 --vdd $$3 \
+	  --rundir $(BUILD)/work/range_ends/$* > $(BUILD)/work/range_ends/$*.out
 
 # BLOCK TESTBENCHES
 # make block TB=tb_cell_pump.sp runs one block testbench at tt from bench/blocks.

@@ -70,7 +70,8 @@ START_RELEASE = 0.3e-9
 SETTLED = 0.8e-9
 STOP = 1.8e-9
 
-BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn")
+BIAS_NODES = ("nbias", "pbias", "nint", "vcm", "vu", "vd", "isum", "vbp", "vbn",
+              "xmirror.rg", "xmirror.rs", "xmirror.rp", "xmirror.nb")
 
 # RING STAIRCASE
 # The band ends and the top run as one staircase of the cells' current, each level
@@ -205,7 +206,14 @@ def staircase_windows(count):
 
 def staircase_deck(corner, currents, offsets, levels):
     """The ring deck with the cells sinking each current in turn and vprop at vcm plus
-    the matching offset, started at the bias levels given."""
+    the matching offset, its operating point found from the bias levels given.
+
+    The levels are hints (.nodeset), not initial conditions: with them held as
+    .ic, the operating point at tt, 0.735 V, 0 C ended in NaN on every node under
+    both solvers, and with them as hints it converged. At the other eleven range
+    conditions, where both converged, the two read the same band ends to every
+    printed digit.
+    """
     vdd = corner.vdd
     sink, prop = [f"0 {currents[0]:.9g}"], [f"0 {offsets[0]:.6g}"]
     for k, (start, _) in enumerate(staircase_windows(len(currents))[1:], 1):
@@ -220,7 +228,7 @@ def staircase_deck(corner, currents, offsets, levels):
         f"Vprop vprop vcm PWL({' '.join(prop)})",
         start_input(vdd),
         decks.phase_loads(),
-        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in levels.items()),
+        ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in levels.items()),
     ])
 
 

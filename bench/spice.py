@@ -112,7 +112,7 @@ class Corner:
         if temp is not None or vdd is not None:
             self.temp = self.temp if temp is None else float(temp)
             self.vdd = self.vdd if vdd is None else float(vdd)
-            header = self.rundir / "corner.inc"
+            header = (self.rundir / "corner.inc").resolve()
             header.write_text(moved_header(self.includes[0], self.temp, self.vdd))
             self.includes[0] = str(header)
         if not self.signoff:

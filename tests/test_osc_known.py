@@ -57,10 +57,11 @@ def bench(monkeypatch, tmp_path):
     """main() with each ring run replaced by the cell model and each divider run by
     a rule; every divider call is kept."""
     calls = []
-    monkeypatch.setattr(osc, "Corner", lambda name, rundir: SimpleNamespace(vdd=VDD))
+    monkeypatch.setattr(osc, "Corner", lambda name, rundir, temp=None, vdd=None: SimpleNamespace(
+        vdd=VDD, process="tt", temp=25.0, kres=1.0))
     monkeypatch.setattr(osc, "cpu_seconds", lambda: 0.0)
 
-    def arrange(weights=FIRST_SET, fails=lambda multiple, code: False):
+    def arrange(weights=FIRST_SET, fails=lambda multiple, code: False, mode=()):
         def ring_frequency(corner, name, levels, vprop_offset=0.0, extra=(), ring_ics=""):
             return ring(levels, weights) + KP * vprop_offset, {}
 
@@ -76,7 +77,7 @@ def bench(monkeypatch, tmp_path):
         monkeypatch.setattr(osc, "ring_frequency", ring_frequency)
         monkeypatch.setattr(osc, "staircase_frequencies", staircase_frequencies)
         monkeypatch.setattr(osc, "divides", divides)
-        return osc.main(["--rundir", str(tmp_path)])
+        return osc.main(["--rundir", str(tmp_path), *mode])
 
     arrange.calls = calls
     return arrange
@@ -105,6 +106,42 @@ def test_known_cells_give_these_figures(bench, capsys):
     # bands 6 and 7 share 0.14 of cell 7's 0.35 GHz, and band 7 spans 0.57 of
     # cells 7 and 8
     assert figures["overlap_pct"] == pytest.approx(100 * 0.14 * 0.35 / (0.57 * 1.0), abs=0.006)
+
+
+@pytest.mark.parametrize("weights", [FIRST_SET, SECOND_SET], ids=["first", "second"])
+def test_range_mode_gives_the_lowest_and_highest_band_ends_alone(bench, capsys, weights):
+    assert bench(weights, mode=["--range"]) == 0
+    figures = printed(capsys.readouterr().out)
+    bands = band_ends(weights)
+    assert sorted(figures) == ["fmax_ghz", "fmin_ghz"]
+    assert figures["fmin_ghz"] == pytest.approx(bands[1][0] / 1e9, abs=1e-4)
+    assert figures["fmax_ghz"] == pytest.approx(bands[7][1] / 1e9, abs=1e-4)
+    assert bench.calls == []
+
+
+@pytest.mark.parametrize("weights", [FIRST_SET, SECOND_SET], ids=["first", "second"])
+def test_bands_mode_gives_the_band_figures_without_dividers(bench, capsys, weights):
+    assert bench(weights, mode=["--bands"]) == 0
+    figures = printed(capsys.readouterr().out)
+    bands = band_ends(weights)
+    assert sorted(figures) == ["fmax_ghz", "fmin_ghz", "overlap_pct"]
+    assert figures["overlap_pct"] == pytest.approx(least_overlap(bands)[0], abs=0.006)
+    assert bench.calls == []
+
+
+def test_range_mode_with_a_failed_ring_run_fails(bench, monkeypatch, capsys):
+    def broken(corner, name, cases):
+        raise osc.SimulationError("osc_range: ngspice exited with 1")
+
+    monkeypatch.setattr(osc, "range_points",
+                        lambda corner, log: broken(corner, "osc_range", []))
+    assert bench(FIRST_SET, mode=["--range"]) == 1
+    assert printed(capsys.readouterr().out) == {}
+
+
+def test_range_and_bands_modes_exclude_each_other(bench):
+    with pytest.raises(SystemExit):
+        bench(FIRST_SET, mode=["--range", "--bands"])
 
 
 # DIVIDER SEARCH

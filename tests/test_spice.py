@@ -301,3 +301,16 @@ def test_moved_corner_under_signoff_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.inc"))
     with pytest.raises(SimulationError, match="signoff sets the temperature"):
         Corner("tt", tmp_path / "run", temp=0)
+
+
+def test_moved_corner_writes_an_absolute_header_into_its_run_folder(kit, tmp_path, monkeypatch):
+    corners = tmp_path / "root" / "build" / "corners"
+    corners.mkdir(parents=True)
+    (corners / "ss.inc").write_text(HEADER)
+    monkeypatch.setattr(spice, "ROOT", tmp_path / "root")
+    monkeypatch.chdir(tmp_path)
+    corner = Corner("ss", "run", temp=0, vdd=0.735)
+    header = Path(corner.includes[0])
+    assert header.is_absolute() and header == (tmp_path / "run" / "corner.inc")
+    assert ".temp 0" in header.read_text().splitlines()
+    assert (corner.temp, corner.vdd, corner.kres, corner.process) == (0.0, 0.735, 1.15, "ss")

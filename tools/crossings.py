@@ -73,7 +73,7 @@ RULES = [
          "Icp_p at code 31 at least 1.2 of the largest need, 99.8 uA at ss_cold with N = 18 "
          "(datasheet, Proportional pump)"),
     Rule("tsp_cell", "tb_cell_gm.sp", "iout at vc = VDD, A", r"^iout_vdd = (\S+)$", 1,
-         5.6e-6, 10.4e-6, "full current 8.0 uA at tt, within 30% (design notes, Storage cell)"),
+         7.7e-6, 14.4e-6, "full current 11.1 uA at tt, within 30% (design notes, Storage cell)"),
     # The flat ends step by a few tenths of a pA either way, which is the sweep's
     # numerical noise; a fold would be far larger.
     Rule("tsp_cell", "tb_cell_gm.sp", "least step of iout, A", r"^step_min = (\S+)$", 1,

@@ -1,8 +1,9 @@
-tsp_bias start-up from a 50 ns supply ramp
+tsp_bias and the mirror's base reference, start-up from a 50 ns supply ramp
 * Other corners: replace tt.inc below with ss.inc or ff.inc.
 .include ../../build/corners/tt.inc
 .include ../../build/netlist/kit_cells.spice
 .include ../../build/netlist/tsp_bias.spice
+.include ../../build/netlist/tsp_mirror.spice
 
 * SUPPLY RAMP
 Vdd vdd 0 pwl(0 0 50n {vdd})
@@ -14,6 +15,12 @@ Xinv1 0 vdd 0 div_sel1 INVx1_ASAP7_75t_L
 Xinv0 0 vdd vdd div_sel0 INVx1_ASAP7_75t_L
 
 Xbias vdd 0 div_sel1 div_sel0 nbias pbias nint vcm vu vd kn kp tsp_bias
+
+* MIRROR
+* Its base reference starts from nbias; its supply current, the base with the
+* quarter copy of the vbn branch and the reference's own branches, must settle too.
+Vmir vdd vddm 0
+Xmirror vddm 0 isum nbias vbp vbn tsp_mirror
 
 * REFERENCE LOADS
 Vin in_n mid 0
@@ -43,8 +50,9 @@ end
 let i_nbias = -i(vin)
 let i_pbias = i(vip)
 let i_nint = -i(vii)
+let i_mirror = i(vmir)
 let worst = 0
-foreach sig i_nbias i_pbias i_nint vcm vu vd
+foreach sig i_nbias i_pbias i_nint i_mirror vcm vu vd
   let final = {$sig}[length(time) - 1]
   let err = abs({$sig} / final - 1) - 0.02
   let tset = 0
@@ -69,5 +77,7 @@ let iint_ua = i_nint[length(time) - 1] * 1e6
 echo "final_i_nbias_ua = $&inb_ua"
 echo "final_i_pbias_ua = $&ipb_ua"
 echo "final_i_nint_ua = $&iint_ua"
+let imir_ua = i_mirror[length(time) - 1] * 1e6
+echo "final_i_mirror_ua = $&imir_ua"
 .endc
 .end

@@ -27,11 +27,11 @@ vclk clk 0 0
 visum isum 0 0.4
 xcell vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi cmp_lo isum vss vdd kf tsp_cell
 
-* isum from a diode pmos that also carries the mirror's 40 uA base current
+* isum from a diode pmos that also carries the mirror's base current, about 43 uA at tt
 xcell2 vdd vss upi dni hi lo bup bdn strong clk vu vd nint cmp_hi2 cmp_lo2 iout2 vss vdd kf tsp_cell
 vmeas isum2 iout2 0
 ndiode isum2 isum2 vdd vdd pmos_lvt l=40n nfin=16
-ibase isum2 0 40u
+ibase isum2 0 43u
 
 cl1 cmp_hi 0 0.5f
 cl2 cmp_lo 0 0.5f

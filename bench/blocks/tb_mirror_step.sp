@@ -13,7 +13,7 @@ nref nbias nbias 0 0 nmos_lvt l=40n nfin=2
 vprop vprop 0 0.35
 
 * ISUM STEP
-* The cells add 5 uA to 155 uA on top of the 40 uA base, so isum steps 45 to 195 uA and back.
+* The cells add 5 uA to 155 uA to the base, which the mirror takes from its own reference.
 iext isum 0 pwl(0 5u 1n 5u 1.02n 155u 4n 155u 4.02n 5u)
 
 * RING HELD BY START

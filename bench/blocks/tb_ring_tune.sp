@@ -45,7 +45,7 @@ xload7b 0 vddl ph7 y7b INVx1_ASAP7_75t_L
 set noaskquit
 * Accumulators live in the const plot and are only written by index, because
 * a plain let after a transient makes a new vector in that transient's plot.
-let base = 40e-6
+let base = vector(2)
 let fail = vector(2)
 let fail[0] = 0
 let sweep = vector(4)
@@ -56,8 +56,18 @@ let isums = vector(10)
 let freqs = vector(10)
 compose isums values 45u 65u 85u 105u 125u 145u 165u 185u 195u 205u
 let index = 0
+
+* The mirror's base current, from its own reference, read at the operating
+* point with no cells' current, so that isum below is the whole summed current.
+alter iext dc = 0
+op
+let base[0] = @n.xmirror.nmn8[ids]
+let base_ua = base[0] * 1e6
+echo base_ua = $&base_ua
+destroy all
+
 foreach isum 45u 65u 85u 105u 125u 145u 165u 185u 195u 205u
-  let ext = $isum - base
+  let ext = $isum - base[0]
   alter iext dc = $&ext
   destroy all
   tran 1p 5n
@@ -116,7 +126,7 @@ echo isum_4ghz_ua = $&i4ua
 
 * VPROP SWEEP AT THAT CURRENT
 if isum4[0] > 0
-  let ext = isum4[0] - base
+  let ext = isum4[0] - base[0]
   alter iext dc = $&ext
   let sweep[0] = 0
   let sweep[1] = 0
