@@ -120,7 +120,7 @@ $(CROSSINGS:%=crossing_%): crossing_%: all
 RANGE_ENDS := $(foreach c,$(CORNERS),$(foreach t,0 100,$(foreach v,0.665 0.735,range_$(c)_$(t)_$(v))))
 
 range_ends: $(RANGE_ENDS)
-	@cat $(RANGE_ENDS:%=$(BUILD)/work/range_ends/%.out) | grep -E "^# (tt|ss|ff) at|^(fmin|fmax|overlap)"
+	@cat $(RANGE_ENDS:range_%=$(BUILD)/work/range_ends/%.out) | grep -E "^# (tt|ss|ff) at|^(fmin|fmax|overlap)"
 
 $(RANGE_ENDS): range_%: all
 	@mkdir -p $(BUILD)/work/range_ends

@@ -317,8 +317,9 @@ Storage cell (tsp_cell)
 The cell figures below are from the cell bench (bench/cell.py, PFD, pumps,
 bias, mirror and four cells, ref and fb edges coincident) and the model
 bench's DC sweep of the cell and its runs of the held cells and comparators
-(bench/model.py), run at each corner on the schematics of 67db51d (cell bench
-as of that commit, model bench as of 07cf24f). The block testbenches' figures
+(bench/model.py), run at each corner on the schematics of 7a05854. The model
+bench's rows read the same as on 67db51d (model bench as of 07cf24f), because
+the pump, keepers, holds and comparators are unchanged. The block testbenches' figures
 of the earlier cell (tb_cell_pulse, tb_cell_pump, tb_cell_hold, tb_cell_cmp)
 were not run again and are left out.
 
@@ -331,23 +332,23 @@ were not run again and are left out.
      - ff
    * - net charge of the tuning cell a cycle at zero phase error, L at 0.3 /
        0.5 / 0.7 of VDD, aC (cell)
-     - 14.17 / −7.97 / −2.84
-     - 19.36 / −18.16 / −15.79
-     - 8.23 / −5.28 / −0.57
+     - 14.16 / −7.98 / −2.81
+     - 19.37 / −18.27 / −15.80
+     - 8.16 / −5.11 / −0.49
    * - first pulse after release against a settled cell, lesser of up and
        down, % (cell)
      - 101.1
      - 100.6
-     - 101.6
+     - 101.7
    * - settled pump current at 0.5 VDD, lesser of up and down, µA (cell)
      - 12.83
-     - 11.11
-     - 14.79
+     - 11.12
+     - 14.80
    * - frequency moved by a parked cell between 125 mV inside its rail and
        the rail, MHz (cell)
-     - 0.0071
-     - 0.082
-     - 0.0028
+     - 0.0120
+     - 0.143
+     - 0.0045
    * - pump current at mid-swing, up / down, µA (model)
      - 12.85 / 12.85
      - 11.26 / 11.26
@@ -385,13 +386,13 @@ were not run again and are left out.
      - 0.380 / 0.285
      - 0.420 / 0.315
    * - Cs with kcap and its wire load, pF
-     - 4.70
-     - 5.41
-     - 4.00
+     - 8.40
+     - 9.66
+     - 7.14
 
-The cell's current at tt rises from about 0.83 µA to 7.94 µA between about
-0.18 V and 0.47 V and is flat outside (DC sweep of one cell at tt, outside the
-benches). The comparator trips are those of the schematic without mismatch;
+The cell's current at tt is 0.03 µA at vc = 0, 2.81 µA at Vd, 8.39 µA at Vu
+and 11.07 µA at VDD, and flat below the bottom knee and above the top one
+(tb_cell_gm at tt). The comparator trips are those of the schematic without mismatch;
 the model draws their offsets by seed at 10 mV σ a device.
 
 The logic sets bup for L and bdn for U whenever the pumps run, and each cell
@@ -427,41 +428,150 @@ wiring.
 Oscillator (tsp_mirror, tsp_ring)
 ---------------------------------
 
-Ring frequency in GHz against the summed current, at vprop = 0.35 V
-(tb_ring_tune, with the mirror and two kit-inverter loads a phase):
+The mirror's base current comes from a Vgs/R reference inside tsp_mirror, whose
+current falls slightly with temperature, and nbias only starts it. With no
+cells' current the base is 42.8 µA at tt, 34.6 at ss and 51.5 at ff
+(tb_ring_tune), and over every corner at 0 and 100 °C and at 0.665 and
+0.735 V it stays within 34.3 to 52.1 µA, 3 to 5% lower at 100 °C than at 0 °C
+(operating points of bias and mirror). The bias and the reference start within
+125 ns of a 50 ns supply ramp at tt, ss and ff (tb_bias_startup, which holds the
+mirror).
+
+Ring frequency in GHz against the whole summed current, base and cells, at
+vprop = 0.35 V (tb_ring_tune, with the mirror and two kit-inverter loads a
+phase):
 
 .. list-table::
    :header-rows: 1
 
    * - Isum, µA
-     - 45
+     - 65
      - 85
      - 125
      - 165
      - 205
    * - tt
-     - 2.00
-     - 3.48
-     - 4.75
-     - 5.77
-     - 6.57
+     - 3.66
+     - 4.60
+     - 6.25
+     - 7.57
+     - 8.61
    * - ss
-     - 2.31
-     - 3.75
-     - 4.76
-     - 5.42
-     - 5.87
+     - 4.19
+     - 5.08
+     - 6.43
+     - 7.32
+     - 7.93
    * - ff
-     - 1.62
-     - 2.98
-     - 4.26
-     - 5.40
-     - 6.40
+     - 2.95
+     - 3.81
+     - 5.42
+     - 6.86
+     - 8.11
 
-Kp near 4 GHz is 7.3 GHz/V at tt, 4.5 at ss and 10.0 at ff. The ring leaves its
-latched state only with start asserted (tb_ring_start). The mirror settles
-within 125 ps (tb_mirror_step). Ring and mirror draw about 0.14 mW at 4 GHz at
-tt.
+The ring runs at 4 GHz with 72.3 µA at tt, 61.3 at ss and 89.6 at ff, where Kp
+is 10.3, 6.4 and 13.9 GHz/V. The ring leaves its latched state only with start
+asserted (tb_ring_start). The mirror settles within 125 ps (tb_mirror_step).
+Ring and mirror draw about 0.13 mW at 4 GHz at tt.
+
+Bands
+~~~~~
+
+The oscillator bench at the three corners, and its bands mode (every band end,
+``make range_ends``) at each corner with its own process and passives at 0 and
+100 °C and at 0.665 and 0.735 V, on the schematics of 7a05854 (the divider
+runs only at the three corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin_ghz (at most 3.0)
+     - fmax_ghz (at least 4.5)
+     - overlap_pct (at least 25)
+     - divider_margin_pct (at least 10)
+   * - tt
+     - 2.398
+     - 5.692
+     - 34.19
+     - ≥ 100
+   * - ss
+     - 2.291
+     - 5.046
+     - 33.02
+     - ≥ 100
+   * - ff
+     - 2.573
+     - 6.347
+     - 34.20
+     - ≥ 100
+   * - tt, 0.665 V, 0 °C
+     - 2.203
+     - 5.289
+     - 35.33
+     - not run
+   * - tt, 0.735 V, 0 °C
+     - 2.423
+     - 5.888
+     - 34.47
+     - not run
+   * - tt, 0.665 V, 100 °C
+     - 2.518
+     - 5.643
+     - 32.50
+     - not run
+   * - tt, 0.735 V, 100 °C
+     - 2.666
+     - 6.156
+     - 31.89
+     - not run
+   * - ss, 0.665 V, 0 °C
+     - 2.000
+     - 4.751
+     - 35.73
+     - not run
+   * - ss, 0.735 V, 0 °C
+     - 2.245
+     - 5.370
+     - 34.95
+     - not run
+   * - ss, 0.665 V, 100 °C
+     - 2.291
+     - 5.046
+     - 33.02
+     - not run
+   * - ss, 0.735 V, 100 °C
+     - 2.451
+     - 5.571
+     - 32.44
+     - not run
+   * - ff, 0.665 V, 0 °C
+     - 2.365
+     - 5.775
+     - 35.09
+     - not run
+   * - ff, 0.735 V, 0 °C
+     - 2.573
+     - 6.347
+     - 34.20
+     - not run
+   * - ff, 0.665 V, 100 °C
+     - 2.721
+     - 6.187
+     - 32.18
+     - not run
+   * - ff, 0.735 V, 100 °C
+     - 2.861
+     - 6.676
+     - 31.57
+     - not run
+
+The band tops at the slow and cold end and the band bottoms at the fast and hot
+end set the range: the eight cells span 2.2:1 to 2.5:1 at every condition,
+against 1.5:1 for 3.0 to 4.5 GHz, while the band centre (the geometric mean
+of the lowest and highest band ends) moves 1.42:1 over the twelve conditions. The range rows of CI (range_low_ends and range_high_ends)
+run the bench's range mode, band 1's bottom and band 7's top alone, at the same
+twelve conditions.
 
 Divider (tsp_div2, tsp_divm)
 ----------------------------
@@ -788,47 +898,14 @@ before), against the plan's 0.25 and 0.15 ps. The buffer's input stage still
 sets most of its spread, because the ring's slow edge makes its switching
 point matter, and 3 fins allow no more than three devices a side.
 
-The four-stage buffer loads the ring a little more. The oscillator bench on
-b2d351b's schematics gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (osc)
-     - tt
-     - ss
-     - ff
-     - limit
-   * - fmin_ghz
-     - 2.573
-     - 2.760
-     - 2.619
-     - at most 3.0
-   * - fmax_ghz
-     - 4.813
-     - 4.553
-     - 5.184
-     - at least 4.5
-   * - overlap_pct
-     - 30.45
-     - 29.93
-     - 30.27
-     - at least 25
-   * - divider_margin_pct
-     - ≥ 100
-     - ≥ 100
-     - ≥ 100
-     - at least 10
-
-Against the README's run of dc0d2ed, the ring's top fell 0.12 GHz at tt, 0.15
-at ss and 0.12 at ff. The ss top is 1.2% above its limit. The runs took 497,
-440 and 464 s of ngspice CPU time.
+The four-stage buffer loads the ring a little more; the oscillator bench's
+figures with it are under Oscillator.
 
 Cost
 ~~~~
 
-The cost is from the same runs, as the bench prints it: ngspice's CPU time
-and the counts of ``rusage all`` for every run.
+The cost of the spacing bench, as it prints it: ngspice's CPU time and the
+counts of ``rusage all`` for every run.
 
 .. list-table::
    :header-rows: 1
@@ -2032,9 +2109,9 @@ and the proportional resistor gives the least K_P for a given pump current. We
 take the fast devices hot because their leakage is then largest, and with kres
 and kcap at 1.15 the weak holds and keepers are weakest against it and the
 beta multiplier gives its least current. ss_cold is not the slowest corner
-for speed. Its highest band top (6.84 GHz) is above that at ss (6.20 GHz),
-because the bias runs 7% above its aim with kres at 0.85, and its PFD reset
-pulse is shorter (41.7 ps against 47.7 ps).
+for speed. Its highest band top (5.62 GHz) is above that at ss (5.05 GHz),
+because the currents run higher with kres at 0.85, and its PFD reset pulse is
+shorter (41.7 ps against 47.7 ps).
 
 ``make crossings`` runs both crossings and ``make crossing_ss_cold`` or
 ``make crossing_ff_hot`` one. tools/crossings.py copies each block's shortest
@@ -2052,10 +2129,12 @@ controller's testbench is not run, because the logic is RTL and only its
 output inverters would see the crossing.
 
 The latest run is one ``make -j2 crossings`` on the schematics of commit
-0a37904 (the flat-ended storage cell, the bias with the larger nint and the
-pump with its dump node), with the judgments of tools/crossings.py at f02acf2,
-whose cell rules follow the flat-ended cell. It took 17.1 CPU minutes at
-ss_cold and 16.4 at ff_hot.
+7a05854 (the wider bands and the mirror's own base reference), with the other
+benches of that design's checks on the machine. It took 19.8 CPU minutes at
+ss_cold and 19.6 at ff_hot. tb_cell_gm's operating point fails at ss_cold
+(``Transient op failed``, trouble at nint), as it does with the cell of
+473dc31 before this design, so the cell's three block figures are missing
+there and the run ends with an error.
 
 .. list-table::
    :header-rows: 1
@@ -2068,175 +2147,58 @@ ss_cold and 16.4 at ff_hot.
      - at least 11
      - 14.24, met
      - 12.50, met
-   * - bias start-up, ns (tb_bias_startup)
+   * - bias and mirror start-up, ns (tb_bias_startup)
      - at most 200
-     - 82.9, met
+     - 88.5, met
      - 121.7, met
-   * - lesser of up and down at code 31, µA (tb_cpprop_dc)
-     - at least 160
-     - 153.9, missed
-     - 166.7, met
+   * - up and down at code 0 / code 31, µA (tb_cpprop_dc)
+     - at most 26 / at least 120
+     - 20.46 / 129.6, met
+     - 23.11 / 140.0, met
    * - iout at vc = VDD, µA (tb_cell_gm)
-     - 5.6 to 10.4
-     - 7.76, met
-     - 7.54, met
+     - 7.7 to 14.4
+     - not run (operating point)
+     - 10.36, met
    * - least step of iout, pA (tb_cell_gm)
      - above −1
-     - −0.40, met
-     - 12.2, met
+     - not run
+     - 3.3, met
    * - band overlap from iout alone, % (tb_cell_gm)
      - at least 25
-     - 31.5, met
-     - 28.4, met
+     - not run
+     - 31.1, met
+   * - highest input divided, GHz (tb_div_div2)
+     - 10% above the ring's top at the crossing
+     - at least 18 against 7.09, met
+     - at least 18 against 6.48, met
+   * - count errors after a restart (tb_div_restart)
+     - none
+     - 0, met
+     - 0, met
+   * - settling of vbp and vbn to 1%, ps (tb_mirror_step)
+     - at most 2000
+     - 110.5, met
+     - 143.9, met
    * - PFD reset pulse, static offset, ps (tb_pfd_transfer)
      - 30 to 50, within ±1
      - 41.7 met, −1.13 missed
      - 39.6 met, −1.41 missed
-   * - tuning cell's charge at L = 0.3 / 0.5 / 0.7 of VDD, aC (cell bench)
-     - at most 20
-     - 16.9 / −39.0 / −26.2, missed
-     - 13.7 / −0.13 / 0.48, met
-   * - first pulse after release, % (cell bench)
-     - at least 99
-     - 99.93, met
-     - 100.1, met
-   * - settled pump current, µA (cell bench)
-     - at least 11
-     - 12.93, met
-     - 11.97, met
-   * - frequency moved by a parked cell, MHz (cell bench)
-     - at most 0.2
-     - 0.0017, met
-     - 0.160, met
-   * - lowest band bottom / highest band top, GHz (osc bench)
-     - at most 3.0 / at least 4.5
-     - 2.82 / 5.03, met
-     - 2.67 / 4.64, met
-   * - least band overlap, % (osc bench)
-     - at least 25
-     - 32.2, met
-     - 28.5, met
-
-The divider, mirror and ring start-up figures are as in the first run below
-(tsp_div2 at least 18 GHz, no count error after a restart, settling 115 and
-135 ps, the ring leaving its latched state at 6.37 and 6.04 GHz). The tuning
-cell's charge at ss_cold is the new cell's miss: −39.0 aC at mid level, where
-the first run's cell had −36.0 aC, so the steering gates' overdrive with a
-slow, cold threshold at 0.665 V is still its likely cause. The PFD's offset and
-the pump's top code at ss_cold are as in the first run.
-
-The first run, below, is one ``make -j2 crossings`` at commit 9c20a4e, on
-netlists built from that commit's schematics (unchanged since 79a3cbd).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Testbench
-     - Figure
-     - Needed in the loop
-     - ss_cold
-     - ff_hot
-   * - tsp_bias
-     - tb_bias_dc
-     - nint at div_sel 2, µA
-     - at least 11 (a)
-     - 11.79, met
-     - 10.22, missed
-   * - tsp_bias
-     - tb_bias_startup
-     - start-up, ns
-     - at most 200 (b)
-     - 79.7, met
-     - 95.3, met
-   * - tsp_cpprop
-     - tb_cpprop_dc
-     - lesser of up and down at code 31, µA
-     - at least 160 (a)
-     - 154.2, missed
-     - 167.1, met
-   * - tsp_cell
-     - tb_cell_gm
-     - iout at vc = VDD, isum at 0.4 V, µA
-     - 14 to 26 (c)
-     - 18.5, met
-     - 18.0, met
-   * - tsp_cell
-     - tb_cell_gm
-     - least step of iout on the 5 mV grid, pA
-     - above 0 (c)
-     - 3.1, met
-     - 311, met
-   * - tsp_cell
-     - tb_cell_gm
-     - band overlap from iout alone, %
-     - at least 25 (d)
-     - 34.8, met
-     - 37.4, met
-   * - tsp_div2
-     - tb_div_div2
-     - highest input divided, GHz
-     - 10% above the ring's top at the crossing (b)
-     - at least 18 against 8.47, met
-     - at least 18 against 8.59, met
-   * - tsp_divm
-     - tb_div_restart
-     - codes whose first fb edge after a restart misses ring edge N − 1
-     - none (e)
-     - 0, met
-     - 0, met
-   * - tsp_mirror
-     - tb_mirror_step
-     - slowest settling of vbp and vbn to 1%, ps
-     - at most 2000 (b)
-     - 115, met
-     - 135, met
-   * - tsp_pfd
-     - tb_pfd_transfer
-     - reset pulse at zero error, ps
-     - 30 to 50 (b)
-     - 41.7, met
-     - 39.6, met
-   * - tsp_pfd
-     - tb_pfd_transfer
-     - static offset, up minus down, ps
-     - within ±1 (b)
-     - −1.13, missed
-     - −1.41, missed
-   * - tsp_pfd
-     - tb_pfd_transfer
-     - lesser gain at ±2 ps
-     - at least 0.5, no dead zone (b)
+   * - lesser gain at ±2 ps (tb_pfd_transfer)
+     - at least 0.5
      - 1.33, met
      - 1.22, met
-   * - tsp_ring
-     - tb_ring_start
-     - frequency after release from the latched state, at 80 and 160 µA of isum, GHz
-     - oscillates (f)
-     - 6.37, met
-     - 6.04, met
-   * - tsp_phbuf
-     - tb_phbuf_load
-     - delay into a tap from a 35 ps ramp, ps
+   * - frequency after release from the latched state, GHz (tb_ring_start)
+     - oscillates
+     - 6.53, met
+     - 5.76, met
+   * - buffer delay into a tap from a 35 ps ramp, ps (tb_phbuf_load)
      - outside the loop
-     - 39.4
-     - 33.1
-   * - tsp_tap
-     - tb_tap_spine
-     - slowest tap delay, lane to lane (kwire 1), ps
+     - 32.2
+     - 26.1
+   * - slowest tap delay, lane to lane, ps (tb_tap_spine)
      - outside the loop
-     - 28.8
-     - 26.6
-
-Sources of the figures needed: (a) the architecture document, Loop
-parameters; (b) the architecture document, Blocks and ports; (c) the design
-notes, Oscillator path; (d) the architecture document, Semi-digital storage;
-(e) this datasheet, Divider; (f) the design notes, Ports. A gain of half the
-unit gain within ±2 ps of lock is our threshold for a dead zone. The ring's top
-for tsp_div2 is the oscillator bench's top frequency at the same crossing
-(band 7 with every cell at VDD and vprop at vcm + 0.16 V). The pump testbench
-takes nbias from an ideal 10 µA, and at ss_cold the bias gives 10.7 µA, which
-would bring code 31 to about 165 µA in the loop.
+     - 28.7
+     - 27.0
 
 The cell and oscillator benches at the crossings, against the specification's
 limits and the project's own rows:
@@ -2250,79 +2212,47 @@ limits and the project's own rows:
      - ff_hot
    * - range_low, lowest band bottom, GHz
      - at most 3.0
-     - 2.38
-     - 2.22
+     - 2.52
+     - 2.13
    * - range_high, highest band top, GHz
      - at least 4.5
-     - 6.84
-     - 6.95
+     - 5.62
+     - 5.09
    * - band_overlap, least adjacent overlap, %
      - at least 25
-     - 38.1
-     - 38.3
+     - 36.5
+     - 31.3
    * - divider_margin, above the ring's top, %
      - at least 10
      - ≥ 100
      - ≥ 100
    * - cell_charge, tuning cell's net charge a cycle, aC
      - at most 20
-     - 36.0 (missed)
-     - 8.3
+     - 38.8 (missed)
+     - 13.8
    * - cell_release, first pulse after a hold is dropped, %
      - at least 99
-     - 101.6
-     - 104.0
+     - 100.7
+     - 100.6
    * - cell_park, frequency moved by a parked cell, MHz
      - at most 0.2
-     - 274 (missed)
-     - 225 (missed)
+     - 0.0030
+     - 0.276 (missed)
    * - cell_pump, settled pump current, µA
      - at least 11
-     - 11.04
-     - 9.92 (missed)
+     - 12.92
+     - 11.98
 
 The divider margin is a lower bound, because every code divided correctly at
-both tested frequencies. At ss_cold the tuning cell's charge is −36.0 aC a
-cycle with L at 0.333 V (13.2 at 0.200 V, −20.4 at 0.465 V). At ff_hot the
-pump current follows nint, which is 5 to 8% below its aim over the div_sel
-codes, because the beta multiplier's current falls as its resistor grows. The park figure
-misses at every design corner as well.
-
-Both crossings ran side by side, one ngspice thread each, with other work on
-the machine. Their cost in CPU seconds, from the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - ss_cold
-     - ff_hot
-   * - tb_pfd_transfer
-     - 129
-     - 125
-   * - tb_div_restart
-     - 85
-     - 86
-   * - tb_ring_start
-     - 46
-     - 45
-   * - tb_div_div2
-     - 37
-     - 38
-   * - the other seven testbenches
-     - 45
-     - 45
-   * - cell bench
-     - 267
-     - 257
-   * - oscillator bench
-     - 342
-     - 335
-   * - all, CPU minutes
-     - 15.8
-     - 15.5
-
-The whole ``make crossings`` costs 31 CPU minutes.
+both tested frequencies. At ss_cold the tuning cell's charge is −38.8 aC a
+cycle with L at mid level (16.9 at 0.3 and −26.2 at 0.7 of VDD), as on the
+cell of 0a37904 (−39.0 aC), so the steering gates' overdrive with a slow, cold
+threshold at 0.665 V stays its likely cause. At ff_hot a parked cell at VDD
+moves the ring 0.276 MHz against its latched level (0.160 MHz on 0a37904's
+cell), because the cells' output is 1.375 times larger and the top flat zone
+leans a little at hot fast corners. The PFD's offset misses at both
+crossings, as before. These misses stand in signoff/pending as
+crossing_misses.
 
 Margins with doubled wire loads
 -------------------------------

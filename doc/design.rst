@@ -56,7 +56,7 @@ the number of copies (or fins, in steps of the reference's fin count).
 Storage cell
 ------------
 
-Each cell stores its state on Cs (4.7 pF·kcap). Its pump is a PMOS source and an
+Each cell stores its state on Cs (8.4 pF·kcap). Its pump is a PMOS source and an
 NMOS sink (a copy of the ``nint`` reference), each steered by a pair of one-fin
 transmission gates between vc and an idle node. The up and down gates are the
 same circuit, driven by the same NAND and inverter from ``upi`` and ``dni``, so
@@ -76,11 +76,15 @@ The cell's current ``iout`` is flat at both ends. Two replicas of the
 transconductor, biased from a ladder inside each cell, set the knees at about
 0.28·VDD and 0.9·VDD of their own inputs: the bottom replica's current is taken
 off as a dead zone, and the top replica at half ratio sets a hard limit, so the
-knees follow the ladder rather than the process. At tt the current rises from
-0.8 µA to 8.0 µA between about 0.2 V and 0.48 V (model bench run at tt, on the
-schematics of 3b54412). A second ladder gives the hold levels, 0.81·VDD and
-0.19·VDD, inside the flat zones, so that a parked cell is latched and held where
-its current no longer depends on its level.
+knees follow the ladder rather than the process. The limit stage takes the
+input from the limit through a pair of one-fin copies, and a long one-fin copy
+beside the second takes what that pair leaves below the bottom knee, so a
+parked cell below it sinks 0.03 µA at tt and 0.37 µA at ff, 0.735 V, 100 °C.
+The output copy is 2.2 times the limit stage's current. At tt ``iout`` is
+0.03 µA at vc = 0, 2.81 µA at Vd, 8.39 µA at Vu and 11.07 µA at VDD
+(tb_cell_gm). A second ladder gives the hold levels, 0.81·VDD and 0.19·VDD,
+inside the flat zones, so that a parked cell is latched and held where its
+current no longer depends on its level.
 
 A cell is active when neither ``hi`` nor ``lo`` is set. A held cell is pulled
 to its hold level by a weak switch through 300 kΩ·kres, or to the rail by the
@@ -101,13 +105,18 @@ Oscillator path
 
 Each cell sinks its current ``iout`` from the summing node ``isum`` of
 ``tsp_mirror``. ``isum`` is the drain of a diode-connected PMOS. The mirror adds
-a base current from ``nbias`` and gives ``vbp`` and ``vbn`` to the ring's
-starving devices. The bands run from 2.64 to 4.93 GHz at tt, 2.84 to 4.70 GHz
-at ss and 2.69 to 5.30 GHz at ff with at least 29.9% overlap, and mid-scale
-(p = 4, L at VDD, U at ground) runs at 3.82 GHz at tt (oscillator bench runs of
-the cell at a86502a). The ring's proportional legs take ``vprop`` against
-ground and give Kp of 9.8 GHz/V at the lock point at tt (6.4 at ss, 12.9 at ff,
-model bench runs on the schematics of 3b54412). Every sign is positive: UP
+a base current from a Vgs/R reference of its own (an NMOS's gate-source voltage
+across 25 kΩ·kres, started from ``nbias``): 42.8 µA at tt, 34.3 to 52.1 µA over
+every corner at both ends of the temperature and supply ranges, 3 to 5% lower at
+100 °C than at 0 °C, where the beta multiplier's current is about 30% higher.
+The mirror gives ``vbp`` and ``vbn`` to the ring's starving devices. The bands
+run from 2.40 to 5.69 GHz at tt, 2.29 to 5.05 GHz at ss and 2.57 to 6.35 GHz at
+ff with at least 33.0% overlap, and mid-scale (p = 4, L at VDD, U at ground)
+lies in band 4, 3.86 to 4.52 GHz at tt (oscillator bench). At 0 and 100 °C and
+at 0.665 and 0.735 V, each corner with its own passives, they run from at most
+2.86 GHz to at least 4.75 GHz (range mode of the oscillator bench). The ring's
+proportional legs take ``vprop`` against ground and give Kp of 9.3 GHz/V at
+N = 16 at tt (6.0 at ss, 12.2 at ff, model bench). Every sign is positive: UP
 raises the cell voltage, ``vprop`` and the frequency.
 
 Proportional pump

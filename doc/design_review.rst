@@ -280,3 +280,8 @@ Review of the integrated loop
        corner, and its 1.5 ps step runs the ring 79 ppm slow, 0.4 to 1.0 ps
        off a 0.75 ps run over ten cycles, so it stays outside CI and its rows
        stay pending
+   * - Bands missed 3.0 to 4.5 GHz at 0 and 100 °C with each corner's own
+       passives (top 3.93 GHz at ss, 0.665 V, 0 °C).
+     - blocks a row
+     - Vgs/R base reference, no parked-cell floor, cells 1.375 times, Cs 8.4 pF.
+     - range_low_ends, range_high_ends

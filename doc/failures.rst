@@ -1375,3 +1375,36 @@ Range at the temperature ends
   multiplier's nbias, rose 26 to 33% from 0 to 100 °C and fell with a larger
   resistor; every parked cell also left a floor current of 0.55 to 1.7 µA
   that rose about 70% from 0 to 100 °C.
+- First attempt: the mirror's base from a Vgs/R reference of its own (an 18-fin
+  copy, about 51 µA at tt), whose current falls slightly with temperature and
+  does not fall with a larger resistor as steeply as the beta multiplier's; the
+  parked cells' floor taken off by a 9/8 copy in the output stage's limit
+  subtraction; and the cells' output 1.25 times larger. In the range mode every
+  band top met 4.5 GHz (worst 4.79 at ss, 0.665 V, 0 °C), but band 1's bottom was
+  3.20 GHz at ff, 0.735 V, 100 °C, and above 3.0 at three other hot conditions.
+  Cause: the base was too large at the fast end.
+- Second attempt: the base cut to a 15-fin copy and the cells' top limit raised
+  by a quarter (five fins in place of four on both limit copies), so that only
+  the top current grew. The range held at all twelve conditions (2.84 and
+  4.98 GHz at worst), but the least overlap fell to 24.7% at ff, 0.735 V,
+  100 °C (bands mode): the overlap of adjacent bands is one cell's current
+  between Vd and Vu less the floor, which the limit does not widen, while each
+  band grows with it.
+- Third attempt: the base at 15 fins and the cells' whole output 1.375 times
+  larger (11 fins on the output copy), with the 9/8 copy. The range held at all
+  twelve conditions (2.864 and 4.750 GHz at worst) with 28.8 to 32.8% overlap
+  at tt, at ss, 0.665 V, 0 °C and at ff, 0.735 V, 100 °C, and the model bench at
+  tt gave bandwidth 10.25 to 11.62 MHz and 1.03 dB with Cs at 7.4 pF. The cell
+  bench then gave cell_park 0.97 MHz at ss against 0.2: the wide 9/8 pair
+  leaves the top flat zone sloped, so a parked cell at VDD sank 0.020 µA more
+  than at its latched level (0.0016 µA before).
+- Fix (7a05854): the output stage keeps its one-fin pair, whose top stays flat,
+  and a long one-fin copy (160 nm) beside the second copy takes the floor that
+  the pair leaves below the bottom knee (0.03 µA a cell at tt, 0.37 µA at ff,
+  0.735 V, 100 °C); the base from the mirror's own Vgs/R reference (15 fins,
+  42.8 µA at tt); the cells' output 1.375 times larger; Cs 8.4 pF, so that
+  K_I stays near the plan's 3.6e15 Hz/s at tt (3.68e15). The range mode gives
+  band 1's bottom at most 2.861 GHz and band 7's top at least 4.751 GHz at all
+  twelve conditions, and the bands mode 31.6 to 35.7% overlap there. The
+  trial netlists of the three attempts were not committed; their runs used
+  the bench's own functions on them.

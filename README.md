@@ -10,6 +10,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
           │                   tsp_ctrl (SystemVerilog, co-simulated)        tsp_phbuf (divider's)
           └──── fb ◄── tsp_divm (÷6..9) ◄── tsp_div2 (÷2) ◄───────────────────────┘
  tsp_bias: beta multiplier, nbias, pbias, nint (scaled with N), vcm, vu, vd
+ tsp_mirror: summing diode, and the base current from a Vgs/R reference of its own, started from nbias
 ```
 
 ## Results
@@ -18,7 +19,7 @@ Every figure is from pre-layout schematics with 0.15 fF of estimated wire load o
 
 The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 5 to 28 (tt 10, 16 and 19, ss 16, 24 and 28, ff 5, 12 and 16 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
-The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.67, 2.95 and 2.26%). The settling run does not yet start exactly at its lock point, so its lock error reads the tail of a small frequency offset and the loop sees about half the nominal step (doc/failures.rst, Settling run start state, and review_settling_start in signoff/pending).
+The loop locks at every corner. The settling run keeps the PFD, both pumps, the eight cells, the mirror and the bias on transistors with the logic co-simulated, and replaces the ring and dividers by a model fitted to oscillator runs made by the same bench at the same corner, with the ring loaded by its real phase buffers, as the specification allows where the whole loop on transistors would take over 30 minutes. It starts from the locked state at the corner (L's level on the pair's line that puts the fitted ring within 0.25 MHz of 4.0 GHz, U below it by the pair's difference after a move, every held cell at its resting level, the trim from pump currents measured at the corner) and the feedback 50 ps early, and runs 70 reference cycles. The lock error is the largest phase error over the last ten cycles, and the settle spread, the largest minus the smallest over the same cycles, shows that it has settled. The same bench runs the loop model from its own fits on the same step and prints the largest difference of the two as a share of the step. A second case checks the model where the ring's curve bends: the transistor proportional pump is forced up and then down for the reference's high half, as the calibration forces it, into the ring at the lock level, at the calibrated code and at code 31 (vprop 130 to 139 mV from vcm at every corner), and the ring's added cycles a reference cycle are compared with the model's proportional segment. model_agreement is the worse of the two cases (the forced case gave 2.59, 2.87 and 2.20%). The settling run does not yet start exactly at its lock point, so its lock error reads the tail of a small frequency offset and the loop sees about half the nominal step (doc/failures.rst, Settling run start state, and review_settling_start in signoff/pending).
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
@@ -26,30 +27,32 @@ tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before it
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
-| range_low, lowest band bottom | at most 3.0 GHz | 2.57 | 2.76 | 2.62 | transistors | osc |
-| range_high, highest band top | at least 4.5 GHz | 4.81 | 4.55 | 5.18 | transistors | osc |
-| band_overlap, least adjacent overlap | at least 25% | 30.5 | 29.9 | 30.3 | transistors | osc |
+| range_low, lowest band bottom | at most 3.0 GHz | 2.40 | 2.29 | 2.57 | transistors | osc |
+| range_low_ends, the same, worst of 0 and 100 °C and 0.665 and 0.735 V with the corner's own passives (project's own) | at most 3.0 GHz | 2.67 | 2.45 | 2.86 | transistors | osc_range |
+| range_high, highest band top | at least 4.5 GHz | 5.69 | 5.05 | 6.35 | transistors | osc |
+| range_high_ends, the same, worst of 0 and 100 °C and 0.665 and 0.735 V with the corner's own passives (project's own) | at least 4.5 GHz | 5.29 | 4.75 | 5.77 | transistors | osc_range |
+| band_overlap, least adjacent overlap | at least 25% | 34.2 | 33.0 | 34.2 | transistors | osc |
 | divider_margin, above the ring's top | at least 10% | ≥ 100 | ≥ 100 | ≥ 100 | transistors | osc |
-| lock_typical, phase error after settling | at most 5 ps | 3.25 | | | transistors with behavioural ring and dividers | loop, settling run |
-| lock_every_corner | at most 5 ps | 3.25 | 0.55 | 2.28 | transistors with behavioural ring and dividers | loop, settling run |
-| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.53 | 0.13 | 0.55 | transistors with behavioural ring and dividers | loop, settling run |
-| model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 14.7 | 5.3 | 5.3 | model and transistors | loop |
-| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3208 (missed) | 3288 (missed) | 2716 (missed) | model | model |
-| relock after a 5 µs loss in hold | at most 400 ns | 264 | 280 | 256 | model | model |
-| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.18 to 11.74 | 10.43 to 13.57 | 10.33 to 11.96 | model | model |
-| peaking, worst of N and cell states | at most 2 dB | 1.08 | 0.83 | 1.52 | model | model |
-| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.060 | 0.40 | 0.051 | model | model |
-| jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 13.3 (missed) | | model from .noise and the ring's ISF | model |
+| lock_typical, phase error after settling | at most 5 ps | 1.03 | | | transistors with behavioural ring and dividers | loop, settling run |
+| lock_every_corner | at most 5 ps | 1.03 | 2.96 | 0.51 | transistors with behavioural ring and dividers | loop, settling run |
+| settle_spread, over the last ten cycles (project's own) | at most 1 ps | 0.04 | 0.21 | 0.12 | transistors with behavioural ring and dividers | loop, settling run |
+| model_agreement, model against the settling run and the forced case, worse of the two | at most 20% | 7.95 | 18.4 | 8.37 | model and transistors | loop |
+| cold_lock, reset to within 5 ps, worst of N = 12, 16, 18 | at most 2000 ns | 3636 (missed) | 4944 (missed) | 3724 (missed) | model | model |
+| relock after a 5 µs loss in hold | at most 400 ns | 272 | 300 | 272 | model | model |
+| bandwidth, worst of N and cell states | 8 to 16 MHz | 10.25 to 11.67 | 10.51 to 13.58 | 9.78 to 12.22 | model | model |
+| peaking, worst of N and cell states | at most 2 dB | 1.04 | 0.83 | 1.54 | model | model |
+| move_hit, largest phase error after a move over a 1 ms lock | at most 25 ps | 0.097 | 0.072 | 0.0002 | model | model |
+| jitter, 100 kHz to 125 MHz, estimate | at most 4 ps | | 13.5 (missed) | | model from .noise and the ring's ISF | model |
 | cell_charge, tuning cell's net charge a cycle at zero phase error (project's own) | at most 20 aC | 14.2 | 19.4 | 8.2 | transistors | cell |
-| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 101.1 | 100.6 | 101.6 | transistors | cell |
-| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.0070 | 0.080 | 0.0027 | transistors | cell |
+| cell_release, first pulse after a hold is dropped (project's own) | at least 99% | 101.1 | 100.6 | 101.7 | transistors | cell |
+| cell_park, frequency moved by a parked cell over its last 125 mV (project's own) | at most 0.2 MHz | 0.012 | 0.143 | 0.0045 | transistors | cell |
 | cell_pump, settled pump current (project's own) | at least 11 µA | 12.8 | 11.1 | 14.8 | transistors | cell |
 | cal_failures, calibrations that end in cal_fail over N and cell states (project's own) | none | 0 | 0 | 0 | model | model |
 | logic_bench, failed cases around the loop model | none | 0 | | | RTL | logic (Verilator) |
 | logic_cases, cases run | at least 7 | 18 | | | RTL | logic (Verilator) |
 | reset_known, unknown output bits after reset | none | 0 | | | RTL | reset (Icarus) |
-| phase_spacing, worst adjacent spacing from 31.25 ps at lane 3, 8 seeds of 10 mV σ | at most 3 ps | | 6.75 (missed) | | transistors | spacing |
-| spacing_systematic, the same without mismatch (project's own) | at most 0.3 ps | 0.0059 | 0.0014 | 0.0193 | transistors | spacing |
+| phase_spacing, worst adjacent spacing from 31.25 ps at lane 3, 8 seeds of 10 mV σ | at most 3 ps | | 6.78 (missed) | | transistors | spacing |
+| spacing_systematic, the same without mismatch (project's own) | at most 0.3 ps | 0.0052 | 0.0043 | 0.0179 | transistors | spacing |
 
 The planted logic fault (tests/faults/miss_out_of_lock.patch, a miss that enters hold out of lock) is caught by the logic bench, the planted circuit fault tests/faults/prop_top_leg_on.patch (the proportional pump's trim bit 4 stuck on, so that codes 0 to 15 repeat codes 16 to 31) by the model bench's bandwidth row, and tests/faults/spine_crossed_phase.patch (the second tap of phase 3 fed from phase 2's first segment) by the spacing bench's systematic row.
 
@@ -87,7 +90,7 @@ make lock     # the loop bench at the typical corner, prints its figures
 make test     # the unit tests, the logic bench and the whole signoff run
 ```
 
-`build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 34 CPU minutes). `make locked LOCKED_CORNER=tt` runs the locked bench at one corner, `make -j3 wire2` the four block-fed benches at every corner with doubled wire loads (about 100 CPU minutes), and `make margins` writes the datasheet's margins table from their results.
+`build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 40 CPU minutes). `make -j8 range_ends` runs the oscillator bench's bands mode, every band end and the least overlap, at each corner with its own passives at 0 and 100 °C and at 0.665 and 0.735 V (twelve runs, about 57 CPU minutes), where CI's range rows take only the lowest and highest band ends. `make locked LOCKED_CORNER=tt` runs the locked bench at one corner, `make -j3 wire2` the four block-fed benches at every corner with doubled wire loads (about 100 CPU minutes), and `make margins` writes the datasheet's margins table from their results.
 
 `make lock` takes about 35 minutes and ends with the loop bench's figures, and `make test` about 67 minutes on 8 cores (the run of bc83298). `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
