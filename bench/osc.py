@@ -284,6 +284,19 @@ def band_points(corner, log):
     return points, top, vd, vu
 
 
+def band_figures(corner, log):
+    """Bottom and top of every band, the ring's top and the least overlap."""
+    points, top, vd, vu = band_points(corner, log)
+    bands = measure.band_limits(points, vd, vu, corner.vdd)
+    return bands, top, measure.band_overlap(bands)
+
+
+def print_band_figures(bands, overlap):
+    print(f"fmin_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+
+
 def range_points(corner, log):
     """Band 1's bottom and band 7's top, the lowest and highest band ends.
 
@@ -398,8 +411,7 @@ def main(argv=None):
     if args.bands:
         return bands_main(corner, log)
     try:
-        points, ring_max, vd, vu = band_points(corner, log)
-        bands = measure.band_limits(points, vd, vu, corner.vdd)
+        bands, ring_max, overlap = band_figures(corner, log)
 
         # An even ring has a latched state with both outputs of a stage equal,
         # and start must pull it out.
@@ -409,14 +421,11 @@ def main(argv=None):
         log(f"released from the latched state: {freq / 1e9:.4f} GHz")
         results = divider_results(corner, ring_max, log)
         margin, fail = measure.divider_bracket(results, ring_max)
-        overlap = measure.band_overlap(bands)
     except (SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
     log(f"ngspice CPU time: {cpu_seconds():.0f} s")
-    print(f"fmin_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
-    print(f"fmax_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
+    print_band_figures(bands, overlap)
 
     # DIVIDER BRACKET
     # Where even the lowest tested frequency failed, no frequency passed and the
@@ -452,16 +461,12 @@ def bands_main(corner, log):
     """Every band end at a corner, without the latched start and the dividers."""
     log(f"{corner.process} at {corner.vdd:g} V and {corner.temp:g} C, kres = kcap = {corner.kres:g}")
     try:
-        points, _, vd, vu = band_points(corner, log)
-        bands = measure.band_limits(points, vd, vu, corner.vdd)
-        overlap = measure.band_overlap(bands)
+        bands, _, overlap = band_figures(corner, log)
     except (SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
     log(f"ngspice CPU time: {cpu_seconds():.0f} s")
-    print(f"fmin_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
-    print(f"fmax_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
+    print_band_figures(bands, overlap)
     return 0
 
 
