@@ -15,7 +15,7 @@ Tempspine is the eight-phase 4.0 GHz receive clock of a quad-lane serial receive
 
 ## Results
 
-Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit bc83298 (the model, oscillator and loop benches made cheaper with the same figures, bench/README.rst), which ended SIGNOFF OPEN (21 of 31 spec items met, every other one on the pending list) after 67 minutes on 8 cores, with all three planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
+Every figure is from pre-layout schematics with 0.15 fF of estimated wire load on every local net, made by `signoff run signoff/temspine.toml` through `bash .ci/run` in a fresh clone with an empty HOME, on a machine whose own python3 has no scipy. The figures are from the run of commit 391faf0 (the bands that cover 3.0 to 4.5 GHz at both temperature and supply ends, with the range rows at twelve conditions), which ended SIGNOFF OPEN (23 of 33 spec items met, every other one on the pending list) after 98 minutes on 8 cores, with all three planted faults caught. The divider margin is a lower bound, because every code divided correctly at both tested frequencies, up to twice the ring's top frequency.
 
 The proportional pump's trim is a 2-bit exponent on its source diode times a 3-bit mantissa (21 to 137 µA at tt), so calibration lands every N at every corner inside codes 5 to 28 (tt 10, 16 and 19, ss 16, 24 and 28, ff 5, 12 and 16 at N = 12, 16 and 18), and a calibration that ends in cal_fail is a failed figure of its own (cal_failures). The model takes the proportional path from F(vprop) measured at each N's lock point over vcm ± 0.16 V, never as one slope.
 
@@ -23,7 +23,7 @@ The loop locks at every corner. The settling run keeps the PFD, both pumps, the 
 
 ![Bands at tt](doc/plots/tuning_bands_tt.png) ![Settling at tt](doc/plots/lock_transient_tt.png)
 
-tools/plots.py draws both plots from the sign-off of 4c6ea75 (the cell before its flat ends), so they show the earlier bands (2.2 to 7.4 GHz at tt) and settling run. They are to be drawn again from the next sign-off.
+tools/plots.py drew both plots from the oscillator and loop benches at tt on 7a05854, the design of the sign-off below: the bands (2.40 to 5.69 GHz at tt) and the settling run's phase error and cell voltages.
 
 | Row | Limit | tt | ss | ff | Form | Bench |
 |---|---|---|---|---|---|---|
@@ -66,20 +66,21 @@ The second run of the specification's pair, ten reference cycles of the whole to
 
 ## Cost of the sign-off
 
-CPU minutes of each bench at each corner from the run of bc83298, as the benches print them (ngspice's CPU time for osc, cell, loop and spacing, ngspice plus the model's Python for model, and the model bench at ss with its jitter estimate from its wall time). bench/README.rst gives where each bench's time goes and the check behind every setting that cut it.
+CPU minutes of each bench at each corner from the run of 391faf0, as the benches print them (ngspice's CPU time for osc, osc_range, cell, loop and spacing, ngspice plus the model's Python for model, and the model bench at ss with its jitter estimate from its wall time). bench/README.rst gives where each bench's time goes and the check behind every setting that cut it.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| osc | 7.9 | 6.7 | 7.1 | 21.7 |
-| cell | 5.1 | 4.4 | 6.2 | 15.7 |
-| loop, with the forced case | 36.4 | 33.4 | 42.0 | 111.8 |
-| model (at ss with the jitter estimate) | 8.3 | 12.9 | 9.9 | 31.0 |
-| spacing (8 seeds at ss, the design without mismatch at tt and ff) | 2.5 | 8.1 | 2.5 | 13.1 |
+| osc | 8.6 | 8.7 | 9.7 | 27.0 |
+| osc_range (four runs a corner, at 0 and 100 °C and 0.665 and 0.735 V) | | | | 11.4 |
+| cell | 6.7 | 5.5 | 6.9 | 19.1 |
+| loop, with the forced case | 45.5 | 42.5 | 51.2 | 139.2 |
+| model (at ss with the jitter estimate) | 10.6 | 16.7 | 29.5 | 56.8 |
+| spacing (8 seeds at ss, the design without mismatch at tt and ff) | 3.8 | 11.6 | 6.3 | 21.7 |
 | logic and reset, once | | | | 0.7 |
-| planted faults (the model bench again at every corner, the spacing bench again at every corner, the logic bench) | | | | 43.8 (17.7 minutes of wall time) |
-| all, CPU minutes | | | | about 238 |
+| planted faults (the model bench again at every corner, the spacing bench again at every corner, the logic bench) | | | | about 70 (37 minutes of wall time) |
+| all, CPU minutes | | | | about 351 (user time of the whole run) |
 
-The whole `bash .ci/run` took 67 minutes of wall time on 8 cores and 238 CPU minutes of user time, with the build and the unit tests. The spec benches took 49 minutes, set by the loop bench at ff, and the planted faults 18 minutes after them. The machine ran about a fifth slower than for the run of 83ad6e8 (the unchanged cell and spacing decks took 21% more CPU on the same time points), so the counts are the fairer measure: the model bench's Newton iterations fell by 26 to 33%, the oscillator bench's ring time points by 25 to 26% and the loop bench's forced runs by 28%. The loop bench's settling run, about 1,400 to 1,550 CPU seconds a corner, is unchanged, and it keeps the sign-off above the plan's 200 CPU minutes and CI above 60 minutes on 8 cores. Its 70 cycles are set by the tail of a frequency offset that the deck's own start leaves (doc/failures.rst, Settling run start state), and starting it at its lock point is the next cut. On a machine with two cores, where signoff runs two benches at a time, the sign-off would take about two hours by its CPU time; it has not been run on one.
+The whole `bash .ci/run` took 98 minutes of wall time on 8 cores and 351 CPU minutes of user time, with the build and the unit tests: the spec benches 60 minutes, set by the loop bench at ff, and the planted faults 37 minutes, set by the model bench at ff. That is over the plan's 200 CPU minutes and over CI's aim of 90 minutes, within its 120. The model bench at ff now spends about 940 CPU s in the first attempt of its upward cell sweep, whose first operating point no longer converges within 300 Newton iterations with the new cell, before the 1000-iteration attempt succeeds (1114 s for that run against about 190 s before), and the planted fault on the proportional pump pays it again; giving the upward half the higher limit from the start is the next cut. On a machine with two cores, where signoff runs two benches at a time, the sign-off would take over two hours by its CPU time; it has not been run on one.
 
 ## Use
 
@@ -92,7 +93,7 @@ make test     # the unit tests, the logic bench and the whole signoff run
 
 `build/venv/bin/python3 -m model PARAMS.json` runs the z-domain loop model on a parameter file and prints its figures (doc/model.rst); the model bench (bench/model.py) writes that file from block runs at the corner and runs the model, and at ss adds the random jitter estimate of bench/jitter.py. `make crossings` runs every block's shortest testbench, the cell bench and the oscillator bench at the two crossings, outside CI (about 40 CPU minutes). `make -j8 range_ends` runs the oscillator bench's bands mode, every band end and the least overlap, at each corner with its own passives at 0 and 100 °C and at 0.665 and 0.735 V (twelve runs, about 57 CPU minutes), where CI's range rows take only the lowest and highest band ends. `make locked LOCKED_CORNER=tt` runs the locked bench at one corner, `make -j3 wire2` the four block-fed benches at every corner with doubled wire loads (about 100 CPU minutes), and `make margins` writes the datasheet's margins table from their results.
 
-`make lock` takes about 35 minutes and ends with the loop bench's figures, and `make test` about 67 minutes on 8 cores (the run of bc83298). `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
+`make lock` takes about 45 minutes and ends with the loop bench's figures, and `make test` about 98 minutes on 8 cores (the run of 391faf0). `make` alone makes the Python environment in build/venv, builds the netlists with wire loads into build/netlist and the co-simulated logic into build/cosim.
 
 ## Tools
 
