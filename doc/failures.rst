@@ -1333,6 +1333,17 @@ Sign-off and CI
   0.2% (bench/README.rst, Cost). The loop bench's settling run is unchanged
   and keeps that bench above its 20-minute aim (next section).
 
+- The sign-off of 391faf0 took 98 minutes of wall time and 351 CPU minutes
+  of user time on 8 cores, over CI's aim of 90 minutes and the plan's 200 CPU
+  minutes. The faults took 37 minutes, set by the model bench at ff (27 CPU
+  minutes, 10 before): with the new cell its upward cell sweep no longer finds
+  its first operating point within 300 Newton iterations, and the failed first
+  attempt costs about 940 CPU s before the 1000-iteration attempt succeeds.
+  The range rows add 11 CPU minutes, and the other benches ran about a fifth
+  slower than on bc83298 on decks of the same size. Not fixed yet: the upward
+  half should take the higher limit from the start, checked against the run
+  that now succeeds.
+
 Settling run start state
 ------------------------
 
