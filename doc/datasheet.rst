@@ -433,13 +433,13 @@ current falls slightly with temperature, and nbias only starts it. With no
 cells' current the base is 42.8 µA at tt, 34.6 at ss and 51.5 at ff
 (tb_ring_tune), and over every corner at 0 and 100 °C and at 0.665 and
 0.735 V it stays within 34.3 to 52.1 µA, 3 to 5% lower at 100 °C than at 0 °C
-(operating points of bias and mirror). The bias and the reference start within
+(transistor operating points of bias and mirror on 7a05854). The bias and the reference start within
 125 ns of a 50 ns supply ramp at tt, ss and ff (tb_bias_startup, which holds the
 mirror).
 
 Ring frequency in GHz against the whole summed current, base and cells, at
-vprop = 0.35 V (tb_ring_tune, with the mirror and two kit-inverter loads a
-phase):
+vprop = 0.35 V (tb_ring_tune on transistors, schematics of 7a05854, with the
+mirror and two kit-inverter loads a phase):
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +479,8 @@ Bands
 
 The oscillator bench at the three corners, and its bands mode (every band end,
 ``make range_ends``) at each corner with its own process and passives at 0 and
-100 °C and at 0.665 and 0.735 V, on the schematics of 7a05854 (the divider
+100 °C and at 0.665 and 0.735 V, on transistors, schematics of 7a05854 (the
+three corners also in the sign-off of 391faf0; the divider
 runs only at the three corners):
 
 .. list-table::

@@ -82,7 +82,7 @@ beside the second takes what that pair leaves below the bottom knee, so a
 parked cell below it sinks 0.03 µA at tt and 0.37 µA at ff, 0.735 V, 100 °C.
 The output copy is 2.2 times the limit stage's current. At tt ``iout`` is
 0.03 µA at vc = 0, 2.81 µA at Vd, 8.39 µA at Vu and 11.07 µA at VDD
-(tb_cell_gm). A second ladder gives the hold levels, 0.81·VDD and 0.19·VDD,
+(tb_cell_gm, transistors, on the schematics of 7a05854). A second ladder gives the hold levels, 0.81·VDD and 0.19·VDD,
 inside the flat zones, so that a parked cell is latched and held where its
 current no longer depends on its level.
 
@@ -106,17 +106,17 @@ Oscillator path
 Each cell sinks its current ``iout`` from the summing node ``isum`` of
 ``tsp_mirror``. ``isum`` is the drain of a diode-connected PMOS. The mirror adds
 a base current from a Vgs/R reference of its own (an NMOS's gate-source voltage
-across 25 kΩ·kres, started from ``nbias``): 42.8 µA at tt, 34.3 to 52.1 µA over
+across 25 kΩ·kres, started from ``nbias``): 42.8 µA at tt (transistor operating points on 7a05854), 34.3 to 52.1 µA over
 every corner at both ends of the temperature and supply ranges, 3 to 5% lower at
 100 °C than at 0 °C, where the beta multiplier's current is about 30% higher.
 The mirror gives ``vbp`` and ``vbn`` to the ring's starving devices. The bands
 run from 2.40 to 5.69 GHz at tt, 2.29 to 5.05 GHz at ss and 2.57 to 6.35 GHz at
-ff with at least 33.0% overlap, and mid-scale (p = 4, L at VDD, U at ground)
-lies in band 4, 3.86 to 4.52 GHz at tt (oscillator bench). At 0 and 100 °C and
+ff with at least 33.0% overlap (oscillator bench, transistors, sign-off of 391faf0), and mid-scale (p = 4, L at VDD, U at ground)
+lies in band 4, 3.86 to 4.52 GHz at tt (oscillator bench, transistors, on 7a05854). At 0 and 100 °C and
 at 0.665 and 0.735 V, each corner with its own passives, they run from at most
-2.86 GHz to at least 4.75 GHz (range mode of the oscillator bench). The ring's
+2.86 GHz to at least 4.75 GHz (range mode of the oscillator bench, transistors, sign-off of 391faf0). The ring's
 proportional legs take ``vprop`` against ground and give Kp of 9.3 GHz/V at
-N = 16 at tt (6.0 at ss, 12.2 at ff, model bench). Every sign is positive: UP
+N = 16 at tt (6.0 at ss, 12.2 at ff, model bench from transistor runs, on 7a05854). Every sign is positive: UP
 raises the cell voltage, ``vprop`` and the frequency.
 
 Proportional pump
