@@ -62,7 +62,7 @@ The spacing bench (bench/spacing.py) runs the ring near 4 GHz with its bias and 
 
 The second run of the specification's pair, ten reference cycles of the whole top level on transistors started in lock (bench/locked.py, spice/tsp_top.spice with its spine and the controller held at its lock levels), is one self-aligned run of 49.75 ns on ngspice's sparse solver, under which KLU's stop at the ring's first edges does not occur. At tt on cc6ccaa (the resized buffers and taps), outside CI, it gave a count error of 0, a correction of the right sign, a spur of −90.9 dBc and 4.59 mW for the loop, buffers and spine (1.60 and 2.99 mW) from one run, in 3,089 CPU s for the locked run (33,220 points, 4.16 Newton iterations a point) and 54.7 CPU minutes for the bench, and at ss on 3762fc2 (the same design) count 0, sign 1, −80.7 dBc and 51.6 CPU minutes; ff was not run. On 98e192a, before the resizing and under KLU, it gave count 0 and sign 1 at tt and ss. At 30 to 55 CPU minutes a corner it is no CI bench yet, so it runs as `make locked` and its rows, power among them, stay pending (doc/datasheet.rst, Locked bench, and doc/failures.rst, Locked run).
 
-`make wire2` runs the oscillator, cell, loop and model benches at each design corner with doubled wire loads (kwire = 2) outside CI, and `make margins` writes the datasheet's table of margins at kwire 1 and 2 (doc/datasheet.rst, Margins with doubled wire loads) from doc/wire1.csv and doc/wire2.csv. On the design of 4e08ef2 the ring ran 16 to 21% slower with doubled wire loads, 70% of it from the phase buffers' wire on the phase nets, so range_high missed at every corner (4.01, 3.73 and 4.43 GHz), the loop bench found no band for 4.0 GHz at ss, the model bench stopped at every corner, and cell_charge reached 20.2 and 28.7 aC at tt and ss. These stand in signoff/pending as wire2_margins, with the fixes the design would need in doc/failures.rst (Doubled wire loads). `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.029 mm² for the design from the schematics of b2d351b, 95% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
+`make wire2` runs the oscillator, cell, loop and model benches at each design corner with doubled wire loads (kwire = 2) outside CI, and `make margins` writes the datasheet's table of margins at kwire 1 and 2 (doc/datasheet.rst, Margins with doubled wire loads) from doc/wire1.csv and doc/wire2.csv. On the design of 4e08ef2 the ring ran 16 to 21% slower with doubled wire loads, 70% of it from the phase buffers' wire on the phase nets, so range_high missed at every corner (4.01, 3.73 and 4.43 GHz), the loop bench found no band for 4.0 GHz at ss, the model bench stopped at every corner, and cell_charge reached 20.2 and 28.7 aC at tt and ss. These stand in signoff/pending as wire2_margins, with the fixes the design would need in doc/failures.rst (Doubled wire loads). `make area` estimates each block's area from its devices at ASAP7's fin and gate pitches and from assumed passive densities (500 Ω a square, MOM capacitors at 2 fF/µm², stated in tools/area.py), about 0.0439 mm² for the design from the schematics of 7a05854, 97% of it capacitors (doc/datasheet.rst, Area). The block figures are in [doc/datasheet.rst](doc/datasheet.rst), each with its testbench, and the crossings (`make crossings`, slow and cold, fast and hot at 0.665 V, each with the passives at the other end) are recorded there too.
 
 ## Cost of the sign-off
 
